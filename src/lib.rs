@@ -1,0 +1,5 @@
+pub mod config;
+pub mod liberty;
+pub mod measure;
+pub mod model;
+pub mod spice;

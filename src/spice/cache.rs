@@ -1,0 +1,234 @@
+use std::fs::{self, File};
+use std::io::{ErrorKind, Write};
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::atomic::{AtomicU64, Ordering};
+
+use anyhow::{Context, Result, bail};
+use sha2::{Digest, Sha256};
+
+const MODEL_FOLDER: &str = "ihp-sg13g2/libs.tech/ngspice/models";
+const OSDI_FOLDER: &str = "ihp-sg13g2/libs.tech/ngspice/osdi";
+
+// The mos_tt section of cornerMOSlv.lib loads sg13g2_moslv_mod.lib, which loads the parameter file.
+const MODEL_NAMES: [&str; 3] = ["cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib"];
+const OSDI_NAMES: [&str; 2] = ["psp103.osdi", "psp103_nqs.osdi"];
+
+static TEMPORARY_COUNT: AtomicU64 = AtomicU64::new(0);
+
+// KEY
+
+pub fn key(deck: &str, netlist: &str, model_files: &[PathBuf], ngspice_version: &str) -> Result<String> {
+    let mut hasher = Sha256::new();
+    field(&mut hasher, b"deck", deck.as_bytes());
+    field(&mut hasher, b"netlist", netlist.as_bytes());
+
+    for path in model_files {
+        let content = fs::read(path).with_context(|| format!("cannot read model file {}", path.display()))?;
+        let name = path.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default();
+        field(&mut hasher, b"model", name.as_bytes());
+        field(&mut hasher, b"content", &Sha256::digest(&content));
+    }
+
+    field(&mut hasher, b"ngspice", ngspice_version.as_bytes());
+    Ok(hex(&hasher.finalize()))
+}
+
+// Each field carries its length, so moving text from the deck into the netlist changes the key.
+fn field(hasher: &mut Sha256, label: &[u8], bytes: &[u8]) {
+    hasher.update(label);
+    hasher.update((bytes.len() as u64).to_le_bytes());
+    hasher.update(bytes);
+}
+
+fn hex(bytes: &[u8]) -> String {
+    bytes.iter().map(|byte| format!("{byte:02x}")).collect()
+}
+
+pub fn ngspice_version() -> Result<String> {
+    let output = Command::new("ngspice")
+        .arg("-v")
+        .output()
+        .context("cannot run ngspice -v")?;
+    if !output.status.success() {
+        bail!("ngspice -v failed with {}", output.status);
+    }
+    let text = String::from_utf8_lossy(&output.stdout);
+    text.lines()
+        .find(|line| line.contains("ngspice"))
+        .map(|line| line.trim().to_string())
+        .context("ngspice -v printed no line naming ngspice")
+}
+
+pub fn model_files(pdk_root: &Path) -> Vec<PathBuf> {
+    let models = MODEL_NAMES.iter().map(|name| pdk_root.join(MODEL_FOLDER).join(name));
+    let osdi = OSDI_NAMES.iter().map(|name| pdk_root.join(OSDI_FOLDER).join(name));
+    models.chain(osdi).collect()
+}
+
+// ENTRIES
+
+fn entry_path(dir: &Path, key: &str) -> Result<PathBuf> {
+    if key.len() != 64 || !key.bytes().all(|byte| matches!(byte, b'0'..=b'9' | b'a'..=b'f')) {
+        bail!("cache key {key:?} is not 64 lowercase hex digits");
+    }
+    Ok(dir.join(format!("{key}.json")))
+}
+
+pub fn load(dir: &Path, key: &str) -> Result<Option<serde_json::Value>> {
+    let path = entry_path(dir, key)?;
+    let text = match fs::read_to_string(&path) {
+        Ok(text) => text,
+        Err(error) if error.kind() == ErrorKind::NotFound => return Ok(None),
+        Err(error) => return Err(error).with_context(|| format!("cannot read cache entry {}", path.display())),
+    };
+    let value = serde_json::from_str(&text).with_context(|| format!("cache entry {} is garbled", path.display()))?;
+    Ok(Some(value))
+}
+
+pub fn store(dir: &Path, key: &str, value: &serde_json::Value) -> Result<()> {
+    let path = entry_path(dir, key)?;
+    fs::create_dir_all(dir).with_context(|| format!("cannot create cache folder {}", dir.display()))?;
+
+    // A reader sees the whole entry or none, because the rename is atomic within the folder.
+    let count = TEMPORARY_COUNT.fetch_add(1, Ordering::Relaxed);
+    let temporary = dir.join(format!(".{key}.{}.{count}.tmp", std::process::id()));
+    let text = serde_json::to_string_pretty(value).context("cannot serialise cache entry")?;
+    let written = File::create(&temporary)
+        .and_then(|mut file| {
+            file.write_all(text.as_bytes())?;
+            file.sync_all()
+        })
+        .with_context(|| format!("cannot write cache entry {}", temporary.display()));
+    if let Err(error) = written {
+        let _ = fs::remove_file(&temporary);
+        return Err(error);
+    }
+    fs::rename(&temporary, &path).with_context(|| format!("cannot move cache entry to {}", path.display()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use serde_json::json;
+
+    fn models(folder: &Path) -> Vec<PathBuf> {
+        let paths = vec![folder.join("cornerMOSlv.lib"), folder.join("psp103.osdi")];
+        fs::write(&paths[0], ".LIB mos_tt\n.ENDL mos_tt\n").unwrap();
+        fs::write(&paths[1], [0u8, 1, 2, 3]).unwrap();
+        paths
+    }
+
+    fn case(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/cache").join(name)
+    }
+
+    // KEY
+
+    #[test]
+    fn same_inputs_same_key() {
+        let folder = tempfile::tempdir().unwrap();
+        let paths = models(folder.path());
+        let first = key("deck", "netlist", &paths, "ngspice-45").unwrap();
+        let second = key("deck", "netlist", &paths, "ngspice-45").unwrap();
+        assert_eq!(first, second);
+        assert_eq!(first.len(), 64);
+    }
+
+    #[test]
+    fn changed_input_changes_key() {
+        let folder = tempfile::tempdir().unwrap();
+        let paths = models(folder.path());
+        let base = key("deck", "netlist", &paths, "ngspice-45").unwrap();
+        assert_ne!(base, key("deck ", "netlist", &paths, "ngspice-45").unwrap());
+        assert_ne!(base, key("deck", "netlist ", &paths, "ngspice-45").unwrap());
+        assert_ne!(base, key("deckn", "etlist", &paths, "ngspice-45").unwrap());
+        assert_ne!(base, key("deck", "netlist", &paths, "ngspice-44").unwrap());
+        assert_ne!(base, key("deck", "netlist", &paths[..1], "ngspice-45").unwrap());
+
+        fs::write(&paths[1], [0u8, 1, 2, 4]).unwrap();
+        assert_ne!(base, key("deck", "netlist", &paths, "ngspice-45").unwrap());
+    }
+
+    #[test]
+    fn missing_model_file_fails() {
+        let folder = tempfile::tempdir().unwrap();
+        let mut paths = models(folder.path());
+        paths.push(folder.path().join("sg13g2_moslv_mod.lib"));
+        let message = format!("{:#}", key("deck", "netlist", &paths, "ngspice-45").unwrap_err());
+        assert!(message.contains("sg13g2_moslv_mod.lib"), "{message}");
+    }
+
+    #[test]
+    fn version_names_ngspice() {
+        let version = ngspice_version().expect("ngspice must be installed");
+        assert!(version.contains("ngspice"), "{version}");
+    }
+
+    #[test]
+    fn model_files_cover_typical_corner() {
+        let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set"));
+        let files = model_files(&root);
+        for path in &files {
+            assert!(path.is_file(), "{} is missing", path.display());
+        }
+
+        // follow every include of the mos_tt section
+        let folder = root.join(MODEL_FOLDER);
+        let corner = fs::read_to_string(folder.join("cornerMOSlv.lib")).unwrap();
+        let start = corner.find(".LIB mos_tt\n").expect("mos_tt section");
+        let end = start + corner[start..].find(".ENDL mos_tt").expect("end of mos_tt section");
+        let mut pending = vec![corner[start..end].to_string()];
+        while let Some(text) = pending.pop() {
+            for line in text.lines() {
+                let tokens: Vec<&str> = line.split_whitespace().collect();
+                if tokens.len() == 2 && tokens[0].eq_ignore_ascii_case(".include") {
+                    let included = folder.join(tokens[1]);
+                    assert!(files.contains(&included), "{} is not in the key", included.display());
+                    pending.push(fs::read_to_string(&included).unwrap());
+                }
+            }
+        }
+    }
+
+    // ENTRIES
+
+    #[test]
+    fn store_then_load() {
+        let folder = tempfile::tempdir().unwrap();
+        let dir = folder.path().join("cache");
+        let entry = "a".repeat(64);
+        let value = json!({"cell": "sg13g2_dfrbp_1", "delays": [0.228, 0.202]});
+
+        assert_eq!(load(&dir, &entry).unwrap(), None);
+        store(&dir, &entry, &value).unwrap();
+        assert_eq!(load(&dir, &entry).unwrap(), Some(value));
+        assert_eq!(fs::read_dir(&dir).unwrap().count(), 1);
+    }
+
+    #[test]
+    fn garbled_entry_fails() {
+        let folder = tempfile::tempdir().unwrap();
+        let entry = "b".repeat(64);
+        fs::copy(case("garbled.json"), folder.path().join(format!("{entry}.json"))).unwrap();
+        let message = format!("{:#}", load(folder.path(), &entry).unwrap_err());
+        assert!(message.contains(&format!("{entry}.json")) && message.contains("garbled"), "{message}");
+    }
+
+    #[test]
+    fn empty_entry_fails() {
+        let folder = tempfile::tempdir().unwrap();
+        let entry = "c".repeat(64);
+        fs::write(folder.path().join(format!("{entry}.json")), "").unwrap();
+        assert!(load(folder.path(), &entry).is_err());
+    }
+
+    #[test]
+    fn malformed_key_fails() {
+        let folder = tempfile::tempdir().unwrap();
+        assert!(load(folder.path(), &"d".repeat(63)).is_err());
+        assert!(load(folder.path(), &"d".repeat(65)).is_err());
+        assert!(store(folder.path(), &"D".repeat(64), &json!(1)).is_err());
+        assert!(load(folder.path(), &"d".repeat(64)).unwrap().is_none());
+    }
+}

@@ -11,21 +11,34 @@ const MODEL_FOLDER: &str = "ihp-sg13g2/libs.tech/ngspice/models";
 const OSDI_FOLDER: &str = "ihp-sg13g2/libs.tech/ngspice/osdi";
 
 // The mos_tt section of cornerMOSlv.lib loads sg13g2_moslv_mod.lib, which loads the parameter file.
-const MODEL_NAMES: [&str; 3] = ["cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib"];
+const MODEL_NAMES: [&str; 3] = [
+    "cornerMOSlv.lib",
+    "sg13g2_moslv_mod.lib",
+    "sg13g2_moslv_parm.lib",
+];
 const OSDI_NAMES: [&str; 2] = ["psp103.osdi", "psp103_nqs.osdi"];
 
 static TEMPORARY_COUNT: AtomicU64 = AtomicU64::new(0);
 
 // KEY
 
-pub fn key(deck: &str, netlist: &str, model_files: &[PathBuf], ngspice_version: &str) -> Result<String> {
+pub fn key(
+    deck: &str,
+    netlist: &str,
+    model_files: &[PathBuf],
+    ngspice_version: &str,
+) -> Result<String> {
     let mut hasher = Sha256::new();
     field(&mut hasher, b"deck", deck.as_bytes());
     field(&mut hasher, b"netlist", netlist.as_bytes());
 
     for path in model_files {
-        let content = fs::read(path).with_context(|| format!("cannot read model file {}", path.display()))?;
-        let name = path.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default();
+        let content =
+            fs::read(path).with_context(|| format!("cannot read model file {}", path.display()))?;
+        let name = path
+            .file_name()
+            .map(|name| name.to_string_lossy().into_owned())
+            .unwrap_or_default();
         field(&mut hasher, b"model", name.as_bytes());
         field(&mut hasher, b"content", &Sha256::digest(&content));
     }
@@ -61,15 +74,23 @@ pub fn ngspice_version() -> Result<String> {
 }
 
 pub fn model_files(pdk_root: &Path) -> Vec<PathBuf> {
-    let models = MODEL_NAMES.iter().map(|name| pdk_root.join(MODEL_FOLDER).join(name));
-    let osdi = OSDI_NAMES.iter().map(|name| pdk_root.join(OSDI_FOLDER).join(name));
+    let models = MODEL_NAMES
+        .iter()
+        .map(|name| pdk_root.join(MODEL_FOLDER).join(name));
+    let osdi = OSDI_NAMES
+        .iter()
+        .map(|name| pdk_root.join(OSDI_FOLDER).join(name));
     models.chain(osdi).collect()
 }
 
 // ENTRIES
 
 fn entry_path(dir: &Path, key: &str) -> Result<PathBuf> {
-    if key.len() != 64 || !key.bytes().all(|byte| matches!(byte, b'0'..=b'9' | b'a'..=b'f')) {
+    if key.len() != 64
+        || !key
+            .bytes()
+            .all(|byte| matches!(byte, b'0'..=b'9' | b'a'..=b'f'))
+    {
         bail!("cache key {key:?} is not 64 lowercase hex digits");
     }
     Ok(dir.join(format!("{key}.json")))
@@ -80,15 +101,20 @@ pub fn load(dir: &Path, key: &str) -> Result<Option<serde_json::Value>> {
     let text = match fs::read_to_string(&path) {
         Ok(text) => text,
         Err(error) if error.kind() == ErrorKind::NotFound => return Ok(None),
-        Err(error) => return Err(error).with_context(|| format!("cannot read cache entry {}", path.display())),
+        Err(error) => {
+            return Err(error)
+                .with_context(|| format!("cannot read cache entry {}", path.display()));
+        }
     };
-    let value = serde_json::from_str(&text).with_context(|| format!("cache entry {} is garbled", path.display()))?;
+    let value = serde_json::from_str(&text)
+        .with_context(|| format!("cache entry {} is garbled", path.display()))?;
     Ok(Some(value))
 }
 
 pub fn store(dir: &Path, key: &str, value: &serde_json::Value) -> Result<()> {
     let path = entry_path(dir, key)?;
-    fs::create_dir_all(dir).with_context(|| format!("cannot create cache folder {}", dir.display()))?;
+    fs::create_dir_all(dir)
+        .with_context(|| format!("cannot create cache folder {}", dir.display()))?;
 
     // A reader sees the whole entry or none, because the rename is atomic within the folder.
     let count = TEMPORARY_COUNT.fetch_add(1, Ordering::Relaxed);
@@ -104,7 +130,8 @@ pub fn store(dir: &Path, key: &str, value: &serde_json::Value) -> Result<()> {
         let _ = fs::remove_file(&temporary);
         return Err(error);
     }
-    fs::rename(&temporary, &path).with_context(|| format!("cannot move cache entry to {}", path.display()))
+    fs::rename(&temporary, &path)
+        .with_context(|| format!("cannot move cache entry to {}", path.display()))
 }
 
 #[cfg(test)]
@@ -120,7 +147,9 @@ mod tests {
     }
 
     fn case(name: &str) -> PathBuf {
-        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/cache").join(name)
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("tests/cases/cache")
+            .join(name)
     }
 
     // KEY
@@ -144,7 +173,10 @@ mod tests {
         assert_ne!(base, key("deck", "netlist ", &paths, "ngspice-45").unwrap());
         assert_ne!(base, key("deckn", "etlist", &paths, "ngspice-45").unwrap());
         assert_ne!(base, key("deck", "netlist", &paths, "ngspice-44").unwrap());
-        assert_ne!(base, key("deck", "netlist", &paths[..1], "ngspice-45").unwrap());
+        assert_ne!(
+            base,
+            key("deck", "netlist", &paths[..1], "ngspice-45").unwrap()
+        );
 
         fs::write(&paths[1], [0u8, 1, 2, 4]).unwrap();
         assert_ne!(base, key("deck", "netlist", &paths, "ngspice-45").unwrap());
@@ -155,7 +187,10 @@ mod tests {
         let folder = tempfile::tempdir().unwrap();
         let mut paths = models(folder.path());
         paths.push(folder.path().join("sg13g2_moslv_mod.lib"));
-        let message = format!("{:#}", key("deck", "netlist", &paths, "ngspice-45").unwrap_err());
+        let message = format!(
+            "{:#}",
+            key("deck", "netlist", &paths, "ngspice-45").unwrap_err()
+        );
         assert!(message.contains("sg13g2_moslv_mod.lib"), "{message}");
     }
 
@@ -177,14 +212,21 @@ mod tests {
         let folder = root.join(MODEL_FOLDER);
         let corner = fs::read_to_string(folder.join("cornerMOSlv.lib")).unwrap();
         let start = corner.find(".LIB mos_tt\n").expect("mos_tt section");
-        let end = start + corner[start..].find(".ENDL mos_tt").expect("end of mos_tt section");
+        let end = start
+            + corner[start..]
+                .find(".ENDL mos_tt")
+                .expect("end of mos_tt section");
         let mut pending = vec![corner[start..end].to_string()];
         while let Some(text) = pending.pop() {
             for line in text.lines() {
                 let tokens: Vec<&str> = line.split_whitespace().collect();
                 if tokens.len() == 2 && tokens[0].eq_ignore_ascii_case(".include") {
                     let included = folder.join(tokens[1]);
-                    assert!(files.contains(&included), "{} is not in the key", included.display());
+                    assert!(
+                        files.contains(&included),
+                        "{} is not in the key",
+                        included.display()
+                    );
                     pending.push(fs::read_to_string(&included).unwrap());
                 }
             }
@@ -210,9 +252,16 @@ mod tests {
     fn garbled_entry_fails() {
         let folder = tempfile::tempdir().unwrap();
         let entry = "b".repeat(64);
-        fs::copy(case("garbled.json"), folder.path().join(format!("{entry}.json"))).unwrap();
+        fs::copy(
+            case("garbled.json"),
+            folder.path().join(format!("{entry}.json")),
+        )
+        .unwrap();
         let message = format!("{:#}", load(folder.path(), &entry).unwrap_err());
-        assert!(message.contains(&format!("{entry}.json")) && message.contains("garbled"), "{message}");
+        assert!(
+            message.contains(&format!("{entry}.json")) && message.contains("garbled"),
+            "{message}"
+        );
     }
 
     #[test]

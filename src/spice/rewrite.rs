@@ -24,11 +24,15 @@ pub fn extract_subckt(netlist: &str, source_name: &str, cell: &str) -> Result<St
 
         if keyword == ".subckt" {
             if let Some((start, _)) = &current {
-                bail!("cell {cell} in {source_name}: .subckt at line {number} inside the subcircuit opened at line {start}");
+                bail!(
+                    "cell {cell} in {source_name}: .subckt at line {number} inside the subcircuit opened at line {start}"
+                );
             }
             if tokens.next() == Some(cell) {
                 if let Some((first, _)) = &found {
-                    bail!("cell {cell} is defined twice in {source_name} (lines {first} and {number})");
+                    bail!(
+                        "cell {cell} is defined twice in {source_name} (lines {first} and {number})"
+                    );
                 }
                 current = Some((number, vec![line]));
             }
@@ -70,7 +74,10 @@ pub fn rewrite(subckt: &str, cell: &str, dl: f64, dvt: f64) -> Result<String> {
         bail!("cell {cell}: subcircuit text does not start with .subckt {cell}");
     }
     let ports = &header[2..];
-    if let Some(port) = ports.iter().find(|port| port.contains('=') || port.eq_ignore_ascii_case("params:")) {
+    if let Some(port) = ports
+        .iter()
+        .find(|port| port.contains('=') || port.eq_ignore_ascii_case("params:"))
+    {
         bail!("cell {cell}: the kit subcircuit already has a parameter ({port})");
     }
 
@@ -84,7 +91,12 @@ pub fn rewrite(subckt: &str, cell: &str, dl: f64, dvt: f64) -> Result<String> {
 
     let mut output = Vec::with_capacity(lines.len() * 2);
     output.extend(lines[..header_index].iter().map(|line| line.to_string()));
-    output.push(format!("{} dl={} dvt={}", header.join(" "), number(dl), number(dvt)));
+    output.push(format!(
+        "{} dl={} dvt={}",
+        header.join(" "),
+        number(dl),
+        number(dvt)
+    ));
 
     let mut instance = format!(".subckt {cell}");
     let mut ended = false;
@@ -112,7 +124,9 @@ pub fn rewrite(subckt: &str, cell: &str, dl: f64, dvt: f64) -> Result<String> {
             continue;
         }
         if !first.starts_with(['X', 'x']) {
-            bail!("cell {cell}: instance {first} is not a subcircuit instance of sg13_lv_nmos or sg13_lv_pmos");
+            bail!(
+                "cell {cell}: instance {first} is not a subcircuit instance of sg13_lv_nmos or sg13_lv_pmos"
+            );
         }
 
         instance = first.to_string();
@@ -127,22 +141,36 @@ pub fn rewrite(subckt: &str, cell: &str, dl: f64, dvt: f64) -> Result<String> {
     Ok(output.join("\n") + "\n")
 }
 
-fn rewrite_instance(tokens: &[&str], cell: &str, dl: f64, nets: &HashSet<String>) -> Result<(String, String)> {
+fn rewrite_instance(
+    tokens: &[&str],
+    cell: &str,
+    dl: f64,
+    nets: &HashSet<String>,
+) -> Result<(String, String)> {
     let name = tokens[0];
-    let model_index = tokens.iter().position(|token| token.contains('=')).unwrap_or(tokens.len()).saturating_sub(1);
+    let model_index = tokens
+        .iter()
+        .position(|token| token.contains('='))
+        .unwrap_or(tokens.len())
+        .saturating_sub(1);
     let polarity = match tokens[model_index].to_ascii_lowercase().as_str() {
         "sg13_lv_nmos" => Polarity::Nmos,
         "sg13_lv_pmos" => Polarity::Pmos,
         other => bail!("cell {cell}: instance {name} has unknown device type {other}"),
     };
     if model_index != 5 {
-        bail!("cell {cell}: instance {name} has {} nodes, expected drain, gate, source and bulk", model_index - 1);
+        bail!(
+            "cell {cell}: instance {name} has {} nodes, expected drain, gate, source and bulk",
+            model_index - 1
+        );
     }
 
     let gate = tokens[2];
     let inner = format!("{name}_g");
     if nets.contains(&inner.to_ascii_lowercase()) {
-        bail!("cell {cell}: inner gate node {inner} of instance {name} is already a net of the cell");
+        bail!(
+            "cell {cell}: inner gate node {inner} of instance {name} is already a net of the cell"
+        );
     }
 
     let mut parameters = Vec::new();
@@ -156,10 +184,14 @@ fn rewrite_instance(tokens: &[&str], cell: &str, dl: f64, nets: &HashSet<String>
                 if length.is_some() {
                     bail!("cell {cell}: instance {name} has l= twice");
                 }
-                let metres = spice_number(value)
-                    .with_context(|| format!("cell {cell}: instance {name} has an unreadable length l={value}"))?;
+                let metres = spice_number(value).with_context(|| {
+                    format!("cell {cell}: instance {name} has an unreadable length l={value}")
+                })?;
                 if metres + dl <= 0.0 {
-                    bail!("cell {cell}: instance {name} length {value} with dl={} is not positive", number(dl));
+                    bail!(
+                        "cell {cell}: instance {name} length {value} with dl={} is not positive",
+                        number(dl)
+                    );
                 }
                 length = Some(value.to_string());
                 parameters.push(format!("l='{value} + dl'"));
@@ -208,7 +240,8 @@ pub fn write_netlist(pdk_root: &Path, cell: &str, dl: f64, dvt: f64, out: &Path)
     );
 
     if let Some(folder) = out.parent() {
-        fs::create_dir_all(folder).with_context(|| format!("cannot create folder {}", folder.display()))?;
+        fs::create_dir_all(folder)
+            .with_context(|| format!("cannot create folder {}", folder.display()))?;
     }
     fs::write(out, text).with_context(|| format!("cannot write netlist {}", out.display()))
 }
@@ -252,7 +285,9 @@ mod tests {
     use super::*;
 
     fn case(name: &str) -> String {
-        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/rewrite").join(name);
+        let path = Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("tests/cases/rewrite")
+            .join(name);
         fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()))
     }
 
@@ -277,20 +312,38 @@ mod tests {
 
     #[test]
     fn missing_cell_names_cell_and_source() {
-        let message = error(extract_subckt(&case("inverter.sp"), "inverter.sp", "sg13g2_dfrbp_1"));
-        assert!(message.contains("sg13g2_dfrbp_1") && message.contains("inverter.sp"), "{message}");
+        let message = error(extract_subckt(
+            &case("inverter.sp"),
+            "inverter.sp",
+            "sg13g2_dfrbp_1",
+        ));
+        assert!(
+            message.contains("sg13g2_dfrbp_1") && message.contains("inverter.sp"),
+            "{message}"
+        );
     }
 
     #[test]
     fn duplicate_cell_names_cell_and_source() {
-        let message = error(extract_subckt(&case("duplicate_cell.sp"), "duplicate_cell.sp", "sg13g2_inv_1"));
-        assert!(message.contains("sg13g2_inv_1") && message.contains("duplicate_cell.sp"), "{message}");
+        let message = error(extract_subckt(
+            &case("duplicate_cell.sp"),
+            "duplicate_cell.sp",
+            "sg13g2_inv_1",
+        ));
+        assert!(
+            message.contains("sg13g2_inv_1") && message.contains("duplicate_cell.sp"),
+            "{message}"
+        );
         assert!(message.contains("twice"), "{message}");
     }
 
     #[test]
     fn unterminated_cell_fails() {
-        let message = error(extract_subckt(&case("unterminated.sp"), "unterminated.sp", "sg13g2_inv_1"));
+        let message = error(extract_subckt(
+            &case("unterminated.sp"),
+            "unterminated.sp",
+            "sg13g2_inv_1",
+        ));
         assert!(message.contains("no .ends"), "{message}");
     }
 
@@ -304,19 +357,28 @@ mod tests {
     #[test]
     fn nmos_inner_gate_sits_below() {
         let text = inverter(0.0, 0.05).unwrap();
-        assert!(text.contains("\nVdvtXN0 A XN0_g dc 'dvt'\nXN0 Y XN0_g VSS VSS sg13_lv_nmos "), "{text}");
+        assert!(
+            text.contains("\nVdvtXN0 A XN0_g dc 'dvt'\nXN0 Y XN0_g VSS VSS sg13_lv_nmos "),
+            "{text}"
+        );
     }
 
     #[test]
     fn pmos_inner_gate_sits_above() {
         let text = inverter(0.0, 0.05).unwrap();
-        assert!(text.contains("\nVdvtXP0 XP0_g A dc 'dvt'\nXP0 Y XP0_g VDD VDD sg13_lv_pmos "), "{text}");
+        assert!(
+            text.contains("\nVdvtXP0 XP0_g A dc 'dvt'\nXP0 Y XP0_g VDD VDD sg13_lv_pmos "),
+            "{text}"
+        );
     }
 
     #[test]
     fn setting_becomes_parameter_defaults() {
         let text = inverter(1e-8, 0.05).unwrap();
-        assert!(text.contains(".subckt sg13g2_inv_1 Y A VDD VSS dl=1e-8 dvt=5e-2\n"), "{text}");
+        assert!(
+            text.contains(".subckt sg13g2_inv_1 Y A VDD VSS dl=1e-8 dvt=5e-2\n"),
+            "{text}"
+        );
         assert_eq!(text.matches("l='130.00n + dl'").count(), 2);
         assert!(!text.contains("m="), "{text}");
     }
@@ -325,28 +387,40 @@ mod tests {
     fn multiplier_two_fails() {
         let subckt = case("multiplier_2.sp");
         let message = error(rewrite(&subckt, "sg13g2_inv_1", 0.0, 0.0));
-        assert!(message.contains("XP0") && message.contains("m=2"), "{message}");
+        assert!(
+            message.contains("XP0") && message.contains("m=2"),
+            "{message}"
+        );
     }
 
     #[test]
     fn unknown_device_fails() {
         let subckt = case("unknown_device.sp");
         let message = error(rewrite(&subckt, "sg13g2_antennanp", 0.0, 0.0));
-        assert!(message.contains("XD1") && message.contains("dantenna"), "{message}");
+        assert!(
+            message.contains("XD1") && message.contains("dantenna"),
+            "{message}"
+        );
     }
 
     #[test]
     fn continuation_line_fails() {
         let subckt = case("continuation.sp");
         let message = error(rewrite(&subckt, "sg13g2_inv_1", 0.0, 0.0));
-        assert!(message.contains("continuation") && message.contains("XN0"), "{message}");
+        assert!(
+            message.contains("continuation") && message.contains("XN0"),
+            "{message}"
+        );
     }
 
     #[test]
     fn missing_length_fails() {
         let subckt = case("missing_length.sp");
         let message = error(rewrite(&subckt, "sg13g2_inv_1", 0.0, 0.0));
-        assert!(message.contains("XP0") && message.contains("no l="), "{message}");
+        assert!(
+            message.contains("XP0") && message.contains("no l="),
+            "{message}"
+        );
     }
 
     #[test]
@@ -366,7 +440,10 @@ mod tests {
     fn length_must_stay_positive() {
         assert!(inverter(-129.99e-9, 0.0).is_ok());
         let message = error(inverter(-130.01e-9, 0.0));
-        assert!(message.contains("XN0") && message.contains("not positive"), "{message}");
+        assert!(
+            message.contains("XN0") && message.contains("not positive"),
+            "{message}"
+        );
     }
 
     #[test]
@@ -377,7 +454,8 @@ mod tests {
 
     #[test]
     fn reads_spice_numbers() {
-        let close = |text: &str, value: f64| (spice_number(text).unwrap() / value - 1.0).abs() < 1e-12;
+        let close =
+            |text: &str, value: f64| (spice_number(text).unwrap() / value - 1.0).abs() < 1e-12;
         assert!(close("130.00n", 130e-9));
         assert!(close("1.000u", 1e-6));
         assert!(close("2.5e-7", 2.5e-7));

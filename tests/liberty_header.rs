@@ -3,12 +3,16 @@ use kalvt::liberty::parse::{Value, parse_str};
 use std::path::PathBuf;
 
 fn case(name: &str) -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+        .join("tests/cases")
+        .join(name)
 }
 
 fn kit_header() -> Header {
-    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the folder holding ihp-sg13g2");
-    let path = PathBuf::from(root).join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
+    let root =
+        std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the folder holding ihp-sg13g2");
+    let path = PathBuf::from(root)
+        .join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
     read_header(&path).unwrap_or_else(|error| panic!("{error:#}"))
 }
 
@@ -24,7 +28,10 @@ fn kit_units_and_thresholds() {
     assert_eq!(header.name, "sg13g2_stdcell_typ_1p20V_25C");
     assert_eq!(header.time_unit, (1.0, "ns".to_string()));
     assert_eq!(header.capacitive_load_unit, (1.0, "pf".to_string()));
-    assert_eq!(header.units()[0], ("time_unit".to_string(), "1ns".to_string()));
+    assert_eq!(
+        header.units()[0],
+        ("time_unit".to_string(), "1ns".to_string())
+    );
     assert_eq!(header.input_threshold_pct_rise, 50.0);
     assert_eq!(header.output_threshold_pct_fall, 50.0);
     assert_eq!(header.slew_lower_threshold_pct_rise, 20.0);
@@ -38,7 +45,10 @@ fn kit_templates() {
     let header = kit_header();
     let delay = header.template("TIMING_DELAY_7x7ds1").unwrap();
     assert_eq!(delay.kind, "lu_table_template");
-    assert_eq!(delay.variables, ["input_net_transition", "total_output_net_capacitance"]);
+    assert_eq!(
+        delay.variables,
+        ["input_net_transition", "total_output_net_capacitance"]
+    );
     assert_eq!(delay.indices[0].len(), 7);
     assert_eq!(delay.indices[0][0], 0.0186);
     assert_eq!(*delay.indices[0].last().unwrap(), 2.5074);
@@ -51,7 +61,10 @@ fn kit_templates() {
     assert_eq!(pulse.variables, ["constrained_pin_transition"]);
 
     let error = format!("{:#}", header.template("CONSTRAINT_5x5").unwrap_err());
-    assert!(error.contains("CONSTRAINT_5x5") && error.contains("sg13g2_stdcell_typ_1p20V_25C.lib"), "{error}");
+    assert!(
+        error.contains("CONSTRAINT_5x5") && error.contains("sg13g2_stdcell_typ_1p20V_25C.lib"),
+        "{error}"
+    );
 }
 
 #[test]
@@ -65,7 +78,11 @@ fn kit_flip_flop() {
     let state = cell.state.as_ref().unwrap();
     assert_eq!(state.kind, "ff");
     assert_eq!(state.variables, ("IQ".to_string(), "IQN".to_string()));
-    assert!(state.attributes.contains(&("clear".to_string(), "!RESET_B".to_string())));
+    assert!(
+        state
+            .attributes
+            .contains(&("clear".to_string(), "!RESET_B".to_string()))
+    );
 
     let clock = cell.pins.iter().find(|pin| pin.name == "CLK").unwrap();
     assert!(clock.clock);
@@ -77,7 +94,11 @@ fn kit_flip_flop() {
         Some("rising_edge".to_string()),
         Some("non_unate".to_string())
     )));
-    assert!(cell.leakage_when.iter().any(|when| when == "!CLK&!D&RESET_B&!Q*Q_N"));
+    assert!(
+        cell.leakage_when
+            .iter()
+            .any(|when| when == "!CLK&!D&RESET_B&!Q*Q_N")
+    );
     assert_eq!(cell.leakage_when.len(), 12);
 }
 
@@ -86,14 +107,21 @@ fn kit_latch() {
     let header = kit_header();
     let state = header.cell("sg13g2_dlhq_1").unwrap().state.clone().unwrap();
     assert_eq!(state.kind, "latch");
-    assert!(state.attributes.contains(&("enable".to_string(), "GATE".to_string())));
+    assert!(
+        state
+            .attributes
+            .contains(&("enable".to_string(), "GATE".to_string()))
+    );
 }
 
 #[test]
 fn unknown_cell_is_named() {
     let header = kit_header();
     let error = format!("{:#}", header.cell("sg13g2_dfxx_9").unwrap_err());
-    assert!(error.contains("sg13g2_dfxx_9") && error.contains("sg13g2_stdcell_typ_1p20V_25C.lib"), "{error}");
+    assert!(
+        error.contains("sg13g2_dfxx_9") && error.contains("sg13g2_stdcell_typ_1p20V_25C.lib"),
+        "{error}"
+    );
 }
 
 // SMALL HEADERS
@@ -111,14 +139,20 @@ fn small_header_with_latch() {
 
 #[test]
 fn garbled_header_names_file_and_line() {
-    let error = format!("{:#}", read_header(&case("garbled_header.lib")).unwrap_err());
+    let error = format!(
+        "{:#}",
+        read_header(&case("garbled_header.lib")).unwrap_err()
+    );
     assert!(error.contains("garbled_header.lib:4:"), "{error}");
 }
 
 #[test]
 fn missing_time_unit_is_named() {
     let error = format!("{:#}", read_header(&case("no_time_unit.lib")).unwrap_err());
-    assert!(error.contains("time_unit") && error.contains("no_time_unit.lib"), "{error}");
+    assert!(
+        error.contains("time_unit") && error.contains("no_time_unit.lib"),
+        "{error}"
+    );
 }
 
 #[test]
@@ -129,7 +163,9 @@ fn missing_file_is_named() {
 
 #[test]
 fn bad_unit_is_refused() {
-    let text = std::fs::read_to_string(case("small.lib")).unwrap().replace("\"1ns\"", "\"1nsec\"");
+    let text = std::fs::read_to_string(case("small.lib"))
+        .unwrap()
+        .replace("\"1ns\"", "\"1nsec\"");
     let folder = tempfile::tempdir().unwrap();
     let path = folder.path().join("bad_unit.lib");
     std::fs::write(&path, text).unwrap();
@@ -153,7 +189,11 @@ fn parses_attributes_and_comments() {
 
 #[test]
 fn continuation_inside_string_joins_lines() {
-    let library = parse_str("library (x) {\n  t : \"a ,\\\n b\";\n  u : 1;\n}", "inline.lib").unwrap();
+    let library = parse_str(
+        "library (x) {\n  t : \"a ,\\\n b\";\n  u : 1;\n}",
+        "inline.lib",
+    )
+    .unwrap();
     assert_eq!(library.simple("t"), Some("a , b"));
     let error = parse_error("library (x) {\n  t : \"a ,\\\n b\";\n  u : ;\n}");
     assert!(error.starts_with("inline.lib:4:"), "{error}");
@@ -162,13 +202,26 @@ fn continuation_inside_string_joins_lines() {
 #[test]
 fn parser_errors_name_the_line() {
     assert!(parse_error("library (x) {\n  a : 1\n}").starts_with("inline.lib:3: expected ';'"));
-    assert!(parse_error("library (x) {\n  g () {\n    a : 1;\n").starts_with("inline.lib:2: group g"));
+    assert!(
+        parse_error("library (x) {\n  g () {\n    a : 1;\n").starts_with("inline.lib:2: group g")
+    );
     assert!(parse_error("library (x) {\n}\n}").starts_with("inline.lib:3: stray '}'"));
     assert!(parse_error("library (x) {\n  ; \n}").starts_with("inline.lib:2: stray ';'"));
-    assert!(parse_error("library (x) {\n  a : \"open;\n}").starts_with("inline.lib:2: string is not closed"));
-    assert!(parse_error("library (x) {\n/* open\n}").starts_with("inline.lib:2: comment is not closed"));
-    assert!(parse_error("library (x) {\n  b (1 2);\n}").starts_with("inline.lib:2: expected ',' or ')'"));
+    assert!(
+        parse_error("library (x) {\n  a : \"open;\n}")
+            .starts_with("inline.lib:2: string is not closed")
+    );
+    assert!(
+        parse_error("library (x) {\n/* open\n}").starts_with("inline.lib:2: comment is not closed")
+    );
+    assert!(
+        parse_error("library (x) {\n  b (1 2);\n}")
+            .starts_with("inline.lib:2: expected ',' or ')'")
+    );
     assert!(parse_error("cell (x) {\n}").starts_with("inline.lib:1: expected a library group"));
     assert!(parse_error("/* only a comment */\n").contains("no library group"));
-    assert!(parse_error("library (x) {\n}\nlibrary (y) {\n}").starts_with("inline.lib:3: stray 'library'"));
+    assert!(
+        parse_error("library (x) {\n}\nlibrary (y) {\n}")
+            .starts_with("inline.lib:3: stray 'library'")
+    );
 }

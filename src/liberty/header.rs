@@ -116,7 +116,11 @@ impl Header {
             self.slew_upper_threshold_pct_fall,
             self.slew_derate_from_library,
         ];
-        THRESHOLDS.iter().zip(values).map(|(key, value)| (key.to_string(), value)).collect()
+        THRESHOLDS
+            .iter()
+            .zip(values)
+            .map(|(key, value)| (key.to_string(), value))
+            .collect()
     }
 }
 
@@ -124,7 +128,9 @@ impl Header {
 
 pub fn read_header(path: &Path) -> Result<Header> {
     let library = parse::parse_file(path)?;
-    let reader = Reader { file: path.display().to_string() };
+    let reader = Reader {
+        file: path.display().to_string(),
+    };
     reader.header(path, &library)
 }
 
@@ -134,13 +140,21 @@ struct Reader {
 
 impl Reader {
     fn error(&self, group: &Group, message: &str) -> anyhow::Error {
-        anyhow!("{}:{}: {} {}: {message}", self.file, group.line, group.kind, group.args.join(", "))
+        anyhow!(
+            "{}:{}: {} {}: {message}",
+            self.file,
+            group.line,
+            group.kind,
+            group.args.join(", ")
+        )
     }
 
     fn required<'g>(&self, group: &'g Group, key: &str) -> Result<&'g str> {
         match group.attr(key) {
             Some(Value::Simple(text)) => Ok(text),
-            Some(Value::Complex(_)) => Err(self.error(group, &format!("{key} must be a simple attribute"))),
+            Some(Value::Complex(_)) => {
+                Err(self.error(group, &format!("{key} must be a simple attribute")))
+            }
             None => Err(self.error(group, &format!("missing {key}"))),
         }
     }
@@ -148,7 +162,9 @@ impl Reader {
     fn optional<'g>(&self, group: &'g Group, key: &str) -> Result<Option<&'g str>> {
         match group.attr(key) {
             Some(Value::Simple(text)) => Ok(Some(text)),
-            Some(Value::Complex(_)) => Err(self.error(group, &format!("{key} must be a simple attribute"))),
+            Some(Value::Complex(_)) => {
+                Err(self.error(group, &format!("{key} must be a simple attribute")))
+            }
             None => Ok(None),
         }
     }
@@ -166,7 +182,9 @@ impl Reader {
     }
 
     fn optional_number(&self, group: &Group, key: &str) -> Result<Option<f64>> {
-        self.optional(group, key)?.map(|text| self.number(group, key, text)).transpose()
+        self.optional(group, key)?
+            .map(|text| self.number(group, key, text))
+            .transpose()
     }
 
     fn single_name<'g>(&self, group: &'g Group) -> Result<&'g str> {
@@ -176,12 +194,23 @@ impl Reader {
         }
     }
 
-    fn unit(&self, group: &Group, key: &str, text: &str, allowed: &[&str]) -> Result<(f64, String)> {
-        let split = text.find(|c: char| c.is_ascii_alphabetic()).unwrap_or(text.len());
+    fn unit(
+        &self,
+        group: &Group,
+        key: &str,
+        text: &str,
+        allowed: &[&str],
+    ) -> Result<(f64, String)> {
+        let split = text
+            .find(|c: char| c.is_ascii_alphabetic())
+            .unwrap_or(text.len());
         let (scale, unit) = text.split_at(split);
         let scale = self.number(group, key, scale)?;
         if scale <= 0.0 || !allowed.contains(&unit) {
-            return Err(self.error(group, &format!("{key} '{text}' is not a unit of {}", allowed.join(", "))));
+            return Err(self.error(
+                group,
+                &format!("{key} '{text}' is not a unit of {}", allowed.join(", ")),
+            ));
         }
         Ok((scale, unit.to_string()))
     }
@@ -200,7 +229,13 @@ impl Reader {
                 let scale = self.number(library, "capacitive_load_unit", &items[0])?;
                 let unit = items[1].to_ascii_lowercase();
                 if scale <= 0.0 || !["ff", "pf"].contains(&unit.as_str()) {
-                    bail!(self.error(library, &format!("capacitive_load_unit ({}) is not a capacitance", items.join(", "))));
+                    bail!(self.error(
+                        library,
+                        &format!(
+                            "capacitive_load_unit ({}) is not a capacitance",
+                            items.join(", ")
+                        )
+                    ));
                 }
                 (scale, items[1].clone())
             }
@@ -229,8 +264,13 @@ impl Reader {
             cells.push(cell);
         }
 
-        let [time_unit, voltage_unit, current_unit, leakage_power_unit, pulling_resistance_unit]: [(f64, String); 5] =
-            units.try_into().unwrap();
+        let [
+            time_unit,
+            voltage_unit,
+            current_unit,
+            leakage_power_unit,
+            pulling_resistance_unit,
+        ]: [(f64, String); 5] = units.try_into().unwrap();
         Ok(Header {
             path: path.to_path_buf(),
             name,
@@ -279,12 +319,22 @@ impl Reader {
             bail!(self.error(group, "missing variable_1"));
         }
         for (key, _) in &group.attrs {
-            let axis = key.strip_prefix("variable_").or_else(|| key.strip_prefix("index_"));
-            if axis.is_some_and(|axis| axis.parse::<usize>().map_or(true, |axis| axis > variables.len())) {
+            let axis = key
+                .strip_prefix("variable_")
+                .or_else(|| key.strip_prefix("index_"));
+            if axis.is_some_and(|axis| {
+                axis.parse::<usize>()
+                    .map_or(true, |axis| axis > variables.len())
+            }) {
                 bail!(self.error(group, &format!("{key} without the axes before it")));
             }
         }
-        Ok(Template { kind: group.kind.clone(), name, variables, indices })
+        Ok(Template {
+            kind: group.kind.clone(),
+            name,
+            variables,
+            indices,
+        })
     }
 
     fn index(&self, group: &Group, key: &str, items: &[String]) -> Result<Vec<f64>> {
@@ -315,17 +365,26 @@ impl Reader {
             }
             for pin_name in &pin.args {
                 if pins.iter().any(|other: &PinInfo| &other.name == pin_name) {
-                    bail!(self.error(pin, &format!("pin {pin_name} of cell {name} is defined twice")));
+                    bail!(self.error(
+                        pin,
+                        &format!("pin {pin_name} of cell {name} is defined twice")
+                    ));
                 }
                 pins.push(self.pin(pin, pin_name)?);
             }
         }
 
-        let mut states = group.groups.iter().filter(|child| child.kind == "ff" || child.kind == "latch");
+        let mut states = group
+            .groups
+            .iter()
+            .filter(|child| child.kind == "ff" || child.kind == "latch");
         let state = match (states.next(), states.next()) {
             (None, _) => None,
             (Some(state), None) => Some(self.state(state)?),
-            (Some(_), Some(second)) => bail!(self.error(second, &format!("cell {name} has more than one ff or latch"))),
+            (Some(_), Some(second)) => bail!(self.error(
+                second,
+                &format!("cell {name} has more than one ff or latch")
+            )),
         };
 
         let mut leakage_when = Vec::new();
@@ -335,14 +394,23 @@ impl Reader {
             }
         }
 
-        Ok(CellInfo { name, area, footprint, pins, state, leakage_when })
+        Ok(CellInfo {
+            name,
+            area,
+            footprint,
+            pins,
+            state,
+            leakage_when,
+        })
     }
 
     fn pin(&self, group: &Group, name: &str) -> Result<PinInfo> {
         let clock = match self.optional(group, "clock")? {
             None | Some("false") => false,
             Some("true") => true,
-            Some(other) => bail!(self.error(group, &format!("clock '{other}' is not true or false"))),
+            Some(other) => {
+                bail!(self.error(group, &format!("clock '{other}' is not true or false")))
+            }
         };
 
         let mut timings = Vec::new();
@@ -374,13 +442,23 @@ impl Reader {
         for (key, value) in &group.attrs {
             match value {
                 Value::Simple(text) => attributes.push((key.clone(), text.clone())),
-                Value::Complex(_) => bail!(self.error(group, &format!("{key} must be a simple attribute"))),
+                Value::Complex(_) => {
+                    bail!(self.error(group, &format!("{key} must be a simple attribute")))
+                }
             }
         }
-        let needed: &[&str] = if group.kind == "ff" { &["clocked_on", "next_state"] } else { &["enable", "data_in"] };
+        let needed: &[&str] = if group.kind == "ff" {
+            &["clocked_on", "next_state"]
+        } else {
+            &["enable", "data_in"]
+        };
         for key in needed {
             self.required(group, key)?;
         }
-        Ok(StateGroup { kind: group.kind.clone(), variables, attributes })
+        Ok(StateGroup {
+            kind: group.kind.clone(),
+            variables,
+            attributes,
+        })
     }
 }

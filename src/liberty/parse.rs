@@ -20,7 +20,10 @@ pub struct Group {
 
 impl Group {
     pub fn attr(&self, key: &str) -> Option<&Value> {
-        self.attrs.iter().find(|(name, _)| name == key).map(|(_, value)| value)
+        self.attrs
+            .iter()
+            .find(|(name, _)| name == key)
+            .map(|(_, value)| value)
     }
 
     pub fn simple(&self, key: &str) -> Option<&str> {
@@ -57,7 +60,10 @@ pub fn parse_file(path: &Path) -> Result<Group> {
 
 /// Parses a whole Liberty file into its `library` group; `source` names the file in errors.
 pub fn parse_str(text: &str, source: &str) -> Result<Group> {
-    let mut parser = Parser { lexer: Lexer::new(text, source), peeked: None };
+    let mut parser = Parser {
+        lexer: Lexer::new(text, source),
+        peeked: None,
+    };
 
     let first = parser.next()?;
     let library = match first.kind {
@@ -75,7 +81,10 @@ pub fn parse_str(text: &str, source: &str) -> Result<Group> {
 
     let after = parser.next()?;
     if after.kind != TokenKind::End {
-        return Err(parser.error_at(after.line, &format!("stray {} after the library group", after.kind.describe())));
+        return Err(parser.error_at(
+            after.line,
+            &format!("stray {} after the library group", after.kind.describe()),
+        ));
     }
     Ok(library)
 }
@@ -116,7 +125,11 @@ impl Parser<'_> {
         if token.kind != TokenKind::Punct(punct) {
             return Err(self.error_at(
                 token.line,
-                &format!("expected '{}', found {}", punct as char, token.kind.describe()),
+                &format!(
+                    "expected '{}', found {}",
+                    punct as char,
+                    token.kind.describe()
+                ),
             ));
         }
         Ok(token)
@@ -145,19 +158,31 @@ impl Parser<'_> {
                 match after.kind {
                     TokenKind::Punct(b';') => Ok(Statement::Attribute(name, Value::Complex(args))),
                     TokenKind::Punct(b'{') => {
-                        let mut group = Group { kind: name, args, attrs: Vec::new(), groups: Vec::new(), line };
+                        let mut group = Group {
+                            kind: name,
+                            args,
+                            attrs: Vec::new(),
+                            groups: Vec::new(),
+                            line,
+                        };
                         self.body(&mut group)?;
                         Ok(Statement::Group(group))
                     }
                     other => Err(self.error_at(
                         after.line,
-                        &format!("expected ';' or '{{' after {name} (...), found {}", other.describe()),
+                        &format!(
+                            "expected ';' or '{{' after {name} (...), found {}",
+                            other.describe()
+                        ),
                     )),
                 }
             }
             other => Err(self.error_at(
                 token.line,
-                &format!("expected ':' or '(' after {name}, found {}", other.describe()),
+                &format!(
+                    "expected ':' or '(' after {name}, found {}",
+                    other.describe()
+                ),
             )),
         }
     }
@@ -186,7 +211,10 @@ impl Parser<'_> {
                 other => {
                     return Err(self.error_at(
                         separator.line,
-                        &format!("expected ',' or ')' in {name} (...), found {}", other.describe()),
+                        &format!(
+                            "expected ',' or ')' in {name} (...), found {}",
+                            other.describe()
+                        ),
                     ));
                 }
             }
@@ -205,7 +233,11 @@ impl Parser<'_> {
                 TokenKind::End => {
                     return Err(self.error_at(
                         group.line,
-                        &format!("group {} ({}) is not closed", group.kind, group.args.join(", ")),
+                        &format!(
+                            "group {} ({}) is not closed",
+                            group.kind,
+                            group.args.join(", ")
+                        ),
                     ));
                 }
                 other => {
@@ -258,7 +290,12 @@ fn is_punct(byte: u8) -> bool {
 
 impl<'a> Lexer<'a> {
     fn new(text: &'a str, source: &'a str) -> Self {
-        Lexer { text: text.as_bytes(), source, position: 0, line: 1 }
+        Lexer {
+            text: text.as_bytes(),
+            source,
+            position: 0,
+            line: 1,
+        }
     }
 
     fn at(&self, offset: usize) -> Option<u8> {
@@ -329,7 +366,10 @@ impl<'a> Lexer<'a> {
         self.skip_blank()?;
         let line = self.line;
         let Some(byte) = self.at(0) else {
-            return Ok(Token { kind: TokenKind::End, line });
+            return Ok(Token {
+                kind: TokenKind::End,
+                line,
+            });
         };
 
         if byte == b'"' {
@@ -337,7 +377,10 @@ impl<'a> Lexer<'a> {
         }
         if is_punct(byte) {
             self.position += 1;
-            return Ok(Token { kind: TokenKind::Punct(byte), line });
+            return Ok(Token {
+                kind: TokenKind::Punct(byte),
+                line,
+            });
         }
 
         let start = self.position;
@@ -348,8 +391,13 @@ impl<'a> Lexer<'a> {
             }
             self.position += 1;
         }
-        let word = std::str::from_utf8(&self.text[start..self.position]).unwrap().to_string();
-        Ok(Token { kind: TokenKind::Word(word), line })
+        let word = std::str::from_utf8(&self.text[start..self.position])
+            .unwrap()
+            .to_string();
+        Ok(Token {
+            kind: TokenKind::Word(word),
+            line,
+        })
     }
 
     // A backslash before a newline joins the lines and is dropped; any other escape is kept as written.
@@ -385,6 +433,9 @@ impl<'a> Lexer<'a> {
             }
         }
         let text = String::from_utf8(bytes).map_err(|_| self.error(line, "string is not UTF-8"))?;
-        Ok(Token { kind: TokenKind::Str(text), line })
+        Ok(Token {
+            kind: TokenKind::Str(text),
+            line,
+        })
     }
 }

@@ -39,4 +39,4 @@ We judge the libraries with `signoff run signoff/kalvt.toml`, started from the r
 
 ## Liberty reading and writing
 
-Our own parser and writer are used; see the note below.
+We read and write Liberty with our own parser and writer. Two maintained crates were tried on the kit's typical library. liberty-db 0.17.5 read it but rewrote the `when` strings into another form and order, so they were not kept as written. liberty-io 0.0.4 read it, but its error for a broken header gives neither the file nor the line.

@@ -284,11 +284,17 @@ fn spice_number(text: &str) -> Option<f64> {
 mod tests {
     use super::*;
 
-    fn case(name: &str) -> String {
-        let path = Path::new(env!("CARGO_MANIFEST_DIR"))
-            .join("tests/cases/rewrite")
-            .join(name);
+    fn read(folder: &str, name: &str) -> String {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join(folder).join(name);
         fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()))
+    }
+
+    fn case(name: &str) -> String {
+        read("tests/cases/rewrite", name)
+    }
+
+    fn kit_inverter() -> String {
+        read("tests/fixtures/rewrite", "inverter.sp")
     }
 
     fn error(result: Result<String>) -> String {
@@ -296,7 +302,7 @@ mod tests {
     }
 
     fn inverter(dl: f64, dvt: f64) -> Result<String> {
-        let subckt = extract_subckt(&case("inverter.sp"), "inverter.sp", "sg13g2_inv_1")?;
+        let subckt = extract_subckt(&kit_inverter(), "inverter.sp", "sg13g2_inv_1")?;
         rewrite(&subckt, "sg13g2_inv_1", dl, dvt)
     }
 
@@ -304,7 +310,7 @@ mod tests {
 
     #[test]
     fn extracts_only_the_cell() {
-        let subckt = extract_subckt(&case("inverter.sp"), "inverter.sp", "sg13g2_inv_1").unwrap();
+        let subckt = extract_subckt(&kit_inverter(), "inverter.sp", "sg13g2_inv_1").unwrap();
         assert!(subckt.starts_with(".subckt sg13g2_inv_1 Y A VDD VSS\n"));
         assert!(subckt.ends_with(".ends\n"));
         assert_eq!(subckt.lines().count(), 4);
@@ -313,7 +319,7 @@ mod tests {
     #[test]
     fn missing_cell_names_cell_and_source() {
         let message = error(extract_subckt(
-            &case("inverter.sp"),
+            &kit_inverter(),
             "inverter.sp",
             "sg13g2_dfrbp_1",
         ));
@@ -432,7 +438,7 @@ mod tests {
 
     #[test]
     fn wrong_cell_name_fails() {
-        let subckt = extract_subckt(&case("inverter.sp"), "inverter.sp", "sg13g2_inv_1").unwrap();
+        let subckt = extract_subckt(&kit_inverter(), "inverter.sp", "sg13g2_inv_1").unwrap();
         assert!(rewrite(&subckt, "sg13g2_inv_2", 0.0, 0.0).is_err());
     }
 

@@ -16,7 +16,9 @@ const MODEL_NAMES: [&str; 3] = [
     "sg13g2_moslv_mod.lib",
     "sg13g2_moslv_parm.lib",
 ];
-const OSDI_NAMES: [&str; 2] = ["psp103.osdi", "psp103_nqs.osdi"];
+// Every plug-in that the kit's .spiceinit loads, and the .spiceinit itself.
+const OSDI_NAMES: [&str; 4] = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"];
+const SPICEINIT: &str = "ihp-sg13g2/libs.tech/ngspice/.spiceinit";
 
 static TEMPORARY_COUNT: AtomicU64 = AtomicU64::new(0);
 
@@ -80,7 +82,10 @@ pub fn model_files(pdk_root: &Path) -> Vec<PathBuf> {
     let osdi = OSDI_NAMES
         .iter()
         .map(|name| pdk_root.join(OSDI_FOLDER).join(name));
-    models.chain(osdi).collect()
+    models
+        .chain(osdi)
+        .chain(std::iter::once(pdk_root.join(SPICEINIT)))
+        .collect()
 }
 
 // ENTRIES

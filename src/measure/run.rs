@@ -1,0 +1,323 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+
+use anyhow::{Context, Result, bail};
+use indicatif::{ProgressBar, ProgressStyle};
+use rayon::prelude::*;
+
+use crate::config::{self, Config};
+use crate::liberty::header::{CellInfo, Header, read_header};
+use crate::liberty::writer::write_library;
+use crate::measure::bench::Roles;
+use crate::measure::delay::{self, Arc, ArcKind};
+use crate::measure::{Point, assemble, constraint, input, leakage, pulse};
+use crate::spice::deck::{Bench, Setting};
+use crate::spice::rewrite;
+use crate::spice::session::Runner;
+
+// JOBS
+// One ngspice session each; a cell's stage is split by measurement kind and arc.
+
+#[derive(Clone, Debug)]
+pub enum Job {
+    Delay(Arc),
+    Constraint(constraint::Check),
+    Pulse(pulse::Check),
+    Input(String),
+    Leakage,
+}
+
+impl Job {
+    pub fn name(&self) -> String {
+        match self {
+            Job::Delay(arc) => format!(
+                "delay-{}-{}",
+                match arc.kind {
+                    ArcKind::Edge => "edge",
+                    ArcKind::Combinational => "transparent",
+                    ArcKind::Clear => "clear",
+                },
+                arc.related
+            ),
+            Job::Constraint(check) => format!("{}-{}-{}", check.timing_type, check.pin, if check.rises { "rise" } else { "fall" }),
+            Job::Pulse(check) => format!("pulse-{}-{}", check.pin, if check.high { "high" } else { "low" }),
+            Job::Input(pin) => format!("input-{pin}"),
+            Job::Leakage => "leakage".to_string(),
+        }
+    }
+}
+
+pub enum Outcome {
+    Delay(Arc, delay::ArcTables),
+    Constraint(constraint::Check, constraint::Result),
+    Pulse(pulse::Check, pulse::Result),
+    Input(String, input::Result),
+    Leakage(leakage::Result),
+}
+
+pub fn jobs(cell: &CellInfo, roles: &Roles) -> Result<Vec<Job>> {
+    let mut jobs = Vec::new();
+    let mut arcs: Vec<(ArcKind, String)> = Vec::new();
+    for pin in cell.pins.iter().filter(|pin| pin.direction == "output") {
+        for (related, timing_type, _) in &pin.timings {
+            let kind = match timing_type.as_deref() {
+                Some("rising_edge") => ArcKind::Edge,
+                Some("combinational") | None => ArcKind::Combinational,
+                Some("clear") | Some("preset") => ArcKind::Clear,
+                Some(other) => bail!("{}: output {} has timing_type {other}", cell.name, pin.name),
+            };
+            if !arcs.contains(&(kind, related.clone())) {
+                arcs.push((kind, related.clone()));
+            }
+        }
+    }
+    for (kind, related) in arcs {
+        jobs.push(Job::Delay(Arc { kind, related }));
+    }
+    for pin in cell.pins.iter().filter(|pin| pin.direction == "input") {
+        for (related, timing_type, _) in &pin.timings {
+            let timing_type = timing_type.as_deref().unwrap_or("");
+            match timing_type {
+                "setup_rising" | "hold_rising" | "setup_falling" | "hold_falling" | "recovery_rising"
+                | "removal_rising" => {
+                    for rises in constraint::edges(roles, &pin.name, timing_type) {
+                        jobs.push(Job::Constraint(constraint::Check {
+                            pin: pin.name.clone(),
+                            related: related.clone(),
+                            timing_type: timing_type.to_string(),
+                            rises,
+                        }));
+                    }
+                }
+                "min_pulse_width" => {
+                    for high in pulse::levels(roles, &pin.name) {
+                        jobs.push(Job::Pulse(pulse::Check { pin: pin.name.clone(), high }));
+                    }
+                }
+                other => bail!("{}: input {} has timing_type {other}", cell.name, pin.name),
+            }
+        }
+        jobs.push(Job::Input(pin.name.clone()));
+    }
+    jobs.push(Job::Leakage);
+    Ok(jobs)
+}
+
+// CELL CONTEXT
+
+pub struct CellRun {
+    pub cell: CellInfo,
+    pub roles: Roles,
+    pub bench: Bench,
+    pub netlist: String,
+    pub point: Point,
+    pub folder: PathBuf, // build/runs/CELL
+}
+
+pub fn prepare_cell(
+    pdk_root: &Path,
+    build: &Path,
+    header: &Header,
+    config_point: &config::Point,
+    grid: &config::GridConfig,
+    name: &str,
+) -> Result<CellRun> {
+    let cell = header.cell(name)?.clone();
+    let netlist_path = build.join("netlists").join(&config_point.name).join(format!("{name}.sp"));
+    rewrite::write_netlist(pdk_root, name, config_point.dl, config_point.dvt, &netlist_path)?;
+    let netlist = fs::read_to_string(&netlist_path)?;
+    let ports = ports(&netlist, name)?;
+    let roles = Roles::from_cell(&cell, &ports)?;
+    let point = Point::new(header, config_point, grid)?;
+    let absolute = fs::canonicalize(&netlist_path)?;
+    let bench = Bench {
+        title: format!("kalvt bench for {name} at {}", config_point.name),
+        netlist: absolute.display().to_string(),
+        cell: name.to_string(),
+        ports: roles.nodes(),
+        sources: roles.input_nodes(),
+        outputs: roles.output_nodes(),
+        vdd: point.vdd,
+        temperature: point.temperature,
+        settings: vec![Setting { dl: config_point.dl, dvt: config_point.dvt }],
+        abstol: None,
+    };
+    Ok(CellRun {
+        cell,
+        roles,
+        bench,
+        netlist,
+        point,
+        folder: build.join("runs").join(name),
+    })
+}
+
+fn ports(netlist: &str, cell: &str) -> Result<Vec<String>> {
+    for line in netlist.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() > 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == cell {
+            return Ok(words[2..]
+                .iter()
+                .filter(|word| !word.contains('='))
+                .map(|word| word.to_string())
+                .collect());
+        }
+    }
+    bail!("netlist of {cell} has no .subckt line")
+}
+
+pub fn run_job(runner: &Runner, cell: &CellRun, job: &Job, grid: &config::GridConfig, header: &Header) -> Result<Outcome> {
+    let folder = cell.folder.join(format!("{}-{}", cell.point.name, job.name()));
+    let outcome = match job {
+        Job::Delay(arc) => Outcome::Delay(
+            arc.clone(),
+            delay::measure(runner, &cell.bench, &cell.roles, &cell.point, arc, folder, &cell.netlist)?,
+        ),
+        Job::Constraint(check) => Outcome::Constraint(
+            check.clone(),
+            constraint::measure(runner, cell, check, grid, header, folder)?,
+        ),
+        Job::Pulse(check) => Outcome::Pulse(check.clone(), pulse::measure(runner, cell, check, grid, header, folder)?),
+        Job::Input(pin) => Outcome::Input(pin.clone(), input::measure(runner, cell, pin, grid, header, folder)?),
+        Job::Leakage => Outcome::Leakage(leakage::measure(runner, cell, folder)?),
+    };
+    Ok(outcome)
+}
+
+// COMMAND
+
+pub fn characterise(config_path: &Path, only: &[String], session: Option<&str>) -> Result<()> {
+    let pdk_root = config::pdk_root()?;
+    let config = Config::read(config_path)?;
+    let header = read_header(&config.header_path(&pdk_root))?;
+    let build = PathBuf::from("build");
+    let runner = Runner::new(&pdk_root, Some(build.join("cache")))?;
+    let jobs_count = jobs_limit()?;
+    let pool = rayon::ThreadPoolBuilder::new()
+        .num_threads(jobs_count)
+        .build()
+        .context("cannot start the worker pool")?;
+
+    let cells: Vec<&String> = config
+        .library
+        .cells
+        .iter()
+        .filter(|cell| only.is_empty() || only.contains(cell))
+        .collect();
+    if cells.is_empty() {
+        bail!("no configured cell matches {only:?}");
+    }
+
+    for config_point in &config.points {
+        let mut runs = Vec::new();
+        let mut work = Vec::new();
+        for name in &cells {
+            let run = prepare_cell(&pdk_root, &build, &header, config_point, &config.grid, name)?;
+            for job in jobs(&run.cell, &run.roles)? {
+                if session.is_some_and(|text| !job.name().contains(text)) {
+                    continue;
+                }
+                work.push((runs.len(), job));
+            }
+            runs.push(run);
+        }
+
+        let bar = ProgressBar::new(work.len() as u64);
+        bar.set_style(
+            ProgressStyle::with_template("{prefix} [{bar:30}] {pos}/{len} sessions, {elapsed} {msg}")
+                .expect("progress template")
+                .progress_chars("=> "),
+        );
+        bar.set_prefix(config_point.name.clone());
+        let failures = Mutex::new(Vec::new());
+        let outcomes: Vec<(usize, Outcome)> = pool.install(|| {
+            work.par_iter()
+                .filter_map(|(index, job)| {
+                    let run = &runs[*index];
+                    bar.set_message(format!("{} {}", run.cell.name, job.name()));
+                    let result = run_job(&runner, run, job, &config.grid, &header);
+                    bar.inc(1);
+                    match result {
+                        Ok(outcome) => Some((*index, outcome)),
+                        Err(error) => {
+                            failures
+                                .lock()
+                                .expect("failure list")
+                                .push(format!("{} {}: {error:#}", run.cell.name, job.name()));
+                            None
+                        }
+                    }
+                })
+                .collect()
+        });
+        bar.finish();
+        let failures = failures.into_inner().expect("failure list");
+        if !failures.is_empty() {
+            for failure in &failures {
+                eprintln!("failed: {failure}");
+            }
+            bail!("{} of {} sessions failed at {}", failures.len(), work.len(), config_point.name);
+        }
+
+        if let Some(text) = session {
+            for (index, outcome) in &outcomes {
+                println!("{} {text}: {}", runs[*index].cell.name, summary(outcome));
+            }
+            continue;
+        }
+
+        let mut cells_out = Vec::new();
+        for (index, run) in runs.iter().enumerate() {
+            let mine: Vec<&Outcome> = outcomes.iter().filter(|(i, _)| *i == index).map(|(_, o)| o).collect();
+            cells_out.push(assemble::cell(&header, run, &mine)?);
+        }
+        let library = assemble::library(&config, &header, config_point, &runs[0].point, cells_out)?;
+        let text = write_library(&library)?;
+        let path = build.join("lib").join(format!("{}.lib", library.name));
+        fs::create_dir_all(path.parent().unwrap())?;
+        fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+        println!("wrote {}", path.display());
+    }
+    Ok(())
+}
+
+fn jobs_limit() -> Result<usize> {
+    let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+    match std::env::var("KALVT_JOBS") {
+        Err(_) => Ok(cores),
+        Ok(text) => {
+            let jobs: usize = text
+                .trim()
+                .parse()
+                .with_context(|| format!("KALVT_JOBS={text:?} is not a count"))?;
+            if jobs == 0 {
+                bail!("KALVT_JOBS must be at least 1");
+            }
+            Ok(jobs.min(cores))
+        }
+    }
+}
+
+// One line a session, for a run limited to some sessions.
+fn summary(outcome: &Outcome) -> String {
+    match outcome {
+        Outcome::Delay(arc, tables) => {
+            let mut text = format!("delay from {}:", arc.related);
+            for ((pin, rises), table) in tables {
+                let first = &table[0][0];
+                let last = &table[table.len() - 1][table[0].len() - 1];
+                text.push_str(&format!(
+                    " {pin} {} {:.4}/{:.4} ns slew {:.4}/{:.4} energy {:.5}/{:.5} pJ;",
+                    if *rises { "rise" } else { "fall" },
+                    first.delay, last.delay, first.slew, last.slew, first.energy, last.energy
+                ));
+            }
+            text
+        }
+        Outcome::Constraint(check, result) => format!("{} {} {:?}", check.timing_type, check.pin, result.values),
+        Outcome::Pulse(check, result) => format!("pulse {} {:?} {:?}", check.pin, result.index_1, result.values),
+        Outcome::Input(pin, result) => format!("input {pin} {:?}", result),
+        Outcome::Leakage(result) => format!("leakage {:?}", result.states),
+    }
+}

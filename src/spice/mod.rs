@@ -1,3 +1,4 @@
 pub mod cache;
+pub mod deck;
 pub mod rewrite;
 pub mod session;

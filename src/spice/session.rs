@@ -1,0 +1,231 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+
+use anyhow::{Context, Result, bail};
+use serde_json::json;
+
+use crate::spice::cache;
+
+const PREFIX: &str = "KALVT";
+const END_TAG: &str = "end";
+const POINT_TOLERANCE: f64 = 1e-3; // supply and thermometer, relative
+const THERMOMETER_TC1: f64 = 0.01; // rth tc1 in the bench, 1 mA through 1 kOhm
+const THERMOMETER_TNOM: f64 = 27.0;
+
+// Output lines that mean a run went wrong, whatever else it printed.
+const FAILURE_MARKS: [&str; 7] = [
+    "error",
+    "failed",
+    "timestep too small",
+    "aborted",
+    "no such vector",
+    "not found",
+    "cannot",
+];
+
+// RESULT LINES
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Record {
+    pub tag: String,
+    pub fields: Vec<(String, f64)>,
+}
+
+impl Record {
+    pub fn get(&self, key: &str) -> Result<f64> {
+        self.fields
+            .iter()
+            .find(|(name, _)| name == key)
+            .map(|(_, value)| *value)
+            .with_context(|| format!("result line {} has no field {key}", self.tag))
+    }
+
+    // A run or edge number: whole and not negative.
+    pub fn index(&self, key: &str) -> Result<usize> {
+        let value = self.get(key)?;
+        if value < 0.0 || value.fract() != 0.0 || value > u32::MAX as f64 {
+            bail!("result line {}: {key} {value} is not a count", self.tag);
+        }
+        Ok(value as usize)
+    }
+}
+
+pub fn parse_line(line: &str) -> Result<Record> {
+    let mut words = line.split_whitespace();
+    if words.next() != Some(PREFIX) {
+        bail!("not a result line: {line:?}");
+    }
+    let tag = words
+        .next()
+        .with_context(|| format!("result line without a tag: {line:?}"))?
+        .to_string();
+    let words: Vec<&str> = words.collect();
+    if words.len() % 2 != 0 {
+        bail!("result line with an unpaired field: {line:?}");
+    }
+    let mut fields = Vec::new();
+    for pair in words.chunks(2) {
+        let value: f64 = pair[1]
+            .parse()
+            .with_context(|| format!("field {} is not a number in {line:?}", pair[0]))?;
+        if !value.is_finite() {
+            bail!("field {} is not finite in {line:?}", pair[0]);
+        }
+        if fields.iter().any(|(name, _)| name == pair[0]) {
+            bail!("field {} appears twice in {line:?}", pair[0]);
+        }
+        fields.push((pair[0].to_string(), value));
+    }
+    Ok(Record { tag, fields })
+}
+
+// Thermometer reading at a temperature, in volts.
+pub fn thermometer(temperature: f64) -> f64 {
+    1.0 + THERMOMETER_TC1 * (temperature - THERMOMETER_TNOM)
+}
+
+pub fn check_point(record: &Record, vdd: f64, temperature: f64) -> Result<()> {
+    let supply = record.get("vdd")?;
+    let reading = record.get("th")?;
+    let expected = thermometer(temperature);
+    if ((supply - vdd) / vdd).abs() > POINT_TOLERANCE {
+        bail!("result line {} ran at {supply} V, not at {vdd} V", record.tag);
+    }
+    if ((reading - expected) / expected).abs() > POINT_TOLERANCE {
+        bail!(
+            "result line {} read the thermometer at {reading} V, not at {expected} V for {temperature} C",
+            record.tag
+        );
+    }
+    Ok(())
+}
+
+// Every result line and the end line, or the reason the run failed.
+pub fn parse_output(text: &str, vdd: f64, temperature: f64) -> Result<Vec<Record>> {
+    for line in text.lines() {
+        let lower = line.to_lowercase();
+        if let Some(mark) = FAILURE_MARKS.iter().find(|mark| lower.contains(*mark)) {
+            bail!("ngspice printed {mark:?}: {}", line.trim());
+        }
+    }
+
+    let mut records = Vec::new();
+    let mut ended = false;
+    for line in text.lines().filter(|line| line.trim_start().starts_with(PREFIX)) {
+        if ended {
+            bail!("result line after the end line: {line:?}");
+        }
+        let record = parse_line(line.trim())?;
+        if record.tag == END_TAG {
+            ended = true;
+            continue;
+        }
+        check_point(&record, vdd, temperature)?;
+        records.push(record);
+    }
+    if !ended {
+        bail!("the run stopped before its end line");
+    }
+    Ok(records)
+}
+
+// SESSIONS
+
+#[derive(Clone, Debug)]
+pub struct Session {
+    pub folder: PathBuf,
+    pub deck: String,
+    pub netlist: String,
+    pub vdd: f64,
+    pub temperature: f64,
+}
+
+#[derive(Clone, Debug)]
+pub struct Runner {
+    pub pdk_root: PathBuf,
+    pub cache: Option<PathBuf>,
+    pub model_files: Vec<PathBuf>,
+    pub ngspice_version: String,
+}
+
+impl Runner {
+    pub fn new(pdk_root: &Path, cache: Option<PathBuf>) -> Result<Runner> {
+        Ok(Runner {
+            pdk_root: pdk_root.to_path_buf(),
+            cache,
+            model_files: cache::model_files(pdk_root),
+            ngspice_version: cache::ngspice_version()?,
+        })
+    }
+
+    pub fn run(&self, session: &Session) -> Result<Vec<Record>> {
+        let key = cache::key(
+            &session.deck,
+            &session.netlist,
+            &self.model_files,
+            &self.ngspice_version,
+        )?;
+        if let Some(cache) = &self.cache {
+            if let Some(entry) = cache::load(cache, &key)? {
+                let output = entry["output"]
+                    .as_str()
+                    .with_context(|| format!("cache entry {key} has no output"))?;
+                return parse_output(output, session.vdd, session.temperature)
+                    .with_context(|| format!("cache entry {key}"));
+            }
+        }
+
+        let output = self.simulate(session)?;
+        let records = parse_output(&output, session.vdd, session.temperature)
+            .with_context(|| format!("session {}", session.folder.display()))?;
+        if let Some(cache) = &self.cache {
+            let lines: Vec<&str> = output
+                .lines()
+                .filter(|line| line.trim_start().starts_with(PREFIX))
+                .collect();
+            cache::store(cache, &key, &json!({ "output": lines.join("\n") }))?;
+        }
+        Ok(records)
+    }
+
+    fn simulate(&self, session: &Session) -> Result<String> {
+        let folder = &session.folder;
+        if folder.exists() {
+            fs::remove_dir_all(folder)
+                .with_context(|| format!("cannot empty run folder {}", folder.display()))?;
+        }
+        fs::create_dir_all(folder)
+            .with_context(|| format!("cannot create run folder {}", folder.display()))?;
+
+        let spiceinit = self.pdk_root.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
+        let mut init = fs::read_to_string(&spiceinit)
+            .with_context(|| format!("cannot read {}", spiceinit.display()))?;
+        init.push_str("\nset num_threads=1\n");
+        fs::write(folder.join(".spiceinit"), init)?;
+        fs::write(folder.join("deck.sp"), &session.deck)?;
+
+        let log = folder.join("ngspice.log");
+        let output = Command::new("ngspice")
+            .args(["-b", "deck.sp"])
+            .current_dir(folder)
+            .env("PDK", "ihp-sg13g2")
+            .env("PDK_ROOT", &self.pdk_root)
+            .stdin(Stdio::null())
+            .output()
+            .with_context(|| format!("cannot start ngspice in {}", folder.display()))?;
+        let mut text = String::from_utf8_lossy(&output.stdout).into_owned();
+        text.push_str(&String::from_utf8_lossy(&output.stderr));
+        fs::write(&log, &text)?;
+
+        if !output.status.success() {
+            bail!(
+                "ngspice exited with {} in {} (log {})",
+                output.status,
+                folder.display(),
+                log.display()
+            );
+        }
+        Ok(text)
+    }
+}

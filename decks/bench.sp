@@ -1,0 +1,19 @@
+* {{ title }}
+.lib cornerMOSlv.lib mos_tt
+.include {{ netlist }}
+
+* SUPPLY AND INPUTS
+vvdd vdd 0 {{ vdd }}
+{% for source in sources -%}
+v{{ source }} {{ source }} 0 pwl(0 0 1 0)
+{% endfor %}
+* CELL AND LOADS
+x1 {{ ports | join(" ") }} {{ cell }}
+{% for output in outputs -%}
+c{{ output }} {{ output }} 0 1e-15
+{% endfor %}
+* THERMOMETER
+ith 0 th dc 1e-3
+rth th 0 1e3 tc1=0.01
+
+.option method=gear reltol=1e-3{% if abstol %} abstol={{ abstol }}{% endif %}

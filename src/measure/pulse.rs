@@ -1,0 +1,285 @@
+use std::path::PathBuf;
+
+use anyhow::{Context, Result as AnyResult, bail};
+use serde::Serialize;
+
+use crate::config::GridConfig;
+use crate::liberty::header::Header;
+use crate::measure::bench::{self, Kind, Roles, WaveContext, node, prepare};
+use crate::measure::constraint::{MAX_STEPS, PUSHOUT, RESOLUTION, SETTLED, sqrt_spaced};
+use crate::measure::delay::LoadContext;
+use crate::measure::run::CellRun;
+use crate::measure::{Levels, PULSE_TEMPLATE};
+use crate::spice::deck::{self, Bench};
+use crate::spice::session::{Record, Runner, Session};
+
+const MARGIN: f64 = 0.2e-9; // s
+
+#[derive(Clone, Debug)]
+pub struct Check {
+    pub pin: String,
+    pub high: bool, // a high pulse (rise_constraint) or a low one (fall_constraint)
+}
+
+#[derive(Clone, Debug)]
+pub struct Result {
+    pub index_1: Vec<f64>, // ns, the pulsed pin's slew, with the knee
+    pub values: Vec<f64>,  // ns
+    pub knee: f64,         // ns, the added slew
+}
+
+// Pulse levels a pin is measured at: the clock both ways, an enable and a clear in their active sense.
+pub fn levels(roles: &Roles, pin: &str) -> Vec<bool> {
+    if Some(pin) == roles.clear.as_deref() {
+        vec![false]
+    } else if pin == roles.clock && roles.kind == Kind::FlipFlop {
+        vec![true, false]
+    } else {
+        vec![true]
+    }
+}
+
+struct Plan {
+    stored: bool,
+    levels: Levels,
+    output: String,
+    output_rises: bool,
+    from_end: bool, // the output answers the pulse's second edge
+}
+
+fn plan(roles: &Roles, check: &Check) -> AnyResult<Plan> {
+    let (output, _) = roles.outputs.first().context("a cell without an output")?.clone();
+    let mut levels = Levels::new();
+    let pin = check.pin.as_str();
+    let plan = match (roles.kind, check.high) {
+        // clock high: the rising edge stores a one
+        (Kind::FlipFlop, true) if pin == roles.clock => {
+            levels.insert(roles.clock.clone(), false);
+            levels.insert(roles.data.clone(), true);
+            if let Some(clear) = &roles.clear {
+                levels.insert(clear.clone(), true);
+            }
+            Plan { stored: false, levels, output_rises: roles.level(&output, true), output, from_end: false }
+        }
+        // clock low: the rising edge that ends it stores a one
+        (Kind::FlipFlop, false) if pin == roles.clock => {
+            levels.insert(roles.clock.clone(), true);
+            levels.insert(roles.data.clone(), true);
+            if let Some(clear) = &roles.clear {
+                levels.insert(clear.clone(), true);
+            }
+            Plan { stored: false, levels, output_rises: roles.level(&output, true), output, from_end: true }
+        }
+        // clear low: a stored one is cleared and stays cleared
+        (Kind::FlipFlop, false) if Some(pin) == roles.clear.as_deref() => {
+            levels.insert(roles.clock.clone(), false);
+            levels.insert(roles.data.clone(), true);
+            levels.insert(pin.to_string(), true);
+            Plan { stored: true, levels, output_rises: roles.level(&output, false), output, from_end: false }
+        }
+        // enable high: the open latch takes a one and keeps it
+        (Kind::Latch, true) if pin == roles.clock => {
+            levels.insert(roles.clock.clone(), false);
+            levels.insert(roles.data.clone(), true);
+            Plan { stored: false, levels, output_rises: roles.level(&output, true), output, from_end: false }
+        }
+        _ => bail!("no bench for a {} pulse on {pin}", if check.high { "high" } else { "low" }),
+    };
+    Ok(plan)
+}
+
+#[derive(Serialize)]
+struct DeckContext<'a> {
+    #[serde(flatten)]
+    bench: &'a Bench,
+    runs: Vec<RunContext>,
+}
+
+#[derive(Serialize)]
+struct RunContext {
+    index: usize,
+    label: String,
+    waves: Vec<WaveContext>,
+    loads: Vec<LoadContext>,
+    ramp: f64,
+    anchor: f64,
+    bracket: [f64; 2],
+    moving: String,
+    prefix: String,
+    from: f64,
+    to: f64,
+    output: String,
+    target: f64,
+    settled: f64,
+    from_end: bool,
+    output_mid: f64,
+    output_edge: &'static str,
+    pushout: f64,
+    resolution: f64,
+    max_steps: usize,
+    step: f64,
+    stop: f64,
+}
+
+fn run_context(cell: &CellRun, plan: &Plan, check: &Check, slew: f64, index: usize) -> AnyResult<RunContext> {
+    let point = &cell.point;
+    let roles = &cell.roles;
+    let vdd = point.vdd;
+    let load = point.loads[0];
+    let (mut waves, ready) = prepare(roles, vdd, plan.stored, &plan.levels)?;
+    let ramp = bench::ramp_of(slew, point.slew_share);
+    let widest = 1.5e-9 + 1.5 * ramp;
+    let anchor = ready + MARGIN + ramp / 2.0;
+    let position = waves.iter().position(|wave| wave.pin == check.pin).context("pulsed pin")?;
+    let moving = waves.remove(position);
+    let from = moving.level();
+    let to = if check.high { vdd } else { 0.0 };
+    if (from - to).abs() < 0.5 * vdd {
+        bail!("{} rests at its pulse level", check.pin);
+    }
+    let stop = anchor + widest + ramp + 1.5e-9 + 10e3 * load * 1e-12;
+    Ok(RunContext {
+        index,
+        label: format!("{} {} pulse, slew {slew} ns", check.pin, if check.high { "high" } else { "low" }),
+        waves: bench::wave_contexts(&waves),
+        loads: roles
+            .output_nodes()
+            .into_iter()
+            .map(|node| LoadContext { node, value: load * 1e-12 })
+            .collect(),
+        ramp,
+        anchor,
+        bracket: [0.0, widest],
+        moving: node(&check.pin),
+        prefix: moving.pwl(),
+        from,
+        to,
+        output: node(&plan.output),
+        target: if plan.output_rises { vdd } else { 0.0 },
+        settled: SETTLED,
+        from_end: plan.from_end,
+        output_mid: if plan.output_rises { point.output_rise } else { point.output_fall } * vdd,
+        output_edge: if plan.output_rises { "rise" } else { "fall" },
+        pushout: PUSHOUT,
+        resolution: RESOLUTION,
+        max_steps: MAX_STEPS,
+        step: bench::step_of(ramp, point.step_scale),
+        stop,
+    })
+}
+
+// The knee: where the floor of the first point meets the line through the second and third.
+// Where that falls outside the first interval the curve has no floor there, and the point
+// added is the middle of the first interval in square root of the slew.
+pub fn knee(slews: &[f64], widths: &[f64]) -> AnyResult<f64> {
+    let n = slews.len();
+    if widths.len() != n {
+        bail!("{} slews but {} widths", n, widths.len());
+    }
+    if n < 3 {
+        bail!("a knee needs three or more points");
+    }
+    if slews.windows(2).any(|pair| pair[1] <= pair[0]) {
+        bail!("slews do not rise");
+    }
+    let slope = (widths[2] - widths[1]) / (slews[2] - slews[1]);
+    if slope <= 0.0 {
+        bail!("pulse width does not grow with slew after the first point");
+    }
+    let crossing = slews[1] - (widths[1] - widths[0]) / slope;
+    let slew = if crossing > slews[0] && crossing < slews[1] {
+        crossing
+    } else {
+        let root = 0.5 * (slews[0].sqrt() + slews[1].sqrt());
+        root * root
+    };
+    Ok((slew * 1e6).round() / 1e6)
+}
+
+// SESSION
+
+// Pulse widths in ns at the given slews.
+pub fn widths(runner: &Runner, cell: &CellRun, check: &Check, slews: &[f64], folder: PathBuf) -> AnyResult<Vec<f64>> {
+    let plan = &plan(&cell.roles, check)?;
+    let mut runs = Vec::new();
+    for &slew in slews {
+        runs.push(run_context(cell, plan, check, slew, runs.len())?);
+    }
+    let text = deck::render("pulse.sp", &DeckContext { bench: &cell.bench, runs })?;
+    let records = runner.run(&Session {
+        folder: folder.clone(),
+        deck: text,
+        netlist: cell.netlist.clone(),
+        vdd: cell.point.vdd,
+        temperature: cell.point.temperature,
+    })?;
+    collect(&records, slews.len()).with_context(|| format!("pulse session {}", folder.display()))
+}
+
+pub fn measure(
+    runner: &Runner,
+    cell: &CellRun,
+    check: &Check,
+    grid: &GridConfig,
+    header: &Header,
+    folder: PathBuf,
+) -> AnyResult<Result> {
+    let template = header.template(PULSE_TEMPLATE)?;
+    let index = template.indices.first().context("pulse template without an index")?;
+    let (first, last) = match (index.first(), index.last()) {
+        (Some(&first), Some(&last)) if first > 0.0 && last > first => (first, last),
+        _ => bail!("template {PULSE_TEMPLATE} has no rising positive index"),
+    };
+    let slews = sqrt_spaced(first, last, grid.pulse_points);
+    let widths = widths(runner, cell, check, &slews, folder.clone())?;
+
+    let knee = knee(&slews, &widths)?;
+    let mut knee_folder = folder.into_os_string();
+    knee_folder.push("-knee");
+    let knee_width = self::widths(runner, cell, check, &[knee], PathBuf::from(knee_folder))?[0];
+
+    let mut points: Vec<(f64, f64)> = slews.into_iter().zip(widths).collect();
+    points.push((knee, knee_width));
+    points.sort_by(|a, b| a.0.total_cmp(&b.0));
+    if points.windows(2).any(|pair| pair[0].0 == pair[1].0) {
+        bail!("the knee at {knee} ns falls on a grid point");
+    }
+    Ok(Result {
+        index_1: points.iter().map(|(slew, _)| *slew).collect(),
+        values: points.iter().map(|(_, width)| *width).collect(),
+        knee,
+    })
+}
+
+pub fn collect(records: &[Record], count: usize) -> AnyResult<Vec<f64>> {
+    let mut values = vec![f64::NAN; count];
+    for record in records {
+        let run = record.index("run")?;
+        match record.tag.as_str() {
+            "bracket" => {
+                let passing = record.get("end")? == 1.0;
+                bail!(
+                    "run {run}: the {} end of the bracket at {} ps does not {}",
+                    if passing { "passing" } else { "failing" },
+                    record.get("offset")? * 1e12,
+                    if passing { "pass" } else { "fail" }
+                );
+            }
+            "pulse" => {
+                if run >= count || !values[run].is_nan() {
+                    bail!("run {run} reported twice or out of range");
+                }
+                let width = record.get("value")? - record.get("lo")?;
+                if record.get("steps")? >= MAX_STEPS as f64 && width > RESOLUTION * 1.000001 {
+                    bail!("run {run}: the bisection stopped {} ps wide", width * 1e12);
+                }
+                values[run] = record.get("value")? * 1e9;
+            }
+            other => bail!("unexpected result line {other}"),
+        }
+    }
+    if let Some(run) = values.iter().position(|value| value.is_nan()) {
+        bail!("run {run} has no result line");
+    }
+    Ok(values)
+}

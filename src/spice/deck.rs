@@ -1,0 +1,52 @@
+use anyhow::{Context, Result};
+use minijinja::Environment;
+use serde::Serialize;
+
+// DECK TEMPLATES
+
+const TEMPLATES: [(&str, &str); 7] = [
+    ("bench.sp", include_str!("../../decks/bench.sp")),
+    ("point.sp", include_str!("../../decks/point.sp")),
+    ("delay.sp", include_str!("../../decks/delay.sp")),
+    ("constraint.sp", include_str!("../../decks/constraint.sp")),
+    ("pulse.sp", include_str!("../../decks/pulse.sp")),
+    ("input.sp", include_str!("../../decks/input.sp")),
+    ("leakage.sp", include_str!("../../decks/leakage.sp")),
+];
+
+pub fn render<S: Serialize>(template: &str, context: &S) -> Result<String> {
+    let mut environment = Environment::new();
+    environment.set_undefined_behavior(minijinja::UndefinedBehavior::Strict);
+    for (name, text) in TEMPLATES {
+        environment
+            .add_template(name, text)
+            .with_context(|| format!("deck template {name}"))?;
+    }
+    let deck = environment
+        .get_template(template)
+        .with_context(|| format!("no deck template {template}"))?
+        .render(minijinja::value::Serde(context))
+        .with_context(|| format!("cannot fill deck template {template}"))?;
+    Ok(deck)
+}
+
+// Shared part of every deck's context.
+#[derive(Clone, Debug, Serialize)]
+pub struct Bench {
+    pub title: String,
+    pub netlist: String,
+    pub cell: String,
+    pub ports: Vec<String>,
+    pub sources: Vec<String>,
+    pub outputs: Vec<String>,
+    pub vdd: f64,
+    pub temperature: f64,
+    pub settings: Vec<Setting>,
+    pub abstol: Option<f64>,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct Setting {
+    pub dl: f64,
+    pub dvt: f64,
+}

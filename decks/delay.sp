@@ -1,6 +1,7 @@
 {% include "bench.sp" %}
 .control
 {% for setting in settings %}
+{% set setting_index = loop.index0 %}
 {% include "point.sp" %}
 {% for run in runs %}
 * {{ run.label }}
@@ -11,7 +12,7 @@ alter @v{{ wave.source }}[pwl] = [ {{ wave.points }} ]
 alter c{{ load.node }} = {{ load.value }}
 {% endfor -%}
 save {{ run.save | join(" ") }} v(vdd) v(th) i(vvdd)
-tran {{ run.step }} {{ run.stop }} 0 {{ run.step }}
+tran {{ run.step }} {{ run.stop + run.step }} 0 {{ run.step }}
 meas tran vs find v(vdd) at={{ run.stop }}
 meas tran th find v(th) at={{ run.stop }}
 {% for edge in run.edges -%}
@@ -26,7 +27,7 @@ meas tran f{{ e }}{{ loop.index }} find v({{ output.node }}) at={{ edge.window[1
 {% endfor -%}
 {% for edge in run.edges -%}
 {% set e = loop.index -%}
-echo KALVT delay run {{ run.index }} edge {{ e }} vdd $&vs th $&th tin $&tin{{ e }} qe $&qe{{ e }}{% for output in edge.switching %} delay{{ loop.index }} $&d{{ e }}{{ loop.index }} slew{{ loop.index }} $&s{{ e }}{{ loop.index }} final{{ loop.index }} $&f{{ e }}{{ loop.index }}{% endfor %}
+echo KALVT delay setting {{ setting_index }} run {{ run.index }} edge {{ e }} vdd $&vs th $&th tin $&tin{{ e }} qe $&qe{{ e }}{% for output in edge.switching %} delay{{ loop.index }} $&d{{ e }}{{ loop.index }} slew{{ loop.index }} $&s{{ e }}{{ loop.index }} final{{ loop.index }} $&f{{ e }}{{ loop.index }}{% endfor %}
 {% endfor -%}
 destroy all
 {% endfor %}

@@ -1,6 +1,7 @@
 {% include "bench.sp" %}
 .control
 {% for setting in settings %}
+{% set setting_index = loop.index0 %}
 {% include "point.sp" %}
 {% for run in runs %}
 * {{ run.label }}
@@ -11,7 +12,7 @@ alter @v{{ wave.source }}[pwl] = [ {{ wave.points }} ]
 alter c{{ load.node }} = {{ load.value }}
 {% endfor -%}
 save v({{ run.pin }}) {{ run.save | join(" ") }} v(vdd) v(th) i(vvdd) i(v{{ run.pin }})
-tran {{ run.step }} {{ run.stop }} 0 {{ run.step }}
+tran {{ run.step }} {{ run.stop + run.step }} 0 {{ run.step }}
 meas tran vs find v(vdd) at={{ run.stop }}
 meas tran th find v(th) at={{ run.stop }}
 meas tran qr integ i(v{{ run.pin }}) from={{ run.rise[0] }} to={{ run.rise[1] }}
@@ -22,7 +23,7 @@ meas tran ef integ i(vvdd) from={{ run.fall[0] }} to={{ run.fall[1] }}
 meas tran hi{{ loop.index }} max v({{ output }}) from={{ run.rise[0] }} to={{ run.stop }}
 meas tran lo{{ loop.index }} min v({{ output }}) from={{ run.rise[0] }} to={{ run.stop }}
 {% endfor -%}
-echo KALVT input run {{ run.index }} vdd $&vs th $&th qr $&qr er $&er qf $&qf ef $&ef{% for output in run.outputs %} hi{{ loop.index }} $&hi{{ loop.index }} lo{{ loop.index }} $&lo{{ loop.index }}{% endfor %}
+echo KALVT input setting {{ setting_index }} run {{ run.index }} vdd $&vs th $&th qr $&qr er $&er qf $&qf ef $&ef{% for output in run.outputs %} hi{{ loop.index }} $&hi{{ loop.index }} lo{{ loop.index }} $&lo{{ loop.index }}{% endfor %}
 destroy all
 {% endfor %}
 {% endfor %}

@@ -1,6 +1,7 @@
 {% include "bench.sp" %}
 .control
 {% for setting in settings %}
+{% set setting_index = loop.index0 %}
 {% include "point.sp" %}
 {% for run in runs %}
 * {{ run.label }}
@@ -42,7 +43,7 @@ while side < 3
     alter @v{{ run.moving }}[pwl] = [ {{ run.prefix }} $&t1 {{ run.from }} $&t2 $&peak $&t4 {{ run.from }} ]
   end
   save v({{ run.output }}) v({{ run.moving }}) v(vdd) v(th)
-  tran {{ run.step }} {{ run.stop }} 0 {{ run.step }}
+  tran {{ run.step }} {{ run.stop + run.step }} 0 {{ run.step }}
   meas tran vs find v(vdd) at={{ run.stop }}
   meas tran th find v(th) at={{ run.stop }}
   meas tran vend find v({{ run.output }}) at={{ run.stop }}
@@ -74,14 +75,14 @@ while side < 3
   let delay = $delayv
   if side = 0
     if ok = 0
-      echo KALVT bracket run {{ run.index }} vdd $vs th $th end 1 offset $&hi
+      echo KALVT bracket setting {{ setting_index }} run {{ run.index }} vdd $vs th $th end 1 offset $&hi
     end
     let relaxed = delay
     let side = 1
   else
     if side = 1
       if ok = 1
-        echo KALVT bracket run {{ run.index }} vdd $vs th $th end 0 offset $&lo
+        echo KALVT bracket setting {{ setting_index }} run {{ run.index }} vdd $vs th $th end 0 offset $&lo
       end
       let side = 2
     else
@@ -100,7 +101,7 @@ while side < 3
     end
   end
 end
-echo KALVT pulse run {{ run.index }} vdd $vs th $th value $&hi lo $&lo relaxed $&relaxed steps $&steps
+echo KALVT pulse setting {{ setting_index }} run {{ run.index }} vdd $vs th $th value $&hi lo $&lo relaxed $&relaxed steps $&steps
 {% endfor %}
 {% endfor %}
 echo KALVT end

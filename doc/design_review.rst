@@ -16,7 +16,7 @@ Each finding below came with a case that failed on the first form of the plan, a
      - After ``alter``, ``option temp``, ``alterparam`` and ``reset``, the next analysis ran at the deck's 1.2 V and 27 C. At 1.08 V and 125 C, α came out 25 % low and β 19 % low.
      - high
      - The device setting is the outermost loop, and supply and temperature are set again after every ``reset``. Every result line carries the measured supply and a thermometer reading, which the parser compares with the intended point.
-     - ``session_point_after_reset`` in ``tests/session.rs``, which sets 1.08 V and 125 C, changes the setting and must report its own point. The 125 C table point against a fresh deck comes with the first library at 125 C.
+     - ``session_point_after_reset`` in ``tests/session.rs``, which sets 1.08 V and 125 C, changes the setting with ``alterparam`` and ``reset`` and must report its own point; the same deck without the supply or temperature set again after ``reset`` is refused. The 125 C table point against a fresh deck comes with the first library at 125 C.
    * - R2
      - With the ΔVt sign flipped in the rewrite, β turns negative and k takes the sign (k = -3.55 for sg13g2_dfrbp_1 at 1.20 V, 25 C). The flipped corner stays slower than nominal (493 ps against 451 ps), so the planted fault goes uncaught.
      - high
@@ -36,7 +36,7 @@ Each finding below came with a case that failed on the first form of the plan, a
      - On the 4 × 4 constraint grid, bilinear interpolation of the sg13g2_dfrbp_1 D setup fall constraint at 0.18 ns gives 173 ps where the curve gives about 204 ps. The pulse-width knee near 0.068 ns is 73 ps off.
      - high
      - Constraint indices get 7 to 8 points on the constrained axis and 5 to 7 on the related axis, evenly spaced in √slew, and each pulse-width index gets a point at its knee.
-     - The added grid points in the constraint tables. The unseen-point constraint check, with a case at 0.18 ns and one at each knee, comes with issue 4.
+     - The constraint tables carry 7 constrained by 5 related points (``configs/ci.toml``). Measured pulse widths under the 10 % push-out rule have no floor followed by a line (sg13g2_dfrbp_1 CLK high grows from 0.109 ns at 0.0186 ns to 0.614 ns at 2.5074 ns, run of ``make ci-library``), so the added point is the middle of the first interval in square root of slew wherever the floor and the line do not meet inside it. The unseen-point constraint check, with a case at 0.18 ns and one at each added pulse point, comes with issue 4.
    * - R6
      - Judged at every 0.1σ of a curve, the three-sigma Monte Carlo rule fails 24 to 30 % of seeds on an exact bound, and a sampled yield of 0 or 1 gives σ = 0.
      - medium
@@ -51,7 +51,7 @@ Each finding below came with a case that failed on the first form of the plan, a
      - Forty transients without ``destroy all`` took a session from 17 to 59 MB, about 1 MB per transient.
      - medium
      - Every measurement ends with ``destroy all`` and saves only the nodes it measures.
-     - ``memory_flat_over_100_transients`` in ``tests/session.rs``, a 100-transient session whose peak memory must stay flat.
+     - ``memory_flat_over_100_transients`` in ``tests/session.rs``, a 100-transient session of the sg13g2_dfrbp_1 bench whose memory may grow by less than 10 MB from the 10th to the 100th transient (16.8 MB at both in ``make test``). ``memory_grows_without_destroy`` runs the same bench without ``destroy all`` and must exceed the bound (20.5 MB to 66.9 MB).
    * - R9
      - A temperature swap in the Liberty writer leaves the setting and the sweeps unchanged, so the inversion check cannot see it. At 1.32 V the swapped delays differ by only 2 to 4 %.
      - medium
@@ -66,4 +66,34 @@ Each finding below came with a case that failed on the first form of the plan, a
      - On an 18 ns two-edge transient, a 50 ps maximum step moved clock-to-Q by 3.8 ps, a 20 ps step by 0.9 ps and a 10 ps step by 0.26 ps.
      - medium
      - The time step is tied to the input slew, and each measurement kind is checked once against a run at one fifth of its step.
-     - The one-point step check per measurement kind and the measured cost per transient, both reported in ``reports/budget.md``.
+     - ``tests/step_check.rs`` runs one point of every measurement kind at one fifth of its step. The step is the smaller of the input ramp and an estimate of the output's 20 to 80 % time, over 8, within 1 to 10 ps, because signoff found a 15 ps output slew 2.2 ps off with a step tied to the input ramp alone. The cost per session is in ``reports/budget.md``.
+
+Cases from the second review
+----------------------------
+
+These cases came from a second reading of the plan. Each was checked by the shortest run that could show it, and the decks of those runs are in ``decks/probes/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - Case
+     - What held
+     - Run
+     - Outcome
+   * - 1
+     - In the band between all-negative and all-positive temperature slope, an interior zero-slope temperature is not always the worst. For sg13g2_dfrbp_1 CLK to Q fall at 20 fF it is a minimum (1.12 V: 273.5 ps at -40 C, 270.1 ps at 40 C, 271.6 ps at 125 C), so an end point is worst. For the rise at 1.20 V it is a maximum (261.5 ps near 50 C, 260.3 ps at -40 C, 260.8 ps at 125 C), so the interior is worst.
+     - ``temperature_band.sp`` and ``temperature_band_fine.sp``, 1.00 to 1.20 V, -40 to 125 C
+     - Not built yet. The worst temperature is the one with the greatest simulated delay, end points included, and a zero-slope temperature is reported as a minimum or a maximum by its curvature. The rule stands in the pending row of the inversion study.
+   * - 2
+     - SDF values taken at the table middle are about twice the delay of a lightly loaded shift-register stage. sg13g2_dfrbp_1 CLK to Q is 451.3 ps (rise) and 399.4 ps (fall) at 0.3294 ns and 64.8 fF, and 216.7 ps and 197.6 ps at 0.0966 ns and 3 fF.
+     - ``sdf_reference_point.sp``, 1.20 V, 25 C
+     - Not built yet. SDF is written per instance, from the tables at that instance's slew and load, and one lightly loaded instance is compared with ngspice. The rule stands in the pending row of the SDF writer.
+   * - 3
+     - For a latch, clock-to-Q push-out from the closing edge does not exist, and a hold rule of "value kept" alone accepts a data edge that pulls Q halfway.
+     - None. The case was taken from reading, and the latch benches were built with its rule from the start.
+     - Fixed. Latch setup passes when Q follows D with a D-to-Q delay at most 10 % above the transparent one and keeps the value after GATE closes. Latch hold passes when Q keeps its value with at most 10 % of the swing disturbance after GATE closes.
+   * - 4
+     - An idle register draws energy on every clock edge, and a falling output takes no load energy from the supply. sg13g2_dfrbp_1 CLK draws 7.0 fJ rising and 12.0 fJ falling with no output change (0.0966 ns, D low, Q low, RESET_B high).
+     - The ``input-CLK`` session of ``make ci-library``
+     - Fixed. Input pins carry internal power for every state in which they toggle without moving an output, and C·V² is subtracted only for outputs that rise. The check of one whole clock cycle's energy against ngspice is on the pending list.

@@ -243,7 +243,14 @@ fn input_pin(
 
 // LIBRARY
 
-pub fn library(config: &Config, header: &Header, point: &config::Point, measured: &Point, cells: Vec<crate::model::Cell>) -> Result<Library> {
+pub fn library(
+    config: &Config,
+    config_path: &std::path::Path,
+    header: &Header,
+    point: &config::Point,
+    measured: &Point,
+    cells: Vec<crate::model::Cell>,
+) -> Result<Library> {
     let mut templates: Vec<Template> = vec![header.template(PASSIVE_TEMPLATE)?.clone()];
     for (prefix, base) in [(DELAY_PREFIX, DELAY_TEMPLATE), (POWER_PREFIX, POWER_TEMPLATE)] {
         let base = header.template(base)?;
@@ -290,8 +297,14 @@ pub fn library(config: &Config, header: &Header, point: &config::Point, measured
     Ok(Library {
         name: config.library_name(point),
         comment: format!(
-            "kalvt characterise, point {}, process {}, {} V, {} C, dl {} m, dvt {} V",
-            point.name, point.process, point.vdd, point.temperature, point.dl, point.dvt
+            "kalvt characterise --config {}, point {}, process {}, {} V, {} C, dl {} m, dvt {} V",
+            config_path.display(),
+            point.name,
+            point.process,
+            point.vdd,
+            point.temperature,
+            point.dl,
+            point.dvt
         ),
         process: header.nom_process,
         voltage: point.vdd,

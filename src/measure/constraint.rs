@@ -337,6 +337,7 @@ pub fn measure_points(
 pub fn collect(records: &[Record], count: usize) -> AnyResult<Vec<f64>> {
     let mut values = vec![f64::NAN; count];
     for record in records {
+        record.first_setting()?;
         let run = record.index("run")?;
         match record.tag.as_str() {
             "bracket" => {

@@ -307,6 +307,7 @@ pub fn collect(records: &[Record], plans: &[Vec<EdgePlan>], point: &Point) -> Re
         if record.tag != "delay" {
             bail!("unexpected result line {}", record.tag);
         }
+        record.first_setting()?;
         let run = record.index("run")?;
         let edge = record.index("edge")?;
         let plan = plans

@@ -186,6 +186,7 @@ pub fn measure(
         if record.tag != "input" {
             bail!("{}: unexpected result line {}", folder.display(), record.tag);
         }
+        record.first_setting()?;
         let run = record.index("run")?;
         if run >= count || results[run].is_some() {
             bail!("{}: run {run} reported twice or out of range", folder.display());

@@ -111,7 +111,7 @@ pub fn measure(runner: &Runner, cell: &CellRun, folder: PathBuf) -> AnyResult<Re
             waves: bench::wave_contexts(&waves),
             save: roles.output_nodes().iter().map(|n| format!("v({n})")).collect(),
             outputs: roles.output_nodes(),
-            step: STEP,
+            step: STEP * cell.point.step_scale,
             stop,
             window: [stop - AVERAGE, stop],
         });
@@ -132,6 +132,7 @@ pub fn measure(runner: &Runner, cell: &CellRun, folder: PathBuf) -> AnyResult<Re
         if record.tag != "leakage" {
             bail!("{}: unexpected result line {}", folder.display(), record.tag);
         }
+        record.first_setting()?;
         let run = record.index("run")?;
         if run >= whens.len() || states[run].is_some() {
             bail!("{}: run {run} reported twice or out of range", folder.display());

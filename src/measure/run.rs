@@ -231,12 +231,20 @@ pub fn characterise(config_path: &Path, only: &[String], session: Option<&str>) 
         );
         bar.set_prefix(config_point.name.clone());
         let failures = Mutex::new(Vec::new());
+        let times = Mutex::new(Vec::new());
         let outcomes: Vec<(usize, Outcome)> = pool.install(|| {
             work.par_iter()
                 .filter_map(|(index, job)| {
                     let run = &runs[*index];
                     bar.set_message(format!("{} {}", run.cell.name, job.name()));
+                    let start = std::time::Instant::now();
                     let result = run_job(&runner, run, job, &config.grid, &header);
+                    times.lock().expect("time list").push(format!(
+                        "{}\t{}\t{:.1}",
+                        run.cell.name,
+                        job.name(),
+                        start.elapsed().as_secs_f64()
+                    ));
                     bar.inc(1);
                     match result {
                         Ok(outcome) => Some((*index, outcome)),
@@ -252,6 +260,11 @@ pub fn characterise(config_path: &Path, only: &[String], session: Option<&str>) 
                 .collect()
         });
         bar.finish();
+        let mut times = times.into_inner().expect("time list");
+        times.sort();
+        let table = build.join("runs").join(format!("{}-seconds.tsv", config_point.name));
+        fs::create_dir_all(build.join("runs"))?;
+        fs::write(&table, format!("cell\tsession\tseconds\n{}\n", times.join("\n")))?;
         let failures = failures.into_inner().expect("failure list");
         if !failures.is_empty() {
             for failure in &failures {
@@ -272,7 +285,7 @@ pub fn characterise(config_path: &Path, only: &[String], session: Option<&str>) 
             let mine: Vec<&Outcome> = outcomes.iter().filter(|(i, _)| *i == index).map(|(_, o)| o).collect();
             cells_out.push(assemble::cell(&header, run, &mine)?);
         }
-        let library = assemble::library(&config, &header, config_point, &runs[0].point, cells_out)?;
+        let library = assemble::library(&config, config_path, &header, config_point, &runs[0].point, cells_out)?;
         let text = write_library(&library)?;
         let path = build.join("lib").join(format!("{}.lib", library.name));
         fs::create_dir_all(path.parent().unwrap())?;

@@ -41,6 +41,14 @@ impl Record {
             .with_context(|| format!("result line {} has no field {key}", self.tag))
     }
 
+    // Table sessions run at one device setting; several come with the sensitivity stage.
+    pub fn first_setting(&self) -> Result<()> {
+        match self.index("setting")? {
+            0 => Ok(()),
+            other => bail!("result line {} is from setting {other}, but the session holds one", self.tag),
+        }
+    }
+
     // A run or edge number: whole and not negative.
     pub fn index(&self, key: &str) -> Result<usize> {
         let value = self.get(key)?;

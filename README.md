@@ -31,6 +31,34 @@ make test
 
 The netlists that were characterised are written to `build/netlists/CORNER/CELL.sp` and the libraries to `build/lib/`, for example `build/lib/kalvt_sg13g2_seq_nominal_1p20V_25C.lib`. `make ci-library` builds the smaller CI scope from `configs/ci.toml`.
 
+## Characterisation
+
+`kalvt characterise --config FILE` reads the run configuration, the kit's typical Liberty header and the kit netlist, and writes one library per point. Each cell is first rewritten with the point's `dl` and `dvt` into `build/netlists/POINT/CELL.sp`, which is also the netlist that signoff simulates.
+
+The measurements run as ngspice sessions, one per cell, point and measurement kind, and for delays and constraints one per arc or constraint edge. A session runs in its own folder `build/runs/CELL/POINT-SESSION/` with a copy of the kit's `.spiceinit` and `set num_threads=1`. rayon runs as many sessions at once as there are cores, and `KALVT_JOBS` can lower that. The time of every session is written to `build/runs/POINT-seconds.tsv`. `--cell` limits a run to some cells, and `--session TEXT` runs only the sessions whose name contains the text and prints their results without writing a library.
+
+The decks are minijinja templates in `decks/`, one per measurement kind:
+
+| deck | measures |
+|---|---|
+| `delay.sp` | clock-to-output, clear and transparent-latch delay and transition, and the supply energy of each output edge |
+| `constraint.sp` | setup, hold, recovery and removal by bisection on the constrained edge |
+| `pulse.sp` | minimum pulse width by bisection on the pulse |
+| `input.sp` | pin capacitance (charge over swing) and the energy of input edges that move no output |
+| `leakage.sp` | supply power in every state that the kit's header lists |
+
+Every result line carries the supply measured at the cell and the reading of a 1 kΩ thermometer resistor, and the session fails when either is more than 0.1 % off the intended point. An ngspice error, a failed `meas`, a bracket that does not bracket, a non-zero exit or a missing end line also fail the session, and no value is filled in. Results are cached in `build/cache/` under the SHA-256 of the filled deck, the netlist, the model files and the ngspice version.
+
+The run configuration (`configs/ci.toml`, `configs/main.toml`) names the header, the cells, the library name prefix, the grids and the points. Every key is required.
+
+| key | meaning |
+|---|---|
+| `grid.constrained_points`, `grid.related_points` | constraint index sizes, evenly spaced in √slew between the header's end points |
+| `grid.pulse_points` | pulse-width index size before the added point in the first interval |
+| `grid.added_loads` | loads added to the header's 7 × 7 delay and power grid, in pF |
+| `grid.input_slew` | slew of the pin capacitance figure, in ns; it must lie on the header's passive power index |
+| `point` | name, process, `vdd` (V), `temperature` (C), `dl` (m) and `dvt` (V) |
+
 ## Sign-off
 
 We judge the libraries with `signoff run signoff/kalvt.toml`, started from the repository root. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`, which also lists each part of the specification not built yet, one row each with its reason. CI fails when an accuracy check stands on that list.

@@ -1,0 +1,44 @@
+# Measurement definitions
+
+Thresholds, slew derate and units come from the kit's typical Liberty header: delay at 50 % of the supply, transition from 20 % to 80 %, derate 1, ns and pF. Every input edge is a straight ramp whose 0 % to 100 % time is the table slew over 0.6. Both outputs of a flip-flop carry the table load. States are set at the start of each transient: a flip-flop is cleared at power-up and clocked to a one where the state needs it, and a latch starts open with its output at the data level.
+
+## Delay and transition
+
+| arc | bench | table |
+|---|---|---|
+| CLK to Q and Q_N (`rising_edge`) | D is set, then CLK rises (Q rises), CLK falls, D clears, CLK rises again (Q falls) | 7 slews by 8 loads |
+| GATE to Q (`rising_edge`) | as above with the latch enable | 7 by 8 |
+| D to Q (`combinational`) | the latch is open, D rises and then falls | 7 by 8 |
+| RESET_B to Q (`clear`) and Q_N (`preset`) | a one is stored, RESET_B falls | 7 by 8, slowest of the four CLK and D side states |
+
+The delay grid is the header's 7 × 7 with one added load at 0.0122 pF, because the output transition bends between 1 fF and 23.4 fF. For the clear arc each figure (delay, transition, energy) is the largest over the side states. The maximum time step is the smaller of the input ramp and an estimate of the output's 20 % to 80 % time (10 ps plus 4 kΩ times the load), over 8, kept between 1 and 10 ps.
+
+## Constraints
+
+Each constraint point is a bisection on the time between the 50 % points of the constrained and the related edge. The search first runs the passing end of a ±1 ns bracket, which also gives the relaxed delay, then checks that the failing end fails, and halves until the bracket is 1 ps wide (at most 24 steps). The outputs carry 1 fF.
+
+| check | passes when |
+|---|---|
+| flip-flop setup (D before CLK rising) | Q takes the new value with clock-to-Q at most 10 % above the relaxed value |
+| flip-flop hold (D after CLK rising) | Q takes the value from before the D edge, with clock-to-Q at most 10 % above the relaxed value |
+| recovery (RESET_B release before CLK rising) | Q takes the one on D, with clock-to-Q at most 10 % above the relaxed value |
+| removal (RESET_B release after CLK rising) | Q stays cleared, moving by at most 10 % of the swing |
+| latch setup (D before GATE falling) | Q follows D with a D-to-Q delay at most 10 % above the transparent one and keeps the value after GATE closes |
+| latch hold (D after GATE falling) | Q keeps its value, moving by at most 10 % of the swing |
+
+The constraint tables have 7 constrained and 5 related slews, evenly spaced in √slew between the header's 0.0186 ns and 2.5074 ns.
+
+## Pulse width
+
+The pulse width is bisected between 0 and 1.5 ns plus 1.5 ramps, with the same relaxed and push-out rule as the constraints, measured from the edge that moves the output (the second edge for a CLK low pulse). The output must end at its new value. A pulse shorter than its ramp is a triangle that does not reach the far rail. The index has 6 slews evenly in √slew, and one more point: where the floor of the first point meets the line through the second and third, or, where that falls outside the first interval, the middle of the first interval in √slew.
+
+## Capacitance, energy and leakage
+
+| figure | definition |
+|---|---|
+| pin capacitance | charge delivered by the input source over its rising edge (and taken back over its falling edge), over the supply, at 0.0966 ns, averaged over the pin's quiet states |
+| output internal energy | supply charge times VDD over a window from the related edge to the settled output, less leakage times the window, less C·V² of each output that rises; the event's energy is shared equally by the outputs that switch |
+| input internal energy | the same for an input edge in a state where it moves no output, one `when` group per quiet state and an unconditional group with their mean |
+| leakage | supply power averaged over the last 0.5 µs of a 2 µs hold in every state that the header lists; isolated internal nodes settle over microseconds |
+
+A quiet state of an input pin is a level of the other inputs and a stored value for which the pin toggles without moving an output: for sg13g2_dfrbp_1 CLK, RESET_B low or D equal to Q; for D, every state; for RESET_B, Q low; for sg13g2_dlhq_1 GATE, D equal to Q; for D, GATE low.

@@ -96,4 +96,41 @@ These cases came from a second reading of the plan. Each was checked by the shor
    * - 4
      - An idle register draws energy on every clock edge, and a falling output takes no load energy from the supply. sg13g2_dfrbp_1 CLK draws 7.0 fJ rising and 12.0 fJ falling with no output change (0.0966 ns, D low, Q low, RESET_B high).
      - The ``input-CLK`` session of ``make ci-library``
-     - Fixed. Input pins carry internal power for every state in which they toggle without moving an output, and C·V² is subtracted only for outputs that rise. The check of one whole clock cycle's energy against ngspice is on the pending list.
+     - Fixed. Input pins carry internal power for every state in which they toggle without moving an output, and C·V² is subtracted only for outputs that rise. ``cycle_energy_matches_one_transient`` in ``tests/cycle_energy.rs`` adds the measured pieces of one sg13g2_dfrbp_1 clock cycle at 0.0966 ns and 23.4 fF (two output edges with their C·V², two quiet clock falls, two data edges) and compares them with a single transient over the cycle within 5 % (161.2 fJ against 162.8 fJ in ``make test``).
+
+Review of the first build's changes
+-----------------------------------
+
+The changes that the first build made to the plan were reviewed against the specification and the plan alone, with short ngspice runs of the reviewer's own benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Change
+     - Finding
+     - Outcome
+   * - One session per cell, point, measurement kind and arc
+     - No failing case. Loading the models costs 0.21 s a session.
+     - Kept.
+   * - Constraint grid of 7 by 5 points
+     - Setup varies with the square root of the related slew, and 5 related points leave the table 8.8 ps off at 0.1007 ns and 5.9 ps off at 0.4784 ns, against the 5 ps bound at unseen points. With 7 points the misses were 3.6 and 3.4 ps. The ±1 ns bracket held in every case tried, the largest value being 626 ps.
+     - The related axis has 7 points.
+   * - Pulse-width index of 6 points plus one in the first interval
+     - Between points the table was 7.5 ps off at 0.3309 ns and 5.6 ps off at 0.7498 ns. For a curve that bends down, the added point is always the middle of the first interval.
+     - The index has 8 points plus the added one. The unseen-point check of issue 4 will judge it.
+   * - Time step tied to the output edge as well as the input ramp
+     - With 1 fF loads a 1.75 ps step would make the constraints cost about 80 minutes on 2 cores.
+     - Does not apply: the constraint and pulse decks tie the step to the input ramps only, and the output term is used by the delay deck alone. The measured session times are in ``reports/budget.md``.
+   * - Added load of 0.0122 pF
+     - No failing case. The latch's D to Q rise slew is at most 0.8 ps off with it, 1.5 ps without.
+     - Kept.
+   * - Leakage averaged after a transient hold
+     - A 2 µs hold read 3.3 % high at 25 C and 12.6 % high at -40 C against an operating point with the storage nodes preset; at 10 µs the -40 C reading was still 2.5 % high.
+     - The hold is now 10 µs with a 2 µs average. An operating point after the transient is on the pending list.
+   * - Internal energy window and input-pin groups
+     - A window from the 50 % point misses up to 15 % at slow slews. OpenSTA 3.1.0 adds an unconditional input ``internal_power`` group to the matching ``when`` group (3.0 µW against 1.0 µW on a small library).
+     - The window already starts at the start of the input ramp and ends two ramps and 1 ns after its end. The unconditional input group is no longer written.
+   * - Latch and flip-flop pass rules
+     - No failing case over the four slew corners of both latch D edges. Setup plus hold was positive in every case.
+     - Kept.

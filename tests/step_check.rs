@@ -12,6 +12,7 @@ const CELL: &str = "sg13g2_dfrbp_1";
 const FINE: f64 = 0.2; // step scale of the check run
 const TIME_TOLERANCE: f64 = 1e-3; // ns
 const CAPACITANCE_TOLERANCE: f64 = 0.01; // relative
+const LEAKAGE_TOLERANCE: f64 = 0.01; // relative
 
 // HELPERS
 
@@ -236,4 +237,24 @@ fn input_capacitance_step() {
         results[1].fall_capacitance,
     );
     assert!(rise && fall, "a capacitance moved by more than 1 %");
+}
+
+#[test]
+fn leakage_step() {
+    let bench = Bench::new();
+    let results: Vec<kalvt::measure::leakage::Result> = [1.0, FINE]
+        .iter()
+        .map(|&scale| {
+            let cell = bench.cell(scale);
+            kalvt::measure::leakage::measure(&bench.runner, &cell, bench.folder("leakage", scale))
+                .unwrap_or_else(|error| panic!("{error:#}"))
+        })
+        .collect();
+    let mut within = true;
+    for ((when, normal), (_, fine)) in results[0].states.iter().zip(&results[1].states) {
+        let difference = (fine - normal) / normal;
+        println!("leakage {when}: {normal} pW at step scale 1, {fine} pW at {FINE}, difference {:+.4} %", difference * 100.0);
+        within &= difference.abs() <= LEAKAGE_TOLERANCE;
+    }
+    assert!(within, "a leakage state moved by more than 1 %");
 }

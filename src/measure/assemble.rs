@@ -215,15 +215,9 @@ fn input_pin(
         index_2: vec![],
         values: vec![energies.iter().zip(windows).map(|(e, w)| e - leakage_pj_per_ns * w).collect()],
     };
-    let count = input.states.len() as f64;
-    let n = input.slews.len();
-    let mut rise_mean = vec![0.0; n];
-    let mut fall_mean = vec![0.0; n];
+    // Only the quiet states: OpenSTA adds an unconditional group on top of the matching ones, and
+    // the edges that move an output are counted on the output pin.
     for state in &input.states {
-        for k in 0..n {
-            rise_mean[k] += state.rise_energy[k] / count;
-            fall_mean[k] += state.fall_energy[k] / count;
-        }
         pin.internal_power.push(InternalPower {
             related_pin: None,
             when: Some(state.when.clone()),
@@ -231,13 +225,6 @@ fn input_pin(
             fall_power: passive(&state.fall_energy, &state.windows),
         });
     }
-    let windows = &input.states[0].windows;
-    pin.internal_power.push(InternalPower {
-        related_pin: None,
-        when: None,
-        rise_power: passive(&rise_mean, windows),
-        fall_power: passive(&fall_mean, windows),
-    });
     Ok(())
 }
 

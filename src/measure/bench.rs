@@ -170,6 +170,21 @@ impl Wave {
 }
 
 #[derive(Serialize)]
+pub struct LoadContext {
+    pub node: String,
+    pub value: f64, // F
+}
+
+// The same load on every output.
+pub fn load_contexts(roles: &Roles, load_pf: f64) -> Vec<LoadContext> {
+    roles
+        .output_nodes()
+        .into_iter()
+        .map(|node| LoadContext { node, value: load_pf * 1e-12 })
+        .collect()
+}
+
+#[derive(Serialize)]
 pub struct WaveContext {
     pub source: String,
     pub points: String,

@@ -6,7 +6,6 @@ use serde::Serialize;
 use crate::config::GridConfig;
 use crate::liberty::header::Header;
 use crate::measure::bench::{self, Kind, Roles, Wave, WaveContext, node, prepare};
-use crate::measure::delay::LoadContext;
 use crate::measure::run::CellRun;
 use crate::measure::{CONSTRAINT_TEMPLATE, Levels};
 use crate::spice::deck::{self, Bench};
@@ -184,7 +183,7 @@ struct RunContext {
     index: usize,
     label: String,
     waves: Vec<WaveContext>,
-    loads: Vec<LoadContext>,
+    loads: Vec<bench::LoadContext>,
     ramp: f64,
     anchor: f64,
     bracket: [f64; 2],
@@ -254,11 +253,7 @@ fn run_context(
             if check.rises { "rise" } else { "fall" }
         ),
         waves: bench::wave_contexts(&waves),
-        loads: roles
-            .output_nodes()
-            .into_iter()
-            .map(|node| LoadContext { node, value: load * 1e-12 })
-            .collect(),
+        loads: bench::load_contexts(roles, load),
         ramp: moving_ramp,
         anchor,
         bracket: [-BRACKET, BRACKET],

@@ -49,17 +49,11 @@ struct RunContext {
     index: usize,
     label: String,
     waves: Vec<WaveContext>,
-    loads: Vec<LoadContext>,
+    loads: Vec<bench::LoadContext>,
     save: Vec<String>,
     step: f64,
     stop: f64,
     edges: Vec<EdgeContext>,
-}
-
-#[derive(Serialize)]
-pub struct LoadContext {
-    pub node: String,
-    pub value: f64,
 }
 
 #[derive(Serialize)]
@@ -269,11 +263,7 @@ fn build_run(
         },
         state.iter().map(|(pin, level)| format!(", {pin}={}", *level as u8)).collect::<String>()
     );
-    let loads = roles
-        .output_nodes()
-        .into_iter()
-        .map(|node| LoadContext { node, value: load * 1e-12 })
-        .collect();
+    let loads = bench::load_contexts(roles, load);
     let mut save: Vec<String> = roles.output_nodes().iter().map(|n| format!("v({n})")).collect();
     save.push(format!("v({})", node(&related)));
     let run = RunContext {

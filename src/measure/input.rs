@@ -6,7 +6,6 @@ use serde::Serialize;
 use crate::config::GridConfig;
 use crate::liberty::header::Header;
 use crate::measure::bench::{self, Kind, Roles, WaveContext, node, prepare, wave};
-use crate::measure::delay::LoadContext;
 use crate::measure::run::CellRun;
 use crate::measure::{Levels, PASSIVE_TEMPLATE};
 use crate::spice::deck::{self, Bench};
@@ -107,7 +106,7 @@ struct RunContext {
     label: String,
     pin: String,
     waves: Vec<WaveContext>,
-    loads: Vec<LoadContext>,
+    loads: Vec<bench::LoadContext>,
     save: Vec<String>,
     outputs: Vec<String>,
     step: f64,
@@ -157,11 +156,7 @@ pub fn measure(
                 label: format!("{pin} toggles, {label}, slew {slew} ns"),
                 pin: node(pin),
                 waves: bench::wave_contexts(&waves),
-                loads: roles
-                    .output_nodes()
-                    .into_iter()
-                    .map(|node| LoadContext { node, value: point.loads[0] * 1e-12 })
-                    .collect(),
+                loads: bench::load_contexts(roles, point.loads[0]),
                 save: roles.output_nodes().iter().map(|n| format!("v({n})")).collect(),
                 outputs: roles.output_nodes(),
                 step: bench::step_of(ramp, point.step_scale),

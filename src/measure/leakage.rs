@@ -9,9 +9,9 @@ use crate::measure::run::CellRun;
 use crate::spice::deck::{self, Bench};
 use crate::spice::session::{Runner, Session};
 
-const HOLD: f64 = 2e-6; // s, after the state is set; floating nodes settle over microseconds
-const AVERAGE: f64 = 0.5e-6; // s, at the end of the hold
-const STEP: f64 = 1e-9;
+const HOLD: f64 = 10e-6; // s, after the state is set; floating nodes settle over microseconds
+const AVERAGE: f64 = 2e-6; // s, at the end of the hold
+const STEP: f64 = 5e-9;
 const ABSTOL: f64 = 1e-15; // A, well below the cell's leakage
 const SETTLED: f64 = 0.1;
 

@@ -7,7 +7,6 @@ use crate::config::GridConfig;
 use crate::liberty::header::Header;
 use crate::measure::bench::{self, Kind, Roles, WaveContext, node, prepare};
 use crate::measure::constraint::{MAX_STEPS, PUSHOUT, RESOLUTION, SETTLED, sqrt_spaced};
-use crate::measure::delay::LoadContext;
 use crate::measure::run::CellRun;
 use crate::measure::{Levels, PULSE_TEMPLATE};
 use crate::spice::deck::{self, Bench};
@@ -100,7 +99,7 @@ struct RunContext {
     index: usize,
     label: String,
     waves: Vec<WaveContext>,
-    loads: Vec<LoadContext>,
+    loads: Vec<bench::LoadContext>,
     ramp: f64,
     anchor: f64,
     bracket: [f64; 2],
@@ -142,11 +141,7 @@ fn run_context(cell: &CellRun, plan: &Plan, check: &Check, slew: f64, index: usi
         index,
         label: format!("{} {} pulse, slew {slew} ns", check.pin, if check.high { "high" } else { "low" }),
         waves: bench::wave_contexts(&waves),
-        loads: roles
-            .output_nodes()
-            .into_iter()
-            .map(|node| LoadContext { node, value: load * 1e-12 })
-            .collect(),
+        loads: bench::load_contexts(roles, load),
         ramp,
         anchor,
         bracket: [0.0, widest],

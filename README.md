@@ -59,6 +59,10 @@ The run configuration (`configs/ci.toml`, `configs/main.toml`) names the header,
 | `grid.input_slew` | slew of the pin capacitance figure, in ns; it must lie on the header's passive power index |
 | `point` | name, process, `vdd` (V), `temperature` (C), `dl` (m) and `dvt` (V) |
 
+## Results
+
+`lib/kalvt_sg13g2_seq_nominal_1p20V_25C.lib` is a copy of the nominal library that `make ci-library` writes, kept as a sample. `reports/signoff_kalvt.md` holds the last signoff summary and `reports/budget.md` the measured cost of the CI scope. The measurement definitions are in `doc/measurements.md`.
+
 ## Sign-off
 
 We judge the libraries with `signoff run signoff/kalvt.toml`, started from the repository root. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`, which also lists each part of the specification not built yet, one row each with its reason. CI fails when an accuracy check stands on that list.

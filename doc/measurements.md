@@ -38,7 +38,7 @@ The pulse width is bisected between 0 and 1.5 ns plus 1.5 ramps, with the same r
 |---|---|
 | pin capacitance | charge delivered by the input source over its rising edge (and taken back over its falling edge), over the supply, at 0.0966 ns, averaged over the pin's quiet states |
 | output internal energy | supply charge times VDD over a window from the related edge to the settled output, less leakage times the window, less C·V² of each output that rises; the event's energy is shared equally by the outputs that switch |
-| input internal energy | the same for an input edge in a state where it moves no output, one `when` group per quiet state and an unconditional group with their mean |
-| leakage | supply power averaged over the last 0.5 µs of a 2 µs hold in every state that the header lists; isolated internal nodes settle over microseconds |
+| input internal energy | the same for an input edge in a state where it moves no output, one `when` group per quiet state; there is no unconditional group, because OpenSTA adds it to the matching `when` group, and an edge that moves an output is counted on the output pin |
+| leakage | supply power averaged over the last 2 µs of a 10 µs hold in every state that the header lists; isolated internal nodes settle over microseconds |
 
 A quiet state of an input pin is a level of the other inputs and a stored value for which the pin toggles without moving an output: for sg13g2_dfrbp_1 CLK, RESET_B low or D equal to Q; for D, every state; for RESET_B, Q low; for sg13g2_dlhq_1 GATE, D equal to Q; for D, GATE low.

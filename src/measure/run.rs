@@ -48,6 +48,19 @@ impl Job {
     }
 }
 
+impl Job {
+    // Order of start: constraint bisections take longest, leakage and input sessions least.
+    fn rank(&self) -> u8 {
+        match self {
+            Job::Constraint(_) => 0,
+            Job::Delay(_) => 1,
+            Job::Pulse(_) => 2,
+            Job::Input(_) => 3,
+            Job::Leakage => 4,
+        }
+    }
+}
+
 pub enum Outcome {
     Delay(Arc, delay::ArcTables),
     Constraint(constraint::Check, constraint::Result),
@@ -223,6 +236,9 @@ pub fn characterise(config_path: &Path, only: &[String], session: Option<&str>) 
             runs.push(run);
         }
 
+        // longest kinds first, so that no long session is left to run alone at the end
+        work.sort_by_key(|(index, job)| (job.rank(), *index));
+
         let bar = ProgressBar::new(work.len() as u64);
         bar.set_style(
             ProgressStyle::with_template("{prefix} [{bar:30}] {pos}/{len} sessions, {elapsed} {msg}")
@@ -233,7 +249,9 @@ pub fn characterise(config_path: &Path, only: &[String], session: Option<&str>) 
         let failures = Mutex::new(Vec::new());
         let times = Mutex::new(Vec::new());
         let outcomes: Vec<(usize, Outcome)> = pool.install(|| {
+            // one session a task: rayon would otherwise run a whole slice of the list on one thread
             work.par_iter()
+                .with_max_len(1)
                 .filter_map(|(index, job)| {
                     let run = &runs[*index];
                     bar.set_message(format!("{} {}", run.cell.name, job.name()));

@@ -8,7 +8,7 @@ use crate::liberty::header::Header;
 use crate::measure::bench::{self, Kind, Roles, Wave, WaveContext, node, prepare};
 use crate::measure::run::CellRun;
 use crate::measure::{CONSTRAINT_TEMPLATE, Levels};
-use crate::spice::deck::{self, Bench};
+use crate::spice::deck;
 use crate::spice::session::{Record, Runner, Session};
 
 pub const BRACKET: f64 = 1.0e-9; // s, each side of the related edge
@@ -172,13 +172,6 @@ fn plan(roles: &Roles, check: &Check) -> AnyResult<Plan> {
 }
 
 #[derive(Serialize)]
-struct DeckContext<'a> {
-    #[serde(flatten)]
-    bench: &'a Bench,
-    runs: Vec<RunContext>,
-}
-
-#[derive(Serialize)]
 struct RunContext {
     index: usize,
     label: String,
@@ -316,7 +309,7 @@ pub fn measure_points(
         runs.push(run_context(&cell.roles, &cell.point, &plan, check, constrained, related, load, runs.len())?);
     }
     let count = runs.len();
-    let text = deck::render("constraint.sp", &DeckContext { bench: &cell.bench, runs })?;
+    let text = deck::render("constraint.sp", &deck::Runs { bench: &cell.bench, runs })?;
     let session = Session {
         folder: folder.clone(),
         deck: text,

@@ -38,13 +38,6 @@ pub struct Entry {
 pub type ArcTables = BTreeMap<(String, bool), Vec<Vec<Entry>>>; // (output pin, rises)
 
 #[derive(Serialize)]
-struct DeckContext<'a> {
-    #[serde(flatten)]
-    bench: &'a Bench,
-    runs: Vec<RunContext>,
-}
-
-#[derive(Serialize)]
 struct RunContext {
     index: usize,
     label: String,
@@ -107,7 +100,7 @@ pub fn measure(
         }
     }
 
-    let context = DeckContext { bench, runs };
+    let context = deck::Runs { bench, runs };
     let text = deck::render("delay.sp", &context)?;
     let session = Session {
         folder: folder.clone(),

@@ -8,7 +8,7 @@ use crate::liberty::header::Header;
 use crate::measure::bench::{self, Kind, Roles, WaveContext, node, prepare, wave};
 use crate::measure::run::CellRun;
 use crate::measure::{Levels, PASSIVE_TEMPLATE};
-use crate::spice::deck::{self, Bench};
+use crate::spice::deck;
 use crate::spice::session::{Runner, Session};
 
 const LEAD: f64 = 0.2e-9; // s
@@ -94,13 +94,6 @@ pub fn when(roles: &Roles, pin: &str, levels: &Levels, stored: bool) -> String {
 }
 
 #[derive(Serialize)]
-struct DeckContext<'a> {
-    #[serde(flatten)]
-    bench: &'a Bench,
-    runs: Vec<RunContext>,
-}
-
-#[derive(Serialize)]
 struct RunContext {
     index: usize,
     label: String,
@@ -167,7 +160,7 @@ pub fn measure(
         }
     }
     let count = runs.len();
-    let text = deck::render("input.sp", &DeckContext { bench: &cell.bench, runs })?;
+    let text = deck::render("input.sp", &deck::Runs { bench: &cell.bench, runs })?;
     let records = runner.run(&Session {
         folder: folder.clone(),
         deck: text,

@@ -6,7 +6,7 @@ use serde::Serialize;
 use crate::measure::Levels;
 use crate::measure::bench::{self, Roles, WaveContext, prepare};
 use crate::measure::run::CellRun;
-use crate::spice::deck::{self, Bench};
+use crate::spice::deck;
 use crate::spice::session::{Runner, Session};
 
 const HOLD: f64 = 10e-6; // s, after the state is set; floating nodes settle over microseconds
@@ -73,13 +73,6 @@ pub fn state(roles: &Roles, when: &str) -> AnyResult<(Levels, bool)> {
 }
 
 #[derive(Serialize)]
-struct DeckContext {
-    #[serde(flatten)]
-    bench: Bench,
-    runs: Vec<RunContext>,
-}
-
-#[derive(Serialize)]
 struct RunContext {
     index: usize,
     label: String,
@@ -118,7 +111,7 @@ pub fn measure(runner: &Runner, cell: &CellRun, folder: PathBuf) -> AnyResult<Re
     }
     let mut bench = cell.bench.clone();
     bench.abstol = Some(ABSTOL);
-    let text = deck::render("leakage.sp", &DeckContext { bench, runs })?;
+    let text = deck::render("leakage.sp", &deck::Runs { bench: &bench, runs })?;
     let records = runner.run(&Session {
         folder: folder.clone(),
         deck: text,

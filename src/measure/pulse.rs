@@ -9,7 +9,7 @@ use crate::measure::bench::{self, Kind, Roles, WaveContext, node, prepare};
 use crate::measure::constraint::{MAX_STEPS, PUSHOUT, RESOLUTION, SETTLED, sqrt_spaced};
 use crate::measure::run::CellRun;
 use crate::measure::{Levels, PULSE_TEMPLATE};
-use crate::spice::deck::{self, Bench};
+use crate::spice::deck;
 use crate::spice::session::{Record, Runner, Session};
 
 const MARGIN: f64 = 0.2e-9; // s
@@ -85,13 +85,6 @@ fn plan(roles: &Roles, check: &Check) -> AnyResult<Plan> {
         _ => bail!("no bench for a {} pulse on {pin}", if check.high { "high" } else { "low" }),
     };
     Ok(plan)
-}
-
-#[derive(Serialize)]
-struct DeckContext<'a> {
-    #[serde(flatten)]
-    bench: &'a Bench,
-    runs: Vec<RunContext>,
 }
 
 #[derive(Serialize)]
@@ -200,7 +193,7 @@ pub fn widths(runner: &Runner, cell: &CellRun, check: &Check, slews: &[f64], fol
     for &slew in slews {
         runs.push(run_context(cell, plan, check, slew, runs.len())?);
     }
-    let text = deck::render("pulse.sp", &DeckContext { bench: &cell.bench, runs })?;
+    let text = deck::render("pulse.sp", &deck::Runs { bench: &cell.bench, runs })?;
     let records = runner.run(&Session {
         folder: folder.clone(),
         deck: text,

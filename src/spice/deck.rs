@@ -45,6 +45,14 @@ pub struct Bench {
     pub abstol: Option<f64>,
 }
 
+// A deck's whole context: the bench and the runs of its kind.
+#[derive(Serialize)]
+pub struct Runs<'a, R: Serialize> {
+    #[serde(flatten)]
+    pub bench: &'a Bench,
+    pub runs: Vec<R>,
+}
+
 #[derive(Clone, Debug, Serialize)]
 pub struct Setting {
     pub dl: f64,

@@ -101,7 +101,7 @@ These cases came from a second reading of the plan. Each was checked by the shor
 Review of the first build's changes
 -----------------------------------
 
-The changes that the first build made to the plan were reviewed against the specification and the plan alone, with short ngspice runs of the reviewer's own benches.
+A helper checked the eight changes below, which the first build made to the plan. It read the texts of issues 2 and 6, the plan and the plan's review, and not the code, and ran short ngspice probes on benches of its own.
 
 .. list-table::
    :header-rows: 1

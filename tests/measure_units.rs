@@ -155,9 +155,7 @@ fn knee_needs_three_points_and_matching_lists() {
 
 fn bisection(tag: &str, run: f64, value: f64, width: f64, steps: f64) -> Record {
     let mut fields = vec![("setting", 0.0), ("run", run), ("value", value), ("lo", value - width), ("steps", steps)];
-    if tag == "constraint" {
-        fields.push(("relaxed", 0.15e-9));
-    }
+    fields.push(("relaxed", 0.15e-9));
     record(tag, &fields)
 }
 

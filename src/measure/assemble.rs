@@ -24,7 +24,7 @@ fn scalar(value: f64) -> Table {
 
 // CELL
 
-pub fn cell(header: &Header, run: &CellRun, outcomes: &[&Outcome]) -> Result<Cell> {
+pub fn cell(run: &CellRun, outcomes: &[&Outcome]) -> Result<Cell> {
     let info = &run.cell;
     let point = &run.point;
 
@@ -57,7 +57,6 @@ pub fn cell(header: &Header, run: &CellRun, outcomes: &[&Outcome]) -> Result<Cel
         }
         pins.push(pin);
     }
-    let _ = header;
     Ok(Cell {
         name: info.name.clone(),
         area: info.area,

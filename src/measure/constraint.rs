@@ -323,35 +323,39 @@ pub fn measure_points(
 
 // Constraint values in ns, in run order.
 pub fn collect(records: &[Record], count: usize) -> AnyResult<Vec<f64>> {
+    collect_bisections(records, count, "constraint")
+}
+
+// Results of the bisection decks (constraint.sp, pulse.sp), whose lines carry `tag`, in ns.
+pub fn collect_bisections(records: &[Record], count: usize, tag: &str) -> AnyResult<Vec<f64>> {
     let mut values = vec![f64::NAN; count];
     for record in records {
         record.first_setting()?;
         let run = record.index("run")?;
-        match record.tag.as_str() {
-            "bracket" => {
-                let end = if record.get("end")? == 1.0 { "passing" } else { "failing" };
-                bail!(
-                    "run {run}: the {end} end of the bracket at {} ps does not {}",
-                    record.get("offset")? * 1e12,
-                    if end == "passing" { "pass" } else { "fail" }
-                );
-            }
-            "constraint" => {
-                if run >= count || !values[run].is_nan() {
-                    bail!("run {run} reported twice or out of range");
-                }
-                let steps = record.get("steps")?;
-                let width = record.get("value")? - record.get("lo")?;
-                if steps >= MAX_STEPS as f64 && width > RESOLUTION * 1.000001 {
-                    bail!("run {run}: the bisection stopped after {steps} steps, {} ps wide", width * 1e12);
-                }
-                if record.get("relaxed")? <= 0.0 && record.get("relaxed")? != 0.0 {
-                    bail!("run {run}: negative relaxed delay");
-                }
-                values[run] = record.get("value")? * 1e9;
-            }
-            other => bail!("unexpected result line {other}"),
+        if record.tag == "bracket" {
+            let passing = record.get("end")? == 1.0;
+            bail!(
+                "run {run}: the {} end of the bracket at {} ps does not {}",
+                if passing { "passing" } else { "failing" },
+                record.get("offset")? * 1e12,
+                if passing { "pass" } else { "fail" }
+            );
         }
+        if record.tag != tag {
+            bail!("unexpected result line {}", record.tag);
+        }
+        if run >= count || !values[run].is_nan() {
+            bail!("run {run} reported twice or out of range");
+        }
+        let steps = record.get("steps")?;
+        let width = record.get("value")? - record.get("lo")?;
+        if steps >= MAX_STEPS as f64 && width > RESOLUTION * 1.000001 {
+            bail!("run {run}: the bisection stopped after {steps} steps, {} ps wide", width * 1e12);
+        }
+        if record.get("relaxed")? < 0.0 {
+            bail!("run {run}: negative relaxed delay");
+        }
+        values[run] = record.get("value")? * 1e9;
     }
     if let Some(run) = values.iter().position(|value| value.is_nan()) {
         bail!("run {run} has no result line");

@@ -240,35 +240,5 @@ pub fn measure(
 }
 
 pub fn collect(records: &[Record], count: usize) -> AnyResult<Vec<f64>> {
-    let mut values = vec![f64::NAN; count];
-    for record in records {
-        record.first_setting()?;
-        let run = record.index("run")?;
-        match record.tag.as_str() {
-            "bracket" => {
-                let passing = record.get("end")? == 1.0;
-                bail!(
-                    "run {run}: the {} end of the bracket at {} ps does not {}",
-                    if passing { "passing" } else { "failing" },
-                    record.get("offset")? * 1e12,
-                    if passing { "pass" } else { "fail" }
-                );
-            }
-            "pulse" => {
-                if run >= count || !values[run].is_nan() {
-                    bail!("run {run} reported twice or out of range");
-                }
-                let width = record.get("value")? - record.get("lo")?;
-                if record.get("steps")? >= MAX_STEPS as f64 && width > RESOLUTION * 1.000001 {
-                    bail!("run {run}: the bisection stopped {} ps wide", width * 1e12);
-                }
-                values[run] = record.get("value")? * 1e9;
-            }
-            other => bail!("unexpected result line {other}"),
-        }
-    }
-    if let Some(run) = values.iter().position(|value| value.is_nan()) {
-        bail!("run {run} has no result line");
-    }
-    Ok(values)
+    crate::measure::constraint::collect_bisections(records, count, "pulse")
 }

@@ -301,7 +301,7 @@ pub fn characterise(config_path: &Path, only: &[String], session: Option<&str>) 
         let mut cells_out = Vec::new();
         for (index, run) in runs.iter().enumerate() {
             let mine: Vec<&Outcome> = outcomes.iter().filter(|(i, _)| *i == index).map(|(_, o)| o).collect();
-            cells_out.push(assemble::cell(&header, run, &mine)?);
+            cells_out.push(assemble::cell(run, &mine)?);
         }
         let library = assemble::library(&config, config_path, &header, config_point, &runs[0].point, cells_out)?;
         let text = write_library(&library)?;

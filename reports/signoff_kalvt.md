@@ -8,7 +8,7 @@ This summary is of the `.ci/run` run of commit 95c31ef on a clean clone, limited
 | logic | 3 of 3 |
 | arcs | 73 of 73 |
 | reference | 1 of 1; delay and slew median error against the kit's typical tables 1.9 %, constraints 5.8 % (not judged) |
-| lock | not applicable in the clean clone, which has no `../shared/lock` |
+| lock | not applicable in the clean clone, which holds no lock copy to compare with |
 | spec, rebuilt, goals, faults | not applicable: nothing of the kind is configured yet |
 
 ## Arcs at the points that signoff chose

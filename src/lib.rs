@@ -3,3 +3,4 @@ pub mod liberty;
 pub mod measure;
 pub mod model;
 pub mod spice;
+pub mod yield_model;

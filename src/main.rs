@@ -24,6 +24,16 @@ enum Command {
         #[arg(long)]
         session: Option<String>,
     },
+    /// Timing-yield bounds, τ for the target yield and the device setting k; Monte Carlo where
+    /// the input asks for it
+    Yield {
+        /// Yield input (TOML)
+        #[arg(long)]
+        input: PathBuf,
+        /// Also write the report as JSON to this file
+        #[arg(long)]
+        json: Option<PathBuf>,
+    },
 }
 
 fn main() -> ExitCode {
@@ -32,6 +42,7 @@ fn main() -> ExitCode {
         Command::Characterise { config, cells, session } => {
             kalvt::measure::run::characterise(&config, &cells, session.as_deref())
         }
+        Command::Yield { input, json } => kalvt::yield_model::run::run(&input, json.as_deref()),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -1,0 +1,7 @@
+pub mod bounds;
+pub mod input;
+pub mod monte_carlo;
+pub mod quadrature;
+pub mod run;
+pub mod special;
+pub mod timing;

@@ -34,6 +34,15 @@ enum Command {
         #[arg(long)]
         json: Option<PathBuf>,
     },
+    /// Recompute the paper's and the slides' figures and judge the Monte Carlo cases into one report
+    YieldFigures {
+        /// Folder of yield test cases
+        #[arg(long)]
+        cases: PathBuf,
+        /// Markdown report to write
+        #[arg(long)]
+        output: PathBuf,
+    },
 }
 
 fn main() -> ExitCode {
@@ -43,6 +52,7 @@ fn main() -> ExitCode {
             kalvt::measure::run::characterise(&config, &cells, session.as_deref())
         }
         Command::Yield { input, json } => kalvt::yield_model::run::run(&input, json.as_deref()),
+        Command::YieldFigures { cases, output } => kalvt::yield_model::figures::write(&cases, &output),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -1,4 +1,5 @@
 pub mod bounds;
+pub mod figures;
 pub mod input;
 pub mod monte_carlo;
 pub mod quadrature;

@@ -1,6 +1,7 @@
 KALVT = $(or $(CARGO_TARGET_DIR),target)/release/kalvt
+PYTHON ?= python3
 
-.PHONY: release library ci-library test
+.PHONY: release library ci-library test yield-figures
 
 release:
 	cargo build --release
@@ -11,5 +12,9 @@ library: release
 ci-library: release
 	$(KALVT) characterise --config configs/ci.toml
 
-test:
+test: release
 	cargo test --release
+	KALVT=$(KALVT) $(PYTHON) -m pytest -q python/tests
+
+yield-figures: release
+	$(KALVT) yield-figures --cases tests/cases/yield --output reports/yield_figures.md

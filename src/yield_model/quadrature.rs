@@ -32,8 +32,8 @@ const GAUSS_WEIGHTS: [f64; 4] = [
     0.417_959_183_673_469_387_755_102_040_816_327,
 ];
 
-const INFINITE_FIRST_PIECES: usize = 16;
-const FINITE_FIRST_PIECES: usize = 4;
+const INFINITE_FIRST_PIECES: usize = 4;
+const FINITE_FIRST_PIECES: usize = 2;
 const MAX_INTERVALS: usize = 4000;
 
 struct Piece {

@@ -9,6 +9,7 @@ The current build characterises sg13g2_dfrbp_1 and sg13g2_dlhq_1 at the nominal 
 | tool | use |
 |---|---|
 | Rust with cargo | builds `kalvt` |
+| Python 3 with scipy and pytest | the cross-check of the yield bounds (`python/requirements.txt`) |
 | ngspice | characterisation, with the kit's PSP models loaded through OSDI |
 | OpenSTA (`sta`) | reads every Liberty file written, inside signoff |
 | Yosys | reads every Liberty file written, inside signoff |
@@ -26,8 +27,12 @@ make library
 The tests run with:
 
 ```
-make test
+python3 -m venv .venv
+.venv/bin/python -m pip install -r python/requirements.txt
+make test PYTHON=.venv/bin/python
 ```
+
+`make test` runs the Rust tests and then the pytest suite in `python/tests/`, which recomputes the yield bounds with scipy and compares them with `kalvt yield --json`.
 
 The netlists that were characterised are written to `build/netlists/CORNER/CELL.sp` and the libraries to `build/lib/`, for example `build/lib/kalvt_sg13g2_seq_nominal_1p20V_25C.lib`. `make ci-library` builds the smaller CI scope from `configs/ci.toml`.
 
@@ -58,6 +63,12 @@ The run configuration (`configs/ci.toml`, `configs/main.toml`) names the header,
 | `grid.added_loads` | loads added to the header's 7 × 7 delay and power grid, in pF |
 | `grid.input_slew` | slew of the pin capacitance figure, in ns; it must lie on the header's passive power index |
 | `point` | name, process, `vdd` (V), `temperature` (C), `dl` (m) and `dvt` (V) |
+
+## Yield engine
+
+`kalvt yield --input FILE [--json OUT]` evaluates the timing-yield bounds of Statistical Timing Analysis Based on a Timing Yield Model (Najm and Menezes), inverts them for the margin τ at the target yield, and gives the device setting k. The characterisation does not read the setting yet, so the yield corner stands on `signoff/pending`. The input holds the variation of ΔL and ΔVt, the path model and the stage sensitivities, and no kit figure is built in. A parametric input with a `[monte_carlo]` table also runs a seeded Monte Carlo of the same model and judges the bounds against it. The forms, their numerics and the input are described in `doc/yield_model.md`, and the test cases are in `tests/cases/yield/`.
+
+`make yield-figures` writes `reports/yield_figures.md`: the paper's figures and Section 6 example and the slides' figures recomputed, the Monte Carlo cases, the pass rule's score and a study with spatial loadings. `cargo bench --bench yield` times one bound at n = 1e9 and 20 000 Monte Carlo dies at p = 4.
 
 ## Results
 

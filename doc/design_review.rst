@@ -41,7 +41,7 @@ Each finding below came with a case that failed on the first form of the plan, a
      - Judged at every 0.1σ of a curve, the three-sigma Monte Carlo rule fails 24 to 30 % of seeds on an exact bound, and a sampled yield of 0 or 1 gives σ = 0.
      - medium
      - Each curve is judged at three yields chosen before the run, with σ from the bound and the exact binomial tail where fewer than 10 dies are expected to fail. The p = 4 case sits near yield 0.5 with 20 000 dies.
-     - Issue 3, by the pass rule run on an exact bound over 200 seeds and by the χ² planted fault.
+     - The cases of ``tests/yield_monte_carlo.rs``, each judged at three thresholds written in its file in ``tests/cases/yield/``, among them ``p4_n1e6`` at p = 4 with 20 000 dies. The χ² planted fault ``chi2_dof_one`` in ``signoff/kalvt.toml`` runs that case, which fails on the patched copy (bound 0.347 against a sampled 0.241 at x = 5.17σ, 31 σ over). The pass rule on the exact bound of ``equal_n1e6`` over seeds 1 to 200, in ``reports/yield_figures.md`` (``make yield-figures``), failed no seed at the three thresholds and 7 of 200 seeds when judged every 0.1σ from 1σ to 9σ. The review's 24 to 30 % came from a run whose die count and range are not recorded here, so the two figures are not compared.
    * - R7
      - The mean shift of sg13g2_dfrbp_1 CLK to Q is 0.11 ps (rise) and 0.20 ps (fall), while a 200-sample mean has a standard error of 1.5 to 2 ps. A doubled or sign-flipped shift passes.
      - medium

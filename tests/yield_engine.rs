@@ -1,5 +1,5 @@
 use kalvt::yield_model::bounds::{
-    Bound, Parameter, Spread, Triplet, equal_free_general, equal_free_p1, equal_general, equal_p1, parametric_yield,
+    Bound, Parameter, Spread, Triplet, equal_free_general, probability, equal_free_p1, equal_general, equal_p1, parametric_yield,
     timing_free_general, timing_free_p1,
 };
 use kalvt::yield_model::input::{self, Model, Stage};
@@ -273,10 +273,10 @@ fn inversion_round_trip_and_its_limits() {
     for target in [0.0, 1.0, 1.5, -0.2, f64::NAN] {
         assert!(invert(&parameter, Bound::General, target).is_err(), "target {target}");
     }
-    // 60σ of the total √3 is about 103.9; Φ(-103.9 ...) makes the top of the bracket 1 - 1e-2000,
-    // so a target just below 1 is reached, while a truncated n-free bound is reached exactly
-    let reach = invert(&parameter, Bound::General, 1.0 - 1e-15);
-    assert!(reach.is_ok());
+    // 1 - Y down to 1e-10 is resolved; just past it the target is refused
+    assert!(invert(&parameter, Bound::General, 1.0 - 1e-9).is_ok());
+    let error = invert(&parameter, Bound::General, 1.0 - 1e-11).unwrap_err().to_string();
+    assert!(error.contains("resolution"), "{error}");
     // A bound that tops out below the target: the n-free bound with k_t past the bracket's top
     let far = Parameter { random: RandomPart::Truncated(200.0), n: Some(1e6), ..parameter };
     let error = invert(&far, Bound::FreeGeneral, 0.5).unwrap_err().to_string();
@@ -296,4 +296,18 @@ fn setting_needs_n_or_a_truncation() {
     let result = setting(&variation, stage).unwrap();
     assert_eq!(result.bound, Bound::General);
     assert!(result.k > 0.0);
+    // With a truncation the n-free bound sets τ, whether or not n is given
+    let (variation, stage) = timing(&SECTION_6.replace("target = 0.90", "target = 0.90\nn = 1e3"));
+    let truncated = setting(&variation, stage).unwrap();
+    assert_eq!(truncated.bound, Bound::FreeGeneral);
+    assert!(close(truncated.k, 2.0068, 1e-3));
+}
+
+#[test]
+fn quadrature_results_must_be_probabilities() {
+    assert_eq!(probability(1.0 + 1e-10).unwrap(), 1.0);
+    assert_eq!(probability(-1e-10).unwrap(), 0.0);
+    assert!(probability(1.0 + 2e-9).is_err());
+    assert!(probability(-2e-9).is_err());
+    assert!(probability(f64::NAN).is_err());
 }

@@ -115,6 +115,8 @@ at = [1.0, 2.0, 3.0]
     assert!(error_of(&text.replace("seed = 3", "seed = 3\nloadings = \"spatial\"")).contains("monte_carlo.grid"));
     assert!(error_of(&text.replace("seed = 3", "seed = 3\nloadings = \"ring\"")).contains("monte_carlo.loadings"));
     assert!(error_of(&text.replace("at = [1.0, 2.0, 3.0]", "at = []")).contains("curve[0].at"));
+    let without_curve = &text[..text.find("[[curve]]").unwrap()];
+    assert!(error_of(without_curve).contains("judges no [[curve]]"));
 }
 
 // COMMAND

@@ -155,13 +155,15 @@ fn sites_meet_both_ends_of_each_spread() {
     let sites = sites(&parameter, &monte_carlo).unwrap();
     let norm = |site: &Site| site.loading.iter().map(|a| a * a).sum::<f64>().sqrt();
     assert!((norm(&sites[0]) - 0.6).abs() < 1e-12 && (norm(&sites[4]) - 1.0).abs() < 1e-12);
-    assert!((sites[0].wdr - 1.2).abs() < 1e-12 && (sites[4].wdr - 0.7).abs() < 1e-12);
+    assert!((sites[0].wdr - 0.7).abs() < 1e-12 && (sites[4].wdr - 1.2).abs() < 1e-12);
     assert!(sites.iter().all(|site| site.devices == 2000.0));
 
     let single = MonteCarlo { sites: 1, ..monte_carlo.clone() };
     assert!(super_sites_error(&parameter, &single).contains("at least 2 sites"));
-    let crowded = MonteCarlo { sites: 20_000, ..monte_carlo };
+    let crowded = MonteCarlo { sites: 20_000, ..monte_carlo.clone() };
     assert!(super_sites_error(&parameter, &crowded).contains("fewer than one device"));
+    let uneven = MonteCarlo { sites: 3, ..monte_carlo };
+    assert!(super_sites_error(&parameter, &uneven).contains("whole devices"));
 }
 
 fn super_sites_error(parameter: &Parameter, monte_carlo: &MonteCarlo) -> String {

@@ -129,6 +129,18 @@ impl Bound {
 
 /// Y(x) ≥ E[Y_wd(x - σ_dd Z)], (12), with the within-die bound of the given form.
 pub fn parametric_yield(parameter: &Parameter, bound: Bound, x: f64) -> Result<f64> {
+    probability(unchecked_yield(parameter, bound, x)?)
+}
+
+/// A quadrature result may stray from [0, 1] by its rounding; more than 1e-9 is an error.
+pub fn probability(value: f64) -> Result<f64> {
+    if !(-1e-9..=1.0 + 1e-9).contains(&value) {
+        anyhow::bail!("a yield integral came to {value}, outside [0, 1]");
+    }
+    Ok(value.clamp(0.0, 1.0))
+}
+
+fn unchecked_yield(parameter: &Parameter, bound: Bound, x: f64) -> Result<f64> {
     let chi = ChiSquare::new(parameter.p)?;
     let within = |a: f64| -> Result<f64> {
         match bound {
@@ -260,20 +272,21 @@ pub fn within_die_free_general(parameter: &Parameter, chi: &ChiSquare, a: f64) -
 pub fn equal_p1(x: f64, n: f64, random: RandomPart) -> Result<f64> {
     let root = std::f64::consts::SQRT_2;
     let breaks: Vec<f64> = random.kinks().iter().map(|y| (x - y) / root).collect();
-    expectation(|z| Ok(random.cdf_power(x - root * z, n)), &breaks)
+    probability(expectation(|z| Ok(random.cdf_power(x - root * z, n)), &breaks)?)
 }
 
 /// (36): Y(x) ≥ E[Φⁿ(x/σ - Z - Q)], Q² ~ χ²_p.
 pub fn equal_general(x: f64, n: f64, p: u32, random: RandomPart) -> Result<f64> {
     let chi = ChiSquare::new(p)?;
-    expectation(
+    let value = expectation(
         |z| {
             let breaks = with_bulk(&CHI_BULK, random.kinks().iter().map(|y| x - z - y));
             let term = |root: f64| random.cdf_power(x - z - root, n) * chi.root_density(root);
             integrate_over(term, 0.0, f64::INFINITY, &breaks, INNER_TOLERANCE)
         },
         &[],
-    )
+    )?;
+    probability(value)
 }
 
 /// (37): Y(x) ≥ E[Φ(x/σ - k_t - Z)].
@@ -297,11 +310,11 @@ pub fn timing_free_general(tau: f64, k_t: f64, m: u32, p: u32) -> Result<f64> {
 }
 
 fn free_p1(c: f64) -> Result<f64> {
-    expectation(|z| Ok(phi(c - z)), &[])
+    probability(expectation(|z| Ok(phi(c - z)), &[])?)
 }
 
 fn free_general(c: f64, p: u32) -> Result<f64> {
     let chi = ChiSquare::new(p)?;
     let term = |z: f64| chi.distribution((c - z).powi(2)) * density(z);
-    integrate_over(term, f64::NEG_INFINITY, c, &NORMAL_BULK, INNER_TOLERANCE)
+    probability(integrate_over(term, f64::NEG_INFINITY, c, &NORMAL_BULK, INNER_TOLERANCE)?)
 }

@@ -214,6 +214,9 @@ pub fn parse(text: &str) -> Result<Input> {
     if !curves.is_empty() && monte_carlo.is_none() {
         bail!("[[curve]] needs [monte_carlo]");
     }
+    if monte_carlo.is_some() && curves.is_empty() {
+        bail!("[monte_carlo] judges no [[curve]]");
+    }
     if let Model::Parametric(case) = &model {
         for (index, curve) in curves.iter().enumerate() {
             if !Bound::applicable(&case.parameter).contains(&curve.bound) {

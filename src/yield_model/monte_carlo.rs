@@ -19,8 +19,9 @@ pub struct Site {
     pub devices: f64,
 }
 
-/// G sites with Σ_j a²_gj = σ²_wds(g). Where a spread is unequal, σ_wds rises and σ_wdr falls
-/// evenly from the first site to the last, so each end of each spread is met.
+/// G sites with Σ_j a²_gj = σ²_wds(g). Where a spread is unequal, σ_wds and σ_wdr rise together
+/// evenly from the first site to the last, so each end of each spread is met and the last site
+/// holds both largest parts, the die that comes nearest the bound.
 pub fn sites(parameter: &Parameter, monte_carlo: &MonteCarlo) -> Result<Vec<Site>> {
     let count = monte_carlo.sites;
     let n = match parameter.n {
@@ -30,6 +31,9 @@ pub fn sites(parameter: &Parameter, monte_carlo: &MonteCarlo) -> Result<Vec<Site
     let devices = n / count as f64;
     if devices < 1.0 {
         bail!("n = {n} gives fewer than one device for each of {count} sites");
+    }
+    if devices.fract() != 0.0 {
+        bail!("n = {n} does not share into whole devices over {count} sites");
     }
     let triplet = parameter.triplet;
     let unequal = triplet.wds.least != triplet.wds.greatest || triplet.wdr.least != triplet.wdr.greatest;
@@ -50,7 +54,7 @@ pub fn sites(parameter: &Parameter, monte_carlo: &MonteCarlo) -> Result<Vec<Site
         .enumerate()
         .map(|(g, direction)| {
             let wds = triplet.wds.least + (triplet.wds.greatest - triplet.wds.least) * share(g);
-            let wdr = triplet.wdr.greatest - (triplet.wdr.greatest - triplet.wdr.least) * share(g);
+            let wdr = triplet.wdr.least + (triplet.wdr.greatest - triplet.wdr.least) * share(g);
             Site { loading: direction.iter().map(|a| a * wds).collect(), wdr, devices }
         })
         .collect())

@@ -24,7 +24,7 @@ pub struct Name {
 
 pub const NAMES: [Name; 2] = [
     Name { ours: "k", paper: "δ", meaning: "device setting, ΔL = k σ_L and ΔVt = k σ_V" },
-    Name { ours: "k_t", paper: "k", meaning: "truncation of the random part at ±k_t σ_wdr" },
+    Name { ours: "k_t", paper: "k", meaning: "truncation of the random part at ±k_t σ_wdr, of the path in a timing input" },
 ];
 
 /// Each expression's value at one point, by the paper's equation numbers.

@@ -9,6 +9,7 @@ const BRACKET_LOW: f64 = -10.0; // in units of the path's total σ
 const BRACKET_HIGH: f64 = 60.0;
 const BISECTION_TOLERANCE: f64 = 1e-9;
 const BISECTION_STEPS: usize = 100;
+const TARGET_FLOOR: f64 = 1e-10; // smallest 1 - Y that the bounds resolve
 
 // STAGE AND PATH TRIPLETS
 
@@ -48,14 +49,15 @@ pub fn path_parameter(variation: &Variation, stage: Stage) -> Parameter {
     }
 }
 
-/// The bound that sets τ: the form in Φⁿ (Φ_t with a truncation) where n is given, which is
-/// never below the n-free form, otherwise the n-free form; the p = 1 forms at p = 1.
+/// The bound that sets τ: with a truncation the n-free form, which is the limit of the form in
+/// Φ_tⁿ as n grows, so that an undercounted n cannot lower the setting; without one the form in
+/// Φⁿ. The p = 1 forms at p = 1.
 pub fn setting_bound(parameter: &Parameter) -> Bound {
-    match (parameter.n.is_some(), parameter.p == 1) {
-        (true, true) => Bound::P1,
-        (true, false) => Bound::General,
-        (false, true) => Bound::FreeP1,
-        (false, false) => Bound::FreeGeneral,
+    match (matches!(parameter.random, RandomPart::Truncated(_)), parameter.p == 1) {
+        (false, true) => Bound::P1,
+        (false, false) => Bound::General,
+        (true, true) => Bound::FreeP1,
+        (true, false) => Bound::FreeGeneral,
     }
 }
 
@@ -70,19 +72,20 @@ pub fn invert(parameter: &Parameter, bound: Bound, target: f64) -> Result<f64> {
     let sigma = parameter.triplet.total();
     let (mut low, mut high) = (BRACKET_LOW * sigma, BRACKET_HIGH * sigma);
 
+    if 1.0 - target < TARGET_FLOOR {
+        bail!("target yield {target:e} leaves less than {TARGET_FLOOR:e} to fail, below the quadrature's resolution");
+    }
     let top = parametric_yield(parameter, bound, high)?;
     if top < target {
         bail!(
-            "target yield {target} is above the reach of {}: Y = {top:.12} at the bracket's top, {BRACKET_HIGH}σ",
-            bound.key()
+            "target yield {target} is above the reach of {}: 1 - Y = {:.3e} at the bracket's top, {BRACKET_HIGH}σ",
+            bound.key(),
+            1.0 - top
         );
     }
     let bottom = parametric_yield(parameter, bound, low)?;
     if bottom > target {
-        bail!(
-            "target yield {target} is below {}: Y = {bottom:.12} at the bracket's bottom, {BRACKET_LOW}σ",
-            bound.key()
-        );
+        bail!("target yield {target:e} is below {}: Y = {bottom:.3e} at the bracket's bottom, {BRACKET_LOW}σ", bound.key());
     }
 
     for _ in 0..BISECTION_STEPS {

@@ -1,5 +1,5 @@
-# p = 1 with unequal spreads (18), (19): σ_wds from 0.6 to 1.0 and σ_wdr from 1.2 to 0.7 over
-# 10 sites. Thresholds where the bound is about 0.1, 0.5 and 0.9, fixed before the run.
+# p = 1 with unequal spreads (18), (19): σ_wds from 0.6 to 1.0 and σ_wdr from 0.7 to 1.2, rising
+# together over 10 sites. Thresholds where the bound is about 0.1, 0.5 and 0.9, fixed before the run.
 [parameter]
 sigma_dd = 1.0
 sigma_wds = [0.6, 1.0]

@@ -38,9 +38,16 @@ With equal variances `eq18_19` equals `eq21_22`, `eq33_34` equals `eq36` and the
 
 A stage's delay deviation is D = αΔL + βΔVt (42). Each part of the stage triplet is σ²_D = α²σ²_L + β²σ²_V (Section 5.1), taken at the same end of each spread. A path of m stages (Section 5.2) has σ_dd and σ_wds m times the stage's and σ_wdr √m times. The timing yield (47) is the parametric yield of the path delay with n critical paths, and k_t truncates the path's random part at ±k_t σ_wdr of the path, as in the paper's Section 6.
 
-τ comes from the bound in Φⁿ (`eq18_19` at p = 1, `eq33_34` otherwise, with Φ_t where k_t is given) when the input gives n. That bound is never below the n-free one. Without n, τ comes from the n-free bound, which needs k_t. τ is found by bisection on [-10σ, 60σ] of the path's total σ, to 10⁻⁹σ (48). A target that the bound does not reach at the top of the bracket, or that it exceeds at the bottom, is an error.
+τ comes from the n-free bound (`eq37_triplet` at p = 1, `eq38_triplet` otherwise) when the input gives k_t, and from the bound in Φⁿ (`eq18_19` at p = 1, `eq33_34` otherwise) when it does not, in which case n is required. With a truncation, the form in Φ_tⁿ falls towards the n-free bound as n grows, so the n-free bound gives the largest τ of any n and an undercounted n cannot lower the setting. The form in Φ_tⁿ is still printed at the input's points where n is given. τ is found by bisection on [-10σ, 60σ] of the path's total σ, to 10⁻⁹σ (48). A target that the bound does not reach at the top of the bracket, or that it exceeds at the bottom, is an error, and so is a target with 1 - Y below 10⁻¹⁰, which is finer than the quadrature resolves.
 
-The setting (51) is k = τ / (m (|α| σ_L + |β| σ_V)), where σ_L and σ_V are the largest total σ of ΔL and ΔVt, √(σ²_dd + σ̄²_wds + σ̄²_wdr). Every device is then simulated at ΔL = k σ_L and ΔVt = k σ_V.
+The setting (51) is k = τ / (m (|α| σ_L + |β| σ_V)), where σ_L and σ_V are the largest total σ of ΔL and ΔVt, √(σ²_dd + σ̄²_wds + σ̄²_wdr). Every device is then simulated at ΔL = k σ_L and ΔVt = k σ_V, and α ΔL + β ΔVt = τ/m whichever σ is used to form k. The characterisation therefore reads the absolute ΔL and ΔVt, never k alone.
+
+Two inputs need care:
+
+- `path.p` is the order of the delay's systematic part. When the systematic parts of ΔL and ΔVt come from independent factors, it is the sum of their orders, because the delay combines both.
+- `path.k_t` truncates the path's random part at ±k_t σ_wdr of the path, as the paper's Section 6 does. Truncating each stage's random part at k_t bounds the path's at √m k_t of the path's σ_wdr, so such an input gives √m k_t.
+
+The p = 1 forms take the systematic part as σ_wds(i) Z₁ with σ_wds(i) ≥ 0 for every instance, the paper's special case. Loadings of both signs need the general forms, which hold at p = 1 too.
 
 Where the input splits σ_L and σ_V equally over the three parts, the paper's Section 6 forms are printed beside `eq38_triplet`, with σ = m σ_D / √3, the path's σ_dd:
 
@@ -62,10 +69,10 @@ The Monte Carlo draws the same parameter model, die by die, in parallel. Die i u
 | `sphere` | at p = 1 every site loads +σ_wds. For p ≥ 2 the G directions are a Kronecker sequence in the unit cube taken through Φ⁻¹ and normalised, which spreads them over the sphere, so the Cauchy step of (26) is nearly tight |
 | `spatial` | a grid × grid die of unit side with correlation exp(-d/λ); the p leading principal components from nalgebra, each site's row scaled to σ_wds(g). For studies, not gates |
 
-Where a spread is unequal, σ_wds rises and σ_wdr falls evenly from the first site to the last.
+Where a spread is unequal, σ_wds and σ_wdr rise together evenly from the first site to the last. n must share into whole devices over the sites.
 
 The pass rule judges each curve at three thresholds written in the case file before the run, where the bound is about 0.1, 0.5 and 0.9. The bound may exceed the sampled yield by at most three binomial σ, with σ = √(Y(1 - Y)/N) from the bound. Where fewer than 10 dies are expected to fail, the exact binomial tail P{failures ≥ seen} must be at least Φ(-3).
 
 ## Input
 
-`kalvt yield --input FILE [--json OUT]` reads one TOML file. A timing input has `[length]` (nm) and `[threshold]` (mV), each with `sigma_dd`, `sigma_wds` and `sigma_wdr`, `[path]` with `p`, `m`, `n` (critical paths, optional with `k_t`), `k_t`, `target` and `points` (τ in ps to print), and `[stage]` with `alpha` (ps/nm) and `beta` (ps/mV). A parametric input, used by the test cases, has `[parameter]` with the three σ, `p`, `n`, `k_t` and `points`, and may add `[monte_carlo]` (`dies`, `sites`, `seed`, `loadings`, and `grid` and `correlation_length` for spatial loadings) and `[[curve]]` entries (`bound`, `at`). An unknown, missing, negative or garbled value is an error that names its key.
+`kalvt yield --input FILE [--json OUT]` reads one TOML file. A timing input has `[length]` (nm) and `[threshold]` (mV), each with `sigma_dd`, `sigma_wds` and `sigma_wdr`, `[path]` with `p`, `m`, `n` (critical paths, optional with `k_t`), `k_t`, `target` and `points` (τ in ps to print), and `[stage]` with `alpha` (ps/nm) and `beta` (ps/mV). A parametric input, used by the test cases, has `[parameter]` with the three σ, `p`, `n`, `k_t` and `points`, and may add `[monte_carlo]` (`dies`, `sites`, `seed`, `loadings`, and `grid` and `correlation_length` for spatial loadings) with at least one `[[curve]]` entry (`bound`, `at`). An unknown, missing, negative or garbled value is an error that names its key.

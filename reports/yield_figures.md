@@ -259,15 +259,15 @@ Each case in `tests/cases/yield/` with a `[monte_carlo]` table, run by `cargo te
 | equal_n1e6_kt3 | eq37_triplet | 1.19 | 0.1003 | 0.1037 | -1.63 | yes |
 | equal_n1e6_kt3 | eq37_triplet | 3.00 | 0.5000 | 0.4984 | 0.45 | yes |
 | equal_n1e6_kt3 | eq37_triplet | 4.81 | 0.8997 | 0.8982 | 0.71 | yes |
-| p1_unequal | eq18_19 | 3.10 | 0.1006 | 0.2071 | -50.07 | yes |
-| p1_unequal | eq18_19 | 4.75 | 0.5013 | 0.6906 | -53.57 | yes |
-| p1_unequal | eq18_19 | 6.52 | 0.9003 | 0.9708 | -33.31 | yes |
+| p1_unequal | eq18_19 | 3.10 | 0.1006 | 0.2372 | -64.25 | yes |
+| p1_unequal | eq18_19 | 4.75 | 0.5013 | 0.6678 | -47.10 | yes |
+| p1_unequal | eq18_19 | 6.52 | 0.9003 | 0.9503 | -23.62 | yes |
 | p4_n1e6 | eq33_34 | 5.17 | 0.1000 | 0.2411 | -66.50 | yes |
 | p4_n1e6 | eq33_34 | 6.73 | 0.5010 | 0.7366 | -66.63 | yes |
 | p4_n1e6 | eq33_34 | 8.34 | 0.9005 | 0.9735 | -34.50 | yes |
-| p4_unequal | eq33_34 | 4.89 | 0.0994 | 0.6055 | -239.12 | yes |
-| p4_unequal | eq33_34 | 6.48 | 0.4988 | 0.9520 | -128.20 | yes |
-| p4_unequal | eq33_34 | 8.13 | 0.8996 | 0.9989 | -46.74 | yes |
+| p4_unequal | eq33_34 | 4.89 | 0.0994 | 0.4914 | -185.22 | yes |
+| p4_unequal | eq33_34 | 6.48 | 0.4988 | 0.9054 | -115.02 | yes |
+| p4_unequal | eq33_34 | 8.13 | 0.8996 | 0.9956 | -45.19 | yes |
 
 ## The pass rule on an exact bound
 

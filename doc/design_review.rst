@@ -134,3 +134,37 @@ A helper checked the eight changes below, which the first build made to the plan
    * - Latch and flip-flop pass rules
      - No failing case over the four slew corners of both latch D edges. Setup plus hold was positive in every case.
      - Kept.
+
+Review of the yield engine's choices
+------------------------------------
+
+A helper checked the choices below, which the yield engine made where the plan is silent. It read the engine's specification, the plan, the plan's review, the paper and ``doc/yield_model.md``, and not the code, and ran ``kalvt yield`` on inputs of its own with numpy scripts of its own beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Choice
+     - Finding
+     - Outcome
+   * - (37) and (38) for a general triplet
+     - Holds. A die with σ̄_wds and σ̄_wdr on one device fits the spreads, so the form is the large-n worst case. On σ_wds 0.6 to 1.0, σ_wdr 0.7 to 1.2, k_t = 3 and n = 1e4 it stayed below both the form in Φ_tⁿ and the sample at x = 2, 4.5 and 6.
+     - Kept. The p = 1 forms assume loadings of one sign, which the note now says.
+   * - τ from the form in Φ_tⁿ when n is given with k_t
+     - Sound but of little use, and an undercounted n lowers the setting. On the Section 6 inputs k rose from 1.812 at n = 10 to 2.0068 at n = 1e12, which equals the n-free value.
+     - Changed. With k_t the n-free bound sets τ; the form in Φ_tⁿ is printed beside it.
+   * - σ_L and σ_V as the largest total σ in (51)
+     - Holds for the setting, because α ΔL + β ΔVt = τ/m whatever σ forms k (12.7649 ps on an unequal case). k alone, scaled by another σ, would give half the margin.
+     - Kept. The note says that the characterisation reads the absolute ΔL and ΔVt.
+   * - One p for the delay
+     - A delay whose ΔL and ΔVt parts come from two independent single factors, entered as p = 1, gave a τ at which the true yield was 0.8914 against the target 0.90. With p = 2 it was 0.9827.
+     - The note now defines ``path.p`` as the delay's order, the sum of the orders of ΔL and ΔVt when their factors are independent.
+   * - k_t on the path's random part
+     - As the paper's Section 6 and the plan have it. Read as a truncation of every stage at k_t, it is not conservative: at p = 1 and the Section 6 shape the exact yield at the computed τ was 0.892 to 0.733 for n from 1e3 to 1e9.
+     - Kept as the plan states it. The note and the report's name line say that k_t applies to the path, and that a per-stage truncation at k_t enters as √m k_t.
+   * - Inversion bracket and its errors
+     - Holds: targets 0, 1, -0.1, 1.5 and NaN are refused by key, and no target is clamped. A target of 1 - 1.1e-16 at n = 1e12 failed with a message that blamed the bracket, while the cause was the quadrature's resolution. Yields of 1 + 2e-16 were printed.
+     - Changed. Targets with 1 - Y below 1e-10 are refused with that reason, errors print 1 - Y in scientific notation, and a quadrature result more than 1e-9 outside [0, 1] is an error while smaller strays are rounded into it.
+   * - Monte Carlo cases and pass rule
+     - The rule holds and the χ² fault is caught. A ``[monte_carlo]`` table with no curve printed a pass. The unequal cases paired the largest σ_wds with the smallest σ_wdr, far from the bound. n = 1500 over 1000 sites was accepted. No shipped case reaches the exact binomial tail, which is reached only with fewer than 10 expected failures.
+     - Changed. A ``[monte_carlo]`` table needs a curve, σ_wds and σ_wdr rise together over the sites, and n must share into whole devices. The exact-tail branch is tested in ``rule_uses_the_exact_tail_below_ten_expected_failures``; no case file reaches it.

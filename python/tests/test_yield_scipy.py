@@ -147,7 +147,7 @@ def die_cuts(x, triplet, n, k_t):
 
 def eq18_19(x, triplet, n, k_t=None):
     return normal_expect(lambda z: within_die_18_19(x - triplet.dd * z, triplet, n, k_t),
-                         die_cuts(x, triplet, n, k_t), epsabs=1e-11)
+                         die_cuts(x, triplet, n, k_t))
 
 
 def within_die_33_34(a, triplet, n, p, k_t):
@@ -169,7 +169,7 @@ def within_die_33_34(a, triplet, n, p, k_t):
 
 def eq33_34(x, triplet, n, p, k_t=None):
     return normal_expect(lambda z: within_die_33_34(x - triplet.dd * z, triplet, n, p, k_t),
-                         die_cuts(x, triplet, n, k_t), epsabs=1e-11)
+                         die_cuts(x, triplet, n, k_t))
 
 
 def eq37_triplet(x, triplet, k_t):
@@ -211,7 +211,7 @@ def eq21_22(b, n, k_t=None):
             # an inner limit has a kink in w_v where it reaches 1/2
             kinks = [float(special.ndtr(sign_v * (b - level))) for level in edges]
             for v_lo, v_hi in pieces(0.0, 0.5, outer + kinks):
-                # the integrand lies in [0, 1], so a strip this thin cannot reach the tolerance
+                # the integrand lies in [0, 1], so a strip this thin adds less than 1e-15
                 if 0.5 * (v_hi - v_lo) < 1e-15:
                     continue
                 for u_lo, u_hi in zip(inner[:-1], inner[1:]):
@@ -230,7 +230,7 @@ def eq36(b, n, p, k_t=None):
     def inner(c):
         return normal_expect(lambda z: cdf_power(c - z, n, k_t), [c - level for level in levels(n, k_t)])
     cuts = [max(b - level, 0.0) ** 2 for level in levels(n, k_t)]
-    return chi2_expect(lambda q: inner(b - math.sqrt(q)), p, cuts, epsabs=1e-11)
+    return chi2_expect(lambda q: inner(b - math.sqrt(q)), p, cuts)
 
 
 def eq37(b, k_t):
@@ -351,7 +351,8 @@ PARAMETRIC = [
     Parametric("equal_n1e6", **EQUAL, p=1, n=1e6, k_t=None, points=(2.9, 5.5, 7.3, 9.1, 11.7), keys=ALL_EQUAL),
     Parametric("equal_n1e9", **EQUAL, p=1, n=1e9, k_t=None, points=(4.7, 7.3, 9.1, 10.9, 13.5), keys=ALL_EQUAL),
     Parametric("equal_n1e12", **EQUAL, p=1, n=1e12, k_t=None, points=(8.9, 10.7, 12.5), keys=ALL_EQUAL),
-    Parametric("equal_truncated_p1", **EQUAL, p=1, n=1e6, k_t=3.0, points=(0.2, 2.2, 4.2, 5.7, 7.2, 9.4),
+    # at x = -1.5 the mass of (38) lies beyond 4σ of Z_dd, where a quadrature without cuts can find nothing
+    Parametric("equal_truncated_p1", **EQUAL, p=1, n=1e6, k_t=3.0, points=(-1.5, 0.2, 2.2, 4.2, 5.7, 7.2, 9.4),
                keys=ALL_EQUAL + ("eq37", "eq37_triplet", "eq38", "eq38_triplet")),
     Parametric("equal_p2", **EQUAL, p=2, n=1e6, k_t=None, points=(5.5, 7.6, 9.1, 10.7, 13.0), keys=("eq33_34", "eq36")),
     Parametric("equal_truncated_p2", **EQUAL, p=2, n=1e6, k_t=3.0, points=(2.8, 4.9, 6.3, 7.9, 10.2),
@@ -434,15 +435,19 @@ class Timing(NamedTuple):
             return "eq52", (tau, self.section6_sigma(), self.m, self.k_t)
         return "eq53", (tau, self.section6_sigma(), self.m, self.k_t, self.p)
 
+    def equal_split(self):
+        return all(not isinstance(v, tuple) and v == sigmas[0] for sigmas in (self.length, self.threshold) for v in sigmas)
+
     def tau_job(self):
         path = self.path()
         top = 10.0 * math.sqrt(path.dd ** 2 + path.wds[1] ** 2 + path.wdr[1] ** 2)
-        if self.n is not None:
-            name, args = ("eq18_19", (path, self.n, self.k_t)) if self.p == 1 else ("eq33_34", (path, self.n, self.p, self.k_t))
-        elif self.p == 1:
-            name, args = "eq52", (self.section6_sigma(), self.m, self.k_t)
+        if self.k_t is None:
+            name, args = ("eq18_19", (path, self.n, None)) if self.p == 1 else ("eq33_34", (path, self.n, self.p, None))
+        elif self.equal_split():
+            name, args = ("eq52", (self.section6_sigma(), self.m, self.k_t)) if self.p == 1 else \
+                ("eq53", (self.section6_sigma(), self.m, self.k_t, self.p))
         else:
-            name, args = "eq53", (self.section6_sigma(), self.m, self.k_t, self.p)
+            name, args = ("eq37_triplet", (path, self.k_t)) if self.p == 1 else ("eq38_triplet", (path, self.p, self.k_t))
         return "root", (name, args, self.target, 0.0, top)
 
     def reversed(self):
@@ -460,6 +465,8 @@ TIMING = [
            target=0.90, points=(-6.5, 0.0, 7.0, 14.0, 20.5), keys=("eq37_triplet", "eq38_triplet", "eq52", "eq53")),
     Timing("paths_given_p2", (1.5, (1.0, 0.6), (0.8, 1.1)), (10.0, (6.0, 9.0), (12.0, 7.0)), alpha=0.9, beta=0.12,
            p=2, m=8, n=1e5, k_t=None, target=0.95, points=(2.9, 22.0, 35.6, 49.4, 69.7), keys=("eq33_34",)),
+    Timing("paths_truncated_p2", (1.5, (1.0, 0.6), (0.8, 1.1)), (10.0, (6.0, 9.0), (12.0, 7.0)), alpha=0.9, beta=0.12,
+           p=2, m=8, n=1e5, k_t=3.0, target=0.95, points=(-3.9, 15.2, 28.8, 42.5, 62.8), keys=("eq33_34", "eq38_triplet")),
 ]
 TIMING_BY_NAME = {case.name: case for case in TIMING}
 
@@ -489,7 +496,7 @@ def references():
     # every reference runs at once in its own process, so the suite takes as long as the slowest few
     jobs = all_jobs()
     context = multiprocessing.get_context("fork")
-    with ProcessPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1), mp_context=context) as pool:
+    with ProcessPoolExecutor(max_workers=min(len(jobs), len(os.sched_getaffinity(0))), mp_context=context) as pool:
         yield {job: pool.submit(evaluate, job) for job in jobs}
 
 

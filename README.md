@@ -32,7 +32,7 @@ python3 -m venv .venv
 make test PYTHON=.venv/bin/python
 ```
 
-`make test` runs the Rust tests and then the pytest suite in `python/tests/`, which recomputes the yield bounds with scipy and compares them with `kalvt yield --json`.
+`make test` runs the Rust tests and then the pytest suite in `python/tests/`. The suite recomputes every value that `kalvt yield --json` prints, the bounds (18) to (53), τ and the setting k, from the formulas in `doc/yield_model.md` with scipy's quadrature, and compares them to 1e-6 absolute. It runs the binary that the environment variable `KALVT` names (`make test` sets it), fails when that binary is missing, evaluates the scipy side in one forked process per core (Linux only), and ends with a table of the points compared and the largest difference for each expression.
 
 The netlists that were characterised are written to `build/netlists/CORNER/CELL.sp` and the libraries to `build/lib/`, for example `build/lib/kalvt_sg13g2_seq_nominal_1p20V_25C.lib`. `make ci-library` builds the smaller CI scope from `configs/ci.toml`.
 

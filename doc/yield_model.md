@@ -40,7 +40,7 @@ A stage's delay deviation is D = αΔL + βΔVt (42). Each part of the stage tri
 
 τ comes from the n-free bound (`eq37_triplet` at p = 1, `eq38_triplet` otherwise) when the input gives k_t, and from the bound in Φⁿ (`eq18_19` at p = 1, `eq33_34` otherwise) when it does not, in which case n is required. With a truncation, the form in Φ_tⁿ falls towards the n-free bound as n grows, so the n-free bound gives the largest τ of any n and an undercounted n cannot lower the setting. The form in Φ_tⁿ is still printed at the input's points where n is given. τ is found by bisection on [-10σ, 60σ] of the path's total σ, to 10⁻⁹σ (48). A target that the bound does not reach at the top of the bracket, or that it exceeds at the bottom, is an error, and so is a target with 1 - Y below 10⁻¹⁰, which is finer than the quadrature resolves.
 
-The setting (51) is k = τ / (m (|α| σ_L + |β| σ_V)), where σ_L and σ_V are the largest total σ of ΔL and ΔVt, √(σ²_dd + σ̄²_wds + σ̄²_wdr). Every device is then simulated at ΔL = k σ_L and ΔVt = k σ_V, and α ΔL + β ΔVt = τ/m whichever σ is used to form k. The characterisation therefore reads the absolute ΔL and ΔVt, never k alone.
+The setting (51) is k = τ / (m (|α| σ_L + |β| σ_V)), where σ_L and σ_V are the largest total σ of ΔL and ΔVt, √(σ²_dd + σ̄²_wds + σ̄²_wdr). Every device is then simulated at ΔL = k σ_L and ΔVt = k σ_V, and |α| ΔL + |β| ΔVt = τ/m whichever σ is used to form k. The characterisation therefore reads the absolute ΔL and ΔVt, never k alone.
 
 Two inputs need care:
 

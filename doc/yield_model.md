@@ -76,3 +76,16 @@ The pass rule judges each curve at three thresholds written in the case file bef
 ## Input
 
 `kalvt yield --input FILE [--json OUT]` reads one TOML file. A timing input has `[length]` (nm) and `[threshold]` (mV), each with `sigma_dd`, `sigma_wds` and `sigma_wdr`, `[path]` with `p`, `m`, `n` (critical paths, optional with `k_t`), `k_t`, `target` and `points` (τ in ps to print), and `[stage]` with `alpha` (ps/nm) and `beta` (ps/mV). A parametric input, used by the test cases, has `[parameter]` with the three σ, `p`, `n`, `k_t` and `points`, and may add `[monte_carlo]` (`dies`, `sites`, `seed`, `loadings`, and `grid` and `correlation_length` for spatial loadings) with at least one `[[curve]]` entry (`bound`, `at`). An unknown, missing, negative or garbled value is an error that names its key.
+
+## Cost
+
+`cargo bench --bench yield` times one bound at n = 10⁹ and 20 000 Monte Carlo dies at p = 4 with G = 1000, each as the median of five runs. At commit bef6aec, pinned to two cores (`taskset -c 2,3`), it gave:
+
+| work | time |
+|---|---|
+| one bound, `eq18_19`, p = 1 | 19.1 ms |
+| one bound, `eq33_34`, p = 4 | 26.0 ms |
+| one bound, `eq33_34`, p = 4, k_t = 3 | 42.8 ms |
+| 20 000 dies, p = 4, G = 1000 | 1.05 s |
+
+An inversion for τ takes about 40 bounds.

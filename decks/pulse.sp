@@ -37,7 +37,7 @@ while side < 3
     let t3 = t4 - ramp
     alter @v{{ run.moving }}[pwl] = [ {{ run.prefix }} $&t1 {{ run.from }} $&t2 {{ run.to }} $&t3 {{ run.to }} $&t4 {{ run.from }} ]
   else
-    {#- a pulse shorter than its ramp peaks below the far rail #}
+    {#- at the floor the pulse is a triangle whose peak touches the far rail #}
     let t2 = t1 + (ramp + mid) / 2
     let peak = {{ run.from }} + ({{ run.to }} - {{ run.from }}) * (ramp + mid) / (2 * ramp)
     alter @v{{ run.moving }}[pwl] = [ {{ run.prefix }} $&t1 {{ run.from }} $&t2 $&peak $&t4 {{ run.from }} ]
@@ -81,10 +81,12 @@ while side < 3
     let side = 1
   else
     if side = 1
-      if ok = 1
-        echo KALVT bracket setting {{ setting_index }} run {{ run.index }} vdd $vs th $th end 0 offset $&lo
-      end
+      {#- the floor is a pulse that just reaches the far rail; where it passes, it is the width #}
       let side = 2
+      if ok = 1
+        let hi = lo
+        let side = 3
+      end
     else
       if ok = 1
         let hi = mid

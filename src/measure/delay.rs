@@ -114,9 +114,14 @@ pub fn measure(
         .with_context(|| format!("delay session {}", folder.display()))
 }
 
-// Side states: every level of the inputs that the arc does not fix.
+// Side states: every level of the inputs that the arc does not fix. For the open latch, the
+// data level before the edge: each edge starts from its own operating point.
 fn side_states(roles: &Roles, arc: &Arc) -> Vec<Levels> {
     match arc.kind {
+        ArcKind::Combinational => [false, true]
+            .into_iter()
+            .map(|data| Levels::from([(roles.data.clone(), data)]))
+            .collect(),
         ArcKind::Clear => {
             let mut states = Vec::new();
             for clock in [false, true] {
@@ -149,7 +154,7 @@ fn build_run(
     let ramp = bench::ramp_of(slew, point.slew_share);
     let window = bench::window_of(ramp, load);
     let related = arc.related.clone();
-    let mut edges = Vec::new(); // (start, pin, rises, outputs rise when stored value rises)
+    let mut edges = Vec::new(); // (start, related input rises, value stored after the edge)
 
     let (mut waves, mut time) = match arc.kind {
         ArcKind::Edge => {
@@ -162,10 +167,14 @@ fn build_run(
             prepare(roles, vdd, false, &levels)?
         }
         ArcKind::Combinational => {
-            let mut levels = Levels::new();
+            // The inner nodes of the input and keeper stacks (net4, net7, net8 and net9 in
+            // sg13g2_dlhq_1) keep only leakage paths once the data edge has passed, and settle
+            // over microseconds. An edge that follows another by a few ns reads up to 2 ps fast,
+            // so each edge starts from the operating point of its own data level.
+            let mut levels = state.clone();
             levels.insert(roles.clock.clone(), true);
-            levels.insert(roles.data.clone(), false);
-            prepare(roles, vdd, false, &levels)?
+            let data = levels.get(&roles.data).copied().context("an open-latch run needs its data level")?;
+            prepare(roles, vdd, data, &levels)?
         }
         ArcKind::Clear => {
             let mut levels = state.clone();
@@ -196,13 +205,10 @@ fn build_run(
             time += ramp + window;
         }
         ArcKind::Combinational => {
+            let rises = !state.get(&roles.data).copied().unwrap_or(false);
             time += LEAD;
-            let data = wave(&mut waves, &roles.data);
-            data.ramp(time, ramp, vdd)?;
-            edges.push((time, true, true));
-            time += ramp + window;
-            data.ramp(time, ramp, 0.0)?;
-            edges.push((time, false, false));
+            wave(&mut waves, &roles.data).ramp(time, ramp, if rises { vdd } else { 0.0 })?;
+            edges.push((time, rises, rises));
             time += ramp + window;
         }
         ArcKind::Clear => {

@@ -137,7 +137,7 @@ fn run_context(cell: &CellRun, plan: &Plan, check: &Check, slew: f64, index: usi
         loads: bench::load_contexts(roles, load),
         ramp,
         anchor,
-        bracket: [0.0, widest],
+        bracket: [ramp, widest],
         moving: node(&check.pin),
         prefix: moving.pwl(),
         from,

@@ -8,10 +8,10 @@ Thresholds, slew derate and units come from the kit's typical Liberty header: de
 |---|---|---|
 | CLK to Q and Q_N (`rising_edge`) | D is set, then CLK rises (Q rises), CLK falls, D clears, CLK rises again (Q falls) | 7 slews by 8 loads |
 | GATE to Q (`rising_edge`) | as above with the latch enable | 7 by 8 |
-| D to Q (`combinational`) | the latch is open, D rises and then falls | 7 by 8 |
+| D to Q (`combinational`) | the latch is open with D settled at its operating point, then D moves; one transient for each edge | 7 by 8 |
 | RESET_B to Q (`clear`) and Q_N (`preset`) | a one is stored, RESET_B falls | 7 by 8, slowest of the four CLK and D side states |
 
-The delay grid is the header's 7 × 7 with one added load at 0.0122 pF, because the output transition bends between 1 fF and 23.4 fF. For the clear arc each figure (delay, transition, energy) is the largest over the side states. The maximum time step is the smaller of the input ramp and an estimate of the output's 20 % to 80 % time (10 ps plus 4 kΩ times the load), over 8, kept between 1 and 10 ps.
+The delay grid is the header's 7 × 7 with the loads of `grid.added_loads`, because the output transition bends between 1 fF and 23.4 fF. For the clear arc each figure (delay, transition, energy) is the largest over the side states. The open latch's D edges start from an operating point because the inner nodes of its input and keeper stacks (net4, net7, net8 and net9 of sg13g2_dlhq_1) keep only leakage paths once D has moved, and take microseconds to settle. After a rise, a D fall 0.3 to 30 ns later read 1.2 to 2.6 ps faster than one from the operating point (1.20 V, 25 C, 0.0186 ns, 1 fF, probe deck `decks/probes/latch_settle.sp`). `tests/latch_settled.rs` compares one grid point of each edge with a separate deck in which D has stood settled for 14 ns, within 0.5 ps. The maximum time step is the smaller of the input ramp and an estimate of the output's 20 % to 80 % time (10 ps plus 4 kΩ times the load), over 8, kept between 1 and 10 ps.
 
 ## Constraints
 
@@ -26,11 +26,15 @@ Each constraint point is a bisection on the time between the 50 % points of the 
 | latch setup (D before GATE falling) | Q follows D with a D-to-Q delay at most 10 % above the transparent one and keeps the value after GATE closes |
 | latch hold (D after GATE falling) | Q keeps its value, moving by at most 10 % of the swing |
 
-The constraint tables have 7 constrained and 5 related slews, evenly spaced in √slew between the header's 0.0186 ns and 2.5074 ns.
+The constraint tables have `grid.constrained_points` constrained and `grid.related_points` related slews, evenly spaced in √slew between the first and last values of the header's constraint template.
 
 ## Pulse width
 
-The pulse width is bisected between 0 and 1.5 ns plus 1.5 ramps, with the same relaxed and push-out rule as the constraints, measured from the edge that moves the output (the second edge for a CLK low pulse). The output must end at its new value. A pulse shorter than its ramp is a triangle that does not reach the far rail. The index has 6 slews evenly in √slew, and one more point: where the floor of the first point meets the line through the second and third, or, where that falls outside the first interval, the middle of the first interval in √slew.
+The minimum pulse width is taken at 50 % of a pulse that reaches both rails, because STA models each edge as a full transition of the table slew and cannot represent a narrower pulse. Its floor is the full ramp time of the pin's slew (the slew over the share of the swing between the slew thresholds), at which the pulse is a triangle whose peak just touches the far rail. The search first runs the widest pulse, 1.5 ns plus 1.5 ramps, which gives the relaxed delay, and then the floor. Where the floor passes, it is the table value. Otherwise the width is bisected between the floor and the widest pulse with the same push-out rule as the constraints, measured from the edge that moves the output (the second edge for a CLK low pulse). The output must end at its new value.
+
+At slow slews the floor sets the width, as in the kit's typical tables. For sg13g2_dfrbp_1 CLK high at 2.5074 ns the table gives the floor, 4.179 ns (run of `make ci-library` at 1.20 V, 25 C). In a separate transient (`decks/probes/pulse_full_rail.sp`, kit netlist) a pulse of that width reached 1.2 V and Q was captured 525.5 ps after the rising edge, as with the widest pulse. The former table value, 0.614 ns, is a pulse that peaks at 0.69 V; the flip-flop still captured it, 575.6 ps after the edge, but STA cannot represent it.
+
+The index has `grid.pulse_points` slews evenly in √slew and one more point, where the floor of the first point meets the line through the second and third. Where that crossing falls outside the first interval, the added point is the middle of the first interval in √slew.
 
 ## Capacitance, energy and leakage
 

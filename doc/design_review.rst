@@ -36,7 +36,7 @@ Each finding below came with a case that failed on the first form of the plan, a
      - On the 4 × 4 constraint grid, bilinear interpolation of the sg13g2_dfrbp_1 D setup fall constraint at 0.18 ns gives 173 ps where the curve gives about 204 ps. The pulse-width knee near 0.068 ns is 73 ps off.
      - high
      - Constraint indices get 7 to 8 points on the constrained axis and 5 to 7 on the related axis, evenly spaced in √slew, and each pulse-width index gets a point at its knee.
-     - The constraint tables carry ``grid.constrained_points`` by ``grid.related_points`` points (``configs/ci.toml``). A pulse width can be no less than the full ramp of its slew, so the curve is the functional minimum at fast slews and that floor above the knee. The added point is where the first point's width meets the floor's line through the second and third points (sg13g2_dfrbp_1 CLK high: 0.0657 ns, run of ``make ci-library`` after the pulse floor), or the middle of the first interval in square root of slew where that crossing falls outside it. The unseen-point constraint check, with a case at 0.18 ns and one at each added pulse point, comes with issue 4.
+     - The constraint tables carry ``grid.constrained_points`` by ``grid.related_points`` points (``configs/ci.toml``). A pulse width can be no less than the full ramp of its slew, so the curve is the functional minimum at fast slews and that floor above the knee. The added point is the corner where the functional width meets that floor, found by a few measurements from the crossing of the first point's width with the line through the second and third (sg13g2_dfrbp_1 CLK high: 0.0734 ns, run of ``make ci-library``), or the middle of the first interval in square root of slew where that crossing falls outside it. The unseen-point constraint check, with a case at 0.18 ns and one at each added pulse point, comes with issue 4.
    * - R6
      - Judged at every 0.1σ of a curve, the three-sigma Monte Carlo rule fails 24 to 30 % of seeds on an exact bound, and a sampled yield of 0 or 1 gives σ = 0.
      - medium

@@ -808,3 +808,58 @@ fn parse_line_bad_shape_fails() {
     assert!(error(parse_line("kalvt delay run 0")).contains("not a result line"));
     assert!(error(parse_line("KALVTX delay run 0")).contains("not a result line"));
 }
+
+// PULSE KNEE ON THE FLOOR
+
+// A functional width 0.1 + 0.3 s that meets the floor s / 0.6 at s = 0.1 / (1/0.6 - 0.3)
+fn cornered(slew: f64) -> f64 {
+    (0.1 + 0.3 * slew).max(slew / 0.6)
+}
+
+#[test]
+fn settle_knee_finds_the_corner() {
+    let corner = 0.1 / (1.0 / 0.6 - 0.3);
+    let mut calls = 0;
+    let (slew, width) = pulse::settle_knee(0.06, 0.6, (0.0186, 0.1177), |s| {
+        calls += 1;
+        Ok(cornered(s))
+    })
+    .unwrap();
+    assert!((slew - corner).abs() < 1e-3, "knee {slew} against the corner {corner}");
+    assert_eq!(width, cornered(slew));
+    assert!(calls <= 4);
+}
+
+#[test]
+fn settle_knee_keeps_a_guess_outside_the_interval() {
+    let mut calls = 0;
+    let (slew, _) = pulse::settle_knee(0.2, 0.6, (0.0186, 0.1177), |s| {
+        calls += 1;
+        Ok(cornered(s))
+    })
+    .unwrap();
+    assert_eq!((slew, calls), (0.2, 1));
+    // a step that would leave the interval stops at the last point inside
+    let (slew, width) = pulse::settle_knee(0.05, 0.6, (0.0186, 0.06), |s| Ok(cornered(s))).unwrap();
+    assert_eq!((slew, width), (0.05, cornered(0.05)));
+}
+
+#[test]
+fn settle_knee_stops_after_four_measurements() {
+    // next slew = 0.6 (1 + 1.6 s) creeps towards 7.5 and never closes within four steps
+    let mut calls = 0;
+    pulse::settle_knee(1.0, 0.6, (0.0, 100.0), |s| {
+        calls += 1;
+        Ok(1.0 + 1.6 * s)
+    })
+    .unwrap();
+    assert_eq!(calls, 4);
+}
+
+#[test]
+fn settle_knee_refuses_bad_input_and_passes_errors_on() {
+    assert!(pulse::settle_knee(0.05, 0.0, (0.0186, 0.1177), |s| Ok(cornered(s))).is_err());
+    assert!(pulse::settle_knee(0.05, 0.6, (0.1177, 0.0186), |s| Ok(cornered(s))).is_err());
+    let error = pulse::settle_knee(0.05, 0.6, (0.0186, 0.1177), |_| anyhow::bail!("no run")).unwrap_err();
+    assert!(error.to_string().contains("no run"));
+}

@@ -13,6 +13,8 @@ use crate::spice::deck;
 use crate::spice::session::{Record, Runner, Session};
 
 const MARGIN: f64 = 0.2e-9; // s
+const KNEE_STEPS: usize = 4; // measurements that may move the knee onto the floor
+const KNEE_CLOSE: f64 = 0.5e-3; // ns of slew
 
 #[derive(Clone, Debug)]
 pub struct Check {
@@ -184,6 +186,38 @@ pub fn knee(slews: &[f64], widths: &[f64]) -> AnyResult<f64> {
     Ok((slew * 1e6).round() / 1e6)
 }
 
+/// Moves the added point onto the curve's corner, where the measured width meets the floor of
+/// full-ramp pulses, width = slew / share. From a first guess inside the first interval, each step
+/// measures the width and moves to the slew whose floor equals it; the fixed point is the corner
+/// because the functional width changes slowly with slew. It stops when the slew moves by less
+/// than KNEE_CLOSE or after KNEE_STEPS measurements, and returns the last measured point. A guess
+/// outside the open interval is kept as it is, measured once.
+pub fn settle_knee(
+    guess: f64,
+    share: f64,
+    interval: (f64, f64),
+    mut width_at: impl FnMut(f64) -> AnyResult<f64>,
+) -> AnyResult<(f64, f64)> {
+    if !(share > 0.0) || !(interval.0 < interval.1) {
+        bail!("a knee needs a positive share and a rising interval");
+    }
+    let inside = |slew: f64| slew > interval.0 && slew < interval.1;
+    let mut slew = guess;
+    let mut width = width_at(slew)?;
+    if !inside(slew) {
+        return Ok((slew, width));
+    }
+    for _ in 1..KNEE_STEPS {
+        let next = ((share * width) * 1e6).round() / 1e6;
+        if (next - slew).abs() < KNEE_CLOSE || !inside(next) {
+            break;
+        }
+        slew = next;
+        width = width_at(slew)?;
+    }
+    Ok((slew, width))
+}
+
 // SESSION
 
 // Pulse widths in ns at the given slews.
@@ -221,10 +255,14 @@ pub fn measure(
     let slews = sqrt_spaced(first, last, grid.pulse_points);
     let widths = widths(runner, cell, check, &slews, folder.clone())?;
 
-    let knee = knee(&slews, &widths)?;
-    let mut knee_folder = folder.into_os_string();
-    knee_folder.push("-knee");
-    let knee_width = self::widths(runner, cell, check, &[knee], PathBuf::from(knee_folder))?[0];
+    let guess = knee(&slews, &widths)?;
+    let mut step = 0;
+    let (knee, knee_width) = settle_knee(guess, cell.point.slew_share, (slews[0], slews[1]), |slew| {
+        let mut knee_folder = folder.clone().into_os_string();
+        knee_folder.push(format!("-knee{step}"));
+        step += 1;
+        Ok(self::widths(runner, cell, check, &[slew], PathBuf::from(knee_folder))?[0])
+    })?;
 
     let mut points: Vec<(f64, f64)> = slews.into_iter().zip(widths).collect();
     points.push((knee, knee_width));

@@ -205,7 +205,7 @@ fn build_run(
             time += ramp + window;
         }
         ArcKind::Combinational => {
-            let rises = !state.get(&roles.data).copied().unwrap_or(false);
+            let rises = !state.get(&roles.data).copied().context("an open-latch run needs its data level")?;
             time += LEAD;
             wave(&mut waves, &roles.data).ramp(time, ramp, if rises { vdd } else { 0.0 })?;
             edges.push((time, rises, rises));

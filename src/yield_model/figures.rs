@@ -230,42 +230,33 @@ fn pass_rule_score(text: &mut String, folder: &Path) -> Result<()> {
         .map(|&x| parametric_yield(&case.parameter, curve.bound, x))
         .collect::<Result<Vec<_>>>()?;
 
-    let failures: Vec<Vec<bool>> = (1..=RULE_SEEDS)
-        .into_par_iter()
-        .map(|seed| {
-            let run = MonteCarlo { seed, ..monte_carlo.clone() };
-            let values = die_values(&case.parameter, &run)?;
-            curve
-                .at
-                .iter()
-                .zip(&bounds)
-                .map(|(&x, &bound)| Ok(!judge(x, bound, passing(&values, x), values.len())?.pass))
-                .collect::<Result<Vec<_>>>()
-        })
-        .collect::<Result<Vec<_>>>()?;
-    let failed_seeds = failures.iter().filter(|seed| seed.iter().any(|&failed| failed)).count();
-
-    // The same seeds judged along the whole curve, every 0.1σ from 1σ to 9σ
+    // The same seeds are also judged along the whole curve, every 0.1σ from 1σ to 9σ
     let along: Vec<f64> = (10..=90).map(|step| 0.1 * f64::from(step)).collect();
     let along_bounds = along
         .iter()
         .map(|&x| parametric_yield(&case.parameter, curve.bound, x))
         .collect::<Result<Vec<_>>>()?;
-    let failed_along = (1..=RULE_SEEDS)
+    let fails = |values: &[f64], points: &[f64], bounds: &[f64]| -> Result<Vec<bool>> {
+        points
+            .iter()
+            .zip(bounds)
+            .map(|(&x, &bound)| Ok(!judge(x, bound, passing(values, x), values.len())?.pass))
+            .collect()
+    };
+
+    let outcomes: Vec<(Vec<bool>, bool)> = (1..=RULE_SEEDS)
         .into_par_iter()
         .map(|seed| {
             let run = MonteCarlo { seed, ..monte_carlo.clone() };
             let values = die_values(&case.parameter, &run)?;
-            let mut failed = false;
-            for (&x, &bound) in along.iter().zip(&along_bounds) {
-                failed |= !judge(x, bound, passing(&values, x), values.len())?.pass;
-            }
-            Ok(failed)
+            let at_points = fails(&values, &curve.at, &bounds)?;
+            let anywhere = fails(&values, &along, &along_bounds)?.into_iter().any(|failed| failed);
+            Ok((at_points, anywhere))
         })
-        .collect::<Result<Vec<bool>>>()?
-        .into_iter()
-        .filter(|&failed| failed)
-        .count();
+        .collect::<Result<Vec<_>>>()?;
+    let failures: Vec<Vec<bool>> = outcomes.iter().map(|(at_points, _)| at_points.clone()).collect();
+    let failed_seeds = failures.iter().filter(|seed| seed.iter().any(|&failed| failed)).count();
+    let failed_along = outcomes.iter().filter(|(_, anywhere)| *anywhere).count();
     let by_point: Vec<usize> =
         (0..curve.at.len()).map(|j| failures.iter().filter(|seed| seed[j]).count()).collect();
 

@@ -158,20 +158,6 @@ pub fn read(path: &Path) -> Result<Input> {
     parse(&text).with_context(|| format!("in {}", path.display()))
 }
 
-pub fn read_variation(path: &Path) -> Result<Variation> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    parse_variation(&text).with_context(|| format!("in {}", path.display()))
-}
-
-/// A variation input alone: `[length]`, `[threshold]` and `[path]`.
-pub fn parse_variation(text: &str) -> Result<Variation> {
-    let raw: RawInput = toml::from_str(text)?;
-    if raw.parameter.is_some() || raw.stage.is_some() || raw.monte_carlo.is_some() || !raw.curve.is_empty() {
-        bail!("a variation input holds only [length], [threshold] and [path]");
-    }
-    variation(raw.length, raw.threshold, raw.path)
-}
-
 pub fn parse(text: &str) -> Result<Input> {
     let raw: RawInput = toml::from_str(text)?;
 

@@ -191,14 +191,16 @@ fn bracket_that_does_not_bracket() {
             ("th".to_string(), 0.98),
             ("end".to_string(), end),
             ("offset".to_string(), offset),
+            ("widenings".to_string(), 0.0),
+            ("limit".to_string(), 1.0),
         ],
     };
     let error = constraint::collect(&[record(1.0, 1e-9)], 1).expect_err("a bracket line passed");
     let message = format!("{error:#}");
-    assert!(message.contains("passing end of the bracket"), "{message}");
+    assert!(message.contains("passing limit of the bracket"), "{message}");
     let error = constraint::collect(&[record(0.0, -1e-9)], 1).expect_err("a bracket line passed");
     let message = format!("{error:#}");
-    assert!(message.contains("failing end of the bracket"), "{message}");
+    assert!(message.contains("failing limit of the bracket"), "{message}");
 }
 
 #[test]
@@ -226,7 +228,7 @@ fn constraint_on_a_pin_without_a_bench() {
     };
     let folder = build.path().join("setup");
     let error =
-        constraint::measure_points(&runner, &cell, &check, &[(0.174, 0.174)], folder.clone())
+        constraint::search_grid(&runner, &cell, &check, &[0.174], &[0.174], folder.clone())
             .expect_err("setup_rising on RESET_B passed");
     let message = format!("{error:#}");
     assert!(message.contains("RESET_B"), "{message}");

@@ -4,7 +4,7 @@ use std::sync::OnceLock;
 use kalvt::liberty::header::{Header, read_header};
 use kalvt::measure::bench::{Kind, Roles, Wave, prepare};
 use kalvt::measure::delay::{self, EdgePlan};
-use kalvt::measure::{Levels, Point, constraint, input, leakage, pulse};
+use kalvt::measure::{Levels, Point, constraint, input, leakage, pulse, search};
 use kalvt::spice::session::{Record, parse_line};
 
 // BUILDERS
@@ -154,16 +154,24 @@ fn knee_needs_three_points_and_matching_lists() {
 // CONSTRAINT AND PULSE RESULTS
 
 fn bisection(tag: &str, run: f64, value: f64, width: f64, steps: f64) -> Record {
-    let mut fields = vec![("setting", 0.0), ("run", run), ("value", value), ("lo", value - width), ("steps", steps)];
-    fields.push(("relaxed", 0.15e-9));
+    let mut fields = vec![("setting", 0.0), ("run", run), ("value", value), ("lo", value - width), ("span", width)];
+    fields.extend([("relaxed", 0.15e-9), ("steps", steps), ("runs", steps + 1.0), ("widenings", 0.0), ("bounded", 1.0)]);
     record(tag, &fields)
 }
 
-fn bracket(run: f64, passing: bool) -> Record {
-    record("bracket", &[("setting", 0.0), ("run", run), ("end", if passing { 1.0 } else { 0.0 }), ("offset", -1e-9)])
+fn with(mut record: Record, key: &str, value: f64) -> Record {
+    record.fields.retain(|(name, _)| name != key);
+    record.fields.push((key.to_string(), value));
+    record
 }
 
-type Collect = fn(&[Record], usize) -> anyhow::Result<Vec<f64>>;
+fn bracket(run: f64, passing: bool, limit: bool) -> Record {
+    let fields = [("setting", 0.0), ("run", run), ("end", if passing { 1.0 } else { 0.0 }), ("offset", -1e-9)];
+    let limit = if limit { 1.0 } else { 0.0 };
+    record("bracket", &[&fields[..], &[("widenings", 3.0), ("limit", limit)]].concat())
+}
+
+type Collect = fn(&[Record], usize) -> anyhow::Result<Vec<search::Found>>;
 
 const COLLECTORS: [(&str, Collect); 2] = [("constraint", constraint::collect), ("pulse", pulse::collect)];
 
@@ -171,10 +179,12 @@ const COLLECTORS: [(&str, Collect); 2] = [("constraint", constraint::collect), (
 fn bisection_collect_good_set() {
     for (tag, collect) in COLLECTORS {
         let records = [bisection(tag, 1.0, -0.045e-9, 0.8e-12, 11.0), bisection(tag, 0.0, 0.125e-9, 1e-12, 10.0)];
-        let values = collect(&records, 2).unwrap();
-        assert_eq!(values.len(), 2);
-        close(values[0], 0.125, 1e-12);
-        close(values[1], -0.045, 1e-12);
+        let found = collect(&records, 2).unwrap();
+        assert_eq!(found.len(), 2);
+        close(found[0].value, 0.125e-9, 1e-21);
+        close(found[1].value, -0.045e-9, 1e-21);
+        close(found[1].low, -0.0458e-9, 1e-21);
+        assert_eq!((found[0].steps, found[0].runs, found[0].widenings), (10, 11, 0));
     }
 }
 
@@ -182,11 +192,13 @@ fn bisection_collect_good_set() {
 fn bisection_collect_bracket_fails() {
     for (tag, collect) in COLLECTORS {
         for passing in [true, false] {
-            let records = [bisection(tag, 0.0, 0.1e-9, 1e-12, 10.0), bracket(1.0, passing)];
+            let records = [bisection(tag, 0.0, 0.1e-9, 1e-12, 10.0), bracket(1.0, passing, true)];
             let message = error(collect(&records, 2));
-            assert!(message.contains("bracket"), "{tag}: {message}");
+            assert!(message.contains("limit of the bracket"), "{tag}: {message}");
             assert!(message.contains(if passing { "passing" } else { "failing" }), "{tag}: {message}");
         }
+        let message = error(collect(&[bracket(0.0, true, false)], 1));
+        assert!(message.contains("no bracket after 3 widenings"), "{tag}: {message}");
     }
 }
 
@@ -216,16 +228,34 @@ fn bisection_collect_out_of_range_fails() {
 }
 
 #[test]
-fn bisection_collect_step_limit() {
-    let steps = constraint::MAX_STEPS as f64;
-    let resolution = constraint::RESOLUTION;
+fn bisection_collect_width_limit() {
+    let steps = search::MAX_STEPS as f64;
+    let resolution = search::RESOLUTION;
     for (tag, collect) in COLLECTORS {
         let at = [bisection(tag, 0.0, 0.3e-9, resolution, steps)];
-        close(collect(&at, 1).unwrap()[0], 0.3, 1e-12);
+        close(collect(&at, 1).unwrap()[0].value, 0.3e-9, 1e-21);
         let past = [bisection(tag, 0.0, 0.3e-9, resolution * 1.00001, steps)];
-        assert!(error(collect(&past, 1)).contains("stopped"), "{tag}");
+        assert!(error(collect(&past, 1)).contains("stopped after 24 steps"), "{tag}");
         let wide = [bisection(tag, 0.0, 0.3e-9, 20.0 * resolution, steps)];
         assert!(error(collect(&wide, 1)).contains("stopped"), "{tag}");
+        let early = [bisection(tag, 0.0, 0.3e-9, resolution * 1.00001, 5.0)];
+        assert!(error(collect(&early, 1)).contains("ended"), "{tag}");
+    }
+}
+
+#[test]
+fn bisection_collect_unbounded_fails() {
+    for (tag, collect) in COLLECTORS {
+        let open = with(bisection(tag, 0.0, 0.3e-9, 1e-12, 4.0), "bounded", 0.0);
+        assert!(error(collect(&[open], 1)).contains("not both simulated"), "{tag}");
+        let inverted = with(bisection(tag, 0.0, 0.3e-9, 1e-12, 4.0), "lo", 0.301e-9);
+        assert!(error(collect(&[inverted], 1)).contains("lies below"), "{tag}");
+        let negative = with(bisection(tag, 0.0, 0.3e-9, 1e-12, 4.0), "span", -1e-13);
+        assert!(error(collect(&[negative], 1)).contains("negative bracket width"), "{tag}");
+        let idle = with(bisection(tag, 0.0, 0.3e-9, 1e-12, 4.0), "runs", 3.0);
+        assert!(error(collect(&[idle], 1)).contains("3 transients for 4 steps"), "{tag}");
+        let wide = with(bisection(tag, 0.0, 0.3e-9, 1e-12, 4.0), "widenings", 9.0);
+        assert!(error(collect(&[wide], 1)).contains("9 widenings"), "{tag}");
     }
 }
 
@@ -241,18 +271,18 @@ fn bisection_collect_unknown_tag_fails() {
 #[test]
 fn bisection_collect_missing_field_fails() {
     for (tag, collect) in COLLECTORS {
-        let records = [record(tag, &[("setting", 0.0), ("run", 0.0), ("value", 0.1e-9), ("steps", 10.0)])];
-        assert!(error(collect(&records, 1)).contains("no field lo"), "{tag}");
+        for key in ["value", "lo", "span", "relaxed", "steps", "runs", "widenings", "bounded"] {
+            let mut partial = bisection(tag, 0.0, 0.1e-9, 1e-12, 10.0);
+            partial.fields.retain(|(name, _)| name != key);
+            let message = error(collect(&[partial], 1));
+            assert!(message.contains(&format!("no field {key}")), "{tag} {key}: {message}");
+        }
     }
-    let records = [record("constraint", &[("setting", 0.0), ("run", 0.0), ("value", 0.1e-9), ("lo", 0.1e-9), ("steps", 10.0)])];
-    assert!(error(constraint::collect(&records, 1)).contains("no field relaxed"));
 }
 
 #[test]
 fn constraint_collect_negative_relaxed_fails() {
-    let mut negative = bisection("constraint", 0.0, 0.1e-9, 1e-12, 10.0);
-    negative.fields.retain(|(key, _)| key != "relaxed");
-    negative.fields.push(("relaxed".to_string(), -1e-12));
+    let negative = with(bisection("constraint", 0.0, 0.1e-9, 1e-12, 10.0), "relaxed", -1e-12);
     assert!(error(constraint::collect(&[negative], 1)).contains("negative relaxed"));
 }
 
@@ -267,6 +297,49 @@ fn bisection_collect_run_not_whole_fails() {
         }
     }
     assert!(taken.is_empty(), "taken as run 0: {taken:?}");
+}
+
+// SEARCH ORDER
+
+#[test]
+fn grid_order_predicts_from_earlier_points() {
+    use search::Prediction::*;
+    let order = search::grid_order(3, 3);
+    search::check_order(&order, 9).unwrap();
+    let runs: Vec<usize> = order.iter().map(|(run, _)| *run).collect();
+    assert_eq!(runs, vec![0, 3, 6, 1, 4, 7, 2, 5, 8]);
+    assert_eq!(order[0].1, Full);
+    assert_eq!(order[1].1, Neighbour(0));
+    assert_eq!(order[2].1, Line(3, 0));
+    assert_eq!(order[3].1, Neighbour(0));
+    assert_eq!(order[6].1, Line(1, 0));
+    // (1, 1): the parallelogram alone
+    assert_eq!(order[4].1, Surface(vec![(1.0, 1), (1.0, 3), (-1.0, 0)]));
+    // (2, 1): corrected by the miss at (1, 1), v4 - (v1 + v3 - v0)
+    assert_eq!(order[5].1, Surface(vec![(2.0, 4), (1.0, 6), (-2.0, 3), (-1.0, 1), (1.0, 0)]));
+    // (2, 2): corrected by half the misses at (1, 2) and (2, 1)
+    let Surface(terms) = &order[8].1 else { panic!("(2, 2) is not a surface prediction") };
+    let weight = |run: usize| terms.iter().find(|(_, k)| *k == run).map(|(w, _)| *w).unwrap_or(0.0);
+    let expected = [(0, 0.0), (1, 0.5), (2, -0.5), (3, 0.5), (4, -2.0), (5, 1.5), (6, -0.5), (7, 1.5)];
+    for (run, value) in expected {
+        assert_eq!(weight(run), value, "weight of run {run}");
+    }
+    assert_eq!(terms.iter().map(|(w, _)| w).sum::<f64>(), 1.0, "a prediction of a constant is that constant");
+    assert_eq!(Line(3, 0).expression().unwrap(), "2 * value_3 - value_0");
+    assert_eq!(order[4].1.expression().unwrap(), "1 * value_1 + 1 * value_3 - 1 * value_0");
+    assert_eq!(Full.expression(), None);
+}
+
+#[test]
+fn search_order_errors() {
+    use search::Prediction::*;
+    let message = error(search::check_order(&[(0, Full), (1, Line(0, 2)), (2, Neighbour(0))], 3));
+    assert!(message.contains("run 1 is predicted from run 2"), "{message}");
+    let message = error(search::check_order(&[(0, Full), (0, Neighbour(0))], 2));
+    assert!(message.contains("twice"), "{message}");
+    let message = error(search::check_order(&[(0, Full)], 2));
+    assert!(message.contains("leaves out run 1"), "{message}");
+    assert_eq!(search::relaxed_firsts(&[2, 0, 2, 1, 0]), vec![true, true, false, true, false]);
 }
 
 // DELAY RESULTS

@@ -4,6 +4,7 @@ use kalvt::config::Config;
 use kalvt::liberty::header::read_header;
 use kalvt::measure::bench::ramp_of;
 use kalvt::measure::pulse::{self, Check};
+use kalvt::measure::search::Prediction;
 use kalvt::measure::run::prepare_cell;
 use kalvt::spice::session::Runner;
 
@@ -21,7 +22,7 @@ fn pulse_width_is_never_below_the_full_ramp() {
 
     let slews = [0.0186, 2.5074];
     let check = Check { pin: "CLK".to_string(), high: true };
-    let widths = pulse::widths(&runner, &cell, &check, &slews, build.path().join("pulse"))
+    let widths = pulse::widths(&runner, &cell, &check, &slews, Prediction::Full, build.path().join("pulse"))
         .unwrap_or_else(|error| panic!("{error:#}"));
     let floors: Vec<f64> = slews.iter().map(|&slew| ramp_of(slew, cell.point.slew_share) * 1e9).collect();
     for ((slew, width), floor) in slews.iter().zip(&widths).zip(&floors) {

@@ -4,6 +4,7 @@ use kalvt::config::Config;
 use kalvt::liberty::header::{Header, read_header};
 use kalvt::measure::delay::{self, Arc, ArcKind};
 use kalvt::measure::run::{CellRun, prepare_cell};
+use kalvt::measure::search::Prediction;
 use kalvt::measure::{PASSIVE_TEMPLATE, constraint, input, pulse};
 use kalvt::spice::session::Runner;
 
@@ -153,8 +154,10 @@ fn constraint_step() {
         .map(|&scale| {
             let cell = bench.cell(scale);
             let folder = bench.folder("setup", scale);
-            constraint::measure_points(&bench.runner, &cell, &check, &[(0.174, 0.174)], folder)
+            constraint::search_grid(&bench.runner, &cell, &check, &[0.174], &[0.174], folder)
                 .unwrap_or_else(|error| panic!("{error:#}"))[0]
+                .value
+                * 1e9
         })
         .collect();
     assert!(
@@ -181,7 +184,7 @@ fn pulse_step() {
         .map(|&scale| {
             let cell = bench.cell(scale);
             let folder = bench.folder("pulse", scale);
-            pulse::widths(&bench.runner, &cell, &check, &[0.174], folder)
+            pulse::widths(&bench.runner, &cell, &check, &[0.174], Prediction::Full, folder)
                 .unwrap_or_else(|error| panic!("{error:#}"))[0]
         })
         .collect();

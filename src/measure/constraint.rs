@@ -5,19 +5,18 @@ use serde::Serialize;
 
 use crate::config::GridConfig;
 use crate::liberty::header::Header;
-use crate::measure::bench::{self, Kind, Roles, Wave, WaveContext, node, prepare};
+use crate::measure::bench::{self, Kind, Roles, Wave, node, prepare};
 use crate::measure::run::CellRun;
+use crate::measure::search::{self, Found, PassRule, SearchContext, SearchRun};
 use crate::measure::{CONSTRAINT_TEMPLATE, Levels};
 use crate::spice::deck;
 use crate::spice::session::{Record, Runner, Session};
 
 pub const BRACKET: f64 = 1.0e-9; // s, each side of the related edge
-pub const RESOLUTION: f64 = 1e-12; // s
-pub const MAX_STEPS: usize = 24;
-pub const PUSHOUT: f64 = 1.1; // delay may grow by 10 % over the relaxed one
-pub const DISTURBANCE: f64 = 0.1; // share of the swing a kept output may move
-pub const SETTLED: f64 = 0.1; // share of the swing an output may miss at the end
-const MARGIN: f64 = 0.2e-9; // s
+// The earlier trial edge waits 1 ns after the last state-setting edge. A flip-flop whose D fell
+// 0.2 ns before CLK still held part of the old level in its master latch and read a hold time
+// 10 ps short at 1.20 V and 25 C; slower settings need more than the 0.4 ns that sufficed there.
+const MARGIN: f64 = 0.8e-9; // s, after the state is set, which ends 0.2 ns after the last edge
 
 #[derive(Clone, Debug)]
 pub struct Check {
@@ -172,33 +171,22 @@ fn plan(roles: &Roles, check: &Check) -> AnyResult<Plan> {
 }
 
 #[derive(Serialize)]
-struct RunContext {
-    index: usize,
-    label: String,
-    waves: Vec<WaveContext>,
-    loads: Vec<bench::LoadContext>,
+struct Trial {
     ramp: f64,
-    anchor: f64,
-    bracket: [f64; 2],
-    sense: &'static str,
+    start: f64, // s, where the earlier edge may begin
+    before: bool,
     moving: String,
     prefix: String,
     from: f64,
     to: f64,
-    output: String,
-    keep: bool,
-    reference: f64,
-    disturbance: f64,
-    target: f64,
-    settled: f64,
+    related: String,
+    related_prefix: String,
+    related_from: f64,
+    related_to: f64,
+    related_half: f64, // s, half the related edge's ramp
+    tail: f64,         // s, from the later edge's end to the end of the transient
     from_data: bool,
-    output_mid: f64,
-    output_edge: &'static str,
-    pushout: f64,
-    resolution: f64,
-    max_steps: usize,
     step: f64,
-    stop: f64,
 }
 
 #[allow(clippy::too_many_arguments)]
@@ -211,33 +199,33 @@ fn run_context(
     related_slew: f64,
     load: f64,
     index: usize,
-) -> AnyResult<RunContext> {
+    search: SearchContext,
+) -> AnyResult<SearchRun<Trial>> {
     let vdd = point.vdd;
     let (mut waves, ready) = prepare(roles, vdd, plan.stored, &plan.levels)?;
     let moving_ramp = bench::ramp_of(constrained_slew, point.slew_share);
     let related_ramp = bench::ramp_of(related_slew, point.slew_share);
-    let anchor = ready + MARGIN + BRACKET + moving_ramp / 2.0 + related_ramp / 2.0;
 
-    let related = bench::wave(&mut waves, &roles.clock);
-    related.ramp(anchor - related_ramp / 2.0, related_ramp, if plan.related_rises { vdd } else { 0.0 })?;
-    let position = waves.iter().position(|wave| wave.pin == plan.moving).context("moving pin")?;
-    let moving: Wave = waves.remove(position);
+    let mut take = |pin: &str| -> AnyResult<Wave> {
+        let position = waves.iter().position(|wave| wave.pin == pin).with_context(|| format!("no wave for {pin}"))?;
+        Ok(waves.remove(position))
+    };
+    let moving = take(&plan.moving)?;
+    let related = take(&roles.clock)?;
     let from = moving.level();
     let to = if plan.moving_to { vdd } else { 0.0 };
     if (from - to).abs() < 0.5 * vdd {
         bail!("{} starts at the level it moves to", plan.moving);
     }
+    let related_from = related.level();
+    let related_to = if plan.related_rises { vdd } else { 0.0 };
+    if (related_from - related_to).abs() < 0.5 * vdd {
+        bail!("{} starts at the level it moves to", roles.clock);
+    }
 
-    let stop = anchor + BRACKET + moving_ramp / 2.0 + 1.5e-9 + related_ramp + 10e3 * load * 1e-12;
-    let output_mid = if plan.output_rises { point.output_rise } else { point.output_fall } * vdd;
-    let target = if plan.output_rises { vdd } else { 0.0 };
-    let keep_target = if plan.keep {
-        // a kept output stays where it is, at the level of the stored value
-        if roles.level(&plan.output, plan.stored) { vdd } else { 0.0 }
-    } else {
-        target
-    };
-    Ok(RunContext {
+    // a kept output stays at the level of the stored value
+    let kept = plan.keep.then(|| roles.level(&plan.output, plan.stored));
+    Ok(SearchRun {
         index,
         label: format!(
             "{} {} {}, constrained slew {constrained_slew} ns, related slew {related_slew} ns",
@@ -247,29 +235,32 @@ fn run_context(
         ),
         waves: bench::wave_contexts(&waves),
         loads: bench::load_contexts(roles, load),
-        ramp: moving_ramp,
-        anchor,
-        bracket: [-BRACKET, BRACKET],
-        sense: if plan.before { "-" } else { "+" },
-        moving: node(&plan.moving),
-        prefix: moving.pwl(),
-        from,
-        to,
-        output: node(&plan.output),
-        keep: plan.keep,
-        reference: anchor,
-        disturbance: DISTURBANCE,
-        target: keep_target,
-        settled: SETTLED,
-        from_data: plan.from_data,
-        output_mid,
-        output_edge: if plan.output_rises { "rise" } else { "fall" },
-        pushout: PUSHOUT,
-        resolution: RESOLUTION,
-        max_steps: MAX_STEPS,
-        step: bench::step_of(moving_ramp.min(related_ramp), point.step_scale),
-        stop,
+        search,
+        pass: PassRule::new(point, &plan.output, plan.output_rises, kept),
+        trial: Trial {
+            ramp: moving_ramp,
+            start: ready + MARGIN,
+            before: plan.before,
+            moving: node(&plan.moving),
+            prefix: moving.pwl(),
+            from,
+            to,
+            related: node(&roles.clock),
+            related_prefix: related.pwl(),
+            related_from,
+            related_to,
+            related_half: related_ramp / 2.0,
+            tail: 1.5e-9 + 10e3 * load * 1e-12,
+            from_data: plan.from_data,
+            step: step(point, constrained_slew, related_slew),
+        },
     })
+}
+
+// Maximum time step of a point, tied to the faster of its two ramps.
+fn step(point: &crate::measure::Point, constrained_slew: f64, related_slew: f64) -> f64 {
+    let ramp = bench::ramp_of(constrained_slew, point.slew_share).min(bench::ramp_of(related_slew, point.slew_share));
+    bench::step_of(ramp, point.step_scale)
 }
 
 // SESSION
@@ -283,82 +274,72 @@ pub fn measure(
     folder: PathBuf,
 ) -> AnyResult<Result> {
     let (index_1, index_2) = grid(header, grid_config)?;
-    let mut points = Vec::new();
-    for &constrained in &index_1 {
-        for &related in &index_2 {
-            points.push((constrained, related));
-        }
-    }
-    let values = measure_points(runner, cell, check, &points, folder)?;
-    let values = values.chunks(index_2.len()).map(|row| row.to_vec()).collect();
+    let found = search_grid(runner, cell, check, &index_1, &index_2, folder)?;
+    let values = found.chunks(index_2.len()).map(|row| row.iter().map(|found| found.value * 1e9).collect()).collect();
     Ok(Result { index_1, index_2, values })
 }
 
-// Constraint values in ns at (constrained slew, related slew) points, in ns.
-pub fn measure_points(
+// Search results at every (constrained slew, related slew) of a grid, row by row, in s.
+pub fn search_grid(
     runner: &Runner,
     cell: &CellRun,
     check: &Check,
-    points: &[(f64, f64)],
+    index_1: &[f64],
+    index_2: &[f64],
     folder: PathBuf,
-) -> AnyResult<Vec<f64>> {
+) -> AnyResult<Vec<Found>> {
     let plan = plan(&cell.roles, check)?;
     let load = cell.point.loads[0];
+    let columns = index_2.len();
+    let order = search::grid_order(index_1.len(), columns);
+    search::check_order(&order, index_1.len() * columns)?;
+
+    // The relaxed clock-to-output delay comes from a data edge a whole bracket early. Where that
+    // edge has ended by the related edge's midpoint, one run serves every point of the related slew
+    // that shares its time step; the step follows the faster ramp, and a finer one alone moved the
+    // relaxed delay by up to 0.8 ps. A slower data edge, or a delay from the data edge through an
+    // open latch, depends on the constrained slew, so such a point has its own run. A check that
+    // keeps the output has no relaxed delay, and its one run only tries the passing limit.
+    let mut groups: Vec<(bool, usize, u64)> = Vec::new();
+    let mut keys = Vec::new();
+    for (run, _) in &order {
+        let (row, column) = (run / columns, run % columns);
+        let settled = bench::ramp_of(index_1[row], cell.point.slew_share) / 2.0 < BRACKET;
+        let group = if plan.keep {
+            (true, 0, 0)
+        } else if plan.from_data || !settled {
+            (false, *run, 0)
+        } else {
+            (true, column, step(&cell.point, index_1[row], index_2[column]).to_bits())
+        };
+        let key = match groups.iter().position(|known| *known == group) {
+            Some(key) => key,
+            None => {
+                groups.push(group);
+                groups.len() - 1
+            }
+        };
+        keys.push(key);
+    }
+    let firsts = search::relaxed_firsts(&keys);
     let mut runs = Vec::new();
-    for &(constrained, related) in points {
-        runs.push(run_context(&cell.roles, &cell.point, &plan, check, constrained, related, load, runs.len())?);
+    for (((run, prediction), key), first) in order.iter().zip(&keys).zip(firsts) {
+        let search = SearchContext::new([-BRACKET, BRACKET], false, prediction, *key, first);
+        let (constrained, related) = (index_1[run / columns], index_2[run % columns]);
+        runs.push(run_context(&cell.roles, &cell.point, &plan, check, constrained, related, load, *run, search)?);
     }
     let count = runs.len();
-    let text = deck::render("constraint.sp", &deck::Runs { bench: &cell.bench, runs })?;
-    let session = Session {
+    let text = deck::render("search.sp", &search::Deck { bench: &cell.bench, trial: "constraint_trial.sp", tag: "constraint", runs })?;
+    let records = runner.run(&Session {
         folder: folder.clone(),
         deck: text,
         netlist: cell.netlist.clone(),
         vdd: cell.point.vdd,
         temperature: cell.point.temperature,
-    };
-    let records = runner.run(&session)?;
+    })?;
     collect(&records, count).with_context(|| format!("constraint session {}", folder.display()))
 }
 
-// Constraint values in ns, in run order.
-pub fn collect(records: &[Record], count: usize) -> AnyResult<Vec<f64>> {
-    collect_bisections(records, count, "constraint")
-}
-
-// Results of the bisection decks (constraint.sp, pulse.sp), whose lines carry `tag`, in ns.
-pub fn collect_bisections(records: &[Record], count: usize, tag: &str) -> AnyResult<Vec<f64>> {
-    let mut values = vec![f64::NAN; count];
-    for record in records {
-        record.first_setting()?;
-        let run = record.index("run")?;
-        if record.tag == "bracket" {
-            let passing = record.get("end")? == 1.0;
-            bail!(
-                "run {run}: the {} end of the bracket at {} ps does not {}",
-                if passing { "passing" } else { "failing" },
-                record.get("offset")? * 1e12,
-                if passing { "pass" } else { "fail" }
-            );
-        }
-        if record.tag != tag {
-            bail!("unexpected result line {}", record.tag);
-        }
-        if run >= count || !values[run].is_nan() {
-            bail!("run {run} reported twice or out of range");
-        }
-        let steps = record.get("steps")?;
-        let width = record.get("value")? - record.get("lo")?;
-        if steps >= MAX_STEPS as f64 && width > RESOLUTION * 1.000001 {
-            bail!("run {run}: the bisection stopped after {steps} steps, {} ps wide", width * 1e12);
-        }
-        if record.get("relaxed")? < 0.0 {
-            bail!("run {run}: negative relaxed delay");
-        }
-        values[run] = record.get("value")? * 1e9;
-    }
-    if let Some(run) = values.iter().position(|value| value.is_nan()) {
-        bail!("run {run} has no result line");
-    }
-    Ok(values)
+pub fn collect(records: &[Record], count: usize) -> AnyResult<Vec<Found>> {
+    search::collect(records, count, "constraint", search::RESOLUTION)
 }

@@ -12,6 +12,7 @@ pub mod input;
 pub mod leakage;
 pub mod pulse;
 pub mod run;
+pub mod search;
 
 pub type Levels = BTreeMap<String, bool>;
 

@@ -5,9 +5,10 @@ use serde::Serialize;
 
 use crate::config::GridConfig;
 use crate::liberty::header::Header;
-use crate::measure::bench::{self, Kind, Roles, WaveContext, node, prepare};
-use crate::measure::constraint::{MAX_STEPS, PUSHOUT, RESOLUTION, SETTLED, sqrt_spaced};
+use crate::measure::bench::{self, Kind, Roles, node, prepare};
+use crate::measure::constraint::sqrt_spaced;
 use crate::measure::run::CellRun;
+use crate::measure::search::{self, Found, PassRule, Prediction, SearchContext, SearchRun};
 use crate::measure::{Levels, PULSE_TEMPLATE};
 use crate::spice::deck;
 use crate::spice::session::{Record, Runner, Session};
@@ -90,32 +91,26 @@ fn plan(roles: &Roles, check: &Check) -> AnyResult<Plan> {
 }
 
 #[derive(Serialize)]
-struct RunContext {
-    index: usize,
-    label: String,
-    waves: Vec<WaveContext>,
-    loads: Vec<bench::LoadContext>,
+struct Trial {
     ramp: f64,
     anchor: f64,
-    bracket: [f64; 2],
     moving: String,
     prefix: String,
     from: f64,
     to: f64,
-    output: String,
-    target: f64,
-    settled: f64,
+    tail: f64, // s, from the end of the pulse to the end of the transient
     from_end: bool,
-    output_mid: f64,
-    output_edge: &'static str,
-    pushout: f64,
-    resolution: f64,
-    max_steps: usize,
     step: f64,
-    stop: f64,
 }
 
-fn run_context(cell: &CellRun, plan: &Plan, check: &Check, slew: f64, index: usize) -> AnyResult<RunContext> {
+fn run_context(
+    cell: &CellRun,
+    plan: &Plan,
+    check: &Check,
+    slew: f64,
+    index: usize,
+    prediction: &Prediction,
+) -> AnyResult<SearchRun<Trial>> {
     let point = &cell.point;
     let roles = &cell.roles;
     let vdd = point.vdd;
@@ -131,30 +126,25 @@ fn run_context(cell: &CellRun, plan: &Plan, check: &Check, slew: f64, index: usi
     if (from - to).abs() < 0.5 * vdd {
         bail!("{} rests at its pulse level", check.pin);
     }
-    let stop = anchor + widest + ramp + 1.5e-9 + 10e3 * load * 1e-12;
-    Ok(RunContext {
+    Ok(SearchRun {
         index,
         label: format!("{} {} pulse, slew {slew} ns", check.pin, if check.high { "high" } else { "low" }),
         waves: bench::wave_contexts(&waves),
         loads: bench::load_contexts(roles, load),
-        ramp,
-        anchor,
-        bracket: [ramp, widest],
-        moving: node(&check.pin),
-        prefix: moving.pwl(),
-        from,
-        to,
-        output: node(&plan.output),
-        target: if plan.output_rises { vdd } else { 0.0 },
-        settled: SETTLED,
-        from_end: plan.from_end,
-        output_mid: if plan.output_rises { point.output_rise } else { point.output_fall } * vdd,
-        output_edge: if plan.output_rises { "rise" } else { "fall" },
-        pushout: PUSHOUT,
-        resolution: RESOLUTION,
-        max_steps: MAX_STEPS,
-        step: bench::step_of(ramp, point.step_scale),
-        stop,
+        // every width has its own relaxed run, because the output answers the pulsed pin
+        search: SearchContext::new([ramp, widest], true, prediction, index, true),
+        pass: PassRule::new(point, &plan.output, plan.output_rises, None),
+        trial: Trial {
+            ramp,
+            anchor,
+            moving: node(&check.pin),
+            prefix: moving.pwl(),
+            from,
+            to,
+            tail: ramp / 2.0 + 1.5e-9 + 10e3 * load * 1e-12,
+            from_end: plan.from_end,
+            step: bench::step_of(ramp, point.step_scale),
+        },
     })
 }
 
@@ -220,14 +210,24 @@ pub fn settle_knee(
 
 // SESSION
 
-// Pulse widths in ns at the given slews.
-pub fn widths(runner: &Runner, cell: &CellRun, check: &Check, slews: &[f64], folder: PathBuf) -> AnyResult<Vec<f64>> {
+// Pulse widths in ns at the given slews, the first searched from `first`, the others from the
+// widths before them.
+pub fn widths(
+    runner: &Runner,
+    cell: &CellRun,
+    check: &Check,
+    slews: &[f64],
+    first: Prediction,
+    folder: PathBuf,
+) -> AnyResult<Vec<f64>> {
     let plan = &plan(&cell.roles, check)?;
+    let order = search::line_order(slews.len(), first);
+    search::check_order(&order, slews.len())?;
     let mut runs = Vec::new();
-    for &slew in slews {
-        runs.push(run_context(cell, plan, check, slew, runs.len())?);
+    for (run, prediction) in &order {
+        runs.push(run_context(cell, plan, check, slews[*run], *run, prediction)?);
     }
-    let text = deck::render("pulse.sp", &deck::Runs { bench: &cell.bench, runs })?;
+    let text = deck::render("search.sp", &search::Deck { bench: &cell.bench, trial: "pulse_trial.sp", tag: "pulse", runs })?;
     let records = runner.run(&Session {
         folder: folder.clone(),
         deck: text,
@@ -235,7 +235,8 @@ pub fn widths(runner: &Runner, cell: &CellRun, check: &Check, slews: &[f64], fol
         vdd: cell.point.vdd,
         temperature: cell.point.temperature,
     })?;
-    collect(&records, slews.len()).with_context(|| format!("pulse session {}", folder.display()))
+    let found = collect(&records, slews.len()).with_context(|| format!("pulse session {}", folder.display()))?;
+    Ok(found.iter().map(|found| found.value * 1e9).collect())
 }
 
 pub fn measure(
@@ -253,15 +254,19 @@ pub fn measure(
         _ => bail!("template {PULSE_TEMPLATE} has no rising positive index"),
     };
     let slews = sqrt_spaced(first, last, grid.pulse_points);
-    let widths = widths(runner, cell, check, &slews, folder.clone())?;
+    let widths = widths(runner, cell, check, &slews, Prediction::Full, folder.clone())?;
 
+    // each knee measurement starts from the width measured last
     let guess = knee(&slews, &widths)?;
     let mut step = 0;
+    let mut last_width = widths[0];
     let (knee, knee_width) = settle_knee(guess, cell.point.slew_share, (slews[0], slews[1]), |slew| {
         let mut knee_folder = folder.clone().into_os_string();
         knee_folder.push(format!("-knee{step}"));
         step += 1;
-        Ok(self::widths(runner, cell, check, &[slew], PathBuf::from(knee_folder))?[0])
+        let width = self::widths(runner, cell, check, &[slew], Prediction::Value(last_width * 1e-9), PathBuf::from(knee_folder))?[0];
+        last_width = width;
+        Ok(width)
     })?;
 
     let mut points: Vec<(f64, f64)> = slews.into_iter().zip(widths).collect();
@@ -277,6 +282,6 @@ pub fn measure(
     })
 }
 
-pub fn collect(records: &[Record], count: usize) -> AnyResult<Vec<f64>> {
-    crate::measure::constraint::collect_bisections(records, count, "pulse")
+pub fn collect(records: &[Record], count: usize) -> AnyResult<Vec<Found>> {
+    search::collect(records, count, "pulse", search::RESOLUTION)
 }

@@ -4,20 +4,27 @@ use serde::Serialize;
 
 // DECK TEMPLATES
 
-const TEMPLATES: [(&str, &str); 7] = [
+const TEMPLATES: [(&str, &str); 9] = [
     ("bench.sp", include_str!("../../decks/bench.sp")),
     ("point.sp", include_str!("../../decks/point.sp")),
     ("delay.sp", include_str!("../../decks/delay.sp")),
-    ("constraint.sp", include_str!("../../decks/constraint.sp")),
-    ("pulse.sp", include_str!("../../decks/pulse.sp")),
+    ("search.sp", include_str!("../../decks/search.sp")),
+    ("pass.sp", include_str!("../../decks/pass.sp")),
+    ("constraint_trial.sp", include_str!("../../decks/constraint_trial.sp")),
+    ("pulse_trial.sp", include_str!("../../decks/pulse_trial.sp")),
     ("input.sp", include_str!("../../decks/input.sp")),
     ("leakage.sp", include_str!("../../decks/leakage.sp")),
 ];
 
 pub fn render<S: Serialize>(template: &str, context: &S) -> Result<String> {
+    render_with(template, &[], context)
+}
+
+// As render, with more templates that replace or add to the deck templates.
+pub fn render_with<S: Serialize>(template: &str, extra: &[(&str, &str)], context: &S) -> Result<String> {
     let mut environment = Environment::new();
     environment.set_undefined_behavior(minijinja::UndefinedBehavior::Strict);
-    for (name, text) in TEMPLATES {
+    for &(name, text) in TEMPLATES.iter().chain(extra) {
         environment
             .add_template(name, text)
             .with_context(|| format!("deck template {name}"))?;

@@ -1,0 +1,29 @@
+    meas tran vs find v(vdd) at=$&stop
+    meas tran th find v(th) at=$&stop
+    meas tran vend find v({{ run.pass.output }}) at=$&stop
+    set vs = "$&vs"
+    set th = "$&th"
+    let ok = 0
+{%- if run.pass.keep %}
+    meas tran vmax max v({{ run.pass.output }}) from=$&ref to=$&stop
+    meas tran vmin min v({{ run.pass.output }}) from=$&ref to=$&stop
+    if vmax - vmin <= {{ run.pass.disturbance }} * vdd
+      if abs(vend - {{ run.pass.target }}) <= {{ run.pass.settled }} * vdd
+        let ok = 1
+      end
+    end
+    let delay = 0
+{%- else %}
+    let delay = 1
+    if abs(vend - {{ run.pass.target }}) <= {{ run.pass.settled }} * vdd
+      meas tran tq when v({{ run.pass.output }})={{ run.pass.output_mid }} {{ run.pass.output_edge }}=last
+      let delay = tq - ref
+      if kind = 3
+        let ok = 1
+      else
+        if delay <= {{ run.pass.pushout }} * relaxed
+          let ok = 1
+        end
+      end
+    end
+{%- endif %}

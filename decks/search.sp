@@ -1,0 +1,198 @@
+{% include "bench.sp" %}
+.control
+{% for setting in settings %}
+{% set setting_index = loop.index0 %}
+{% include "point.sp" %}
+{% for run in runs %}
+{% set search = run.search %}
+* {{ run.label }}
+{% for wave in run.waves -%}
+alter @v{{ wave.source }}[pwl] = [ {{ wave.points }} ]
+{% endfor -%}
+{% for load in run.loads -%}
+alter c{{ load.node }} = {{ load.value }}
+{% endfor -%}
+let vdd = {{ vdd }}
+let lowest = {{ search.limits[0] }}
+let highest = {{ search.limits[1] }}
+{%- if search.centre %}
+let centre = {{ search.centre }}
+let lo = centre - {{ search.half_width }}
+let hi = centre + {{ search.half_width }}
+if lo < lowest
+  let lo = lowest
+  let hi = lowest + {{ search.width }}
+end
+if hi > highest
+  let hi = highest
+  let lo = highest - {{ search.width }}
+  if lo < lowest
+    let lo = lowest
+  end
+end
+{%- else %}
+let lo = lowest
+let hi = highest
+{%- endif %}
+let width = hi - lo
+let lo_known = 0
+let hi_known = 0
+let pending = 0
+{%- if search.floor %}
+{#- a lower end on the floor runs first, because a passing floor is the value #}
+if lo <= lowest
+  let pending = 1
+end
+{%- endif %}
+let steps = 0
+let runs = 0
+let widenings = 0
+{%- if search.relaxed_first %}
+let phase = 0
+let relaxed = 0
+{%- else %}
+let phase = 1
+let relaxed = {{ search.relaxed }}
+{%- endif %}
+{#- kind 0: midpoint, 1: lower end, 2: upper end, 3: relaxed run at the passing limit #}
+{#- phase 0: relaxed run, 1: search, 2: found, 3: failed #}
+while phase < 2
+  let kind = 0
+  let mid = (lo + hi) / 2
+  if phase = 0
+    let kind = 3
+    let mid = highest
+  else
+    if pending > 0
+      let kind = pending
+    else
+      if hi - lo <= {{ search.resolution }}
+        if hi_known = 0
+          let kind = 2
+        end
+        if lo_known = 0
+          let kind = 1
+        end
+        if kind = 0
+          let phase = 2
+        end
+      end
+    end
+    if kind = 1
+      let mid = lo
+    end
+    if kind = 2
+      let mid = hi
+    end
+    let pending = 0
+  end
+  if phase < 2
+{% include trial %}
+    {#- loop state lives in the constant plot, so carry the results across destroy #}
+    set okv = "$&ok"
+    set delayv = "$&delay"
+    destroy all
+    let ok = $okv
+    let delay = $delayv
+    let runs = runs + 1
+    if kind = 3
+      if ok = 0
+        echo KALVT bracket setting {{ setting_index }} run {{ run.index }} vdd $vs th $th end 1 offset $&highest widenings $&widenings limit 1
+        let phase = 3
+      else
+        let relaxed = delay
+        let {{ search.relaxed }} = delay
+        let phase = 1
+        if hi >= highest
+          let hi_known = 1
+        end
+      end
+    end
+    if kind = 0
+      let steps = steps + 1
+      if ok = 1
+        let hi = mid
+        let hi_known = 1
+      else
+        let lo = mid
+        let lo_known = 1
+      end
+      if steps >= {{ search.max_steps }}
+        let phase = 2
+      end
+    end
+    if kind = 1
+      if ok = 0
+        let lo_known = 1
+      else
+        if lo <= lowest
+{%- if search.floor %}
+          let hi = lo
+          let hi_known = 1
+          let lo_known = 1
+          let phase = 2
+{%- else %}
+          echo KALVT bracket setting {{ setting_index }} run {{ run.index }} vdd $vs th $th end 0 offset $&lo widenings $&widenings limit 1
+          let phase = 3
+{%- endif %}
+        else
+          if widenings >= {{ search.max_widenings }}
+            echo KALVT bracket setting {{ setting_index }} run {{ run.index }} vdd $vs th $th end 0 offset $&lo widenings $&widenings limit 0
+            let phase = 3
+          else
+            {#- the end passes: the value lies below it, in a bracket twice as wide #}
+            let hi = lo
+            let hi_known = 1
+            let width = 2 * width
+            let lo = hi - width
+            if lo < lowest
+              let lo = lowest
+            end
+            let lo_known = 0
+            let pending = 1
+            let widenings = widenings + 1
+          end
+        end
+      end
+    end
+    if kind = 2
+      if ok = 1
+        let hi_known = 1
+      else
+        if hi >= highest
+          echo KALVT bracket setting {{ setting_index }} run {{ run.index }} vdd $vs th $th end 1 offset $&hi widenings $&widenings limit 1
+          let phase = 3
+        else
+          if widenings >= {{ search.max_widenings }}
+            echo KALVT bracket setting {{ setting_index }} run {{ run.index }} vdd $vs th $th end 1 offset $&hi widenings $&widenings limit 0
+            let phase = 3
+          else
+            {#- the end fails: the value lies above it, in a bracket twice as wide #}
+            let lo = hi
+            let lo_known = 1
+            let width = 2 * width
+            let hi = lo + width
+            if hi > highest
+              let hi = highest
+            end
+            let hi_known = 0
+            let pending = 2
+            let widenings = widenings + 1
+          end
+        end
+      end
+    end
+  end
+end
+if phase = 2
+  let bounded = lo_known * hi_known
+  {#- echo rounds to six digits, so the final width is sent as it is #}
+  let span = hi - lo
+  echo KALVT {{ tag }} setting {{ setting_index }} run {{ run.index }} vdd $vs th $th value $&hi lo $&lo span $&span relaxed $&relaxed steps $&steps runs $&runs widenings $&widenings bounded $&bounded
+end
+let value_{{ run.index }} = hi
+{% endfor %}
+{% endfor %}
+echo KALVT end
+.endc
+.end

@@ -1,0 +1,340 @@
+use anyhow::{Result, bail};
+use serde::Serialize;
+
+use crate::measure::Point;
+use crate::measure::bench::{LoadContext, WaveContext, node};
+use crate::spice::deck::Bench;
+use crate::spice::session::Record;
+
+// RULES
+
+pub const RESOLUTION: f64 = 1e-12; // s, width of the final bracket
+pub const MAX_STEPS: usize = 24; // bisection steps of one point
+pub const MAX_WIDENINGS: usize = 8; // doublings of one point's bracket
+pub const PUSHOUT: f64 = 1.1; // delay may grow by 10 % over the relaxed one
+pub const DISTURBANCE: f64 = 0.1; // share of the swing a kept output may move
+pub const SETTLED: f64 = 0.1; // share of the swing an output may miss at the end
+
+// Starting widths, by how much of the neighbourhood the prediction has seen. Each is a power of
+// two times the resolution, so that the bisection ends on exactly one resolution.
+pub const NEIGHBOUR_WIDTH: f64 = 128e-12; // s
+pub const LINE_WIDTH: f64 = 16e-12;
+pub const SURFACE_WIDTH: f64 = 8e-12;
+
+// PREDICTIONS
+// Run numbers refer to points searched earlier in the same session.
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum Prediction {
+    Full,                        // the whole bracket, for a first point
+    Value(f64),                  // s, known from an earlier session
+    Neighbour(usize),            // the value of one run
+    Line(usize, usize),          // 2 a - b, a line through b and a
+    Surface(Vec<(f64, usize)>),  // a sum of weighted runs around a grid cell
+}
+
+impl Prediction {
+    // Centre of the first bracket in the control language, or none for the whole bracket.
+    pub fn expression(&self) -> Option<String> {
+        match self {
+            Prediction::Full => None,
+            Prediction::Value(value) => Some(format!("{value:e}")),
+            Prediction::Neighbour(a) => Some(format!("value_{a}")),
+            Prediction::Line(a, b) => Some(format!("2 * value_{a} - value_{b}")),
+            Prediction::Surface(terms) => {
+                let mut text = String::new();
+                for (weight, run) in terms {
+                    let sign = if *weight < 0.0 { "-" } else { "+" };
+                    if text.is_empty() {
+                        text = format!("{}{} * value_{run}", if *weight < 0.0 { "-" } else { "" }, weight.abs());
+                    } else {
+                        text.push_str(&format!(" {sign} {} * value_{run}", weight.abs()));
+                    }
+                }
+                Some(text)
+            }
+        }
+    }
+
+    pub fn width(&self, limits: [f64; 2]) -> f64 {
+        match self {
+            Prediction::Full => limits[1] - limits[0],
+            Prediction::Value(_) | Prediction::Neighbour(_) => NEIGHBOUR_WIDTH,
+            Prediction::Line(..) => LINE_WIDTH,
+            Prediction::Surface(_) => SURFACE_WIDTH,
+        }
+    }
+
+    fn runs(&self) -> Vec<usize> {
+        match self {
+            Prediction::Full | Prediction::Value(_) => vec![],
+            Prediction::Neighbour(a) => vec![*a],
+            Prediction::Line(a, b) => vec![*a, *b],
+            Prediction::Surface(terms) => terms.iter().map(|(_, run)| *run).collect(),
+        }
+    }
+}
+
+// Search order of a table with `rows` constrained slews and `columns` related slews, run
+// number row * columns + column: column by column, each point predicted from the points before it.
+// Inside the table the prediction is the parallelogram through the three neighbours before it,
+// corrected by the mean miss of that same rule at the neighbours where it could be taken.
+pub fn grid_order(rows: usize, columns: usize) -> Vec<(usize, Prediction)> {
+    let run = |row: usize, column: usize| row * columns + column;
+    let parallelogram = |row: usize, column: usize| -> Vec<(f64, usize)> {
+        vec![(1.0, run(row - 1, column)), (1.0, run(row, column - 1)), (-1.0, run(row - 1, column - 1))]
+    };
+    let mut order = Vec::new();
+    for column in 0..columns {
+        for row in 0..rows {
+            let prediction = match (row, column) {
+                (0, 0) => Prediction::Full,
+                (0, 1) => Prediction::Neighbour(run(0, 0)),
+                (0, _) => Prediction::Line(run(0, column - 1), run(0, column - 2)),
+                (1, 0) => Prediction::Neighbour(run(0, 0)),
+                (_, 0) => Prediction::Line(run(row - 1, 0), run(row - 2, 0)),
+                _ => {
+                    let mut misses = Vec::new();
+                    if row >= 2 {
+                        misses.push((row - 1, column));
+                    }
+                    if column >= 2 {
+                        misses.push((row, column - 1));
+                    }
+                    let mut terms = parallelogram(row, column);
+                    let share = 1.0 / misses.len().max(1) as f64;
+                    for (r, c) in misses {
+                        terms.push((share, run(r, c)));
+                        terms.extend(parallelogram(r, c).into_iter().map(|(weight, k)| (-share * weight, k)));
+                    }
+                    Prediction::Surface(merge(terms))
+                }
+            };
+            order.push((run(row, column), prediction));
+        }
+    }
+    order
+}
+
+// Weights of one run added together; runs with no weight left dropped.
+fn merge(terms: Vec<(f64, usize)>) -> Vec<(f64, usize)> {
+    let mut merged: Vec<(f64, usize)> = Vec::new();
+    for (weight, run) in terms {
+        match merged.iter_mut().find(|(_, other)| *other == run) {
+            Some(entry) => entry.0 += weight,
+            None => merged.push((weight, run)),
+        }
+    }
+    merged.retain(|(weight, _)| weight.abs() > 1e-12);
+    merged
+}
+
+// Search order of a line of points: each from the one or two before it, the first from `first`.
+pub fn line_order(count: usize, first: Prediction) -> Vec<(usize, Prediction)> {
+    (0..count)
+        .map(|run| {
+            let prediction = match run {
+                0 => first.clone(),
+                1 => Prediction::Neighbour(0),
+                _ => Prediction::Line(run - 1, run - 2),
+            };
+            (run, prediction)
+        })
+        .collect()
+}
+
+// PASS RULE
+
+#[derive(Clone, Debug, Serialize)]
+pub struct PassRule {
+    pub output: String,
+    pub output_mid: f64, // V, where the delay is taken
+    pub output_edge: &'static str,
+    pub target: f64, // V, where the output must end
+    pub keep: bool,  // the output must hold its level, not switch
+    pub settled: f64,
+    pub disturbance: f64,
+    pub pushout: f64,
+}
+
+impl PassRule {
+    // An output that switches, rising or falling, or with `kept` one that holds that level.
+    pub fn new(point: &Point, output: &str, rises: bool, kept: Option<bool>) -> PassRule {
+        let vdd = point.vdd;
+        let level = kept.unwrap_or(rises);
+        PassRule {
+            output: node(output),
+            output_mid: if rises { point.output_rise } else { point.output_fall } * vdd,
+            output_edge: if rises { "rise" } else { "fall" },
+            target: if level { vdd } else { 0.0 },
+            keep: kept.is_some(),
+            settled: SETTLED,
+            disturbance: DISTURBANCE,
+            pushout: PUSHOUT,
+        }
+    }
+}
+
+// DECK CONTEXT
+
+// One point of a search deck; `trial` holds what its trial template needs.
+#[derive(Serialize)]
+pub struct SearchRun<T: Serialize> {
+    pub index: usize,
+    pub label: String,
+    pub waves: Vec<WaveContext>,
+    pub loads: Vec<LoadContext>,
+    pub search: SearchContext,
+    pub pass: PassRule,
+    #[serde(flatten)]
+    pub trial: T,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct SearchContext {
+    pub limits: [f64; 2],     // failing and passing limit of the offset
+    pub floor: bool,          // a passing lower limit is the value, not an error
+    pub centre: Option<String>,
+    pub width: f64,
+    pub half_width: f64,
+    pub relaxed: String,      // variable that holds the relaxed delay
+    pub relaxed_first: bool,  // this point runs the relaxed trial for its key
+    pub resolution: f64,
+    pub max_steps: usize,
+    pub max_widenings: usize,
+}
+
+impl SearchContext {
+    pub fn new(limits: [f64; 2], floor: bool, prediction: &Prediction, relaxed_key: usize, relaxed_first: bool) -> SearchContext {
+        let width = prediction.width(limits);
+        SearchContext {
+            limits,
+            floor,
+            centre: prediction.expression(),
+            width,
+            half_width: width / 2.0,
+            relaxed: format!("relaxed_{relaxed_key}"),
+            relaxed_first,
+            resolution: RESOLUTION,
+            max_steps: MAX_STEPS,
+            max_widenings: MAX_WIDENINGS,
+        }
+    }
+}
+
+// The search deck's context: the bench, the trial template and the runs in search order.
+#[derive(Serialize)]
+pub struct Deck<'a, R: Serialize> {
+    #[serde(flatten)]
+    pub bench: &'a Bench,
+    pub trial: &'static str,
+    pub tag: &'static str,
+    pub runs: Vec<R>,
+}
+
+// Relaxed-run flags for runs in search order: the first run of each key runs it.
+pub fn relaxed_firsts(keys: &[usize]) -> Vec<bool> {
+    let mut seen = Vec::new();
+    keys.iter()
+        .map(|key| {
+            let first = !seen.contains(key);
+            seen.push(*key);
+            first
+        })
+        .collect()
+}
+
+// Checks that every prediction refers to runs searched before it.
+pub fn check_order(order: &[(usize, Prediction)], count: usize) -> Result<()> {
+    let mut done = vec![false; count];
+    for (run, prediction) in order {
+        if *run >= count || done[*run] {
+            bail!("search order holds run {run} twice or out of range");
+        }
+        if let Some(missing) = prediction.runs().into_iter().find(|earlier| *earlier >= count || !done[*earlier]) {
+            bail!("run {run} is predicted from run {missing}, which is not searched before it");
+        }
+        done[*run] = true;
+    }
+    if let Some(run) = done.iter().position(|done| !done) {
+        bail!("search order leaves out run {run}");
+    }
+    Ok(())
+}
+
+// RESULTS
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Found {
+    pub value: f64,   // the passing end of the final bracket, in the deck's unit (s)
+    pub low: f64,     // its failing end
+    pub relaxed: f64,
+    pub runs: usize, // transients, the relaxed one included where this point ran it
+    pub steps: usize,
+    pub widenings: usize,
+}
+
+// Results of a search deck whose lines carry `tag`, by run number; `resolution` is the deck's.
+pub fn collect(records: &[Record], count: usize, tag: &str, resolution: f64) -> Result<Vec<Found>> {
+    let mut found: Vec<Option<Found>> = vec![None; count];
+    for record in records {
+        record.first_setting()?;
+        let run = record.index("run")?;
+        if record.tag == "bracket" {
+            let passing = record.get("end")? == 1.0;
+            let offset = record.get("offset")?;
+            let widenings = record.index("widenings")?;
+            if record.get("limit")? != 1.0 {
+                bail!("run {run}: no bracket after {widenings} widenings, the last end at {offset:e}");
+            }
+            bail!(
+                "run {run}: the {} limit of the bracket at {offset:e} does not {}",
+                if passing { "passing" } else { "failing" },
+                if passing { "pass" } else { "fail" }
+            );
+        }
+        if record.tag != tag {
+            bail!("unexpected result line {}", record.tag);
+        }
+        if run >= count || found[run].is_some() {
+            bail!("run {run} reported twice or out of range");
+        }
+        let value = record.get("value")?;
+        let low = record.get("lo")?;
+        let steps = record.index("steps")?;
+        let runs = record.index("runs")?;
+        let widenings = record.index("widenings")?;
+        if record.get("bounded")? != 1.0 {
+            bail!("run {run}: the bracket's ends were not both simulated");
+        }
+        if value < low {
+            bail!("run {run}: the passing end {value:e} lies below the failing end {low:e}");
+        }
+        let width = record.get("span")?;
+        if width < 0.0 {
+            bail!("run {run}: negative bracket width {width:e}");
+        }
+        if width > resolution * 1.000001 {
+            if steps >= MAX_STEPS {
+                bail!("run {run}: the bisection stopped after {steps} steps, {width:e} wide");
+            }
+            bail!("run {run}: the search ended {width:e} wide");
+        }
+        if runs == 0 || runs < steps {
+            bail!("run {run}: {runs} transients for {steps} steps");
+        }
+        if widenings > MAX_WIDENINGS {
+            bail!("run {run}: {widenings} widenings, more than {MAX_WIDENINGS}");
+        }
+        let relaxed = record.get("relaxed")?;
+        if relaxed < 0.0 {
+            bail!("run {run}: negative relaxed delay");
+        }
+        found[run] = Some(Found { value, low, relaxed, runs, steps, widenings });
+    }
+    found
+        .into_iter()
+        .enumerate()
+        .map(|(run, found)| found.ok_or_else(|| anyhow::anyhow!("run {run} has no result line")))
+        .collect()
+}

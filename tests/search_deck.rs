@@ -1,0 +1,267 @@
+use std::path::PathBuf;
+
+use kalvt::measure::bench::{LoadContext, WaveContext};
+use kalvt::measure::search::{self, Deck, Found, Prediction, SearchContext};
+use kalvt::spice::deck::{Bench, Setting, render_with};
+use kalvt::spice::session::{Runner, Session};
+use serde::Serialize;
+
+// The search deck with a trial that passes where the offset reaches a known threshold, in plain
+// numbers with a resolution of 1, so that every step below can be followed on paper.
+
+const BENCH: &str = "* search with a threshold trial\nv1 a 0 1\nr1 a 0 1\n";
+const TRIAL: &str = r#"    op
+    let ok = 0
+    if mid >= {{ run.threshold }}
+      let ok = 1
+    end
+    let delay = 1
+    set vs = "1.2"
+    set th = "0.98"
+"#;
+const GARBLED_TRIAL: &str = r#"    op
+    let ok = 1
+    let delay = 1
+    set vs = "1.2"
+    set th = "0.98"
+    echo KALVT constraint setting 0 run 0 vdd 1.2 th 0.98 value
+"#;
+
+#[derive(Serialize)]
+struct Run {
+    index: usize,
+    label: String,
+    waves: Vec<WaveContext>,
+    loads: Vec<LoadContext>,
+    search: SearchContext,
+    threshold: f64,
+}
+
+fn context(limits: [f64; 2], floor: bool, centre: Option<&str>, width: f64, first: bool) -> SearchContext {
+    let width = if centre.is_some() { width } else { limits[1] - limits[0] };
+    SearchContext {
+        limits,
+        floor,
+        centre: centre.map(str::to_string),
+        width,
+        half_width: width / 2.0,
+        relaxed: "relaxed_0".to_string(),
+        relaxed_first: first,
+        resolution: 1.0,
+        max_steps: search::MAX_STEPS,
+        max_widenings: search::MAX_WIDENINGS,
+    }
+}
+
+// The product's context for a prediction, with its widths in ps as plain numbers.
+fn plain(prediction: &Prediction, first: bool) -> SearchContext {
+    let mut search = SearchContext::new(LIMITS, false, prediction, 0, first);
+    if *prediction != Prediction::Full {
+        search.width = prediction.width(LIMITS) * 1e12;
+        search.half_width = search.width / 2.0;
+    }
+    search.resolution = 1.0;
+    search
+}
+
+fn run(index: usize, threshold: f64, search: SearchContext) -> Run {
+    Run { index, label: format!("threshold {threshold}"), waves: vec![], loads: vec![], search, threshold }
+}
+
+fn simulate(runs: Vec<Run>, trial: &str) -> anyhow::Result<Vec<Found>> {
+    let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit installation"));
+    let bench = Bench {
+        title: "search".to_string(),
+        netlist: String::new(),
+        cell: String::new(),
+        ports: vec![],
+        sources: vec![],
+        outputs: vec![],
+        vdd: 1.2,
+        temperature: 25.0,
+        settings: vec![Setting { dl: 0.0, dvt: 0.0 }],
+        abstol: None,
+    };
+    let count = runs.len();
+    let deck = Deck { bench: &bench, trial: "threshold.sp", tag: "constraint", runs };
+    let text = render_with("search.sp", &[("bench.sp", BENCH), ("point.sp", ""), ("threshold.sp", trial)], &deck)?;
+    let folder = tempfile::tempdir()?;
+    let records = Runner::new(&root, None)?.run(&Session {
+        folder: folder.path().join("search"),
+        deck: text,
+        netlist: String::new(),
+        vdd: 1.2,
+        temperature: 25.0,
+    })?;
+    search::collect(&records, count, "constraint", 1.0)
+}
+
+fn one(threshold: f64, search: SearchContext) -> anyhow::Result<Found> {
+    Ok(simulate(vec![run(0, threshold, search)], TRIAL)?[0])
+}
+
+fn error<T: std::fmt::Debug>(result: anyhow::Result<T>) -> String {
+    format!("{:#}", result.expect_err("the search must fail"))
+}
+
+fn expect(found: Found, value: f64, low: f64, runs: usize, steps: usize, widenings: usize) {
+    assert_eq!(
+        (found.value, found.low, found.runs, found.steps, found.widenings),
+        (value, low, runs, steps, widenings),
+        "value, low end, transients, steps, widenings"
+    );
+}
+
+const LIMITS: [f64; 2] = [-1024.0, 1024.0];
+
+// BRACKET AROUND A PREDICTION
+
+// relaxed at 1024; [92, 108]: 100 fails, 104 passes, 102 fails, 103 fails
+#[test]
+fn prediction_holds_the_value() {
+    expect(one(103.3, context(LIMITS, false, Some("100"), 16.0, true)).unwrap(), 104.0, 103.0, 5, 4, 0);
+}
+
+// [92, 108]: 100, 104, 106, 107 fail; the end 108 fails, so [108, 140]; 140 passes;
+// 124 fails, 132 passes, 128 fails, 130 passes, 129 fails
+#[test]
+fn prediction_below_the_value_widens_upwards() {
+    expect(one(130.0, context(LIMITS, false, Some("100"), 16.0, true)).unwrap(), 130.0, 129.0, 12, 9, 1);
+}
+
+// [92, 108]: 100, 96, 94, 93 pass; the end 92 passes, so [60, 92]; 60 fails;
+// 76 passes, 68 fails, 72 passes, 70 passes, 69 fails
+#[test]
+fn prediction_above_the_value_widens_downwards() {
+    expect(one(70.0, context(LIMITS, false, Some("100"), 16.0, true)).unwrap(), 70.0, 69.0, 12, 9, 1);
+}
+
+// [92, 108]: every midpoint fails, the end 108 passes
+#[test]
+fn value_at_the_upper_end() {
+    expect(one(108.0, context(LIMITS, false, Some("100"), 16.0, true)).unwrap(), 108.0, 107.0, 6, 4, 0);
+}
+
+// [92, 108]: every midpoint passes, the end 92 passes, so [60, 92]; 60 fails; 76, 84, 88, 90, 91 fail
+#[test]
+fn value_at_the_lower_end() {
+    expect(one(92.0, context(LIMITS, false, Some("100"), 16.0, true)).unwrap(), 92.0, 91.0, 12, 9, 1);
+}
+
+// ends 108, 140 and 204 fail; the third doubling is one past the count
+#[test]
+fn widening_stops_at_its_count() {
+    let mut search = context(LIMITS, false, Some("100"), 16.0, true);
+    search.max_widenings = 2;
+    let message = error(one(500.0, search));
+    assert!(message.contains("no bracket after 2 widenings"), "{message}");
+    assert!(message.contains("2.04e2"), "{message}");
+}
+
+// a prediction near the limit is moved inside it: [1008, 1024], the end 1024 runs first as the relaxed one
+#[test]
+fn bracket_is_kept_inside_the_limits() {
+    expect(one(1010.5, context(LIMITS, false, Some("1020"), 16.0, true)).unwrap(), 1011.0, 1010.0, 5, 4, 0);
+}
+
+// LIMITS
+
+#[test]
+fn passing_limit_that_fails() {
+    let message = error(one(2000.0, context(LIMITS, false, None, 0.0, true)));
+    assert!(message.contains("passing limit of the bracket at 1.024e3 does not pass"), "{message}");
+}
+
+// eleven midpoints pass down to -1023, then -1024 passes too
+#[test]
+fn failing_limit_that_passes() {
+    let message = error(one(-2000.0, context(LIMITS, false, None, 0.0, true)));
+    assert!(message.contains("failing limit of the bracket at -1.024e3 does not fail"), "{message}");
+}
+
+// the whole bracket: relaxed at 1024 is its passing end; 11 steps to a width of 1
+#[test]
+fn first_point_searches_the_whole_bracket() {
+    expect(one(300.5, context(LIMITS, false, None, 0.0, true)).unwrap(), 301.0, 300.0, 12, 11, 0);
+}
+
+// FLOOR
+
+// [10, 26] after the move onto the floor; the floor runs first and passes
+#[test]
+fn passing_floor_is_the_value() {
+    expect(one(5.0, context([10.0, 1000.0], true, Some("12"), 16.0, true)).unwrap(), 10.0, 10.0, 2, 0, 0);
+}
+
+// the floor fails; 18 passes, 14 fails, 16 passes, 15 passes
+#[test]
+fn failing_floor_is_bisected_above() {
+    expect(one(15.0, context([10.0, 1000.0], true, Some("12"), 16.0, true)).unwrap(), 15.0, 14.0, 6, 4, 0);
+}
+
+// PREDICTIONS FROM EARLIER RUNS
+
+// run 0 the whole bracket (101); run 1 around 101, 128 wide (111, seven steps); run 2 on the line,
+// 2 * 111 - 101 = 121, 16 wide: 121 passes, 117, 119 and 120 fail; one relaxed run for all
+#[test]
+fn line_prediction() {
+    let runs = search::line_order(3, Prediction::Full)
+        .into_iter()
+        .map(|(index, prediction)| {
+            run(index, 100.5 + 10.0 * index as f64, plain(&prediction, index == 0))
+        })
+        .collect();
+    let found = simulate(runs, TRIAL).unwrap();
+    expect(found[0], 101.0, 100.0, 12, 11, 0);
+    expect(found[1], 111.0, 110.0, 7, 7, 0);
+    expect(found[2], 121.0, 120.0, 4, 4, 0);
+}
+
+// a 2 by 2 grid, threshold 100.5 + 10 row + 20 column; the last point is predicted from
+// 121 + 111 - 101 = 131, 8 wide: 131 passes, 129 and 130 fail
+#[test]
+fn parallelogram_prediction() {
+    let order = search::grid_order(2, 2);
+    assert_eq!(order[3], (3, Prediction::Surface(vec![(1.0, 1), (1.0, 2), (-1.0, 0)])));
+    let runs = order
+        .iter()
+        .enumerate()
+        .map(|(position, (index, prediction))| {
+            run(*index, 100.5 + 10.0 * (index / 2) as f64 + 20.0 * (index % 2) as f64, plain(prediction, position == 0))
+        })
+        .collect();
+    let found = simulate(runs, TRIAL).unwrap();
+    let values: Vec<f64> = found.iter().map(|found| found.value).collect();
+    assert_eq!(values, vec![101.0, 121.0, 111.0, 131.0]);
+    assert_eq!(found[3].runs, 3);
+}
+
+// a 3 by 3 grid, threshold 100.5 + 10 row + 20 column + 6 row column, so every value is
+// 101 + 10 row + 20 column + 6 row column. The parallelogram misses each cell by the cross term, 6:
+// at (1, 1) the bracket [125, 133] fails throughout, its end 133 fails, [133, 149] holds 137
+// (3 + 1 + 1 + 4 runs). Every later cell is corrected by that miss and hit: 3 runs.
+#[test]
+fn surface_prediction_corrects_the_cross_term() {
+    let order = search::grid_order(3, 3);
+    let runs = order
+        .iter()
+        .enumerate()
+        .map(|(position, (index, prediction))| {
+            let (row, column) = ((index / 3) as f64, (index % 3) as f64);
+            run(*index, 100.5 + 10.0 * row + 20.0 * column + 6.0 * row * column, plain(prediction, position == 0))
+        })
+        .collect();
+    let found = simulate(runs, TRIAL).unwrap();
+    let values: Vec<f64> = found.iter().map(|found| found.value).collect();
+    assert_eq!(values, vec![101.0, 121.0, 141.0, 111.0, 137.0, 163.0, 121.0, 153.0, 185.0]);
+    let transients: Vec<usize> = found.iter().map(|found| found.runs).collect();
+    assert_eq!(transients, vec![12, 7, 4, 7, 9, 3, 4, 3, 3]);
+}
+
+// RESULT LINES
+
+#[test]
+fn garbled_result_line_fails() {
+    let message = error(simulate(vec![run(0, 0.0, context(LIMITS, false, None, 0.0, true))], GARBLED_TRIAL));
+    assert!(message.contains("unpaired field"), "{message}");
+}

@@ -15,7 +15,7 @@ The delay grid is the header's 7 × 7 with the loads of `grid.added_loads`, beca
 
 ## Constraints
 
-Each constraint point is a bisection on the time between the 50 % points of the constrained and the related edge. The search first runs the passing end of a ±1 ns bracket, which also gives the relaxed delay, then checks that the failing end fails, and halves until the bracket is 1 ps wide (at most 24 steps). The outputs carry 1 fF.
+Each constraint point is a bisection on the time between the 50 % points of the constrained and the related edge, within ±1 ns, until the bracket is 1 ps wide. The outputs carry 1 fF.
 
 | check | passes when |
 |---|---|
@@ -28,13 +28,30 @@ Each constraint point is a bisection on the time between the 50 % points of the 
 
 The constraint tables have `grid.constrained_points` constrained and `grid.related_points` related slews, evenly spaced in √slew between the first and last values of the header's constraint template.
 
+### Search
+
+The points of one table are searched in one session, column by column of the related slew, and each bracket is centred on a prediction from the points already found.
+
+| point | centre of the first bracket | width |
+|---|---|---|
+| first of the table | the whole ±1 ns | 2 ns |
+| next to the first point | the value found there | 128 ps |
+| first row or column, further out | the line through the two points before it, in index position | 16 ps |
+| inside the table | the parallelogram through the three neighbours found before it, corrected by the mean miss of the same rule at those two neighbours where it could be taken | 8 ps |
+
+A bracket that would reach past ±1 ns is moved inside. The bisection runs midpoints only. When the bracket is 1 ps wide and one of its ends was never run, that end is run. If it does not hold its side, the next bracket starts at that end, twice as wide as the last (the first doubling is of the starting width) and pointing away from it, and its far end is run at once. This repeats until an end holds, at most 8 times and never past ±1 ns, and the bisection goes on between the two ends that were run. A limit that does not hold its side (+1 ns failing, -1 ns passing) or a bracket not found after 8 doublings fails the point with its session folder named. The table value is the passing end of the final bracket, and both ends of that bracket were simulated. The ends of a 1 ps step therefore lie on a grid set by each point's prediction, not on one grid for the table.
+
+The relaxed delay is measured at the passing limit, where the data edge comes a whole bracket before the clock. Where that edge has ended by the clock's 50 % point, one relaxed run serves every point of the same related slew and the same maximum time step. The step follows the faster of the two ramps, and points of one related slew with a finer step read a relaxed delay up to 0.8 ps apart from the others. A slower data edge (a 0 to 100 % ramp longer than 2 ns) is still moving when the clock rises, and moved the relaxed delay by up to 0.45 ps. Where the push-out curve is flat, such differences become several ps of setup or hold time (3.7 ps for the hold of a rising D on sg13g2_dfrbp_1 at a D slew of 2.5074 ns), so those points have their own relaxed run. A check that keeps its output (removal, latch hold) has no relaxed delay and tries the passing limit once, at the first point of its table. `tests/relaxed_shared.rs` searches the relaxed setup delay of sg13g2_dfrbp_1 on its own at D slews of 0.0186 ns and 2.5074 ns and requires the two to agree within 1 % (178.721 ps and 178.557 ps at a CLK slew of 0.0186 ns). The latch setup measures D to Q from the D edge, which depends on both slews, so each of its points runs its own relaxed trial.
+
+Each transient starts the earlier of the two edges 1 ns after the last state-setting edge and ends 1.5 ns and 10 kΩ times the load after the later edge, so its length follows the offset tried rather than the whole bracket. The wait is needed because a flip-flop whose D fell just before the trial still holds part of the old level in its master latch. With the clock edge 0.2 ns after the last state edge, a review probe read a hold time 10 ps short at 1.20 V and 25 C, while 0.4 ns and more held within 0.41 ps.
+
 ## Pulse width
 
-The minimum pulse width is taken at 50 % of a pulse that reaches both rails, because STA models each edge as a full transition of the table slew and cannot represent a narrower pulse. Its floor is the full ramp time of the pin's slew (the slew over the share of the swing between the slew thresholds), at which the pulse is a triangle whose peak just touches the far rail. The search first runs the widest pulse, 1.5 ns plus 1.5 ramps, which gives the relaxed delay, and then the floor. Where the floor passes, it is the table value. Otherwise the width is bisected between the floor and the widest pulse with the same push-out rule as the constraints, measured from the edge that moves the output (the second edge for a CLK low pulse). The output must end at its new value.
+The minimum pulse width is taken at 50 % of a pulse that reaches both rails, because STA models each edge as a full transition of the table slew and cannot represent a narrower pulse. Its floor is the full ramp time of the pin's slew (the slew over the share of the swing between the slew thresholds), at which the pulse is a triangle whose peak just touches the far rail. Each width first runs the widest pulse, 1.5 ns plus 1.5 ramps, which gives its relaxed delay. The search is the one of the constraints, between the floor and the widest pulse, with the same push-out rule measured from the edge that moves the output (the second edge for a CLK low pulse). The output must end at its new value. The first slew searches the whole range, the second a bracket of 128 ps around the first width, and each further slew 16 ps around the line through the two widths before it. A bracket that reaches down to the floor runs the floor first, and where the floor passes it is the table value.
 
 At slow slews the floor sets the width, as in the kit's typical tables. For sg13g2_dfrbp_1 CLK high at 2.5074 ns the table gives the floor, 4.179 ns (run of `make ci-library` at 1.20 V, 25 C). In a separate transient (`decks/probes/pulse_full_rail.sp`, kit netlist) a pulse of that width reached 1.2 V and Q was captured 525.5 ps after the rising edge, as with the widest pulse. The former table value, 0.614 ns, is a pulse that peaks at 0.69 V; the flip-flop still captured it, 575.6 ps after the edge, but STA cannot represent it.
 
-The index has `grid.pulse_points` slews evenly in √slew and one more point at the corner, where the functional width meets the floor. The first guess is where the floor of the first point meets the line through the second and third. Each further step measures the width there and moves to the slew whose full ramp equals it, until the slew moves by less than 0.5 ps or after four measurements, and the last measured point is added. Where the first guess falls outside the first interval, the added point is the middle of the first interval in √slew. For sg13g2_dfrbp_1 CLK high the corner is at 0.0734 ns. Between the grid points around it the table was within 2.4 ps of fresh bisections at 0.04, 0.055, 0.072, 0.09 and 0.105 ns, where the first guess alone (0.0657 ns) was 6.4 ps high at 0.072 ns (1.20 V, 25 C, a one-off run of the pulse bench at those slews compared with linear interpolation of the table; the unseen-point check that will judge this is not built yet).
+The index has `grid.pulse_points` slews evenly in √slew and one more point at the corner, where the functional width meets the floor. The first guess is where the floor of the first point meets the line through the second and third. Each further step measures the width there, in a bracket of 128 ps around the width measured last, and moves to the slew whose full ramp equals it, until the slew moves by less than 0.5 ps or after four measurements, and the last measured point is added. Where the first guess falls outside the first interval, the added point is the middle of the first interval in √slew. For sg13g2_dfrbp_1 CLK high the corner is at 0.0734 ns. Between the grid points around it the table was within 2.4 ps of fresh bisections at 0.04, 0.055, 0.072, 0.09 and 0.105 ns, where the first guess alone (0.0657 ns) was 6.4 ps high at 0.072 ns (1.20 V, 25 C, a one-off run of the pulse bench at those slews compared with linear interpolation of the table; the unseen-point check that will judge this is not built yet).
 
 ## Capacitance, energy and leakage
 

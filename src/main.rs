@@ -43,6 +43,22 @@ enum Command {
         #[arg(long)]
         output: PathBuf,
     },
+    /// Compare every constraint and pulse-width table with a full-bracket reference library;
+    /// a difference beyond the tolerance must stand on the pending list
+    CompareTables {
+        /// Reference library, searched over the full bracket
+        #[arg(long)]
+        reference: PathBuf,
+        /// Library to check
+        #[arg(long)]
+        library: PathBuf,
+        /// Largest difference allowed, in ps
+        #[arg(long)]
+        tolerance_ps: f64,
+        /// List of open items
+        #[arg(long)]
+        pending: PathBuf,
+    },
 }
 
 fn main() -> ExitCode {
@@ -53,6 +69,12 @@ fn main() -> ExitCode {
         }
         Command::Yield { input, json } => kalvt::yield_model::run::run(&input, json.as_deref()),
         Command::YieldFigures { cases, output } => kalvt::yield_model::figures::write(&cases, &output),
+        Command::CompareTables {
+            reference,
+            library,
+            tolerance_ps,
+            pending,
+        } => kalvt::liberty::compare::run(&reference, &library, tolerance_ps, &pending),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -1,3 +1,4 @@
+pub mod compare;
 pub mod header;
 pub mod parse;
 pub mod writer;

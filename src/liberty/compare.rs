@@ -1,0 +1,689 @@
+use anyhow::{Context, Result, anyhow, bail};
+use std::fmt::Write;
+use std::path::Path;
+
+use crate::liberty::parse::{Group, Value, parse_file};
+use crate::liberty::writer::format_number;
+
+// RULES
+
+const CONSTRAINT_TYPES: [&str; 6] = [
+    "setup_rising",
+    "hold_rising",
+    "recovery_rising",
+    "removal_rising",
+    "setup_falling",
+    "hold_falling",
+];
+
+const PULSE_TYPE: &str = "min_pulse_width";
+
+const TABLE_KINDS: [&str; 2] = ["rise_constraint", "fall_constraint"];
+
+const INDEX_MATCH_NS: f64 = 1e-9;
+
+pub const KEY_PREFIX: &str = "kalvt:searches:";
+
+// Values carry six significant digits, so a step of exactly the tolerance between two of them
+// can land a few ulps above it. We allow that much before calling a difference a miss.
+const ROUNDING_PS: f64 = 1e-6;
+
+// TABLES
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Table {
+    pub name: String, // CELL/PIN/RELATED_PIN/TIMING_TYPE/TABLE
+    pub index_1: Vec<f64>,
+    pub index_2: Option<Vec<f64>>,
+    pub values: Vec<Vec<f64>>, // one row for a 1-D table
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct TableSet {
+    pub source: String,
+    pub tables: Vec<Table>,
+}
+
+impl TableSet {
+    fn find(&self, name: &str) -> Option<&Table> {
+        self.tables.iter().find(|table| table.name == name)
+    }
+}
+
+pub fn read_tables(path: &Path) -> Result<TableSet> {
+    let library = parse_file(path)?;
+    tables_of(&library, &path.display().to_string())
+}
+
+/// Collects the constraint and pulse-width tables of a parsed library; `source` names the file.
+pub fn tables_of(library: &Group, source: &str) -> Result<TableSet> {
+    match library.attr("time_unit") {
+        Some(Value::Simple(unit)) if unit == "1ns" => {}
+        Some(Value::Simple(unit)) => {
+            bail!("{source}: time_unit is \"{unit}\", but the check reads the tables in ns")
+        }
+        _ => bail!("{source}: no time_unit"),
+    }
+
+    let mut tables: Vec<Table> = Vec::new();
+    for cell in library.groups_of("cell") {
+        let cell_name = identifier(cell, source)?;
+        for pin in cell.groups_of("pin") {
+            let pin_name = identifier(pin, source)?;
+            for timing in pin.groups_of("timing") {
+                let at = format!("{source}:{}: {cell_name}/{pin_name} timing", timing.line);
+                let kinds: Vec<&Group> = timing
+                    .groups
+                    .iter()
+                    .filter(|group| TABLE_KINDS.contains(&group.kind.as_str()))
+                    .collect();
+                let Some(timing_type) = timing.simple("timing_type") else {
+                    if kinds.is_empty() {
+                        continue;
+                    }
+                    bail!("{at}: constraint table without timing_type");
+                };
+                let two_axes = if CONSTRAINT_TYPES.contains(&timing_type) {
+                    true
+                } else if timing_type == PULSE_TYPE {
+                    false
+                } else if kinds.is_empty() {
+                    continue;
+                } else {
+                    bail!(
+                        "{at}: constraint table of timing_type {timing_type}, which is not compared"
+                    );
+                };
+                if kinds.is_empty() {
+                    bail!("{at}: {timing_type} without rise_constraint or fall_constraint");
+                }
+                let related = match timing.attr("related_pin") {
+                    Some(Value::Simple(related)) if is_identifier(related) => related,
+                    Some(Value::Simple(related)) => {
+                        bail!("{at}: related_pin \"{related}\" is not a single pin name")
+                    }
+                    _ => bail!("{at}: {timing_type} without related_pin"),
+                };
+
+                for group in kinds {
+                    let name = format!(
+                        "{cell_name}/{pin_name}/{related}/{timing_type}/{}",
+                        group.kind
+                    );
+                    if tables.iter().any(|table| table.name == name) {
+                        bail!("{source}:{}: table {name} appears twice", group.line);
+                    }
+                    tables.push(read_table(group, &name, source, two_axes)?);
+                }
+            }
+        }
+    }
+    Ok(TableSet {
+        source: source.to_string(),
+        tables,
+    })
+}
+
+fn read_table(group: &Group, name: &str, source: &str, two_axes: bool) -> Result<Table> {
+    let at = format!("{source}:{}: {name}", group.line);
+
+    let index_1 = match lists(group, "index_1", &at)? {
+        Some(lists) => lists.concat(),
+        None => bail!("{at}: no index_1"),
+    };
+    let index_2 = lists(group, "index_2", &at)?.map(|lists| lists.concat());
+    match (&index_2, two_axes) {
+        (None, true) => bail!("{at}: no index_2, a constraint table has two axes"),
+        (Some(_), false) => bail!("{at}: index_2 in a pulse-width table, which has one axis"),
+        _ => {}
+    }
+    for (label, index) in [("index_1", Some(&index_1)), ("index_2", index_2.as_ref())] {
+        let Some(index) = index else { continue };
+        if index.is_empty() {
+            bail!("{at}: {label} is empty");
+        }
+        if index.windows(2).any(|pair| pair[0] >= pair[1]) {
+            bail!("{at}: {label} is not strictly increasing");
+        }
+    }
+
+    let values = match lists(group, "values", &at)? {
+        Some(rows) if !rows.is_empty() => rows,
+        _ => bail!("{at}: no values"),
+    };
+    let (rows, columns) = match &index_2 {
+        Some(index_2) => (index_1.len(), index_2.len()),
+        None => (1, index_1.len()),
+    };
+    if values.len() != rows {
+        bail!(
+            "{at}: {} values rows, the index asks for {rows}",
+            values.len()
+        );
+    }
+    for (r, row) in values.iter().enumerate() {
+        if row.len() != columns {
+            bail!(
+                "{at}: values row {} has {} entries, the index asks for {columns}",
+                r + 1,
+                row.len()
+            );
+        }
+    }
+
+    Ok(Table {
+        name: name.to_string(),
+        index_1,
+        index_2,
+        values,
+    })
+}
+
+// Each quoted string of a list attribute is one row of comma-separated numbers.
+fn lists(group: &Group, key: &str, at: &str) -> Result<Option<Vec<Vec<f64>>>> {
+    let found: Vec<&Value> = group
+        .attrs
+        .iter()
+        .filter(|(name, _)| name == key)
+        .map(|(_, value)| value)
+        .collect();
+    let items = match found.as_slice() {
+        [] => return Ok(None),
+        [Value::Complex(items)] => items,
+        [Value::Simple(_)] => bail!("{at}: {key} is not a list"),
+        _ => bail!("{at}: {key} is given {} times", found.len()),
+    };
+    items
+        .iter()
+        .enumerate()
+        .map(|(r, item)| {
+            item.split(',')
+                .enumerate()
+                .map(|(c, entry)| {
+                    let entry = entry.trim();
+                    entry
+                        .parse::<f64>()
+                        .ok()
+                        .filter(|value| value.is_finite())
+                        .ok_or_else(|| {
+                            anyhow!(
+                                "{at}: {key} string {} entry {} \"{entry}\" is not a number",
+                                r + 1,
+                                c + 1
+                            )
+                        })
+                })
+                .collect()
+        })
+        .collect::<Result<Vec<_>>>()
+        .map(Some)
+}
+
+fn identifier<'g>(group: &'g Group, source: &str) -> Result<&'g str> {
+    match group.args.as_slice() {
+        [name] if is_identifier(name) => Ok(name),
+        _ => bail!(
+            "{source}:{}: {} ({}) does not have a single plain name",
+            group.line,
+            group.kind,
+            group.args.join(", ")
+        ),
+    }
+}
+
+fn is_identifier(name: &str) -> bool {
+    !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+// INTERPOLATION
+
+/// Linear interpolation of `values` over a strictly increasing `index`; None outside the index.
+pub fn interpolate(index: &[f64], values: &[f64], at: f64) -> Option<f64> {
+    if index.is_empty() || index.len() != values.len() || !at.is_finite() {
+        return None;
+    }
+    if index.windows(2).any(|pair| pair[0] >= pair[1]) {
+        return None;
+    }
+    if let Some(k) = index.iter().position(|&point| point == at) {
+        return Some(values[k]);
+    }
+
+    let upper = index.iter().position(|&point| point > at)?;
+    if upper == 0 {
+        return None;
+    }
+    let (x0, x1) = (index[upper - 1], index[upper]);
+    let (y0, y1) = (values[upper - 1], values[upper]);
+    Some(y0 + (y1 - y0) * (at - x0) / (x1 - x0))
+}
+
+// PENDING LIST
+
+/// Keys of the pending rows that start with `kalvt:searches:`.
+pub fn read_pending(path: &Path) -> Result<Vec<String>> {
+    let text =
+        std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let mut keys: Vec<String> = Vec::new();
+    for (n, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        let mut words = line.split_whitespace();
+        let key = words.next().unwrap_or_default();
+        if !key.starts_with(KEY_PREFIX) {
+            continue;
+        }
+        if words.next().is_none() {
+            bail!("{}:{}: {key} has no reason", path.display(), n + 1);
+        }
+        if keys.iter().any(|known| known == key) {
+            bail!("{}:{}: {key} is listed twice", path.display(), n + 1);
+        }
+        keys.push(key.to_string());
+    }
+    Ok(keys)
+}
+
+// COMPARISON
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Point {
+    pub key: String, // NAME[i,j] or NAME[i], without the prefix
+    pub position: String,
+    pub library: f64,
+    pub reference: f64,
+    pub interpolated: bool,
+}
+
+impl Point {
+    pub fn difference_ps(&self) -> f64 {
+        (self.library - self.reference).abs() * 1000.0
+    }
+
+    pub fn row(&self) -> String {
+        format!(
+            "{KEY_PREFIX}{}  Searched value {} ns against the full-bracket reference {} ns, {:.3} ps apart.",
+            self.key,
+            format_number(self.library),
+            format_number(self.reference),
+            self.difference_ps()
+        )
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct TableResult {
+    pub name: String,
+    pub count: usize,
+    pub interpolated: usize,
+    pub worst: Point,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Miss {
+    pub point: Point,
+    pub listed: bool,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Stale {
+    pub key: String,
+    pub now_ps: Option<f64>, // None when the library has no such value
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Report {
+    pub tolerance_ps: f64,
+    pub pending: String,
+    pub tables: Vec<TableResult>,
+    pub worst: Point,
+    pub misses: Vec<Miss>,
+    pub stale: Vec<Stale>,
+}
+
+/// Pairs every table of the two sets and judges each value; a table that cannot be paired or
+/// compared is an error naming it.
+pub fn compare(
+    reference: &TableSet,
+    library: &TableSet,
+    tolerance_ps: f64,
+    pending: &[String],
+    pending_source: &str,
+) -> Result<Report> {
+    if !(tolerance_ps.is_finite() && tolerance_ps >= 0.0) {
+        bail!("tolerance {tolerance_ps} ps is not a number of zero or more");
+    }
+    if reference.tables.is_empty() {
+        bail!("{}: no constraint or pulse-width table", reference.source);
+    }
+
+    // pairing
+    let mut problems = Vec::new();
+    for table in &reference.tables {
+        if library.find(&table.name).is_none() {
+            problems.push(format!(
+                "{} is in {} but not in {}",
+                table.name, reference.source, library.source
+            ));
+        }
+    }
+    for table in &library.tables {
+        if reference.find(&table.name).is_none() {
+            problems.push(format!(
+                "{} is in {} but not in {}",
+                table.name, library.source, reference.source
+            ));
+        }
+    }
+
+    let mut points_of = Vec::new();
+    for table in &reference.tables {
+        let Some(other) = library.find(&table.name) else {
+            continue;
+        };
+        match table_points(table, other, &reference.source, &library.source) {
+            Ok(points) => points_of.push((table.name.clone(), points)),
+            Err(error) => problems.push(format!("{error:#}")),
+        }
+    }
+    if !problems.is_empty() {
+        bail!(
+            "{} of {} cannot be compared with {}:\n  {}",
+            plural(problems.len(), "table"),
+            library.source,
+            reference.source,
+            problems.join("\n  ")
+        );
+    }
+
+    // judgement
+    let mut tables = Vec::new();
+    let mut misses: Vec<Miss> = Vec::new();
+    let mut all = Vec::new();
+    for (name, points) in points_of {
+        let worst = worst_of(&points).clone();
+        tables.push(TableResult {
+            name,
+            count: points.len(),
+            interpolated: points.iter().filter(|point| point.interpolated).count(),
+            worst,
+        });
+        for point in points {
+            if point.difference_ps() > tolerance_ps + ROUNDING_PS {
+                let key = format!("{KEY_PREFIX}{}", point.key);
+                misses.push(Miss {
+                    listed: pending.contains(&key),
+                    point: point.clone(),
+                });
+            }
+            all.push(point);
+        }
+    }
+    let worst = worst_of(&all).clone();
+
+    let stale = pending
+        .iter()
+        .filter(|key| key.starts_with(KEY_PREFIX))
+        .filter(|key| {
+            !misses
+                .iter()
+                .any(|miss| format!("{KEY_PREFIX}{}", miss.point.key) == **key)
+        })
+        .map(|key| Stale {
+            key: key.clone(),
+            now_ps: all
+                .iter()
+                .find(|point| format!("{KEY_PREFIX}{}", point.key) == **key)
+                .map(Point::difference_ps),
+        })
+        .collect();
+
+    Ok(Report {
+        tolerance_ps,
+        pending: pending_source.to_string(),
+        tables,
+        worst,
+        misses,
+        stale,
+    })
+}
+
+// The first of equal differences is kept, so the report does not depend on float ties.
+fn worst_of(points: &[Point]) -> &Point {
+    let mut worst = &points[0];
+    for point in &points[1..] {
+        if point.difference_ps() > worst.difference_ps() {
+            worst = point;
+        }
+    }
+    worst
+}
+
+fn table_points(
+    reference: &Table,
+    library: &Table,
+    reference_source: &str,
+    library_source: &str,
+) -> Result<Vec<Point>> {
+    let name = &library.name;
+    let mut points = Vec::new();
+
+    match (&reference.index_2, &library.index_2) {
+        (Some(reference_index_2), Some(library_index_2)) => {
+            for (label, ours, theirs) in [
+                ("index_1", &library.index_1, &reference.index_1),
+                ("index_2", library_index_2, reference_index_2),
+            ] {
+                let same = ours.len() == theirs.len()
+                    && ours
+                        .iter()
+                        .zip(theirs.iter())
+                        .all(|(a, b)| (a - b).abs() <= INDEX_MATCH_NS);
+                if !same {
+                    bail!(
+                        "{name}: {label} ({}) of {library_source} differs from ({}) of {reference_source}",
+                        index_text(ours),
+                        index_text(theirs)
+                    );
+                }
+            }
+            for (i, (ours, theirs)) in library.values.iter().zip(&reference.values).enumerate() {
+                for (j, (value, expected)) in ours.iter().zip(theirs).enumerate() {
+                    points.push(Point {
+                        key: format!("{name}[{i},{j}]"),
+                        position: format!("[{i},{j}]"),
+                        library: *value,
+                        reference: *expected,
+                        interpolated: false,
+                    });
+                }
+            }
+        }
+        (None, None) => {
+            if library.index_1.len() != reference.index_1.len() {
+                bail!(
+                    "{name}: {library_source} has {} index points and {reference_source} has {}",
+                    library.index_1.len(),
+                    reference.index_1.len()
+                );
+            }
+            let reference_values = &reference.values[0];
+            let mut moved = 0;
+            for (i, (&at, &value)) in library.index_1.iter().zip(&library.values[0]).enumerate() {
+                let on_grid = reference
+                    .index_1
+                    .iter()
+                    .position(|&point| (point - at).abs() <= INDEX_MATCH_NS);
+                let (expected, interpolated) = match on_grid {
+                    Some(k) => (reference_values[k], false),
+                    None => {
+                        moved += 1;
+                        let expected = interpolate(&reference.index_1, reference_values, at)
+                            .ok_or_else(|| {
+                                anyhow!(
+                                    "{name}: index point [{i}] {} ns of {library_source} lies outside {} to {} ns of {reference_source}",
+                                    format_number(at),
+                                    format_number(reference.index_1[0]),
+                                    format_number(reference.index_1[reference.index_1.len() - 1])
+                                )
+                            })?;
+                        (expected, true)
+                    }
+                };
+                points.push(Point {
+                    key: format!("{name}[{i}]"),
+                    position: format!("[{i}]"),
+                    library: value,
+                    reference: expected,
+                    interpolated,
+                });
+            }
+            if moved > 1 {
+                bail!(
+                    "{name}: {moved} index points of {library_source} are not on the index of {reference_source}, only one may move",
+                );
+            }
+        }
+        _ => bail!(
+            "{name}: one of {library_source} and {reference_source} holds it as a 1-D table and the other as 2-D"
+        ),
+    }
+    Ok(points)
+}
+
+fn index_text(index: &[f64]) -> String {
+    index
+        .iter()
+        .map(|&value| format_number(value))
+        .collect::<Vec<_>>()
+        .join(", ")
+}
+
+fn plural(count: usize, noun: &str) -> String {
+    if count == 1 {
+        format!("1 {noun}")
+    } else {
+        format!("{count} {noun}s")
+    }
+}
+
+// REPORT
+
+impl Report {
+    pub fn unlisted(&self) -> usize {
+        self.misses.iter().filter(|miss| !miss.listed).count()
+    }
+
+    pub fn passed(&self) -> bool {
+        self.unlisted() == 0
+    }
+
+    pub fn render(&self) -> String {
+        let mut out = String::new();
+        let width = self
+            .tables
+            .iter()
+            .map(|table| table.name.len())
+            .max()
+            .unwrap_or(0);
+
+        for table in &self.tables {
+            let interpolated = if table.interpolated > 0 {
+                format!(
+                    " ({} against the interpolated reference)",
+                    table.interpolated
+                )
+            } else {
+                String::new()
+            };
+            let worst = &table.worst;
+            writeln!(
+                out,
+                "{:width$}  {}{interpolated}, largest {:.3} ps at {} (library {} ns, reference {} ns{})",
+                table.name,
+                plural(table.count, "value"),
+                worst.difference_ps(),
+                worst.position,
+                format_number(worst.library),
+                format_number(worst.reference),
+                if worst.interpolated { " interpolated" } else { "" }
+            )
+            .unwrap();
+        }
+        writeln!(
+            out,
+            "largest difference: {:.3} ps at {}",
+            self.worst.difference_ps(),
+            self.worst.key
+        )
+        .unwrap();
+
+        let listed = self.misses.len() - self.unlisted();
+        writeln!(
+            out,
+            "misses beyond {} ps: {} ({listed} listed on {}, {} unlisted)",
+            format_number(self.tolerance_ps),
+            self.misses.len(),
+            self.pending,
+            self.unlisted()
+        )
+        .unwrap();
+        for (heading, listed) in [("listed:", true), ("unlisted, rows to add:", false)] {
+            let rows: Vec<String> = self
+                .misses
+                .iter()
+                .filter(|miss| miss.listed == listed)
+                .map(|miss| miss.point.row())
+                .collect();
+            if !rows.is_empty() {
+                writeln!(out, "{heading}").unwrap();
+                for row in rows {
+                    writeln!(out, "{row}").unwrap();
+                }
+            }
+        }
+
+        for stale in &self.stale {
+            let now = match stale.now_ps {
+                Some(difference) => format!("now {difference:.3} ps apart"),
+                None => "no such value in the library".to_string(),
+            };
+            writeln!(out, "stale pending row: {} ({now})", stale.key).unwrap();
+        }
+
+        if self.passed() {
+            writeln!(out, "compare-tables: PASS").unwrap();
+        } else {
+            writeln!(
+                out,
+                "compare-tables: FAIL ({} unlisted misses)",
+                self.unlisted()
+            )
+            .unwrap();
+        }
+        out
+    }
+}
+
+// COMMAND
+
+pub fn run(reference: &Path, library: &Path, tolerance_ps: f64, pending: &Path) -> Result<()> {
+    let reference = read_tables(reference)?;
+    let library = read_tables(library)?;
+    let keys = read_pending(pending)?;
+    let pending = pending.display().to_string();
+    let report = compare(&reference, &library, tolerance_ps, &keys, &pending)?;
+    print!("{}", report.render());
+    if !report.passed() {
+        bail!(
+            "{} of {} beyond {} ps {} not on {pending}",
+            plural(report.unlisted(), "value"),
+            library.source,
+            format_number(tolerance_ps),
+            if report.unlisted() == 1 { "is" } else { "are" }
+        );
+    }
+    Ok(())
+}

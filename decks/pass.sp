@@ -4,6 +4,7 @@
     set vs = "$&vs"
     set th = "$&th"
     let ok = 0
+    let moved = 0
 {%- if run.pass.keep %}
     meas tran vmax max v({{ run.pass.output }}) from=$&ref to=$&stop
     meas tran vmin min v({{ run.pass.output }}) from=$&ref to=$&stop
@@ -18,10 +19,11 @@
     if abs(vend - {{ run.pass.target }}) <= {{ run.pass.settled }} * vdd
       meas tran tq when v({{ run.pass.output }})={{ run.pass.output_mid }} {{ run.pass.output_edge }}=last
       let delay = tq - ref
+      let moved = 1
       if kind = 3
         let ok = 1
       else
-        if delay <= {{ run.pass.pushout }} * relaxed
+        if delay <= limit_delay
           let ok = 1
         end
       end

@@ -47,6 +47,13 @@ end
 let steps = 0
 let runs = 0
 let widenings = 0
+{#- delays and moved outputs at the two ends, for the last step #}
+let d_lo = 0
+let d_hi = 0
+let m_lo = 0
+let m_hi = 0
+let interpolated = 0
+let fine = {{ 0 if search.interpolate else 1 }}
 {%- if search.relaxed_first %}
 let phase = 0
 let relaxed = 0
@@ -54,6 +61,7 @@ let relaxed = 0
 let phase = 1
 let relaxed = {{ search.relaxed }}
 {%- endif %}
+let limit_delay = {{ search.pushout }} * relaxed
 {#- kind 0: midpoint, 1: lower end, 2: upper end, 3: relaxed run at the passing limit #}
 {#- phase 0: relaxed run, 1: search, 2: found, 3: failed #}
 while phase < 2
@@ -66,7 +74,11 @@ while phase < 2
     if pending > 0
       let kind = pending
     else
-      if hi - lo <= {{ search.resolution }}
+      let narrow = {{ search.resolution }}
+      if fine = 0
+        let narrow = {{ search.stop_width }}
+      end
+      if hi - lo <= narrow
         if hi_known = 0
           let kind = 2
         end
@@ -74,7 +86,21 @@ while phase < 2
           let kind = 1
         end
         if kind = 0
-          let phase = 2
+          {#- both ends moved the output: the push-out is taken as linear between them #}
+          if fine = 0
+            if m_lo * m_hi = 1
+              let value = lo + (hi - lo) * (d_lo - limit_delay) / (d_lo - d_hi)
+              let interpolated = 1
+              let phase = 2
+            else
+              let fine = 1
+            end
+          end
+          if fine = 1
+            if hi - lo <= {{ search.resolution }}
+              let phase = 2
+            end
+          end
         end
       end
     end
@@ -91,9 +117,11 @@ while phase < 2
     {#- loop state lives in the constant plot, so carry the results across destroy #}
     set okv = "$&ok"
     set delayv = "$&delay"
+    set movedv = "$&moved"
     destroy all
     let ok = $okv
     let delay = $delayv
+    let moved = $movedv
     let runs = runs + 1
     if kind = 3
       if ok = 0
@@ -102,9 +130,12 @@ while phase < 2
       else
         let relaxed = delay
         let {{ search.relaxed }} = delay
+        let limit_delay = {{ search.pushout }} * relaxed
         let phase = 1
         if hi >= highest
           let hi_known = 1
+          let d_hi = delay
+          let m_hi = moved
         end
       end
     end
@@ -113,9 +144,13 @@ while phase < 2
       if ok = 1
         let hi = mid
         let hi_known = 1
+        let d_hi = delay
+        let m_hi = moved
       else
         let lo = mid
         let lo_known = 1
+        let d_lo = delay
+        let m_lo = moved
       end
       if steps >= {{ search.max_steps }}
         let phase = 2
@@ -124,12 +159,15 @@ while phase < 2
     if kind = 1
       if ok = 0
         let lo_known = 1
+        let d_lo = delay
+        let m_lo = moved
       else
         if lo <= lowest
 {%- if search.floor %}
           let hi = lo
           let hi_known = 1
           let lo_known = 1
+          let interpolated = 0
           let phase = 2
 {%- else %}
           echo KALVT bracket setting {{ setting_index }} run {{ run.index }} vdd $vs th $th end 0 offset $&lo widenings $&widenings limit 1
@@ -143,6 +181,8 @@ while phase < 2
             {#- the end passes: the value lies below it, in a bracket twice as wide #}
             let hi = lo
             let hi_known = 1
+            let d_hi = delay
+            let m_hi = moved
             let width = 2 * width
             let lo = hi - width
             if lo < lowest
@@ -158,6 +198,8 @@ while phase < 2
     if kind = 2
       if ok = 1
         let hi_known = 1
+        let d_hi = delay
+        let m_hi = moved
       else
         if hi >= highest
           echo KALVT bracket setting {{ setting_index }} run {{ run.index }} vdd $vs th $th end 1 offset $&hi widenings $&widenings limit 1
@@ -170,6 +212,8 @@ while phase < 2
             {#- the end fails: the value lies above it, in a bracket twice as wide #}
             let lo = hi
             let lo_known = 1
+            let d_lo = delay
+            let m_lo = moved
             let width = 2 * width
             let hi = lo + width
             if hi > highest
@@ -185,12 +229,18 @@ while phase < 2
   end
 end
 if phase = 2
+  if interpolated = 0
+    let value = hi
+  end
   let bounded = lo_known * hi_known
   {#- echo rounds to six digits, so the final width is sent as it is #}
   let span = hi - lo
-  echo KALVT {{ tag }} setting {{ setting_index }} run {{ run.index }} vdd $vs th $th value $&hi lo $&lo span $&span relaxed $&relaxed steps $&steps runs $&runs widenings $&widenings bounded $&bounded
+  echo KALVT {{ tag }} setting {{ setting_index }} run {{ run.index }} vdd $vs th $th value $&value hi $&hi lo $&lo span $&span interpolated $&interpolated relaxed $&relaxed steps $&steps runs $&runs widenings $&widenings bounded $&bounded
 end
 let value_{{ run.index }} = hi
+if interpolated = 1
+  let value_{{ run.index }} = value
+end
 {% endfor %}
 {% endfor %}
 echo KALVT end

@@ -154,8 +154,9 @@ fn knee_needs_three_points_and_matching_lists() {
 // CONSTRAINT AND PULSE RESULTS
 
 fn bisection(tag: &str, run: f64, value: f64, width: f64, steps: f64) -> Record {
-    let mut fields = vec![("setting", 0.0), ("run", run), ("value", value), ("lo", value - width), ("span", width)];
-    fields.extend([("relaxed", 0.15e-9), ("steps", steps), ("runs", steps + 1.0), ("widenings", 0.0), ("bounded", 1.0)]);
+    let mut fields = vec![("setting", 0.0), ("run", run), ("value", value), ("hi", value), ("lo", value - width), ("span", width)];
+    fields.extend([("interpolated", 0.0), ("relaxed", 0.15e-9), ("steps", steps), ("runs", steps + 1.0)]);
+    fields.extend([("widenings", 0.0), ("bounded", 1.0)]);
     record(tag, &fields)
 }
 
@@ -248,7 +249,7 @@ fn bisection_collect_unbounded_fails() {
     for (tag, collect) in COLLECTORS {
         let open = with(bisection(tag, 0.0, 0.3e-9, 1e-12, 4.0), "bounded", 0.0);
         assert!(error(collect(&[open], 1)).contains("not both simulated"), "{tag}");
-        let inverted = with(bisection(tag, 0.0, 0.3e-9, 1e-12, 4.0), "lo", 0.301e-9);
+        let inverted = with(with(bisection(tag, 0.0, 0.3e-9, 1e-12, 4.0), "lo", 0.301e-9), "span", 0.0);
         assert!(error(collect(&[inverted], 1)).contains("lies below"), "{tag}");
         let negative = with(bisection(tag, 0.0, 0.3e-9, 1e-12, 4.0), "span", -1e-13);
         assert!(error(collect(&[negative], 1)).contains("negative bracket width"), "{tag}");
@@ -271,7 +272,7 @@ fn bisection_collect_unknown_tag_fails() {
 #[test]
 fn bisection_collect_missing_field_fails() {
     for (tag, collect) in COLLECTORS {
-        for key in ["value", "lo", "span", "relaxed", "steps", "runs", "widenings", "bounded"] {
+        for key in ["value", "hi", "lo", "span", "interpolated", "relaxed", "steps", "runs", "widenings", "bounded"] {
             let mut partial = bisection(tag, 0.0, 0.1e-9, 1e-12, 10.0);
             partial.fields.retain(|(name, _)| name != key);
             let message = error(collect(&[partial], 1));
@@ -297,6 +298,30 @@ fn bisection_collect_run_not_whole_fails() {
         }
     }
     assert!(taken.is_empty(), "taken as run 0: {taken:?}");
+}
+
+#[test]
+fn bisection_collect_interpolated() {
+    let stop = search::STOP_WIDTH;
+    for (tag, collect) in COLLECTORS {
+        let line = |value: f64, width: f64| {
+            let record = with(bisection(tag, 0.0, 0.3e-9, width, 3.0), "interpolated", 1.0);
+            with(record, "value", value)
+        };
+        let found = collect(&[line(0.2985e-9, stop)], 1).unwrap();
+        assert!(found[0].interpolated, "{tag}");
+        close(found[0].value, 0.2985e-9, 1e-21);
+        close(found[0].high, 0.3e-9, 1e-21);
+        close(collect(&[line(0.3e-9, stop)], 1).unwrap()[0].value, 0.3e-9, 1e-21);
+        assert!(error(collect(&[line(0.2985e-9, stop * 1.00001)], 1)).contains("ended"), "{tag}");
+        close(collect(&[line(0.3e-9 - stop, stop)], 1).unwrap()[0].value, 0.3e-9 - stop, 1e-21);
+        assert!(error(collect(&[line(0.2959e-9, stop)], 1)).contains("outside"), "{tag}");
+        assert!(error(collect(&[line(0.3001e-9, stop)], 1)).contains("outside"), "{tag}");
+        let kept = with(bisection(tag, 0.0, 0.3e-9, 1e-12, 3.0), "value", 0.2995e-9);
+        assert!(error(collect(&[kept], 1)).contains("not the passing end"), "{tag}");
+        let garbled = with(bisection(tag, 0.0, 0.3e-9, 1e-12, 3.0), "interpolated", 0.5);
+        assert!(error(collect(&[garbled], 1)).contains("not 0 or 1"), "{tag}");
+    }
 }
 
 // SEARCH ORDER

@@ -16,16 +16,52 @@ const TRIAL: &str = r#"    op
       let ok = 1
     end
     let delay = 1
+    let moved = 0
     set vs = "1.2"
     set th = "0.98"
 "#;
 const GARBLED_TRIAL: &str = r#"    op
     let ok = 1
     let delay = 1
+    let moved = 0
     set vs = "1.2"
     set th = "0.98"
     echo KALVT constraint setting 0 run 0 vdd 1.2 th 0.98 value
 "#;
+
+// A delay of `line` minus the offset, which moves the output only from `moved_from` on. The relaxed
+// run at 1024 reads line - 1024, and the push-out rule passes where line - offset is at most 1.1
+// times that.
+const LINE_TRIAL: &str = r#"    op
+    let delay = {{ run.line }} - mid
+    let moved = 1
+    if mid < {{ run.moved_from }}
+      let moved = 0
+    end
+    let ok = 0
+    if kind = 3
+      let ok = 1
+    else
+      if moved = 1
+        if delay <= limit_delay
+          let ok = 1
+        end
+      end
+    end
+    set vs = "1.2"
+    set th = "0.98"
+"#;
+
+#[derive(Serialize)]
+struct LineRun {
+    index: usize,
+    label: String,
+    waves: Vec<WaveContext>,
+    loads: Vec<LoadContext>,
+    search: SearchContext,
+    line: f64,
+    moved_from: f64,
+}
 
 #[derive(Serialize)]
 struct Run {
@@ -47,6 +83,9 @@ fn context(limits: [f64; 2], floor: bool, centre: Option<&str>, width: f64, firs
         half_width: width / 2.0,
         relaxed: "relaxed_0".to_string(),
         relaxed_first: first,
+        interpolate: false,
+        stop_width: 1.0,
+        pushout: search::PUSHOUT,
         resolution: 1.0,
         max_steps: search::MAX_STEPS,
         max_widenings: search::MAX_WIDENINGS,
@@ -55,12 +94,13 @@ fn context(limits: [f64; 2], floor: bool, centre: Option<&str>, width: f64, firs
 
 // The product's context for a prediction, with its widths in ps as plain numbers.
 fn plain(prediction: &Prediction, first: bool) -> SearchContext {
-    let mut search = SearchContext::new(LIMITS, false, prediction, 0, first);
+    let mut search = SearchContext::new(LIMITS, false, false, prediction, 0, first);
     if *prediction != Prediction::Full {
         search.width = prediction.width(LIMITS) * 1e12;
         search.half_width = search.width / 2.0;
     }
     search.resolution = 1.0;
+    search.stop_width = 1.0;
     search
 }
 
@@ -68,7 +108,7 @@ fn run(index: usize, threshold: f64, search: SearchContext) -> Run {
     Run { index, label: format!("threshold {threshold}"), waves: vec![], loads: vec![], search, threshold }
 }
 
-fn simulate(runs: Vec<Run>, trial: &str) -> anyhow::Result<Vec<Found>> {
+fn simulate<R: Serialize>(runs: Vec<R>, trial: &str) -> anyhow::Result<Vec<Found>> {
     let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit installation"));
     let bench = Bench {
         title: "search".to_string(),
@@ -93,7 +133,7 @@ fn simulate(runs: Vec<Run>, trial: &str) -> anyhow::Result<Vec<Found>> {
         vdd: 1.2,
         temperature: 25.0,
     })?;
-    search::collect(&records, count, "constraint", 1.0)
+    search::collect(&records, count, "constraint", 1.0, 4.0)
 }
 
 fn one(threshold: f64, search: SearchContext) -> anyhow::Result<Found> {
@@ -256,6 +296,42 @@ fn surface_prediction_corrects_the_cross_term() {
     assert_eq!(values, vec![101.0, 121.0, 141.0, 111.0, 137.0, 163.0, 121.0, 153.0, 185.0]);
     let transients: Vec<usize> = found.iter().map(|found| found.runs).collect();
     assert_eq!(transients, vec![12, 7, 4, 7, 9, 3, 4, 3, 3]);
+}
+
+// LAST STEP ON THE PUSH-OUT LINE
+
+fn on_line(line: f64, moved_from: f64) -> anyhow::Result<Found> {
+    let mut search = context(LIMITS, false, None, 0.0, true);
+    search.interpolate = true;
+    search.stop_width = 4.0;
+    let run = LineRun { index: 0, label: "line".to_string(), waves: vec![], loads: vec![], search, line, moved_from };
+    Ok(simulate(vec![run], LINE_TRIAL)?[0])
+}
+
+// relaxed 8976, limit 9873.6, so the rule passes from 126.4; midpoints 0 f, 512, 256, 128 p,
+// 64, 96, 112, 120, 124 f; [124, 128] is 4 wide with delays 9876 and 9872: 124 + 4 * 2.4 / 4
+#[test]
+fn last_step_lands_between_the_ends() {
+    let found = on_line(10000.0, -2000.0).unwrap();
+    assert!(found.interpolated);
+    assert!((found.value - 126.4).abs() < 1e-9, "crossing at {}", found.value);
+    assert_eq!((found.low, found.high, found.runs, found.steps), (124.0, 128.0, 10, 9));
+}
+
+// relaxed 8960, limit 9856, so the rule passes from 128 exactly, the passing end of [124, 128]
+#[test]
+fn last_step_at_the_passing_end() {
+    let found = on_line(9984.0, -2000.0).unwrap();
+    assert!(found.interpolated);
+    assert!((found.value - 128.0).abs() < 1e-9, "crossing at {}", found.value);
+}
+
+// the failing end 124 did not move the output, so the bisection goes on: 126 fails, 127 passes
+#[test]
+fn last_step_needs_both_ends_moved() {
+    let found = on_line(10000.0, 125.0).unwrap();
+    assert!(!found.interpolated);
+    assert_eq!((found.value, found.low, found.runs, found.steps), (127.0, 126.0, 12, 11));
 }
 
 // RESULT LINES

@@ -324,7 +324,7 @@ pub fn search_grid(
     let firsts = search::relaxed_firsts(&keys);
     let mut runs = Vec::new();
     for (((run, prediction), key), first) in order.iter().zip(&keys).zip(firsts) {
-        let search = SearchContext::new([-BRACKET, BRACKET], false, prediction, *key, first);
+        let search = SearchContext::new([-BRACKET, BRACKET], false, !plan.keep, prediction, *key, first);
         let (constrained, related) = (index_1[run / columns], index_2[run % columns]);
         runs.push(run_context(&cell.roles, &cell.point, &plan, check, constrained, related, load, *run, search)?);
     }
@@ -341,5 +341,5 @@ pub fn search_grid(
 }
 
 pub fn collect(records: &[Record], count: usize) -> AnyResult<Vec<Found>> {
-    search::collect(records, count, "constraint", search::RESOLUTION)
+    search::collect(records, count, "constraint", search::RESOLUTION, search::STOP_WIDTH)
 }

@@ -132,7 +132,7 @@ fn run_context(
         waves: bench::wave_contexts(&waves),
         loads: bench::load_contexts(roles, load),
         // every width has its own relaxed run, because the output answers the pulsed pin
-        search: SearchContext::new([ramp, widest], true, prediction, index, true),
+        search: SearchContext::new([ramp, widest], true, true, prediction, index, true),
         pass: PassRule::new(point, &plan.output, plan.output_rises, None),
         trial: Trial {
             ramp,
@@ -283,5 +283,5 @@ pub fn measure(
 }
 
 pub fn collect(records: &[Record], count: usize) -> AnyResult<Vec<Found>> {
-    search::collect(records, count, "pulse", search::RESOLUTION)
+    search::collect(records, count, "pulse", search::RESOLUTION, search::STOP_WIDTH)
 }

@@ -9,6 +9,7 @@ use crate::spice::session::Record;
 // RULES
 
 pub const RESOLUTION: f64 = 1e-12; // s, width of the final bracket
+pub const STOP_WIDTH: f64 = 4e-12; // s, a bracket this narrow ends on the push-out line
 pub const MAX_STEPS: usize = 24; // bisection steps of one point
 pub const MAX_WIDENINGS: usize = 8; // doublings of one point's bracket
 pub const PUSHOUT: f64 = 1.1; // delay may grow by 10 % over the relaxed one
@@ -154,7 +155,6 @@ pub struct PassRule {
     pub keep: bool,  // the output must hold its level, not switch
     pub settled: f64,
     pub disturbance: f64,
-    pub pushout: f64,
 }
 
 impl PassRule {
@@ -170,7 +170,6 @@ impl PassRule {
             keep: kept.is_some(),
             settled: SETTLED,
             disturbance: DISTURBANCE,
-            pushout: PUSHOUT,
         }
     }
 }
@@ -199,13 +198,24 @@ pub struct SearchContext {
     pub half_width: f64,
     pub relaxed: String,      // variable that holds the relaxed delay
     pub relaxed_first: bool,  // this point runs the relaxed trial for its key
+    pub interpolate: bool,    // end on the push-out line where both ends moved the output
+    pub stop_width: f64,
+    pub pushout: f64,
     pub resolution: f64,
     pub max_steps: usize,
     pub max_widenings: usize,
 }
 
 impl SearchContext {
-    pub fn new(limits: [f64; 2], floor: bool, prediction: &Prediction, relaxed_key: usize, relaxed_first: bool) -> SearchContext {
+    // `interpolate` is for searches whose pass rule is the push-out of a delay.
+    pub fn new(
+        limits: [f64; 2],
+        floor: bool,
+        interpolate: bool,
+        prediction: &Prediction,
+        relaxed_key: usize,
+        relaxed_first: bool,
+    ) -> SearchContext {
         let width = prediction.width(limits);
         SearchContext {
             limits,
@@ -215,6 +225,9 @@ impl SearchContext {
             half_width: width / 2.0,
             relaxed: format!("relaxed_{relaxed_key}"),
             relaxed_first,
+            interpolate,
+            stop_width: if interpolate { STOP_WIDTH } else { RESOLUTION },
+            pushout: PUSHOUT,
             resolution: RESOLUTION,
             max_steps: MAX_STEPS,
             max_widenings: MAX_WIDENINGS,
@@ -266,16 +279,19 @@ pub fn check_order(order: &[(usize, Prediction)], count: usize) -> Result<()> {
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Found {
-    pub value: f64,   // the passing end of the final bracket, in the deck's unit (s)
-    pub low: f64,     // its failing end
+    pub value: f64, // in the deck's unit (s): the passing end, or the push-out line's crossing
+    pub high: f64,  // the final bracket's passing end
+    pub low: f64,   // and its failing end
+    pub interpolated: bool,
     pub relaxed: f64,
     pub runs: usize, // transients, the relaxed one included where this point ran it
     pub steps: usize,
     pub widenings: usize,
 }
 
-// Results of a search deck whose lines carry `tag`, by run number; `resolution` is the deck's.
-pub fn collect(records: &[Record], count: usize, tag: &str, resolution: f64) -> Result<Vec<Found>> {
+// Results of a search deck whose lines carry `tag`, by run number, with the deck's resolution and
+// the width at which it may end on the push-out line.
+pub fn collect(records: &[Record], count: usize, tag: &str, resolution: f64, stop_width: f64) -> Result<Vec<Found>> {
     let mut found: Vec<Option<Found>> = vec![None; count];
     for record in records {
         record.first_setting()?;
@@ -300,21 +316,35 @@ pub fn collect(records: &[Record], count: usize, tag: &str, resolution: f64) -> 
             bail!("run {run} reported twice or out of range");
         }
         let value = record.get("value")?;
+        let high = record.get("hi")?;
         let low = record.get("lo")?;
+        let interpolated = match record.get("interpolated")? {
+            0.0 => false,
+            1.0 => true,
+            other => bail!("run {run}: interpolated is {other}, not 0 or 1"),
+        };
         let steps = record.index("steps")?;
         let runs = record.index("runs")?;
         let widenings = record.index("widenings")?;
         if record.get("bounded")? != 1.0 {
             bail!("run {run}: the bracket's ends were not both simulated");
         }
-        if value < low {
-            bail!("run {run}: the passing end {value:e} lies below the failing end {low:e}");
+        if high < low {
+            bail!("run {run}: the passing end {high:e} lies below the failing end {low:e}");
+        }
+        // echo rounds to six digits, so a crossing just above the failing end can read as that end
+        if interpolated && !(value >= low && value <= high) {
+            bail!("run {run}: the push-out line crosses at {value:e}, outside [{low:e}, {high:e}]");
+        }
+        if !interpolated && value != high {
+            bail!("run {run}: the value {value:e} is not the passing end {high:e}");
         }
         let width = record.get("span")?;
         if width < 0.0 {
             bail!("run {run}: negative bracket width {width:e}");
         }
-        if width > resolution * 1.000001 {
+        let allowed = if interpolated { stop_width } else { resolution };
+        if width > allowed * 1.000001 {
             if steps >= MAX_STEPS {
                 bail!("run {run}: the bisection stopped after {steps} steps, {width:e} wide");
             }
@@ -330,7 +360,7 @@ pub fn collect(records: &[Record], count: usize, tag: &str, resolution: f64) -> 
         if relaxed < 0.0 {
             bail!("run {run}: negative relaxed delay");
         }
-        found[run] = Some(Found { value, low, relaxed, runs, steps, widenings });
+        found[run] = Some(Found { value, high, low, interpolated, relaxed, runs, steps, widenings });
     }
     found
         .into_iter()

@@ -168,3 +168,37 @@ A helper checked the choices below, which the yield engine made where the plan i
    * - Monte Carlo cases and pass rule
      - The rule holds and the χ² fault is caught. A ``[monte_carlo]`` table with no curve printed a pass. The unequal cases paired the largest σ_wds with the smallest σ_wdr, far from the bound. n = 1500 over 1000 sites was accepted. No shipped case reaches the exact binomial tail, which is reached only with fewer than 10 expected failures.
      - Changed. A ``[monte_carlo]`` table needs a curve, σ_wds and σ_wdr rise together over the sites, and n must share into whole devices. The exact-tail branch is tested in ``rule_uses_the_exact_tail_below_ten_expected_failures``; no case file reaches it.
+
+Review of the cheaper searches
+------------------------------
+
+A helper checked the seven choices below, which the constraint and pulse-width search made where the plan is silent or gives only a rough figure. It read the text of issue 9, the plan, the plan's review, ``doc/measurements.md``, ``reports/budget.md`` and the committed sample library, and not the code. It ran short ngspice probes at 1.20 V and 25 C on benches of its own, whose state-setting sequences were its own and not the build's, and replayed the search on the sample's tables with a plain threshold as the pass rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Choice
+     - Finding
+     - Outcome
+   * - Starting widths: the whole ±1 ns for the first point, 128 ps next to it, 16 ps on a line along the first row or column, 8 ps inside the table
+     - On the ten 7 × 7 constraint tables of the sample the replay took 4.22 transients a point, 26 of 490 points widened, and every result was within 0.94 ps of the sample with no added bias. Interior predictions missed by a median of 0.98 ps and at most 8.8 ps. The line start missed most at the third point of the first column (28 to 34 ps). A line taken over the slew value instead of the index position raised the count to 5.22.
+     - Kept. The line is taken over the index position.
+   * - Order: related slew outer, constrained slew inner
+     - The prediction rules are symmetric in the two axes, and the replay gave the same count with either order.
+     - Kept.
+   * - Widening by doubling, at most 8 times, within ±1 ns
+     - 600 000 replayed searches with predictions up to ±2 ns off found every threshold inside ±1 ns within 1 ps on its passing side, failed every threshold outside, and never looped. The longest search took 21 runs. From an 8 ps start, 7 doublings reach ±1 ns, so the count binds only if the first doubling were of the final 1 ps bracket.
+     - Kept. The notes state that the first doubling is of the starting width, and the deck test of the count runs with a count of 2.
+   * - One relaxed run per related slew
+     - Over D slews from 0.0186 to 2.5074 ns the relaxed delay moved by at most 0.44 ps for setup rise and recovery and 1.03 ps for setup fall at the slowest CLK. Hold is the weak case: at slow data the push-out grows by only 0.115 ps per ps of offset, so the hold time moves 8 to 9 ps per ps of relaxed delay. At 2.5074 ns D and 0.0186 ns CLK the hold fall was -313.75 ps with the shared delay and -311.64 ps with its own. The helper proposed that only points whose two edges are clear of each other at +1 ns share the run, 34 of 49 points running their own.
+     - Changed. A point whose D edge has not ended by the clock's 50 % point (a ramp longer than 2 ns, the three slowest rows) or whose time step differs runs its own relaxed trial, and a check that keeps its output runs one for the table. The stricter rule was not taken, because with this one every searched value of both cells stayed within 2 ps of the full-bracket sample (``reports/signoff_kalvt.md``). ``tests/relaxed_shared.rs`` makes the one-point check at hold fall, at the slowest D slew that shares.
+   * - The window follows the trial
+     - The end held: 3 ns more changed no result of removal, latch hold or latch setup. The start did not. With the clock edge 0.2 ns after the last state edge, the helper's hold rise at 0.0186 ns came out at -31.88 ps against -41.99 ps in the sample. 0.4 and 0.6 ns held within 0.41 and 0.23 ps, at this point only.
+     - Changed. The earlier trial edge starts 1 ns after the last state-setting edge (0.4 ns in the build as reviewed). After the review the tail was also shortened to 1.5 ns and the load term after the later edge, without the related ramp. Both are judged by the comparison with the sample, not by this review.
+   * - Pulse width: its own relaxed run per slew, predicted starts, floor first, corner from the last width
+     - The pass rule was monotonic in every case tried, so no floor passed below a failing width. On the sample's CLK high index two predicted brackets lie wholly below their floors. If the first corner measurement started from the last index point, it would start above the widest pulse.
+     - Kept as built: every bracket lies between the floor and the widest pulse, one that reaches the floor runs the floor first, and the first corner measurement is centred on the first point's width.
+   * - The interpolation of push-out between the last runs, not built when reviewed
+     - Not needed for the count of transients (4.22 a point in the replay). A linear fit over 4 ps stayed within 0.1 ps of a bisection to 2 ps at setup rise (0.0186 ns, 0.0186 ns) and hold rise (2.5074 ns, 0.0186 ns), over 8 ps within 0.43 ps and over 16 ps within 1.74 ps.
+     - Built after the review, because the benchmark gave 0.361 of the former core-seconds without it. A 4 ps bracket whose ends both moved the output ends on the push-out line, and the values are judged by the comparison with the sample.

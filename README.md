@@ -47,8 +47,7 @@ The decks are minijinja templates in `decks/`, one per measurement kind:
 | deck | measures |
 |---|---|
 | `delay.sp` | clock-to-output, clear and transparent-latch delay and transition, and the supply energy of each output edge |
-| `constraint.sp` | setup, hold, recovery and removal by bisection on the constrained edge |
-| `pulse.sp` | minimum pulse width by bisection on the pulse |
+| `search.sp` | the bisection shared by constraints and pulse widths, with the trials `constraint_trial.sp` (setup, hold, recovery and removal on the constrained edge) and `pulse_trial.sp` (minimum pulse width), whose pass rule is `pass.sp` |
 | `input.sp` | pin capacitance (charge over swing) and the energy of input edges that move no output |
 | `leakage.sp` | supply power in every state that the kit's header lists |
 
@@ -78,7 +77,9 @@ The run configuration (`configs/ci.toml`, `configs/main.toml`) names the header,
 
 We judge the libraries with `signoff run signoff/kalvt.toml`, started from the repository root. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`, which also lists each part of the specification not built yet, one row each with its reason. CI fails when an accuracy check stands on that list.
 
-`.ci/run` installs what it uses, checks the tools and the kit, runs `make test`, builds the CI scope from an empty `build/`, runs signoff on `signoff/kalvt.toml` and prints `signoff/pending`. Its last line counts its passed and failed stages.
+`.ci/run` installs what it uses, checks the tools and the kit, runs `make test`, builds the CI scope from an empty `build/`, compares its searched values with the reference (below), runs signoff on `signoff/kalvt.toml` and prints `signoff/pending`. Its last line counts its passed and failed stages.
+
+`make compare-searches` runs `kalvt compare-tables` on every constraint and pulse-width table of the CI library against `tests/cases/searches/full_bracket_nominal_1p20V_25C.lib`, the sample library of commit cfd04d2, whose searches ran over the whole bracket to 1 ps. A value more than 2 ps away fails the stage unless it stands on `signoff/pending` as `kalvt:searches:CELL/PIN/RELATED_PIN/TIMING_TYPE/TABLE[i,j]` (positions from 0). `bench/searches.sh` runs the constraint and pulse sessions with the binary of an earlier commit and of the working tree, each from an empty cache, and prints transients per point and the ratio of core-seconds (`bench/README.md`).
 
 ## Liberty reading and writing
 

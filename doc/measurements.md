@@ -15,7 +15,7 @@ The delay grid is the header's 7 × 7 with the loads of `grid.added_loads`, beca
 
 ## Constraints
 
-Each constraint point is a bisection on the time between the 50 % points of the constrained and the related edge, within ±1 ns, until the bracket is 1 ps wide. The outputs carry 1 fF.
+Each constraint point is a bisection on the time between the 50 % points of the constrained and the related edge, within ±1 ns. The outputs carry 1 fF.
 
 | check | passes when |
 |---|---|
@@ -39,9 +39,11 @@ The points of one table are searched in one session, column by column of the rel
 | first row or column, further out | the line through the two points before it, in index position | 16 ps |
 | inside the table | the parallelogram through the three neighbours found before it, corrected by the mean miss of the same rule at those two neighbours where it could be taken | 8 ps |
 
-A bracket that would reach past ±1 ns is moved inside. The bisection runs midpoints only. When the bracket is 1 ps wide and one of its ends was never run, that end is run. If it does not hold its side, the next bracket starts at that end, twice as wide as the last (the first doubling is of the starting width) and pointing away from it, and its far end is run at once. This repeats until an end holds, at most 8 times and never past ±1 ns, and the bisection goes on between the two ends that were run. A limit that does not hold its side (+1 ns failing, -1 ns passing) or a bracket not found after 8 doublings fails the point with its session folder named. The table value is the passing end of the final bracket, and both ends of that bracket were simulated. The ends of a 1 ps step therefore lie on a grid set by each point's prediction, not on one grid for the table.
+A bracket that would reach past ±1 ns is moved inside. The bisection runs midpoints only. When the bracket is 4 ps wide (1 ps where the search cannot end on the push-out line, below) and one of its ends was never run, that end is run. If it does not hold its side, the next bracket starts at that end, twice as wide as the last (the first doubling is of the starting width) and pointing away from it, and its far end is run at once. This repeats until an end holds, at most 8 times and never past ±1 ns, and the bisection goes on between the two ends that were run. A limit that does not hold its side (+1 ns failing, -1 ns passing) or a bracket not found after 8 doublings fails the point with its session folder named.
 
-The relaxed delay is measured at the passing limit, where the data edge comes a whole bracket before the clock. Where that edge has ended by the clock's 50 % point, one relaxed run serves every point of the same related slew and the same maximum time step. The step follows the faster of the two ramps, and points of one related slew with a finer step read a relaxed delay up to 0.8 ps apart from the others. A slower data edge (a 0 to 100 % ramp longer than 2 ns) is still moving when the clock rises, and moved the relaxed delay by up to 0.45 ps. Where the push-out curve is flat, such differences become several ps of setup or hold time (3.7 ps for the hold of a rising D on sg13g2_dfrbp_1 at a D slew of 2.5074 ns), so those points have their own relaxed run. A check that keeps its output (removal, latch hold) has no relaxed delay and tries the passing limit once, at the first point of its table. `tests/relaxed_shared.rs` searches the relaxed setup delay of sg13g2_dfrbp_1 on its own at D slews of 0.0186 ns and 2.5074 ns and requires the two to agree within 1 % (178.721 ps and 178.557 ps at a CLK slew of 0.0186 ns). The latch setup measures D to Q from the D edge, which depends on both slews, so each of its points runs its own relaxed trial.
+A 4 ps bracket whose two ends both moved the output to its new value ends on the push-out line. The table value is where the straight line through the delays at the two ends crosses 1.1 times the relaxed delay. Push-out grows ever faster as the offset shrinks, so the line lies above the curve and the crossing falls on the passing side of the true one. Where the failing end did not move the output (it missed capture) or the check keeps its output (removal, latch hold), the bisection goes on to 1 ps and the table value is the passing end. Either way both ends of the final bracket were simulated.
+
+The relaxed delay is measured at the passing limit, where the data edge comes a whole bracket before the clock. Where that edge has ended by the clock's 50 % point, one relaxed run serves every point of the same related slew and the same maximum time step. The step follows the faster of the two ramps, and points of one related slew with a finer step read a relaxed delay up to 0.8 ps apart from the others. A slower data edge (a 0 to 100 % ramp longer than 2 ns) is still moving when the clock rises, and moved the relaxed delay by up to 0.45 ps. Both figures are from the per-point relaxed runs in the session logs of the former search's last full build at 1.20 V and 25 C, and the benchmark in `reports/budget.md` gives the whole spread of those runs. Where the push-out curve is flat, such differences become several ps of setup or hold time. A trial build that shared one relaxed run over each whole related slew read the hold of a rising D on sg13g2_dfrbp_1 3.7 ps above the sample at a D slew of 2.5074 ns, so those points have their own relaxed run. A check that keeps its output (removal, latch hold) has no relaxed delay and tries the passing limit once, at the first point of its table. `tests/relaxed_shared.rs` searches the relaxed hold delay of a falling D on sg13g2_dfrbp_1 on its own at D slews of 0.0186 ns and 0.739479 ns, the slowest that shares, and requires the two to agree within 0.2 ps (both 178.720 ps at a CLK slew of 0.0186 ns). The latch setup measures D to Q from the D edge, which depends on both slews, so each of its points runs its own relaxed trial.
 
 Each transient starts the earlier of the two edges 1 ns after the last state-setting edge and ends 1.5 ns and 10 kΩ times the load after the later edge, so its length follows the offset tried rather than the whole bracket. The wait is needed because a flip-flop whose D fell just before the trial still holds part of the old level in its master latch. With the clock edge 0.2 ns after the last state edge, a review probe read a hold time 10 ps short at 1.20 V and 25 C, while 0.4 ns and more held within 0.41 ps.
 
@@ -51,7 +53,7 @@ The minimum pulse width is taken at 50 % of a pulse that reaches both rails, bec
 
 At slow slews the floor sets the width, as in the kit's typical tables. For sg13g2_dfrbp_1 CLK high at 2.5074 ns the table gives the floor, 4.179 ns (run of `make ci-library` at 1.20 V, 25 C). In a separate transient (`decks/probes/pulse_full_rail.sp`, kit netlist) a pulse of that width reached 1.2 V and Q was captured 525.5 ps after the rising edge, as with the widest pulse. The former table value, 0.614 ns, is a pulse that peaks at 0.69 V; the flip-flop still captured it, 575.6 ps after the edge, but STA cannot represent it.
 
-The index has `grid.pulse_points` slews evenly in √slew and one more point at the corner, where the functional width meets the floor. The first guess is where the floor of the first point meets the line through the second and third. Each further step measures the width there, in a bracket of 128 ps around the width measured last, and moves to the slew whose full ramp equals it, until the slew moves by less than 0.5 ps or after four measurements, and the last measured point is added. Where the first guess falls outside the first interval, the added point is the middle of the first interval in √slew. For sg13g2_dfrbp_1 CLK high the corner is at 0.0734 ns. Between the grid points around it the table was within 2.4 ps of fresh bisections at 0.04, 0.055, 0.072, 0.09 and 0.105 ns, where the first guess alone (0.0657 ns) was 6.4 ps high at 0.072 ns (1.20 V, 25 C, a one-off run of the pulse bench at those slews compared with linear interpolation of the table; the unseen-point check that will judge this is not built yet).
+The index has `grid.pulse_points` slews evenly in √slew and one more point at the corner, where the functional width meets the floor. The first guess is where the floor of the first point meets the line through the second and third. Each step measures the width there, in a bracket of 128 ps around the width measured before it (for the first step, the width at the first slew), and moves to the slew whose full ramp equals it, until the slew moves by less than 0.5 ps or after four measurements, and the last measured point is added. Where the first guess falls outside the first interval, the added point is the middle of the first interval in √slew. For sg13g2_dfrbp_1 CLK high the corner is at 0.0734 ns. Between the grid points around it the table was within 2.4 ps of fresh bisections at 0.04, 0.055, 0.072, 0.09 and 0.105 ns, where the first guess alone (0.0657 ns) was 6.4 ps high at 0.072 ns (1.20 V, 25 C, a one-off run of the pulse bench at those slews compared with linear interpolation of the table; the unseen-point check that will judge this is not built yet).
 
 ## Capacitance, energy and leakage
 

@@ -1,27 +1,43 @@
 # CI budget
 
-All figures are from the `.ci/run` run of commit a34d6af on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`). The run passed all six stages in 2654 s, against the limit of 50 minutes (3000 s).
+All CI figures are from the `.ci/run` run of commit 6a61dfa on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`). The run passed all seven stages in 1371 s, within the 60 minutes that CI may take. The run of commit a34d6af, before the cheaper searches, took 2654 s.
 
 | stage | seconds |
 |---|---|
-| install_packages (with the venv for scipy and pytest), check_tools | 17 |
-| unit_tests (`make test`: cargo build, every cargo test with the ngspice ones, and the pytest suite) | 362 |
-| build_library (`make ci-library`: both cells at the nominal point) | 2201 |
-| run_signoff (with the χ² fault's copy, build and test) | 74 |
+| install_packages (with the venv for scipy and pytest), check_tools | 18 |
+| unit_tests (`make test`: cargo build, every cargo test with the ngspice ones, and the pytest suite) | 468 |
+| build_library (`make ci-library`: both cells at the nominal point) | 806 |
+| compare_searches (`make compare-searches`) | 0 |
+| run_signoff (with the χ² fault's copy, build and test) | 79 |
 
 ## Characterisation
 
-The sessions took 3981 s of core time in all (from `build/runs/nominal_1p20V_25C-seconds.tsv`), 3078 s for sg13g2_dfrbp_1 and 903 s for sg13g2_dlhq_1.
+The sessions took 1479 s of core time in all (from `build/runs/nominal_1p20V_25C-seconds.tsv`), 1156 s for sg13g2_dfrbp_1 and 323 s for sg13g2_dlhq_1. Transients and points are counted from the session logs (`Initial Transient Solution` and result lines).
 
 | session kind | sg13g2_dfrbp_1 | sg13g2_dlhq_1 |
 |---|---|---|
-| constraints (7 by 7 points, 13 transients each) | 2635 s in 6 sessions | 791 s in 4 sessions |
-| delay arcs (7 by 8 points; slowest of 4 side states for the clear arc, one transient per edge for the open latch) | 279 s in 2 sessions | 88 s in 2 sessions |
-| pulse widths (9 points) | 102 s in 3 sessions | 15 s in 1 session |
-| input pins and leakage | 62 s in 4 sessions | 9 s in 3 sessions |
+| constraints (7 by 7 points) | 673 s in 6 sessions, 1013 transients for 294 points | 223 s in 4 sessions, 729 transients for 196 points |
+| delay arcs (7 by 8 points) | 339 s in 2 sessions | 78 s in 2 sessions |
+| pulse widths (9 points with the corner) | 77 s in 3 sessions, 154 transients for 34 points | 9 s in 1 session, 43 transients for 11 points |
+| input pins and leakage | 67 s in 4 sessions | 12 s in 3 sessions |
 
-The constraint decks are the same as in the run of commit 95c31ef, whose constraint sessions took 1911 s and 542 s. The same transients took 38 % and 46 % longer in this run, so the core-seconds vary between machines and runs of one kind. The count of transients does not vary: a constraint session of sg13g2_dfrbp_1 runs 49 bisections of 13 transients. Constraints are 86 % of the work.
+A constraint point takes 3.56 transients on average over both cells, against 13 before. Constraints are 61 % of the core time, against 86 % before.
+
+## Search benchmark
+
+`bench/searches.sh` ran the constraint and pulse sessions of both cells with the binary of commit cfd04d2 and with that of commit 6a61dfa, one after the other and each from an empty cache, with `KALVT_JOBS=6` on six cores. The CI run above used the two other cores during most of it.
+
+| kind | transients a point, cfd04d2 | transients a point, 6a61dfa | core-s, cfd04d2 | core-s, 6a61dfa |
+|---|---|---|---|---|
+| setup (196 points) | 13.00 | 3.43 | 1623.8 | 327.0 |
+| hold (196 points) | 13.00 | 3.64 | 1499.3 | 347.9 |
+| recovery (49 points) | 13.00 | 3.39 | 557.8 | 105.1 |
+| removal (49 points) | 13.00 | 3.86 | 523.1 | 113.0 |
+| pulse width (45 points) | 5.91 | 4.38 | 142.2 | 91.3 |
+| all | 12.40 | 3.62 | 4346.2 | 984.3 |
+
+The ratio of core-seconds, new over old, is 0.226 for all kinds and 0.212 for the constraints alone. In the old binary's logs, where every point ran its own relaxed trial, the relaxed delay of a flip-flop check spread by at most 1.133 ps over the seven constrained slews of one related slew (setup of a falling D at the slowest CLK), and by 239 to 285 ps for the latch setup, whose delay runs from the D edge. Core-seconds move between runs of one binary on this machine: the old setup sessions took 1276 s and 1624 s in two runs of the script on the same day. An earlier run of the script, on commit acce9dd, whose searches bisected every bracket to 1 ps, gave 4.55 transients a constraint point and a ratio of 0.361. The last step on the push-out line took it to the figures above.
 
 ## Outlook
 
-The CI scope of the plan adds the yield corner at 1.20 V, 25 C for both cells and two 1.32 V corners for sg13g2_dfrbp_1, about three times this build's work, which would not fit two cores in 50 minutes. The cheaper searches of the next issue (a bracket centred on the neighbouring point, ends run only where the search reaches them, one relaxed run per related slew) come before those corners.
+The CI scope of the plan adds the yield corner at 1.20 V, 25 C for both cells and two 1.32 V corners for sg13g2_dfrbp_1. At this build's core time (1479 s for both cells at one corner, 1156 s for sg13g2_dfrbp_1 alone) they would add about 3800 s of core time, about 32 minutes on two cores, which would bring CI to about 55 minutes. That is close to the limit, so those corners need either a smaller CI grid or a further cut in the delay sessions, which are now more than a quarter of the work.

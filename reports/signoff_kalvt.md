@@ -1,6 +1,6 @@
 # Signoff of the nominal library
 
-This summary is of the `.ci/run` run of commit a34d6af on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`), which ran `signoff run signoff/kalvt.toml` on the library that `make ci-library` had just written. The last line was `SIGNOFF OPEN`: every check passed or had nothing to judge except the `present` item of the yield corner, which stands on `signoff/pending` because that corner has no library yet.
+This summary is of the `.ci/run` run of commit 6a61dfa on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`), which ran `signoff run signoff/kalvt.toml` on the library that `make ci-library` had just written. The last line was `SIGNOFF OPEN`: every check passed or had nothing to judge except the `present` item of the yield corner, which stands on `signoff/pending` because that corner has no library yet.
 
 | check | result |
 |---|---|
@@ -8,7 +8,7 @@ This summary is of the `.ci/run` run of commit a34d6af on a clean clone with an 
 | logic | 3 of 3 |
 | arcs | 73 of 73 |
 | reference | 1 of 1; delay and slew median error against the kit's typical tables 1.90 % |
-| goals | 1 of 1; the constraints' median error against the kit's typical tables, `kit_median_error_nominal_1p20V_25C_constraints_pct`, is 5.11 % against the specification's 25 % |
+| goals | 1 of 1; the constraints' median error against the kit's typical tables, `kit_median_error_nominal_1p20V_25C_constraints_pct`, is 4.98 % against the specification's 25 % |
 | faults | 1 of 1; `chi2_dof_one` fails the p = 4 Monte Carlo case on the patched copy |
 | lock | not applicable in the clean clone, which holds no lock copy to compare with |
 | spec, rebuilt | not applicable: nothing of the kind is configured yet |
@@ -26,7 +26,7 @@ This summary is of the `.ci/run` run of commit a34d6af on a clean clone with an 
 | sg13g2_dlhq_1 D to Q rise slew, between points (1885 ps, 6.6 fF) | 37.59 ps | 36.52 ps |
 | sg13g2_dlhq_1 GATE to Q rise, 329.4 ps, 180 fF | 731.3 ps | 730.4 ps |
 
-Every constraint and pulse width that signoff tried worked at the table value and was disturbed 30 % short of it, all pulse widths at 18.6 ps (sg13g2_dfrbp_1 CLK high 109.4 ps: works at 116.5 ps, disturbed at 76.6 ps), for example sg13g2_dfrbp_1 setup of D falling (303.7 ps; works at 318.9 ps, disturbed at 212.6 ps) and sg13g2_dlhq_1 setup of D rising (239.3 ps; works at 251.2 ps, disturbed at 167.5 ps).
+Every constraint and pulse width that signoff tried worked at the table value and was disturbed 30 % short of it, all pulse widths at 18.6 ps (sg13g2_dfrbp_1 CLK high 109.4 ps: works at 116.5 ps, disturbed at 76.6 ps), for example sg13g2_dfrbp_1 setup of D falling (303.1 ps; works at 318.3 ps, disturbed at 212.2 ps) and sg13g2_dlhq_1 setup of D rising (239.1 ps; works at 251.0 ps, disturbed at 167.3 ps). Before signoff, `make compare-searches` found every constraint and pulse-width value within 1.156 ps of the sample searched over the whole bracket (largest at the hold of a falling D on sg13g2_dfrbp_1, D slew 2.5074 ns, CLK slew 0.0186 ns).
 
 ## Capacitance, energy and leakage
 

@@ -5,6 +5,7 @@ use std::process::Command;
 use kalvt::config::Config;
 use kalvt::liberty::header::read_header;
 use kalvt::measure::constraint::{self, Check};
+use kalvt::measure::search;
 use kalvt::measure::run::prepare_cell;
 use kalvt::spice::session::{Record, Runner, Session};
 
@@ -195,10 +196,10 @@ fn bracket_that_does_not_bracket() {
             ("limit".to_string(), 1.0),
         ],
     };
-    let error = constraint::collect(&[record(1.0, 1e-9)], 1).expect_err("a bracket line passed");
+    let error = search::collect(&[record(1.0, 1e-9)], 1, "constraint", search::RESOLUTION, search::STOP_WIDTH).expect_err("a bracket line passed");
     let message = format!("{error:#}");
     assert!(message.contains("passing limit of the bracket"), "{message}");
-    let error = constraint::collect(&[record(0.0, -1e-9)], 1).expect_err("a bracket line passed");
+    let error = search::collect(&[record(0.0, -1e-9)], 1, "constraint", search::RESOLUTION, search::STOP_WIDTH).expect_err("a bracket line passed");
     let message = format!("{error:#}");
     assert!(message.contains("failing limit of the bracket"), "{message}");
 }

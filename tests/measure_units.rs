@@ -174,7 +174,15 @@ fn bracket(run: f64, passing: bool, limit: bool) -> Record {
 
 type Collect = fn(&[Record], usize) -> anyhow::Result<Vec<search::Found>>;
 
-const COLLECTORS: [(&str, Collect); 2] = [("constraint", constraint::collect), ("pulse", pulse::collect)];
+fn collect_constraint(records: &[Record], count: usize) -> anyhow::Result<Vec<search::Found>> {
+    search::collect(records, count, "constraint", search::RESOLUTION, search::STOP_WIDTH)
+}
+
+fn collect_pulse(records: &[Record], count: usize) -> anyhow::Result<Vec<search::Found>> {
+    search::collect(records, count, "pulse", search::RESOLUTION, search::STOP_WIDTH)
+}
+
+const COLLECTORS: [(&str, Collect); 2] = [("constraint", collect_constraint), ("pulse", collect_pulse)];
 
 #[test]
 fn bisection_collect_good_set() {
@@ -284,7 +292,7 @@ fn bisection_collect_missing_field_fails() {
 #[test]
 fn constraint_collect_negative_relaxed_fails() {
     let negative = with(bisection("constraint", 0.0, 0.1e-9, 1e-12, 10.0), "relaxed", -1e-12);
-    assert!(error(constraint::collect(&[negative], 1)).contains("negative relaxed"));
+    assert!(error(collect_constraint(&[negative], 1)).contains("negative relaxed"));
 }
 
 #[test]

@@ -1,24 +1,13 @@
-use std::path::{Path, PathBuf};
+mod common;
 
-use kalvt::config::Config;
-use kalvt::liberty::header::read_header;
 use kalvt::measure::bench::ramp_of;
 use kalvt::measure::pulse::{self, Check};
 use kalvt::measure::search::Prediction;
-use kalvt::measure::run::prepare_cell;
-use kalvt::spice::session::Runner;
-
-const HEADER: &str = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
 
 // A pulse that passes at its floor, the full ramp, reports the floor; a fast one is bisected above it.
 #[test]
 fn pulse_width_is_never_below_the_full_ramp() {
-    let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit installation"));
-    let config = Config::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("configs/ci.toml")).unwrap();
-    let header = read_header(&root.join(HEADER)).unwrap();
-    let build = tempfile::tempdir().unwrap();
-    let cell = prepare_cell(&root, build.path(), &header, &config.points[0], &config.grid, "sg13g2_dfrbp_1").unwrap();
-    let runner = Runner::new(&root, None).unwrap();
+    let (cell, runner, build) = common::ci_cell("sg13g2_dfrbp_1");
 
     let slews = [0.0186, 2.5074];
     let check = Check { pin: "CLK".to_string(), high: true };

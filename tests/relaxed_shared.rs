@@ -1,12 +1,7 @@
-use std::path::{Path, PathBuf};
+mod common;
 
-use kalvt::config::Config;
-use kalvt::liberty::header::read_header;
 use kalvt::measure::constraint::{self, Check};
-use kalvt::measure::run::prepare_cell;
-use kalvt::spice::session::Runner;
 
-const HEADER: &str = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
 const TOLERANCE: f64 = 0.2; // ps, a fifth of the search's resolution
 
 // One relaxed run serves the points of a related slew whose data edge has ended by the clock's
@@ -14,12 +9,7 @@ const TOLERANCE: f64 = 0.2; // ps, a fifth of the search's resolution
 // relaxed delay of the slowest such D edge is searched on its own and compared with the fastest.
 #[test]
 fn relaxed_delay_does_not_depend_on_the_constrained_slew() {
-    let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit installation"));
-    let config = Config::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("configs/ci.toml")).unwrap();
-    let header = read_header(&root.join(HEADER)).unwrap();
-    let build = tempfile::tempdir().unwrap();
-    let cell = prepare_cell(&root, build.path(), &header, &config.points[0], &config.grid, "sg13g2_dfrbp_1").unwrap();
-    let runner = Runner::new(&root, None).unwrap();
+    let (cell, runner, build) = common::ci_cell("sg13g2_dfrbp_1");
     let check = Check { pin: "D".to_string(), related: "CLK".to_string(), timing_type: "hold_rising".to_string(), rises: false };
 
     let (first, last) = (0.0186, 0.739479);

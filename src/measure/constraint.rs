@@ -9,8 +9,7 @@ use crate::measure::bench::{self, Kind, Roles, Wave, node, prepare};
 use crate::measure::run::CellRun;
 use crate::measure::search::{self, Found, PassRule, SearchContext, SearchRun};
 use crate::measure::{CONSTRAINT_TEMPLATE, Levels};
-use crate::spice::deck;
-use crate::spice::session::{Record, Runner, Session};
+use crate::spice::session::Runner;
 
 pub const BRACKET: f64 = 1.0e-9; // s, each side of the related edge
 // The earlier trial edge waits 1 ns after the last state-setting edge. A flip-flop whose D fell
@@ -328,18 +327,5 @@ pub fn search_grid(
         let (constrained, related) = (index_1[run / columns], index_2[run % columns]);
         runs.push(run_context(&cell.roles, &cell.point, &plan, check, constrained, related, load, *run, search)?);
     }
-    let count = runs.len();
-    let text = deck::render("search.sp", &search::Deck { bench: &cell.bench, trial: "constraint_trial.sp", tag: "constraint", runs })?;
-    let records = runner.run(&Session {
-        folder: folder.clone(),
-        deck: text,
-        netlist: cell.netlist.clone(),
-        vdd: cell.point.vdd,
-        temperature: cell.point.temperature,
-    })?;
-    collect(&records, count).with_context(|| format!("constraint session {}", folder.display()))
-}
-
-pub fn collect(records: &[Record], count: usize) -> AnyResult<Vec<Found>> {
-    search::collect(records, count, "constraint", search::RESOLUTION, search::STOP_WIDTH)
+    search::run(runner, cell, "constraint_trial.sp", "constraint", runs, folder)
 }

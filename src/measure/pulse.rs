@@ -8,10 +8,9 @@ use crate::liberty::header::Header;
 use crate::measure::bench::{self, Kind, Roles, node, prepare};
 use crate::measure::constraint::sqrt_spaced;
 use crate::measure::run::CellRun;
-use crate::measure::search::{self, Found, PassRule, Prediction, SearchContext, SearchRun};
+use crate::measure::search::{self, PassRule, Prediction, SearchContext, SearchRun};
 use crate::measure::{Levels, PULSE_TEMPLATE};
-use crate::spice::deck;
-use crate::spice::session::{Record, Runner, Session};
+use crate::spice::session::Runner;
 
 const MARGIN: f64 = 0.2e-9; // s
 const KNEE_STEPS: usize = 4; // measurements that may move the knee onto the floor
@@ -227,15 +226,7 @@ pub fn widths(
     for (run, prediction) in &order {
         runs.push(run_context(cell, plan, check, slews[*run], *run, prediction)?);
     }
-    let text = deck::render("search.sp", &search::Deck { bench: &cell.bench, trial: "pulse_trial.sp", tag: "pulse", runs })?;
-    let records = runner.run(&Session {
-        folder: folder.clone(),
-        deck: text,
-        netlist: cell.netlist.clone(),
-        vdd: cell.point.vdd,
-        temperature: cell.point.temperature,
-    })?;
-    let found = collect(&records, slews.len()).with_context(|| format!("pulse session {}", folder.display()))?;
+    let found = search::run(runner, cell, "pulse_trial.sp", "pulse", runs, folder)?;
     Ok(found.iter().map(|found| found.value * 1e9).collect())
 }
 
@@ -280,8 +271,4 @@ pub fn measure(
         values: points.iter().map(|(_, width)| *width).collect(),
         knee,
     })
-}
-
-pub fn collect(records: &[Record], count: usize) -> AnyResult<Vec<Found>> {
-    search::collect(records, count, "pulse", search::RESOLUTION, search::STOP_WIDTH)
 }

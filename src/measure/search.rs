@@ -1,10 +1,13 @@
-use anyhow::{Result, bail};
+use std::path::PathBuf;
+
+use anyhow::{Context, Result, bail};
 use serde::Serialize;
 
 use crate::measure::Point;
 use crate::measure::bench::{LoadContext, WaveContext, node};
-use crate::spice::deck::Bench;
-use crate::spice::session::Record;
+use crate::measure::run::CellRun;
+use crate::spice::deck::{self, Bench};
+use crate::spice::session::{Record, Runner, Session};
 
 // RULES
 
@@ -273,6 +276,29 @@ pub fn check_order(order: &[(usize, Prediction)], count: usize) -> Result<()> {
         bail!("search order leaves out run {run}");
     }
     Ok(())
+}
+
+// SESSION
+
+// Fills the search deck with `runs` in search order, runs it and reads one result a run.
+pub fn run<T: Serialize>(
+    runner: &Runner,
+    cell: &CellRun,
+    trial: &'static str,
+    tag: &'static str,
+    runs: Vec<SearchRun<T>>,
+    folder: PathBuf,
+) -> Result<Vec<Found>> {
+    let count = runs.len();
+    let text = deck::render("search.sp", &Deck { bench: &cell.bench, trial, tag, runs })?;
+    let records = runner.run(&Session {
+        folder: folder.clone(),
+        deck: text,
+        netlist: cell.netlist.clone(),
+        vdd: cell.point.vdd,
+        temperature: cell.point.temperature,
+    })?;
+    collect(&records, count, tag, RESOLUTION, STOP_WIDTH).with_context(|| format!("{tag} session {}", folder.display()))
 }
 
 // RESULTS

@@ -1,7 +1,10 @@
+pub mod check;
 pub mod config;
+pub mod flow;
 pub mod liberty;
 pub mod measure;
 pub mod model;
+pub mod report;
 pub mod spice;
 pub mod variation;
 pub mod yield_model;

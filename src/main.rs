@@ -131,17 +131,17 @@ fn main() -> ExitCode {
     let arguments = Arguments::parse();
     let result = match arguments.command {
         Command::Characterise { config, cells, points, session } => {
-            kalvt::measure::run::characterise(&config, &cells, &points, session.as_deref(), false)
+            kalvt::flow::characterise(&config, &cells, &points, session.as_deref(), false)
         }
         Command::Sensitivity { config, cells, points } => {
-            kalvt::measure::run::characterise(&config, &cells, &points, None, true)
+            kalvt::flow::characterise(&config, &cells, &points, None, true)
         }
-        Command::ReportSensitivity { config, point, output } => kalvt::variation::report::write(&config, &point, &output),
-        Command::CheckNonlinearity { point } => kalvt::variation::nonlinearity::run(std::path::Path::new("build"), &point),
-        Command::CheckSigns { sensitivity } => kalvt::variation::signs::run(&sensitivity),
-        Command::CheckCorner { nominal, corner, cells } => kalvt::liberty::corner::run(&nominal, &corner, &cells),
+        Command::ReportSensitivity { config, point, output } => kalvt::report::write(&config, &point, &output),
+        Command::CheckNonlinearity { point } => kalvt::check::nonlinearity::run(std::path::Path::new("build"), &point),
+        Command::CheckSigns { sensitivity } => kalvt::check::signs::run(&sensitivity),
+        Command::CheckCorner { nominal, corner, cells } => kalvt::check::corner::run(&nominal, &corner, &cells),
         Command::CheckUnseen { config, point, library, cells } => {
-            kalvt::measure::unseen::run(&config, &point, &library, &cells)
+            kalvt::check::unseen::run(&config, &point, &library, &cells)
         }
         Command::Yield { input, json } => kalvt::yield_model::run::run(&input, json.as_deref()),
         Command::YieldFigures { cases, output } => kalvt::yield_model::figures::write(&cases, &output),
@@ -150,7 +150,7 @@ fn main() -> ExitCode {
             library,
             tolerance_ps,
             pending,
-        } => kalvt::liberty::compare::run(&reference, &library, tolerance_ps, &pending),
+        } => kalvt::check::compare::run(&reference, &library, tolerance_ps, &pending),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -1,5 +1,6 @@
 use anyhow::Result;
-use kalvt::liberty::compare::{Report, compare, read_pending, read_tables};
+use kalvt::check::compare::{Report, compare, read_pending};
+use kalvt::liberty::tables::read_tables;
 use kalvt::liberty::interpolate::linear;
 use std::path::{Path, PathBuf};
 use std::process::Command;

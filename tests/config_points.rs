@@ -1,7 +1,7 @@
 use std::path::Path;
 
 use kalvt::config::{Config, Setting};
-use kalvt::measure::run::resolved_point;
+use kalvt::flow::resolved_point;
 use kalvt::variation::{PointSetting, setting_path, write_json};
 use kalvt::yield_model::bounds::{Bound, Spread, Triplet};
 

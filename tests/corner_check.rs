@@ -1,5 +1,5 @@
 use anyhow::Result;
-use kalvt::liberty::corner::{Report, check, run};
+use kalvt::check::corner::{Report, check, run};
 use std::path::{Path, PathBuf};
 use tempfile::TempDir;
 

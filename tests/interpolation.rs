@@ -1,4 +1,4 @@
-use kalvt::measure::unseen::{bilinear, linear};
+use kalvt::check::unseen::{bilinear, linear};
 
 const EXACT: f64 = 1e-12;
 

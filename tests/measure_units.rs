@@ -4,7 +4,7 @@ use std::sync::OnceLock;
 use kalvt::liberty::header::{Header, read_header};
 use kalvt::measure::bench::{Kind, Roles, Wave, prepare};
 use kalvt::measure::delay::{self, EdgePlan};
-use kalvt::measure::{Levels, Point, constraint, input, leakage, pulse, search};
+use kalvt::measure::{Levels, Point, input, leakage, pulse, search, sqrt_spaced};
 use kalvt::spice::session::{Record, parse_line};
 
 // BUILDERS
@@ -77,15 +77,15 @@ fn point(slews: &[f64], loads: &[f64]) -> Point {
 
 #[test]
 fn sqrt_spaced_hand_case() {
-    assert_eq!(constraint::sqrt_spaced(1.0, 16.0, 4), vec![1.0, 4.0, 9.0, 16.0]);
-    assert_eq!(constraint::sqrt_spaced(0.25, 2.25, 3), vec![0.25, 1.0, 2.25]);
+    assert_eq!(sqrt_spaced(1.0, 16.0, 4), vec![1.0, 4.0, 9.0, 16.0]);
+    assert_eq!(sqrt_spaced(0.25, 2.25, 3), vec![0.25, 1.0, 2.25]);
 }
 
 #[test]
 fn sqrt_spaced_kit_ends() {
     let (first, last) = (0.0186, 2.5074);
     for count in [2, 4, 7, 12] {
-        let points = constraint::sqrt_spaced(first, last, count);
+        let points = sqrt_spaced(first, last, count);
         assert_eq!(points.len(), count);
         assert_eq!(points[0], first);
         assert_eq!(points[count - 1], last);

@@ -1,4 +1,4 @@
-use kalvt::variation::signs::{failures, run};
+use kalvt::check::signs::{failures, run};
 use kalvt::variation::{PointSensitivity, read_json};
 use std::path::PathBuf;
 

@@ -2,17 +2,17 @@ mod common;
 
 use std::path::{Path, PathBuf};
 
+use kalvt::check::unseen::{
+    self, ADDED, ADDED_BOUND_PS, BELOW_KNEE, BOUND_PS, FIRST, INSIDE, KNEE, LAST, Row, bilinear, constraint_points, find_knee, judge, pulse_points, render,
+    targets,
+};
 use kalvt::config::Config;
-use kalvt::liberty::compare::read_tables;
 use kalvt::liberty::header::read_header;
-use kalvt::measure::PULSE_TEMPLATE;
-use kalvt::measure::constraint::{self, sqrt_spaced};
+use kalvt::liberty::tables::read_tables;
+use kalvt::measure::constraint;
 use kalvt::measure::pulse;
 use kalvt::measure::run::{Job, jobs};
-use kalvt::measure::unseen::{
-    self, ADDED, ADDED_BOUND_PS, BELOW_KNEE, BOUND_PS, FIRST, INSIDE, KNEE, LAST, Row, bilinear, constraint_points, find_knee, judge, pulse_points, render,
-    root_midpoint, targets,
-};
+use kalvt::measure::{PULSE_TEMPLATE, root_midpoint, sqrt_spaced};
 use tempfile::TempDir;
 
 const POINT: &str = "nominal_1p20V_25C";

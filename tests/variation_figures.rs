@@ -1,7 +1,8 @@
 use std::path::Path;
 
+use kalvt::check::nonlinearity::failures;
 use kalvt::variation::nonlinearity::{
-    PointNonlinearity, arc_nonlinearity, below_range, failures, judge_axes, judge_shift, quadrature_mean, second_differences,
+    PointNonlinearity, arc_nonlinearity, below_range, judge_axes, judge_shift, quadrature_mean, second_differences,
 };
 use kalvt::variation::sensitivity::{differences, quadrature_grid, quadrature_nodes, settings};
 use kalvt::variation::setting::{arc_setting, largest, point_setting};

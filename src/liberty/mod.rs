@@ -1,6 +1,5 @@
-pub mod compare;
-pub mod corner;
 pub mod header;
 pub mod interpolate;
 pub mod parse;
+pub mod tables;
 pub mod writer;

@@ -8,7 +8,7 @@ use crate::liberty::header::Header;
 use crate::measure::bench::{self, Kind, Roles, Wave, node, prepare};
 use crate::measure::run::CellRun;
 use crate::measure::search::{self, Found, PassRule, SearchContext, SearchRun};
-use crate::measure::{CONSTRAINT_TEMPLATE, Levels};
+use crate::measure::{CONSTRAINT_TEMPLATE, Levels, sqrt_spaced};
 use crate::spice::session::Runner;
 
 pub const BRACKET: f64 = 1.0e-9; // s, each side of the related edge
@@ -39,23 +39,6 @@ pub fn edges(roles: &Roles, pin: &str, timing_type: &str) -> Vec<bool> {
         "recovery_rising" | "removal_rising" if Some(pin) == roles.clear.as_deref() => vec![true],
         _ => vec![true, false],
     }
-}
-
-// Points between the header's end points, evenly spaced in the square root of the slew.
-pub fn sqrt_spaced(first: f64, last: f64, count: usize) -> Vec<f64> {
-    let (a, b) = (first.sqrt(), last.sqrt());
-    (0..count)
-        .map(|k| {
-            if k == 0 {
-                first
-            } else if k == count - 1 {
-                last
-            } else {
-                let root = a + (b - a) * k as f64 / (count - 1) as f64;
-                (root * root * 1e6).round() / 1e6
-            }
-        })
-        .collect()
 }
 
 pub fn grid(header: &Header, grid: &GridConfig) -> AnyResult<(Vec<f64>, Vec<f64>)> {

@@ -13,7 +13,6 @@ pub mod leakage;
 pub mod pulse;
 pub mod run;
 pub mod search;
-pub mod unseen;
 
 pub type Levels = BTreeMap<String, bool>;
 
@@ -89,4 +88,29 @@ impl Point {
             step_scale: 1.0,
         })
     }
+}
+
+// INDEX SPACING
+
+// Points between the header's end points, evenly spaced in the square root of the slew.
+pub fn sqrt_spaced(first: f64, last: f64, count: usize) -> Vec<f64> {
+    let (a, b) = (first.sqrt(), last.sqrt());
+    (0..count)
+        .map(|k| {
+            if k == 0 {
+                first
+            } else if k == count - 1 {
+                last
+            } else {
+                let root = a + (b - a) * k as f64 / (count - 1) as f64;
+                (root * root * 1e6).round() / 1e6
+            }
+        })
+        .collect()
+}
+
+// Midpoint in the square root of the slew, rounded to 1e-6 ns as the grid is.
+pub fn root_midpoint(low: f64, high: f64) -> f64 {
+    let root = 0.5 * (low.sqrt() + high.sqrt());
+    (root * root * 1e6).round() / 1e6
 }

@@ -6,10 +6,9 @@ use serde::Serialize;
 use crate::config::GridConfig;
 use crate::liberty::header::Header;
 use crate::measure::bench::{self, Kind, Roles, node, prepare};
-use crate::measure::constraint::sqrt_spaced;
 use crate::measure::run::CellRun;
 use crate::measure::search::{self, PassRule, Prediction, SearchContext, SearchRun};
-use crate::measure::{Levels, PULSE_TEMPLATE};
+use crate::measure::{Levels, PULSE_TEMPLATE, root_midpoint, sqrt_spaced};
 use crate::spice::session::Runner;
 
 const MARGIN: f64 = 0.2e-9; // s
@@ -28,12 +27,6 @@ pub struct Result {
     pub values: Vec<f64>,  // ns
     pub knee: f64,         // ns, the added slew
     pub below_knee: f64,   // ns, the added slew on the curve below the knee
-}
-
-// Midpoint in the square root of the slew, rounded to 1e-6 ns as the grid is.
-pub fn root_midpoint(low: f64, high: f64) -> f64 {
-    let root = 0.5 * (low.sqrt() + high.sqrt());
-    (root * root * 1e6).round() / 1e6
 }
 
 // Pulse levels a pin is measured at: the clock both ways, an enable and a clear in their active sense.

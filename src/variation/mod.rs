@@ -7,10 +7,8 @@ use serde::{Deserialize, Serialize};
 use crate::yield_model::bounds::{Bound, Triplet};
 
 pub mod nonlinearity;
-pub mod report;
 pub mod sensitivity;
 pub mod setting;
-pub mod signs;
 pub mod stage;
 
 // SENSITIVITIES

@@ -4,12 +4,11 @@ use std::path::Path;
 
 use anyhow::{Context, Result, bail};
 
+use crate::check::{signs, unseen};
 use crate::config::Config;
-use crate::measure::unseen;
+use crate::variation::nonlinearity::{self, PointNonlinearity};
+use crate::variation::{PointSensitivity, PointSetting, nonlinearity_path, read_json, sensitivity_path, setting_path};
 use crate::yield_model::input::read_variation;
-
-use super::nonlinearity::{self, PointNonlinearity};
-use super::{PointSensitivity, PointSetting, nonlinearity_path, read_json, sensitivity_path, setting_path, signs};
 
 // SENSITIVITY REPORT
 // Written from the figures that characterise left under build/ for one yield point, and from the
@@ -203,7 +202,7 @@ fn render(
     writeln!(
         text,
         "\nα and β against one-sided differences (D(+h) - D(0)) / h, which differ from the central ones by the curvature only. They must agree within {:.0} %.\n",
-        nonlinearity::ONE_SIDED_SHARE * 100.0
+        crate::check::nonlinearity::ONE_SIDED_SHARE * 100.0
     )?;
     writeln!(text, "| arc | α | one-sided α | β | one-sided β |\n|---|---|---|---|---|")?;
     for (arc, figure) in sensitivity.arcs.iter().zip(&figures.arcs) {

@@ -3,7 +3,7 @@ use std::path::Path;
 
 use anyhow::{Context, Result, bail};
 
-use crate::liberty::compare::{Table, check_time_unit, library_number, read_table};
+use crate::liberty::tables::{Table, check_time_unit, library_number, read_table};
 use crate::liberty::parse::{Group, parse_file};
 use crate::liberty::writer::format_number;
 

@@ -9,14 +9,15 @@ use serde::{Deserialize, Serialize};
 use serde_json::json;
 
 use crate::config::{self, Config};
-use crate::liberty::compare::{Table, TableSet, library_number, tables_of};
+use crate::liberty::tables::{Table, TableSet, library_number, tables_of};
 use crate::liberty::header::{Header, read_header};
 use crate::liberty::parse::{Group, parse_file};
 use crate::liberty::writer::format_number;
-use crate::measure::constraint::{self, sqrt_spaced};
-use crate::measure::run::{CellRun, Job, jobs, prepare_cell, progress, resolved_point, worker_pool};
+use crate::flow::resolved_point;
+use crate::measure::constraint;
+use crate::measure::run::{CellRun, Job, jobs, prepare_cell, progress, worker_pool};
 use crate::measure::search::Prediction;
-use crate::measure::{PULSE_TEMPLATE, pulse};
+use crate::measure::{PULSE_TEMPLATE, pulse, root_midpoint, sqrt_spaced};
 use crate::spice::session::Runner;
 
 // RULES
@@ -49,8 +50,6 @@ pub const ADDED: &str = "added";
 pub use crate::liberty::interpolate::{bilinear, linear};
 
 // POINT PICKING
-
-pub use crate::measure::pulse::root_midpoint;
 
 fn middle_interval(index: &[f64], label: &str) -> Result<f64> {
     if index.len() < 2 {

@@ -1,0 +1,5 @@
+pub mod compare;
+pub mod corner;
+pub mod nonlinearity;
+pub mod signs;
+pub mod unseen;

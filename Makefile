@@ -5,7 +5,7 @@ NOMINAL_LIB = build/lib/kalvt_sg13g2_seq_nominal_1p20V_25C.lib
 YIELD_LIB = build/lib/kalvt_sg13g2_seq_yield_1p20V_25C.lib
 YIELD_POINT = yield_1p20V_25C
 
-.PHONY: release library ci-library compare-searches check-yield check-corner yield-dfrbp sensitivity-dfrbp \
+.PHONY: release library ci-library compare-searches check-yield check-corner yield-dfrbp sensitivity-yield \
 	sensitivity-report test yield-figures
 
 release:
@@ -33,8 +33,8 @@ check-yield: release
 yield-dfrbp: release
 	$(KALVT) characterise --config tests/cases/faults/ci_coarse.toml --cell sg13g2_dfrbp_1 --point $(YIELD_POINT)
 
-sensitivity-dfrbp: release
-	$(KALVT) sensitivity --config tests/cases/faults/ci_coarse.toml --cell sg13g2_dfrbp_1 --point $(YIELD_POINT)
+sensitivity-yield: release
+	$(KALVT) sensitivity --config tests/cases/faults/ci_coarse.toml --point $(YIELD_POINT)
 
 check-corner: release
 	$(KALVT) check-corner --nominal $(NOMINAL_LIB) --corner $(YIELD_LIB) --cell sg13g2_dfrbp_1

@@ -61,7 +61,7 @@ pub fn characterise(
     for config_point in config.points.iter().filter(|point| only_points.is_empty() || only_points.contains(&point.name)) {
         let found;
         let config_point = if config_point.is_yield() {
-            found = variation::stage::find_setting(&pool, &runner, &pdk_root, &build, &header, &config, config_point, &cells)
+            found = variation::stage::find_setting(&pool, &runner, &pdk_root, &build, &header, &config, config_point)
                 .with_context(|| format!("point {}: the yield setting was not found", config_point.name))?;
             &found
         } else {

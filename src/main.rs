@@ -27,14 +27,12 @@ enum Command {
         #[arg(long)]
         session: Option<String>,
     },
-    /// Only the yield stage of the yield points: sensitivities, setting and nonlinearity figures
+    /// Only the yield stage of the yield points: sensitivities, setting and nonlinearity figures,
+    /// for the cells that the variation input names
     Sensitivity {
         /// Run configuration
         #[arg(long)]
         config: PathBuf,
-        /// Only these cells (repeatable)
-        #[arg(long = "cell")]
-        cells: Vec<String>,
         /// Only these points (repeatable)
         #[arg(long = "point")]
         points: Vec<String>,
@@ -133,9 +131,7 @@ fn main() -> ExitCode {
         Command::Characterise { config, cells, points, session } => {
             kalvt::flow::characterise(&config, &cells, &points, session.as_deref(), false)
         }
-        Command::Sensitivity { config, cells, points } => {
-            kalvt::flow::characterise(&config, &cells, &points, None, true)
-        }
+        Command::Sensitivity { config, points } => kalvt::flow::characterise(&config, &[], &points, None, true),
         Command::ReportSensitivity { config, point, output } => kalvt::report::write(&config, &point, &output),
         Command::CheckNonlinearity { point } => kalvt::check::nonlinearity::run(std::path::Path::new("build"), &point),
         Command::CheckSigns { sensitivity } => kalvt::check::signs::run(&sensitivity),

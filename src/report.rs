@@ -7,8 +7,7 @@ use anyhow::{Context, Result, bail};
 use crate::check::{signs, unseen};
 use crate::config::Config;
 use crate::variation::nonlinearity::{self, PointNonlinearity};
-use crate::variation::{PointSensitivity, PointSetting, nonlinearity_path, read_json, sensitivity_path, setting_path};
-use crate::yield_model::input::read_variation;
+use crate::variation::{PointSensitivity, PointSetting, nonlinearity_path, read_json, read_yield_input, sensitivity_path, setting_path};
 
 // SENSITIVITY REPORT
 // Written from the figures that characterise left under build/ for one yield point, and from the
@@ -18,7 +17,7 @@ pub fn write(config_path: &Path, point: &str, output: &Path) -> Result<()> {
     let build = Path::new("build");
     let config = Config::read(config_path)?;
     let yield_config = config.yield_setting.as_ref().context("the run configuration has no [yield]")?;
-    let variation = read_variation(Path::new(&yield_config.variation))?;
+    let variation = read_yield_input(Path::new(&yield_config.variation))?.variation;
     let sensitivity: PointSensitivity = read_json(&sensitivity_path(build, point))?;
     let setting: PointSetting = read_json(&setting_path(build, point))?;
     let figures: PointNonlinearity = read_json(&nonlinearity_path(build, point))?;

@@ -8,7 +8,8 @@ use kalvt::variation::sensitivity::{differences, quadrature_grid, quadrature_nod
 use kalvt::variation::setting::{arc_setting, largest, point_setting};
 use kalvt::variation::{ArcSensitivity, ArcSetting, Delays, PointSensitivity};
 use kalvt::yield_model::bounds::{Bound, Triplet};
-use kalvt::yield_model::input::{Variation, read_variation};
+use kalvt::variation::read_yield_input;
+use kalvt::yield_model::input::Variation;
 
 const SQRT_3: f64 = 1.732_050_807_568_877_2;
 
@@ -17,7 +18,7 @@ fn close(a: f64, b: f64, tolerance: f64) -> bool {
 }
 
 fn paper_split() -> Variation {
-    read_variation(&Path::new(env!("CARGO_MANIFEST_DIR")).join("configs/variation/sg13g2_paper_split.toml")).unwrap()
+    read_yield_input(&Path::new(env!("CARGO_MANIFEST_DIR")).join("configs/variation/sg13g2_paper_split.toml")).unwrap().variation
 }
 
 fn arc(related: &str, rises: bool, delays: [f64; 5], alpha: f64, beta: f64) -> ArcSensitivity {

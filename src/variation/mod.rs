@@ -1,15 +1,56 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use anyhow::{Context, Result};
+use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
 use crate::yield_model::bounds::{Bound, Triplet};
+use crate::yield_model::input::{Variation, parse_variation};
 
 pub mod nonlinearity;
 pub mod sensitivity;
 pub mod setting;
 pub mod stage;
+
+// YIELD INPUT
+// The variation input as the yield stage reads it: the engine's variation and path model, and the
+// cells whose delay arcs set k at every point, whatever cells a run configuration characterises.
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct YieldInput {
+    pub variation: Variation,
+    pub cells: Vec<String>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawSetting {
+    cells: Vec<String>,
+}
+
+pub fn read_yield_input(path: &Path) -> Result<YieldInput> {
+    let text = fs::read_to_string(path).with_context(|| format!("cannot read variation input {}", path.display()))?;
+    parse_yield_input(&text).with_context(|| format!("in variation input {}", path.display()))
+}
+
+// The engine reads the file without [setting], which is ours alone.
+pub fn parse_yield_input(text: &str) -> Result<YieldInput> {
+    let mut table: toml::Table = toml::from_str(text)?;
+    let setting = table
+        .remove("setting")
+        .context("[setting] is missing; its cells list names the cells whose delay arcs set k")?;
+    let setting: RawSetting = setting.try_into().context("[setting]")?;
+    if setting.cells.is_empty() {
+        bail!("setting.cells: no cell is listed");
+    }
+    for (index, cell) in setting.cells.iter().enumerate() {
+        if setting.cells[..index].contains(cell) {
+            bail!("setting.cells: {cell} is listed twice");
+        }
+    }
+    let variation = parse_variation(&toml::to_string(&table)?)?;
+    Ok(YieldInput { variation, cells: setting.cells })
+}
 
 // SENSITIVITIES
 

@@ -1,9 +1,12 @@
+use std::path::Path;
+
 use anyhow::{Context, Result, bail};
 
+use crate::config::Config;
 use crate::yield_model::input::{Stage, Variation};
 use crate::yield_model::timing;
 
-use super::{ArcSetting, PointSensitivity, PointSetting};
+use super::{ArcSetting, PointSensitivity, PointSetting, YieldInput, read_json, read_yield_input, sensitivity_path};
 
 // LIBRARY SETTING
 // k of every delay arc from |α| and |β|, and the largest of them for the library. The signs are
@@ -66,6 +69,32 @@ pub fn point_setting(variation: &Variation, variation_name: &str, sensitivity: &
         dl: k * sigma_length * 1e-9,
         dvt: k * sigma_threshold * 1e-3,
     })
+}
+
+// The setting of a point from the delay arcs of the yield input's cells, each of them and no
+// other, so that it does not depend on the cells that a configuration characterises.
+pub fn setting_of(input: &YieldInput, variation_name: &str, sensitivity: &PointSensitivity) -> Result<PointSetting> {
+    for cell in &input.cells {
+        if !sensitivity.arcs.iter().any(|arc| arc.cell == *cell) {
+            bail!("point {}: no delay arc of {cell}, which is one of the cells that set k", sensitivity.point);
+        }
+    }
+    if let Some(arc) = sensitivity.arcs.iter().find(|arc| !input.cells.contains(&arc.cell)) {
+        bail!("point {}: {} is not an arc of the cells that set k ({})", sensitivity.point, arc.label(), input.cells.join(", "));
+    }
+    point_setting(&input.variation, variation_name, sensitivity)
+}
+
+// The setting of a point from the sensitivities stored under build/, with the configuration's
+// variation input.
+pub fn stored_setting(config: &Config, build: &Path, point: &str) -> Result<PointSetting> {
+    let yield_config = config.yield_setting.as_ref().context("a yield point needs [yield]")?;
+    let input = read_yield_input(Path::new(&yield_config.variation))?;
+    let sensitivity: PointSensitivity = read_json(&sensitivity_path(build, point))?;
+    if sensitivity.point != point {
+        bail!("{} holds the sensitivities of point {}, not {point}", sensitivity_path(build, point).display(), sensitivity.point);
+    }
+    setting_of(&input, &yield_config.variation, &sensitivity)
 }
 
 // The arc with the largest k; the first of equal ones.

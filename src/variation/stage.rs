@@ -9,16 +9,16 @@ use crate::measure::delay::{Arc, ArcTables};
 use crate::measure::run::{CellRun, Job, jobs, prepare_cell};
 use crate::spice::deck::Setting;
 use crate::spice::session::Runner;
-use crate::yield_model::input::read_variation;
 
 use super::nonlinearity::{self, PointNonlinearity};
 use super::sensitivity;
-use super::setting::point_setting;
-use super::{PointSensitivity, PointSetting, nonlinearity_path, sensitivity_path, setting_path, write_json};
+use super::setting::setting_of;
+use super::{PointSensitivity, PointSetting, nonlinearity_path, read_yield_input, sensitivity_path, setting_path, write_json};
 
 // YIELD STAGE
 // Sensitivities at nominal devices, the setting from the engine, then the delays at ±kσ. Each
-// writes its figures under build/ for the reports and checks.
+// writes its figures under build/ for the reports and checks. The stage runs the cells that the
+// variation input names, whatever cells the configuration characterises.
 
 struct ArcJob {
     cell: usize,
@@ -37,12 +37,11 @@ pub fn find_setting(
     header: &Header,
     config: &Config,
     point: &config::Point,
-    cells: &[&String],
 ) -> Result<config::Point> {
     let yield_config = config.yield_setting.as_ref().context("a yield point needs [yield]")?;
-    let variation = read_variation(Path::new(&yield_config.variation))?;
-    let sigma_length = variation.length.total(); // nm
-    let sigma_threshold = variation.threshold.total(); // mV
+    let input = read_yield_input(Path::new(&yield_config.variation))?;
+    let sigma_length = input.variation.length.total(); // nm
+    let sigma_threshold = input.variation.threshold.total(); // mV
 
     // nominal devices, in a netlist folder of their own
     let nominal = config::Point {
@@ -50,7 +49,8 @@ pub fn find_setting(
         setting: config::Setting::Fixed { dl: 0.0, dvt: 0.0 },
         ..point.clone()
     };
-    let runs: Vec<CellRun> = cells
+    let runs: Vec<CellRun> = input
+        .cells
         .iter()
         .map(|name| prepare_cell(pdk_root, build, header, &nominal, &config.grid, name))
         .collect::<Result<_>>()?;
@@ -68,7 +68,7 @@ pub fn find_setting(
     }
     if !arc_jobs.iter().any(|job| job.quadrature) {
         bail!(
-            "yield.quadrature names {} from {}, which is no delay arc of the characterised cells",
+            "yield.quadrature names {} from {}, which is no delay arc of the cells that set k",
             yield_config.quadrature[0],
             yield_config.quadrature[1]
         );
@@ -108,7 +108,7 @@ pub fn find_setting(
     write_json(&sensitivity_path(build, &point.name), &sensitivity)?;
 
     // SETTING
-    let setting = point_setting(&variation, &yield_config.variation, &sensitivity)?;
+    let setting = setting_of(&input, &yield_config.variation, &sensitivity)?;
     write_json(&setting_path(build, &point.name), &setting)?;
     println!(
         "{}: k {:.4} set by {}, dl {:.3} nm, dvt {:.3} mV",

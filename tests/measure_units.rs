@@ -379,10 +379,16 @@ fn search_order_errors() {
 
 // The load is the point's; collect takes the C V^2 of each rising output from it.
 fn edge(switching: &[(&str, bool)], _load: f64) -> EdgePlan {
+    shared_edge(switching, switching.len())
+}
+
+// An edge at which `sharing` outputs switch, of which those in `switching` are measured.
+fn shared_edge(switching: &[(&str, bool)], sharing: usize) -> EdgePlan {
     EdgePlan {
         slew: 0,
         load: 0,
         switching: switching.iter().map(|(pin, rises)| (pin.to_string(), *rises)).collect(),
+        sharing,
         window: 2.5e-9,
     }
 }
@@ -418,6 +424,28 @@ fn delay_collect_energy_hand_case() {
     close(q.delay, 0.2, 1e-9);
     close(q.slew, 0.05, 1e-9);
     close(q.window, 2.5, 1e-9);
+}
+
+#[test]
+fn delay_collect_loaded_output_shares_with_the_open_one() {
+    // Q measured alone with Q_N open: 0.12 pJ less Q's 0.072 pJ, shared by the two outputs that
+    // switch, 0.024 pJ. Q_N measured alone, falling, with Q open: 0.12 pJ shared, 0.06 pJ.
+    let point = point(&[0.1], &[0.05]);
+    let records = [delay_record(0, 1, 0.2e-9, 0.05e-9, 1.0e-13, &[VDD])];
+    let tables = delay::collect(&records, &[vec![shared_edge(&[("Q", true)], 2)]], &point).unwrap();
+    close(tables[&("Q".to_string(), true)][0][0].energy, 0.024, 1e-12);
+    assert!(!tables.contains_key(&("Q_N".to_string(), false)));
+    let records = [delay_record(0, 1, 0.2e-9, 0.05e-9, 1.0e-13, &[0.0])];
+    let tables = delay::collect(&records, &[vec![shared_edge(&[("Q_N", false)], 2)]], &point).unwrap();
+    close(tables[&("Q_N".to_string(), false)][0][0].energy, 0.06, 1e-12);
+}
+
+#[test]
+fn delay_collect_fewer_sharing_than_measured_fails() {
+    let point = point(&[0.1], &[0.05]);
+    let records = [delay_record(0, 1, 0.2e-9, 0.05e-9, 1.0e-13, &[VDD, 0.0])];
+    let plans = vec![vec![shared_edge(&[("Q", true), ("Q_N", false)], 1)]];
+    assert!(delay::collect(&records, &plans, &point).is_err());
 }
 
 #[test]

@@ -183,14 +183,11 @@ fn parse_output_checks_the_thermometer() {
 
 // POINT AFTER RESET
 
-// Delay from the rising clock to each output, per setting, edge and output.
+// Delay from the rising clock to the measured output, per setting, run and edge.
 fn delays(records: &[Record]) -> Vec<f64> {
     records
         .iter()
-        .flat_map(|record| {
-            let tin = record.get("tin").unwrap();
-            (1..=2).map(move |k| (record.get(&format!("delay{k}")).unwrap() - tin) * 1e9)
-        })
+        .map(|record| (record.get("delay1").unwrap() - record.get("tin").unwrap()) * 1e9)
         .collect()
 }
 
@@ -240,7 +237,7 @@ fn session_point_after_reset() {
             &cell,
         ))
         .unwrap_or_else(|error| panic!("{error:#}"));
-    assert_eq!(records.len(), 4, "{records:?}");
+    assert_eq!(records.len(), 8, "{records:?}"); // two settings, a run for each output, two edges a run
     let all = delays(&records);
     let (nominal, shifted) = all.split_at(all.len() / 2);
     println!("delays at dvt 0: {nominal:?} ns, at dvt 0.05 V: {shifted:?} ns");

@@ -184,6 +184,15 @@ pub fn load_contexts(roles: &Roles, load_pf: f64) -> Vec<LoadContext> {
         .collect()
 }
 
+// The load on one output; every other output has no added capacitance.
+pub fn load_on(roles: &Roles, measured: &str, load_pf: f64) -> Vec<LoadContext> {
+    roles
+        .outputs
+        .iter()
+        .map(|(pin, _)| LoadContext { node: node(pin), value: if pin == measured { load_pf * 1e-12 } else { 0.0 } })
+        .collect()
+}
+
 #[derive(Serialize)]
 pub struct WaveContext {
     pub source: String,

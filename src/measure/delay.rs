@@ -72,7 +72,8 @@ struct SwitchContext {
 pub struct EdgePlan {
     pub slew: usize,
     pub load: usize,
-    pub switching: Vec<(String, bool)>, // (output pin, rises)
+    pub switching: Vec<(String, bool)>, // (output pin, rises), the measured ones
+    pub sharing: usize,                 // outputs that switch at the edge, measured or not
     pub window: f64,                    // s
 }
 
@@ -104,21 +105,7 @@ pub fn measure_settings(
     folder: std::path::PathBuf,
     netlist: &str,
 ) -> Result<Vec<ArcTables>> {
-    let side_states = side_states(roles, arc);
-    let mut runs = Vec::new();
-    let mut plans: Vec<Vec<EdgePlan>> = Vec::new();
-    for (i, &slew) in point.slews.iter().enumerate() {
-        for (j, &load) in point.loads.iter().enumerate() {
-            for state in &side_states {
-                let (run, plan) = build_run(roles, point, arc, state, i, j, slew, load, runs.len())?;
-                runs.push(run);
-                plans.push(plan);
-            }
-        }
-    }
-
-    let context = deck::Runs { bench, runs };
-    let text = deck::render("delay.sp", &context)?;
+    let (text, plans) = render(bench, roles, point, arc)?;
     let session = Session {
         folder: folder.clone(),
         deck: text,
@@ -143,6 +130,27 @@ pub fn measure_settings(
                 .with_context(|| format!("delay session {}, setting {setting}", folder.display()))
         })
         .collect()
+}
+
+// The session's deck and, for each run, what to read from its result lines. Each output is
+// measured in a run of its own, in which it carries the table load and every other output none.
+pub fn render(bench: &Bench, roles: &Roles, point: &Point, arc: &Arc) -> Result<(String, Vec<Vec<EdgePlan>>)> {
+    let side_states = side_states(roles, arc);
+    let mut runs = Vec::new();
+    let mut plans: Vec<Vec<EdgePlan>> = Vec::new();
+    for (i, &slew) in point.slews.iter().enumerate() {
+        for (j, &load) in point.loads.iter().enumerate() {
+            for state in &side_states {
+                for (measured, _) in &roles.outputs {
+                    let (run, plan) = build_run(roles, point, arc, state, measured, (i, j), slew, load, runs.len())?;
+                    runs.push(run);
+                    plans.push(plan);
+                }
+            }
+        }
+    }
+    let context = deck::Runs { bench, runs };
+    Ok((deck::render("delay.sp", &context)?, plans))
 }
 
 // Side states: every level of the inputs that the arc does not fix. For the open latch, the
@@ -175,8 +183,8 @@ fn build_run(
     point: &Point,
     arc: &Arc,
     state: &Levels,
-    i: usize,
-    j: usize,
+    measured: &str,
+    (i, j): (usize, usize),
     slew: f64,
     load: f64,
     index: usize,
@@ -258,7 +266,7 @@ fn build_run(
     for &(start, input_rises, stored) in &edges {
         let mut switching = Vec::new();
         let mut outputs = Vec::new();
-        for (pin, _) in &roles.outputs {
+        for (pin, _) in roles.outputs.iter().filter(|(pin, _)| pin == measured) {
             let rises = roles.level(pin, stored);
             let (start_level, end_level) = if rises {
                 (point.slew_lower_rise, point.slew_upper_rise)
@@ -281,7 +289,7 @@ fn build_run(
             related_edge: if input_rises { "rise" } else { "fall" },
             switching,
         });
-        plan.push(EdgePlan { slew: i, load: j, switching: outputs, window: ramp + window });
+        plan.push(EdgePlan { slew: i, load: j, switching: outputs, sharing: roles.outputs.len(), window: ramp + window });
     }
 
     let label = format!(
@@ -292,9 +300,9 @@ fn build_run(
             ArcKind::Clear => "clear",
         },
         state.iter().map(|(pin, level)| format!(", {pin}={}", *level as u8)).collect::<String>()
-    );
-    let loads = bench::load_contexts(roles, load);
-    let mut save: Vec<String> = roles.output_nodes().iter().map(|n| format!("v({n})")).collect();
+    ) + &if roles.outputs.len() > 1 { format!(", {measured} loaded") } else { String::new() };
+    let loads = bench::load_on(roles, measured, load);
+    let mut save = vec![format!("v({})", node(measured))];
     save.push(format!("v({})", node(&related)));
     let run = RunContext {
         index,
@@ -341,11 +349,15 @@ pub fn collect(records: &[Record], plans: &[Vec<EdgePlan>], point: &Point) -> Re
 
         let tin = record.get("tin")?;
         let supply_charge = -record.get("qe")?;
-        // the load's C V^2 only where an output rises: a falling one discharges to ground
+        // The load's C V^2 only where the loaded output rises: a falling one discharges to
+        // ground. The event's energy is shared by every output that switches, loaded or not.
         let load = point.loads.get(plan.load).context("load index out of range")? * 1e-12;
         let rising = plan.switching.iter().filter(|(_, rises)| *rises).count() as f64;
         let internal = supply_charge * vdd - rising * load * vdd * vdd;
-        let share = internal / plan.switching.len() as f64;
+        if plan.sharing < plan.switching.len() {
+            bail!("run {run} edge {edge}: {} measured outputs, but {} share the energy", plan.switching.len(), plan.sharing);
+        }
+        let share = internal / plan.sharing as f64;
 
         for (k, (pin, rises)) in plan.switching.iter().enumerate() {
             let final_level = record.get(&format!("final{}", k + 1))?;

@@ -1,5 +1,7 @@
 KALVT = $(or $(CARGO_TARGET_DIR),target)/release/kalvt
-PYTHON ?= python3
+VENV = .venv
+PYTHON ?= $(VENV)/bin/python
+BASE_PYTHON ?= python3
 
 NOMINAL_LIB = build/lib/kalvt_sg13g2_seq_nominal_1p20V_25C.lib
 YIELD_LIB = build/lib/kalvt_sg13g2_seq_yield_1p20V_25C.lib
@@ -45,7 +47,13 @@ check-signs: release
 sensitivity-report: release
 	$(KALVT) report-sensitivity --config configs/ci.toml --point $(YIELD_POINT) --output reports/sensitivity_1p20V_25C.md
 
-test: release
+# scipy and pytest for the cross-check of the yield bounds, in a venv made when it is missing
+$(VENV)/installed: python/requirements.txt
+	[ -x $(VENV)/bin/python ] || $(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r python/requirements.txt
+	touch $@
+
+test: release $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 	cargo test --release
 	KALVT=$(KALVT) $(PYTHON) -m pytest -q python/tests
 

@@ -27,12 +27,10 @@ make library
 The tests run with:
 
 ```
-python3 -m venv .venv
-.venv/bin/python -m pip install -r python/requirements.txt
-make test PYTHON=.venv/bin/python
+make test
 ```
 
-`make test` runs the Rust tests and then the pytest suite in `python/tests/`. The suite recomputes every value that `kalvt yield --json` prints, the bounds (18) to (53), τ and the setting k, from the formulas in `doc/yield_model.md` with scipy's quadrature, and compares them to 1e-6 absolute. It runs the binary that the environment variable `KALVT` names (`make test` sets it), fails when that binary is missing, evaluates the scipy side in one forked process per core (Linux only), and ends with a table of the points compared and the largest difference for each expression.
+`make test` makes a venv in `.venv` and installs `python/requirements.txt` into it when either is missing or the requirements have changed, then runs the Rust tests and the pytest suite in `python/tests/`. The suite recomputes every value that `kalvt yield --json` prints, the bounds (18) to (53), τ and the setting k, from the formulas in `doc/yield_model.md` with scipy's quadrature, and compares them to 1e-6 absolute. It runs the binary that the environment variable `KALVT` names (`make test` sets it), fails when that binary is missing, evaluates the scipy side in one forked process per core (Linux only), and ends with a table of the points compared and the largest difference for each expression.
 
 The netlists that were characterised are written to `build/netlists/CORNER/CELL.sp` and the libraries to `build/lib/`, for example `build/lib/kalvt_sg13g2_seq_nominal_1p20V_25C.lib`. `make ci-library` builds the smaller CI scope from `configs/ci.toml`.
 
@@ -68,9 +66,9 @@ The run configuration (`configs/ci.toml`, `configs/main.toml`) names the header,
 
 ## Yield points
 
-A yield point is characterised in two stages. The sensitivity stage runs one delay session per delay arc at the arc's reference point, with nominal devices and the device setting as the outermost loop: nominal, ΔL = ±σ_L and ΔVt = ±σ_V, and for the quadrature arc the other nodes of a 3 × 3 Gauss-Hermite rule. These sessions use reltol 1e-4 and one fifth of the tables' time step. α (ps/nm) and β (ps/mV) are central differences, the engine turns each arc's |α| and |β| into τ and k, and the library takes the largest k. A second session per arc simulates ΔL and ΔVt at ±kσ together for the nonlinearity figures. The figures go to `build/sensitivity/`, `build/setting/` and `build/nonlinearity/`, and the tables are then measured on the netlist rewritten with dl = k σ_L and dvt = k σ_V. The library's header comment gives k and the arc that sets it. `kalvt sensitivity` runs the first stage alone. The method and the figures at 1.20 V, 25 C are in `doc/yield_model.md` and `reports/sensitivity_1p20V_25C.md` (`make sensitivity-report`).
+A yield point is characterised in two stages. The sensitivity stage runs one delay session per delay arc at the arc's reference point, with nominal devices and the device setting as the outermost loop: nominal, ΔL = ±σ_L and ΔVt = ±σ_V, and for the quadrature arc the other nodes of a 3 × 3 Gauss-Hermite rule. These sessions use reltol 1e-4 and one fifth of the tables' time step. α (ps/nm) and β (ps/mV) are central differences, the engine turns each arc's |α| and |β| into τ and k, and the point takes the largest k. The stage runs the delay arcs of the cells that the variation input lists in `[setting]`, whatever cells the configuration characterises, so every configuration carries the same setting at a point. A sign check that fails does not stop the tables. A second session per arc simulates ΔL and ΔVt at ±kσ together for the nonlinearity figures. The figures go to `build/sensitivity/`, `build/setting/` and `build/nonlinearity/`, and the tables are then measured on the netlist rewritten with dl = k σ_L and dvt = k σ_V. The library's header comment gives k and the arc that sets it. `kalvt sensitivity` runs the first stage alone. The method and the figures at 1.20 V, 25 C are in `doc/yield_model.md` and `reports/sensitivity_1p20V_25C.md` (`make sensitivity-report`).
 
-The shipped variation input, `configs/variation/sg13g2_paper_split.toml`, states where each value comes from. The random parts are the mismatch parameters of the kit's models, and the other two parts stand on the paper's equal three-way split until they are measured (a row on `signoff/pending`).
+The shipped variation input, `configs/variation/sg13g2_paper_split.toml`, states where each value comes from and names the cells that set k. The random parts are the mismatch parameters of the kit's models, and the other two parts stand on the paper's equal three-way split until they are measured (a row on `signoff/pending`).
 
 These own checks of the yield point run in CI (`make check-yield`):
 

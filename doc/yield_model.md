@@ -63,7 +63,9 @@ At a yield point the characterisation measures each delay arc's sensitivities be
 - α = (D(+h_L) - D(-h_L)) / 2h_L in ps/nm and β = (D(+h_V) - D(-h_V)) / 2h_V in ps/mV,
 - its stage and path triplets, τ and k from the engine as above, with |α| and |β|.
 
-The library setting is the largest k over the delay arcs of the library, and the report and the library's header comment name the arc that sets it. The signs are judged apart from k by `kalvt check-signs`, which fails any delay arc with α ≤ 0 or β ≤ 0. A ΔVt sign flipped in the rewrite then shows twice. The sign check fails, and the corner itself comes out faster than nominal, which `kalvt check-corner` finds.
+The setting of a point is the largest k over the delay arcs of one fixed list of cells, which the variation input names in its `[setting]` table. The sensitivity stage runs those cells whatever cells a run configuration characterises, so a configuration that builds sg13g2_dfrbp_1 alone carries the same ΔL and ΔVt at a point as the main job. Today the list holds the two built cells. Each cell joins it when it is built, and every setting can move then. The report and the library's header comment name the arc that sets k.
+
+The signs are judged apart from k by `kalvt check-signs`, which fails any delay arc with α ≤ 0 or β ≤ 0. A failed sign check never stops a point: k comes from |α| and |β|, the tables are built, and the sign check fails the run afterwards. A ΔVt sign flipped in the rewrite then shows twice. The sign check fails, and the corner itself comes out faster than nominal, which `kalvt check-corner` finds. A point whose bound cannot reach the target yield fails with the point named, and no other point's setting is used.
 
 Note that ngspice's `alterparam` drops the parameter name of a value that starts with a minus sign, so the decks write a negative setting as a difference from zero.
 

@@ -12,7 +12,7 @@ constrained_points = 4
 related_points = 4
 pulse_points = 4
 input_slew = 0.0966
-added_loads = [0.0122]
+added_loads = [0.006, 0.0122]
 
 [yield]
 variation = "configs/variation/sg13g2_paper_split.toml"

@@ -1,17 +1,31 @@
 # Measurement definitions
 
-Thresholds, slew derate and units come from the kit's typical Liberty header: delay at 50 % of the supply, transition from 20 % to 80 %, derate 1, ns and pF. Every input edge is a straight ramp whose 0 % to 100 % time is the table slew over 0.6. Both outputs of a flip-flop carry the table load. States are set at the start of each transient: a flip-flop is cleared at power-up and clocked to a one where the state needs it, and a latch starts open with its output at the data level.
+Thresholds, slew derate and units come from the kit's typical Liberty header: delay at 50 % of the supply, transition from 20 % to 80 %, derate 1, ns and pF. Every input edge is a straight ramp whose 0 % to 100 % time is the table slew over 0.6. The output measured carries the table load and every other output carries none, as when it is left unconnected. States are set at the start of each transient: a flip-flop is cleared at power-up and clocked to a one where the state needs it, and a latch starts open with its output at the data level.
 
 ## Delay and transition
 
 | arc | bench | table |
 |---|---|---|
-| CLK to Q and Q_N (`rising_edge`) | D is set, then CLK rises (Q rises), CLK falls, D clears, CLK rises again (Q falls) | 7 slews by 8 loads |
-| GATE to Q (`rising_edge`) | as above with the latch enable | 7 by 8 |
-| D to Q (`combinational`) | the latch is open with D settled at its operating point, then D moves; one transient for each edge | 7 by 8 |
-| RESET_B to Q (`clear`) and Q_N (`preset`) | a one is stored, RESET_B falls | 7 by 8, slowest of the four CLK and D side states |
+| CLK to Q and Q_N (`rising_edge`) | D is set, then CLK rises (Q rises), CLK falls, D clears, CLK rises again (Q falls) | 7 slews by 9 loads |
+| GATE to Q (`rising_edge`) | as above with the latch enable | 7 by 9 |
+| D to Q (`combinational`) | the latch is open with D settled at its operating point, then D moves; one transient for each edge | 7 by 9 |
+| RESET_B to Q (`clear`) and Q_N (`preset`) | a one is stored, RESET_B falls | 7 by 9, slowest of the four CLK and D side states |
 
-The delay grid is the header's 7 × 7 with the loads of `grid.added_loads`, because the output transition bends between 1 fF and 23.4 fF. For the clear arc each figure (delay, transition, energy) is the largest over the side states. The open latch's D edges start from an operating point because the inner nodes of its input and keeper stacks (net4, net7, net8 and net9 of sg13g2_dlhq_1) keep only leakage paths once D has moved, and take microseconds to settle. After a rise, a D fall 0.3 to 30 ns later read 1.2 to 2.6 ps faster than one from the operating point (1.20 V, 25 C, 0.0186 ns, 1 fF, probe deck `decks/probes/latch_settle.sp`). `tests/latch_settled.rs` compares one grid point of each edge with a separate deck in which D has stood settled for 14 ns, within 0.5 ps. The maximum time step is the smaller of the input ramp and an estimate of the output's 20 % to 80 % time (10 ps plus 4 kΩ times the load), over 8, kept between 1 and 10 ps.
+### The other output's load
+
+Each output of a flip-flop is measured in a transient of its own, with no added capacitance on the other output, for the clock, clear and preset arcs and in the sensitivity stage. A design that leaves Q_N unconnected, the usual case after synthesis, sees the slower Q, and a load on Q_N speeds Q up because it slows the internal node that both outputs follow. The table below gives the shift that a load on the other output equal to the measured output's causes, for sg13g2_dfrbp_1 at 1.20 V, 25 C and a CLK slew of 0.3294 ns (probe deck `decks/probes/other_output_load.sp`, one run with a 1 ps maximum step and reltol 1e-4).
+
+| load (pF) | Q rise delay | Q fall delay | Q rise transition | Q_N fall delay | Q_N rise delay |
+|---|---|---|---|---|---|
+| 0.001 | -2.22 ps | -1.35 ps | +0.69 ps | -0.00 ps | -0.01 ps |
+| 0.0648 | -10.39 ps | -5.81 ps | +0.01 ps | +0.04 ps | -0.00 ps |
+| 0.3 | -10.70 ps | -5.97 ps | +0.01 ps | +0.06 ps | +0.02 ps |
+
+Q rises in 461.47 ps with Q_N open and in 451.07 ps with Q_N at 0.0648 pF. A load on Q moves Q_N by less than 0.25 ps in delay and transition.
+
+The internal energy of a clock or clear event is shared equally by the outputs that switch, and each output's share is taken from the run in which it carries the load. In the same probe a clock edge that stores a one drew 25.70 fJ of internal energy with Q at 0.0648 pF and Q_N open, 25.59 fJ with Q_N loaded and Q open, and 26.20 fJ with both loaded. With Q_N at 0.001 pF and Q open the event drew 25.09 fJ. For a design with Q at 0.0648 pF and Q_N unconnected the two shares add up to 25.40 fJ (Q_N's taken at 0.001 pF), 1.2 % below the 25.70 fJ of that event, and with both outputs at 0.0648 pF they add up to 25.65 fJ, 2.1 % below 26.20 fJ.
+
+The delay grid is the header's 7 × 7 with the loads of `grid.added_loads`, 6 fF and 12.2 fF, because the output transition bends between 1 fF and 23.4 fF. The 6 fF point sits where the bend inside the lightest interval is largest. A sweep from 1 fF to 12.2 fF in 0.2 fF steps at all seven slews, with the other output open (probe deck `decks/probes/light_load_bend.sp`, 1.20 V, 25 C, 1 ps maximum step, reltol 1e-4, run as two ngspice processes that each took part of the slew list), found the transition furthest from the straight line between the two ends at 5.4 fF to 6.0 fF on every arc and slew. The largest departure was 3.21 ps at 6.0 fF on CLK to Q_N fall at 0.3294 ns, and 1.50 ps at 5.6 fF on CLK to Q rise at 2.5074 ns. With the point at 6 fF the largest interpolation error of the sweep is 1.21 ps for the transition and 2.10 ps for the delay, against 3.21 ps and 5.92 ps without it. For the clear arc each figure (delay, transition, energy) is the largest over the side states. The open latch's D edges start from an operating point because the inner nodes of its input and keeper stacks (net4, net7, net8 and net9 of sg13g2_dlhq_1) keep only leakage paths once D has moved, and take microseconds to settle. After a rise, a D fall 0.3 to 30 ns later read 1.2 to 2.6 ps faster than one from the operating point (1.20 V, 25 C, 0.0186 ns, 1 fF, probe deck `decks/probes/latch_settle.sp`). `tests/latch_settled.rs` compares one grid point of each edge with a separate deck in which D has stood settled for 14 ns, within 0.5 ps. The maximum time step is the smaller of the input ramp and an estimate of the output's 20 % to 80 % time (10 ps plus 4 kΩ times the load), over 8, kept between 1 and 10 ps.
 
 ## Constraints
 
@@ -62,7 +76,7 @@ Below the corner the width still bends. At the yield point the unseen-point chec
 | figure | definition |
 |---|---|
 | pin capacitance | charge delivered by the input source over its rising edge (and taken back over its falling edge), over the supply, at 0.0966 ns, averaged over the pin's quiet states |
-| output internal energy | supply charge times VDD over a window from the related edge to the settled output, less leakage times the window, less C·V² of each output that rises; the event's energy is shared equally by the outputs that switch |
+| output internal energy | supply charge times VDD over a window from the related edge to the settled output, less leakage times the window, less C·V² of the loaded output where it rises; the event's energy is shared equally by the outputs that switch, each share from the run in which that output carries the load |
 | input internal energy | the same for an input edge in a state where it moves no output, one `when` group per quiet state; there is no unconditional group, because OpenSTA adds it to the matching `when` group, and an edge that moves an output is counted on the output pin |
 | leakage | supply power averaged over the last 2 µs of a 10 µs hold in every state that the header lists; isolated internal nodes settle over microseconds |
 

@@ -233,3 +233,34 @@ A helper reviewed five changes that the first yield corner made to the plan. It 
    * - The sign, nonlinearity, corner and unseen-point checks as commands after the library is written
      - Keeping the sign check from stopping the library is what the flipped-sign case needs. But a miss of the unseen-point check leaves the arc in the written library, and a first failing check would hide the others.
      - Partly changed. CI runs the four checks with ``make -k``, so each reports. A miss fails CI. The writer cannot yet leave a missed arc out of a library, which stands as a row on ``signoff/pending``; there is no miss at this point.
+
+Second review of the built cells
+--------------------------------
+
+A review of main at 045dd23 re-ran ``.ci/run`` on a clean clone, compared the tables with fresh ngspice decks at points on no grid, compared the yield corner's ΔVt sources with the PSP model's own ``delvto`` and ran the yield engine against a Monte Carlo with new seeds. Every held-out figure was within the specification's bounds. The six findings below were repaired before the supply and temperature points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Finding
+     - Failing case
+     - Outcome
+   * - The other output's load
+     - Both outputs of sg13g2_dfrbp_1 carried the table load in every delay transient. CLK to Q rise at 0.3294 ns and 0.0648 pF is 461.44 ps with Q_N open and 451.05 ps with Q_N at the same load, against 451.5 ps in the nominal sample, so the tables were up to 10 ps (2.2 %) fast for an unconnected Q_N. The sensitivity stage shared the bench.
+     - Each output of a clock, clear or preset arc, and of the sensitivity stage, is measured in a run of its own with no added capacitance on the other output, and each output's share of the event's energy comes from its own run. ``tests/other_output_load.rs`` reads the rendered decks of the CLK and RESET_B arcs and fails when a run loads the output it does not measure (it failed on the former decks). The shift at three loads is in ``doc/measurements.md`` from ``decks/probes/other_output_load.sp``. The sensitivity stage now reads 461.50 ps at the reference point, the setting stayed at k = 2.5293 because a latch arc sets it, and signoff's median error of the nominal corner against the kit's tables went from 1.90 % (``reports/signoff_kalvt.md`` before this change) to 1.60 % with the new convention and 1.76 % with the added load point.
+   * - One setting a point
+     - The setting was the largest k over the delay arcs of the cells that a configuration builds. At 1.20 V, 25 C sg13g2_dlhq_1 GATE to Q fall sets k = 2.5293, and sg13g2_dfrbp_1 alone would have given 2.5138 (sensitivities of the build at 045dd23), so a configuration of that cell would sign off a ΔL and ΔVt that is never released.
+     - The variation input names the cells whose delay arcs set k in its ``[setting]`` table, and the sensitivity stage runs them whatever cells a configuration builds. ``configurations_of_other_cells_share_the_setting`` in ``tests/setting_cells.rs`` sets k from one stored set of sensitivities for three configurations with different cells and requires one setting. A listed cell without sensitivities, or an arc of a cell not listed, fails. The growth of the list stands on ``signoff/pending``.
+   * - Tables beyond a failed sign check
+     - The supply and temperature issue stopped a point whose sign check fails. With ΔVt flipped every β is negative, so the corner check that the specification names for that fault would never run.
+     - Kept as built for the first yield point, at every point: k comes from \|α\| and \|β\|, the tables are built and ``kalvt check-signs`` fails the run afterwards. ``flipped_signs_keep_the_setting`` gives the same k and ΔL and ΔVt with every sign flipped, and ``unreachable_target_names_the_point`` fails a target that the bound cannot reach with the point named. The planted fault ``dvt_sign`` is still caught by the corner check in the signoff run.
+   * - Two set-up commands
+     - The tests took three commands (a venv, pip and ``make test``).
+     - ``make test`` makes ``.venv`` and installs ``python/requirements.txt`` when either is missing or the requirements change, and ``.ci/run`` calls ``make test`` as the README writes it. ``make test`` passed from a working tree without ``.venv``.
+   * - The lightest load interval
+     - Between 1 fF and 12.2 fF the output transition bends, and interpolation read CLK to Q rise up to 1.95 ps above a direct run, 0.97 of the 2 ps at the nominal point.
+     - A load point at 6 fF in both run configurations, where a sweep found the transition furthest from the chord (3.21 ps on CLK to Q_N fall with the other output open). The sweep's largest interpolation error in the interval fell to 1.21 ps for the transition (``doc/measurements.md``). Signoff's arcs check (``signoff run signoff/kalvt.toml --only arcs,reference,goals,liberty``) passed 148 of 148 items on the CI build of commit 7b65502 without the point and on that of commit 9b71aa1 with it. Before, it judged one transition in the interval (sg13g2_dlhq_1 D to Q rise at 6.6 fF, 1.07 ps above ngspice); after, ten between 1 fF and 9.1 fF, the largest 1.18 ps below ngspice (sg13g2_dfrbp_1 CLK to Q_N fall at 9.1 fF, yield point).
+   * - One flow above measure and variation
+     - ``src/measure/run.rs`` called the yield stage in ``src/variation/``, which called the measure sessions, so nine files imported one another in a circle.
+     - The per-point flow is ``src/flow.rs`` above both, the own checks are in ``src/check/``, the Liberty table reader is ``src/liberty/tables.rs`` and the index spacing is in ``src/measure/``. No file under ``src/measure/`` imports from ``src/variation/``. A rebuild of the CI configuration after the move, with ``ngspice`` on the path replaced by a stand-in that answers only ``-v``, found every session in the cache and wrote both libraries, the sensitivity, setting and nonlinearity figures and the own checks' output byte-identical to the build before it.

@@ -1,21 +1,23 @@
 # CI budget
 
-All CI figures are from the `.ci/run` run of commit 2adb3cb on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`). It passed all eight stages in 2647 s (44.1 minutes), within the 50 minutes that the plan holds CI to. CI now builds both cells at the nominal and the yield point of 1.20 V, 25 C. The run of commit 6a61dfa, with the nominal point only, took 1371 s, and that of commit a34d6af, before the cheaper searches, 2654 s.
+All CI figures are from the `.ci/run` run of commit ee25613 on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`). It passed all eight stages in 2384 s (39.7 minutes), within the 50 minutes that the plan holds CI to. CI builds both cells at the nominal and the yield point of 1.20 V, 25 C. Each output of sg13g2_dfrbp_1 is now measured in a delay run of its own and the delay grid has a ninth load, so its delay and clear sessions run 2.25 times the transients they ran before.
 
 | stage | seconds |
 |---|---|
-| install_packages (with the venv for scipy and pytest), check_tools | 16 |
-| unit_tests (`make test`: cargo build, every cargo test with the ngspice ones, and the pytest suite) | 374 |
-| build_library (`make ci-library`: both cells at both points, with the yield point's sensitivity stage) | 1469 |
+| install_packages, check_tools | 1 |
+| unit_tests (`make test`: the venv where it is missing, cargo build, every cargo test with the ngspice ones, and the pytest suite) | 239 |
+| build_library (`make ci-library`: both cells at both points, with the yield point's sensitivity stage) | 1412 |
 | compare_searches (`make compare-searches`) | 0 |
-| check_yield (`make check-yield`: signs, nonlinearity, corner, and 36 fresh unseen-point searches) | 53 |
-| run_signoff (two corners, and the copies, builds and tests of four faults, 692 s of it) | 735 |
+| check_yield (`make check-yield`: signs, nonlinearity, corner, and 40 fresh unseen-point searches) | 39 |
+| run_signoff (two corners, and the copies, builds and tests of four faults, 664 s of it) | 693 |
 
-The table sessions took 1257 s of core time at the nominal point (975 s for sg13g2_dfrbp_1, 282 s for sg13g2_dlhq_1) and 1304 s at the yield point (1027 s and 277 s), from `build/runs/POINT-seconds.tsv`. The yield point's slower devices make its transients longer. The sensitivity stage (4 sessions of 5 to 13 settings, then 4 of 2 settings at ±kσ) is not in those files; it is the rest of the stage's 1469 s.
+The table sessions took 1018 s of core time at the nominal point (845 s for sg13g2_dfrbp_1, 173 s for sg13g2_dlhq_1) and 1051 s at the yield point (868 s and 182 s), from `build/runs/POINT-seconds.tsv`. The delay sessions of sg13g2_dfrbp_1 took 417 s at the nominal point (RESET_B 302 s, CLK 115 s) and 420 s at the yield point. A build of commit 045dd23 on the same machine with eight workers gave 181 s for the same two sessions (132 s and 49 s) and 772 s for all table sessions at the nominal point. The sensitivity stage is not in those files; it is the rest of the stage's 1412 s.
 
-The ΔVt fault's build remakes sg13g2_dfrbp_1 at the yield point from `tests/cases/faults/ci_coarse.toml`, whose constraint and pulse indices are the header's own 4 points, because the corner check that catches it reads only the delay tables and every rewritten netlist misses the cache. The sign-check fault reruns only the sensitivity stage, and the DC fault only compiles and runs the rewrite's DC test. Signoff does not print the time of each fault. A reviewer's estimate puts the constraint searches that the fault build still makes at about 200 s; a build of delay tables alone is not possible, because the writer needs every table of a cell.
+The earlier runs on this page were made on another machine of the same kind, whose session times were up to 1.6 times these, so their totals are not compared with this run's. The run of commit 2adb3cb, before the other output's convention and the 6 fF load, passed all eight stages in 2647 s there (unit_tests 374 s, build_library 1469 s, check_yield 53 s, run_signoff 735 s of which faults 692 s), and its table sessions took 1257 s of core time at the nominal point and 1304 s at the yield point.
 
-The two 1.32 V corners of sg13g2_dfrbp_1 that the plan adds later would add about 2 × 1030 s of core time at this cost, about 17 minutes on two cores, which would bring CI to about 61 minutes. They need a further cut before they enter CI.
+The ΔVt fault's build remakes sg13g2_dfrbp_1 at the yield point from `tests/cases/faults/ci_coarse.toml`, whose constraint and pulse indices are the header's own 4 points, because the corner check that catches it reads only the delay tables and every rewritten netlist misses the cache. Its sensitivity stage runs the delay arcs of both cells that set k, whatever cell it builds. The sign-check fault reruns only the sensitivity stage, and the DC fault only compiles and runs the rewrite's DC test. Signoff does not print the time of each fault. A reviewer's estimate puts the constraint searches that the fault build still makes at about 200 s; a build of delay tables alone is not possible, because the writer needs every table of a cell.
+
+The two 1.32 V corners of sg13g2_dfrbp_1 that the plan adds later would add about 2 × 870 s of core time at this run's cost, about 15 minutes on two cores, which would bring CI to about 54 minutes. They need a further cut before they enter CI.
 
 ## Before the yield point
 

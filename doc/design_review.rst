@@ -260,7 +260,7 @@ A review of main at 045dd23 re-ran ``.ci/run`` on a clean clone, compared the ta
      - ``make test`` makes ``.venv`` and installs ``python/requirements.txt`` when either is missing or the requirements change, and ``.ci/run`` calls ``make test`` as the README writes it. ``make test`` passed from a working tree without ``.venv``.
    * - The lightest load interval
      - Between 1 fF and 12.2 fF the output transition bends, and interpolation read CLK to Q rise up to 1.95 ps above a direct run, 0.97 of the 2 ps at the nominal point.
-     - A load point at 6 fF in both run configurations, where a sweep found the transition furthest from the chord (3.21 ps on CLK to Q_N fall with the other output open). The sweep's largest interpolation error in the interval fell to 1.21 ps for the transition (``doc/measurements.md``). Signoff's arcs check (``signoff run signoff/kalvt.toml --only arcs,reference,goals,liberty``) passed 148 of 148 items on the CI build of commit 7b65502 without the point and on that of commit 9b71aa1 with it. Before, it judged one transition in the interval (sg13g2_dlhq_1 D to Q rise at 6.6 fF, 1.07 ps above ngspice); after, ten between 1 fF and 9.1 fF, the largest 1.18 ps below ngspice (sg13g2_dfrbp_1 CLK to Q_N fall at 9.1 fF, yield point).
+     - A load point at 6 fF in both run configurations, where a sweep found the transition furthest from the chord (3.21 ps on CLK to Q_N fall with the other output open). The sweep's largest interpolation error in the interval fell to 1.21 ps for the transition (``doc/measurements.md``). Signoff's arcs check (``signoff run signoff/kalvt.toml --only arcs,reference,goals,liberty``) passed 148 of 148 items on the CI build of commit 7b65502 without the point and on that of commit 9b71aa1 with it. Before, it judged one transition in the interval (sg13g2_dlhq_1 D to Q rise at 6.6 fF at the nominal point, 1.07 ps above ngspice); after, ten between 1 fF and 9.1 fF, the largest 1.18 ps below ngspice (sg13g2_dfrbp_1 CLK to Q_N fall at 9.1 fF, yield point).
    * - One flow above measure and variation
      - ``src/measure/run.rs`` called the yield stage in ``src/variation/``, which called the measure sessions, so nine files imported one another in a circle.
      - The per-point flow is ``src/flow.rs`` above both, the own checks are in ``src/check/``, the Liberty table reader is ``src/liberty/tables.rs`` and the index spacing is in ``src/measure/``. No file under ``src/measure/`` imports from ``src/variation/``. A rebuild of the CI configuration after the move, with ``ngspice`` on the path replaced by a stand-in that answers only ``-v``, found every session in the cache and wrote both libraries, the sensitivity, setting and nonlinearity figures and the own checks' output byte-identical to the build before it.

@@ -5,9 +5,10 @@ BASE_PYTHON ?= python3
 
 NOMINAL_LIB = build/lib/kalvt_sg13g2_seq_nominal_1p20V_25C.lib
 YIELD_LIB = build/lib/kalvt_sg13g2_seq_yield_1p20V_25C.lib
+YIELD_DELAY_VIEW = build/lib/delay/kalvt_sg13g2_seq_yield_1p20V_25C.lib
 YIELD_POINT = yield_1p20V_25C
 
-.PHONY: release library ci-library compare-searches check-yield check-corner yield-dfrbp sensitivity-yield \
+.PHONY: release library ci-library compare-searches check-yield check-corner-delay-view delay-view-yield sensitivity-yield \
 	sensitivity-report test yield-figures
 
 release:
@@ -31,15 +32,16 @@ check-yield: release
 	$(KALVT) check-corner --nominal $(NOMINAL_LIB) --corner $(YIELD_LIB)
 	$(KALVT) check-unseen --config configs/ci.toml --point $(YIELD_POINT) --library $(YIELD_LIB)
 
-# what the planted delta-Vt sign faults remake and run: sg13g2_dfrbp_1 at the yield point only
-yield-dfrbp: release
-	$(KALVT) characterise --config tests/cases/faults/ci_coarse.toml --cell sg13g2_dfrbp_1 --point $(YIELD_POINT)
+# what the planted delta-Vt sign faults remake and run: the delay tables of sg13g2_dfrbp_1 at the
+# yield point, the only tables that the corner check reads, and the yield point's sensitivities
+delay-view-yield: release
+	$(KALVT) characterise --config configs/ci.toml --cell sg13g2_dfrbp_1 --point $(YIELD_POINT) --delay-only
 
 sensitivity-yield: release
-	$(KALVT) sensitivity --config tests/cases/faults/ci_coarse.toml --point $(YIELD_POINT)
+	$(KALVT) sensitivity --config configs/ci.toml --point $(YIELD_POINT)
 
-check-corner: release
-	$(KALVT) check-corner --nominal $(NOMINAL_LIB) --corner $(YIELD_LIB) --cell sg13g2_dfrbp_1
+check-corner-delay-view: release
+	$(KALVT) check-corner --nominal $(NOMINAL_LIB) --corner $(YIELD_DELAY_VIEW) --cell sg13g2_dfrbp_1
 
 check-signs: release
 	$(KALVT) check-signs --sensitivity build/sensitivity/$(YIELD_POINT).json

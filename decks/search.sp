@@ -15,30 +15,18 @@ alter c{{ load.node }} = {{ load.value }}
 let vdd = {{ vdd }}
 let lowest = {{ search.limits[0] }}
 let highest = {{ search.limits[1] }}
-{%- if search.centre %}
-let centre = {{ search.centre }}
-let lo = centre - {{ search.half_width }}
-let hi = centre + {{ search.half_width }}
-if lo < lowest
-  let lo = lowest
-  let hi = lowest + {{ search.width }}
-end
-if hi > highest
-  let hi = highest
-  let lo = highest - {{ search.width }}
-  if lo < lowest
-    let lo = lowest
-  end
-end
-{%- else %}
+{%- if search.late %}
+{#- the centre needs this point's relaxed delay, so the bracket is set after the relaxed run #}
 let lo = lowest
 let hi = highest
+{%- else %}
+{% include "bracket.sp" %}
 {%- endif %}
 let width = hi - lo
 let lo_known = 0
 let hi_known = 0
 let pending = 0
-{%- if search.floor %}
+{%- if search.floor and not search.late %}
 {#- a lower end on the floor runs first, because a passing floor is the value #}
 if lo <= lowest
   let pending = 1
@@ -132,6 +120,16 @@ while phase < 2
         let {{ search.relaxed }} = delay
         let limit_delay = {{ search.pushout }} * relaxed
         let phase = 1
+{%- if search.late %}
+{% include "bracket.sp" %}
+        let width = hi - lo
+        let pending = 0
+{%- if search.floor %}
+        if lo <= lowest
+          let pending = 1
+        end
+{%- endif %}
+{%- endif %}
         if hi >= highest
           let hi_known = 1
           let d_hi = delay

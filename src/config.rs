@@ -212,6 +212,25 @@ impl Config {
             .find(|point| point.name == name)
             .with_context(|| format!("no point {name} in the run configuration"))
     }
+
+    // The nominal point: the first one at nominal devices. The searches of every other point start
+    // from its tables.
+    pub fn nominal_point(&self) -> Option<&Point> {
+        self.points.iter().find(|point| point.setting == Setting::Fixed { dl: 0.0, dvt: 0.0 })
+    }
+
+    // The points of a run, limited to `only` where it names any, in a fixed order: the nominal point
+    // first, then the others in the configuration's order.
+    pub fn run_order(&self, only: &[String]) -> Result<Vec<&Point>> {
+        for name in only {
+            self.point(name)?;
+        }
+        let nominal = self.nominal_point().map(|point| point.name.as_str());
+        let mut points: Vec<&Point> =
+            self.points.iter().filter(|point| only.is_empty() || only.contains(&point.name)).collect();
+        points.sort_by_key(|point| Some(point.name.as_str()) != nominal);
+        Ok(points)
+    }
 }
 
 pub fn expand(path: &str, pdk_root: &Path) -> PathBuf {

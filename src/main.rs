@@ -24,8 +24,12 @@ enum Command {
         #[arg(long = "point")]
         points: Vec<String>,
         /// Only sessions whose name contains this text; writes no library
-        #[arg(long)]
+        #[arg(long, conflicts_with = "delay_only")]
         session: Option<String>,
+        /// Only the delay sessions, written as a delay view under build/lib/delay, for a check
+        /// that reads only the delay tables
+        #[arg(long)]
+        delay_only: bool,
     },
     /// Only the yield stage of the yield points: sensitivities, setting and nonlinearity figures,
     /// for the cells that the variation input names
@@ -128,10 +132,17 @@ enum Command {
 fn main() -> ExitCode {
     let arguments = Arguments::parse();
     let result = match arguments.command {
-        Command::Characterise { config, cells, points, session } => {
-            kalvt::flow::characterise(&config, &cells, &points, session.as_deref(), false)
+        Command::Characterise { config, cells, points, session, delay_only } => {
+            let scope = match (session.as_deref(), delay_only) {
+                (Some(text), _) => kalvt::flow::Scope::Sessions(text),
+                (None, true) => kalvt::flow::Scope::Delay,
+                (None, false) => kalvt::flow::Scope::Library,
+            };
+            kalvt::flow::characterise(&config, &cells, &points, scope)
         }
-        Command::Sensitivity { config, points } => kalvt::flow::characterise(&config, &[], &points, None, true),
+        Command::Sensitivity { config, points } => {
+            kalvt::flow::characterise(&config, &[], &points, kalvt::flow::Scope::Setting)
+        }
         Command::ReportSensitivity { config, point, output } => kalvt::report::write(&config, &point, &output),
         Command::CheckNonlinearity { point } => kalvt::check::nonlinearity::run(std::path::Path::new("build"), &point),
         Command::CheckSigns { sensitivity } => kalvt::check::signs::run(&sensitivity),

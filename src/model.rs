@@ -63,7 +63,7 @@ pub struct Cell {
     pub name: String,
     pub area: f64,
     pub cell_footprint: Option<String>,
-    pub cell_leakage_power: f64,
+    pub cell_leakage_power: Option<f64>, // none in a view of delay tables only
     pub leakage: Vec<Leakage>,
     pub pins: Vec<Pin>,
     pub state: Option<StateGroup>,

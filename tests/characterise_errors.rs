@@ -229,7 +229,7 @@ fn constraint_on_a_pin_without_a_bench() {
     };
     let folder = build.path().join("setup");
     let error =
-        constraint::search_grid(&runner, &cell, &check, &[0.174], &[0.174], folder.clone())
+        constraint::search_grid(&runner, &cell, &check, &[0.174], &[0.174], None, folder.clone())
             .expect_err("setup_rising on RESET_B passed");
     let message = format!("{error:#}");
     assert!(message.contains("RESET_B"), "{message}");

@@ -208,7 +208,7 @@ fn flip_flop() -> Cell {
         name: "kalvt_test_dfrbp".to_string(),
         area: 48.1234,
         cell_footprint: Some("dfrbp".to_string()),
-        cell_leakage_power: 512.25,
+        cell_leakage_power: Some(512.25),
         leakage: vec![
             Leakage {
                 when: "!CLK&D&RESET_B&Q&!Q_N".to_string(),
@@ -283,7 +283,7 @@ fn latch() -> Cell {
         name: "kalvt_test_dlhq".to_string(),
         area: 29.75,
         cell_footprint: Some("dlhq".to_string()),
-        cell_leakage_power: 355.5,
+        cell_leakage_power: Some(355.5),
         leakage: vec![Leakage {
             when: "D&GATE&Q".to_string(),
             value: 371.25,

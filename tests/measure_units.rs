@@ -390,6 +390,7 @@ fn shared_edge(switching: &[(&str, bool)], sharing: usize) -> EdgePlan {
         switching: switching.iter().map(|(pin, rises)| (pin.to_string(), *rises)).collect(),
         sharing,
         window: 2.5e-9,
+        state: 0,
     }
 }
 

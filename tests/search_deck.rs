@@ -89,12 +89,14 @@ fn context(limits: [f64; 2], floor: bool, centre: Option<&str>, width: f64, firs
         resolution: 1.0,
         max_steps: search::MAX_STEPS,
         max_widenings: search::MAX_WIDENINGS,
+        guess: None,
+        late: false,
     }
 }
 
 // The product's context for a prediction, with its widths in ps as plain numbers.
 fn plain(prediction: &Prediction, first: bool) -> SearchContext {
-    let mut search = SearchContext::new(LIMITS, false, false, prediction, 0, first);
+    let mut search = SearchContext::new(LIMITS, false, false, prediction, 0, first, None);
     if *prediction != Prediction::Full {
         search.width = prediction.width(LIMITS) * 1e12;
         search.half_width = search.width / 2.0;
@@ -341,4 +343,49 @@ fn last_step_needs_both_ends_moved() {
 fn garbled_result_line_fails() {
     let message = error(simulate(vec![run(0, 0.0, context(LIMITS, false, None, 0.0, true))], GARBLED_TRIAL));
     assert!(message.contains("unpaired field"), "{message}");
+}
+
+// GUESSES FROM THE NOMINAL TABLE
+// The bracket of a run that runs the relaxed trial is set after it, because the guess scales the
+// nominal value by the relaxed delay; the threshold trial's relaxed delay is 1.
+
+fn guessed(limits: [f64; 2], floor: bool, centre: &str, guess: &str, first: bool) -> SearchContext {
+    let mut search = context(limits, floor, Some(centre), 16.0, first);
+    search.guess = Some(guess.to_string());
+    search.late = first;
+    search
+}
+
+// the guess 50 * 1 / 0.5 = 100 centres [92, 108] as in prediction_holds_the_value
+#[test]
+fn guess_centres_the_first_bracket() {
+    let found = one(103.3, guessed(LIMITS, false, "guess_0", "50 * relaxed_0 / 0.5", true)).unwrap();
+    expect(found, 104.0, 103.0, 5, 4, 0);
+}
+
+// the same nominal value over a nominal relaxed delay twice as long: 50 * 1 / 1 = 50, [42, 58];
+// 50, 54, 56, 57 fail; 58 fails, so [58, 90]; 90 passes; 74 fails, 82 passes, 78 fails, 80 passes, 79 fails
+#[test]
+fn guess_follows_the_ratio_of_the_relaxed_delays() {
+    let found = one(80.0, guessed(LIMITS, false, "guess_0", "50 * relaxed_0 / 1", true)).unwrap();
+    expect(found, 80.0, 79.0, 12, 9, 1);
+}
+
+// with a floor, the floor is tried first once the bracket is set after the relaxed run
+#[test]
+fn guess_on_the_floor_runs_the_floor_first() {
+    expect(one(5.0, guessed([10.0, 1000.0], true, "guess_0", "12", true)).unwrap(), 10.0, 10.0, 2, 0, 0);
+}
+
+// run 1 is centred on its guess 200 plus the miss of run 0 (104 - 100): [196, 212];
+// 204 passes, 200, 202 and 203 fail; it shares run 0's relaxed trial
+#[test]
+fn guess_takes_the_miss_of_an_earlier_run() {
+    let runs = vec![
+        run(0, 103.3, guessed(LIMITS, false, "guess_0", "100 * relaxed_0 / 1", true)),
+        run(1, 203.3, guessed(LIMITS, false, "guess_1 + 1 * (value_0 - guess_0)", "200 * relaxed_0 / 1", false)),
+    ];
+    let found = simulate(runs, TRIAL).unwrap();
+    expect(found[0], 104.0, 103.0, 5, 4, 0);
+    expect(found[1], 204.0, 203.0, 4, 4, 0);
 }

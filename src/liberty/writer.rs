@@ -232,10 +232,9 @@ fn write_cell(out: &mut Output, lib: &Library, cell: &Cell, at: &str) -> Result<
         check_text(footprint, "cell_footprint", &at)?;
         out.attribute("cell_footprint", &quote(footprint));
     }
-    out.attribute(
-        "cell_leakage_power",
-        &number(cell.cell_leakage_power, "cell_leakage_power", &at)?,
-    );
+    if let Some(power) = cell.cell_leakage_power {
+        out.attribute("cell_leakage_power", &number(power, "cell_leakage_power", &at)?);
+    }
 
     // supply pins
     out.open("pg_pin (VDD)");

@@ -51,7 +51,7 @@ pub fn cell(run: &CellRun, outcomes: &[&Outcome]) -> Result<Cell> {
             ..Pin::default()
         };
         match pin_info.direction.as_str() {
-            "output" => output_pin(&mut pin, pin_info, point, outcomes, leakage_pj_per_ns)?,
+            "output" => output_pin(&mut pin, pin_info, point, outcomes, Some(leakage_pj_per_ns))?,
             "input" => input_pin(&mut pin, pin_info, outcomes, leakage_pj_per_ns)?,
             other => bail!("{}: pin {} has direction {other}", info.name, pin_info.name),
         }
@@ -61,7 +61,7 @@ pub fn cell(run: &CellRun, outcomes: &[&Outcome]) -> Result<Cell> {
         name: info.name.clone(),
         area: info.area,
         cell_footprint: info.footprint.clone(),
-        cell_leakage_power: cell_leakage,
+        cell_leakage_power: Some(cell_leakage),
         leakage: leakage
             .states
             .iter()
@@ -72,9 +72,40 @@ pub fn cell(run: &CellRun, outcomes: &[&Outcome]) -> Result<Cell> {
     })
 }
 
+// A cell of the delay view: the delay and transition tables of its outputs and nothing else, for
+// a check that reads only those (the corner check of the planted ΔVt fault). It is not a timing view.
+pub fn delay_cell(run: &CellRun, outcomes: &[&Outcome]) -> Result<Cell> {
+    let info = &run.cell;
+    let mut pins = Vec::new();
+    for pin_info in &info.pins {
+        let mut pin = Pin {
+            name: pin_info.name.clone(),
+            direction: pin_info.direction.clone(),
+            function: pin_info.function.clone(),
+            clock: pin_info.clock,
+            ..Pin::default()
+        };
+        match pin_info.direction.as_str() {
+            "output" => output_pin(&mut pin, pin_info, &run.point, outcomes, None)?,
+            "input" => {}
+            other => bail!("{}: pin {} has direction {other}", info.name, pin_info.name),
+        }
+        pins.push(pin);
+    }
+    Ok(Cell {
+        name: info.name.clone(),
+        area: info.area,
+        cell_footprint: info.footprint.clone(),
+        cell_leakage_power: None,
+        leakage: vec![],
+        pins,
+        state: info.state.clone(),
+    })
+}
+
 fn delay_tables<'a>(outcomes: &'a [&Outcome], related: &str, kind: ArcKind) -> Option<&'a ArcTables> {
     outcomes.iter().find_map(|outcome| match outcome {
-        Outcome::Delay(arc, tables) if arc.related == related && arc.kind == kind => Some(tables),
+        Outcome::Delay(arc, tables, _) if arc.related == related && arc.kind == kind => Some(tables),
         _ => None,
     })
 }
@@ -95,7 +126,7 @@ fn output_pin(
     info: &crate::liberty::header::PinInfo,
     point: &Point,
     outcomes: &[&Outcome],
-    leakage_pj_per_ns: f64,
+    leakage_pj_per_ns: Option<f64>, // none for the delay view, which has no power
 ) -> Result<()> {
     let mut powered: Vec<String> = Vec::new();
     for (related, timing_type, sense) in &info.timings {
@@ -125,6 +156,9 @@ fn output_pin(
         }
         pin.timings.push(timing);
 
+        let Some(leakage_pj_per_ns) = leakage_pj_per_ns else {
+            continue;
+        };
         if !powered.contains(related) {
             powered.push(related.clone());
             let energy = |rises: bool| match tables.get(&(info.name.clone(), rises)) {

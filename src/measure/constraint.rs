@@ -7,7 +7,7 @@ use crate::config::GridConfig;
 use crate::liberty::header::Header;
 use crate::measure::bench::{self, Kind, Roles, Wave, node, prepare};
 use crate::measure::run::CellRun;
-use crate::measure::search::{self, Found, PassRule, SearchContext, SearchRun};
+use crate::measure::search::{self, Found, PassRule, SearchContext, SearchRun, SearchedTable};
 use crate::measure::{CONSTRAINT_TEMPLATE, Levels, sqrt_spaced};
 use crate::spice::session::Runner;
 
@@ -30,6 +30,7 @@ pub struct Result {
     pub index_1: Vec<f64>, // ns, constrained pin slew
     pub index_2: Vec<f64>, // ns, related pin slew
     pub values: Vec<Vec<f64>>,
+    pub searched: SearchedTable, // in s, by run number, for the points that start from it
 }
 
 // Edges of the constrained pin that a check measures.
@@ -253,12 +254,14 @@ pub fn measure(
     check: &Check,
     grid_config: &GridConfig,
     header: &Header,
+    nominal: Option<&SearchedTable>,
     folder: PathBuf,
 ) -> AnyResult<Result> {
     let (index_1, index_2) = grid(header, grid_config)?;
-    let found = search_grid(runner, cell, check, &index_1, &index_2, folder)?;
+    let found = search_grid(runner, cell, check, &index_1, &index_2, nominal, folder)?;
     let values = found.chunks(index_2.len()).map(|row| row.iter().map(|found| found.value * 1e9).collect()).collect();
-    Ok(Result { index_1, index_2, values })
+    let searched = SearchedTable::from_found(&index_1, &index_2, &found);
+    Ok(Result { index_1, index_2, values, searched })
 }
 
 // Search results at every (constrained slew, related slew) of a grid, row by row, in s.
@@ -268,12 +271,17 @@ pub fn search_grid(
     check: &Check,
     index_1: &[f64],
     index_2: &[f64],
+    nominal: Option<&SearchedTable>,
     folder: PathBuf,
 ) -> AnyResult<Vec<Found>> {
     let plan = plan(&cell.roles, check)?;
     let load = cell.point.loads[0];
     let columns = index_2.len();
-    let order = search::grid_order(index_1.len(), columns);
+    let mut order = search::grid_order(index_1.len(), columns);
+    if let Some(nominal) = nominal {
+        nominal.check_grid(index_1, index_2, plan.keep).with_context(|| format!("{} {}", check.timing_type, check.pin))?;
+        order = search::nominal_order(&order)?;
+    }
     search::check_order(&order, index_1.len() * columns)?;
 
     // The relaxed clock-to-output delay comes from a data edge a whole bracket early. Where that
@@ -306,7 +314,8 @@ pub fn search_grid(
     let firsts = search::relaxed_firsts(&keys);
     let mut runs = Vec::new();
     for (((run, prediction), key), first) in order.iter().zip(&keys).zip(firsts) {
-        let search = SearchContext::new([-BRACKET, BRACKET], false, !plan.keep, prediction, *key, first);
+        let guess = nominal.map(|nominal| nominal.guess(*run, &SearchContext::relaxed_variable(*key)));
+        let search = SearchContext::new([-BRACKET, BRACKET], false, !plan.keep, prediction, *key, first, guess);
         let (constrained, related) = (index_1[run / columns], index_2[run % columns]);
         runs.push(run_context(&cell.roles, &cell.point, &plan, check, constrained, related, load, *run, search)?);
     }

@@ -75,6 +75,7 @@ pub struct EdgePlan {
     pub switching: Vec<(String, bool)>, // (output pin, rises), the measured ones
     pub sharing: usize,                 // outputs that switch at the edge, measured or not
     pub window: f64,                    // s
+    pub state: usize,                   // side state, by its place in the arc's list
 }
 
 // SESSION
@@ -88,11 +89,306 @@ pub fn measure(
     folder: std::path::PathBuf,
     netlist: &str,
 ) -> Result<ArcTables> {
+    Ok(measure_table(runner, bench, roles, point, arc, folder, netlist)?.0)
+}
+
+// The tables of one arc at one setting. An arc with several side states first runs them all at
+// the probe entries; where one state is the slowest at all of them for an output edge, only that
+// state runs at the other entries, and its figures make that output's tables.
+pub fn measure_table(
+    runner: &Runner,
+    bench: &Bench,
+    roles: &Roles,
+    point: &Point,
+    arc: &Arc,
+    folder: std::path::PathBuf,
+    netlist: &str,
+) -> Result<(ArcTables, Option<SideChoice>)> {
     if bench.settings.len() != 1 {
         bail!("a delay table session holds one device setting, not {}", bench.settings.len());
     }
-    let mut tables = measure_settings(runner, bench, roles, point, arc, folder, netlist)?;
-    Ok(tables.remove(0))
+    // Only a clear or preset arc chooses: its side states all give the same output edges, while the
+    // two data levels of the open latch are the arc's two edges.
+    let states = side_states(roles, arc);
+    if arc.kind != ArcKind::Clear || states.len() < 2 {
+        let mut tables = measure_settings(runner, bench, roles, point, arc, folder, netlist)?;
+        return Ok((tables.remove(0), None));
+    }
+    let probes = probe_entries(point.slews.len(), point.loads.len())?;
+    let every: Vec<usize> = (0..states.len()).collect();
+    let outputs: Vec<String> = roles.outputs.iter().map(|(pin, _)| pin.clone()).collect();
+
+    // every state at the probe entries
+    let mut probe_folder = folder.clone().into_os_string();
+    probe_folder.push("-sides");
+    let entries: Vec<(usize, usize, Vec<(usize, String)>)> = probes
+        .iter()
+        .map(|&(i, j)| (i, j, every.iter().flat_map(|&state| outputs.iter().map(move |pin| (state, pin.clone()))).collect()))
+        .collect();
+    let probed = run_entries(runner, bench, roles, point, arc, &states, &entries, probe_folder.into(), netlist)?;
+
+    // the choice of each output edge
+    let mut edges: Vec<(String, bool)> = Vec::new();
+    for measured in &probed {
+        if !edges.contains(&(measured.pin.clone(), measured.rises)) {
+            edges.push((measured.pin.clone(), measured.rises));
+        }
+    }
+    let mut choices = Vec::new();
+    for (pin, rises) in &edges {
+        let mut figures: Vec<Figure> = [("delay", DELAY_TIE), ("transition", SLEW_TIE), ("energy", ENERGY_TIE)]
+            .into_iter()
+            .map(|(name, tie)| Figure { name, tie, values: vec![vec![f64::NAN; states.len()]; probes.len()] })
+            .collect();
+        for measured in probed.iter().filter(|m| m.pin == *pin && m.rises == *rises) {
+            let probe = probes.iter().position(|&entry| entry == (measured.slew, measured.load)).context("a probe result off the probe entries")?;
+            let entry = &measured.entry;
+            for (figure, value) in figures.iter_mut().zip([entry.delay, entry.slew, entry.energy]) {
+                figure.values[probe][measured.state] = value;
+            }
+        }
+        let choice = choose_state(&figures).with_context(|| format!("{pin} {} from {}", edge_name(*rises), arc.related))?;
+        choices.push((pin.clone(), *rises, choice, figures));
+    }
+    // the states that run for each output at the other entries: those that any of its edges keeps
+    // (each output of the built arcs has one edge)
+    let run_states = |pin: &str| -> Vec<usize> {
+        every
+            .iter()
+            .copied()
+            .filter(|state| choices.iter().any(|(p, _, choice, _)| p == pin && choice.states.contains(state)))
+            .collect()
+    };
+    let mut rest = Vec::new();
+    for i in 0..point.slews.len() {
+        for j in 0..point.loads.len() {
+            if probes.contains(&(i, j)) {
+                continue;
+            }
+            let mut runs = Vec::new();
+            for &state in &every {
+                for pin in &outputs {
+                    if run_states(pin).contains(&state) {
+                        runs.push((state, pin.clone()));
+                    }
+                }
+            }
+            rest.push((i, j, runs));
+        }
+    }
+    let others = run_entries(runner, bench, roles, point, arc, &states, &rest, folder.clone(), netlist)?;
+
+    // the probe entries keep the chosen state's figures too, so that each table is of one state
+    let kept: Vec<Measured> = probed
+        .into_iter()
+        .filter(|measured| run_states(&measured.pin).contains(&measured.state))
+        .chain(others)
+        .collect();
+    let tables = fold(&kept, point)?;
+
+    let labels: Vec<String> = states.iter().map(state_label).collect();
+    let choice = SideChoice {
+        arc: arc.related.clone(),
+        states: labels.clone(),
+        probes: probes.iter().map(|&(i, j)| [point.slews[i], point.loads[j]]).collect(),
+        outputs: choices
+            .iter()
+            .map(|(pin, rises, choice, figures)| OutputChoice {
+                pin: pin.clone(),
+                edge: edge_name(*rises),
+                kept: choice.states.iter().map(|&state| labels[state].clone()).collect(),
+                delay_lead_ps: choice.margins[0] * 1e3,
+                transition_lead_ps: choice.margins[1] * 1e3,
+                energy_lead_fj: choice.margins[2] * 1e3,
+                states_run: run_states(pin).iter().map(|&state| labels[state].clone()).collect(),
+                delays_ns: figures[0].values.clone(),
+                transitions_ns: figures[1].values.clone(),
+                energies_pj: figures[2].values.clone(),
+            })
+            .collect(),
+    };
+    std::fs::create_dir_all(&folder)?;
+    let path = folder.join("side_states.json");
+    std::fs::write(&path, serde_json::to_string_pretty(&choice)? + "\n")
+        .with_context(|| format!("cannot write {}", path.display()))?;
+    Ok((tables, Some(choice)))
+}
+
+// PROBES AND THE SIDE-STATE CHOICE
+
+// The four corners and the centre of a table.
+pub fn probe_entries(slews: usize, loads: usize) -> Result<Vec<(usize, usize)>> {
+    if slews < 3 || loads < 3 {
+        bail!("a side-state choice needs a table of at least 3 by 3, not {slews} by {loads}");
+    }
+    Ok(vec![(0, 0), (0, loads - 1), (slews - 1, 0), (slews - 1, loads - 1), (slews / 2, loads / 2)])
+}
+
+// A state may be left out where, at every probe, a kept state comes within these of the largest
+// delay, transition and energy. The clear arc of sg13g2_dfrbp_1 reads the same delay to within
+// 0.35 ps for both data levels, while its clock levels swap places across the table by up to
+// 136 ps, and its energy is the largest with both clock and data high.
+pub const DELAY_TIE: f64 = 1e-3; // ns
+pub const SLEW_TIE: f64 = 1e-3; // ns
+pub const ENERGY_TIE: f64 = 1e-4; // pJ
+
+// One figure of every side state at every probe: a row a probe, a value a state.
+#[derive(Clone, Debug)]
+pub struct Figure {
+    pub name: &'static str,
+    pub tie: f64,
+    pub values: Vec<Vec<f64>>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct StateChoice {
+    pub states: Vec<usize>, // the states that run at the other entries, in their order
+    pub margins: Vec<f64>,  // a figure's least lead of the kept states over the others, over the probes; none left out: 0
+}
+
+// The fewest side states that hold the largest value of every figure, each to within its tie, at
+// every probe. Where one state is the largest at all probes, it is the only one. Among sets of one
+// size, the one with the greatest least lead of the first figure wins, then the one of the earlier
+// states. A missing or non-finite value, or figures of different shapes, fail.
+pub fn choose_state(figures: &[Figure]) -> Result<StateChoice> {
+    let first = figures.first().context("no figures")?;
+    let probes = first.values.len();
+    let states = first.values.first().map(Vec::len).context("no probe entries")?;
+    if states < 2 {
+        bail!("a choice needs two or more side states, not {states}");
+    }
+    if states > 16 {
+        bail!("{states} side states are more than the choice tries");
+    }
+    for figure in figures {
+        if figure.values.len() != probes {
+            bail!("{} has {} probes, not {probes}", figure.name, figure.values.len());
+        }
+        for (probe, row) in figure.values.iter().enumerate() {
+            if row.len() != states {
+                bail!("{} at probe {probe} has {} side states, not {states}", figure.name, row.len());
+            }
+            if let Some(state) = row.iter().position(|value| !value.is_finite()) {
+                bail!("{} at probe {probe} has no value for side state {state}", figure.name);
+            }
+        }
+    }
+    let lead = |values: &[Vec<f64>], kept: &[usize]| -> f64 {
+        values
+            .iter()
+            .map(|row| {
+                let kept_most = kept.iter().map(|&s| row[s]).fold(f64::NEG_INFINITY, f64::max);
+                let left_most = (0..states).filter(|s| !kept.contains(s)).map(|s| row[s]).fold(f64::NEG_INFINITY, f64::max);
+                kept_most - left_most
+            })
+            .fold(f64::INFINITY, f64::min)
+    };
+    for size in 1..states {
+        let mut best: Option<(Vec<usize>, Vec<f64>)> = None;
+        for mask in 0u32..(1 << states) {
+            if mask.count_ones() as usize != size {
+                continue;
+            }
+            let kept: Vec<usize> = (0..states).filter(|s| mask & (1 << s) != 0).collect();
+            let margins: Vec<f64> = figures.iter().map(|figure| lead(&figure.values, &kept)).collect();
+            if figures.iter().zip(&margins).any(|(figure, margin)| *margin < -figure.tie) {
+                continue;
+            }
+            // earlier states first: compare the sets as lists where the leads are equal
+            let better = match &best {
+                None => true,
+                Some((other, other_margins)) => {
+                    margins[0] > other_margins[0] || (margins[0] == other_margins[0] && kept < *other)
+                }
+            };
+            if better {
+                best = Some((kept, margins));
+            }
+        }
+        if let Some((states, margins)) = best {
+            return Ok(StateChoice { states, margins });
+        }
+    }
+    Ok(StateChoice { states: (0..states).collect(), margins: vec![0.0; figures.len()] })
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct SideChoice {
+    pub arc: String,          // related pin
+    pub states: Vec<String>,  // side states, in the order of the delays
+    pub probes: Vec<[f64; 2]>, // (slew ns, load pF) of each probe entry
+    pub outputs: Vec<OutputChoice>,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct OutputChoice {
+    pub pin: String,
+    pub edge: &'static str,
+    pub kept: Vec<String>, // the states this edge keeps
+    // the least lead of the kept states over the others at the probes, by figure
+    pub delay_lead_ps: f64,
+    pub transition_lead_ps: f64,
+    pub energy_lead_fj: f64,
+    pub states_run: Vec<String>, // at the entries other than the probes
+    // a row a probe, a value a state
+    pub delays_ns: Vec<Vec<f64>>,
+    pub transitions_ns: Vec<Vec<f64>>,
+    pub energies_pj: Vec<Vec<f64>>,
+}
+
+impl SideChoice {
+    pub fn summary(&self) -> String {
+        let mut parts = Vec::new();
+        for output in &self.outputs {
+            let kept = output.kept.join(", ");
+            parts.push(if output.kept.len() == self.states.len() {
+                format!("{} {}: every state is needed at the {} probes, all {} run", output.pin, output.edge, self.probes.len(), self.states.len())
+            } else {
+                format!(
+                    "{} {}: {kept} kept, the least lead over the other states at the {} probes {:.3} ps in delay, {:.3} ps in transition and {:.3} fJ in energy; runs {} of {} states elsewhere",
+                    output.pin,
+                    output.edge,
+                    self.probes.len(),
+                    output.delay_lead_ps,
+                    output.transition_lead_ps,
+                    output.energy_lead_fj,
+                    output.states_run.len(),
+                    self.states.len()
+                )
+            });
+        }
+        format!("side states {}", parts.join("; "))
+    }
+}
+
+fn state_label(state: &Levels) -> String {
+    state.iter().map(|(pin, level)| format!("{pin}={}", *level as u8)).collect::<Vec<_>>().join(" ")
+}
+
+fn edge_name(rises: bool) -> &'static str {
+    if rises { "rise" } else { "fall" }
+}
+
+// One session of the given entries, each with its (side state, measured output) runs.
+#[allow(clippy::too_many_arguments)]
+fn run_entries(
+    runner: &Runner,
+    bench: &Bench,
+    roles: &Roles,
+    point: &Point,
+    arc: &Arc,
+    states: &[Levels],
+    entries: &[(usize, usize, Vec<(usize, String)>)],
+    folder: std::path::PathBuf,
+    netlist: &str,
+) -> Result<Vec<Measured>> {
+    let (text, plans) = render_entries(bench, roles, point, arc, states, entries)?;
+    let session = Session { folder: folder.clone(), deck: text, netlist: netlist.to_string(), vdd: point.vdd, temperature: point.temperature };
+    let records = runner.run(&session)?;
+    for record in &records {
+        record.first_setting()?;
+    }
+    collect_entries(&records, &plans, point).with_context(|| format!("delay session {}", folder.display()))
 }
 
 // One set of tables for each device setting of the bench, in the bench's order.
@@ -135,18 +431,38 @@ pub fn measure_settings(
 // The session's deck and, for each run, what to read from its result lines. Each output is
 // measured in a run of its own, in which it carries the table load and every other output none.
 pub fn render(bench: &Bench, roles: &Roles, point: &Point, arc: &Arc) -> Result<(String, Vec<Vec<EdgePlan>>)> {
-    let side_states = side_states(roles, arc);
+    let states = side_states(roles, arc);
+    let mut entries = Vec::new();
+    for i in 0..point.slews.len() {
+        for j in 0..point.loads.len() {
+            let runs = (0..states.len()).flat_map(|state| roles.outputs.iter().map(move |(pin, _)| (state, pin.clone()))).collect();
+            entries.push((i, j, runs));
+        }
+    }
+    render_entries(bench, roles, point, arc, &states, &entries)
+}
+
+// The deck of some entries (slew index, load index), each with its runs (side state, measured output).
+pub fn render_entries(
+    bench: &Bench,
+    roles: &Roles,
+    point: &Point,
+    arc: &Arc,
+    states: &[Levels],
+    entries: &[(usize, usize, Vec<(usize, String)>)],
+) -> Result<(String, Vec<Vec<EdgePlan>>)> {
     let mut runs = Vec::new();
     let mut plans: Vec<Vec<EdgePlan>> = Vec::new();
-    for (i, &slew) in point.slews.iter().enumerate() {
-        for (j, &load) in point.loads.iter().enumerate() {
-            for state in &side_states {
-                for (measured, _) in &roles.outputs {
-                    let (run, plan) = build_run(roles, point, arc, state, measured, (i, j), slew, load, runs.len())?;
-                    runs.push(run);
-                    plans.push(plan);
-                }
+    for (i, j, entry_runs) in entries {
+        let (slew, load) = (point.slews[*i], point.loads[*j]);
+        for (state, measured) in entry_runs {
+            let levels = states.get(*state).with_context(|| format!("no side state {state}"))?;
+            let (run, mut plan) = build_run(roles, point, arc, levels, measured, (*i, *j), slew, load, runs.len())?;
+            for edge in &mut plan {
+                edge.state = *state;
             }
+            runs.push(run);
+            plans.push(plan);
         }
     }
     let context = deck::Runs { bench, runs };
@@ -289,7 +605,7 @@ fn build_run(
             related_edge: if input_rises { "rise" } else { "fall" },
             switching,
         });
-        plan.push(EdgePlan { slew: i, load: j, switching: outputs, sharing: roles.outputs.len(), window: ramp + window });
+        plan.push(EdgePlan { slew: i, load: j, switching: outputs, sharing: roles.outputs.len(), window: ramp + window, state: 0 });
     }
 
     let label = format!(
@@ -323,9 +639,59 @@ fn window_of_load(load_pf: f64) -> f64 {
 
 // RESULTS
 
+// One output's figures at one run's edge.
+#[derive(Clone, Debug)]
+pub struct Measured {
+    pub slew: usize,
+    pub load: usize,
+    pub state: usize,
+    pub pin: String,
+    pub rises: bool,
+    pub entry: Entry,
+}
+
 pub fn collect(records: &[Record], plans: &[Vec<EdgePlan>], point: &Point) -> Result<ArcTables> {
-    let vdd = point.vdd;
+    fold(&collect_entries(records, plans, point)?, point)
+}
+
+// Each figure of a table entry is the largest over the side states measured there; every entry
+// of a table must be measured.
+pub fn fold(measured: &[Measured], point: &Point) -> Result<ArcTables> {
     let mut tables: ArcTables = BTreeMap::new();
+    for m in measured {
+        let table = tables.entry((m.pin.clone(), m.rises)).or_insert_with(|| {
+            vec![vec![Entry { delay: f64::NAN, slew: f64::NAN, energy: f64::NAN, window: f64::NAN }; point.loads.len()]; point.slews.len()]
+        });
+        let slot = table
+            .get_mut(m.slew)
+            .and_then(|row| row.get_mut(m.load))
+            .with_context(|| format!("entry ({}, {}) lies off the {} by {} table", m.slew, m.load, point.slews.len(), point.loads.len()))?;
+        let entry = &m.entry;
+        // slowest side state: each figure is the largest over the states
+        if slot.delay.is_nan() || entry.delay > slot.delay {
+            slot.delay = entry.delay;
+        }
+        if slot.slew.is_nan() || entry.slew > slot.slew {
+            slot.slew = entry.slew;
+        }
+        if slot.energy.is_nan() || entry.energy > slot.energy {
+            slot.energy = entry.energy;
+            slot.window = entry.window;
+        }
+    }
+    for ((pin, rises), table) in &tables {
+        for (i, row) in table.iter().enumerate() {
+            if let Some(j) = row.iter().position(|entry| entry.delay.is_nan()) {
+                bail!("{pin} {}: entry ({i}, {j}) was not measured", edge_name(*rises));
+            }
+        }
+    }
+    Ok(tables)
+}
+
+pub fn collect_entries(records: &[Record], plans: &[Vec<EdgePlan>], point: &Point) -> Result<Vec<Measured>> {
+    let vdd = point.vdd;
+    let mut measured = Vec::new();
     let mut seen = vec![vec![false; 0]; plans.len()];
     for (run, plan) in plans.iter().enumerate() {
         seen[run] = vec![false; plan.len()];
@@ -371,21 +737,7 @@ pub fn collect(records: &[Record], plans: &[Vec<EdgePlan>], point: &Point) -> Re
                 bail!("run {run} edge {edge}: {pin} has slew {slew} ns");
             }
             let entry = Entry { delay, slew, energy: share * 1e12, window: plan.window * 1e9 };
-            let table = tables.entry((pin.clone(), *rises)).or_insert_with(|| {
-                vec![vec![Entry { delay: f64::NAN, slew: f64::NAN, energy: f64::NAN, window: plan.window * 1e9 }; point.loads.len()]; point.slews.len()]
-            });
-            let slot = &mut table[plan.slew][plan.load];
-            // slowest side state: each figure is the largest over the states
-            if slot.delay.is_nan() || entry.delay > slot.delay {
-                slot.delay = entry.delay;
-            }
-            if slot.slew.is_nan() || entry.slew > slot.slew {
-                slot.slew = entry.slew;
-            }
-            if slot.energy.is_nan() || entry.energy > slot.energy {
-                slot.energy = entry.energy;
-                slot.window = entry.window;
-            }
+            measured.push(Measured { slew: plan.slew, load: plan.load, state: plan.state, pin: pin.clone(), rises: *rises, entry });
         }
     }
 
@@ -394,5 +746,5 @@ pub fn collect(records: &[Record], plans: &[Vec<EdgePlan>], point: &Point) -> Re
             bail!("run {run} edge {} has no result line", edge + 1);
         }
     }
-    Ok(tables)
+    Ok(measured)
 }

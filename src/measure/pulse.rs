@@ -7,7 +7,7 @@ use crate::config::GridConfig;
 use crate::liberty::header::Header;
 use crate::measure::bench::{self, Kind, Roles, node, prepare};
 use crate::measure::run::CellRun;
-use crate::measure::search::{self, PassRule, Prediction, SearchContext, SearchRun};
+use crate::measure::search::{self, PassRule, Prediction, SearchContext, SearchRun, SearchedTable};
 use crate::measure::{Levels, PULSE_TEMPLATE, root_midpoint, sqrt_spaced};
 use crate::spice::session::Runner;
 
@@ -27,6 +27,7 @@ pub struct Result {
     pub values: Vec<f64>,  // ns
     pub knee: f64,         // ns, the added slew
     pub below_knee: f64,   // ns, the added slew on the curve below the knee
+    pub searched: SearchedTable, // the grid's points without the two added ones, in s
 }
 
 // Pulse levels a pin is measured at: the clock both ways, an enable and a clear in their active sense.
@@ -109,6 +110,7 @@ fn run_context(
     slew: f64,
     index: usize,
     prediction: &Prediction,
+    guess: Option<String>,
 ) -> AnyResult<SearchRun<Trial>> {
     let point = &cell.point;
     let roles = &cell.roles;
@@ -131,7 +133,7 @@ fn run_context(
         waves: bench::wave_contexts(&waves),
         loads: bench::load_contexts(roles, load),
         // every width has its own relaxed run, because the output answers the pulsed pin
-        search: SearchContext::new([ramp, widest], true, true, prediction, index, true),
+        search: SearchContext::new([ramp, widest], true, true, prediction, index, true, guess),
         pass: PassRule::new(point, &plan.output, plan.output_rises, None),
         trial: Trial {
             ramp,
@@ -219,15 +221,39 @@ pub fn widths(
     first: Prediction,
     folder: PathBuf,
 ) -> AnyResult<Vec<f64>> {
+    Ok(search_line(runner, cell, check, slews, first, None, folder)?.values.iter().map(|value| value * 1e9).collect())
+}
+
+// The search of a line of slews. With a nominal table, the first point's bracket is centred on its
+// guess; the points after it follow the widths before them as at the nominal point, because above
+// the knee they sit on the floor, which a guess scaled by the relaxed delay would miss.
+fn search_line(
+    runner: &Runner,
+    cell: &CellRun,
+    check: &Check,
+    slews: &[f64],
+    first: Prediction,
+    nominal: Option<&SearchedTable>,
+    folder: PathBuf,
+) -> AnyResult<SearchedTable> {
     let plan = &plan(&cell.roles, check)?;
+    if let Some(nominal) = nominal {
+        nominal.check_grid(slews, &[], false).with_context(|| format!("pulse on {}", check.pin))?;
+    }
+    let first = if nominal.is_some() { Prediction::Scaled(0) } else { first };
     let order = search::line_order(slews.len(), first);
     search::check_order(&order, slews.len())?;
     let mut runs = Vec::new();
     for (run, prediction) in &order {
-        runs.push(run_context(cell, plan, check, slews[*run], *run, prediction)?);
+        // every width has its own relaxed run, so the relaxed key is the run number
+        let guess = match prediction {
+            Prediction::Scaled(_) => nominal.map(|nominal| nominal.guess(*run, &SearchContext::relaxed_variable(*run))),
+            _ => None,
+        };
+        runs.push(run_context(cell, plan, check, slews[*run], *run, prediction, guess)?);
     }
     let found = search::run(runner, cell, "pulse_trial.sp", "pulse", runs, folder)?;
-    Ok(found.iter().map(|found| found.value * 1e9).collect())
+    Ok(SearchedTable::from_found(slews, &[], &found))
 }
 
 pub fn measure(
@@ -236,6 +262,7 @@ pub fn measure(
     check: &Check,
     grid: &GridConfig,
     header: &Header,
+    nominal: Option<&SearchedTable>,
     folder: PathBuf,
 ) -> AnyResult<Result> {
     let template = header.template(PULSE_TEMPLATE)?;
@@ -245,7 +272,8 @@ pub fn measure(
         _ => bail!("template {PULSE_TEMPLATE} has no rising positive index"),
     };
     let slews = sqrt_spaced(first, last, grid.pulse_points);
-    let widths = widths(runner, cell, check, &slews, Prediction::Full, folder.clone())?;
+    let searched = search_line(runner, cell, check, &slews, Prediction::Full, nominal, folder.clone())?;
+    let widths: Vec<f64> = searched.values.iter().map(|value| value * 1e9).collect();
 
     // each knee measurement starts from the width measured last
     let guess = knee(&slews, &widths)?;
@@ -280,5 +308,6 @@ pub fn measure(
         values: points.iter().map(|(_, width)| *width).collect(),
         knee,
         below_knee,
+        searched,
     })
 }

@@ -1,3 +1,4 @@
+use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 
@@ -8,6 +9,7 @@ use crate::config;
 use crate::liberty::header::{CellInfo, Header};
 use crate::measure::bench::Roles;
 use crate::measure::delay::{self, Arc, ArcKind};
+use crate::measure::search::SearchedTable;
 use crate::measure::{Point, constraint, input, leakage, pulse};
 use crate::spice::deck::{Bench, Setting};
 use crate::spice::rewrite;
@@ -59,7 +61,7 @@ impl Job {
 }
 
 pub enum Outcome {
-    Delay(Arc, delay::ArcTables),
+    Delay(Arc, delay::ArcTables, Option<delay::SideChoice>), // with the side-state choice of an arc that has one
     Constraint(constraint::Check, constraint::Result),
     Pulse(pulse::Check, pulse::Result),
     Input(String, input::Result),
@@ -179,18 +181,55 @@ fn ports(netlist: &str, cell: &str) -> Result<Vec<String>> {
     bail!("netlist of {cell} has no .subckt line")
 }
 
-pub fn run_job(runner: &Runner, cell: &CellRun, job: &Job, grid: &config::GridConfig, header: &Header) -> Result<Outcome> {
+// Searched tables of the nominal point, by cell and session name, for the other points to start from.
+pub type NominalTables = BTreeMap<(String, String), SearchedTable>;
+
+pub fn nominal_tables(outcomes: &[(String, Job, &Outcome)]) -> NominalTables {
+    let mut tables = NominalTables::new();
+    for (cell, job, outcome) in outcomes {
+        let searched = match outcome {
+            Outcome::Constraint(_, result) => &result.searched,
+            Outcome::Pulse(_, result) => &result.searched,
+            _ => continue,
+        };
+        tables.insert((cell.clone(), job.name()), searched.clone());
+    }
+    tables
+}
+
+// The nominal table of a search session; none where the run has no nominal tables at hand.
+fn nominal_table<'a>(nominal: Option<&'a NominalTables>, cell: &str, job: &Job) -> Result<Option<&'a SearchedTable>> {
+    match nominal {
+        None => Ok(None),
+        Some(tables) => tables
+            .get(&(cell.to_string(), job.name()))
+            .map(Some)
+            .with_context(|| format!("the nominal point has no {} table of {cell}", job.name())),
+    }
+}
+
+pub fn run_job(
+    runner: &Runner,
+    cell: &CellRun,
+    job: &Job,
+    grid: &config::GridConfig,
+    header: &Header,
+    nominal: Option<&NominalTables>,
+) -> Result<Outcome> {
     let folder = cell.folder.join(format!("{}-{}", cell.point.name, job.name()));
     let outcome = match job {
-        Job::Delay(arc) => Outcome::Delay(
-            arc.clone(),
-            delay::measure(runner, &cell.bench, &cell.roles, &cell.point, arc, folder, &cell.netlist)?,
-        ),
+        Job::Delay(arc) => {
+            let (tables, choice) = delay::measure_table(runner, &cell.bench, &cell.roles, &cell.point, arc, folder, &cell.netlist)?;
+            Outcome::Delay(arc.clone(), tables, choice)
+        }
         Job::Constraint(check) => Outcome::Constraint(
             check.clone(),
-            constraint::measure(runner, cell, check, grid, header, folder)?,
+            constraint::measure(runner, cell, check, grid, header, nominal_table(nominal, &cell.cell.name, job)?, folder)?,
         ),
-        Job::Pulse(check) => Outcome::Pulse(check.clone(), pulse::measure(runner, cell, check, grid, header, folder)?),
+        Job::Pulse(check) => Outcome::Pulse(
+            check.clone(),
+            pulse::measure(runner, cell, check, grid, header, nominal_table(nominal, &cell.cell.name, job)?, folder)?,
+        ),
         Job::Input(pin) => Outcome::Input(pin.clone(), input::measure(runner, cell, pin, grid, header, folder)?),
         Job::Leakage => Outcome::Leakage(leakage::measure(runner, cell, folder)?),
     };

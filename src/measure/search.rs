@@ -35,6 +35,10 @@ pub enum Prediction {
     Neighbour(usize),            // the value of one run
     Line(usize, usize),          // 2 a - b, a line through b and a
     Surface(Vec<(f64, usize)>),  // a sum of weighted runs around a grid cell
+    // Off the nominal point, where each run has its guess: the nominal point's value of the same
+    // entry scaled by the ratio of the relaxed delays (guess_RUN in the deck).
+    Scaled(usize),                         // the run's own guess
+    Corrected(usize, Vec<(f64, usize)>, f64), // the guess plus a weighted sum of the misses of earlier runs' guesses, and the width
 }
 
 impl Prediction {
@@ -42,6 +46,15 @@ impl Prediction {
     pub fn expression(&self) -> Option<String> {
         match self {
             Prediction::Full => None,
+            Prediction::Scaled(run) => Some(format!("guess_{run}")),
+            Prediction::Corrected(run, terms, _) => {
+                let mut text = format!("guess_{run}");
+                for (weight, earlier) in terms {
+                    let sign = if *weight < 0.0 { "-" } else { "+" };
+                    text.push_str(&format!(" {sign} {} * (value_{earlier} - guess_{earlier})", weight.abs()));
+                }
+                Some(text)
+            }
             Prediction::Value(value) => Some(format!("{value:e}")),
             Prediction::Neighbour(a) => Some(format!("value_{a}")),
             Prediction::Line(a, b) => Some(format!("2 * value_{a} - value_{b}")),
@@ -66,12 +79,15 @@ impl Prediction {
             Prediction::Value(_) | Prediction::Neighbour(_) => NEIGHBOUR_WIDTH,
             Prediction::Line(..) => LINE_WIDTH,
             Prediction::Surface(_) => SURFACE_WIDTH,
+            Prediction::Scaled(_) => LINE_WIDTH,
+            Prediction::Corrected(_, _, width) => *width,
         }
     }
 
     fn runs(&self) -> Vec<usize> {
         match self {
-            Prediction::Full | Prediction::Value(_) => vec![],
+            Prediction::Full | Prediction::Value(_) | Prediction::Scaled(_) => vec![],
+            Prediction::Corrected(_, terms, _) => terms.iter().map(|(_, run)| *run).collect(),
             Prediction::Neighbour(a) => vec![*a],
             Prediction::Line(a, b) => vec![*a, *b],
             Prediction::Surface(terms) => terms.iter().map(|(_, run)| *run).collect(),
@@ -131,6 +147,95 @@ fn merge(terms: Vec<(f64, usize)>) -> Vec<(f64, usize)> {
     }
     merged.retain(|(weight, _)| weight.abs() > 1e-12);
     merged
+}
+
+// NOMINAL TABLE
+// At every point other than the nominal one, each entry's first bracket is centred on its guess,
+// the nominal point's value of the same entry scaled by the ratio of the two points' relaxed
+// delays, which the search measures first anyway. Alone, that guess misses by several times the
+// bracket (the measurement notes give the figures), because the shift between the points is not
+// proportional to the value. So each entry after the first also takes the misses of its
+// neighbours' guesses, by the rule that predicts a value from its neighbours at the nominal
+// point: the miss changes slowly over the table. The
+// widths stay powers of two times the resolution; a wrong centre costs widenings, never accuracy.
+
+// Search results of one table at one point, by run number.
+#[derive(Clone, Debug, PartialEq)]
+pub struct SearchedTable {
+    pub index_1: Vec<f64>, // ns
+    pub index_2: Vec<f64>, // ns, empty for a line of points
+    pub values: Vec<f64>,  // s
+    pub relaxed: Vec<f64>, // s, the relaxed delay of each run's key; zero where the output is kept
+}
+
+impl SearchedTable {
+    pub fn from_found(index_1: &[f64], index_2: &[f64], found: &[Found]) -> SearchedTable {
+        SearchedTable {
+            index_1: index_1.to_vec(),
+            index_2: index_2.to_vec(),
+            values: found.iter().map(|found| found.value).collect(),
+            relaxed: found.iter().map(|found| found.relaxed).collect(),
+        }
+    }
+
+    // The nominal table must be searched on the same grid, every entry with a value and, unless
+    // the check keeps the output, a positive relaxed delay.
+    pub fn check_grid(&self, index_1: &[f64], index_2: &[f64], kept: bool) -> Result<()> {
+        if self.index_1 != index_1 || self.index_2 != index_2 {
+            bail!(
+                "the nominal table is on another grid ({:?} by {:?}, not {:?} by {:?})",
+                self.index_1, self.index_2, index_1, index_2
+            );
+        }
+        let count = index_1.len() * index_2.len().max(1);
+        if self.values.len() != count || self.relaxed.len() != count {
+            bail!("the nominal table holds {} values and {} relaxed delays for {count} entries", self.values.len(), self.relaxed.len());
+        }
+        for run in 0..count {
+            let (value, relaxed) = (self.values[run], self.relaxed[run]);
+            if !value.is_finite() || !relaxed.is_finite() {
+                bail!("the nominal table has no value at entry {run}");
+            }
+            if kept && relaxed != 0.0 {
+                bail!("entry {run} of the nominal table has a relaxed delay {relaxed:e} s, but the check keeps the output");
+            }
+            if !kept && !(relaxed > 0.0) {
+                bail!("entry {run} of the nominal table has no positive relaxed delay");
+            }
+        }
+        Ok(())
+    }
+
+    // The guess of one run in the control language: its nominal value scaled by the relaxed delay
+    // that this point measured for the run's key over the nominal one. A check that keeps the
+    // output has no relaxed delay, so its guess is the nominal value itself.
+    pub fn guess(&self, run: usize, relaxed_variable: &str) -> String {
+        let value = self.values[run];
+        if self.relaxed[run] == 0.0 {
+            format!("{value:e}")
+        } else {
+            format!("{value:e} * {relaxed_variable} / {:e}", self.relaxed[run])
+        }
+    }
+}
+
+// The order of `order` with each prediction turned into one from the guesses: the first searched
+// run's centre is its guess, every other run's its guess plus the misses that the rule of `order`
+// weighs. A neighbour's miss gets the line's width, a line's or a surface's the surface's width.
+pub fn nominal_order(order: &[(usize, Prediction)]) -> Result<Vec<(usize, Prediction)>> {
+    order
+        .iter()
+        .map(|(run, prediction)| {
+            let prediction = match prediction {
+                Prediction::Full => Prediction::Scaled(*run),
+                Prediction::Neighbour(a) => Prediction::Corrected(*run, vec![(1.0, *a)], LINE_WIDTH),
+                Prediction::Line(a, b) => Prediction::Corrected(*run, vec![(2.0, *a), (-1.0, *b)], SURFACE_WIDTH),
+                Prediction::Surface(terms) => Prediction::Corrected(*run, terms.clone(), SURFACE_WIDTH),
+                other => bail!("run {run}: a {other:?} prediction has no rule over guesses"),
+            };
+            Ok((*run, prediction))
+        })
+        .collect()
 }
 
 // Search order of a line of points: each from the one or two before it, the first from `first`.
@@ -207,6 +312,8 @@ pub struct SearchContext {
     pub resolution: f64,
     pub max_steps: usize,
     pub max_widenings: usize,
+    pub guess: Option<String>, // this run's guess from the nominal table
+    pub late: bool,            // the bracket is set after the relaxed run, whose delay the guess needs
 }
 
 impl SearchContext {
@@ -218,15 +325,17 @@ impl SearchContext {
         prediction: &Prediction,
         relaxed_key: usize,
         relaxed_first: bool,
+        guess: Option<String>,
     ) -> SearchContext {
         let width = prediction.width(limits);
+        let late = guess.is_some() && relaxed_first;
         SearchContext {
             limits,
             floor,
             centre: prediction.expression(),
             width,
             half_width: width / 2.0,
-            relaxed: format!("relaxed_{relaxed_key}"),
+            relaxed: SearchContext::relaxed_variable(relaxed_key),
             relaxed_first,
             interpolate,
             stop_width: if interpolate { STOP_WIDTH } else { RESOLUTION },
@@ -234,7 +343,14 @@ impl SearchContext {
             resolution: RESOLUTION,
             max_steps: MAX_STEPS,
             max_widenings: MAX_WIDENINGS,
+            guess,
+            late,
         }
+    }
+
+    // The name of the deck variable that holds the relaxed delay of this run's key.
+    pub fn relaxed_variable(relaxed_key: usize) -> String {
+        format!("relaxed_{relaxed_key}")
     }
 }
 
@@ -266,6 +382,13 @@ pub fn check_order(order: &[(usize, Prediction)], count: usize) -> Result<()> {
     for (run, prediction) in order {
         if *run >= count || done[*run] {
             bail!("search order holds run {run} twice or out of range");
+        }
+        let own = match prediction {
+            Prediction::Scaled(own) | Prediction::Corrected(own, ..) => Some(*own),
+            _ => None,
+        };
+        if own.is_some_and(|own| own != *run) {
+            bail!("run {run} is centred on the guess of another run");
         }
         if let Some(missing) = prediction.runs().into_iter().find(|earlier| *earlier >= count || !done[*earlier]) {
             bail!("run {run} is predicted from run {missing}, which is not searched before it");

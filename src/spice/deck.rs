@@ -4,11 +4,12 @@ use serde::Serialize;
 
 // DECK TEMPLATES
 
-const TEMPLATES: [(&str, &str); 9] = [
+const TEMPLATES: [(&str, &str); 10] = [
     ("bench.sp", include_str!("../../decks/bench.sp")),
     ("point.sp", include_str!("../../decks/point.sp")),
     ("delay.sp", include_str!("../../decks/delay.sp")),
     ("search.sp", include_str!("../../decks/search.sp")),
+    ("bracket.sp", include_str!("../../decks/bracket.sp")),
     ("pass.sp", include_str!("../../decks/pass.sp")),
     ("constraint_trial.sp", include_str!("../../decks/constraint_trial.sp")),
     ("pulse_trial.sp", include_str!("../../decks/pulse_trial.sp")),

@@ -1,34 +1,0 @@
-# Build of the planted delta-Vt sign fault: the CI configuration with the header's own 4-point
-# constraint and pulse indices, because the corner check that catches the fault reads only the
-# delay tables, whose grid is unchanged
-
-[library]
-header = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-cells = ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"]
-prefix = "kalvt_sg13g2_seq"
-
-[grid]
-constrained_points = 4
-related_points = 4
-pulse_points = 4
-input_slew = 0.0966
-added_loads = [0.006, 0.0122]
-
-[yield]
-variation = "configs/variation/sg13g2_paper_split.toml"
-quadrature = ["sg13g2_dfrbp_1", "CLK"]
-
-[[point]]
-name = "nominal_1p20V_25C"
-process = "tt"
-vdd = 1.2
-temperature = 25
-dl = 0.0
-dvt = 0.0
-
-[[point]]
-name = "yield_1p20V_25C"
-process = "tt"
-vdd = 1.2
-temperature = 25
-setting = "yield"

@@ -325,9 +325,13 @@ compare_libraries() {
     [[ -f $reference ]] || fail "no library $reference"
     [[ -f $library ]] || fail "no library $library"
     [[ -f $pending ]] || fail "no pending list $pending"
+    # The pulse-width tables are left out: their two added slews follow the first width, so they
+    # move between binaries, and check-unseen judges them against fresh searches.
     output=$("$program" compare-tables --reference "$reference" --library "$library" \
-        --tolerance-ps "$TOLERANCE_PS" --pending "$pending" 2>&1) || status=$?
-    echo "Constraint and pulse-width tables of $label, new against base, tolerance $TOLERANCE_PS ps:"
+        --tolerance-ps "$TOLERANCE_PS" --pending "$pending" \
+        --timing-type setup_rising --timing-type hold_rising --timing-type recovery_rising \
+        --timing-type removal_rising --timing-type setup_falling --timing-type hold_falling 2>&1) || status=$?
+    echo "Constraint tables of $label, new against base, tolerance $TOLERANCE_PS ps:"
     echo
     echo "$output"
     echo

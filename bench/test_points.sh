@@ -370,20 +370,20 @@ expect_output "no ratio on failure" "0" report_failure "$work/nocell.txt" "$work
 fake_compare=$work/fake-compare
 cat >"$fake_compare" <<'EOF'
 #!/usr/bin/env bash
-[[ $1 == compare-tables && $2 == --reference && $4 == --library && $6 == --tolerance-ps && $7 == 2 && $8 == --pending && ! -s $9 ]] || exit 2
+[[ $1 == compare-tables && $2 == --reference && $4 == --library && $6 == --tolerance-ps && $7 == 2 && $8 == --pending && ! -s $9 && ${10} == --timing-type && ${11} == setup_rising && $# == 21 ]] || exit 2
 echo "compared ${3##*/} with ${5##*/}"
 exit "${FAKE_STATUS:-0}"
 EOF
 chmod +x "$fake_compare"
 : >"$work/pending.txt"
 touch "$work/base.lib" "$work/new.lib"
-expect_output "comparison passed" "Constraint and pulse-width tables of p1, new against base, tolerance 2 ps:
+expect_output "comparison passed" "Constraint tables of p1, new against base, tolerance 2 ps:
 
 compared base.lib with new.lib
 
 p1: passed" compare_libraries "$fake_compare" p1 "$work/base.lib" "$work/new.lib" "$work/pending.txt"
 failed_comparison() { FAKE_STATUS=1 compare_libraries "$@" || echo "status $?"; }
-expect_output "comparison failed" "Constraint and pulse-width tables of p1, new against base, tolerance 2 ps:
+expect_output "comparison failed" "Constraint tables of p1, new against base, tolerance 2 ps:
 
 compared base.lib with new.lib
 

@@ -126,6 +126,9 @@ enum Command {
         /// List of open items
         #[arg(long)]
         pending: PathBuf,
+        /// Only the tables of these timing types (repeatable), in both libraries
+        #[arg(long = "timing-type")]
+        timing_types: Vec<String>,
     },
 }
 
@@ -157,7 +160,8 @@ fn main() -> ExitCode {
             library,
             tolerance_ps,
             pending,
-        } => kalvt::check::compare::run(&reference, &library, tolerance_ps, &pending),
+            timing_types,
+        } => kalvt::check::compare::run(&reference, &library, tolerance_ps, &pending, &timing_types),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -563,3 +563,32 @@ fn point_below_the_knee_is_reported_and_not_compared() {
     let error = error_of(check_against_reference(&library, &dir));
     assert!(error.contains("6 index points"), "{error}");
 }
+
+// TIMING TYPES
+
+// Two moved pulse-width index points cannot be compared; the setup table alone can.
+#[test]
+fn a_timing_type_filter_leaves_other_tables_out() {
+    let dir = TempDir::new().unwrap();
+    let moved = variant(&dir, "moved.lib", &[("rise_constraint (mpw_4) {\n          index_1 (\"0.02, 0.06, 0.12, 0.3\");", "rise_constraint (mpw_4) {\n          index_1 (\"0.02, 0.07, 0.13, 0.3\");")]);
+    let list = pending(&dir, "");
+    let whole = kalvt::check::compare::run(&reference(), &moved, 2.0, &list, &[]);
+    assert!(format!("{:#}", whole.unwrap_err()).contains("only one may move"));
+    kalvt::check::compare::run(&reference(), &moved, 2.0, &list, &["setup_rising".to_string()]).unwrap();
+    // a filter that leaves no table fails
+    let none = kalvt::check::compare::run(&reference(), &moved, 2.0, &list, &["hold_rising".to_string()]);
+    assert!(format!("{:#}", none.unwrap_err()).contains("no constraint or pulse-width table"));
+}
+
+#[test]
+fn a_filter_keeps_only_the_named_types() {
+    let set = read_tables(&reference()).unwrap();
+    let count = set.tables.len();
+    let kept = kalvt::check::compare::of_timing_types(set, &["min_pulse_width".to_string()]).unwrap();
+    assert!(kept.tables.iter().all(|table| table.name.contains("/min_pulse_width/")));
+    assert!(!kept.tables.is_empty() && kept.tables.len() < count);
+    let mut garbled = read_tables(&reference()).unwrap();
+    garbled.tables[0].name = "sg13g2_dfrbp_1/CLK".to_string();
+    let message = format!("{:#}", kalvt::check::compare::of_timing_types(garbled, &["setup_rising".to_string()]).unwrap_err());
+    assert!(message.contains("has no timing type"), "{message}");
+}

@@ -445,9 +445,28 @@ impl Report {
 
 // COMMAND
 
-pub fn run(reference: &Path, library: &Path, tolerance_ps: f64, pending: &Path) -> Result<()> {
-    let reference = read_tables(reference)?;
-    let library = read_tables(library)?;
+// The tables of a set whose timing type is one of `types`; every table where `types` is empty.
+pub fn of_timing_types(set: TableSet, types: &[String]) -> Result<TableSet> {
+    if types.is_empty() {
+        return Ok(set);
+    }
+    let mut tables = Vec::new();
+    for table in set.tables {
+        let timing_type = table
+            .name
+            .split('/')
+            .nth(3)
+            .with_context(|| format!("{}: table name {} has no timing type", set.source, table.name))?;
+        if types.iter().any(|wanted| wanted == timing_type) {
+            tables.push(table);
+        }
+    }
+    Ok(TableSet { source: set.source, tables })
+}
+
+pub fn run(reference: &Path, library: &Path, tolerance_ps: f64, pending: &Path, timing_types: &[String]) -> Result<()> {
+    let reference = of_timing_types(read_tables(reference)?, timing_types)?;
+    let library = of_timing_types(read_tables(library)?, timing_types)?;
     let keys = read_pending(pending)?;
     let pending = pending.display().to_string();
     let report = compare(&reference, &library, tolerance_ps, &keys, &pending)?;

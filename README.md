@@ -38,7 +38,9 @@ The netlists that were characterised are written to `build/netlists/CORNER/CELL.
 
 `kalvt characterise --config FILE` reads the run configuration, the kit's typical Liberty header and the kit netlist, and writes one library per point. Each cell is first rewritten with the point's `dl` and `dvt` into `build/netlists/POINT/CELL.sp`, which is also the netlist that signoff simulates.
 
-The measurements run as ngspice sessions, one per cell, point and measurement kind, and for delays and constraints one per arc or constraint edge. A session runs in its own folder `build/runs/CELL/POINT-SESSION/` with a copy of the kit's `.spiceinit` and `set num_threads=1`. rayon runs as many sessions at once as there are cores, and `KALVT_JOBS` can lower that. The time of every session is written to `build/runs/POINT-seconds.tsv`. `--cell` limits a run to some cells, `--point` to some points, and `--session TEXT` runs only the sessions whose name contains the text and prints their results without writing a library.
+The measurements run as ngspice sessions, one per cell, point and measurement kind, and for delays and constraints one per arc or constraint edge. A session runs in its own folder `build/runs/CELL/POINT-SESSION/` with a copy of the kit's `.spiceinit` and `set num_threads=1`. rayon runs as many sessions at once as there are cores, and `KALVT_JOBS` can lower that. The time of every session is written to `build/runs/POINT-seconds.tsv`. `--cell` limits a run to some cells, `--point` to some points, and `--session TEXT` runs only the sessions whose name contains the text and prints their results without writing a library. `--delay-only` runs only the delay sessions and writes a delay view, the delay and transition tables and nothing else, to `build/lib/delay/`; it is not a timing view, and the planted ΔVt fault builds it for the corner check, which reads only those tables.
+
+The points run in a fixed order, the nominal point (the first at dl = dvt = 0) first. Each search table of every other point starts from the nominal point's table of the same session: each entry's first bracket is centred on the nominal value scaled by the two points' relaxed delays and corrected by the misses of its neighbours (`doc/measurements.md`). A run without the nominal point searches as the nominal point does and prints that it has no nominal table at hand. The clear arc runs all its side states at the corners and the centre of its table and then only the states that hold its largest figures there; the session prints the choice.
 
 The decks are minijinja templates in `decks/`, one per measurement kind:
 
@@ -95,7 +97,7 @@ We judge the libraries with `signoff run signoff/kalvt.toml`, started from the r
 
 `.ci/run` installs what it uses, checks the tools and the kit, runs `make test`, builds the CI scope from an empty `build/`, compares its searched values with the reference (below), runs the own checks of the yield point, runs signoff on `signoff/kalvt.toml` and prints `signoff/pending`. Its last line counts its passed and failed stages.
 
-`make compare-searches` runs `kalvt compare-tables` on every constraint and pulse-width table of the CI library against `tests/cases/searches/full_bracket_nominal_1p20V_25C.lib`, the sample library of commit cfd04d2, whose searches ran over the whole bracket to 1 ps. The point added below each pulse-width knee has no counterpart in the reference. It is listed as not compared there, and `kalvt check-unseen` holds it to a fresh full-bracket search within the same 2 ps. A value more than 2 ps away fails the stage unless it stands on `signoff/pending` as `kalvt:searches:CELL/PIN/RELATED_PIN/TIMING_TYPE/TABLE[i,j]` (positions from 0). `bench/searches.sh` runs the constraint and pulse sessions with the binary of an earlier commit and of the working tree, each from an empty cache, and prints transients per point and the ratio of core-seconds (`bench/README.md`).
+`make compare-searches` runs `kalvt compare-tables` on every constraint and pulse-width table of the CI library against `tests/cases/searches/full_bracket_nominal_1p20V_25C.lib`, the sample library of commit cfd04d2, whose searches ran over the whole bracket to 1 ps. The point added below each pulse-width knee has no counterpart in the reference. It is listed as not compared there, and `kalvt check-unseen` holds it to a fresh full-bracket search within the same 2 ps. A value more than 2 ps away fails the stage unless it stands on `signoff/pending` as `kalvt:searches:CELL/PIN/RELATED_PIN/TIMING_TYPE/TABLE[i,j]` (positions from 0). `bench/points.sh` runs the whole CI scope with the binary of an earlier commit and of the working tree side by side, each from an empty cache, and prints transients per constraint and clear entry, core-seconds per cell and point and their ratio, and compares the two binaries' libraries. `bench/searches.sh` runs the constraint and pulse sessions with the binary of an earlier commit and of the working tree, each from an empty cache, and prints transients per point and the ratio of core-seconds (`bench/README.md`).
 
 ## Liberty reading and writing
 

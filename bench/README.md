@@ -15,7 +15,7 @@ The report is printed and also written to `build/bench/points/report.txt`. It co
 - a table with one row for each point, cell and binary, giving the ngspice sessions, the constraint entries (`KALVT constraint` lines), the transients per constraint entry, the transients of the clear arc per entry of its table, and the table core-seconds,
 - the ratio of the new binary's table core-seconds to the base binary's for each point and for both points together,
 - the GNU time of each binary and the ratio of the two,
-- the output of `compare-tables` for the yield libraries and then for the nominal libraries, with the base library as reference, a tolerance of 2 ps and an empty pending list, and whether each comparison passed.
+- the output of `compare-tables` on the setup, hold, recovery and removal tables of the yield libraries and then of the nominal libraries, with the base library as reference, a tolerance of 2 ps and an empty pending list, and whether each comparison passed. The pulse-width tables are left out because their knee and the point below it follow the first width and so move between binaries; `kalvt check-unseen` judges them against fresh searches.
 
 The table core-seconds of a cell are the sum of its sessions in `build/runs/POINT-seconds.tsv`, each the wall time of one single-thread session. Every folder of a pulse search is counted as pulse, including the `-kneeN` and `-below` folders that the seconds table does not list. Every folder whose name starts with `POINT-delay-clear-` belongs to the clear arc, so a clear arc split into two sessions is counted whole. The entries of the clear arc are read from `index_1` and `index_2` of the `cell_fall` table of its arc on pin Q in the binary's own library. The sensitivity and corner folders of the yield stage are counted only in the GNU time.
 

@@ -9,7 +9,7 @@ Thresholds, slew derate and units come from the kit's typical Liberty header: de
 | CLK to Q and Q_N (`rising_edge`) | D is set, then CLK rises (Q rises), CLK falls, D clears, CLK rises again (Q falls) | 7 slews by 9 loads |
 | GATE to Q (`rising_edge`) | as above with the latch enable | 7 by 9 |
 | D to Q (`combinational`) | the latch is open with D settled at its operating point, then D moves; one transient for each edge | 7 by 9 |
-| RESET_B to Q (`clear`) and Q_N (`preset`) | a one is stored, RESET_B falls | 7 by 9, slowest of the four CLK and D side states |
+| RESET_B to Q (`clear`) and Q_N (`preset`) | a one is stored, RESET_B falls | 7 by 9, the largest over the CLK and D side states that hold it (below) |
 
 ### The other output's load
 
@@ -27,7 +27,23 @@ Signoff's arcs check reads every Q delay of sg13g2_dfrbp_1 below our tables and 
 
 The internal energy of a clock or clear event is shared equally by the outputs that switch, and each output's share is taken from the run in which it carries the load. In the same probe a clock edge that stores a one drew 25.70 fJ of internal energy with Q at 0.0648 pF and Q_N open, 25.59 fJ with Q_N loaded and Q open, and 26.20 fJ with both loaded. With Q_N at 0.001 pF and Q open the event drew 25.09 fJ. For a design with Q at 0.0648 pF and Q_N unconnected the two shares add up to 25.40 fJ (Q_N's taken at 0.001 pF), 1.2 % below the 25.70 fJ of that event, and with both outputs at 0.0648 pF they add up to 25.65 fJ, 2.1 % below 26.20 fJ.
 
-The delay grid is the header's 7 × 7 with the loads of `grid.added_loads`, 6 fF and 12.2 fF, because the output transition bends between 1 fF and 23.4 fF. The 6 fF point sits where the bend inside the lightest interval is largest. A sweep from 1 fF to 12.2 fF in 0.2 fF steps at all seven slews, with the other output open (probe deck `decks/probes/light_load_bend.sp`, 1.20 V, 25 C, 1 ps maximum step, reltol 1e-4, run as two ngspice processes that each took part of the slew list), found the transition furthest from the straight line between the two ends at 5.4 fF to 6.0 fF on every arc and slew. The largest departure was 3.21 ps at 6.0 fF on CLK to Q_N fall at 0.3294 ns, and 1.50 ps at 5.6 fF on CLK to Q rise at 2.5074 ns. With the point at 6 fF the largest interpolation error of the sweep is 1.21 ps for the transition and 2.10 ps for the delay, against 3.21 ps and 5.92 ps without it. Signoff's arcs check passed every item with and without the point (`signoff run signoff/kalvt.toml --only arcs,reference,goals,liberty` on the CI builds of commits 7b65502 and 9b71aa1). Without it, the one transition it judged in the interval was sg13g2_dlhq_1 D to Q rise at 6.6 fF at the nominal point, 1.07 ps above ngspice. With it, it judged ten transitions between 1 fF and 9.1 fF, the furthest 1.18 ps below ngspice (sg13g2_dfrbp_1 CLK to Q_N fall at 9.1 fF, yield point). For the clear arc each figure (delay, transition, energy) is the largest over the side states. The open latch's D edges start from an operating point because the inner nodes of its input and keeper stacks (net4, net7, net8 and net9 of sg13g2_dlhq_1) keep only leakage paths once D has moved, and take microseconds to settle. After a rise, a D fall 0.3 to 30 ns later read 1.2 to 2.6 ps faster than one from the operating point (1.20 V, 25 C, 0.0186 ns, 1 fF, probe deck `decks/probes/latch_settle.sp`). `tests/latch_settled.rs` compares one grid point of each edge with a separate deck in which D has stood settled for 14 ns, within 0.5 ps. The maximum time step is the smaller of the input ramp and an estimate of the output's 20 % to 80 % time (10 ps plus 4 kΩ times the load), over 8, kept between 1 and 10 ps.
+The delay grid is the header's 7 × 7 with the loads of `grid.added_loads`, 6 fF and 12.2 fF, because the output transition bends between 1 fF and 23.4 fF. The 6 fF point sits where the bend inside the lightest interval is largest. A sweep from 1 fF to 12.2 fF in 0.2 fF steps at all seven slews, with the other output open (probe deck `decks/probes/light_load_bend.sp`, 1.20 V, 25 C, 1 ps maximum step, reltol 1e-4, run as two ngspice processes that each took part of the slew list), found the transition furthest from the straight line between the two ends at 5.4 fF to 6.0 fF on every arc and slew. The largest departure was 3.21 ps at 6.0 fF on CLK to Q_N fall at 0.3294 ns, and 1.50 ps at 5.6 fF on CLK to Q rise at 2.5074 ns. With the point at 6 fF the largest interpolation error of the sweep is 1.21 ps for the transition and 2.10 ps for the delay, against 3.21 ps and 5.92 ps without it. Signoff's arcs check passed every item with and without the point (`signoff run signoff/kalvt.toml --only arcs,reference,goals,liberty` on the CI builds of commits 7b65502 and 9b71aa1). Without it, the one transition it judged in the interval was sg13g2_dlhq_1 D to Q rise at 6.6 fF at the nominal point, 1.07 ps above ngspice. With it, it judged ten transitions between 1 fF and 9.1 fF, the furthest 1.18 ps below ngspice (sg13g2_dfrbp_1 CLK to Q_N fall at 9.1 fF, yield point). For the clear arc each figure (delay, transition, energy) is the largest over the side states that run, as the next section says. The open latch's D edges start from an operating point because the inner nodes of its input and keeper stacks (net4, net7, net8 and net9 of sg13g2_dlhq_1) keep only leakage paths once D has moved, and take microseconds to settle. After a rise, a D fall 0.3 to 30 ns later read 1.2 to 2.6 ps faster than one from the operating point (1.20 V, 25 C, 0.0186 ns, 1 fF, probe deck `decks/probes/latch_settle.sp`). `tests/latch_settled.rs` compares one grid point of each edge with a separate deck in which D has stood settled for 14 ns, within 0.5 ps. The maximum time step is the smaller of the input ramp and an estimate of the output's 20 % to 80 % time (10 ps plus 4 kΩ times the load), over 8, kept between 1 and 10 ps.
+
+### Side states of the clear arc
+
+The clear arc has four side states, CLK low or high and D low or high before RESET_B falls. All four run at the probe entries, the four corners and the centre of the table. Each output edge then keeps the fewest states that hold the largest delay, transition and energy of the four at every probe, each to within its tie (1 ps of delay, 1 ps of transition, 0.1 fJ of energy), and only the states that its output keeps run at the other entries. Where one state holds all three everywhere it is the only one. Among sets of one size, the one whose delay leads the left-out states most wins. The table is then the largest over the kept states at every entry, the probes included, so that a table never mixes the left-out states in at five entries. The session prints, and writes to `side_states.json` in its folder, the figures of every state at the probes, the states kept, the least lead of the kept states over the others in each figure (negative where a left-out state was ahead by less than the tie) and the states run. `tests/side_states.rs` holds the cases of the choice.
+
+The rule is wider than its first form, one state where one is the slowest at all five probes, because no state of sg13g2_dfrbp_1 is. In the bench run of `bench/points.sh` of commit 0403ee7 against e27ff45 in the CI budget report, the new binary's nominal point (`build/runs/sg13g2_dfrbp_1/nominal_1p20V_25C-delay-clear-RESET_B/side_states.json` of its run folder):
+
+| probe (RESET_B slew, load) | Q fall, CLK low (D 0 / 1) | Q fall, CLK high (D 0 / 1) | energy of the Q run, CLK low (D 0 / 1) | CLK high (D 0 / 1) |
+|---|---|---|---|---|
+| 0.0186 ns, 1 fF | 238.95 / 238.88 ps | 229.01 / 228.91 ps | 11.44 / 16.92 fJ | 15.64 / 17.12 fJ |
+| 0.0186 ns, 300 fF | 902.46 / 902.56 ps | 890.80 / 890.77 ps | 11.83 / 17.35 fJ | 16.02 / 17.51 fJ |
+| 2.5074 ns, 1 fF | 605.19 / 604.87 ps | 741.23 / 741.16 ps | 12.59 / 20.18 fJ | 18.15 / 21.23 fJ |
+| 2.5074 ns, 300 fF | 1269.50 / 1269.30 ps | 1404.40 / 1404.40 ps | 12.93 / 20.55 fJ | 18.52 / 21.60 fJ |
+| 0.3294 ns, 39 fF | 435.36 / 435.34 ps | 447.41 / 447.37 ps | 11.61 / 17.00 fJ | 15.67 / 17.21 fJ |
+
+The clock level decides the delay, and the two levels swap places across the table by up to 136 ps; the data level moves the delay by at most 0.32 ps and the transition by at most 0.09 ps, but the energy by up to 7.6 fJ, and CLK and D high hold the largest energy at every probe. At both points both outputs keep CLK low with D high and CLK high with D high, whose delays trail the slowest state by 0.12 ps at the most (Q_N at the yield point) and whose transitions by 0.16 ps, and run two of the four states at the other 58 entries: 40 and 232 transients instead of 504. Against the base binary's tables, which ran all four states everywhere, the clear arc's delays moved by at most 0.12 ps, its transitions by at most 0.16 ps and its energy not at all (both points, read from the two libraries of that run).
 
 ## Constraints
 
@@ -60,6 +76,19 @@ A bracket that would reach past ±1 ns is moved inside. The bisection runs midpo
 A 4 ps bracket whose two ends both moved the output to its new value ends on the push-out line. The table value is where the straight line through the delays at the two ends crosses 1.1 times the relaxed delay. Push-out grows ever faster as the offset shrinks, so the line lies above the curve and the crossing falls on the passing side of the true one. Where the failing end did not move the output (it missed capture) or the check keeps its output (removal, latch hold), the bisection goes on to 1 ps and the table value is the passing end. Either way both ends of the final bracket were simulated.
 
 The relaxed delay is measured at the passing limit, where the data edge comes a whole bracket before the clock. Where that edge has ended by the clock's 50 % point, one relaxed run serves every point of the same related slew and the same maximum time step. The step follows the faster of the two ramps, and points of one related slew with a finer step read a relaxed delay up to 0.8 ps apart from the others. A slower data edge (a 0 to 100 % ramp longer than 2 ns) is still moving when the clock rises, and moved the relaxed delay by up to 0.45 ps. Both figures are from the per-point relaxed runs in the session logs of the former search's last full build at 1.20 V and 25 C, and the benchmark in `reports/budget.md` gives the whole spread of those runs. Where the push-out curve is flat, such differences become several ps of setup or hold time. A trial build that shared one relaxed run over each whole related slew read the hold of a rising D on sg13g2_dfrbp_1 3.7 ps above the sample at a D slew of 2.5074 ns, so those points have their own relaxed run. A check that keeps its output (removal, latch hold) has no relaxed delay and tries the passing limit once, at the first point of its table. `tests/relaxed_shared.rs` searches the relaxed hold delay of a falling D on sg13g2_dfrbp_1 on its own at D slews of 0.0186 ns and 0.739479 ns, the slowest that shares, and requires the two to agree within 0.2 ps (both 178.720 ps at a CLK slew of 0.0186 ns). The latch setup measures D to Q from the D edge, which depends on both slews, so each of its points runs its own relaxed trial.
+
+#### Off the nominal point
+
+The points of a run go in a fixed order, the nominal point (the first at dl = dvt = 0) first, and the searches of every other point start from the nominal point's table of the same session. Each entry has a guess, the nominal value of the same entry times the relaxed delay that this point's search measures first over the nominal one. A check that keeps its output (removal, latch hold) has no relaxed delay, and its guess is the nominal value. The guess alone missed the yield point's values by a median of 7.05 to 16.86 ps in the seven tables whose output moves and 45.19 to 49.15 ps in the three where it is kept, and by up to 146.81 ps (`bench/guess_misses.py` on the session logs of the base binary in the bench run of `bench/points.sh` of commit 0403ee7 against e27ff45 in the CI budget report), because the shift between the points is not proportional to the value. So only the first entry of a table is centred on its guess alone. Every other entry is centred on its guess plus the misses of the guesses of the points found before it, weighed by the rule that the nominal point uses for the values:
+
+| point | centre of the first bracket | width |
+|---|---|---|
+| first of the table | its guess | 16 ps |
+| next to the first point | its guess plus the first point's miss | 16 ps |
+| first row or column, further out | its guess plus the line through the two misses before it | 8 ps |
+| inside the table | its guess plus the parallelogram of the misses of the three neighbours, corrected as at the nominal point | 8 ps |
+
+A pulse-width line centres only its first slew on the guess, because the slews above the knee lie on the floor, the same at both points, where the relaxed delays would scale the guess 26 % to 38 % too high at the yield point (the same run); its other slews follow the widths before them as at the nominal point. The widths, the doubling and the ends run only where reached stay as they are, so a centre that misses costs transients, not accuracy. The nominal table must be of the same grid and hold every entry, or the point fails. A run that does not hold the nominal point (`--point` without it) searches as the nominal point does and prints that it has no nominal table at hand. In the bench run, a constraint entry at the yield point took 3.20 transients for sg13g2_dfrbp_1 and 3.49 for sg13g2_dlhq_1, against 3.69 and 3.88 when searched as at the nominal point, and every constraint value of the yield point stayed within 0.969 ps of the base binary's (removal of sg13g2_dfrbp_1 at the fourth constrained and fifth related slew). Each remaining entry costs at least two transients, the two ends of its last bracket, and every related slew and time step its relaxed run.
 
 Each transient starts the earlier of the two edges 1 ns after the last state-setting edge and ends 1.5 ns and 10 kΩ times the load after the later edge, so its length follows the offset tried rather than the whole bracket. The wait is needed because a flip-flop whose D fell just before the trial still holds part of the old level in its master latch. With the clock edge 0.2 ns after the last state edge, a review probe read a hold time 10 ps short at 1.20 V and 25 C, while 0.4 ns and more held within 0.41 ps.
 

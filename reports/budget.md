@@ -1,6 +1,31 @@
 # CI budget
 
-All CI figures are from the `.ci/run` run of commit ee25613 on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`). It passed all eight stages in 2384 s (39.7 minutes), within the 50 minutes that the plan holds CI to. CI builds both cells at the nominal and the yield point of 1.20 V, 25 C. Each output of sg13g2_dfrbp_1 is now measured in a delay run of its own and the delay grid has a ninth load, so its delay and clear sessions run 2.25 times the transients they ran before.
+## After the cost repairs
+
+CIRUN
+
+### Bench of the cost repairs
+
+`bench/points.sh e27ff45` ran the binary of commit e27ff45 (base) and of commit 0403ee7 (new) side by side on this machine, each from an empty cache with `KALVT_JOBS=3` on six of its eight cores, over the whole CI scope: `kalvt characterise --config configs/ci.toml`, both cells at the nominal and the yield point with the yield point's sensitivity stage. Transients are the `Initial Transient Solution` lines of the session logs; core-seconds of the table sessions are the sums of `build/runs/POINT-seconds.tsv`, one thread a session, so they compare only within this run.
+
+| point | cell | transients a constraint entry, base / new | transients a clear entry, base / new | table core-seconds, base / new |
+|---|---|---|---|---|
+| nominal | sg13g2_dfrbp_1 | 3.45 / 3.45 | 8.00 / 4.32 | 1187.7 / 1029.4 |
+| nominal | sg13g2_dlhq_1 | 3.72 / 3.72 | - | 281.5 / 274.0 |
+| yield | sg13g2_dfrbp_1 | 3.69 / 3.20 | 8.00 / 4.32 | 1102.9 / 926.3 |
+| yield | sg13g2_dlhq_1 | 3.88 / 3.49 | - | 251.6 / 243.4 |
+
+The table sessions of the new binary took 0.887 of the base's core-seconds at the nominal point, 0.864 at the yield point and 0.876 over both. The whole runs, sensitivity stage included, took 3009.4 and 2632.9 core-seconds by GNU time (ratio 0.875). A clear entry counts the transients of both outputs and of the five probe entries (40 of the 272). The clear session of sg13g2_dfrbp_1 took 351.3 s against 228.1 s at the yield point, and 405.7 s against 241.5 s at the nominal one. The constraint sessions took 509.7 s against 444.1 s for sg13g2_dfrbp_1 and 156.6 s against 141.1 s for sg13g2_dlhq_1 at the yield point.
+
+The goals of the cost repairs are not met: at most 2.5 transients a constraint entry at the yield point (3.20 and 3.49 here) and table sessions of at most 0.6 of the base's core-seconds (0.876 here). Both stand on the pending list. A guess scaled from the nominal table alone missed too far to help (measurement definitions, Constraints, Search); with the neighbours' misses an entry needs about two transients for its last bracket, and a relaxed run falls on every related slew and time step.
+
+Against the base binary's libraries, `kalvt compare-tables` on the setup, hold, recovery and removal tables found the nominal point's values unchanged (largest difference 0.000 ps) and the yield point's within 0.969 ps (sg13g2_dfrbp_1 removal). The pulse-width tables were not compared between the two: their knee and the point below it follow the first width, which the new binary finds from a different bracket, so their indices differ; `kalvt check-unseen` in CI judges them against fresh searches.
+
+The ΔVt fault's build (`make delay-view-yield`) now makes only the delay sessions of sg13g2_dfrbp_1 at the yield point after its sensitivity stage, and writes them as a delay view (`build/lib/delay/`) for the corner check (`make check-corner-delay-view`). A run of it in the main working tree, with the sensitivity sessions in the cache, took 210 core-seconds and passed the corner check on the unfaulted build (378 entries, smallest margin 36.02 ps); the faulted run is signoff's.
+
+## Before the cost repairs
+
+The CI figures of this section are from the `.ci/run` run of commit ee25613 on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`). It passed all eight stages in 2384 s (39.7 minutes), within the 50 minutes that the plan holds CI to. CI builds both cells at the nominal and the yield point of 1.20 V, 25 C. Each output of sg13g2_dfrbp_1 is now measured in a delay run of its own and the delay grid has a ninth load, so its delay and clear sessions run 2.25 times the transients they ran before.
 
 | stage | seconds |
 |---|---|

@@ -25,57 +25,37 @@ fn scalar(value: f64) -> Table {
 // CELL
 
 pub fn cell(run: &CellRun, outcomes: &[&Outcome]) -> Result<Cell> {
-    let info = &run.cell;
-    let point = &run.point;
-
-    let leakage = outcomes
-        .iter()
-        .find_map(|outcome| match outcome {
-            Outcome::Leakage(result) => Some(result),
-            _ => None,
-        })
-        .context("no leakage result")?;
-    let cell_leakage = leakage.states.iter().map(|(_, power)| power).sum::<f64>() / leakage.states.len() as f64;
-    let leakage_pj_per_ns = cell_leakage * 1e-9; // pW times ns gives 1e-9 pJ
-
-    let mut pins = Vec::new();
-    for pin_info in &info.pins {
-        let mut pin = Pin {
-            name: pin_info.name.clone(),
-            direction: pin_info.direction.clone(),
-            function: pin_info.function.clone(),
-            clock: pin_info.clock,
-            max_transition: pin_info.max_transition,
-            min_capacitance: pin_info.min_capacitance,
-            max_capacitance: pin_info.max_capacitance,
-            ..Pin::default()
-        };
-        match pin_info.direction.as_str() {
-            "output" => output_pin(&mut pin, pin_info, point, outcomes, Some(leakage_pj_per_ns))?,
-            "input" => input_pin(&mut pin, pin_info, outcomes, leakage_pj_per_ns)?,
-            other => bail!("{}: pin {} has direction {other}", info.name, pin_info.name),
-        }
-        pins.push(pin);
-    }
-    Ok(Cell {
-        name: info.name.clone(),
-        area: info.area,
-        cell_footprint: info.footprint.clone(),
-        cell_leakage_power: Some(cell_leakage),
-        leakage: leakage
-            .states
-            .iter()
-            .map(|(when, value)| Leakage { when: when.clone(), value: *value })
-            .collect(),
-        pins,
-        state: info.state.clone(),
-    })
+    build_cell(run, outcomes, true)
 }
 
 // A cell of the delay view: the delay and transition tables of its outputs and nothing else, for
 // a check that reads only those (the corner check of the planted ΔVt fault). It is not a timing view.
 pub fn delay_cell(run: &CellRun, outcomes: &[&Outcome]) -> Result<Cell> {
+    build_cell(run, outcomes, false)
+}
+
+// A whole timing view's cell, or with `whole` false the delay view's.
+fn build_cell(run: &CellRun, outcomes: &[&Outcome], whole: bool) -> Result<Cell> {
     let info = &run.cell;
+    let point = &run.point;
+
+    let leakage = if whole {
+        Some(
+            outcomes
+                .iter()
+                .find_map(|outcome| match outcome {
+                    Outcome::Leakage(result) => Some(result),
+                    _ => None,
+                })
+                .context("no leakage result")?,
+        )
+    } else {
+        None
+    };
+    let cell_leakage =
+        leakage.map(|leakage| leakage.states.iter().map(|(_, power)| power).sum::<f64>() / leakage.states.len() as f64);
+    let leakage_pj_per_ns = cell_leakage.map(|power| power * 1e-9); // pW times ns gives 1e-9 pJ
+
     let mut pins = Vec::new();
     for pin_info in &info.pins {
         let mut pin = Pin {
@@ -85,10 +65,16 @@ pub fn delay_cell(run: &CellRun, outcomes: &[&Outcome]) -> Result<Cell> {
             clock: pin_info.clock,
             ..Pin::default()
         };
-        match pin_info.direction.as_str() {
-            "output" => output_pin(&mut pin, pin_info, &run.point, outcomes, None)?,
-            "input" => {}
-            other => bail!("{}: pin {} has direction {other}", info.name, pin_info.name),
+        if whole {
+            pin.max_transition = pin_info.max_transition;
+            pin.min_capacitance = pin_info.min_capacitance;
+            pin.max_capacitance = pin_info.max_capacitance;
+        }
+        match (pin_info.direction.as_str(), leakage_pj_per_ns) {
+            ("output", power) => output_pin(&mut pin, pin_info, point, outcomes, power)?,
+            ("input", Some(power)) => input_pin(&mut pin, pin_info, outcomes, power)?,
+            ("input", None) => {}
+            (other, _) => bail!("{}: pin {} has direction {other}", info.name, pin_info.name),
         }
         pins.push(pin);
     }
@@ -96,8 +82,10 @@ pub fn delay_cell(run: &CellRun, outcomes: &[&Outcome]) -> Result<Cell> {
         name: info.name.clone(),
         area: info.area,
         cell_footprint: info.footprint.clone(),
-        cell_leakage_power: None,
-        leakage: vec![],
+        cell_leakage_power: cell_leakage,
+        leakage: leakage
+            .map(|leakage| leakage.states.iter().map(|(when, value)| Leakage { when: when.clone(), value: *value }).collect())
+            .unwrap_or_default(),
         pins,
         state: info.state.clone(),
     })

@@ -2,6 +2,8 @@
 set -euo pipefail
 export LC_ALL=C
 
+source "$(dirname "${BASH_SOURCE[0]}")/common.sh"
+
 POINTS=(nominal_1p20V_25C yield_1p20V_25C)
 CELLS=(sg13g2_dfrbp_1 sg13g2_dlhq_1)
 LIBRARY_PREFIX=kalvt_sg13g2_seq
@@ -343,47 +345,6 @@ compare_libraries() {
     return "$status"
 }
 
-# BUILDS
-
-build_binaries() {
-    local repo=$1 base=$2 root=$3 commit
-    case "${RUSTFLAGS:-} ${CARGO_ENCODED_RUSTFLAGS:-}" in
-        *target-cpu=native*) fail "RUSTFLAGS asks for target-cpu=native" ;;
-    esac
-    commit=$(git -C "$repo" rev-parse --verify "$base^{commit}") || fail "$base is not a commit"
-
-    # The worktree is registered in the repository, so a stale one is removed through git.
-    if git -C "$repo" worktree list --porcelain | grep -qx "worktree $root/base-src"; then
-        git -C "$repo" worktree remove --force "$root/base-src"
-    fi
-    rm -rf "$root/base-src"
-    git -C "$repo" worktree prune
-    git -C "$repo" worktree add --quiet --detach "$root/base-src" "$commit" || fail "cannot check out $base"
-
-    echo "base: $base ($commit)"
-    (cd "$root/base-src" && CARGO_TARGET_DIR="$root/target-base" cargo build --release) \
-        >"$root/base-build.log" 2>&1 || { tail -n 30 "$root/base-build.log" >&2; fail "base build failed"; }
-
-    # The working tree may change while the benchmark runs, so its state at build time is kept.
-    local head changes digest state=$root/new-state.txt
-    head=$(git -C "$repo" rev-parse HEAD)
-    {
-        git -C "$repo" status --porcelain --untracked-files=all -- . ':(exclude)bench'
-        git -C "$repo" diff HEAD --binary -- . ':(exclude)bench'
-        git -C "$repo" ls-files --others --exclude-standard -z -- . ':(exclude)bench' |
-            (cd "$repo" && xargs -0 --no-run-if-empty sha256sum)
-    } >"$state" || fail "cannot record the state of the working tree"
-    changes=$(git -C "$repo" status --porcelain --untracked-files=all -- . ':(exclude)bench' | wc -l)
-    digest=$(sha256sum <"$state" | cut -c 1-12)
-    if ((changes == 0)); then
-        echo "new: working tree at $head, no changes outside bench/"
-    else
-        echo "new: working tree at $head with $changes changed or untracked files outside bench/ (state $digest in $state)"
-    fi
-    (cd "$repo" && CARGO_TARGET_DIR="$root/target-new" cargo build --release) \
-        >"$root/new-build.log" 2>&1 || { tail -n 30 "$root/new-build.log" >&2; fail "new build failed"; }
-}
-
 # RUNS
 
 # Empty run folder with its own copy of configs/, because kalvt reads the variation input
@@ -407,7 +368,7 @@ stop_runs() {
 # Runs both binaries at once, each with KALVT_JOBS=JOBS, and appends "BINARY USER SYSTEM WALL"
 # to TIMES as each finishes. A failed run stops the other.
 run_both() {
-    local root=$1 jobs=$2 times=$3 binary program group status user system wall still
+    local root=$1 jobs=$2 times=$3 binary program group status measured user system wall still
     local -A name_of=()
     for binary in base new; do
         [[ -x $root/target-$binary/release/kalvt ]] || fail "no binary $root/target-$binary/release/kalvt"
@@ -454,12 +415,10 @@ run_both() {
                 tail -n 30 "$root/$binary.out" >&2
                 fail "$binary: characterise exited with $status"
             fi
-            read -r user system wall < <(tail -n 1 "$root/$binary.time") || true
-            [[ ${user:-} =~ ^[0-9]+(\.[0-9]+)?$ && ${system:-} =~ ^[0-9]+(\.[0-9]+)?$ && ${wall:-} =~ ^[0-9]+(\.[0-9]+)?$ ]] ||
-                fail "$binary: cannot read the times in $root/$binary.time"
+            measured=$(read_time "$binary" "$root/$binary.time") || exit 1
+            read -r user system wall <<<"$measured"
             echo "$binary $user $system $wall" >>"$times"
-            awk -v user="$user" -v sys="$system" -v wall="$wall" -v label="$binary" \
-                'BEGIN { printf "%s: %.1f core-s (user %.1f, sys %.1f), %.1f s wall\n", label, user + sys, user, sys, wall }'
+            print_time "$binary" "$user" "$system" "$wall"
         done
         RUNNING=("${still[@]}")
     done

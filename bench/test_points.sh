@@ -2,45 +2,11 @@
 set -euo pipefail
 
 source "$(dirname "${BASH_SOURCE[0]}")/points.sh"
+source "$(dirname "${BASH_SOURCE[0]}")/test_common.sh"
 
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-passed=0
-failed=0
-
-# HARNESS
-
-expect_output() {
-    local name=$1 expected=$2 actual status=0
-    shift 2
-    actual=$("$@" 2>"$work/stderr") || status=$?
-    if ((status == 0)) && [[ $actual == "$expected" ]]; then
-        passed=$((passed + 1))
-    else
-        echo "FAIL $name: exit $status, got:" >&2
-        echo "$actual" >&2
-        cat "$work/stderr" >&2
-        failed=$((failed + 1))
-    fi
-}
-
-expect_failure() {
-    local name=$1 status=0
-    shift
-    ("$@") >/dev/null 2>"$work/stderr" || status=$?
-    if ((status != 0)) && [[ -s $work/stderr ]]; then
-        passed=$((passed + 1))
-    else
-        echo "FAIL $name: exit $status without a message" >&2
-        failed=$((failed + 1))
-    fi
-}
+start_tests
 
 # FIXTURES
-
-transient() {
-    printf '\nUsing SPARSE 1.3 as Direct Linear Solver\n\nInitial Transient Solution\n--------------------------\n\n'
-}
 
 constraint_line() {
     echo "KALVT constraint setting 0 run $1 vdd 1.2 th 0.98 value 1.20172E-10 hi 1.21094E-10 lo 1.17188E-10 span 3.90625E-12 interpolated 1 relaxed 1.78721E-10 steps 9 runs 10 widenings 0 bounded 1"
@@ -249,47 +215,34 @@ make_run "$run"
 expect_output "point figures" "base p1 cell_a 9 3 8 63 20 41.5
 base p1 cell_b 2 2 4 0 0 3.9" point_figures base "$run" p1 cell_a cell_b
 
-make_run "$run"
-rm "$run/build/runs/p1-seconds.tsv"
-expect_failure "figures without seconds table" point_figures base "$run" p1 cell_a cell_b
+# Fresh run folder with one fault, which point_figures must refuse.
+expect_refused() {
+    local name=$1
+    shift
+    make_run "$run"
+    "$@"
+    expect_failure "$name" point_figures base "$run" p1 cell_a cell_b
+}
 
-make_run "$run"
-sed -i 's/^cell_a\tleakage\t0\.5$/cell_a\tleakage\t0.5s/' "$run/build/runs/p1-seconds.tsv"
-expect_failure "figures with a garbled seconds line" point_figures base "$run" p1 cell_a cell_b
+drop_clear_sessions() {
+    rm -r "$run/build/runs/cell_a/p1-delay-clear-RESET_B" "$run/build/runs/cell_a/p1-delay-clear-RESET_B-sides"
+    sed -i '/delay-clear/d' "$run/build/runs/p1-seconds.tsv"
+}
 
-make_run "$run"
-sed -i '/^cell_b/d' "$run/build/runs/p1-seconds.tsv"
-expect_failure "figures without a cell" point_figures base "$run" p1 cell_a cell_b
-
-make_run "$run"
-sed -i '/KALVT end/d' "$run/build/runs/cell_a/p1-leakage/ngspice.log"
-expect_failure "figures with a log without end line" point_figures base "$run" p1 cell_a cell_b
-
-make_run "$run"
-sed -i '/KALVT end/d' "$run/build/runs/cell_a/p1-pulse-CLK-high-knee0/ngspice.log"
-expect_failure "figures with a knee log without end line" point_figures base "$run" p1 cell_a cell_b
-
-make_run "$run"
-sed -i '/^KALVT constraint/d' "$run/build/runs/cell_b/p1-setup_falling-D-rise/ngspice.log"
-expect_failure "figures with a constraint log without result lines" point_figures base "$run" p1 cell_a cell_b
-
-make_run "$run"
-rm "$run/build/runs/cell_a/p1-delay-edge-CLK/ngspice.log"
-expect_failure "figures with a missing log" point_figures base "$run" p1 cell_a cell_b
-
-make_run "$run"
-rm "$run/build/lib/${LIBRARY_PREFIX}_p1.lib"
-expect_failure "figures without library" point_figures base "$run" p1 cell_a cell_b
-
-make_run "$run"
-mkdir -p "$run/build/runs/cell_b/p1-delay-clear-RESET"
-session_log "$run/build/runs/cell_b/p1-delay-clear-RESET/ngspice.log" 4 0
-expect_failure "clear session of a cell without clear arc" point_figures base "$run" p1 cell_a cell_b
-
-make_run "$run"
-rm -r "$run/build/runs/cell_a/p1-delay-clear-RESET_B" "$run/build/runs/cell_a/p1-delay-clear-RESET_B-sides"
-sed -i '/delay-clear/d' "$run/build/runs/p1-seconds.tsv"
-expect_failure "clear arc without clear session" point_figures base "$run" p1 cell_a cell_b
+expect_refused "figures without seconds table" rm "$run/build/runs/p1-seconds.tsv"
+expect_refused "figures with a garbled seconds line" \
+    sed -i 's/^cell_a\tleakage\t0\.5$/cell_a\tleakage\t0.5s/' "$run/build/runs/p1-seconds.tsv"
+expect_refused "figures without a cell" sed -i '/^cell_b/d' "$run/build/runs/p1-seconds.tsv"
+expect_refused "figures with a log without end line" sed -i '/KALVT end/d' "$run/build/runs/cell_a/p1-leakage/ngspice.log"
+expect_refused "figures with a knee log without end line" \
+    sed -i '/KALVT end/d' "$run/build/runs/cell_a/p1-pulse-CLK-high-knee0/ngspice.log"
+expect_refused "figures with a constraint log without result lines" \
+    sed -i '/^KALVT constraint/d' "$run/build/runs/cell_b/p1-setup_falling-D-rise/ngspice.log"
+expect_refused "figures with a missing log" rm "$run/build/runs/cell_a/p1-delay-edge-CLK/ngspice.log"
+expect_refused "figures without library" rm "$run/build/lib/${LIBRARY_PREFIX}_p1.lib"
+expect_refused "clear session of a cell without clear arc" \
+    session_log "$run/build/runs/cell_b/p1-delay-clear-RESET/ngspice.log" 4 0
+expect_refused "clear arc without clear session" drop_clear_sessions
 
 # REPORT
 
@@ -451,5 +404,4 @@ expect_output "other run stopped" "" find "$root" -maxdepth 1 -name 'finished-*'
 rm "$root/target-new/release/kalvt"
 expect_failure "missing binary" run_both "$root" 3 "$root/times.txt"
 
-echo "$passed passed, $failed failed"
-((failed == 0))
+finish_tests

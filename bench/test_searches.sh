@@ -2,49 +2,15 @@
 set -euo pipefail
 
 source "$(dirname "${BASH_SOURCE[0]}")/searches.sh"
+source "$(dirname "${BASH_SOURCE[0]}")/test_common.sh"
 
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-passed=0
-failed=0
-
-# HARNESS
-
-expect_output() {
-    local name=$1 expected=$2 actual status=0
-    shift 2
-    actual=$("$@" 2>"$work/stderr") || status=$?
-    if ((status == 0)) && [[ $actual == "$expected" ]]; then
-        passed=$((passed + 1))
-    else
-        echo "FAIL $name: exit $status, got:" >&2
-        echo "$actual" >&2
-        cat "$work/stderr" >&2
-        failed=$((failed + 1))
-    fi
-}
-
-expect_failure() {
-    local name=$1 status=0
-    shift
-    ("$@") >/dev/null 2>"$work/stderr" || status=$?
-    if ((status != 0)) && [[ -s $work/stderr ]]; then
-        passed=$((passed + 1))
-    else
-        echo "FAIL $name: exit $status without a message" >&2
-        failed=$((failed + 1))
-    fi
-}
+start_tests
 
 # FIXTURES
 
 # A session log in ngspice's layout: one transient a point, result lines, end line.
 constraint_line() {
     echo "KALVT constraint setting 0 run $1 vdd 1.2 th 0.98 value 1.20117E-10 lo 1.19141E-10 relaxed $2 steps 11"
-}
-
-transient() {
-    printf '\nUsing SPARSE 1.3 as Direct Linear Solver\n\nInitial Transient Solution\n--------------------------\n\n'
 }
 
 # RUNS x COLUMNS constraint log; relaxed delay of run N is 1.5e-10 plus SHIFT(N) ps.
@@ -311,5 +277,4 @@ expect_failure "kind without points" cost_report "$work/nokind.tsv" "$work/times
 sed 's/new hold cell_a s-hold 49 196/new hold cell_a s-hold 49/' "$work/table.tsv" >"$work/short.tsv"
 expect_failure "garbled session line" cost_report "$work/short.tsv" "$work/times.tsv"
 
-echo "$passed passed, $failed failed"
-((failed == 0))
+finish_tests

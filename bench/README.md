@@ -22,3 +22,7 @@ The table core-seconds of a cell are the sum of its sessions in `build/runs/POIN
 Transients per entry do not depend on the machine. Core-seconds can only be compared within one run of the script, because the two binaries then share the same machine and load.
 
 The script stops with a message, and prints no ratio, when a build or a run fails (a failed run stops the other), when a seconds table is missing, garbled or lacks a cell, when a session log is missing or holds no `KALVT end` line, when a constraint session holds no result line, or when a library is missing. A comparison that fails is printed with the other figures, and the script then exits non-zero. `bench/test_points.sh` runs the tests of the parsing, the counting and the report on made-up logs, seconds tables and libraries, and of the concurrent runs with a stand-in for `kalvt`.
+
+# Shared code
+
+The two scripts source `bench/common.sh`, which builds the base and new binaries and reads the GNU time files, and the two test scripts source `bench/test_common.sh` for the test harness.

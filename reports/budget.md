@@ -40,7 +40,7 @@ The table sessions took 1018 s of core time at the nominal point (845 s for sg13
 
 The earlier runs on this page were made on another machine of the same kind, whose session times were up to 1.6 times these, so their totals are not compared with this run's. The run of commit 2adb3cb, before the other output's convention and the 6 fF load, passed all eight stages in 2647 s there (unit_tests 374 s, build_library 1469 s, check_yield 53 s, run_signoff 735 s of which faults 692 s), and its table sessions took 1257 s of core time at the nominal point and 1304 s at the yield point.
 
-The ΔVt fault's build remakes sg13g2_dfrbp_1 at the yield point from `tests/cases/faults/ci_coarse.toml`, whose constraint and pulse indices are the header's own 4 points, because the corner check that catches it reads only the delay tables and every rewritten netlist misses the cache. Its sensitivity stage runs the delay arcs of both cells that set k, whatever cell it builds. The sign-check fault reruns only the sensitivity stage, and the DC fault only compiles and runs the rewrite's DC test. Signoff does not print the time of each fault. A reviewer's estimate puts the constraint searches that the fault build still makes at about 200 s; a build of delay tables alone is not possible, because the writer needs every table of a cell.
+At that commit the ΔVt fault's build remade sg13g2_dfrbp_1 at the yield point from `tests/cases/faults/ci_coarse.toml` (removed since), whose constraint and pulse indices are the header's own 4 points, because the corner check that catches it reads only the delay tables and every rewritten netlist misses the cache. Its sensitivity stage runs the delay arcs of both cells that set k, whatever cell it builds. The sign-check fault reruns only the sensitivity stage, and the DC fault only compiles and runs the rewrite's DC test. Signoff does not print the time of each fault. A reviewer's estimate puts the constraint searches that the fault build still makes at about 200 s; a build of delay tables alone is not possible, because the writer needs every table of a cell.
 
 The two 1.32 V corners of sg13g2_dfrbp_1 that the plan adds later would add about 2 × 870 s of core time at this run's cost, about 15 minutes on two cores, which would bring CI to about 54 minutes. They need a further cut before they enter CI.
 

@@ -264,3 +264,46 @@ A review of main at 045dd23 re-ran ``.ci/run`` on a clean clone, compared the ta
    * - One flow above measure and variation
      - ``src/measure/run.rs`` called the yield stage in ``src/variation/``, which called the measure sessions, so nine files imported one another in a circle.
      - The per-point flow is ``src/flow.rs`` above both, the own checks are in ``src/check/``, the Liberty table reader is ``src/liberty/tables.rs`` and the index spacing is in ``src/measure/``. No file under ``src/measure/`` imports from ``src/variation/``. A rebuild of the CI configuration after the move, with ``ngspice`` on the path replaced by a stand-in that answers only ``-v``, found every session in the cache and wrote both libraries, the sensitivity, setting and nonlinearity figures and the own checks' output byte-identical to the build before it.
+
+Review of the cost repairs
+--------------------------
+
+A helper reviewed the three repairs of the issue "Cost repairs before the supply and temperature points". It read the specification, the plan and the issue, and not the code, the decks or any build. It ran ngspice probes of sg13g2_dfrbp_1 of its own for about 29 minutes (at most two processes): the four side states of the clear arc on a 7 × 7 grid at 1.20 V, 25 C, and setup and hold of a rising D at nominal devices and at ΔVt = +70 mV at 1.20 V, 25 C, 1.32 V, -40 C and 1.32 V, 125 C on a 3 × 3 grid with a denser D-slew line. Its clear delays agreed with the kit's typical table within 1 ps along the fastest RESET_B slew. Its decks and figures stay in its own folder outside the repository. The outcomes name the bench run of ``bench/points.sh`` of commit 0403ee7 against e27ff45 (CI budget, Bench of the cost repairs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Finding
+     - Failing case
+     - Outcome
+   * - The scaled nominal value is a poor centre inside a table
+     - Over 54 entries the nominal value times the ratio of relaxed clock-to-Q missed by 12 to 33 ps on average and by up to 104 ps (setup at 1.32 V, -40 C); 8 of 54 fell within ±4 ps. Along the D slews the miss grew from 0.7 ps to 78 ps, while a line through the two previous entries of the same point missed by at most 4.7 ps. At the first entry of each table the scaled value missed by at most 4.9 ps.
+     - Changed. Only the first entry of a table is centred on its guess alone, 16 ps wide. Every other entry is centred on its guess plus its neighbours' misses of their guesses, by the rule that predicts values at the nominal point (16 ps next to the first entry, 8 ps further on). ``bench/guess_misses.py`` found the guess alone missing the yield point's values of the CI build by a median of 7.05 to 49.15 ps a table. With the misses, a constraint entry at the yield point took 3.20 transients for sg13g2_dfrbp_1 and 3.49 for sg13g2_dlhq_1, against 3.69 and 3.88, and every constraint value stayed within 0.969 ps of the base binary's. ``tests/nominal_start.rs`` and the guess cases of ``tests/search_deck.rs`` hold the rule.
+   * - The ratio can point the wrong way, and a hold near zero does not scale
+     - At 1.32 V, -40 C the relaxed clock-to-Q is faster than nominal (ratio 0.953) while setup at a D slew of 2.5074 ns grew from 557 to 635 ps. A nominal hold of -3.9 ps became +9.5, +14.6 and -14.7 ps at the three slow settings.
+     - Partly met: the neighbours' misses carry a shift that does not scale, from the second entry on. The first entry's miss costs doublings. Not measured at 1.32 V, whose points come with the supply and temperature issue; a test with a ratio below 1 is not written.
+   * - The goal of 2.5 transients an entry does not follow from the repair
+     - A search ends on two simulated ends of a 4 ps bracket, or bisects to 1 ps where it cannot end on the push-out line, so a perfect centre still costs about two transients, and the helper's model of the search cost 6.8 to 10.6 an entry with the scaled centre alone.
+     - Unmet, and on ``signoff/pending`` (``budget:constraint_transients_yield``): 3.20 and 3.49 transients at the yield point. The table sessions took 0.876 of the base's core-seconds, against the goal of 0.6 (``budget:table_core_seconds``).
+   * - A miss could fail a point
+     - The plan fails a search that does not bracket after a bounded number of doublings, so a 104 ps miss is safe only if the bound reaches the whole ±1 ns.
+     - Kept: the first bracket is 16 ps or 8 ps, and the eight doublings allowed reach 4.1 ns and 2.0 ns, past the ±1 ns limits, so a centre that misses costs transients and never fails the point. The measurement notes say so.
+   * - A point without a nominal table searches otherwise
+     - The yield point's values then depend on what else was run, within the resolution, and its decks and cache keys differ.
+     - Kept as the issue asks: such a run searches as the nominal point does and prints that it has no nominal table at hand (``alone_a_point_searches_as_at_the_nominal_point``). The guesses are written into the deck, so the nominal values are part of the cache key. The two starts gave yield constraint values within 0.969 ps of each other in the bench run.
+   * - The single-state rule never fires on sg13g2_dfrbp_1
+     - The slowest clock level swaps across the table: CLK low leads by up to 13.4 ps (Q) and 22.3 ps (Q_N) at fast RESET_B slews, CLK high by up to 131.8 and 140.5 ps at slow ones. The data level moves the delay by at most 0.29 ps, below the time step's own effect of 0.02 to 0.24 ps.
+     - Changed. Each output edge keeps the fewest states that hold the largest figure at every probe to within a tie (1 ps of delay and of transition, 0.1 fJ of energy), ties broken by the greatest delay lead and then the state order. Where one state is the slowest everywhere, it alone runs, as the issue asks. ``tests/side_states.rs`` holds the cases.
+   * - Delay, transition and energy pick different states
+     - The Q_N transition is largest with CLK and D low at all 49 entries (up to 11.5 ps over CLK high), and the energy with CLK and D high (up to 17.3 fJ, 40 %, over CLK and D low). The helper's smallest set holding all three was CLK low with D high and CLK high with D high, 55 % of the transients, short by at most 0.02 ps, 0.10 ps and 0 fJ.
+     - Changed: the choice covers all three figures. Both outputs keep the same two states at both points, and the clear arc ran 4.32 transients an entry instead of 8.00. Its tables moved by at most 0.12 ps of delay and 0.16 ps of transition, and its energy not at all, against the base binary's four-state tables.
+   * - Five probes cannot prove the interior
+     - Nothing ties the entries between the probes to the probes' choice.
+     - Changed: every state also runs at one spot entry off the probes (the third slew and the sixth load of the 7 × 9 table), and the arc fails when the kept states fall short of a left-out state there by more than a tie (``spot_check_fails_just_past_a_tie``). The spot leads are written to ``side_states.json``. In a run of ``kalvt characterise --config configs/ci.toml --cell sg13g2_dfrbp_1 --session delay-clear`` with the spot entry built, the kept states at the spot (0.174 ns, 64.8 fF) led the left-out ones by 0.04 and 0.03 ps of delay (Q, Q_N) at the nominal point and 0.27 and 0.26 ps at the yield point, came within 0.001 ps in transition and led by 1.4 fJ in energy.
+   * - A delay-only fault build drops the sign check's catch
+     - The plan catches the ΔVt fault by the corner check and by the sign check.
+     - Kept: the delay view's build runs the yield point's sensitivity stage, which the setting needs, and the sign check keeps its own fault entry, ``dvt_sign_signs``, after ``make sensitivity-yield``. The three ΔVt entries stand in ``signoff/kalvt.toml``; the CI run in the CI budget gives their result.
+   * - A corner check of whatever tables exist could be narrowed unnoticed
+     - A delay view without the clear tables would still be caught through the clock arc.
+     - Kept: the delay view's assembly fails when any output timing group of the kit's list has no tables, and the corner check fails on a table that one library holds and the other does not (``tests/corner_check.rs``). ``tests/delay_view.rs`` reads a delay view whose entries are all faster than nominal and fails on all 378. The helper's proof by equal cache keys of the full and the reduced build was not made.

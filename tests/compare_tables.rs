@@ -151,7 +151,7 @@ fn tolerance_limit() {
         assert!(!report.misses[0].listed);
         assert_eq!(
             report.misses[0].point.row(),
-            format!("kalvt:searches:{SETUP}[0,0]  {row}")
+            format!("searches:{SETUP}[0,0]  {row}")
         );
         assert!(report.render().contains(&report.misses[0].point.row()));
         assert_eq!(
@@ -203,7 +203,7 @@ fn listed_miss_passes() {
     let list = pending(
         &dir,
         &format!(
-            "# SEARCHES\n\nkalvt:searches:{SETUP}[1,2]  Searched value 0.1386 ns against the full-bracket reference 0.1296 ns, 9.000 ps apart.\nunbuilt:cell:sg13g2_dfrbp_2  Not characterised yet.\n"
+            "# SEARCHES\n\nsearches:{SETUP}[1,2]  Searched value 0.1386 ns against the full-bracket reference 0.1296 ns, 9.000 ps apart.\nunbuilt:cell:sg13g2_dfrbp_2  Not characterised yet.\n"
         ),
     );
     let report = check(&reference(), &library, &list).unwrap();
@@ -217,7 +217,7 @@ fn listed_miss_passes() {
         "{text}"
     );
     assert!(
-        text.contains(&format!("listed:\nkalvt:searches:{SETUP}[1,2]  ")),
+        text.contains(&format!("listed:\nsearches:{SETUP}[1,2]  ")),
         "{text}"
     );
     assert_eq!(last_line(&report), "compare-tables: PASS");
@@ -229,7 +229,7 @@ fn stale_rows_are_noted() {
     let list = pending(
         &dir,
         &format!(
-            "kalvt:searches:{SETUP}[0,0]  Searched value 0.1264 ns against the full-bracket reference 0.1234 ns, 3.000 ps apart.\nkalvt:searches:{SETUP}[2,0]  Row that the table does not have.\n"
+            "searches:{SETUP}[0,0]  Searched value 0.1264 ns against the full-bracket reference 0.1234 ns, 3.000 ps apart.\nsearches:{SETUP}[2,0]  Row that the table does not have.\n"
         ),
     );
     let report = check(&reference(), &reference(), &list).unwrap();
@@ -240,7 +240,7 @@ fn stale_rows_are_noted() {
     let text = report.render();
     assert!(
         text.contains(&format!(
-            "stale pending row: kalvt:searches:{SETUP}[0,0] (now 0.000 ps apart)"
+            "stale pending row: searches:{SETUP}[0,0] (now 0.000 ps apart)"
         )),
         "{text}"
     );
@@ -258,11 +258,11 @@ fn garbled_pending_list_fails() {
     ));
     assert!(error.contains("absent"), "{error}");
 
-    let list = pending(&dir, &format!("kalvt:searches:{SETUP}[0,0]\n"));
+    let list = pending(&dir, &format!("searches:{SETUP}[0,0]\n"));
     let error = error_of(check(&reference(), &reference(), &list));
     assert!(error.contains("has no reason"), "{error}");
 
-    let row = format!("kalvt:searches:{SETUP}[0,0]  Reason.\n");
+    let row = format!("searches:{SETUP}[0,0]  Reason.\n");
     let list = pending(&dir, &format!("{row}{row}"));
     let error = error_of(check(&reference(), &reference(), &list));
     assert!(error.contains("listed twice"), "{error}");
@@ -366,7 +366,7 @@ fn moved_corner_point_uses_the_interpolated_reference() {
     assert_eq!(
         miss.row(),
         format!(
-            "kalvt:searches:{PULSE}[1]  Searched value 0.13 ns against the full-bracket reference 0.153333 ns, 23.333 ps apart."
+            "searches:{PULSE}[1]  Searched value 0.13 ns against the full-bracket reference 0.153333 ns, 23.333 ps apart."
         )
     );
 }

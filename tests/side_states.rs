@@ -191,3 +191,52 @@ fn point() -> kalvt::measure::Point {
         step_scale: 1.0,
     }
 }
+
+// SPOT ENTRY
+// Every state also runs at one entry off the probes, where the kept states must hold each figure.
+
+#[test]
+fn spot_entry_lies_off_the_probes() {
+    assert_eq!(delay::spot_entry(7, 9).unwrap(), (2, 5));
+    assert_eq!(delay::spot_entry(3, 3).unwrap(), (0, 1));
+    assert_eq!(delay::spot_entry(4, 4).unwrap(), (1, 2));
+    assert!(error(delay::spot_entry(2, 9)).contains("at least 3 by 3"));
+}
+
+fn spot(delays: Vec<f64>, energies: Vec<f64>) -> Vec<Figure> {
+    vec![
+        Figure { name: "delay", tie: delay::DELAY_TIE, values: vec![delays] },
+        Figure { name: "energy", tie: delay::ENERGY_TIE, values: vec![energies] },
+    ]
+}
+
+#[test]
+fn spot_check_holds_within_each_tie() {
+    let leads = delay::spot_check(&spot(vec![0.5, 0.52, 0.51], vec![0.02, 0.021, 0.0205]), &[1]).unwrap();
+    assert!(close(leads[0], 0.01) && close(leads[1], 0.0005), "{leads:?}");
+    // a left-out state ahead by just less than the tie, in either figure
+    let tie = delay::DELAY_TIE;
+    assert!(delay::spot_check(&spot(vec![0.5, 0.52, 0.52 + 0.99 * tie], vec![0.02, 0.021, 0.0205]), &[1]).is_ok());
+    let energy = delay::ENERGY_TIE;
+    assert!(delay::spot_check(&spot(vec![0.5, 0.52, 0.51], vec![0.02, 0.021, 0.021 + 0.99 * energy]), &[1]).is_ok());
+}
+
+#[test]
+fn spot_check_fails_just_past_a_tie() {
+    let tie = delay::DELAY_TIE;
+    let message = error(delay::spot_check(&spot(vec![0.5, 0.52, 0.52 + 1.01 * tie], vec![0.02, 0.021, 0.0205]), &[1]));
+    assert!(message.contains("short in delay"), "{message}");
+    let energy = delay::ENERGY_TIE;
+    let message = error(delay::spot_check(&spot(vec![0.5, 0.52, 0.51], vec![0.02, 0.021, 0.021 + 1.01 * energy]), &[1]));
+    assert!(message.contains("short in energy"), "{message}");
+    // the same values with the other state kept: the greatest is kept and passes
+    assert!(delay::spot_check(&spot(vec![0.5, 0.52, 0.52 + 1.01 * tie], vec![0.02, 0.021, 0.0205]), &[1, 2]).is_ok());
+}
+
+#[test]
+fn spot_check_of_missing_values_fails() {
+    assert!(error(delay::spot_check(&spot(vec![0.5, f64::NAN, 0.51], vec![0.02, 0.021, 0.0205]), &[1])).contains("no value for side state 1"));
+    assert!(error(delay::spot_check(&spot(vec![0.5, 0.52], vec![0.02, 0.021, 0.0205]), &[1])).contains("side states, not 2"));
+    assert!(error(delay::spot_check(&spot(vec![0.5, 0.52, 0.51], vec![0.02, 0.021, 0.0205]), &[3])).contains("not among"));
+    assert!(error(delay::spot_check(&spot(vec![0.5, 0.52, 0.51], vec![0.02, 0.021, 0.0205]), &[])).contains("not among"));
+}

@@ -10,7 +10,7 @@ use crate::liberty::writer::format_number;
 
 const INDEX_MATCH_NS: f64 = 1e-9;
 
-pub const KEY_PREFIX: &str = "kalvt:searches:";
+pub const KEY_PREFIX: &str = "searches:";
 
 // Values carry six significant digits, so a step of exactly the tolerance between two of them
 // can land a few ulps above it. We allow that much before calling a difference a miss.
@@ -18,7 +18,7 @@ const ROUNDING_PS: f64 = 1e-6;
 
 // PENDING LIST
 
-/// Keys of the pending rows that start with `kalvt:searches:`.
+/// Keys of the pending rows that start with `searches:`.
 pub fn read_pending(path: &Path) -> Result<Vec<String>> {
     let text =
         std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;

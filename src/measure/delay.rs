@@ -136,16 +136,10 @@ pub fn measure_table(
     }
     let mut choices = Vec::new();
     for (pin, rises) in &edges {
-        let mut figures: Vec<Figure> = [("delay", DELAY_TIE), ("transition", SLEW_TIE), ("energy", ENERGY_TIE)]
-            .into_iter()
-            .map(|(name, tie)| Figure { name, tie, values: vec![vec![f64::NAN; states.len()]; probes.len()] })
-            .collect();
+        let mut figures = figure_rows(states.len(), probes.len());
         for measured in probed.iter().filter(|m| m.pin == *pin && m.rises == *rises) {
             let probe = probes.iter().position(|&entry| entry == (measured.slew, measured.load)).context("a probe result off the probe entries")?;
-            let entry = &measured.entry;
-            for (figure, value) in figures.iter_mut().zip([entry.delay, entry.slew, entry.energy]) {
-                figure.values[probe][measured.state] = value;
-            }
+            set_figures(&mut figures, probe, measured);
         }
         let choice = choose_state(&figures).with_context(|| format!("{pin} {} from {}", edge_name(*rises), arc.related))?;
         choices.push((pin.clone(), *rises, choice, figures));
@@ -159,6 +153,8 @@ pub fn measure_table(
             .filter(|state| choices.iter().any(|(p, _, choice, _)| p == pin && choice.states.contains(state)))
             .collect()
     };
+    // every state also runs at one spot entry off the probes, which the kept states must hold too
+    let spot = spot_entry(point.slews.len(), point.loads.len())?;
     let mut rest = Vec::new();
     for i in 0..point.slews.len() {
         for j in 0..point.loads.len() {
@@ -168,7 +164,7 @@ pub fn measure_table(
             let mut runs = Vec::new();
             for &state in &every {
                 for pin in &outputs {
-                    if run_states(pin).contains(&state) {
+                    if (i, j) == spot || run_states(pin).contains(&state) {
                         runs.push((state, pin.clone()));
                     }
                 }
@@ -178,11 +174,23 @@ pub fn measure_table(
     }
     let others = run_entries(runner, bench, roles, point, arc, &states, &rest, folder.clone(), netlist)?;
 
-    // the probe entries keep the chosen state's figures too, so that each table is of one state
+    let mut spot_leads = Vec::new();
+    for (pin, rises, choice, _) in &choices {
+        let mut figures = figure_rows(states.len(), 1);
+        for measured in others.iter().filter(|m| m.pin == *pin && m.rises == *rises && (m.slew, m.load) == spot) {
+            set_figures(&mut figures, 0, measured);
+        }
+        let leads = spot_check(&figures, &choice.states)
+            .with_context(|| format!("{pin} {} from {} at the spot entry ({}, {})", edge_name(*rises), arc.related, spot.0, spot.1))?;
+        spot_leads.push(leads);
+    }
+
+    // every entry, the probes and the spot included, keeps the kept states' figures only, so that
+    // each table is of the same states
     let kept: Vec<Measured> = probed
         .into_iter()
-        .filter(|measured| run_states(&measured.pin).contains(&measured.state))
         .chain(others)
+        .filter(|measured| run_states(&measured.pin).contains(&measured.state))
         .collect();
     let tables = fold(&kept, point)?;
 
@@ -191,9 +199,14 @@ pub fn measure_table(
         arc: arc.related.clone(),
         states: labels.clone(),
         probes: probes.iter().map(|&(i, j)| [point.slews[i], point.loads[j]]).collect(),
+        spot: [point.slews[spot.0], point.loads[spot.1]],
         outputs: choices
             .iter()
-            .map(|(pin, rises, choice, figures)| OutputChoice {
+            .zip(&spot_leads)
+            .map(|((pin, rises, choice, figures), spot)| OutputChoice {
+                spot_delay_lead_ps: spot[0] * 1e3,
+                spot_transition_lead_ps: spot[1] * 1e3,
+                spot_energy_lead_fj: spot[2] * 1e3,
                 pin: pin.clone(),
                 edge: edge_name(*rises),
                 kept: choice.states.iter().map(|&state| labels[state].clone()).collect(),
@@ -251,38 +264,12 @@ pub struct StateChoice {
 // size, the one with the greatest least lead of the first figure wins, then the one of the earlier
 // states. A missing or non-finite value, or figures of different shapes, fail.
 pub fn choose_state(figures: &[Figure]) -> Result<StateChoice> {
-    let first = figures.first().context("no figures")?;
-    let probes = first.values.len();
-    let states = first.values.first().map(Vec::len).context("no probe entries")?;
-    if states < 2 {
-        bail!("a choice needs two or more side states, not {states}");
-    }
+    let states = check_figures(figures)?;
     if states > 16 {
         bail!("{states} side states are more than the choice tries");
     }
-    for figure in figures {
-        if figure.values.len() != probes {
-            bail!("{} has {} probes, not {probes}", figure.name, figure.values.len());
-        }
-        for (probe, row) in figure.values.iter().enumerate() {
-            if row.len() != states {
-                bail!("{} at probe {probe} has {} side states, not {states}", figure.name, row.len());
-            }
-            if let Some(state) = row.iter().position(|value| !value.is_finite()) {
-                bail!("{} at probe {probe} has no value for side state {state}", figure.name);
-            }
-        }
-    }
-    let lead = |values: &[Vec<f64>], kept: &[usize]| -> f64 {
-        values
-            .iter()
-            .map(|row| {
-                let kept_most = kept.iter().map(|&s| row[s]).fold(f64::NEG_INFINITY, f64::max);
-                let left_most = (0..states).filter(|s| !kept.contains(s)).map(|s| row[s]).fold(f64::NEG_INFINITY, f64::max);
-                kept_most - left_most
-            })
-            .fold(f64::INFINITY, f64::min)
-    };
+
+    let lead = |values: &[Vec<f64>], kept: &[usize]| least_lead(values, kept, states);
     for size in 1..states {
         let mut best: Option<(Vec<usize>, Vec<f64>)> = None;
         for mask in 0u32..(1 << states) {
@@ -312,11 +299,90 @@ pub fn choose_state(figures: &[Figure]) -> Result<StateChoice> {
     Ok(StateChoice { states: (0..states).collect(), margins: vec![0.0; figures.len()] })
 }
 
+// The number of side states of a set of figures, which must all have the same probes and states,
+// two or more, each with a finite value.
+fn check_figures(figures: &[Figure]) -> Result<usize> {
+    let first = figures.first().context("no figures")?;
+    let probes = first.values.len();
+    let states = first.values.first().map(Vec::len).context("no probe entries")?;
+    if states < 2 {
+        bail!("a choice needs two or more side states, not {states}");
+    }
+    for figure in figures {
+        if figure.values.len() != probes {
+            bail!("{} has {} probes, not {probes}", figure.name, figure.values.len());
+        }
+        for (probe, row) in figure.values.iter().enumerate() {
+            if row.len() != states {
+                bail!("{} at probe {probe} has {} side states, not {states}", figure.name, row.len());
+            }
+            if let Some(state) = row.iter().position(|value| !value.is_finite()) {
+                bail!("{} at probe {probe} has no value for side state {state}", figure.name);
+            }
+        }
+    }
+    Ok(states)
+}
+
+// Over the probes, the least amount by which the largest kept value exceeds the largest left out.
+fn least_lead(values: &[Vec<f64>], kept: &[usize], states: usize) -> f64 {
+    values
+        .iter()
+        .map(|row| {
+            let kept_most = kept.iter().map(|&s| row[s]).fold(f64::NEG_INFINITY, f64::max);
+            let left_most = (0..states).filter(|s| !kept.contains(s)).map(|s| row[s]).fold(f64::NEG_INFINITY, f64::max);
+            kept_most - left_most
+        })
+        .fold(f64::INFINITY, f64::min)
+}
+
+// An entry off the probes, a third of the way along the slews and two thirds along the loads.
+pub fn spot_entry(slews: usize, loads: usize) -> Result<(usize, usize)> {
+    let spot = ((slews - 1) / 3, 2 * (loads - 1) / 3);
+    if probe_entries(slews, loads)?.contains(&spot) {
+        bail!("the spot entry {spot:?} of a {slews} by {loads} table is a probe");
+    }
+    Ok(spot)
+}
+
+// The kept states' least lead in each figure at the spot entry; a figure whose kept states fall
+// short of a left-out one by more than its tie fails.
+pub fn spot_check(figures: &[Figure], kept: &[usize]) -> Result<Vec<f64>> {
+    let states = check_figures(figures)?;
+    if kept.is_empty() || kept.iter().any(|state| *state >= states) {
+        bail!("kept states {kept:?} are not among the {states}");
+    }
+    let mut leads = Vec::new();
+    for figure in figures {
+        let lead = if kept.len() == states { 0.0 } else { least_lead(&figure.values, kept, states) };
+        if lead < -figure.tie {
+            bail!("the kept states fall {:.6} short in {}, beyond its tie of {}", -lead, figure.name, figure.tie);
+        }
+        leads.push(lead);
+    }
+    Ok(leads)
+}
+
+fn figure_rows(states: usize, rows: usize) -> Vec<Figure> {
+    [("delay", DELAY_TIE), ("transition", SLEW_TIE), ("energy", ENERGY_TIE)]
+        .into_iter()
+        .map(|(name, tie)| Figure { name, tie, values: vec![vec![f64::NAN; states]; rows] })
+        .collect()
+}
+
+fn set_figures(figures: &mut [Figure], row: usize, measured: &Measured) {
+    let entry = &measured.entry;
+    for (figure, value) in figures.iter_mut().zip([entry.delay, entry.slew, entry.energy]) {
+        figure.values[row][measured.state] = value;
+    }
+}
+
 #[derive(Clone, Debug, Serialize)]
 pub struct SideChoice {
     pub arc: String,          // related pin
     pub states: Vec<String>,  // side states, in the order of the delays
     pub probes: Vec<[f64; 2]>, // (slew ns, load pF) of each probe entry
+    pub spot: [f64; 2],        // the entry off the probes where every state runs as well
     pub outputs: Vec<OutputChoice>,
 }
 
@@ -330,6 +396,10 @@ pub struct OutputChoice {
     pub transition_lead_ps: f64,
     pub energy_lead_fj: f64,
     pub states_run: Vec<String>, // at the entries other than the probes
+    // the kept states' least lead over the others at the spot entry
+    pub spot_delay_lead_ps: f64,
+    pub spot_transition_lead_ps: f64,
+    pub spot_energy_lead_fj: f64,
     // a row a probe, a value a state
     pub delays_ns: Vec<Vec<f64>>,
     pub transitions_ns: Vec<Vec<f64>>,

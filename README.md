@@ -97,7 +97,7 @@ We judge the libraries with `signoff run signoff/kalvt.toml`, started from the r
 
 `.ci/run` installs what it uses, checks the tools and the kit, runs `make test`, builds the CI scope from an empty `build/`, compares its searched values with the reference (below), runs the own checks of the yield point, runs signoff on `signoff/kalvt.toml` and prints `signoff/pending`. Its last line counts its passed and failed stages.
 
-`make compare-searches` runs `kalvt compare-tables` on every constraint and pulse-width table of the CI library against `tests/cases/searches/full_bracket_nominal_1p20V_25C.lib`, the sample library of commit cfd04d2, whose searches ran over the whole bracket to 1 ps. The point added below each pulse-width knee has no counterpart in the reference. It is listed as not compared there, and `kalvt check-unseen` holds it to a fresh full-bracket search within the same 2 ps. A value more than 2 ps away fails the stage unless it stands on `signoff/pending` as `kalvt:searches:CELL/PIN/RELATED_PIN/TIMING_TYPE/TABLE[i,j]` (positions from 0). `bench/points.sh` runs the whole CI scope with the binary of an earlier commit and of the working tree side by side, each from an empty cache, and prints transients per constraint and clear entry, core-seconds per cell and point and their ratio, and compares the two binaries' libraries. `bench/searches.sh` runs the constraint and pulse sessions with the binary of an earlier commit and of the working tree, each from an empty cache, and prints transients per point and the ratio of core-seconds (`bench/README.md`).
+`make compare-searches` runs `kalvt compare-tables` on every constraint and pulse-width table of the CI library against `tests/cases/searches/full_bracket_nominal_1p20V_25C.lib`, the sample library of commit cfd04d2, whose searches ran over the whole bracket to 1 ps. The point added below each pulse-width knee has no counterpart in the reference. It is listed as not compared there, and `kalvt check-unseen` holds it to a fresh full-bracket search within the same 2 ps. A value more than 2 ps away fails the stage unless it stands on `signoff/pending` as `searches:CELL/PIN/RELATED_PIN/TIMING_TYPE/TABLE[i,j]` (positions from 0). `bench/points.sh` runs the whole CI scope with the binary of an earlier commit and of the working tree side by side, each from an empty cache, and prints transients per constraint and clear entry, core-seconds per cell and point and their ratio, and compares the two binaries' libraries. `bench/searches.sh` runs the constraint and pulse sessions with the binary of an earlier commit and of the working tree, each from an empty cache, and prints transients per point and the ratio of core-seconds (`bench/README.md`).
 
 ## Liberty reading and writing
 

@@ -31,7 +31,7 @@ The delay grid is the header's 7 × 7 with the loads of `grid.added_loads`, 6 fF
 
 ### Side states of the clear arc
 
-The clear arc has four side states, CLK low or high and D low or high before RESET_B falls. All four run at the probe entries, the four corners and the centre of the table. Each output edge then keeps the fewest states that hold the largest delay, transition and energy of the four at every probe, each to within its tie (1 ps of delay, 1 ps of transition, 0.1 fJ of energy), and only the states that its output keeps run at the other entries. Where one state holds all three everywhere it is the only one. Among sets of one size, the one whose delay leads the left-out states most wins. The table is then the largest over the kept states at every entry, the probes included, so that a table never mixes the left-out states in at five entries. The session prints, and writes to `side_states.json` in its folder, the figures of every state at the probes, the states kept, the least lead of the kept states over the others in each figure (negative where a left-out state was ahead by less than the tie) and the states run. `tests/side_states.rs` holds the cases of the choice.
+The clear arc has four side states, CLK low or high and D low or high before RESET_B falls. All four run at the probe entries, the four corners and the centre of the table. Each output edge then keeps the fewest states that hold the largest delay, transition and energy of the four at every probe, each to within its tie (1 ps of delay, 1 ps of transition, 0.1 fJ of energy), and only the states that its output keeps run at the other entries. Where one state holds all three everywhere it is the only one. Among sets of one size, the one whose delay leads the left-out states most wins. Every state also runs at one spot entry off the probes, a third of the way along the slews and two thirds along the loads (the third slew and the sixth load of the 7 × 9 table), and the arc fails when the kept states fall short of a left-out state there by more than a tie. The table is then the largest over the kept states at every entry, the probes and the spot included, so that a table never mixes the left-out states in at six entries. The session prints, and writes to `side_states.json` in its folder, the figures of every state at the probes, the states kept, the least lead of the kept states over the others in each figure at the probes and at the spot entry (negative where a left-out state was ahead by less than the tie) and the states run. `tests/side_states.rs` holds the cases of the choice.
 
 The rule is wider than its first form, one state where one is the slowest at all five probes, because no state of sg13g2_dfrbp_1 is. In the bench run of `bench/points.sh` of commit 0403ee7 against e27ff45 in the CI budget report, the new binary's nominal point (`build/runs/sg13g2_dfrbp_1/nominal_1p20V_25C-delay-clear-RESET_B/side_states.json` of its run folder):
 
@@ -43,7 +43,7 @@ The rule is wider than its first form, one state where one is the slowest at all
 | 2.5074 ns, 300 fF | 1269.50 / 1269.30 ps | 1404.40 / 1404.40 ps | 12.93 / 20.55 fJ | 18.52 / 21.60 fJ |
 | 0.3294 ns, 39 fF | 435.36 / 435.34 ps | 447.41 / 447.37 ps | 11.61 / 17.00 fJ | 15.67 / 17.21 fJ |
 
-The clock level decides the delay, and the two levels swap places across the table by up to 136 ps; the data level moves the delay by at most 0.32 ps and the transition by at most 0.09 ps, but the energy by up to 7.6 fJ, and CLK and D high hold the largest energy at every probe. At both points both outputs keep CLK low with D high and CLK high with D high, whose delays trail the slowest state by 0.12 ps at the most (Q_N at the yield point) and whose transitions by 0.16 ps, and run two of the four states at the other 58 entries: 40 and 232 transients instead of 504. Against the base binary's tables, which ran all four states everywhere, the clear arc's delays moved by at most 0.12 ps, its transitions by at most 0.16 ps and its energy not at all (both points, read from the two libraries of that run).
+The clock level decides the delay, and the two levels swap places across the table by up to 136 ps; the data level moves the delay by at most 0.32 ps and the transition by at most 0.09 ps, but the energy by up to 7.6 fJ, and CLK and D high hold the largest energy at every probe. At both points both outputs keep CLK low with D high and CLK high with D high, whose delays trail the slowest state by 0.12 ps at the most (Q_N at the yield point) and whose transitions by 0.16 ps, and run two of the four states at the other 58 entries: 40 and 232 transients instead of 504 in the bench run, which was made before the spot entry; the spot entry adds four. Against the base binary's tables, which ran all four states everywhere, the clear arc's delays moved by at most 0.12 ps, its transitions by at most 0.16 ps and its energy not at all (both points, read from the two libraries of that run).
 
 ## Constraints
 
@@ -88,7 +88,7 @@ The points of a run go in a fixed order, the nominal point (the first at dl = dv
 | first row or column, further out | its guess plus the line through the two misses before it | 8 ps |
 | inside the table | its guess plus the parallelogram of the misses of the three neighbours, corrected as at the nominal point | 8 ps |
 
-A pulse-width line centres only its first slew on the guess, because the slews above the knee lie on the floor, the same at both points, where the relaxed delays would scale the guess 26 % to 38 % too high at the yield point (the same run); its other slews follow the widths before them as at the nominal point. The widths, the doubling and the ends run only where reached stay as they are, so a centre that misses costs transients, not accuracy. The nominal table must be of the same grid and hold every entry, or the point fails. A run that does not hold the nominal point (`--point` without it) searches as the nominal point does and prints that it has no nominal table at hand. In the bench run, a constraint entry at the yield point took 3.20 transients for sg13g2_dfrbp_1 and 3.49 for sg13g2_dlhq_1, against 3.69 and 3.88 when searched as at the nominal point, and every constraint value of the yield point stayed within 0.969 ps of the base binary's (removal of sg13g2_dfrbp_1 at the fourth constrained and fifth related slew). Each remaining entry costs at least two transients, the two ends of its last bracket, and every related slew and time step its relaxed run.
+A pulse-width line centres only its first slew on the guess, because the slews above the knee lie on the floor, the same at both points, where the relaxed delays would scale the guess 26 % to 38 % too high at the yield point (the same run); its other slews follow the widths before them as at the nominal point. The widths, the doubling and the ends run only where reached stay as they are, so a centre that misses costs transients, not accuracy: from a start of 16 ps or 8 ps the eight doublings allowed reach past ±1 ns, so no point fails for a wrong centre. The nominal table must be of the same grid and hold every entry, or the point fails. A run that does not hold the nominal point (`--point` without it) searches as the nominal point does and prints that it has no nominal table at hand. In the bench run, a constraint entry at the yield point took 3.20 transients for sg13g2_dfrbp_1 and 3.49 for sg13g2_dlhq_1, against 3.69 and 3.88 when searched as at the nominal point, and every constraint value of the yield point stayed within 0.969 ps of the base binary's (removal of sg13g2_dfrbp_1 at the fourth constrained and fifth related slew). Each remaining entry costs at least two transients, the two ends of its last bracket, and every related slew and time step its relaxed run.
 
 Each transient starts the earlier of the two edges 1 ns after the last state-setting edge and ends 1.5 ns and 10 kΩ times the load after the later edge, so its length follows the offset tried rather than the whole bracket. The wait is needed because a flip-flop whose D fell just before the trial still holds part of the old level in its master latch. With the clock edge 0.2 ns after the last state edge, a review probe read a hold time 10 ps short at 1.20 V and 25 C, while 0.4 ns and more held within 0.41 ps.
 

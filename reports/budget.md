@@ -2,7 +2,7 @@
 
 ## After the cost repairs
 
-CIRUN
+A `.ci/run` of commit 75bbd1b on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`), passed unit_tests in 305 s, build_library in 1233 s (1583 s at commit e27ff45 on this machine), compare_searches and check_yield in 38 s, and failed run_signoff at once: signoff refused the two pending rows of the unmet cost goals, whose keys began with the configuration's name `kalvt` and so had to name one of its checks. The rows now begin with `budget:`. That run ended after 1577 s.
 
 ### Bench of the cost repairs
 

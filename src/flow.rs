@@ -161,23 +161,27 @@ pub fn characterise(config_path: &Path, only: &[String], only_points: &[String],
             continue;
         }
 
-        let mut cells_out = Vec::new();
-        for (index, run) in runs.iter().enumerate() {
-            let mine: Vec<&Outcome> = outcomes.iter().filter(|(i, _, _)| *i == index).map(|(_, _, o)| o).collect();
-            cells_out.push(if scope == Scope::Delay { assemble::delay_cell(run, &mine)? } else { assemble::cell(run, &mine)? });
+        // every run writes the delay view; a whole run also writes the library
+        let views: &[bool] = if scope == Scope::Delay { &[false] } else { &[true, false] };
+        for &whole in views {
+            let mut cells_out = Vec::new();
+            for (index, run) in runs.iter().enumerate() {
+                let mine: Vec<&Outcome> = outcomes.iter().filter(|(i, _, _)| *i == index).map(|(_, _, o)| o).collect();
+                cells_out.push(if whole { assemble::cell(run, &mine)? } else { assemble::delay_cell(run, &mine)? });
+            }
+            let mut library = assemble::library(&config, config_path, &header, config_point, &runs[0].point, cells_out)?;
+            let folder = if whole {
+                build.join("lib")
+            } else {
+                library.comment = format!("delay view, the delay and transition tables only, not a timing view; {}", library.comment);
+                build.join("lib").join("delay")
+            };
+            let text = write_library(&library)?;
+            let path = folder.join(format!("{}.lib", library.name));
+            fs::create_dir_all(&folder)?;
+            fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+            println!("wrote {}", path.display());
         }
-        let mut library = assemble::library(&config, config_path, &header, config_point, &runs[0].point, cells_out)?;
-        let folder = if scope == Scope::Delay {
-            library.comment = format!("delay view, the delay and transition tables only, not a timing view; {}", library.comment);
-            build.join("lib").join("delay")
-        } else {
-            build.join("lib")
-        };
-        let text = write_library(&library)?;
-        let path = folder.join(format!("{}.lib", library.name));
-        fs::create_dir_all(&folder)?;
-        fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
-        println!("wrote {}", path.display());
     }
     Ok(())
 }

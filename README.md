@@ -38,7 +38,7 @@ The netlists that were characterised are written to `build/netlists/CORNER/CELL.
 
 `kalvt characterise --config FILE` reads the run configuration, the kit's typical Liberty header and the kit netlist, and writes one library per point. Each cell is first rewritten with the point's `dl` and `dvt` into `build/netlists/POINT/CELL.sp`, which is also the netlist that signoff simulates.
 
-The measurements run as ngspice sessions, one per cell, point and measurement kind, and for delays and constraints one per arc or constraint edge. A session runs in its own folder `build/runs/CELL/POINT-SESSION/` with a copy of the kit's `.spiceinit` and `set num_threads=1`. rayon runs as many sessions at once as there are cores, and `KALVT_JOBS` can lower that. The time of every session is written to `build/runs/POINT-seconds.tsv`. `--cell` limits a run to some cells, `--point` to some points, and `--session TEXT` runs only the sessions whose name contains the text and prints their results without writing a library. `--delay-only` runs only the delay sessions and writes a delay view, the delay and transition tables and nothing else, to `build/lib/delay/`; it is not a timing view, and the planted ΔVt fault builds it for the corner check, which reads only those tables.
+The measurements run as ngspice sessions, one per cell, point and measurement kind, and for delays and constraints one per arc or constraint edge. A session runs in its own folder `build/runs/CELL/POINT-SESSION/` with a copy of the kit's `.spiceinit` and `set num_threads=1`. rayon runs as many sessions at once as there are cores, and `KALVT_JOBS` can lower that. The time of every session is written to `build/runs/POINT-seconds.tsv`. `--cell` limits a run to some cells, `--point` to some points, and `--session TEXT` runs only the sessions whose name contains the text and prints their results without writing a library. Every run also writes a delay view of each point, the delay and transition tables and nothing else, to `build/lib/delay/`; it is not a timing view. `--delay-only` runs only the delay sessions and writes only the delay view: the planted ΔVt fault builds it for the corner check, which reads only those tables.
 
 The points run in a fixed order, the nominal point (the first at dl = dvt = 0) first. Each search table of every other point starts from the nominal point's table of the same session: each entry's first bracket is centred on the nominal value scaled by the two points' relaxed delays and corrected by the misses of its neighbours (`doc/measurements.md`). A run without the nominal point searches as the nominal point does and prints that it has no nominal table at hand. The clear arc runs all its side states at the corners and the centre of its table and then only the states that hold its largest figures there; the session prints the choice.
 

@@ -21,7 +21,7 @@ The goals of the cost repairs are not met: at most 2.5 transients a constraint e
 
 Against the base binary's libraries, `kalvt compare-tables` on the setup, hold, recovery and removal tables found the nominal point's values unchanged (largest difference 0.000 ps) and the yield point's within 0.969 ps (sg13g2_dfrbp_1 removal). The pulse-width tables were not compared between the two: their knee and the point below it follow the first width, which the new binary finds from a different bracket, so their indices differ; `kalvt check-unseen` in CI judges them against fresh searches.
 
-The ΔVt fault's build (`make delay-view-yield`) now makes only the delay sessions of sg13g2_dfrbp_1 at the yield point after its sensitivity stage, and writes them as a delay view (`build/lib/delay/`) for the corner check (`make check-corner-delay-view`). A run of it in the main working tree, with the sensitivity sessions in the cache, took 210 core-seconds and passed the corner check on the unfaulted build (378 entries, smallest margin 36.02 ps); the faulted run is signoff's.
+The ΔVt fault's build (`make delay-view-yield`) now makes only the delay sessions of sg13g2_dfrbp_1 at the yield point after its sensitivity stage, and writes them as a delay view (`build/lib/delay/`) for the corner check (`make check-corner-delay-view`). Every characterisation writes that view beside its library, so that the check also passes on a clean copy, as signoff requires of a fault's command. A run of it in the main working tree, with the sensitivity sessions in the cache, took 210 core-seconds and passed the corner check on the unfaulted build (378 entries, smallest margin 36.02 ps); the faulted run is signoff's.
 
 ## Before the cost repairs
 

@@ -1,3 +1,5 @@
+mod common;
+
 use std::path::PathBuf;
 use std::sync::OnceLock;
 
@@ -51,26 +53,7 @@ fn close(actual: f64, expected: f64, tolerance: f64) {
 const VDD: f64 = 1.2;
 
 fn point(slews: &[f64], loads: &[f64]) -> Point {
-    Point {
-        name: "typ".to_string(),
-        vdd: VDD,
-        temperature: 25.0,
-        dl: 0.0,
-        dvt: 0.0,
-        slews: slews.to_vec(),
-        loads: loads.to_vec(),
-        input_rise: 0.5,
-        input_fall: 0.5,
-        output_rise: 0.5,
-        output_fall: 0.5,
-        slew_lower_rise: 0.2,
-        slew_upper_rise: 0.8,
-        slew_lower_fall: 0.2,
-        slew_upper_fall: 0.8,
-        slew_share: 0.6,
-        slew_derate: 1.0,
-        step_scale: 1.0,
-    }
+    common::plain_point(slews, loads)
 }
 
 // SQUARE-ROOT SPACING

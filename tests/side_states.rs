@@ -1,3 +1,5 @@
+mod common;
+
 use kalvt::measure::delay::{self, Figure, StateChoice, probe_entries};
 
 // The side-state choice of a clear or preset arc: all states run at the four corners and the
@@ -170,26 +172,7 @@ fn an_entry_left_unmeasured_fails() {
 }
 
 fn point() -> kalvt::measure::Point {
-    kalvt::measure::Point {
-        name: "nominal_1p20V_25C".to_string(),
-        vdd: 1.2,
-        temperature: 25.0,
-        dl: 0.0,
-        dvt: 0.0,
-        slews: vec![0.1, 0.2, 0.3],
-        loads: vec![0.01, 0.02, 0.03],
-        input_rise: 0.5,
-        input_fall: 0.5,
-        output_rise: 0.5,
-        output_fall: 0.5,
-        slew_lower_rise: 0.2,
-        slew_upper_rise: 0.8,
-        slew_lower_fall: 0.2,
-        slew_upper_fall: 0.8,
-        slew_share: 0.6,
-        slew_derate: 1.0,
-        step_scale: 1.0,
-    }
+    common::plain_point(&[0.1, 0.2, 0.3], &[0.01, 0.02, 0.03])
 }
 
 // SPOT ENTRY

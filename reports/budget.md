@@ -2,7 +2,20 @@
 
 ## After the cost repairs
 
-A `.ci/run` of commit 75bbd1b on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`), passed unit_tests in 305 s, build_library in 1233 s (1583 s at commit e27ff45 on this machine), compare_searches and check_yield in 38 s, and failed run_signoff at once: signoff refused the two pending rows of the unmet cost goals, whose keys began with the configuration's name `kalvt` and so had to name one of its checks. The rows now begin with `budget:`. That run ended after 1577 s.
+All CI figures of this section are from the `.ci/run` run of commit fee9f0d on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`). It passed all eight stages in 2244 s (37.4 minutes), within the plan's 50 minutes. During its unit tests and the first part of its build, a rebuild and a `signoff run` of the same commit ran on the machine's six other cores.
+
+| stage | seconds |
+|---|---|
+| install_packages, check_tools | 0 |
+| unit_tests (`make test`) | 313 |
+| build_library (`make ci-library`: both cells at both points, with the yield point's sensitivity stage) | 1347 |
+| compare_searches (`make compare-searches`, largest difference 1.156 ps) | 0 |
+| check_yield (`make check-yield`; 40 unseen points within 3.137 ps, smallest corner margin 36.02 ps) | 40 |
+| run_signoff (`SIGNOFF PASS`; the four faults 506 s of it) | 544 |
+
+The table sessions took 1175.7 s of core time at the nominal point and 952.7 s at the yield point (`build/runs/POINT-seconds.tsv`). The clear session of sg13g2_dfrbp_1, probes and spot entry included, took 216.6 s and 192.5 s. Those session times ran partly beside the other work named above, so they are not compared with the bench's.
+
+The first attempt, a `.ci/run` of commit 75bbd1b, passed every stage before run_signoff (unit_tests 305 s, build_library 1233 s, check_yield 38 s). Signoff then refused the two pending rows of the unmet cost goals, whose keys began with the configuration's name `kalvt` and so had to name one of its checks. They now begin with `budget:`. A local `signoff run` of the next commit then failed the `dvt_sign` fault on a clean copy, because the corner check's delay view existed only after the fault's build. Since commit fee9f0d, every characterisation writes that view.
 
 ### Bench of the cost repairs
 

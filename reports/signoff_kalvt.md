@@ -1,6 +1,6 @@
 # Signoff of the nominal and yield libraries at 1.20 V, 25 C
 
-This summary is of the `.ci/run` run of commit ee25613 on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`), which ran `signoff run signoff/kalvt.toml` on the two libraries that `make ci-library` had just written. The last line was `SIGNOFF PASS`. The yield corner (k 2.5293, dl 8.762 nm, dvt 73.120 mV) is judged with `unlike_kit`, so the reference check compares only the nominal corner with the kit's tables. Each output of a flip-flop is characterised with the other output open, and the delay grid has a load point at 6 fF (`doc/measurements.md`).
+This summary is of the `.ci/run` run of commit fee9f0d on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`), which ran `signoff run signoff/kalvt.toml` on the two libraries that `make ci-library` had just written. The last line was `SIGNOFF PASS`. The yield corner (k 2.5293, dl 8.762 nm, dvt 73.120 mV) is judged with `unlike_kit`, so the reference check compares only the nominal corner with the kit's tables. Each output of a flip-flop is characterised with the other output open, and the delay grid has a load point at 6 fF (`doc/measurements.md`).
 
 | check | result |
 |---|---|
@@ -10,10 +10,10 @@ This summary is of the `.ci/run` run of commit ee25613 on a clean clone with an 
 | arcs | 148 of 148, both corners |
 | reference | 1 of 1; delay and slew median error against the kit's typical tables 1.76 % (nominal corner) |
 | goals | 1 of 1; the constraints' median error against the kit's typical tables, `kit_median_error_nominal_1p20V_25C_constraints_pct`, is 5.02 % against the specification's 25 % |
-| faults | 4 of 4 in 664 s: `chi2_dof_one`, and the ΔVt sign fault three times (`dvt_sign` by the corner check, `dvt_sign_signs` by the sign check, `dvt_sign_dc` by the rewrite's DC test) |
+| faults | 4 of 4 in 506 s: `chi2_dof_one`, and the ΔVt sign fault three times (`dvt_sign` by the corner check on the delay view that its build writes, `dvt_sign_signs` by the sign check, `dvt_sign_dc` by the rewrite's DC test) |
 | spec, rebuilt | not applicable: nothing of the kind is configured yet |
 
-In the `dvt_sign` fault the corner check found all 378 delay entries of sg13g2_dfrbp_1 faster than nominal (CLK to Q rise at 0.3294 ns and 64.8 fF: 411.9 ps against 461.6 ps).
+In the `dvt_sign` fault the corner check found all 378 delay entries of sg13g2_dfrbp_1's delay view faster than nominal (CLK to Q rise at 0.3294 ns and 39 fF: 344.3 ps against 390.5 ps). The figures are from the CI run's fault log.
 
 ## Yield corner
 
@@ -27,13 +27,13 @@ In the `dvt_sign` fault the corner check found all 378 delay entries of sg13g2_d
 | sg13g2_dlhq_1 GATE to Q fall, 18.6 ps, 300 fF | 979.2 ps | 979.8 ps |
 | sg13g2_dfrbp_1 setup of D rising (CLK 382.8 ps, D 1802 ps) | 515.9 ps | works at 541.7 ps, disturbed at 361.1 ps |
 | sg13g2_dfrbp_1 CLK low pulse, 18.6 ps | 175.1 ps | works at 184.3 ps, disturbed at 122.6 ps |
-| sg13g2_dlhq_1 hold of D rising (GATE 142.6 ps, D 1802 ps) | -403.7 ps | works at -383.5 ps, disturbed at -553.9 ps |
+| sg13g2_dlhq_1 hold of D rising (GATE 142.6 ps, D 1802 ps) | -403.3 ps | works at -383.2 ps, disturbed at -553.5 ps |
 | sg13g2_dlhq_1 leakage, D&GATE&Q | 118.2 pW | 153.9 pW |
 | sg13g2_dfrbp_1 leakage, CLK&!D&RESET_B&!Q&Q_N | 187.8 pW | 236.9 pW |
 
 Signoff reads every Q delay of sg13g2_dfrbp_1 a little below the table (here 0.7 % to 3.4 %) and every Q_N delay within 0.7 %, as a bench with both outputs loaded does, while the tables leave the other output open. The two leakage states above are the furthest from signoff's figures at this corner, within its factor of 1.35 (1.30 and 1.26). The leakage is still taken after a transient hold (a row on `signoff/pending`).
 
-In the same run `make check-yield` passed: every delay arc had α > 0 and β > 0, the mean shift agreed with the quadrature, every delay entry of the yield library was slower than the nominal one (smallest margin 36.0 ps, 29.3 %, at sg13g2_dfrbp_1 CLK to Q_N rise, 18.6 ps, 1 fF), and 40 unseen constraint and pulse-width points were within 3.133 ps of fresh searches. Its figures are in `reports/sensitivity_1p20V_25C.md`.
+In the same run `make check-yield` passed: every delay arc had α > 0 and β > 0, the mean shift agreed with the quadrature, every delay entry of the yield library was slower than the nominal one (smallest margin 36.0 ps, 29.3 %, at sg13g2_dfrbp_1 CLK to Q_N rise, 18.6 ps, 1 fF), and 40 unseen constraint and pulse-width points were within 3.137 ps of fresh searches. Its figures are in `reports/sensitivity_1p20V_25C.md`.
 
 ## Nominal corner
 

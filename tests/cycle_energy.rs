@@ -49,7 +49,8 @@ fn cycle_energy_matches_one_transient() {
     // pieces, each from its own session
     let arc = Arc { kind: ArcKind::Edge, related: "CLK".to_string() };
     let tables = delay::measure(&runner, &cell.bench, &cell.roles, &cell.point, &arc, build.path().join("delay"), &cell.netlist)
-        .unwrap_or_else(|error| panic!("{error:#}"));
+        .unwrap_or_else(|error| panic!("{error:#}"))
+        .0;
     let share = |pin: &str, rises: bool| tables[&(pin.to_string(), rises)][0][0].energy;
     let clock = input::measure(&runner, &cell, "CLK", &config.grid, &header, build.path().join("clock"))
         .unwrap_or_else(|error| panic!("{error:#}"));

@@ -56,7 +56,8 @@ fn open_latch_delay_matches_a_settled_run() {
     let runner = Runner::new(&root, None).unwrap();
     let arc = Arc { kind: ArcKind::Combinational, related: "D".to_string() };
     let tables = delay::measure(&runner, &cell.bench, &cell.roles, &cell.point, &arc, build.path().join("delay"), &cell.netlist)
-        .unwrap_or_else(|error| panic!("{error:#}"));
+        .unwrap_or_else(|error| panic!("{error:#}"))
+        .0;
 
     let ramp = ramp_of(slew, cell.point.slew_share);
     let mut within = true;

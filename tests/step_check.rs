@@ -113,6 +113,7 @@ fn delay_step() {
                 &cell.netlist,
             )
             .unwrap_or_else(|error| panic!("{error:#}"))
+            .0
         })
         .collect();
 

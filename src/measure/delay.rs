@@ -80,22 +80,11 @@ pub struct EdgePlan {
 
 // SESSION
 
+// The tables of one arc at one setting. A clear or preset arc first runs all its side states at
+// the probe entries; each output then keeps the fewest states that hold its largest delay,
+// transition and energy there to within their ties, and only those run at the other entries, but
+// for a spot entry where all run again and the kept states must still hold each figure.
 pub fn measure(
-    runner: &Runner,
-    bench: &Bench,
-    roles: &Roles,
-    point: &Point,
-    arc: &Arc,
-    folder: std::path::PathBuf,
-    netlist: &str,
-) -> Result<ArcTables> {
-    Ok(measure_table(runner, bench, roles, point, arc, folder, netlist)?.0)
-}
-
-// The tables of one arc at one setting. An arc with several side states first runs them all at
-// the probe entries; where one state is the slowest at all of them for an output edge, only that
-// state runs at the other entries, and its figures make that output's tables.
-pub fn measure_table(
     runner: &Runner,
     bench: &Bench,
     roles: &Roles,

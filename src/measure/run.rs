@@ -219,7 +219,7 @@ pub fn run_job(
     let folder = cell.folder.join(format!("{}-{}", cell.point.name, job.name()));
     let outcome = match job {
         Job::Delay(arc) => {
-            let (tables, choice) = delay::measure_table(runner, &cell.bench, &cell.roles, &cell.point, arc, folder, &cell.netlist)?;
+            let (tables, choice) = delay::measure(runner, &cell.bench, &cell.roles, &cell.point, arc, folder, &cell.netlist)?;
             Outcome::Delay(arc.clone(), tables, choice)
         }
         Job::Constraint(check) => Outcome::Constraint(

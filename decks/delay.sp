@@ -1,9 +1,8 @@
 {% include "bench.sp" %}
 .control
-{% for setting in settings %}
-{% set setting_index = loop.index0 %}
+{% for block in blocks %}
 {% include "point.sp" %}
-{% for run in runs %}
+{% for run in block.runs %}
 * {{ run.label }}
 {% for wave in run.waves -%}
 alter @v{{ wave.source }}[pwl] = [ {{ wave.points }} ]
@@ -27,7 +26,7 @@ meas tran f{{ e }}{{ loop.index }} find v({{ output.node }}) at={{ edge.window[1
 {% endfor -%}
 {% for edge in run.edges -%}
 {% set e = loop.index -%}
-echo KALVT delay setting {{ setting_index }} run {{ run.index }} edge {{ e }} vdd $&vs th $&th tin $&tin{{ e }} qe $&qe{{ e }}{% for output in edge.switching %} delay{{ loop.index }} $&d{{ e }}{{ loop.index }} slew{{ loop.index }} $&s{{ e }}{{ loop.index }} final{{ loop.index }} $&f{{ e }}{{ loop.index }}{% endfor %}
+echo KALVT delay setting {{ block.setting }} point {{ block.point }} run {{ run.index }} edge {{ e }} vdd $&vs th $&th tin $&tin{{ e }} qe $&qe{{ e }}{% for output in edge.switching %} delay{{ loop.index }} $&d{{ e }}{{ loop.index }} slew{{ loop.index }} $&s{{ e }}{{ loop.index }} final{{ loop.index }} $&f{{ e }}{{ loop.index }}{% endfor %}
 {% endfor -%}
 destroy all
 {% endfor %}

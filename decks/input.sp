@@ -1,9 +1,8 @@
 {% include "bench.sp" %}
 .control
-{% for setting in settings %}
-{% set setting_index = loop.index0 %}
+{% for block in blocks %}
 {% include "point.sp" %}
-{% for run in runs %}
+{% for run in block.runs %}
 * {{ run.label }}
 {% for wave in run.waves -%}
 alter @v{{ wave.source }}[pwl] = [ {{ wave.points }} ]
@@ -23,7 +22,7 @@ meas tran ef integ i(vvdd) from={{ run.fall[0] }} to={{ run.fall[1] }}
 meas tran hi{{ loop.index }} max v({{ output }}) from={{ run.rise[0] }} to={{ run.stop }}
 meas tran lo{{ loop.index }} min v({{ output }}) from={{ run.rise[0] }} to={{ run.stop }}
 {% endfor -%}
-echo KALVT input setting {{ setting_index }} run {{ run.index }} vdd $&vs th $&th qr $&qr er $&er qf $&qf ef $&ef{% for output in run.outputs %} hi{{ loop.index }} $&hi{{ loop.index }} lo{{ loop.index }} $&lo{{ loop.index }}{% endfor %}
+echo KALVT input setting {{ block.setting }} point {{ block.point }} run {{ run.index }} vdd $&vs th $&th qr $&qr er $&er qf $&qf ef $&ef{% for output in run.outputs %} hi{{ loop.index }} $&hi{{ loop.index }} lo{{ loop.index }} $&lo{{ loop.index }}{% endfor %}
 destroy all
 {% endfor %}
 {% endfor %}

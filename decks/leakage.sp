@@ -1,9 +1,8 @@
 {% include "bench.sp" %}
 .control
-{% for setting in settings %}
-{% set setting_index = loop.index0 %}
+{% for block in blocks %}
 {% include "point.sp" %}
-{% for run in runs %}
+{% for run in block.runs %}
 * {{ run.label }}
 {% for wave in run.waves -%}
 alter @v{{ wave.source }}[pwl] = [ {{ wave.points }} ]
@@ -16,7 +15,7 @@ meas tran iq avg i(vvdd) from={{ run.window[0] }} to={{ run.window[1] }}
 {% for output in run.outputs -%}
 meas tran v{{ loop.index }} find v({{ output }}) at={{ run.stop }}
 {% endfor -%}
-echo KALVT leakage setting {{ setting_index }} run {{ run.index }} vdd $&vs th $&th iq $&iq{% for output in run.outputs %} out{{ loop.index }} $&v{{ loop.index }}{% endfor %}
+echo KALVT leakage setting {{ block.setting }} point {{ block.point }} run {{ run.index }} vdd $&vs th $&th iq $&iq{% for output in run.outputs %} out{{ loop.index }} $&v{{ loop.index }}{% endfor %}
 destroy all
 {% endfor %}
 {% endfor %}

@@ -1,9 +1,8 @@
 {% include "bench.sp" %}
 .control
-{% for setting in settings %}
-{% set setting_index = loop.index0 %}
+{% for block in blocks %}
 {% include "point.sp" %}
-{% for run in runs %}
+{% for run in block.runs %}
 {% set search = run.search %}
 * {{ run.label }}
 {% for wave in run.waves -%}
@@ -12,7 +11,7 @@ alter @v{{ wave.source }}[pwl] = [ {{ wave.points }} ]
 {% for load in run.loads -%}
 alter c{{ load.node }} = {{ load.value }}
 {% endfor -%}
-let vdd = {{ vdd }}
+let vdd = {{ block.vdd }}
 let lowest = {{ search.limits[0] }}
 let highest = {{ search.limits[1] }}
 {%- if search.late %}
@@ -113,7 +112,7 @@ while phase < 2
     let runs = runs + 1
     if kind = 3
       if ok = 0
-        echo KALVT bracket setting {{ setting_index }} run {{ run.index }} vdd $vs th $th end 1 offset $&highest widenings $&widenings limit 1
+        echo KALVT bracket setting {{ block.setting }} point {{ block.point }} run {{ run.index }} vdd $vs th $th end 1 offset $&highest widenings $&widenings limit 1
         let phase = 3
       else
         let relaxed = delay
@@ -168,12 +167,12 @@ while phase < 2
           let interpolated = 0
           let phase = 2
 {%- else %}
-          echo KALVT bracket setting {{ setting_index }} run {{ run.index }} vdd $vs th $th end 0 offset $&lo widenings $&widenings limit 1
+          echo KALVT bracket setting {{ block.setting }} point {{ block.point }} run {{ run.index }} vdd $vs th $th end 0 offset $&lo widenings $&widenings limit 1
           let phase = 3
 {%- endif %}
         else
           if widenings >= {{ search.max_widenings }}
-            echo KALVT bracket setting {{ setting_index }} run {{ run.index }} vdd $vs th $th end 0 offset $&lo widenings $&widenings limit 0
+            echo KALVT bracket setting {{ block.setting }} point {{ block.point }} run {{ run.index }} vdd $vs th $th end 0 offset $&lo widenings $&widenings limit 0
             let phase = 3
           else
             {#- the end passes: the value lies below it, in a bracket twice as wide #}
@@ -200,11 +199,11 @@ while phase < 2
         let m_hi = moved
       else
         if hi >= highest
-          echo KALVT bracket setting {{ setting_index }} run {{ run.index }} vdd $vs th $th end 1 offset $&hi widenings $&widenings limit 1
+          echo KALVT bracket setting {{ block.setting }} point {{ block.point }} run {{ run.index }} vdd $vs th $th end 1 offset $&hi widenings $&widenings limit 1
           let phase = 3
         else
           if widenings >= {{ search.max_widenings }}
-            echo KALVT bracket setting {{ setting_index }} run {{ run.index }} vdd $vs th $th end 1 offset $&hi widenings $&widenings limit 0
+            echo KALVT bracket setting {{ block.setting }} point {{ block.point }} run {{ run.index }} vdd $vs th $th end 1 offset $&hi widenings $&widenings limit 0
             let phase = 3
           else
             {#- the end fails: the value lies above it, in a bracket twice as wide #}
@@ -233,12 +232,16 @@ if phase = 2
   let bounded = lo_known * hi_known
   {#- echo rounds to six digits, so the final width is sent as it is #}
   let span = hi - lo
-  echo KALVT {{ tag }} setting {{ setting_index }} run {{ run.index }} vdd $vs th $th value $&value hi $&hi lo $&lo span $&span interpolated $&interpolated relaxed $&relaxed steps $&steps runs $&runs widenings $&widenings bounded $&bounded
+  echo KALVT {{ tag }} setting {{ block.setting }} point {{ block.point }} run {{ run.index }} vdd $vs th $th value $&value hi $&hi lo $&lo span $&span interpolated $&interpolated relaxed $&relaxed steps $&steps runs $&runs widenings $&widenings bounded $&bounded
 end
 let value_{{ run.index }} = hi
 if interpolated = 1
   let value_{{ run.index }} = value
 end
+{%- if search.keep_nominal %}
+let nominal_value_{{ run.index }} = value_{{ run.index }}
+let nominal_relaxed_{{ run.index }} = relaxed
+{%- endif %}
 {% endfor %}
 {% endfor %}
 echo KALVT end

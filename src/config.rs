@@ -64,6 +64,7 @@ struct RawPoint {
     dl: Option<f64>,  // m
     dvt: Option<f64>, // V
     setting: Option<String>,
+    cells: Option<Vec<String>>,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -74,6 +75,7 @@ pub struct Point {
     pub vdd: f64,
     pub temperature: f64,
     pub setting: Setting,
+    pub cells: Option<Vec<String>>, // the library's cells that this point builds; all where none
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -103,7 +105,7 @@ impl TryFrom<RawPoint> for Point {
             (Some(other), _, _) => bail!("point {}: setting {other:?} is not \"yield\"", raw.name),
             (None, _, _) => bail!("point {}: needs dl and dvt, or setting = \"yield\"", raw.name),
         };
-        Ok(Point { name: raw.name, process: raw.process, vdd: raw.vdd, temperature: raw.temperature, setting })
+        Ok(Point { name: raw.name, process: raw.process, vdd: raw.vdd, temperature: raw.temperature, setting, cells: raw.cells })
     }
 }
 
@@ -119,6 +121,10 @@ impl Point {
 
     pub fn is_yield(&self) -> bool {
         !matches!(self.setting, Setting::Fixed { .. })
+    }
+
+    pub fn builds(&self, cell: &str) -> bool {
+        self.cells.as_ref().is_none_or(|cells| cells.iter().any(|name| name == cell))
     }
 
     pub fn with_found(&self, found: Found) -> Point {
@@ -159,6 +165,14 @@ impl Config {
             }
             if !(-55.0..=150.0).contains(&point.temperature) {
                 bail!("point {}: temperature {} C is outside -55 to 150 C", point.name, point.temperature);
+            }
+            if let Some(cells) = &point.cells {
+                if cells.is_empty() {
+                    bail!("point {}: cells lists no cell", point.name);
+                }
+                if let Some(cell) = cells.iter().find(|cell| !self.library.cells.contains(cell)) {
+                    bail!("point {}: cell {cell} is not in library.cells", point.name);
+                }
             }
             if let Setting::Fixed { dl, dvt } = point.setting {
                 if !dl.is_finite() || !dvt.is_finite() {

@@ -9,7 +9,7 @@ use crate::config::{self, Config};
 use crate::liberty::header::read_header;
 use crate::liberty::writer::write_library;
 use crate::measure::assemble;
-use crate::measure::run::{Job, NominalTables, Outcome, jobs, nominal_tables, prepare_cell, progress, run_job, worker_pool};
+use crate::measure::run::{CellRun, Job, Outcome, jobs, prepare_cell, progress, run_job, session_folder, worker_pool};
 use crate::spice::session::Runner;
 use crate::variation;
 
@@ -57,117 +57,154 @@ pub fn characterise(config_path: &Path, only: &[String], only_points: &[String],
     if cells.is_empty() {
         bail!("no configured cell matches {only:?}");
     }
+    for name in &cells {
+        header.cell(name)?;
+    }
 
-    // the nominal point runs first, so that no point's searches depend on which session ended first
+    // SETTINGS
+    // the nominal point runs first in every session, so that the searches of the other points
+    // start from its values
+    let order = config.run_order(only_points)?;
+    let yield_points: Vec<&config::Point> = order.iter().copied().filter(|point| point.is_yield()).collect();
+    let mut found = variation::stage::find_settings(&pool, &runner, &pdk_root, &build, &header, &config, &yield_points)?.into_iter();
+    let points: Vec<config::Point> = order
+        .iter()
+        .map(|point| if point.is_yield() { found.next().context("a yield point without its setting") } else { Ok((*point).clone()) })
+        .collect::<Result<_>>()?;
+    if scope == Scope::Setting {
+        return Ok(());
+    }
     let nominal_name = config.nominal_point().map(|point| point.name.clone());
-    let mut nominal: Option<NominalTables> = None;
-    for config_point in config.run_order(only_points)? {
-        let found;
-        let config_point = if config_point.is_yield() {
-            found = variation::stage::find_setting(&pool, &runner, &pdk_root, &build, &header, &config, config_point)
-                .with_context(|| format!("point {}: the yield setting was not found", config_point.name))?;
-            &found
-        } else {
-            config_point
-        };
-        if scope == Scope::Setting {
+
+    // SESSIONS
+    // one session a cell and job, which runs every point that builds the cell
+    let mut cell_runs: Vec<Vec<CellRun>> = Vec::new();
+    let mut cell_points: Vec<Vec<usize>> = Vec::new();
+    let mut work = Vec::new();
+    for name in &cells {
+        let mine: Vec<usize> = (0..points.len()).filter(|&p| points[p].builds(name)).collect();
+        if mine.is_empty() {
             continue;
         }
-        let is_nominal = nominal_name.as_deref() == Some(config_point.name.as_str());
-        let start = if is_nominal { None } else { nominal.as_ref() };
+        let runs = mine
+            .iter()
+            .map(|&p| prepare_cell(&pdk_root, &build, &header, &points[p], &config.grid, name))
+            .collect::<Result<Vec<_>>>()?;
+        for job in jobs(&runs[0].cell, &runs[0].roles)? {
+            let wanted = match scope {
+                Scope::Sessions(text) => job.name().contains(text),
+                Scope::Delay => matches!(job, Job::Delay(_)),
+                _ => true,
+            };
+            if wanted {
+                work.push((cell_runs.len(), job));
+            }
+        }
+        cell_runs.push(runs);
+        cell_points.push(mine);
+    }
+    for (index, runs) in cell_runs.iter().enumerate() {
+        let first = &points[cell_points[index][0]];
+        let is_nominal = nominal_name.as_deref() == Some(first.name.as_str());
+        let folders: Vec<String> = work
+            .iter()
+            .filter(|(i, _)| *i == index)
+            .map(|(_, job)| session_folder(&runs[0], job).display().to_string())
+            .collect();
+        let names: Vec<&str> = runs.iter().map(|run| run.point.name.as_str()).collect();
+        println!("{}: {} sessions, each at the {} points {}", runs[0].cell.name, folders.len(), names.len(), names.join(", "));
+        for folder in &folders {
+            println!("  {folder}");
+        }
         if scope != Scope::Delay {
-            println!("{}: {}", config_point.name, search_start(is_nominal, start.is_some(), nominal_name.as_deref()));
-        }
-        let mut runs = Vec::new();
-        let mut work = Vec::new();
-        for name in &cells {
-            let run = prepare_cell(&pdk_root, &build, &header, config_point, &config.grid, name)?;
-            for job in jobs(&run.cell, &run.roles)? {
-                let wanted = match scope {
-                    Scope::Sessions(text) => job.name().contains(text),
-                    Scope::Delay => matches!(job, Job::Delay(_)),
-                    _ => true,
-                };
-                if wanted {
-                    work.push((runs.len(), job));
-                }
+            for run in runs {
+                let own = nominal_name.as_deref() == Some(run.point.name.as_str());
+                println!("  {}: {}", run.point.name, search_start(own, is_nominal, nominal_name.as_deref()));
             }
-            runs.push(run);
         }
+    }
 
-        // longest kinds first, so that no long session is left to run alone at the end
-        work.sort_by_key(|(index, job)| (job.rank(), *index));
+    // longest kinds first, so that no long session is left to run alone at the end
+    work.sort_by_key(|(index, job)| (job.rank(), *index));
 
-        let bar = progress(work.len(), &config_point.name, "sessions");
-        let failures = Mutex::new(Vec::new());
-        let times = Mutex::new(Vec::new());
-        let outcomes: Vec<(usize, Job, Outcome)> = pool.install(|| {
-            // one session a task: rayon would otherwise run a whole slice of the list on one thread
-            work.par_iter()
-                .with_max_len(1)
-                .filter_map(|(index, job)| {
-                    let run = &runs[*index];
-                    bar.set_message(format!("{} {}", run.cell.name, job.name()));
-                    let start_time = std::time::Instant::now();
-                    let result = run_job(&runner, run, job, &config.grid, &header, start);
-                    times.lock().expect("time list").push(format!(
-                        "{}\t{}\t{:.1}",
-                        run.cell.name,
-                        job.name(),
-                        start_time.elapsed().as_secs_f64()
-                    ));
-                    bar.inc(1);
-                    match result {
-                        Ok(outcome) => Some((*index, job.clone(), outcome)),
-                        Err(error) => {
-                            failures
-                                .lock()
-                                .expect("failure list")
-                                .push(format!("{} {}: {error:#}", run.cell.name, job.name()));
-                            None
-                        }
+    let bar = progress(work.len(), "sessions", "sessions");
+    let failures = Mutex::new(Vec::new());
+    let times = Mutex::new(Vec::new());
+    let outcomes: Vec<(usize, Job, Vec<Outcome>)> = pool.install(|| {
+        // one session a task: rayon would otherwise run a whole slice of the list on one thread
+        work.par_iter()
+            .with_max_len(1)
+            .filter_map(|(index, job)| {
+                let runs = &cell_runs[*index];
+                let cell = &runs[0].cell.name;
+                let nominal_first = nominal_name.as_deref() == Some(runs[0].point.name.as_str());
+                bar.set_message(format!("{cell} {}", job.name()));
+                let start_time = std::time::Instant::now();
+                let result = run_job(&runner, runs, job, &config.grid, &header, nominal_first);
+                times.lock().expect("time list").push(format!(
+                    "{cell}\t{}\t{}\t{:.1}",
+                    job.name(),
+                    runs.len(),
+                    start_time.elapsed().as_secs_f64()
+                ));
+                bar.inc(1);
+                match result {
+                    Ok(outcome) => Some((*index, job.clone(), outcome)),
+                    Err(error) => {
+                        failures.lock().expect("failure list").push(format!("{cell} {}: {error:#}", job.name()));
+                        None
                     }
-                })
-                .collect()
-        });
-        bar.finish();
-        let mut times = times.into_inner().expect("time list");
-        times.sort();
-        let table = build.join("runs").join(format!("{}-seconds.tsv", config_point.name));
-        fs::create_dir_all(build.join("runs"))?;
-        fs::write(&table, format!("cell\tsession\tseconds\n{}\n", times.join("\n")))?;
-        let failures = failures.into_inner().expect("failure list");
-        if !failures.is_empty() {
-            for failure in &failures {
-                eprintln!("failed: {failure}");
-            }
-            bail!("{} of {} sessions failed at {}", failures.len(), work.len(), config_point.name);
+                }
+            })
+            .collect()
+    });
+    bar.finish();
+    let mut times = times.into_inner().expect("time list");
+    times.sort();
+    let table = build.join("runs").join("seconds.tsv");
+    fs::create_dir_all(build.join("runs"))?;
+    fs::write(&table, format!("cell\tsession\tpoints\tseconds\n{}\n", times.join("\n")))?;
+    let failures = failures.into_inner().expect("failure list");
+    if !failures.is_empty() {
+        for failure in &failures {
+            eprintln!("failed: {failure}");
         }
-        for (index, _, outcome) in &outcomes {
+        bail!("{} of {} sessions failed", failures.len(), work.len());
+    }
+    for (index, _, point_outcomes) in &outcomes {
+        for (run, outcome) in cell_runs[*index].iter().zip(point_outcomes) {
             if let Outcome::Delay(arc, _, Some(choice)) = outcome {
-                println!("{} {}: {}", runs[*index].cell.name, arc.related, choice.summary());
+                println!("{} {} at {}: {}", run.cell.name, arc.related, run.point.name, choice.summary());
             }
         }
-        if is_nominal {
-            let searched: Vec<(String, Job, &Outcome)> =
-                outcomes.iter().map(|(index, job, outcome)| (runs[*index].cell.name.clone(), job.clone(), outcome)).collect();
-            nominal = Some(nominal_tables(&searched));
+    }
+    if let Scope::Sessions(text) = scope {
+        for (index, _, point_outcomes) in &outcomes {
+            for (run, outcome) in cell_runs[*index].iter().zip(point_outcomes) {
+                println!("{} {text} at {}: {}", run.cell.name, run.point.name, summary(outcome));
+            }
         }
+        return Ok(());
+    }
 
-        if let Scope::Sessions(text) = scope {
-            for (index, _, outcome) in &outcomes {
-                println!("{} {text}: {}", runs[*index].cell.name, summary(outcome));
-            }
+    // LIBRARIES
+    // every run writes the delay view; a whole run also writes the library
+    for (p, config_point) in points.iter().enumerate() {
+        let mut runs = Vec::new();
+        let mut mine: Vec<Vec<&Outcome>> = Vec::new();
+        for (index, indices) in cell_points.iter().enumerate() {
+            let Some(slot) = indices.iter().position(|&q| q == p) else { continue };
+            runs.push(&cell_runs[index][slot]);
+            mine.push(outcomes.iter().filter(|(i, _, _)| *i == index).map(|(_, _, point_outcomes)| &point_outcomes[slot]).collect());
+        }
+        if runs.is_empty() {
             continue;
         }
-
-        // every run writes the delay view; a whole run also writes the library
         let views: &[bool] = if scope == Scope::Delay { &[false] } else { &[true, false] };
         for &whole in views {
             let mut cells_out = Vec::new();
-            for (index, run) in runs.iter().enumerate() {
-                let mine: Vec<&Outcome> = outcomes.iter().filter(|(i, _, _)| *i == index).map(|(_, _, o)| o).collect();
-                cells_out.push(if whole { assemble::cell(run, &mine)? } else { assemble::delay_cell(run, &mine)? });
+            for (run, outcomes) in runs.iter().zip(&mine) {
+                cells_out.push(if whole { assemble::cell(run, outcomes)? } else { assemble::delay_cell(run, outcomes)? });
             }
             let mut library = assemble::library(&config, config_path, &header, config_point, &runs[0].point, cells_out)?;
             let folder = if whole {
@@ -190,7 +227,7 @@ pub fn characterise(config_path: &Path, only: &[String], only_points: &[String],
 pub fn search_start(is_nominal: bool, tables_at_hand: bool, nominal: Option<&str>) -> String {
     match (is_nominal, tables_at_hand, nominal) {
         (true, _, _) => "the nominal point; the first entry of every search table searches the whole bracket".to_string(),
-        (false, true, Some(name)) => format!("searches start from the tables of {name}, each entry from its guess"),
+        (false, true, Some(name)) => format!("searches start from the values of {name}, the session's first block, each entry from its guess"),
         (false, _, Some(name)) => format!(
             "no nominal table at hand ({name} is not in this run); the first entry of every search table searches the whole bracket"
         ),

@@ -92,6 +92,19 @@ enum Command {
         #[arg(long = "cell")]
         cells: Vec<String>,
     },
+    /// One delay table entry of sg13g2_dfrbp_1 (Q from CLK, rising) against a fresh deck that sets
+    /// the point in its netlist instead of in the control section
+    CheckFresh {
+        /// Run configuration
+        #[arg(long)]
+        config: PathBuf,
+        /// Point of the library
+        #[arg(long)]
+        point: String,
+        /// Library or delay view to check
+        #[arg(long)]
+        library: PathBuf,
+    },
     /// Timing-yield bounds, τ for the target yield and the device setting k; Monte Carlo where
     /// the input asks for it
     Yield {
@@ -153,6 +166,7 @@ fn main() -> ExitCode {
         Command::CheckUnseen { config, point, library, cells } => {
             kalvt::check::unseen::run(&config, &point, &library, &cells)
         }
+        Command::CheckFresh { config, point, library } => kalvt::check::fresh::run(&config, &point, &library),
         Command::Yield { input, json } => kalvt::yield_model::run::run(&input, json.as_deref()),
         Command::YieldFigures { cases, output } => kalvt::yield_model::figures::write(&cases, &output),
         Command::CompareTables {

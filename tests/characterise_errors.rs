@@ -7,6 +7,7 @@ use kalvt::liberty::header::read_header;
 use kalvt::measure::constraint::{self, Check};
 use kalvt::measure::search;
 use kalvt::measure::run::prepare_cell;
+use kalvt::spice::deck::Place;
 use kalvt::spice::session::{Record, Runner, Session};
 
 const HEADER: &str = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
@@ -149,8 +150,7 @@ fn run_case(name: &str) -> String {
         folder: folder.path().join("run"),
         deck,
         netlist: String::new(),
-        vdd: 1.2,
-        temperature: 25.0,
+        points: vec![Place { vdd: 1.2, temperature: 25.0 }],
     });
     match result {
         Ok(records) => panic!("{name} passed with {records:?}"),
@@ -187,6 +187,7 @@ fn bracket_that_does_not_bracket() {
         tag: "bracket".to_string(),
         fields: vec![
             ("setting".to_string(), 0.0),
+            ("point".to_string(), 0.0),
             ("run".to_string(), 0.0),
             ("vdd".to_string(), 1.2),
             ("th".to_string(), 0.98),
@@ -229,7 +230,7 @@ fn constraint_on_a_pin_without_a_bench() {
     };
     let folder = build.path().join("setup");
     let error =
-        constraint::search_grid(&runner, &cell, &check, &[0.174], &[0.174], None, folder.clone())
+        constraint::search_grid(&runner, &cell, &check, &[0.174], &[0.174], folder.clone())
             .expect_err("setup_rising on RESET_B passed");
     let message = format!("{error:#}");
     assert!(message.contains("RESET_B"), "{message}");

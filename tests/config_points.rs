@@ -129,3 +129,38 @@ fn setting_of_another_point_is_refused() {
     std::fs::write(setting_path(build.path(), "yield_1p20V_25C"), "{ garbled").unwrap();
     assert!(resolved_point(&config, "yield_1p20V_25C", build.path()).is_err());
 }
+
+// CELLS OF A POINT
+
+#[test]
+fn a_point_builds_the_cells_it_lists() {
+    let config = read(CI).unwrap();
+    let cold = config.point("yield_1p32V_m40C").unwrap();
+    assert!(cold.builds("sg13g2_dfrbp_1"));
+    assert!(!cold.builds("sg13g2_dlhq_1"));
+    let nominal = config.point("nominal_1p20V_25C").unwrap();
+    assert!(nominal.builds("sg13g2_dfrbp_1") && nominal.builds("sg13g2_dlhq_1"));
+}
+
+#[test]
+fn a_point_lists_only_cells_of_the_library() {
+    let message = error(&yield_point("setting = \"yield\"\ncells = [\"sg13g2_nokit_1\"]\n"));
+    assert!(message.contains("cell sg13g2_nokit_1 is not in library.cells"), "{message}");
+    let message = error(&yield_point("setting = \"yield\"\ncells = []\n"));
+    assert!(message.contains("lists no cell"), "{message}");
+}
+
+#[test]
+fn main_job_holds_the_nominal_and_nine_yield_points() {
+    let config = read(include_str!("../configs/main.toml")).unwrap();
+    let names: Vec<&str> = config.points.iter().map(|point| point.name.as_str()).collect();
+    assert_eq!(names.len(), 10);
+    assert_eq!(names[0], "nominal_1p20V_25C");
+    for (vdd, supply) in [(1.08, "1p08V"), (1.2, "1p20V"), (1.32, "1p32V")] {
+        for (temperature, name) in [(-40.0, "m40C"), (25.0, "25C"), (125.0, "125C")] {
+            let point = config.point(&format!("yield_{supply}_{name}")).unwrap();
+            assert_eq!((point.vdd, point.temperature, &point.setting), (vdd, temperature, &Setting::Yield));
+            assert!(point.cells.is_none());
+        }
+    }
+}

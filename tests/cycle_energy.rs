@@ -5,6 +5,7 @@ use kalvt::liberty::header::read_header;
 use kalvt::measure::delay::{self, Arc, ArcKind};
 use kalvt::measure::input;
 use kalvt::measure::run::prepare_cell;
+use kalvt::spice::deck::Place;
 use kalvt::spice::session::{Runner, Session};
 use minijinja::{Environment, context};
 
@@ -92,7 +93,7 @@ fn cycle_energy_matches_one_transient() {
         )
         .unwrap();
     let records = runner
-        .run(&Session { folder: build.path().join("cycle"), deck, netlist: String::new(), vdd: VDD, temperature: 25.0 })
+        .run(&Session { folder: build.path().join("cycle"), deck, netlist: String::new(), points: vec![Place { vdd: VDD, temperature: 25.0 }] })
         .unwrap_or_else(|error| panic!("{error:#}"));
     let record = &records[0];
     assert!(record.get("q1").unwrap() > 0.9 * VDD, "Q did not rise in the cycle");

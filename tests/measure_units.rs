@@ -137,7 +137,7 @@ fn knee_needs_three_points_and_matching_lists() {
 // CONSTRAINT AND PULSE RESULTS
 
 fn bisection(tag: &str, run: f64, value: f64, width: f64, steps: f64) -> Record {
-    let mut fields = vec![("setting", 0.0), ("run", run), ("value", value), ("hi", value), ("lo", value - width), ("span", width)];
+    let mut fields = vec![("setting", 0.0), ("point", 0.0), ("run", run), ("value", value), ("hi", value), ("lo", value - width), ("span", width)];
     fields.extend([("interpolated", 0.0), ("relaxed", 0.15e-9), ("steps", steps), ("runs", steps + 1.0)]);
     fields.extend([("widenings", 0.0), ("bounded", 1.0)]);
     record(tag, &fields)
@@ -150,7 +150,7 @@ fn with(mut record: Record, key: &str, value: f64) -> Record {
 }
 
 fn bracket(run: f64, passing: bool, limit: bool) -> Record {
-    let fields = [("setting", 0.0), ("run", run), ("end", if passing { 1.0 } else { 0.0 }), ("offset", -1e-9)];
+    let fields = [("setting", 0.0), ("point", 0.0), ("run", run), ("end", if passing { 1.0 } else { 0.0 }), ("offset", -1e-9)];
     let limit = if limit { 1.0 } else { 0.0 };
     record("bracket", &[&fields[..], &[("widenings", 3.0), ("limit", limit)]].concat())
 }

@@ -3,14 +3,10 @@ use std::path::Path;
 use std::process::Command;
 
 use kalvt::config::Config;
-use kalvt::measure::search::{self, LINE_WIDTH, Prediction, SURFACE_WIDTH, SearchedTable};
+use kalvt::measure::search::{self, LINE_WIDTH, Prediction, SURFACE_WIDTH, SearchContext, Start};
 
-// Searches off the nominal point start from the nominal point's table: each entry's first bracket
-// is centred on its guess, corrected by the misses of its neighbours' guesses.
-
-fn table(values: Vec<f64>, relaxed: Vec<f64>) -> SearchedTable {
-    SearchedTable { index_1: vec![0.1, 0.2], index_2: vec![0.3, 0.4], values, relaxed }
-}
+// Searches off the nominal point start from the nominal block of the same session: each entry's
+// first bracket is centred on its guess, corrected by the misses of its neighbours' guesses.
 
 fn error<T: std::fmt::Debug>(result: anyhow::Result<T>) -> String {
     format!("{:#}", result.expect_err("must fail"))
@@ -58,54 +54,44 @@ fn a_value_prediction_has_no_guess_rule() {
 
 // GUESSES
 
-// the nominal value times this point's relaxed delay over the nominal one
+// the nominal block's value times this point's relaxed delay over the nominal one
 #[test]
 fn guess_scales_by_the_relaxed_delays() {
-    let nominal = table(vec![1.2e-10, -3e-11, 5e-11, 7e-11], vec![4e-10, 4e-10, 4.5e-10, 4.5e-10]);
-    assert_eq!(nominal.guess(0, "relaxed_0"), "1.2e-10 * relaxed_0 / 4e-10");
-    assert_eq!(nominal.guess(1, "relaxed_0"), "-3e-11 * relaxed_0 / 4e-10");
-    assert_eq!(nominal.guess(3, "relaxed_1"), "7e-11 * relaxed_1 / 4.5e-10");
+    assert_eq!(search::guess(0, "relaxed_0", false), "nominal_value_0 * relaxed_0 / nominal_relaxed_0");
+    assert_eq!(search::guess(3, "relaxed_1", false), "nominal_value_3 * relaxed_1 / nominal_relaxed_3");
 }
 
 // a check that keeps the output has no relaxed delay: its guess is the nominal value
 #[test]
 fn guess_of_a_kept_output_is_the_nominal_value() {
-    let nominal = table(vec![1.2e-10, -3e-11, 5e-11, 7e-11], vec![0.0; 4]);
-    nominal.check_grid(&[0.1, 0.2], &[0.3, 0.4], true).unwrap();
-    assert_eq!(nominal.guess(2, "relaxed_0"), "5e-11");
+    assert_eq!(search::guess(2, "relaxed_0", true), "nominal_value_2");
 }
 
-// NOMINAL TABLE
+// NOMINAL BLOCK
 
 #[test]
-fn nominal_table_on_the_same_grid_passes() {
-    let nominal = table(vec![1e-10; 4], vec![4e-10; 4]);
-    nominal.check_grid(&[0.1, 0.2], &[0.3, 0.4], false).unwrap();
+fn only_a_session_that_starts_at_the_nominal_point_guesses() {
+    assert_eq!(search::starts(3, true), [Start::Nominal, Start::Guess, Start::Guess]);
+    assert_eq!(search::starts(2, false), [Start::Alone, Start::Alone]);
+    assert_eq!(search::starts(1, true), [Start::Nominal]);
 }
 
-#[test]
-fn nominal_table_of_another_grid_fails() {
-    let nominal = table(vec![1e-10; 4], vec![4e-10; 4]);
-    assert!(error(nominal.check_grid(&[0.1, 0.25], &[0.3, 0.4], false)).contains("another grid"));
-    assert!(error(nominal.check_grid(&[0.1, 0.2], &[0.3, 0.5], false)).contains("another grid"));
-    assert!(error(nominal.check_grid(&[0.1, 0.2, 0.3], &[0.3, 0.4], false)).contains("another grid"));
-    // a line against a table
-    assert!(error(nominal.check_grid(&[0.1, 0.2], &[], false)).contains("another grid"));
+fn context(relaxed_first: bool) -> SearchContext {
+    SearchContext::new([-1e-9, 1e-9], false, true, &Prediction::Scaled(4), 1, relaxed_first, None)
 }
 
 #[test]
-fn nominal_table_with_a_missing_entry_fails() {
-    let short = table(vec![1e-10; 3], vec![4e-10; 3]);
-    assert!(error(short.check_grid(&[0.1, 0.2], &[0.3, 0.4], false)).contains("for 4 entries"));
-    let mut missing = table(vec![1e-10; 4], vec![4e-10; 4]);
-    missing.values[2] = f64::NAN;
-    assert!(error(missing.check_grid(&[0.1, 0.2], &[0.3, 0.4], false)).contains("no value at entry 2"));
-    let mut unrelaxed = table(vec![1e-10; 4], vec![4e-10; 4]);
-    unrelaxed.relaxed[3] = 0.0;
-    assert!(error(unrelaxed.check_grid(&[0.1, 0.2], &[0.3, 0.4], false)).contains("entry 3"));
-    // a relaxed delay where the check keeps the output is another check's table
-    let relaxed = table(vec![1e-10; 4], vec![4e-10; 4]);
-    assert!(error(relaxed.check_grid(&[0.1, 0.2], &[0.3, 0.4], true)).contains("keeps the output"));
+fn the_nominal_block_keeps_its_values_and_a_later_block_guesses() {
+    let alone = context(true).started(Start::Alone, || panic!("a point alone takes no guess"));
+    assert!(!alone.keep_nominal && alone.guess.is_none() && !alone.late);
+    let nominal = context(true).started(Start::Nominal, || panic!("the nominal point takes no guess"));
+    assert!(nominal.keep_nominal && nominal.guess.is_none() && !nominal.late);
+    // the guess needs this point's relaxed delay, so a run that measures it sets its bracket late
+    let later = context(true).started(Start::Guess, || search::guess(4, "relaxed_1", false));
+    assert!(!later.keep_nominal && later.late);
+    assert_eq!(later.guess.as_deref(), Some("nominal_value_4 * relaxed_1 / nominal_relaxed_4"));
+    let shared = context(false).started(Start::Guess, || search::guess(4, "relaxed_1", false));
+    assert!(!shared.late);
 }
 
 // RUN ORDER
@@ -167,14 +153,15 @@ fn a_configuration_without_a_nominal_point_has_none() {
 #[test]
 fn printed_start_names_the_case() {
     assert!(kalvt::flow::search_start(true, false, Some("n")).contains("the nominal point"));
-    assert!(kalvt::flow::search_start(false, true, Some("n")).contains("start from the tables of n"));
+    assert!(kalvt::flow::search_start(false, true, Some("n")).contains("start from the values of n"));
     assert!(kalvt::flow::search_start(false, false, Some("n")).contains("no nominal table at hand (n is not in this run)"));
     assert!(kalvt::flow::search_start(false, false, None).contains("has no nominal point"));
 }
 
 // WITH NGSPICE: one pulse session of sg13g2_dlhq_1 at a point off nominal, alone and after the
-// nominal point. Alone, it has no nominal table at hand, says so and searches its first width
-// over the whole bracket; after the nominal point its first bracket is centred on its guess.
+// nominal point in the same session. Alone, it has no nominal table at hand, says so and searches
+// its first width over the whole bracket; after the nominal block its first bracket is centred on
+// its guess.
 
 fn run_pulse(points: &[&str]) -> (String, String, String) {
     let ci = fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("configs/ci.toml")).unwrap();
@@ -189,13 +176,17 @@ fn run_pulse(points: &[&str]) -> (String, String, String) {
     let output = command.current_dir(folder.path()).env("KALVT_JOBS", "1").output().unwrap();
     let stdout = String::from_utf8_lossy(&output.stdout).into_owned();
     assert!(output.status.success(), "{stdout}\n{}", String::from_utf8_lossy(&output.stderr));
-    let deck = fs::read_to_string(folder.path().join("build/runs/sg13g2_dlhq_1/slow_1p20V_25C-pulse-GATE-high/deck.sp")).unwrap();
-    let log = fs::read_to_string(folder.path().join("build/runs/sg13g2_dlhq_1/slow_1p20V_25C-pulse-GATE-high/ngspice.log")).unwrap();
+    let deck = fs::read_to_string(folder.path().join("build/runs/sg13g2_dlhq_1/pulse-GATE-high/deck.sp")).unwrap();
+    let log = fs::read_to_string(folder.path().join("build/runs/sg13g2_dlhq_1/pulse-GATE-high/ngspice.log")).unwrap();
     (stdout, deck, log)
 }
 
-fn first_runs(log: &str) -> usize {
-    let line = log.lines().find(|line| line.starts_with("KALVT pulse") && line.contains(" run 0 ")).expect("run 0 result");
+// Transients of the first width at a point of the session.
+fn first_runs(log: &str, point: usize) -> usize {
+    let line = log
+        .lines()
+        .find(|line| line.starts_with("KALVT pulse") && line.contains(&format!(" point {point} run 0 ")))
+        .expect("run 0 result");
     let words: Vec<&str> = line.split_whitespace().collect();
     let at = words.iter().position(|word| *word == "runs").unwrap();
     words[at + 1].parse().unwrap()
@@ -205,16 +196,20 @@ fn first_runs(log: &str) -> usize {
 fn alone_a_point_searches_as_at_the_nominal_point() {
     let (stdout, deck, log) = run_pulse(&["slow_1p20V_25C"]);
     assert!(stdout.contains("slow_1p20V_25C: no nominal table at hand (nominal_1p20V_25C is not in this run)"), "{stdout}");
-    assert!(!deck.contains("guess_"), "the deck holds a guess");
-    assert!(first_runs(&log) >= 10, "the first width took {} transients", first_runs(&log));
+    assert!(!deck.contains("guess_") && !deck.contains("nominal_value_"), "the deck holds a guess");
+    assert!(first_runs(&log, 0) >= 10, "the first width took {} transients", first_runs(&log, 0));
 }
 
 #[test]
 fn after_the_nominal_point_a_point_starts_from_its_guess() {
     let (stdout, deck, log) = run_pulse(&["slow_1p20V_25C", "nominal_1p20V_25C"]);
     let nominal = stdout.find("nominal_1p20V_25C: the nominal point").expect(&stdout);
-    let slow = stdout.find("slow_1p20V_25C: searches start from the tables of nominal_1p20V_25C").expect(&stdout);
+    let slow = stdout.find("slow_1p20V_25C: searches start from the values of nominal_1p20V_25C").expect(&stdout);
     assert!(nominal < slow, "{stdout}");
-    assert!(deck.contains("let guess_0 = "), "the deck has no guess");
-    assert!(first_runs(&log) <= 6, "the first width took {} transients", first_runs(&log));
+    // the nominal block keeps its first value before the slow block's guess reads it
+    let kept = deck.find("let nominal_value_0 = value_0").expect("the nominal block keeps no value");
+    let guess = deck.find("let guess_0 = nominal_value_0 * relaxed_0 / nominal_relaxed_0").expect("the deck has no guess");
+    assert!(kept < guess);
+    assert!(first_runs(&log, 0) >= 10, "the nominal point's first width took {} transients", first_runs(&log, 0));
+    assert!(first_runs(&log, 1) <= 6, "the first width took {} transients", first_runs(&log, 1));
 }

@@ -19,7 +19,7 @@ fn relaxed_delay_does_not_depend_on_the_constrained_slew() {
             .into_iter()
             .map(|slew| {
                 let (runner, cell, check, folder) = (&runner, &cell, &check, build.path().join(format!("setup-{slew}")));
-                scope.spawn(move || constraint::search_grid(runner, cell, check, &[slew], &related, None, folder))
+                scope.spawn(move || constraint::search_grid(runner, cell, check, &[slew], &related, folder))
             })
             .collect();
         searches

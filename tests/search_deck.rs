@@ -1,8 +1,8 @@
 use std::path::PathBuf;
 
 use kalvt::measure::bench::{LoadContext, WaveContext};
-use kalvt::measure::search::{self, Deck, Found, Prediction, SearchContext};
-use kalvt::spice::deck::{Bench, Setting, render_with};
+use kalvt::measure::search::{self, Deck, Found, Prediction, SearchContext, Start};
+use kalvt::spice::deck::{Bench, Place, Setting, blocks, render_with};
 use kalvt::spice::session::{Runner, Session};
 use serde::Serialize;
 
@@ -26,7 +26,7 @@ const GARBLED_TRIAL: &str = r#"    op
     let moved = 0
     set vs = "1.2"
     set th = "0.98"
-    echo KALVT constraint setting 0 run 0 vdd 1.2 th 0.98 value
+    echo KALVT constraint setting 0 point 0 run 0 vdd 1.2 th 0.98 value
 "#;
 
 // A delay of `line` minus the offset, which moves the output only from `moved_from` on. The relaxed
@@ -91,6 +91,7 @@ fn context(limits: [f64; 2], floor: bool, centre: Option<&str>, width: f64, firs
         max_widenings: search::MAX_WIDENINGS,
         guess: None,
         late: false,
+        keep_nominal: false,
     }
 }
 
@@ -121,20 +122,20 @@ fn simulate<R: Serialize>(runs: Vec<R>, trial: &str) -> anyhow::Result<Vec<Found
         outputs: vec![],
         vdd: 1.2,
         temperature: 25.0,
-        settings: vec![Setting { dl: 0.0, dvt: 0.0 }],
         abstol: None,
         reltol: None,
     };
     let count = runs.len();
-    let deck = Deck { bench: &bench, trial: "threshold.sp", tag: "constraint", runs };
+    let place = Place { vdd: 1.2, temperature: 25.0 };
+    let blocks = blocks(&[Setting { dl: 0.0, dvt: 0.0 }], &[place], vec![(0, 0, runs)])?;
+    let deck = Deck { bench: &bench, trial: "threshold.sp", tag: "constraint", blocks };
     let text = render_with("search.sp", &[("bench.sp", BENCH), ("point.sp", ""), ("threshold.sp", trial)], &deck)?;
     let folder = tempfile::tempdir()?;
     let records = Runner::new(&root, None)?.run(&Session {
         folder: folder.path().join("search"),
         deck: text,
         netlist: String::new(),
-        vdd: 1.2,
-        temperature: 25.0,
+        points: vec![place],
     })?;
     search::collect(&records, count, "constraint", 1.0, 4.0)
 }
@@ -388,4 +389,57 @@ fn guess_takes_the_miss_of_an_earlier_run() {
     let found = simulate(runs, TRIAL).unwrap();
     expect(found[0], 104.0, 103.0, 5, 4, 0);
     expect(found[1], 204.0, 203.0, 4, 4, 0);
+}
+
+// NOMINAL BLOCK
+// The nominal point's block keeps its values in the deck, and a later block of the same session
+// centres its first bracket on the guess made from them.
+
+fn simulate_blocks(parts: Vec<Vec<Run>>) -> anyhow::Result<Vec<Vec<Found>>> {
+    let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit installation"));
+    let bench = Bench {
+        title: "search".to_string(),
+        netlist: String::new(),
+        cell: String::new(),
+        ports: vec![],
+        sources: vec![],
+        outputs: vec![],
+        vdd: 1.2,
+        temperature: 25.0,
+        abstol: None,
+        reltol: None,
+    };
+    let counts: Vec<usize> = parts.iter().map(Vec::len).collect();
+    let places = vec![Place { vdd: 1.2, temperature: 25.0 }; parts.len()];
+    let settings = vec![Setting { dl: 0.0, dvt: 0.0 }; parts.len()];
+    let blocks = blocks(&settings, &places, parts.into_iter().enumerate().map(|(p, runs)| (p, p, runs)).collect())?;
+    let deck = Deck { bench: &bench, trial: "threshold.sp", tag: "constraint", blocks };
+    let text = render_with("search.sp", &[("bench.sp", BENCH), ("point.sp", ""), ("threshold.sp", TRIAL)], &deck)?;
+    let folder = tempfile::tempdir()?;
+    let records = Runner::new(&root, None)?.run(&Session { folder: folder.path().join("search"), deck: text, netlist: String::new(), points: places })?;
+    counts
+        .iter()
+        .enumerate()
+        .map(|(p, &count)| {
+            let mine: Vec<_> = records.iter().filter(|record| record.point().unwrap() == p).cloned().collect();
+            search::collect(&mine, count, "constraint", 1.0, 4.0)
+        })
+        .collect()
+}
+
+// block 0 searches the whole bracket and keeps 104 with a relaxed delay of 1; block 1's guess
+// 104 * 1 / 1 centres its first bracket [96, 112], which holds its value 108
+#[test]
+fn a_later_block_starts_from_the_nominal_block() {
+    let nominal = context(LIMITS, false, None, 0.0, true).started(Start::Nominal, || unreachable!());
+    let later = plain(&Prediction::Scaled(0), true).started(Start::Guess, || search::guess(0, "relaxed_0", false));
+    let found = simulate_blocks(vec![vec![run(0, 103.3, nominal)], vec![run(0, 107.3, later)]]).unwrap();
+    assert_eq!(found[0][0].value, 104.0);
+    assert_eq!(found[1][0].value, 108.0);
+    assert!(found[1][0].runs <= 6, "the later block took {} transients", found[1][0].runs);
+    assert!(found[0][0].runs >= 10, "the nominal block took {} transients", found[0][0].runs);
+
+    // without the nominal block the guess has nothing to read, and the session fails
+    let alone = plain(&Prediction::Scaled(0), true).started(Start::Guess, || search::guess(0, "relaxed_0", false));
+    assert!(simulate_blocks(vec![vec![run(0, 107.3, alone)]]).is_err());
 }

@@ -5,7 +5,8 @@ use kalvt::config::{self, Config};
 use kalvt::liberty::header::{Header, read_header};
 use kalvt::measure::delay::{self, Arc, ArcKind};
 use kalvt::measure::run::{CellRun, prepare_cell};
-use kalvt::spice::deck::Setting;
+use kalvt::measure::Point;
+use kalvt::spice::deck::{Place, Setting};
 use kalvt::spice::rewrite::write_netlist;
 use kalvt::spice::session::{Record, Runner, Session, parse_output, thermometer};
 use minijinja::{Environment, context};
@@ -44,20 +45,18 @@ fn config_point(config: &Config, name: &str, vdd: f64, temperature: f64) -> conf
     point
 }
 
-fn session(folder: PathBuf, deck: String, cell: &CellRun) -> Session {
-    Session {
-        folder,
-        deck,
-        netlist: cell.netlist.clone(),
-        vdd: cell.point.vdd,
-        temperature: cell.point.temperature,
-    }
+fn session(folder: PathBuf, deck: String, cell: &CellRun, points: &[Place]) -> Session {
+    Session { folder, deck, netlist: cell.netlist.clone(), points: points.to_vec() }
+}
+
+fn place(vdd: f64, temperature: f64) -> Vec<Place> {
+    vec![Place { vdd, temperature }]
 }
 
 // OUTPUT PARSING
 
 fn result_line(vdd: f64, reading: f64) -> String {
-    format!("KALVT delay run 0 edge 1 vdd {vdd} th {reading} tin 1.5e-09 delay1 1.8e-09\n")
+    format!("KALVT delay setting 0 point 0 run 0 edge 1 vdd {vdd} th {reading} tin 1.5e-09 delay1 1.8e-09\n")
 }
 
 fn output(lines: &[&str]) -> String {
@@ -70,7 +69,7 @@ fn output(lines: &[&str]) -> String {
 }
 
 fn refused(text: &str, vdd: f64, temperature: f64) -> String {
-    match parse_output(text, vdd, temperature) {
+    match parse_output(text, &place(vdd, temperature)) {
         Ok(records) => panic!("accepted {records:?} from\n{text}"),
         Err(error) => format!("{error:#}"),
     }
@@ -89,7 +88,7 @@ fn parse_output_accepts_a_good_run() {
         line.trim_end(),
         "KALVT end",
     ]);
-    let records = parse_output(&text, 1.2, 25.0).unwrap();
+    let records = parse_output(&text, &place(1.2, 25.0)).unwrap();
     assert_eq!(records.len(), 1);
     let record: &Record = &records[0];
     assert_eq!(record.tag, "delay");
@@ -102,14 +101,14 @@ fn parse_output_accepts_a_good_run() {
 fn parse_output_refuses_unparsed_result_lines() {
     let reading = thermometer(25.0);
     let text = output(&[
-        &format!("KALVT delay run 0 vdd 1.2 th {reading} delay1 fail"),
+        &format!("KALVT delay setting 0 point 0 run 0 vdd 1.2 th {reading} delay1 fail"),
         "KALVT end",
     ]);
     let message = refused(&text, 1.2, 25.0);
     assert!(message.contains("delay1 is not a number"), "{message}");
 
     let text = output(&[
-        &format!("KALVT delay run 0 vdd 1.2 th {reading} delay1"),
+        &format!("KALVT delay setting 0 point 0 run 0 vdd 1.2 th {reading} delay1"),
         "KALVT end",
     ]);
     let message = refused(&text, 1.2, 25.0);
@@ -153,7 +152,7 @@ fn parse_output_checks_the_supply() {
         let line = result_line(vdd, reading);
         let text = output(&[line.trim_end(), "KALVT end"]);
         if passes {
-            parse_output(&text, 1.08, 125.0).unwrap_or_else(|error| panic!("{vdd} V: {error:#}"));
+            parse_output(&text, &place(1.08, 125.0)).unwrap_or_else(|error| panic!("{vdd} V: {error:#}"));
         } else {
             let message = refused(&text, 1.08, 125.0);
             assert!(message.contains("not at 1.08 V"), "{message}");
@@ -173,12 +172,35 @@ fn parse_output_checks_the_thermometer() {
         let line = result_line(1.08, expected * factor);
         let text = output(&[line.trim_end(), "KALVT end"]);
         if passes {
-            parse_output(&text, 1.08, 125.0).unwrap_or_else(|error| panic!("{factor}: {error:#}"));
+            parse_output(&text, &place(1.08, 125.0)).unwrap_or_else(|error| panic!("{factor}: {error:#}"));
         } else {
             let message = refused(&text, 1.08, 125.0);
             assert!(message.contains("thermometer"), "{message}");
         }
     }
+}
+
+#[test]
+fn parse_output_checks_each_line_at_its_own_point() {
+    let points = [Place { vdd: 1.08, temperature: 125.0 }, Place { vdd: 1.32, temperature: -40.0 }];
+    let line = |point: usize, vdd: f64, temperature: f64| {
+        format!("KALVT delay setting {point} point {point} run 0 edge 1 vdd {vdd} th {} tin 1.5e-09 delay1 1.8e-09", thermometer(temperature))
+    };
+    let good = output(&[&line(0, 1.08, 125.0), &line(1, 1.32, -40.0), "KALVT end"]);
+    let records = parse_output(&good, &points).unwrap();
+    assert_eq!(records.iter().map(|record| record.point().unwrap()).collect::<Vec<_>>(), vec![0, 1]);
+
+    // each point's figures on the other point's line, in both orders
+    for (first, second) in [((1.32, -40.0), (1.08, 125.0)), ((1.08, 125.0), (1.08, 125.0)), ((1.32, -40.0), (1.32, -40.0))] {
+        let swapped = output(&[&line(0, first.0, first.1), &line(1, second.0, second.1), "KALVT end"]);
+        assert!(parse_output(&swapped, &points).is_err(), "{swapped}");
+    }
+    let stray = output(&[&line(2, 1.08, 125.0), "KALVT end"]);
+    let message = format!("{:#}", parse_output(&stray, &points).unwrap_err());
+    assert!(message.contains("the session holds 2"), "{message}");
+    let bare = output(&["KALVT delay run 0 edge 1 vdd 1.08 th 2.0 tin 1.5e-09", "KALVT end"]);
+    let message = format!("{:#}", parse_output(&bare, &points).unwrap_err());
+    assert!(message.contains("no field point"), "{message}");
 }
 
 // POINT AFTER RESET
@@ -191,99 +213,92 @@ fn delays(records: &[Record]) -> Vec<f64> {
         .collect()
 }
 
+// Two settings at two points, the settings outermost: each point's supply and temperature are set
+// again after every reset and after every change of point.
 #[test]
 fn session_point_after_reset() {
     let root = pdk_root();
     let build = tempfile::tempdir().unwrap();
     let header = header();
     let config = ci();
-    let point = config_point(&config, "slow_1p08V_125C", 1.08, 125.0);
-    let mut cell = prepare_cell(&root, build.path(), &header, &point, &config.grid, CELL).unwrap();
-    cell.bench.settings = vec![
-        Setting { dl: 0.0, dvt: 0.0 },
-        Setting { dl: 0.0, dvt: 0.05 },
-    ];
-    cell.point.slews = vec![0.0966];
-    cell.point.loads = vec![0.0234];
+    let hot = config_point(&config, "slow_1p08V_125C", 1.08, 125.0);
+    let cold = config_point(&config, "fast_1p32V_m40C", 1.32, -40.0);
+    let cell = prepare_cell(&root, build.path(), &header, &hot, &config.grid, CELL).unwrap();
+    let points: Vec<Point> = [&hot, &cold]
+        .iter()
+        .map(|point| Point { slews: vec![0.0966], loads: vec![0.0234], ..Point::new(&header, point, &config.grid).unwrap() })
+        .collect();
+    let places: Vec<Place> = points.iter().map(|point| Place { vdd: point.vdd, temperature: point.temperature }).collect();
+    let settings = [Setting { dl: 0.0, dvt: 0.0 }, Setting { dl: 0.0, dvt: 0.05 }];
+    let parts = [(0, 0), (0, 1), (1, 0), (1, 1)];
     let runner = Runner::new(&root, None).unwrap();
 
-    // The deck of a two-setting delay session, which delay::measure_settings leaves in its folder,
-    // is run again below so that every record's point can be read.
+    // The deck that delay::measure_settings leaves in its folder is run again below, so that
+    // every record's point can be read.
     let arc = Arc {
         kind: ArcKind::Edge,
         related: "CLK".to_string(),
     };
     let folder = build.path().join("delay");
-    let tables = delay::measure_settings(
-        &runner,
-        &cell.bench,
-        &cell.roles,
-        &cell.point,
-        &arc,
-        folder.clone(),
-        &cell.netlist,
-    );
-    println!(
-        "delay::measure_settings with two settings: {:?}",
-        tables.as_ref().map_err(|error| format!("{error:#}"))
-    );
+    let tables = delay::measure_settings(&runner, &cell.bench, &cell.roles, &points, &settings, &parts, &arc, folder.clone(), &cell.netlist)
+        .unwrap_or_else(|error| panic!("{error:#}"));
+    assert_eq!(tables.len(), 4);
     let deck = fs::read_to_string(folder.join("deck.sp")).unwrap();
     assert_eq!(deck.matches("\nreset\n").count(), 2);
+    assert_eq!(deck.matches("\noption temp").count(), 4);
 
     let records = runner
-        .run(&session(
-            build.path().join("two_settings"),
-            deck.clone(),
-            &cell,
-        ))
+        .run(&session(build.path().join("two_settings"), deck.clone(), &cell, &places))
         .unwrap_or_else(|error| panic!("{error:#}"));
-    assert_eq!(records.len(), 8, "{records:?}"); // two settings, a run for each output, two edges a run
+    assert_eq!(records.len(), 16, "{records:?}"); // two settings at two points, a run for each output, two edges a run
+    for (block, &(setting, point)) in parts.iter().enumerate() {
+        let mine: Vec<&Record> = records[block * 4..(block + 1) * 4].iter().collect();
+        assert!(mine.iter().all(|record| record.index("setting").unwrap() == setting && record.point().unwrap() == point));
+    }
     let all = delays(&records);
     let (nominal, shifted) = all.split_at(all.len() / 2);
     println!("delays at dvt 0: {nominal:?} ns, at dvt 0.05 V: {shifted:?} ns");
     for (slow, fast) in shifted.iter().zip(nominal) {
-        assert!(
-            *fast > 0.0 && slow > fast,
-            "dvt 0.05 V gives {slow} ns against {fast} ns"
-        );
+        assert!(*fast > 0.0 && slow > fast, "dvt 0.05 V gives {slow} ns against {fast} ns");
+    }
+    // the same setting is faster at 1.32 V, -40 C than at 1.08 V, 125 C
+    for (hot_delay, cold_delay) in nominal[..4].iter().zip(&nominal[4..]) {
+        assert!(cold_delay < hot_delay, "{cold_delay} ns at 1.32 V against {hot_delay} ns at 1.08 V");
     }
 
     // the bench's own supply at 1.2 V and no alter after reset
     let unset: String = deck
         .lines()
         .filter(|line| !line.starts_with("alter vvdd dc"))
-        .map(|line| {
-            if line.starts_with("vvdd vdd 0") {
-                "vvdd vdd 0 1.2"
-            } else {
-                line
-            }
-        })
+        .map(|line| if line.starts_with("vvdd vdd 0") { "vvdd vdd 0 1.2" } else { line })
         .collect::<Vec<_>>()
         .join("\n");
     assert_ne!(unset, deck);
     let error = runner
-        .run(&session(build.path().join("no_supply"), unset, &cell))
+        .run(&session(build.path().join("no_supply"), unset, &cell, &places))
         .expect_err("a session at 1.2 V passed as 1.08 V");
     let message = format!("{error:#}");
     assert!(message.contains("ran at 1.2 V, not at 1.08 V"), "{message}");
 
-    // the second setting without its temperature, which reset takes back to 27 C
-    let mut count = 0;
-    let cold: String = deck
-        .lines()
-        .filter(|line| {
-            count += line.starts_with("option temp") as usize;
-            !(line.starts_with("option temp") && count == 2)
-        })
-        .collect::<Vec<_>>()
-        .join("\n");
-    assert_eq!(count, 2);
-    let error = runner
-        .run(&session(build.path().join("no_temperature"), cold, &cell))
-        .expect_err("a session at 27 C passed as 125 C");
-    let message = format!("{error:#}");
-    assert!(message.contains("thermometer at 1 V"), "{message}");
+    // one temperature left out: after the second reset the circuit is back at 27 C, and after the
+    // change of point it stays at the earlier point's temperature
+    for (left_out, reading) in [(3, "thermometer at 1 V"), (2, "thermometer at 1.98 V")] {
+        let mut count = 0;
+        let wrong: String = deck
+            .lines()
+            .filter(|line| {
+                count += line.starts_with("option temp") as usize;
+                !(line.starts_with("option temp") && count == left_out)
+            })
+            .collect::<Vec<_>>()
+            .join("\n");
+        assert_eq!(count, 4);
+        let error = runner
+            .run(&session(build.path().join(format!("no_temperature_{left_out}")), wrong, &cell, &places))
+            .expect_err("a session at the wrong temperature passed");
+        let message = format!("{error:#}");
+        assert!(message.contains(reading), "{message}");
+    }
 }
 
 // MEMORY
@@ -328,8 +343,7 @@ fn memory(destroy: bool, save: bool) -> Memory {
             folder: run_folder.clone(),
             deck,
             netlist: String::new(),
-            vdd: 1.2,
-            temperature: 25.0,
+            points: place(1.2, 25.0),
         })
         .unwrap_or_else(|error| panic!("{error:#}"));
     assert_eq!(records.len(), 100);
@@ -368,4 +382,25 @@ fn memory_grows_without_destroy() {
     report("without destroy all", &memory);
     let (tenth, last) = memory.current;
     assert!(last - tenth >= 10.0, "grew only from {tenth} MB to {last} MB");
+}
+
+// BLOCKS
+
+#[test]
+fn blocks_reset_only_where_the_setting_changes() {
+    use kalvt::spice::deck::blocks;
+    let settings = [Setting { dl: 0.0, dvt: 0.0 }, Setting { dl: 1e-9, dvt: 0.01 }];
+    let places = [Place { vdd: 1.08, temperature: 125.0 }, Place { vdd: 1.32, temperature: -40.0 }];
+    let parts = vec![(0, 0, vec![0]), (0, 1, vec![1]), (1, 0, vec![2]), (1, 1, vec![3])];
+    let made = blocks(&settings, &places, parts).unwrap();
+    assert_eq!(made.iter().map(|block| block.reset).collect::<Vec<_>>(), [true, false, true, false]);
+    assert_eq!((made[3].dl, made[3].dvt, made[3].vdd, made[3].temperature), (1e-9, 0.01, 1.32, -40.0));
+
+    // a setting that comes back after another would need a second reset to it
+    let back = vec![(0, 0, vec![0]), (1, 0, vec![1]), (0, 1, vec![2])];
+    let message = format!("{:#}", blocks(&settings, &places, back).unwrap_err());
+    assert!(message.contains("outermost"), "{message}");
+    for stray in [vec![(2, 0, vec![0])], vec![(0, 2, vec![0])]] {
+        assert!(blocks(&settings, &places, stray).is_err());
+    }
 }

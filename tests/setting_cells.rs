@@ -13,7 +13,9 @@ fn config(cells: &str) -> Config {
     assert!(CI.contains(BOTH), "configs/ci.toml no longer lists both cells as this test expects");
     let folder = tempfile::tempdir().unwrap();
     let path = folder.path().join("config.toml");
-    std::fs::write(&path, CI.replace(BOTH, cells)).unwrap();
+    // the 1.32 V points build sg13g2_dfrbp_1 alone, which a configuration of the latch lacks
+    let shared = &CI[..CI.find("[[point]]\nname = \"yield_1p32V_m40C\"").unwrap_or(CI.len())];
+    std::fs::write(&path, shared.replace(BOTH, cells)).unwrap();
     Config::read(&path).unwrap()
 }
 

@@ -155,7 +155,7 @@ fn constraint_step() {
         .map(|&scale| {
             let cell = bench.cell(scale);
             let folder = bench.folder("setup", scale);
-            constraint::search_grid(&bench.runner, &cell, &check, &[0.174], &[0.174], None, folder)
+            constraint::search_grid(&bench.runner, &cell, &check, &[0.174], &[0.174], folder)
                 .unwrap_or_else(|error| panic!("{error:#}"))[0]
                 .value
                 * 1e9

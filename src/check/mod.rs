@@ -1,5 +1,6 @@
 pub mod compare;
 pub mod corner;
+pub mod fresh;
 pub mod nonlinearity;
 pub mod signs;
 pub mod unseen;

@@ -274,7 +274,7 @@ pub fn targets(tables: &TableSet, cell: &str, cell_jobs: &[Job], pulse_grid: &[f
 pub fn search_fresh(runner: &Runner, cell: &CellRun, target: &Target, folder: PathBuf) -> Result<f64> {
     match (&target.job, target.related_slew) {
         (Job::Constraint(check), Some(related)) => {
-            let found = constraint::search_grid(runner, cell, check, &[target.constrained_slew], &[related], None, folder)?;
+            let found = constraint::search_grid(runner, cell, check, &[target.constrained_slew], &[related], folder)?;
             match found.as_slice() {
                 [one] => Ok(one.value * 1e9),
                 _ => bail!("{} results for one point", found.len()),

@@ -7,8 +7,8 @@ use crate::config::GridConfig;
 use crate::liberty::header::Header;
 use crate::measure::bench::{self, Kind, Roles, Wave, node, prepare};
 use crate::measure::run::CellRun;
-use crate::measure::search::{self, Found, PassRule, SearchContext, SearchRun, SearchedTable};
-use crate::measure::{CONSTRAINT_TEMPLATE, Levels, sqrt_spaced};
+use crate::measure::search::{self, Found, PassRule, SearchContext, SearchRun, SearchedTable, Start};
+use crate::measure::{CONSTRAINT_TEMPLATE, Levels, Point, sqrt_spaced};
 use crate::spice::session::Runner;
 
 pub const BRACKET: f64 = 1.0e-9; // s, each side of the related edge
@@ -248,38 +248,77 @@ fn step(point: &crate::measure::Point, constrained_slew: f64, related_slew: f64)
 
 // SESSION
 
+// The check's table at every point of the session, in the order of `points`.
 pub fn measure(
     runner: &Runner,
     cell: &CellRun,
+    points: &[Point],
     check: &Check,
     grid_config: &GridConfig,
     header: &Header,
-    nominal: Option<&SearchedTable>,
+    nominal_first: bool,
     folder: PathBuf,
-) -> AnyResult<Result> {
+) -> AnyResult<Vec<Result>> {
     let (index_1, index_2) = grid(header, grid_config)?;
-    let found = search_grid(runner, cell, check, &index_1, &index_2, nominal, folder)?;
-    let values = found.chunks(index_2.len()).map(|row| row.iter().map(|found| found.value * 1e9).collect()).collect();
-    let searched = SearchedTable::from_found(&index_1, &index_2, &found);
-    Ok(Result { index_1, index_2, values, searched })
+    let starts = search::starts(points.len(), nominal_first);
+    let found = search_points(runner, cell, points, &starts, check, &index_1, &index_2, folder)?;
+    Ok(found
+        .iter()
+        .map(|found| {
+            let values = found.chunks(index_2.len()).map(|row| row.iter().map(|found| found.value * 1e9).collect()).collect();
+            let searched = SearchedTable::from_found(&index_1, &index_2, found);
+            Result { index_1: index_1.clone(), index_2: index_2.clone(), values, searched }
+        })
+        .collect())
 }
 
-// Search results at every (constrained slew, related slew) of a grid, row by row, in s.
+// Search results at every (constrained slew, related slew) of a grid at the cell's own point,
+// row by row, in s, each entry from the whole bracket or its neighbours.
 pub fn search_grid(
     runner: &Runner,
     cell: &CellRun,
     check: &Check,
     index_1: &[f64],
     index_2: &[f64],
-    nominal: Option<&SearchedTable>,
     folder: PathBuf,
 ) -> AnyResult<Vec<Found>> {
+    let mut found = search_points(runner, cell, std::slice::from_ref(&cell.point), &[Start::Alone], check, index_1, index_2, folder)?;
+    Ok(found.remove(0))
+}
+
+#[allow(clippy::too_many_arguments)]
+fn search_points(
+    runner: &Runner,
+    cell: &CellRun,
+    points: &[Point],
+    starts: &[Start],
+    check: &Check,
+    index_1: &[f64],
+    index_2: &[f64],
+    folder: PathBuf,
+) -> AnyResult<Vec<Vec<Found>>> {
     let plan = plan(&cell.roles, check)?;
-    let load = cell.point.loads[0];
+    let mut parts = Vec::new();
+    for (index, (point, start)) in points.iter().zip(starts).enumerate() {
+        parts.push((index, point_runs(cell, point, *start, &plan, check, index_1, index_2)?));
+    }
+    search::run_points(runner, cell, points, "constraint_trial.sp", "constraint", parts, folder)
+}
+
+// The runs of one point in search order.
+fn point_runs(
+    cell: &CellRun,
+    point: &Point,
+    start: Start,
+    plan: &Plan,
+    check: &Check,
+    index_1: &[f64],
+    index_2: &[f64],
+) -> AnyResult<Vec<SearchRun<Trial>>> {
+    let load = point.loads[0];
     let columns = index_2.len();
     let mut order = search::grid_order(index_1.len(), columns);
-    if let Some(nominal) = nominal {
-        nominal.check_grid(index_1, index_2, plan.keep).with_context(|| format!("{} {}", check.timing_type, check.pin))?;
+    if start == Start::Guess {
         order = search::nominal_order(&order)?;
     }
     search::check_order(&order, index_1.len() * columns)?;
@@ -294,13 +333,13 @@ pub fn search_grid(
     let mut keys = Vec::new();
     for (run, _) in &order {
         let (row, column) = (run / columns, run % columns);
-        let settled = bench::ramp_of(index_1[row], cell.point.slew_share) / 2.0 < BRACKET;
+        let settled = bench::ramp_of(index_1[row], point.slew_share) / 2.0 < BRACKET;
         let group = if plan.keep {
             (true, 0, 0)
         } else if plan.from_data || !settled {
             (false, *run, 0)
         } else {
-            (true, column, step(&cell.point, index_1[row], index_2[column]).to_bits())
+            (true, column, step(point, index_1[row], index_2[column]).to_bits())
         };
         let key = match groups.iter().position(|known| *known == group) {
             Some(key) => key,
@@ -314,10 +353,11 @@ pub fn search_grid(
     let firsts = search::relaxed_firsts(&keys);
     let mut runs = Vec::new();
     for (((run, prediction), key), first) in order.iter().zip(&keys).zip(firsts) {
-        let guess = nominal.map(|nominal| nominal.guess(*run, &SearchContext::relaxed_variable(*key)));
-        let search = SearchContext::new([-BRACKET, BRACKET], false, !plan.keep, prediction, *key, first, guess);
+        let relaxed = SearchContext::relaxed_variable(*key);
+        let search = SearchContext::new([-BRACKET, BRACKET], false, !plan.keep, prediction, *key, first, None)
+            .started(start, || search::guess(*run, &relaxed, plan.keep));
         let (constrained, related) = (index_1[run / columns], index_2[run % columns]);
-        runs.push(run_context(&cell.roles, &cell.point, &plan, check, constrained, related, load, *run, search)?);
+        runs.push(run_context(&cell.roles, point, plan, check, constrained, related, load, *run, search)?);
     }
-    search::run(runner, cell, "constraint_trial.sp", "constraint", runs, folder)
+    Ok(runs)
 }

@@ -4,8 +4,8 @@ use anyhow::{Context, Result, bail};
 use serde::Serialize;
 
 use crate::measure::bench::{self, Roles, WaveContext, node, prepare, wave};
-use crate::measure::{Levels, Point};
-use crate::spice::deck::{self, Bench};
+use crate::measure::{Levels, Point, point_settings};
+use crate::spice::deck::{self, Bench, Place, Setting};
 use crate::spice::session::{Record, Runner, Session};
 
 const LEAD: f64 = 0.3e-9; // s, from a state change to the measured edge
@@ -80,10 +80,7 @@ pub struct EdgePlan {
 
 // SESSION
 
-// The tables of one arc at one setting. A clear or preset arc first runs all its side states at
-// the probe entries; each output then keeps the fewest states that hold its largest delay,
-// transition and energy there to within their ties, and only those run at the other entries, but
-// for a spot entry where all run again and the kept states must still hold each figure.
+// The tables of one arc at one point, as measure_points gives them.
 pub fn measure(
     runner: &Runner,
     bench: &Bench,
@@ -93,17 +90,37 @@ pub fn measure(
     folder: std::path::PathBuf,
     netlist: &str,
 ) -> Result<(ArcTables, Option<SideChoice>)> {
-    if bench.settings.len() != 1 {
-        bail!("a delay table session holds one device setting, not {}", bench.settings.len());
+    let mut results = measure_points(runner, bench, roles, std::slice::from_ref(point), arc, folder, netlist)?;
+    Ok(results.remove(0))
+}
+
+// The tables of one arc at every point of the session, in the order of `points`. A clear or
+// preset arc first runs all its side states at the probe entries; at each point, each output then
+// keeps the fewest states that hold its largest delay, transition and energy there to within
+// their ties, and only those run at the other entries, but for a spot entry where all run again
+// and the kept states must still hold each figure.
+pub fn measure_points(
+    runner: &Runner,
+    bench: &Bench,
+    roles: &Roles,
+    points: &[Point],
+    arc: &Arc,
+    folder: std::path::PathBuf,
+    netlist: &str,
+) -> Result<Vec<(ArcTables, Option<SideChoice>)>> {
+    let first = points.first().context("a delay session without a point")?;
+    if points.iter().any(|point| point.slews != first.slews || point.loads != first.loads) {
+        bail!("the points of a delay session have different grids");
     }
     // Only a clear or preset arc chooses: its side states all give the same output edges, while the
     // two data levels of the open latch are the arc's two edges.
     let states = side_states(roles, arc);
     if arc.kind != ArcKind::Clear || states.len() < 2 {
-        let mut tables = measure_settings(runner, bench, roles, point, arc, folder, netlist)?;
-        return Ok((tables.remove(0), None));
+        let entries = every_entry(roles, first, states.len());
+        let measured = run_entries(runner, bench, roles, points, arc, &states, &vec![entries; points.len()], folder, netlist)?;
+        return measured.iter().zip(points).map(|(measured, point)| Ok((fold(measured, point)?, None))).collect();
     }
-    let probes = probe_entries(point.slews.len(), point.loads.len())?;
+    let probes = probe_entries(first.slews.len(), first.loads.len())?;
     let every: Vec<usize> = (0..states.len()).collect();
     let outputs: Vec<String> = roles.outputs.iter().map(|(pin, _)| pin.clone()).collect();
 
@@ -114,28 +131,33 @@ pub fn measure(
         .iter()
         .map(|&(i, j)| (i, j, every.iter().flat_map(|&state| outputs.iter().map(move |pin| (state, pin.clone()))).collect()))
         .collect();
-    let probed = run_entries(runner, bench, roles, point, arc, &states, &entries, probe_folder.into(), netlist)?;
+    let probed = run_entries(runner, bench, roles, points, arc, &states, &vec![entries; points.len()], probe_folder.into(), netlist)?;
 
-    // the choice of each output edge
-    let mut edges: Vec<(String, bool)> = Vec::new();
-    for measured in &probed {
-        if !edges.contains(&(measured.pin.clone(), measured.rises)) {
-            edges.push((measured.pin.clone(), measured.rises));
+    // the choice of each output edge at each point
+    let mut point_choices = Vec::new();
+    for (probed, point) in probed.iter().zip(points) {
+        let mut edges: Vec<(String, bool)> = Vec::new();
+        for measured in probed {
+            if !edges.contains(&(measured.pin.clone(), measured.rises)) {
+                edges.push((measured.pin.clone(), measured.rises));
+            }
         }
-    }
-    let mut choices = Vec::new();
-    for (pin, rises) in &edges {
-        let mut figures = figure_rows(states.len(), probes.len());
-        for measured in probed.iter().filter(|m| m.pin == *pin && m.rises == *rises) {
-            let probe = probes.iter().position(|&entry| entry == (measured.slew, measured.load)).context("a probe result off the probe entries")?;
-            set_figures(&mut figures, probe, measured);
+        let mut choices = Vec::new();
+        for (pin, rises) in &edges {
+            let mut figures = figure_rows(states.len(), probes.len());
+            for measured in probed.iter().filter(|m| m.pin == *pin && m.rises == *rises) {
+                let probe = probes.iter().position(|&entry| entry == (measured.slew, measured.load)).context("a probe result off the probe entries")?;
+                set_figures(&mut figures, probe, measured);
+            }
+            let choice = choose_state(&figures)
+                .with_context(|| format!("{}: {pin} {} from {}", point.name, edge_name(*rises), arc.related))?;
+            choices.push((pin.clone(), *rises, choice, figures));
         }
-        let choice = choose_state(&figures).with_context(|| format!("{pin} {} from {}", edge_name(*rises), arc.related))?;
-        choices.push((pin.clone(), *rises, choice, figures));
+        point_choices.push(choices);
     }
     // the states that run for each output at the other entries: those that any of its edges keeps
     // (each output of the built arcs has one edge)
-    let run_states = |pin: &str| -> Vec<usize> {
+    let run_states = |choices: &[(String, bool, StateChoice, Vec<Figure>)], pin: &str| -> Vec<usize> {
         every
             .iter()
             .copied()
@@ -143,77 +165,101 @@ pub fn measure(
             .collect()
     };
     // every state also runs at one spot entry off the probes, which the kept states must hold too
-    let spot = spot_entry(point.slews.len(), point.loads.len())?;
+    let spot = spot_entry(first.slews.len(), first.loads.len())?;
     let mut rest = Vec::new();
-    for i in 0..point.slews.len() {
-        for j in 0..point.loads.len() {
-            if probes.contains(&(i, j)) {
-                continue;
-            }
-            let mut runs = Vec::new();
-            for &state in &every {
-                for pin in &outputs {
-                    if (i, j) == spot || run_states(pin).contains(&state) {
-                        runs.push((state, pin.clone()));
+    for choices in &point_choices {
+        let mut point_rest = Vec::new();
+        for i in 0..first.slews.len() {
+            for j in 0..first.loads.len() {
+                if probes.contains(&(i, j)) {
+                    continue;
+                }
+                let mut runs = Vec::new();
+                for &state in &every {
+                    for pin in &outputs {
+                        if (i, j) == spot || run_states(choices, pin).contains(&state) {
+                            runs.push((state, pin.clone()));
+                        }
                     }
                 }
+                point_rest.push((i, j, runs));
             }
-            rest.push((i, j, runs));
         }
+        rest.push(point_rest);
     }
-    let others = run_entries(runner, bench, roles, point, arc, &states, &rest, folder.clone(), netlist)?;
-
-    let mut spot_leads = Vec::new();
-    for (pin, rises, choice, _) in &choices {
-        let mut figures = figure_rows(states.len(), 1);
-        for measured in others.iter().filter(|m| m.pin == *pin && m.rises == *rises && (m.slew, m.load) == spot) {
-            set_figures(&mut figures, 0, measured);
-        }
-        let leads = spot_check(&figures, &choice.states)
-            .with_context(|| format!("{pin} {} from {} at the spot entry ({}, {})", edge_name(*rises), arc.related, spot.0, spot.1))?;
-        spot_leads.push(leads);
-    }
-
-    // every entry, the probes and the spot included, keeps the kept states' figures only, so that
-    // each table is of the same states
-    let kept: Vec<Measured> = probed
-        .into_iter()
-        .chain(others)
-        .filter(|measured| run_states(&measured.pin).contains(&measured.state))
-        .collect();
-    let tables = fold(&kept, point)?;
+    let others = run_entries(runner, bench, roles, points, arc, &states, &rest, folder.clone(), netlist)?;
 
     let labels: Vec<String> = states.iter().map(state_label).collect();
-    let choice = SideChoice {
-        arc: arc.related.clone(),
-        states: labels.clone(),
-        probes: probes.iter().map(|&(i, j)| [point.slews[i], point.loads[j]]).collect(),
-        spot: [point.slews[spot.0], point.loads[spot.1]],
-        outputs: choices
-            .iter()
-            .zip(&spot_leads)
-            .map(|((pin, rises, choice, figures), spot)| OutputChoice {
-                spot_delay_lead_ps: spot[0] * 1e3,
-                spot_transition_lead_ps: spot[1] * 1e3,
-                spot_energy_lead_fj: spot[2] * 1e3,
-                pin: pin.clone(),
-                edge: edge_name(*rises),
-                kept: choice.states.iter().map(|&state| labels[state].clone()).collect(),
-                delay_lead_ps: choice.margins[0] * 1e3,
-                transition_lead_ps: choice.margins[1] * 1e3,
-                energy_lead_fj: choice.margins[2] * 1e3,
-                states_run: run_states(pin).iter().map(|&state| labels[state].clone()).collect(),
-                delays_ns: figures[0].values.clone(),
-                transitions_ns: figures[1].values.clone(),
-                energies_pj: figures[2].values.clone(),
-            })
-            .collect(),
-    };
+    let mut results = Vec::new();
+    let mut written = BTreeMap::new();
+    for (((choices, probed), others), point) in point_choices.iter().zip(probed).zip(others).zip(points) {
+        let mut spot_leads = Vec::new();
+        for (pin, rises, choice, _) in choices {
+            let mut figures = figure_rows(states.len(), 1);
+            for measured in others.iter().filter(|m| m.pin == *pin && m.rises == *rises && (m.slew, m.load) == spot) {
+                set_figures(&mut figures, 0, measured);
+            }
+            let leads = spot_check(&figures, &choice.states).with_context(|| {
+                format!("{}: {pin} {} from {} at the spot entry ({}, {})", point.name, edge_name(*rises), arc.related, spot.0, spot.1)
+            })?;
+            spot_leads.push(leads);
+        }
+
+        // every entry, the probes and the spot included, keeps the kept states' figures only, so
+        // that each table is of the same states
+        let kept: Vec<Measured> = probed
+            .into_iter()
+            .chain(others)
+            .filter(|measured| run_states(choices, &measured.pin).contains(&measured.state))
+            .collect();
+        let tables = fold(&kept, point)?;
+
+        let choice = SideChoice {
+            arc: arc.related.clone(),
+            point: point.name.clone(),
+            states: labels.clone(),
+            probes: probes.iter().map(|&(i, j)| [point.slews[i], point.loads[j]]).collect(),
+            spot: [point.slews[spot.0], point.loads[spot.1]],
+            outputs: choices
+                .iter()
+                .zip(&spot_leads)
+                .map(|((pin, rises, choice, figures), spot)| OutputChoice {
+                    spot_delay_lead_ps: spot[0] * 1e3,
+                    spot_transition_lead_ps: spot[1] * 1e3,
+                    spot_energy_lead_fj: spot[2] * 1e3,
+                    pin: pin.clone(),
+                    edge: edge_name(*rises),
+                    kept: choice.states.iter().map(|&state| labels[state].clone()).collect(),
+                    delay_lead_ps: choice.margins[0] * 1e3,
+                    transition_lead_ps: choice.margins[1] * 1e3,
+                    energy_lead_fj: choice.margins[2] * 1e3,
+                    states_run: run_states(choices, pin).iter().map(|&state| labels[state].clone()).collect(),
+                    delays_ns: figures[0].values.clone(),
+                    transitions_ns: figures[1].values.clone(),
+                    energies_pj: figures[2].values.clone(),
+                })
+                .collect(),
+        };
+        written.insert(point.name.clone(), choice.clone());
+        results.push((tables, Some(choice)));
+    }
     std::fs::create_dir_all(&folder)?;
     let path = folder.join("side_states.json");
-    std::fs::write(&path, serde_json::to_string_pretty(&choice)? + "\n")
+    std::fs::write(&path, serde_json::to_string_pretty(&written)? + "\n")
         .with_context(|| format!("cannot write {}", path.display()))?;
-    Ok((tables, Some(choice)))
+    Ok(results)
+}
+
+// Every entry of the table, each with a run for every side state and measured output.
+fn every_entry(roles: &Roles, point: &Point, states: usize) -> Vec<(usize, usize, Vec<(usize, String)>)> {
+    let mut entries = Vec::new();
+    for i in 0..point.slews.len() {
+        for j in 0..point.loads.len() {
+            let runs = (0..states).flat_map(|state| roles.outputs.iter().map(move |(pin, _)| (state, pin.clone()))).collect();
+            entries.push((i, j, runs));
+        }
+    }
+    entries
 }
 
 // PROBES AND THE SIDE-STATE CHOICE
@@ -369,6 +415,7 @@ fn set_figures(figures: &mut [Figure], row: usize, measured: &Measured) {
 #[derive(Clone, Debug, Serialize)]
 pub struct SideChoice {
     pub arc: String,          // related pin
+    pub point: String,
     pub states: Vec<String>,  // side states, in the order of the delays
     pub probes: Vec<[f64; 2]>, // (slew ns, load pF) of each probe entry
     pub spot: [f64; 2],        // the entry off the probes where every state runs as well
@@ -428,104 +475,131 @@ fn edge_name(rises: bool) -> &'static str {
     if rises { "rise" } else { "fall" }
 }
 
-// One session of the given entries, each with its (side state, measured output) runs.
+// One session of the given entries at each point, each entry with its (side state, measured
+// output) runs; what each point measured, in the order of `points`.
 #[allow(clippy::too_many_arguments)]
 fn run_entries(
     runner: &Runner,
     bench: &Bench,
     roles: &Roles,
-    point: &Point,
+    points: &[Point],
     arc: &Arc,
     states: &[Levels],
-    entries: &[(usize, usize, Vec<(usize, String)>)],
+    entries: &[Vec<(usize, usize, Vec<(usize, String)>)>],
     folder: std::path::PathBuf,
     netlist: &str,
-) -> Result<Vec<Measured>> {
-    let (text, plans) = render_entries(bench, roles, point, arc, states, entries)?;
-    let session = Session { folder: folder.clone(), deck: text, netlist: netlist.to_string(), vdd: point.vdd, temperature: point.temperature };
+) -> Result<Vec<Vec<Measured>>> {
+    let (settings, places) = point_settings(points);
+    let parts: Vec<(usize, usize)> = (0..points.len()).map(|p| (p, p)).collect();
+    let (text, plans) = render_entries(bench, roles, points, &settings, &places, &parts, arc, states, entries)?;
+    let session = Session { folder: folder.clone(), deck: text, netlist: netlist.to_string(), points: places };
     let records = runner.run(&session)?;
-    for record in &records {
-        record.first_setting()?;
-    }
-    collect_entries(&records, &plans, point).with_context(|| format!("delay session {}", folder.display()))
-}
-
-// One set of tables for each device setting of the bench, in the bench's order.
-pub fn measure_settings(
-    runner: &Runner,
-    bench: &Bench,
-    roles: &Roles,
-    point: &Point,
-    arc: &Arc,
-    folder: std::path::PathBuf,
-    netlist: &str,
-) -> Result<Vec<ArcTables>> {
-    let (text, plans) = render(bench, roles, point, arc)?;
-    let session = Session {
-        folder: folder.clone(),
-        deck: text,
-        netlist: netlist.to_string(),
-        vdd: point.vdd,
-        temperature: point.temperature,
-    };
-    let records = runner.run(&session)?;
-    let mut groups: Vec<Vec<Record>> = vec![Vec::new(); bench.settings.len()];
-    for record in records {
-        let setting = record.index("setting")?;
-        groups
-            .get_mut(setting)
-            .with_context(|| format!("delay session {}: result line of setting {setting}, but the bench holds {}", folder.display(), bench.settings.len()))?
-            .push(record);
-    }
-    groups
+    split_records(&records, &parts)?
         .iter()
-        .enumerate()
-        .map(|(setting, records)| {
-            collect(records, &plans, point)
-                .with_context(|| format!("delay session {}, setting {setting}", folder.display()))
+        .zip(&plans)
+        .zip(points)
+        .map(|((records, plans), point)| {
+            collect_entries(records, plans, point).with_context(|| format!("delay session {}, point {}", folder.display(), point.name))
         })
         .collect()
 }
 
-// The session's deck and, for each run, what to read from its result lines. Each output is
-// measured in a run of its own, in which it carries the table load and every other output none.
-pub fn render(bench: &Bench, roles: &Roles, point: &Point, arc: &Arc) -> Result<(String, Vec<Vec<EdgePlan>>)> {
-    let states = side_states(roles, arc);
-    let mut entries = Vec::new();
-    for i in 0..point.slews.len() {
-        for j in 0..point.loads.len() {
-            let runs = (0..states.len()).flat_map(|state| roles.outputs.iter().map(move |(pin, _)| (state, pin.clone()))).collect();
-            entries.push((i, j, runs));
-        }
+// Result lines by block, for blocks given as (setting, point).
+fn split_records(records: &[Record], parts: &[(usize, usize)]) -> Result<Vec<Vec<Record>>> {
+    let mut groups: Vec<Vec<Record>> = vec![Vec::new(); parts.len()];
+    for record in records {
+        let key = (record.index("setting")?, record.point()?);
+        let block = parts
+            .iter()
+            .position(|part| *part == key)
+            .with_context(|| format!("result line of setting {} at point {}, which the session does not hold", key.0, key.1))?;
+        groups[block].push(record.clone());
     }
-    render_entries(bench, roles, point, arc, &states, &entries)
+    Ok(groups)
 }
 
-// The deck of some entries (slew index, load index), each with its runs (side state, measured output).
+// One set of tables for each block (setting, point), in the order of `parts`, every entry of
+// each point's grid measured. The setting is the outermost loop, so the parts of one setting
+// must follow each other.
+#[allow(clippy::too_many_arguments)]
+pub fn measure_settings(
+    runner: &Runner,
+    bench: &Bench,
+    roles: &Roles,
+    points: &[Point],
+    settings: &[Setting],
+    parts: &[(usize, usize)],
+    arc: &Arc,
+    folder: std::path::PathBuf,
+    netlist: &str,
+) -> Result<Vec<ArcTables>> {
+    let states = side_states(roles, arc);
+    let entries: Vec<_> = points.iter().map(|point| every_entry(roles, point, states.len())).collect();
+    let places: Vec<Place> = points.iter().map(|point| Place { vdd: point.vdd, temperature: point.temperature }).collect();
+    let (text, plans) = render_entries(bench, roles, points, settings, &places, parts, arc, &states, &entries)?;
+    let session = Session { folder: folder.clone(), deck: text, netlist: netlist.to_string(), points: places };
+    let records = runner.run(&session)?;
+    split_records(&records, parts)?
+        .iter()
+        .zip(&plans)
+        .zip(parts)
+        .map(|((records, plans), &(setting, point))| {
+            collect(records, plans, &points[point])
+                .with_context(|| format!("delay session {}, setting {setting} at {}", folder.display(), points[point].name))
+        })
+        .collect()
+}
+
+// The deck of every entry at one point and what to read from each run's result lines.
+pub fn render(bench: &Bench, roles: &Roles, point: &Point, arc: &Arc) -> Result<(String, Vec<Vec<EdgePlan>>)> {
+    let states = side_states(roles, arc);
+    let points = std::slice::from_ref(point);
+    let (settings, places) = point_settings(points);
+    let entries = vec![every_entry(roles, point, states.len())];
+    let (text, mut plans) = render_entries(bench, roles, points, &settings, &places, &[(0, 0)], arc, &states, &entries)?;
+    Ok((text, plans.remove(0)))
+}
+
+// The deck of a session of blocks (setting, point) and, for each block, what to read from each
+// run's result lines. `entries` gives each point's entries (slew index, load index), each with
+// its runs (side state, measured output). Each output is measured in a run of its own, in which it
+// carries the table load and every other output none.
+#[allow(clippy::too_many_arguments)]
 pub fn render_entries(
     bench: &Bench,
     roles: &Roles,
-    point: &Point,
+    points: &[Point],
+    settings: &[Setting],
+    places: &[Place],
+    parts: &[(usize, usize)],
     arc: &Arc,
     states: &[Levels],
-    entries: &[(usize, usize, Vec<(usize, String)>)],
-) -> Result<(String, Vec<Vec<EdgePlan>>)> {
-    let mut runs = Vec::new();
-    let mut plans: Vec<Vec<EdgePlan>> = Vec::new();
-    for (i, j, entry_runs) in entries {
-        let (slew, load) = (point.slews[*i], point.loads[*j]);
-        for (state, measured) in entry_runs {
-            let levels = states.get(*state).with_context(|| format!("no side state {state}"))?;
-            let (run, mut plan) = build_run(roles, point, arc, levels, measured, (*i, *j), slew, load, runs.len())?;
-            for edge in &mut plan {
-                edge.state = *state;
+    entries: &[Vec<(usize, usize, Vec<(usize, String)>)>],
+) -> Result<(String, Vec<Vec<Vec<EdgePlan>>>)> {
+    let mut blocks = Vec::new();
+    let mut block_plans = Vec::new();
+    for &(setting, p) in parts {
+        let point = points.get(p).with_context(|| format!("no point {p}"))?;
+        let point_entries = entries.get(p).with_context(|| format!("no entries for point {p}"))?;
+        let mut runs = Vec::new();
+        let mut plans: Vec<Vec<EdgePlan>> = Vec::new();
+        for (i, j, entry_runs) in point_entries {
+            let (slew, load) = (point.slews[*i], point.loads[*j]);
+            for (state, measured) in entry_runs {
+                let levels = states.get(*state).with_context(|| format!("no side state {state}"))?;
+                let (run, mut plan) = build_run(roles, point, arc, levels, measured, (*i, *j), slew, load, runs.len())?;
+                for edge in &mut plan {
+                    edge.state = *state;
+                }
+                runs.push(run);
+                plans.push(plan);
             }
-            runs.push(run);
-            plans.push(plan);
         }
+        blocks.push((setting, p, runs));
+        block_plans.push(plans);
     }
-    let context = deck::Runs { bench, runs };
-    Ok((deck::render("delay.sp", &context)?, plans))
+    let context = deck::Runs { bench, blocks: deck::blocks(settings, places, blocks)? };
+    Ok((deck::render("delay.sp", &context)?, block_plans))
 }
 
 // Side states: every level of the inputs that the arc does not fix. For the open latch, the
@@ -760,7 +834,7 @@ pub fn collect_entries(records: &[Record], plans: &[Vec<EdgePlan>], point: &Poin
         if record.tag != "delay" {
             bail!("unexpected result line {}", record.tag);
         }
-        record.index("setting")?; // grouped by setting before, but it must still be a whole number
+        record.index("setting")?; // grouped by block before, but it must still be a whole number
         let run = record.index("run")?;
         let edge = record.index("edge")?;
         let plan = plans

@@ -7,7 +7,7 @@ use crate::config::GridConfig;
 use crate::liberty::header::Header;
 use crate::measure::bench::{self, Kind, Roles, WaveContext, node, prepare, wave};
 use crate::measure::run::CellRun;
-use crate::measure::{Levels, PASSIVE_TEMPLATE};
+use crate::measure::{Levels, PASSIVE_TEMPLATE, Point, point_settings};
 use crate::spice::deck;
 use crate::spice::session::{Runner, Session};
 
@@ -116,9 +116,21 @@ pub fn measure(
     header: &Header,
     folder: PathBuf,
 ) -> AnyResult<Result> {
+    let mut results = measure_points(runner, cell, std::slice::from_ref(&cell.point), pin, grid, header, folder)?;
+    Ok(results.remove(0))
+}
+
+// The pin's capacitance and energies at every point of the session, in the order of `points`.
+pub fn measure_points(
+    runner: &Runner,
+    cell: &CellRun,
+    points: &[Point],
+    pin: &str,
+    grid: &GridConfig,
+    header: &Header,
+    folder: PathBuf,
+) -> AnyResult<Vec<Result>> {
     let roles = &cell.roles;
-    let point = &cell.point;
-    let vdd = point.vdd;
     let template = header.template(PASSIVE_TEMPLATE)?;
     let slews = template.indices.first().context("passive template without an index")?.clone();
     let reference = slews
@@ -130,54 +142,57 @@ pub fn measure(
         bail!("{pin} has no state in which it toggles quietly");
     }
 
-    let mut runs = Vec::new();
+    let mut point_runs = Vec::new();
     let mut windows = Vec::new();
-    for (levels, stored) in &states {
-        let label = when(roles, pin, levels, *stored);
-        for &slew in &slews {
-            let ramp = bench::ramp_of(slew, point.slew_share);
-            let (mut waves, ready) = prepare(roles, vdd, *stored, levels)?;
-            let start = ready + LEAD;
-            let toggled = wave(&mut waves, pin);
-            toggled.ramp(start, ramp, vdd)?;
-            let fall_start = start + ramp + SETTLE;
-            toggled.ramp(fall_start, ramp, 0.0)?;
-            let stop = fall_start + ramp + SETTLE;
-            windows.push((ramp + SETTLE) * 1e9);
-            runs.push(RunContext {
-                index: runs.len(),
-                label: format!("{pin} toggles, {label}, slew {slew} ns"),
-                pin: node(pin),
-                waves: bench::wave_contexts(&waves),
-                loads: bench::load_contexts(roles, point.loads[0]),
-                save: roles.output_nodes().iter().map(|n| format!("v({n})")).collect(),
-                outputs: roles.output_nodes(),
-                step: bench::step_of(ramp, point.step_scale),
-                stop,
-                rise: [start, fall_start],
-                fall: [fall_start, stop],
-            });
+    for point in points {
+        let vdd = point.vdd;
+        let mut runs = Vec::new();
+        windows.clear();
+        for (levels, stored) in &states {
+            let label = when(roles, pin, levels, *stored);
+            for &slew in &slews {
+                let ramp = bench::ramp_of(slew, point.slew_share);
+                let (mut waves, ready) = prepare(roles, vdd, *stored, levels)?;
+                let start = ready + LEAD;
+                let toggled = wave(&mut waves, pin);
+                toggled.ramp(start, ramp, vdd)?;
+                let fall_start = start + ramp + SETTLE;
+                toggled.ramp(fall_start, ramp, 0.0)?;
+                let stop = fall_start + ramp + SETTLE;
+                windows.push((ramp + SETTLE) * 1e9);
+                runs.push(RunContext {
+                    index: runs.len(),
+                    label: format!("{pin} toggles, {label}, slew {slew} ns"),
+                    pin: node(pin),
+                    waves: bench::wave_contexts(&waves),
+                    loads: bench::load_contexts(roles, point.loads[0]),
+                    save: roles.output_nodes().iter().map(|n| format!("v({n})")).collect(),
+                    outputs: roles.output_nodes(),
+                    step: bench::step_of(ramp, point.step_scale),
+                    stop,
+                    rise: [start, fall_start],
+                    fall: [fall_start, stop],
+                });
+            }
         }
+        point_runs.push(runs);
     }
-    let count = runs.len();
-    let text = deck::render("input.sp", &deck::Runs { bench: &cell.bench, runs })?;
-    let records = runner.run(&Session {
-        folder: folder.clone(),
-        deck: text,
-        netlist: cell.netlist.clone(),
-        vdd,
-        temperature: point.temperature,
-    })?;
+    let count = point_runs[0].len();
+    let (settings, places) = point_settings(points);
+    let blocks = deck::point_blocks(&settings, &places, point_runs)?;
+    let text = deck::render("input.sp", &deck::Runs { bench: &cell.bench, blocks })?;
+    let records = runner.run(&Session { folder: folder.clone(), deck: text, netlist: cell.netlist.clone(), points: places })?;
 
-    let mut results = vec![None; count];
+    let mut results = vec![vec![None; count]; points.len()];
     for record in &records {
         if record.tag != "input" {
             bail!("{}: unexpected result line {}", folder.display(), record.tag);
         }
-        record.first_setting()?;
+        let p = record.own_setting()?;
+        let vdd = points[p].vdd;
         let run = record.index("run")?;
-        if run >= count || results[run].is_some() {
-            bail!("{}: run {run} reported twice or out of range", folder.display());
+        if run >= count || results[p][run].is_some() {
+            bail!("{}: run {run} of point {p} reported twice or out of range", folder.display());
         }
         for k in 0..roles.outputs.len() {
             let swing = record.get(&format!("hi{}", k + 1))? - record.get(&format!("lo{}", k + 1))?;
@@ -190,13 +205,30 @@ pub fn measure(
         let fall_charge = record.get("qf")?;
         let rise_energy = -record.get("er")? * vdd * 1e12;
         let fall_energy = -record.get("ef")? * vdd * 1e12;
-        results[run] = Some((rise_charge / vdd * 1e12, fall_charge / vdd * 1e12, rise_energy, fall_energy));
+        results[p][run] = Some((rise_charge / vdd * 1e12, fall_charge / vdd * 1e12, rise_energy, fall_energy));
     }
-    let results: Vec<(f64, f64, f64, f64)> = results
+    results
         .into_iter()
-        .collect::<Option<_>>()
-        .with_context(|| format!("{}: a run has no result line", folder.display()))?;
+        .zip(points)
+        .map(|(results, point)| {
+            let results: Vec<(f64, f64, f64, f64)> = results
+                .into_iter()
+                .collect::<Option<_>>()
+                .with_context(|| format!("{}: a run of {} has no result line", folder.display(), point.name))?;
+            summarise(&results, roles, pin, &states, &slews, &windows, reference)
+        })
+        .collect()
+}
 
+fn summarise(
+    results: &[(f64, f64, f64, f64)],
+    roles: &Roles,
+    pin: &str,
+    states: &[(Levels, bool)],
+    slews: &[f64],
+    windows: &[f64],
+    reference: usize,
+) -> AnyResult<Result> {
     let n = slews.len();
     let mut state_results = Vec::new();
     let (mut rise_capacitance, mut fall_capacitance) = (0.0, 0.0);
@@ -216,5 +248,5 @@ pub fn measure(
     if rise_capacitance <= 0.0 || fall_capacitance <= 0.0 {
         bail!("{pin}: capacitance {rise_capacitance} pF rising, {fall_capacitance} pF falling");
     }
-    Ok(Result { rise_capacitance, fall_capacitance, slews, states: state_results })
+    Ok(Result { rise_capacitance, fall_capacitance, slews: slews.to_vec(), states: state_results })
 }

@@ -3,7 +3,7 @@ use std::path::PathBuf;
 use anyhow::{Context, Result as AnyResult, bail};
 use serde::Serialize;
 
-use crate::measure::Levels;
+use crate::measure::{Levels, Point, point_settings};
 use crate::measure::bench::{self, Roles, WaveContext, prepare};
 use crate::measure::run::CellRun;
 use crate::spice::deck;
@@ -85,65 +85,79 @@ struct RunContext {
 }
 
 pub fn measure(runner: &Runner, cell: &CellRun, folder: PathBuf) -> AnyResult<Result> {
+    let mut results = measure_points(runner, cell, std::slice::from_ref(&cell.point), folder)?;
+    Ok(results.remove(0))
+}
+
+// The leakage of every state at every point of the session, in the order of `points`.
+pub fn measure_points(runner: &Runner, cell: &CellRun, points: &[Point], folder: PathBuf) -> AnyResult<Vec<Result>> {
     let roles = &cell.roles;
-    let vdd = cell.point.vdd;
     let whens = &cell.cell.leakage_when;
     if whens.is_empty() {
         bail!("{}: the header lists no leakage state", cell.cell.name);
     }
-    let mut runs = Vec::new();
+    let mut point_runs = Vec::new();
     let mut expected = Vec::new();
-    for when in whens {
-        let (levels, stored) = state(roles, when)?;
-        let (waves, ready) = prepare(roles, vdd, stored, &levels).with_context(|| format!("state {when}"))?;
-        let stop = ready + HOLD;
-        expected.push(roles.outputs.iter().map(|(pin, _)| roles.level(pin, stored)).collect::<Vec<_>>());
-        runs.push(RunContext {
-            index: runs.len(),
-            label: format!("state {when}"),
-            waves: bench::wave_contexts(&waves),
-            save: roles.output_nodes().iter().map(|n| format!("v({n})")).collect(),
-            outputs: roles.output_nodes(),
-            step: STEP * cell.point.step_scale,
-            stop,
-            window: [stop - AVERAGE, stop],
-        });
+    for point in points {
+        let vdd = point.vdd;
+        let mut runs = Vec::new();
+        expected.clear();
+        for when in whens {
+            let (levels, stored) = state(roles, when)?;
+            let (waves, ready) = prepare(roles, vdd, stored, &levels).with_context(|| format!("state {when}"))?;
+            let stop = ready + HOLD;
+            expected.push(roles.outputs.iter().map(|(pin, _)| roles.level(pin, stored)).collect::<Vec<_>>());
+            runs.push(RunContext {
+                index: runs.len(),
+                label: format!("state {when}"),
+                waves: bench::wave_contexts(&waves),
+                save: roles.output_nodes().iter().map(|n| format!("v({n})")).collect(),
+                outputs: roles.output_nodes(),
+                step: STEP * point.step_scale,
+                stop,
+                window: [stop - AVERAGE, stop],
+            });
+        }
+        point_runs.push(runs);
     }
     let mut bench = cell.bench.clone();
     bench.abstol = Some(ABSTOL);
-    let text = deck::render("leakage.sp", &deck::Runs { bench: &bench, runs })?;
-    let records = runner.run(&Session {
-        folder: folder.clone(),
-        deck: text,
-        netlist: cell.netlist.clone(),
-        vdd,
-        temperature: cell.point.temperature,
-    })?;
+    let (settings, places) = point_settings(points);
+    let blocks = deck::point_blocks(&settings, &places, point_runs)?;
+    let text = deck::render("leakage.sp", &deck::Runs { bench: &bench, blocks })?;
+    let records = runner.run(&Session { folder: folder.clone(), deck: text, netlist: cell.netlist.clone(), points: places })?;
 
-    let mut states = vec![None; whens.len()];
+    let mut states = vec![vec![None; whens.len()]; points.len()];
     for record in &records {
         if record.tag != "leakage" {
             bail!("{}: unexpected result line {}", folder.display(), record.tag);
         }
-        record.first_setting()?;
+        let p = record.own_setting()?;
+        let vdd = points[p].vdd;
         let run = record.index("run")?;
-        if run >= whens.len() || states[run].is_some() {
-            bail!("{}: run {run} reported twice or out of range", folder.display());
+        if run >= whens.len() || states[p][run].is_some() {
+            bail!("{}: run {run} of point {p} reported twice or out of range", folder.display());
         }
         for (k, high) in expected[run].iter().enumerate() {
             let level = record.get(&format!("out{}", k + 1))?;
             let target = if *high { vdd } else { 0.0 };
             if (level - target).abs() > SETTLED * vdd {
-                bail!("state {}: output {} sits at {level} V", whens[run], roles.outputs[k].0);
+                bail!("{}: state {}: output {} sits at {level} V", points[p].name, whens[run], roles.outputs[k].0);
             }
         }
         let power = -record.get("iq")? * vdd * 1e12;
         if power <= 0.0 {
-            bail!("state {}: the supply delivers no power ({power} pW)", whens[run]);
+            bail!("{}: state {}: the supply delivers no power ({power} pW)", points[p].name, whens[run]);
         }
-        states[run] = Some((whens[run].clone(), power));
+        states[p][run] = Some((whens[run].clone(), power));
     }
-    let states: Option<Vec<_>> = states.into_iter().collect();
-    let states = states.with_context(|| format!("{}: a state has no result line", folder.display()))?;
-    Ok(Result { states })
+    states
+        .into_iter()
+        .zip(points)
+        .map(|(states, point)| {
+            let states: Option<Vec<_>> = states.into_iter().collect();
+            let states = states.with_context(|| format!("{}: a state of {} has no result line", folder.display(), point.name))?;
+            Ok(Result { states })
+        })
+        .collect()
 }

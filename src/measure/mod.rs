@@ -3,6 +3,7 @@ use std::collections::BTreeMap;
 use anyhow::Result;
 
 use crate::liberty::header::Header;
+use crate::spice::deck::{Place, Setting};
 
 pub mod assemble;
 pub mod bench;
@@ -88,6 +89,14 @@ impl Point {
             step_scale: 1.0,
         })
     }
+}
+
+// The device settings and the supply and temperature of each point, point p at setting p.
+pub fn point_settings(points: &[Point]) -> (Vec<Setting>, Vec<Place>) {
+    (
+        points.iter().map(|point| Setting { dl: point.dl, dvt: point.dvt }).collect(),
+        points.iter().map(|point| Place { vdd: point.vdd, temperature: point.temperature }).collect(),
+    )
 }
 
 // INDEX SPACING

@@ -7,8 +7,8 @@ use crate::config::GridConfig;
 use crate::liberty::header::Header;
 use crate::measure::bench::{self, Kind, Roles, node, prepare};
 use crate::measure::run::CellRun;
-use crate::measure::search::{self, PassRule, Prediction, SearchContext, SearchRun, SearchedTable};
-use crate::measure::{Levels, PULSE_TEMPLATE, root_midpoint, sqrt_spaced};
+use crate::measure::search::{self, PassRule, Prediction, SearchContext, SearchRun, SearchedTable, Start};
+use crate::measure::{Levels, PULSE_TEMPLATE, Point, root_midpoint, sqrt_spaced};
 use crate::spice::session::Runner;
 
 const MARGIN: f64 = 0.2e-9; // s
@@ -103,16 +103,17 @@ struct Trial {
     step: f64,
 }
 
+#[allow(clippy::too_many_arguments)]
 fn run_context(
     cell: &CellRun,
+    point: &Point,
     plan: &Plan,
     check: &Check,
     slew: f64,
     index: usize,
     prediction: &Prediction,
-    guess: Option<String>,
+    start: Start,
 ) -> AnyResult<SearchRun<Trial>> {
-    let point = &cell.point;
     let roles = &cell.roles;
     let vdd = point.vdd;
     let load = point.loads[0];
@@ -133,7 +134,8 @@ fn run_context(
         waves: bench::wave_contexts(&waves),
         loads: bench::load_contexts(roles, load),
         // every width has its own relaxed run, because the output answers the pulsed pin
-        search: SearchContext::new([ramp, widest], true, true, prediction, index, true, guess),
+        search: SearchContext::new([ramp, widest], true, true, prediction, index, true, None)
+            .started(start, || search::guess(index, &SearchContext::relaxed_variable(index), false)),
         pass: PassRule::new(point, &plan.output, plan.output_rises, None),
         trial: Trial {
             ramp,
@@ -189,30 +191,56 @@ pub fn settle_knee(
     interval: (f64, f64),
     mut width_at: impl FnMut(f64) -> AnyResult<f64>,
 ) -> AnyResult<(f64, f64)> {
+    let mut knees = settle_knees(&[guess], share, interval, |slews| Ok(vec![width_at(slews[0].1)?]))?;
+    Ok(knees.remove(0))
+}
+
+/// settle_knee for several points at once, whose steps share sessions: `widths_at` measures the
+/// width at each (point, slew) it is given and returns them in that order.
+pub fn settle_knees(
+    guesses: &[f64],
+    share: f64,
+    interval: (f64, f64),
+    mut widths_at: impl FnMut(&[(usize, f64)]) -> AnyResult<Vec<f64>>,
+) -> AnyResult<Vec<(f64, f64)>> {
     if !(share > 0.0) || !(interval.0 < interval.1) {
         bail!("a knee needs a positive share and a rising interval");
     }
     let inside = |slew: f64| slew > interval.0 && slew < interval.1;
-    let mut slew = guess;
-    let mut width = width_at(slew)?;
-    if !inside(slew) {
-        return Ok((slew, width));
-    }
+    let mut measure = |wanted: &[(usize, f64)]| -> AnyResult<Vec<f64>> {
+        let widths = widths_at(wanted)?;
+        if widths.len() != wanted.len() {
+            bail!("{} widths for {} knee points", widths.len(), wanted.len());
+        }
+        Ok(widths)
+    };
+    let first: Vec<(usize, f64)> = guesses.iter().copied().enumerate().collect();
+    let mut knees: Vec<(f64, f64)> = guesses.iter().copied().zip(measure(&first)?).collect();
+    let mut active: Vec<usize> = (0..guesses.len()).filter(|&point| inside(guesses[point])).collect();
     for _ in 1..KNEE_STEPS {
-        let next = ((share * width) * 1e6).round() / 1e6;
-        if (next - slew).abs() < KNEE_CLOSE || !inside(next) {
+        let mut wanted = Vec::new();
+        for &point in &active {
+            let (slew, width) = knees[point];
+            let next = ((share * width) * 1e6).round() / 1e6;
+            if (next - slew).abs() >= KNEE_CLOSE && inside(next) {
+                wanted.push((point, next));
+            }
+        }
+        if wanted.is_empty() {
             break;
         }
-        slew = next;
-        width = width_at(slew)?;
+        for (&(point, slew), width) in wanted.iter().zip(measure(&wanted)?) {
+            knees[point] = (slew, width);
+        }
+        active = wanted.iter().map(|(point, _)| *point).collect();
     }
-    Ok((slew, width))
+    Ok(knees)
 }
 
 // SESSION
 
-// Pulse widths in ns at the given slews, the first searched from `first`, the others from the
-// widths before them.
+// Pulse widths in ns at the given slews of the cell's own point, the first searched from `first`,
+// the others from the widths before them.
 pub fn widths(
     runner: &Runner,
     cell: &CellRun,
@@ -221,50 +249,81 @@ pub fn widths(
     first: Prediction,
     folder: PathBuf,
 ) -> AnyResult<Vec<f64>> {
-    Ok(search_line(runner, cell, check, slews, first, None, folder)?.values.iter().map(|value| value * 1e9).collect())
+    let mut widths = widths_points(runner, cell, std::slice::from_ref(&cell.point), check, vec![(0, slews.to_vec(), first)], folder)?;
+    Ok(widths.remove(0))
 }
 
-// The search of a line of slews. With a nominal table, the first point's bracket is centred on its
-// guess; the points after it follow the widths before them as at the nominal point, because above
-// the knee they sit on the floor, which a guess scaled by the relaxed delay would miss.
-fn search_line(
+// Widths in ns in one session, for each (point, slews, first prediction) in turn.
+fn widths_points(
     runner: &Runner,
     cell: &CellRun,
+    points: &[Point],
     check: &Check,
-    slews: &[f64],
-    first: Prediction,
-    nominal: Option<&SearchedTable>,
+    wanted: Vec<(usize, Vec<f64>, Prediction)>,
     folder: PathBuf,
-) -> AnyResult<SearchedTable> {
+) -> AnyResult<Vec<Vec<f64>>> {
     let plan = &plan(&cell.roles, check)?;
-    if let Some(nominal) = nominal {
-        nominal.check_grid(slews, &[], false).with_context(|| format!("pulse on {}", check.pin))?;
+    let mut parts = Vec::new();
+    for (point, slews, first) in wanted {
+        let order = search::line_order(slews.len(), first);
+        search::check_order(&order, slews.len())?;
+        let runs = order
+            .iter()
+            .map(|(run, prediction)| run_context(cell, &points[point], plan, check, slews[*run], *run, prediction, Start::Alone))
+            .collect::<AnyResult<Vec<_>>>()?;
+        parts.push((point, runs));
     }
-    let first = if nominal.is_some() { Prediction::Scaled(0) } else { first };
-    let order = search::line_order(slews.len(), first);
-    search::check_order(&order, slews.len())?;
-    let mut runs = Vec::new();
-    for (run, prediction) in &order {
-        // every width has its own relaxed run, so the relaxed key is the run number
-        let guess = match prediction {
-            Prediction::Scaled(_) => nominal.map(|nominal| nominal.guess(*run, &SearchContext::relaxed_variable(*run))),
-            _ => None,
-        };
-        runs.push(run_context(cell, plan, check, slews[*run], *run, prediction, guess)?);
-    }
-    let found = search::run(runner, cell, "pulse_trial.sp", "pulse", runs, folder)?;
-    Ok(SearchedTable::from_found(slews, &[], &found))
+    let found = search::run_points(runner, cell, points, "pulse_trial.sp", "pulse", parts, folder)?;
+    Ok(found.iter().map(|line| line.iter().map(|found| found.value * 1e9).collect()).collect())
 }
 
+// The search of a line of slews at every point. After the nominal block, each point's first
+// slew is centred on its guess; the slews after it follow the widths before them as at the
+// nominal point, because above the knee they sit on the floor, which a guess scaled by the
+// relaxed delay would miss.
+fn search_lines(
+    runner: &Runner,
+    cell: &CellRun,
+    points: &[Point],
+    starts: &[Start],
+    check: &Check,
+    slews: &[f64],
+    folder: PathBuf,
+) -> AnyResult<Vec<SearchedTable>> {
+    let plan = &plan(&cell.roles, check)?;
+    let mut parts = Vec::new();
+    for (index, (point, start)) in points.iter().zip(starts).enumerate() {
+        let first = if *start == Start::Guess { Prediction::Scaled(0) } else { Prediction::Full };
+        let order = search::line_order(slews.len(), first);
+        search::check_order(&order, slews.len())?;
+        let mut runs = Vec::new();
+        for (run, prediction) in &order {
+            // only the first slew takes its guess; every run keeps its value at the nominal point
+            let run_start = match (start, prediction) {
+                (Start::Guess, Prediction::Scaled(_)) => Start::Guess,
+                (Start::Guess, _) => Start::Alone,
+                (other, _) => *other,
+            };
+            runs.push(run_context(cell, point, plan, check, slews[*run], *run, prediction, run_start)?);
+        }
+        parts.push((index, runs));
+    }
+    let found = search::run_points(runner, cell, points, "pulse_trial.sp", "pulse", parts, folder)?;
+    Ok(found.iter().map(|line| SearchedTable::from_found(slews, &[], line)).collect())
+}
+
+// The pulse-width line of the check at every point of the session, in the order of `points`.
+#[allow(clippy::too_many_arguments)]
 pub fn measure(
     runner: &Runner,
     cell: &CellRun,
+    points: &[Point],
     check: &Check,
     grid: &GridConfig,
     header: &Header,
-    nominal: Option<&SearchedTable>,
+    nominal_first: bool,
     folder: PathBuf,
-) -> AnyResult<Result> {
+) -> AnyResult<Vec<Result>> {
     let template = header.template(PULSE_TEMPLATE)?;
     let index = template.indices.first().context("pulse template without an index")?;
     let (first, last) = match (index.first(), index.last()) {
@@ -272,42 +331,64 @@ pub fn measure(
         _ => bail!("template {PULSE_TEMPLATE} has no rising positive index"),
     };
     let slews = sqrt_spaced(first, last, grid.pulse_points);
-    let searched = search_line(runner, cell, check, &slews, Prediction::Full, nominal, folder.clone())?;
-    let widths: Vec<f64> = searched.values.iter().map(|value| value * 1e9).collect();
+    let starts = search::starts(points.len(), nominal_first);
+    let searched = search_lines(runner, cell, points, &starts, check, &slews, folder.clone())?;
+    let widths: Vec<Vec<f64>> = searched.iter().map(|table| table.values.iter().map(|value| value * 1e9).collect()).collect();
 
-    // each knee measurement starts from the width measured last
-    let guess = knee(&slews, &widths)?;
+    // each knee measurement starts from the width measured last at its point
+    let guesses = widths.iter().map(|line| knee(&slews, line)).collect::<AnyResult<Vec<f64>>>()?;
+    let share = cell.point.slew_share;
+    if points.iter().any(|point| point.slew_share != share) {
+        bail!("the points of a session have different slew thresholds");
+    }
     let mut step = 0;
-    let mut last_width = widths[0];
-    let (knee, knee_width) = settle_knee(guess, cell.point.slew_share, (slews[0], slews[1]), |slew| {
+    let mut last_widths: Vec<f64> = widths.iter().map(|line| line[0]).collect();
+    let knees = settle_knees(&guesses, share, (slews[0], slews[1]), |wanted| {
         let mut knee_folder = folder.clone().into_os_string();
         knee_folder.push(format!("-knee{step}"));
         step += 1;
-        let width = self::widths(runner, cell, check, &[slew], Prediction::Value(last_width * 1e-9), PathBuf::from(knee_folder))?[0];
-        last_width = width;
-        Ok(width)
+        let lines = wanted.iter().map(|&(point, slew)| (point, vec![slew], Prediction::Value(last_widths[point] * 1e-9))).collect();
+        let measured = widths_points(runner, cell, points, check, lines, PathBuf::from(knee_folder))?;
+        let measured: Vec<f64> = measured.iter().map(|line| line[0]).collect();
+        for (&(point, _), width) in wanted.iter().zip(&measured) {
+            last_widths[point] = *width;
+        }
+        Ok(measured)
     })?;
 
     // The width bends between the first point and the knee, where a straight line read up to 8 ps
     // high at the yield point, so that interval gets a point of its own.
-    let below_knee = root_midpoint(slews[0], knee);
     let mut below_folder = folder.clone().into_os_string();
     below_folder.push("-below");
-    let below_guess = Prediction::Value(0.5 * (widths[0] + knee_width) * 1e-9);
-    let below_width = self::widths(runner, cell, check, &[below_knee], below_guess, PathBuf::from(below_folder))?[0];
+    let below: Vec<(usize, Vec<f64>, Prediction)> = knees
+        .iter()
+        .zip(&widths)
+        .enumerate()
+        .map(|(point, (&(knee, knee_width), line))| {
+            (point, vec![root_midpoint(slews[0], knee)], Prediction::Value(0.5 * (line[0] + knee_width) * 1e-9))
+        })
+        .collect();
+    let below_slews: Vec<f64> = below.iter().map(|(_, slews, _)| slews[0]).collect();
+    let below_widths = widths_points(runner, cell, points, check, below, PathBuf::from(below_folder))?;
 
-    let mut points: Vec<(f64, f64)> = slews.into_iter().zip(widths).collect();
-    points.push((knee, knee_width));
-    points.push((below_knee, below_width));
-    points.sort_by(|a, b| a.0.total_cmp(&b.0));
-    if points.windows(2).any(|pair| pair[0].0 == pair[1].0) {
-        bail!("the knee at {knee} ns or the point below it at {below_knee} ns falls on a grid point");
+    let mut results = Vec::new();
+    for (point, searched) in searched.into_iter().enumerate() {
+        let (knee, knee_width) = knees[point];
+        let below_knee = below_slews[point];
+        let mut line: Vec<(f64, f64)> = slews.iter().copied().zip(widths[point].iter().copied()).collect();
+        line.push((knee, knee_width));
+        line.push((below_knee, below_widths[point][0]));
+        line.sort_by(|a, b| a.0.total_cmp(&b.0));
+        if line.windows(2).any(|pair| pair[0].0 == pair[1].0) {
+            bail!("{}: the knee at {knee} ns or the point below it at {below_knee} ns falls on a grid point", points[point].name);
+        }
+        results.push(Result {
+            index_1: line.iter().map(|(slew, _)| *slew).collect(),
+            values: line.iter().map(|(_, width)| *width).collect(),
+            knee,
+            below_knee,
+            searched,
+        });
     }
-    Ok(Result {
-        index_1: points.iter().map(|(slew, _)| *slew).collect(),
-        values: points.iter().map(|(_, width)| *width).collect(),
-        knee,
-        below_knee,
-        searched,
-    })
+    Ok(results)
 }

@@ -1,4 +1,3 @@
-use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 
@@ -9,9 +8,8 @@ use crate::config;
 use crate::liberty::header::{CellInfo, Header};
 use crate::measure::bench::Roles;
 use crate::measure::delay::{self, Arc, ArcKind};
-use crate::measure::search::SearchedTable;
 use crate::measure::{Point, constraint, input, leakage, pulse};
-use crate::spice::deck::{Bench, Setting};
+use crate::spice::deck::Bench;
 use crate::spice::rewrite;
 use crate::spice::session::Runner;
 
@@ -153,7 +151,6 @@ pub fn prepare_cell(
         outputs: roles.output_nodes(),
         vdd: point.vdd,
         temperature: point.temperature,
-        settings: vec![Setting { dl, dvt }],
         abstol: None,
         reltol: None,
     };
@@ -181,59 +178,47 @@ fn ports(netlist: &str, cell: &str) -> Result<Vec<String>> {
     bail!("netlist of {cell} has no .subckt line")
 }
 
-// Searched tables of the nominal point, by cell and session name, for the other points to start from.
-pub type NominalTables = BTreeMap<(String, String), SearchedTable>;
-
-pub fn nominal_tables(outcomes: &[(String, Job, &Outcome)]) -> NominalTables {
-    let mut tables = NominalTables::new();
-    for (cell, job, outcome) in outcomes {
-        let searched = match outcome {
-            Outcome::Constraint(_, result) => &result.searched,
-            Outcome::Pulse(_, result) => &result.searched,
-            _ => continue,
-        };
-        tables.insert((cell.clone(), job.name()), searched.clone());
-    }
-    tables
+// The session folder of a job, one for all the points it runs.
+pub fn session_folder(cell: &CellRun, job: &Job) -> PathBuf {
+    cell.folder.join(job.name())
 }
 
-// The nominal table of a search session; none where the run has no nominal tables at hand.
-fn nominal_table<'a>(nominal: Option<&'a NominalTables>, cell: &str, job: &Job) -> Result<Option<&'a SearchedTable>> {
-    match nominal {
-        None => Ok(None),
-        Some(tables) => tables
-            .get(&(cell.to_string(), job.name()))
-            .map(Some)
-            .with_context(|| format!("the nominal point has no {} table of {cell}", job.name())),
-    }
-}
-
+// One session of a job at every point of `cells`, which holds the cell once a point, in the
+// session's order. Where `nominal_first`, the searches of the later points start from the first.
 pub fn run_job(
     runner: &Runner,
-    cell: &CellRun,
+    cells: &[CellRun],
     job: &Job,
     grid: &config::GridConfig,
     header: &Header,
-    nominal: Option<&NominalTables>,
-) -> Result<Outcome> {
-    let folder = cell.folder.join(format!("{}-{}", cell.point.name, job.name()));
-    let outcome = match job {
-        Job::Delay(arc) => {
-            let (tables, choice) = delay::measure(runner, &cell.bench, &cell.roles, &cell.point, arc, folder, &cell.netlist)?;
-            Outcome::Delay(arc.clone(), tables, choice)
-        }
-        Job::Constraint(check) => Outcome::Constraint(
-            check.clone(),
-            constraint::measure(runner, cell, check, grid, header, nominal_table(nominal, &cell.cell.name, job)?, folder)?,
-        ),
-        Job::Pulse(check) => Outcome::Pulse(
-            check.clone(),
-            pulse::measure(runner, cell, check, grid, header, nominal_table(nominal, &cell.cell.name, job)?, folder)?,
-        ),
-        Job::Input(pin) => Outcome::Input(pin.clone(), input::measure(runner, cell, pin, grid, header, folder)?),
-        Job::Leakage => Outcome::Leakage(leakage::measure(runner, cell, folder)?),
+    nominal_first: bool,
+) -> Result<Vec<Outcome>> {
+    let cell = cells.first().context("a session without a point")?;
+    if cells.iter().any(|other| other.cell.name != cell.cell.name) {
+        bail!("a session holds one cell");
+    }
+    let points: Vec<Point> = cells.iter().map(|cell| cell.point.clone()).collect();
+    let folder = session_folder(cell, job);
+    let outcomes = match job {
+        Job::Delay(arc) => delay::measure_points(runner, &cell.bench, &cell.roles, &points, arc, folder, &cell.netlist)?
+            .into_iter()
+            .map(|(tables, choice)| Outcome::Delay(arc.clone(), tables, choice))
+            .collect(),
+        Job::Constraint(check) => constraint::measure(runner, cell, &points, check, grid, header, nominal_first, folder)?
+            .into_iter()
+            .map(|result| Outcome::Constraint(check.clone(), result))
+            .collect(),
+        Job::Pulse(check) => pulse::measure(runner, cell, &points, check, grid, header, nominal_first, folder)?
+            .into_iter()
+            .map(|result| Outcome::Pulse(check.clone(), result))
+            .collect(),
+        Job::Input(pin) => input::measure_points(runner, cell, &points, pin, grid, header, folder)?
+            .into_iter()
+            .map(|result| Outcome::Input(pin.clone(), result))
+            .collect(),
+        Job::Leakage => leakage::measure_points(runner, cell, &points, folder)?.into_iter().map(Outcome::Leakage).collect(),
     };
-    Ok(outcome)
+    Ok(outcomes)
 }
 
 // One ngspice session a worker, as many workers as KALVT_JOBS allows.

@@ -3,10 +3,10 @@ use std::path::PathBuf;
 use anyhow::{Context, Result, bail};
 use serde::Serialize;
 
-use crate::measure::Point;
+use crate::measure::{Point, point_settings};
 use crate::measure::bench::{LoadContext, WaveContext, node};
 use crate::measure::run::CellRun;
-use crate::spice::deck::{self, Bench};
+use crate::spice::deck::{self, Bench, Block};
 use crate::spice::session::{Record, Runner, Session};
 
 // RULES
@@ -149,15 +149,35 @@ fn merge(terms: Vec<(f64, usize)>) -> Vec<(f64, usize)> {
     merged
 }
 
-// NOMINAL TABLE
+// NOMINAL POINT
 // At every point other than the nominal one, each entry's first bracket is centred on its guess,
 // the nominal point's value of the same entry scaled by the ratio of the two points' relaxed
-// delays, which the search measures first anyway. Alone, that guess misses by several times the
-// bracket (the measurement notes give the figures), because the shift between the points is not
-// proportional to the value. So each entry after the first also takes the misses of its
-// neighbours' guesses, by the rule that predicts a value from its neighbours at the nominal
-// point: the miss changes slowly over the table. The
-// widths stay powers of two times the resolution; a wrong centre costs widenings, never accuracy.
+// delays, which the search measures first anyway. The nominal point is the session's first block,
+// and its values stay in the deck as nominal_value_RUN and nominal_relaxed_RUN. Alone, that guess
+// misses by several times the bracket (the measurement notes give the figures), because the shift
+// between the points is not proportional to the value. So each entry after the first also takes
+// the misses of its neighbours' guesses, by the rule that predicts a value from its neighbours at
+// the nominal point: the miss changes slowly over the table. The widths stay powers of two times
+// the resolution; a wrong centre costs widenings, never accuracy.
+
+// Where a point's searches start.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Start {
+    Alone,   // no nominal point in the session
+    Nominal, // the nominal point, whose values the later blocks start from
+    Guess,   // a later block, each entry from its guess
+}
+
+// The starts of a session's points in order: the first is the nominal point where `nominal_first`.
+pub fn starts(points: usize, nominal_first: bool) -> Vec<Start> {
+    (0..points)
+        .map(|point| match (nominal_first, point) {
+            (false, _) => Start::Alone,
+            (true, 0) => Start::Nominal,
+            (true, _) => Start::Guess,
+        })
+        .collect()
+}
 
 // Search results of one table at one point, by run number.
 #[derive(Clone, Debug, PartialEq)]
@@ -177,45 +197,16 @@ impl SearchedTable {
             relaxed: found.iter().map(|found| found.relaxed).collect(),
         }
     }
+}
 
-    // The nominal table must be searched on the same grid, every entry with a value and, unless
-    // the check keeps the output, a positive relaxed delay.
-    pub fn check_grid(&self, index_1: &[f64], index_2: &[f64], kept: bool) -> Result<()> {
-        if self.index_1 != index_1 || self.index_2 != index_2 {
-            bail!(
-                "the nominal table is on another grid ({:?} by {:?}, not {:?} by {:?})",
-                self.index_1, self.index_2, index_1, index_2
-            );
-        }
-        let count = index_1.len() * index_2.len().max(1);
-        if self.values.len() != count || self.relaxed.len() != count {
-            bail!("the nominal table holds {} values and {} relaxed delays for {count} entries", self.values.len(), self.relaxed.len());
-        }
-        for run in 0..count {
-            let (value, relaxed) = (self.values[run], self.relaxed[run]);
-            if !value.is_finite() || !relaxed.is_finite() {
-                bail!("the nominal table has no value at entry {run}");
-            }
-            if kept && relaxed != 0.0 {
-                bail!("entry {run} of the nominal table has a relaxed delay {relaxed:e} s, but the check keeps the output");
-            }
-            if !kept && !(relaxed > 0.0) {
-                bail!("entry {run} of the nominal table has no positive relaxed delay");
-            }
-        }
-        Ok(())
-    }
-
-    // The guess of one run in the control language: its nominal value scaled by the relaxed delay
-    // that this point measured for the run's key over the nominal one. A check that keeps the
-    // output has no relaxed delay, so its guess is the nominal value itself.
-    pub fn guess(&self, run: usize, relaxed_variable: &str) -> String {
-        let value = self.values[run];
-        if self.relaxed[run] == 0.0 {
-            format!("{value:e}")
-        } else {
-            format!("{value:e} * {relaxed_variable} / {:e}", self.relaxed[run])
-        }
+// The guess of one run in the control language: the nominal block's value scaled by the relaxed
+// delay that this point measured for the run's key over the nominal one. A check that keeps the
+// output has no relaxed delay, so its guess is the nominal value itself.
+pub fn guess(run: usize, relaxed_variable: &str, kept: bool) -> String {
+    if kept {
+        format!("nominal_value_{run}")
+    } else {
+        format!("nominal_value_{run} * {relaxed_variable} / nominal_relaxed_{run}")
     }
 }
 
@@ -312,8 +303,9 @@ pub struct SearchContext {
     pub resolution: f64,
     pub max_steps: usize,
     pub max_widenings: usize,
-    pub guess: Option<String>, // this run's guess from the nominal table
+    pub guess: Option<String>, // this run's guess from the nominal block
     pub late: bool,            // the bracket is set after the relaxed run, whose delay the guess needs
+    pub keep_nominal: bool,    // the nominal block: its value and relaxed delay stay for the later blocks
 }
 
 impl SearchContext {
@@ -345,7 +337,22 @@ impl SearchContext {
             max_widenings: MAX_WIDENINGS,
             guess,
             late,
+            keep_nominal: false,
         }
+    }
+
+    // The context of a run at a point that starts as `start`: a run of the nominal block keeps its
+    // value, and a later block's run takes its guess.
+    pub fn started(mut self, start: Start, guess: impl FnOnce() -> String) -> SearchContext {
+        match start {
+            Start::Alone => {}
+            Start::Nominal => self.keep_nominal = true,
+            Start::Guess => {
+                self.guess = Some(guess());
+                self.late = self.relaxed_first;
+            }
+        }
+        self
     }
 
     // The name of the deck variable that holds the relaxed delay of this run's key.
@@ -361,7 +368,7 @@ pub struct Deck<'a, R: Serialize> {
     pub bench: &'a Bench,
     pub trial: &'static str,
     pub tag: &'static str,
-    pub runs: Vec<R>,
+    pub blocks: Vec<Block<R>>,
 }
 
 // Relaxed-run flags for runs in search order: the first run of each key runs it.
@@ -412,16 +419,34 @@ pub fn run<T: Serialize>(
     runs: Vec<SearchRun<T>>,
     folder: PathBuf,
 ) -> Result<Vec<Found>> {
-    let count = runs.len();
-    let text = deck::render("search.sp", &Deck { bench: &cell.bench, trial, tag, runs })?;
-    let records = runner.run(&Session {
-        folder: folder.clone(),
-        deck: text,
-        netlist: cell.netlist.clone(),
-        vdd: cell.point.vdd,
-        temperature: cell.point.temperature,
-    })?;
-    collect(&records, count, tag, RESOLUTION, STOP_WIDTH).with_context(|| format!("{tag} session {}", folder.display()))
+    let mut found = run_points(runner, cell, std::slice::from_ref(&cell.point), trial, tag, vec![(0, runs)], folder)?;
+    Ok(found.remove(0))
+}
+
+// One search session over points: a block of runs for each (point, runs) part, in the order
+// given, each point at its own setting. The results come back in the same order.
+pub fn run_points<T: Serialize>(
+    runner: &Runner,
+    cell: &CellRun,
+    points: &[Point],
+    trial: &'static str,
+    tag: &'static str,
+    parts: Vec<(usize, Vec<SearchRun<T>>)>,
+    folder: PathBuf,
+) -> Result<Vec<Vec<Found>>> {
+    let (settings, places) = point_settings(points);
+    let counts: Vec<(usize, usize)> = parts.iter().map(|(point, runs)| (*point, runs.len())).collect();
+    let blocks = deck::blocks(&settings, &places, parts.into_iter().map(|(point, runs)| (point, point, runs)).collect())?;
+    let text = deck::render("search.sp", &Deck { bench: &cell.bench, trial, tag, blocks })?;
+    let records = runner.run(&Session { folder: folder.clone(), deck: text, netlist: cell.netlist.clone(), points: places })?;
+    counts
+        .iter()
+        .map(|&(point, count)| {
+            let mine: Vec<Record> = records.iter().filter(|record| record.point().ok() == Some(point)).cloned().collect();
+            collect(&mine, count, tag, RESOLUTION, STOP_WIDTH)
+                .with_context(|| format!("{tag} session {}, point {}", folder.display(), points[point].name))
+        })
+        .collect()
 }
 
 // RESULTS
@@ -443,7 +468,7 @@ pub struct Found {
 pub fn collect(records: &[Record], count: usize, tag: &str, resolution: f64, stop_width: f64) -> Result<Vec<Found>> {
     let mut found: Vec<Option<Found>> = vec![None; count];
     for record in records {
-        record.first_setting()?;
+        record.own_setting()?;
         let run = record.index("run")?;
         if record.tag == "bracket" {
             let passing = record.get("end")? == 1.0;

@@ -6,6 +6,7 @@ use anyhow::{Context, Result, bail};
 use serde_json::json;
 
 use crate::spice::cache;
+use crate::spice::deck::Place;
 
 const PREFIX: &str = "KALVT";
 const END_TAG: &str = "end";
@@ -41,11 +42,17 @@ impl Record {
             .with_context(|| format!("result line {} has no field {key}", self.tag))
     }
 
-    // Table sessions run at one device setting; several come with the sensitivity stage.
-    pub fn first_setting(&self) -> Result<()> {
+    // The point of the session that a result line belongs to.
+    pub fn point(&self) -> Result<usize> {
+        self.index("point")
+    }
+
+    // In a table session point p runs at setting p.
+    pub fn own_setting(&self) -> Result<usize> {
+        let point = self.point()?;
         match self.index("setting")? {
-            0 => Ok(()),
-            other => bail!("result line {} is from setting {other}, but the session holds one", self.tag),
+            setting if setting == point => Ok(point),
+            other => bail!("result line {} of point {point} is from setting {other}", self.tag),
         }
     }
 
@@ -109,8 +116,9 @@ pub fn check_point(record: &Record, vdd: f64, temperature: f64) -> Result<()> {
     Ok(())
 }
 
-// Every result line and the end line, or the reason the run failed.
-pub fn parse_output(text: &str, vdd: f64, temperature: f64) -> Result<Vec<Record>> {
+// Every result line and the end line, or the reason the run failed. Each line is checked against
+// the supply and temperature of its own point.
+pub fn parse_output(text: &str, points: &[Place]) -> Result<Vec<Record>> {
     for line in text.lines() {
         let lower = line.to_lowercase();
         if let Some(mark) = FAILURE_MARKS.iter().find(|mark| lower.contains(*mark)) {
@@ -129,7 +137,11 @@ pub fn parse_output(text: &str, vdd: f64, temperature: f64) -> Result<Vec<Record
             ended = true;
             continue;
         }
-        check_point(&record, vdd, temperature)?;
+        let point = record.point()?;
+        let place = points
+            .get(point)
+            .with_context(|| format!("result line {} of point {point}, but the session holds {}", record.tag, points.len()))?;
+        check_point(&record, place.vdd, place.temperature)?;
         records.push(record);
     }
     if !ended {
@@ -145,8 +157,7 @@ pub struct Session {
     pub folder: PathBuf,
     pub deck: String,
     pub netlist: String,
-    pub vdd: f64,
-    pub temperature: f64,
+    pub points: Vec<Place>, // by the point index of the result lines
 }
 
 #[derive(Clone, Debug)]
@@ -179,13 +190,13 @@ impl Runner {
                 let output = entry["output"]
                     .as_str()
                     .with_context(|| format!("cache entry {key} has no output"))?;
-                return parse_output(output, session.vdd, session.temperature)
+                return parse_output(output, &session.points)
                     .with_context(|| format!("cache entry {key}"));
             }
         }
 
         let output = self.simulate(session)?;
-        let records = parse_output(&output, session.vdd, session.temperature)
+        let records = parse_output(&output, &session.points)
             .with_context(|| format!("session {}", session.folder.display()))?;
         if let Some(cache) = &self.cache {
             let lines: Vec<&str> = output

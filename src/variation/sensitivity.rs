@@ -102,30 +102,36 @@ pub fn reference(config: &Config, header: &Header, cell: &str, related: &str) ->
 
 // SESSION
 
-// One delay session of an arc at its reference point, looping over the settings outermost; the
-// delay tables of each setting in the same order.
+// One delay session of an arc at its reference point at every point of `points`, with the
+// blocks (setting, point) of `parts`, the settings outermost; a set of delay tables a block, in
+// the order of `parts`. The cell's netlist must be at nominal devices, because every block sets
+// its own.
 pub fn measure_arc(
     runner: &Runner,
     cell: &CellRun,
     arc: &Arc,
     reference: (f64, f64),
-    settings: Vec<Setting>,
+    points: &[Point],
+    settings: &[Setting],
+    parts: &[(usize, usize)],
     folder: &Path,
 ) -> Result<Vec<ArcTables>> {
     let (dl, dvt) = (cell.point.dl, cell.point.dvt);
     if (dl, dvt) != (0.0, 0.0) {
         bail!("{}: sensitivities need the netlist at nominal devices, not dl {dl} dvt {dvt}", cell.cell.name);
     }
-    let point = Point {
-        slews: vec![reference.0],
-        loads: vec![reference.1],
-        step_scale: STEP_SCALE,
-        ..cell.point.clone()
-    };
+    let points: Vec<Point> = points
+        .iter()
+        .map(|point| Point { slews: vec![reference.0], loads: vec![reference.1], step_scale: STEP_SCALE, ..point.clone() })
+        .collect();
     let mut bench = cell.bench.clone();
-    bench.settings = settings;
     bench.reltol = Some(RELTOL);
-    delay::measure_settings(runner, &bench, &cell.roles, &point, arc, folder.to_path_buf(), &cell.netlist)
+    delay::measure_settings(runner, &bench, &cell.roles, &points, settings, parts, arc, folder.to_path_buf(), &cell.netlist)
+}
+
+// Blocks of every setting at every point, the settings outermost.
+pub fn every_block(settings: usize, points: usize) -> Vec<(usize, usize)> {
+    (0..settings).flat_map(|setting| (0..points).map(move |point| (setting, point))).collect()
 }
 
 // The delay in ps of every output edge of an arc, one list per setting.

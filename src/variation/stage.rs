@@ -1,4 +1,6 @@
 use std::path::Path;
+use std::sync::Mutex;
+use std::time::Instant;
 
 use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
@@ -6,6 +8,7 @@ use rayon::prelude::*;
 use crate::config::{self, Config};
 use crate::liberty::header::Header;
 use crate::measure::delay::{Arc, ArcTables};
+use crate::measure::Point;
 use crate::measure::run::{CellRun, Job, jobs, prepare_cell};
 use crate::spice::deck::Setting;
 use crate::spice::session::Runner;
@@ -28,32 +31,43 @@ struct ArcJob {
     settings: Vec<Setting>, // of the sensitivity session
 }
 
+// The settings of the yield points, found together: each session of an arc runs every point,
+// and each point's setting comes from its own runs only. A point whose setting is not found fails
+// the stage with its name.
 #[allow(clippy::too_many_arguments)]
-pub fn find_setting(
+pub fn find_settings(
     pool: &rayon::ThreadPool,
     runner: &Runner,
     pdk_root: &Path,
     build: &Path,
     header: &Header,
     config: &Config,
-    point: &config::Point,
-) -> Result<config::Point> {
+    yield_points: &[&config::Point],
+) -> Result<Vec<config::Point>> {
+    if yield_points.is_empty() {
+        return Ok(Vec::new());
+    }
     let yield_config = config.yield_setting.as_ref().context("a yield point needs [yield]")?;
     let input = read_yield_input(Path::new(&yield_config.variation))?;
     let sigma_length = input.variation.length.total(); // nm
     let sigma_threshold = input.variation.threshold.total(); // mV
 
-    // nominal devices, in a netlist folder of their own
-    let nominal = config::Point {
-        name: format!("{}-sensitivity", point.name),
+    // nominal devices, in a netlist folder of their own; every block sets its own devices
+    let nominal = |point: &config::Point, name: String| config::Point {
+        name,
         setting: config::Setting::Fixed { dl: 0.0, dvt: 0.0 },
         ..point.clone()
     };
     let runs: Vec<CellRun> = input
         .cells
         .iter()
-        .map(|name| prepare_cell(pdk_root, build, header, &nominal, &config.grid, name))
+        .map(|name| prepare_cell(pdk_root, build, header, &nominal(yield_points[0], "sensitivity".to_string()), &config.grid, name))
         .collect::<Result<_>>()?;
+    let points: Vec<Point> = yield_points
+        .iter()
+        .map(|point| Point::new(header, &nominal(point, point.name.clone()), &config.grid))
+        .collect::<Result<_>>()?;
+    let count = points.len();
 
     let mut arc_jobs = Vec::new();
     for (index, run) in runs.iter().enumerate() {
@@ -75,70 +89,104 @@ pub fn find_setting(
     }
 
     // SENSITIVITIES
+    let times = Mutex::new(Vec::new());
+    let timed = |folder: &Path, start: Instant| {
+        let line = format!("{}\t{count}\t{:.1}", folder.display(), start.elapsed().as_secs_f64());
+        times.lock().expect("time list").push(line);
+    };
     let tables = run_all(pool, &arc_jobs, |job| {
         let run = &runs[job.cell];
-        let folder = run.folder.join(format!("{}-sensitivity-{}", point.name, job.arc.related));
-        sensitivity::measure_arc(runner, run, &job.arc, job.reference, job.settings.clone(), &folder)
+        let folder = run.folder.join(format!("sensitivity-{}", job.arc.related));
+        let parts = sensitivity::every_block(job.settings.len(), count);
+        let start = Instant::now();
+        let tables = sensitivity::measure_arc(runner, run, &job.arc, job.reference, &points, &job.settings, &parts, &folder);
+        timed(&folder, start);
+        tables
     })?;
-    let mut arcs = Vec::new();
-    for (job, tables) in arc_jobs.iter().zip(&tables) {
-        let (step_length, step_threshold) = sensitivity::steps_of(&job.settings)?;
-        let same = |a: f64, b: f64| (a / b - 1.0).abs() < 1e-9;
-        if !same(step_length, sigma_length) || !same(step_threshold, sigma_threshold) {
-            bail!("steps of {step_length} nm and {step_threshold} mV ran, not σ_L {sigma_length} nm and σ_V {sigma_threshold} mV");
+    let mut sensitivities = Vec::new();
+    let mut settings = Vec::new();
+    let mut failures = Vec::new();
+    for (p, point) in yield_points.iter().enumerate() {
+        let mut arcs = Vec::new();
+        for (job, tables) in arc_jobs.iter().zip(&tables) {
+            let (step_length, step_threshold) = sensitivity::steps_of(&job.settings)?;
+            let same = |a: f64, b: f64| (a / b - 1.0).abs() < 1e-9;
+            if !same(step_length, sigma_length) || !same(step_threshold, sigma_threshold) {
+                bail!("steps of {step_length} nm and {step_threshold} mV ran, not σ_L {sigma_length} nm and σ_V {sigma_threshold} mV");
+            }
+            // the blocks of this point, one a setting in the settings' order
+            let mine: Vec<ArcTables> = (0..job.settings.len()).map(|setting| tables[setting * count + p].clone()).collect();
+            arcs.extend(
+                sensitivity::arc_sensitivities(&runs[job.cell], &job.arc, job.reference, &mine, step_length, step_threshold, job.quadrature)
+                    .with_context(|| format!("point {}", point.name))?,
+            );
         }
-        arcs.extend(sensitivity::arc_sensitivities(
-            &runs[job.cell],
-            &job.arc,
-            job.reference,
-            tables,
-            step_length,
-            step_threshold,
-            job.quadrature,
-        )?);
-    }
-    let sensitivity = PointSensitivity {
-        point: point.name.clone(),
-        vdd: point.vdd,
-        temperature: point.temperature,
-        sigma_length,
-        sigma_threshold,
-        arcs,
-    };
-    write_json(&sensitivity_path(build, &point.name), &sensitivity)?;
+        let sensitivity = PointSensitivity {
+            point: point.name.clone(),
+            vdd: point.vdd,
+            temperature: point.temperature,
+            sigma_length,
+            sigma_threshold,
+            arcs,
+        };
+        write_json(&sensitivity_path(build, &point.name), &sensitivity)?;
 
-    // SETTING
-    let setting = setting_of(&input, &yield_config.variation, &sensitivity)?;
-    write_json(&setting_path(build, &point.name), &setting)?;
-    println!(
-        "{}: k {:.4} set by {}, dl {:.3} nm, dvt {:.3} mV",
-        point.name,
-        setting.k,
-        setting.arc,
-        setting.dl * 1e9,
-        setting.dvt * 1e3
-    );
+        // SETTING
+        match setting_of(&input, &yield_config.variation, &sensitivity) {
+            Ok(setting) => {
+                write_json(&setting_path(build, &point.name), &setting)?;
+                println!(
+                    "{}: k {:.4} set by {}, dl {:.3} nm, dvt {:.3} mV",
+                    point.name,
+                    setting.k,
+                    setting.arc,
+                    setting.dl * 1e9,
+                    setting.dvt * 1e3
+                );
+                settings.push(setting);
+            }
+            Err(error) => failures.push(format!("point {}: the yield setting was not found: {error:#}", point.name)),
+        }
+        sensitivities.push(sensitivity);
+    }
+    if !failures.is_empty() {
+        bail!("{}", failures.join("\n"));
+    }
 
     // ±kσ
-    let corners = vec![
-        Setting { dl: setting.dl, dvt: setting.dvt },
-        Setting { dl: -setting.dl, dvt: -setting.dvt },
-    ];
+    let corners: Vec<Setting> = settings
+        .iter()
+        .flat_map(|setting| [Setting { dl: setting.dl, dvt: setting.dvt }, Setting { dl: -setting.dl, dvt: -setting.dvt }])
+        .collect();
+    let corner_parts: Vec<(usize, usize)> = (0..count).flat_map(|p| [(2 * p, p), (2 * p + 1, p)]).collect();
     let corner_tables = run_all(pool, &arc_jobs, |job| {
         let run = &runs[job.cell];
-        let folder = run.folder.join(format!("{}-corners-{}", point.name, job.arc.related));
-        sensitivity::measure_arc(runner, run, &job.arc, job.reference, corners.clone(), &folder)
+        let folder = run.folder.join(format!("corners-{}", job.arc.related));
+        let start = Instant::now();
+        let tables = sensitivity::measure_arc(runner, run, &job.arc, job.reference, &points, &corners, &corner_parts, &folder);
+        timed(&folder, start);
+        tables
     })?;
-    let mut corners = Vec::new();
-    for (job, tables) in arc_jobs.iter().zip(&corner_tables) {
-        for ((output, rises), delays) in sensitivity::delays_by_edge(tables)? {
-            corners.push(((runs[job.cell].cell.name.clone(), job.arc.related.clone(), output, rises), delays));
+    let mut times = times.into_inner().expect("time list");
+    times.sort();
+    std::fs::create_dir_all(build.join("runs"))?;
+    std::fs::write(build.join("runs").join("sensitivity-seconds.tsv"), format!("folder\tpoints\tseconds\n{}\n", times.join("\n")))?;
+    let mut found = Vec::new();
+    for (p, point) in yield_points.iter().enumerate() {
+        let mut point_corners = Vec::new();
+        for (job, tables) in arc_jobs.iter().zip(&corner_tables) {
+            let mine = [tables[2 * p].clone(), tables[2 * p + 1].clone()];
+            for ((output, rises), delays) in sensitivity::delays_by_edge(&mine)? {
+                point_corners.push(((runs[job.cell].cell.name.clone(), job.arc.related.clone(), output, rises), delays));
+            }
         }
+        let setting = &settings[p];
+        let nonlinearity = nonlinearity_figures(&sensitivities[p], setting, &point_corners)
+            .with_context(|| format!("point {}", point.name))?;
+        write_json(&nonlinearity_path(build, &point.name), &nonlinearity)?;
+        found.push(point.with_found(config::Found { dl: setting.dl, dvt: setting.dvt, k: setting.k, arc: setting.arc.clone() }));
     }
-    let nonlinearity = nonlinearity_figures(&sensitivity, &setting, &corners)?;
-    write_json(&nonlinearity_path(build, &point.name), &nonlinearity)?;
-
-    Ok(point.with_found(config::Found { dl: setting.dl, dvt: setting.dvt, k: setting.k, arc: setting.arc.clone() }))
+    Ok(found)
 }
 
 fn run_all<F>(pool: &rayon::ThreadPool, arc_jobs: &[ArcJob], work: F) -> Result<Vec<Vec<ArcTables>>>

@@ -28,7 +28,7 @@ meas tran th find v(th) at={{ start }}
 meas tran qe integ i(vvdd) from={{ start }} to={{ stop }}
 meas tran q1 find v(q) at={{ c2 }}
 meas tran q2 find v(q) at={{ c4 }}
-echo KALVT cycle run 0 vdd $&vs th $&th qe $&qe q1 $&q1 q2 $&q2
+echo KALVT cycle setting 0 point 0 run 0 vdd $&vs th $&th qe $&qe q1 $&q1 q2 $&q2
 echo KALVT end
 .endc
 .end

@@ -27,7 +27,7 @@ tran 10e-12 2e-9 0 10e-12
 meas tran vs find v(vdd) at=2e-9
 meas tran th find v(th) at=2e-9
 meas tran tq when v(q)=0.6 rise=1
-echo KALVT memory run {{ loop.index0 }} vdd $&vs th $&th tq $&tq
+echo KALVT memory setting 0 point 0 run {{ loop.index0 }} vdd $&vs th $&th tq $&tq
 {% if destroy %}destroy all
 {% endif -%}
 {% if loop.index == 10 or loop.index == 100 %}rusage space

@@ -14,6 +14,6 @@ tran 10e-12 2e-9
 meas tran vs find v(vdd) at=2e-9
 meas tran th find v(th) at=2e-9
 meas tran tb when v(b)=0.6 rise=1
-echo KALVT cross run 0 vdd $&vs th $&th tb $&tb
+echo KALVT cross setting 0 point 0 run 0 vdd $&vs th $&th tb $&tb
 .endc
 .end

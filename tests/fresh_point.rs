@@ -3,10 +3,18 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use kalvt::check::fresh::{self, BOUND, compare};
+use kalvt::config::Config;
+use kalvt::liberty::header::{Header, read_header};
+use kalvt::liberty::writer::write_library;
+use kalvt::measure::assemble;
+use kalvt::measure::delay::{self, Arc, ArcKind, ArcTables, Entry};
+use kalvt::measure::run::{CellRun, Job, Outcome, jobs, prepare_cell};
+use kalvt::measure::Point;
+use kalvt::spice::session::Runner;
 
 // One delay table entry against a fresh deck that sets its point in the netlist. The comparison and
-// the library reading run without ngspice; one case characterises the edge arc of sg13g2_dfrbp_1
-// at 1.32 V, 125 C and checks the delay view it writes.
+// the library reading run without ngspice; one case measures the checked entry of sg13g2_dfrbp_1 at
+// 1.32 V, 125 C with the delay session and checks a delay view that holds it.
 
 const POINT: &str = "fresh_1p32V_125C";
 const SLEWS: &str = "0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074";
@@ -115,7 +123,7 @@ fn lines_show_both_values_the_difference_and_the_verdict() {
 #[test]
 fn the_checked_entry_is_read_from_the_library() {
     let folder = tempfile::tempdir().unwrap();
-    let config = kalvt::config::Config::read(&configuration(folder.path(), "")).unwrap();
+    let config = Config::read(&configuration(folder.path(), "")).unwrap();
     let point = config.point(POINT).unwrap();
     let library = write(folder.path(), "fixture.lib", &library_text(1.32, 125.0, &whole_tables()));
     let entry = fresh::read_point(&library, point).unwrap();
@@ -233,8 +241,10 @@ fn the_fresh_deck_sets_the_point_in_its_netlist_only() {
     assert!(plan.cell.netlist.contains("dl=0e0 dvt=0e0"), "{}", plan.cell.netlist.lines().next().unwrap());
 }
 
-// WITH NGSPICE: the edge arc's delay view at 1.32 V, 125 C against the fresh deck, then the same
-// view with the checked cell_rise entry 2 ps off.
+// WITH NGSPICE: the checked entry of sg13g2_dfrbp_1 at 1.32 V, 125 C, measured by the product's
+// delay session, which sets the point with alterparam, reset, alter and option temp. Its figures go
+// into the delay view that the check reads (every other entry and the clear arc, which the check
+// does not read, take made-up tables), then into a copy with the checked cell_rise entry 2 ps later.
 
 fn kalvt(folder: &Path, args: &[&str]) -> (bool, String) {
     let output = Command::new(env!("CARGO_BIN_EXE_kalvt")).args(args).current_dir(folder).env("KALVT_JOBS", "1").output().unwrap();
@@ -242,51 +252,78 @@ fn kalvt(folder: &Path, args: &[&str]) -> (bool, String) {
     (output.status.success(), text)
 }
 
+fn cell_at_point(folder: &Path) -> (Config, Header, CellRun) {
+    let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit installation"));
+    let config = Config::read(&folder.join("run.toml")).unwrap();
+    let header = read_header(&config.header_path(&root)).unwrap();
+    let run = prepare_cell(&root, &folder.join("build"), &header, config.point(POINT).unwrap(), &config.grid, fresh::CELL).unwrap();
+    (config, header, run)
+}
+
+// The delay view with the session's figures at the checked entry, its cell_rise moved by `moved` ns.
+fn view(folder: &Path, measured: &Entry, moved: f64) -> String {
+    let (config, header, run) = cell_at_point(folder);
+    let point = config.point(POINT).unwrap();
+    let made_up = Entry { delay: 0.2, slew: 0.1, energy: 0.01, window: 1.0 };
+    let grid = vec![vec![made_up; run.point.loads.len()]; run.point.slews.len()];
+    let mut outcomes = Vec::new();
+    for job in jobs(&run.cell, &run.roles).unwrap() {
+        let Job::Delay(arc) = job else { continue };
+        let tables = if arc.kind == ArcKind::Edge {
+            let mut rising = grid.clone();
+            rising[fresh::SLEW_INDEX][fresh::LOAD_INDEX] = Entry { delay: measured.delay + moved, ..measured.clone() };
+            ArcTables::from([((fresh::PIN.to_string(), true), rising), (("Q_N".to_string(), false), grid.clone())])
+        } else {
+            ArcTables::from([(("Q".to_string(), false), grid.clone()), (("Q_N".to_string(), true), grid.clone())])
+        };
+        outcomes.push(Outcome::Delay(arc, tables, None));
+    }
+    let refs: Vec<&Outcome> = outcomes.iter().collect();
+    let cell = assemble::delay_cell(&run, &refs).unwrap();
+    let library = assemble::library(&config, Path::new("run.toml"), &header, point, &run.point, vec![cell]).unwrap();
+    write_library(&library).unwrap()
+}
+
+// The checked entry as the delay session measures it, at that entry alone.
+fn session_entry(folder: &Path) -> Entry {
+    let (_, _, run) = cell_at_point(folder);
+    let arc = Arc { kind: ArcKind::Edge, related: fresh::RELATED.to_string() };
+    let point = Point {
+        slews: vec![run.point.slews[fresh::SLEW_INDEX]],
+        loads: vec![run.point.loads[fresh::LOAD_INDEX]],
+        ..run.point.clone()
+    };
+    let runner = Runner::new(&PathBuf::from(std::env::var("PDK_ROOT").unwrap()), None).unwrap();
+    let (tables, _) = delay::measure(&runner, &run.bench, &run.roles, &point, &arc, folder.join("session"), &run.netlist).unwrap();
+    let deck = fs::read_to_string(folder.join("session/deck.sp")).unwrap();
+    assert!(deck.contains("\nreset\n") && deck.contains("option temp = 125"), "the session does not set its point");
+    tables[&(fresh::PIN.to_string(), true)][0][0].clone()
+}
+
 #[test]
-fn the_delay_view_at_125_c_agrees_with_the_fresh_deck() {
+fn the_session_at_125_c_agrees_with_the_fresh_deck() {
     let folder = tempfile::tempdir().unwrap();
     configuration(folder.path(), "");
-    let (passed, text) = kalvt(folder.path(), &["characterise", "--config", "run.toml", "--cell", "sg13g2_dfrbp_1", "--delay-only"]);
-    assert!(passed, "{text}");
-    let view = format!("build/lib/delay/kalvt_sg13g2_seq_{POINT}.lib");
+    let measured = session_entry(folder.path());
 
-    let (passed, text) = kalvt(folder.path(), &["check-fresh", "--config", "run.toml", "--point", POINT, "--library", &view]);
+    let kept = view(folder.path(), &measured, 0.0);
+    let moved = view(folder.path(), &measured, 2e-3);
+    fs::write(folder.path().join("view.lib"), &kept).unwrap();
+    fs::write(folder.path().join("moved.lib"), &moved).unwrap();
+    let changed: Vec<(&str, &str)> = kept.lines().zip(moved.lines()).filter(|(a, b)| a != b).collect();
+    assert_eq!(changed.len(), 1, "{changed:?}");
+
+    let check = ["check-fresh", "--config", "run.toml", "--point", POINT, "--library"];
+    let (passed, text) = kalvt(folder.path(), &[&check[..], &["view.lib"]].concat());
     println!("{text}");
     assert!(passed, "{text}");
     assert!(text.contains("check-fresh: PASS"), "{text}");
     assert!(text.contains("delay: library") && text.contains("transition: library"), "{text}");
 
-    // the checked cell_rise entry moved by 2 ps
-    let config = kalvt::config::Config::read(&folder.path().join("run.toml")).unwrap();
-    let entry = fresh::read_point(&folder.path().join(&view), config.point(POINT).unwrap()).unwrap();
-    let original = fs::read_to_string(folder.path().join(&view)).unwrap();
-    let moved = move_entry(&original, entry.delay + 2e-3);
-    fs::write(folder.path().join("moved.lib"), &moved).unwrap();
-    let moved_entry = fresh::read_point(&folder.path().join("moved.lib"), config.point(POINT).unwrap()).unwrap();
-    assert!((moved_entry.delay - entry.delay - 2e-3).abs() < 1e-9);
-    assert_eq!(moved_entry.transition, entry.transition);
-
-    let (passed, text) = kalvt(folder.path(), &["check-fresh", "--config", "run.toml", "--point", POINT, "--library", "moved.lib"]);
+    let (passed, text) = kalvt(folder.path(), &[&check[..], &["moved.lib"]].concat());
     println!("{text}");
     assert!(!passed, "{text}");
-    assert!(text.contains("check-fresh: FAIL") && text.contains("delay: library"), "{text}");
-}
-
-// The text with the checked entry of the Q from CLK rising_edge cell_rise table set to `value`.
-fn move_entry(text: &str, value: f64) -> String {
-    let lines: Vec<&str> = text.lines().collect();
-    let pin = lines.iter().position(|line| line.trim() == "pin (Q) {").unwrap();
-    let timing = (pin..lines.len())
-        .find(|&k| lines[k].trim() == "timing_type : rising_edge;" && lines[k - 2].trim() == "related_pin : \"CLK\";")
-        .unwrap();
-    let table = (timing..lines.len()).find(|&k| lines[k].trim().starts_with("cell_rise (")).unwrap();
-    let values = (table..lines.len()).find(|&k| lines[k].trim().starts_with("values (")).unwrap();
-    let row = values + 1 + fresh::SLEW_INDEX;
-    let mut entries: Vec<String> = lines[row].trim().trim_end_matches(['\\', ' ', ',', ')', ';']).trim_matches('"').split(", ").map(String::from).collect();
-    entries[fresh::LOAD_INDEX] = format!("{value}");
-    let ending = &lines[row].trim()[lines[row].trim().rfind('"').unwrap() + 1..];
-    let indent = &lines[row][..lines[row].len() - lines[row].trim_start().len()];
-    let mut out: Vec<String> = lines.iter().map(|line| line.to_string()).collect();
-    out[row] = format!("{indent}\"{}\"{ending}", entries.join(", "));
-    out.join("\n") + "\n"
+    assert!(text.contains("check-fresh: FAIL"), "{text}");
+    let verdict = |figure: &str| text.lines().find(|line| line.starts_with(figure)).map(|line| line.ends_with("PASS"));
+    assert_eq!((verdict("delay:"), verdict("transition:")), (Some(false), Some(true)), "{text}");
 }

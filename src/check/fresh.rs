@@ -264,7 +264,11 @@ pub fn temperature_line(temperature: f64) -> String {
 pub fn point_setting_lines(deck: &str) -> Vec<String> {
     deck.lines()
         .map(|line| line.trim().to_lowercase())
-        .filter(|line| SETTING_LINES.iter().any(|start| line == start || line.starts_with(&format!("{start} "))))
+        .filter(|line| {
+            SETTING_LINES
+                .iter()
+                .any(|start| line.strip_prefix(start).is_some_and(|rest| !rest.starts_with(|c: char| c.is_alphanumeric() || c == '_')))
+        })
         .collect()
 }
 

@@ -6,12 +6,14 @@ use serde::Serialize;
 use crate::measure::{Levels, Point, point_settings};
 use crate::measure::bench::{self, Roles, WaveContext, prepare};
 use crate::measure::run::CellRun;
-use crate::spice::deck;
+use crate::spice::deck::{self, Bench};
 use crate::spice::session::{Runner, Session};
 
-const HOLD: f64 = 10e-6; // s, after the state is set; floating nodes settle over microseconds
-const AVERAGE: f64 = 2e-6; // s, at the end of the hold
-const STEP: f64 = 5e-9;
+// The state is held only long enough to settle the stored nodes: the supply current comes from an
+// operating point preset from the transient's end, because stack nodes that only leak settle over
+// far more than 100 us at -40 C.
+const HOLD: f64 = 20e-9; // s, after the state is set
+const STEP: f64 = 0.2e-9;
 const ABSTOL: f64 = 1e-15; // A, well below the cell's leakage
 const SETTLED: f64 = 0.1;
 
@@ -81,7 +83,71 @@ struct RunContext {
     outputs: Vec<String>,
     step: f64,
     stop: f64,
-    window: [f64; 2],
+}
+
+// A node of the cell whose operating point starts from the transient's end, and its parameter.
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub struct Preset {
+    pub node: String,
+    pub param: String,
+}
+
+#[derive(Serialize)]
+struct LeakageDeck<'a> {
+    #[serde(flatten)]
+    bench: &'a Bench,
+    blocks: Vec<deck::Block<RunContext>>,
+    presets: Vec<Preset>,
+}
+
+// The outputs and every inner net of the cell's subcircuit in the rewritten netlist, but for the
+// gate nodes that the rewrite puts behind each ΔVt source, which that source sets.
+pub fn presets(netlist: &str, cell: &str, outputs: &[String]) -> AnyResult<Vec<Preset>> {
+    let mut ports = None;
+    let mut inner: Vec<String> = Vec::new();
+    let mut gates: Vec<String> = Vec::new();
+    let mut inside = false;
+    for line in netlist.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let Some(first) = words.first() else { continue };
+        let lower = first.to_lowercase();
+        if lower == ".subckt" && words.get(1) == Some(&cell) {
+            ports = Some(words[2..].iter().filter(|word| !word.contains('=')).map(|word| word.to_lowercase()).collect::<Vec<_>>());
+            inside = true;
+            continue;
+        }
+        if !inside {
+            continue;
+        }
+        if lower == ".ends" {
+            inside = false;
+            continue;
+        }
+        if lower.starts_with('x') {
+            gates.push(format!("{lower}_g"));
+            if words.len() < 5 {
+                bail!("{cell}: device line {line:?} has fewer than four nodes");
+            }
+            for node in &words[1..5] {
+                let node = node.to_lowercase();
+                if !inner.contains(&node) {
+                    inner.push(node);
+                }
+            }
+        }
+    }
+    let ports = ports.with_context(|| format!("netlist of {cell} has no .subckt line"))?;
+    if inside {
+        bail!("the subcircuit {cell} has no .ends line");
+    }
+    let mut presets: Vec<Preset> = outputs.iter().map(|output| Preset { node: output.clone(), param: format!("preset_{output}") }).collect();
+    for node in inner.iter().filter(|node| !ports.contains(node) && !gates.contains(node)) {
+        presets.push(Preset { node: format!("x1.{node}"), param: format!("preset_x1_{node}") });
+    }
+    if presets.len() == outputs.len() {
+        bail!("{cell}: no inner net to preset");
+    }
+    Ok(presets)
 }
 
 pub fn measure(runner: &Runner, cell: &CellRun, folder: PathBuf) -> AnyResult<Result> {
@@ -111,20 +177,27 @@ pub fn measure_points(runner: &Runner, cell: &CellRun, points: &[Point], folder:
                 index: runs.len(),
                 label: format!("state {when}"),
                 waves: bench::wave_contexts(&waves),
-                save: roles.output_nodes().iter().map(|n| format!("v({n})")).collect(),
+                save: Vec::new(),
                 outputs: roles.output_nodes(),
                 step: STEP * point.step_scale,
                 stop,
-                window: [stop - AVERAGE, stop],
             });
         }
         point_runs.push(runs);
+    }
+    let presets = presets(&cell.netlist, &cell.cell.name, &roles.output_nodes())?;
+    let mut save: Vec<String> = presets.iter().map(|preset| format!("v({})", preset.node)).collect();
+    save.extend(roles.input_nodes().iter().map(|node| format!("v({node})")));
+    for runs in &mut point_runs {
+        for run in runs.iter_mut() {
+            run.save = save.clone();
+        }
     }
     let mut bench = cell.bench.clone();
     bench.abstol = Some(ABSTOL);
     let (settings, places) = point_settings(points);
     let blocks = deck::point_blocks(&settings, &places, point_runs)?;
-    let text = deck::render("leakage.sp", &deck::Runs { bench: &bench, blocks })?;
+    let text = deck::render("leakage.sp", &LeakageDeck { bench: &bench, blocks, presets })?;
     let records = runner.run(&Session { folder: folder.clone(), deck: text, netlist: cell.netlist.clone(), points: places })?;
 
     let mut states = vec![vec![None; whens.len()]; points.len()];

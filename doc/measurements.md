@@ -79,7 +79,7 @@ The relaxed delay is measured at the passing limit, where the data edge comes a 
 
 #### Off the nominal point
 
-The points of a run go in a fixed order, the nominal point (the first at dl = dvt = 0) first, and the searches of every other point start from the nominal point's table of the same session. Each entry has a guess, the nominal value of the same entry times the relaxed delay that this point's search measures first over the nominal one. A check that keeps its output (removal, latch hold) has no relaxed delay, and its guess is the nominal value. The guess alone missed the yield point's values by a median of 7.05 to 16.86 ps in the seven tables whose output moves and 45.19 to 49.15 ps in the three where it is kept, and by up to 146.81 ps (`bench/guess_misses.py` on the session logs of the base binary in the bench run of `bench/points.sh` of commit 0403ee7 against e27ff45 in the CI budget report), because the shift between the points is not proportional to the value. So only the first entry of a table is centred on its guess alone. Every other entry is centred on its guess plus the misses of the guesses of the points found before it, weighed by the rule that the nominal point uses for the values:
+A session runs the points of a run in a fixed order, the nominal point (the first at dl = dvt = 0) first, and the searches of every other point start from the nominal block of the same session, whose values and relaxed delays stay in the deck as vectors. Each entry has a guess, the nominal value of the same entry times the relaxed delay that this point's search measures first over the nominal one. A check that keeps its output (removal, latch hold) has no relaxed delay, and its guess is the nominal value. The guess alone missed the yield point's values by a median of 7.05 to 16.86 ps in the seven tables whose output moves and 45.19 to 49.15 ps in the three where it is kept, and by up to 146.81 ps (`bench/guess_misses.py` on the session logs of the base binary in the bench run of `bench/points.sh` of commit 0403ee7 against e27ff45 in the CI budget report), because the shift between the points is not proportional to the value. So only the first entry of a table is centred on its guess alone. Every other entry is centred on its guess plus the misses of the guesses of the points found before it, weighed by the rule that the nominal point uses for the values:
 
 | point | centre of the first bracket | width |
 |---|---|---|
@@ -88,7 +88,7 @@ The points of a run go in a fixed order, the nominal point (the first at dl = dv
 | first row or column, further out | its guess plus the line through the two misses before it | 8 ps |
 | inside the table | its guess plus the parallelogram of the misses of the three neighbours, corrected as at the nominal point | 8 ps |
 
-A pulse-width line centres only its first slew on the guess, because the slews above the knee lie on the floor, the same at both points, where the relaxed delays would scale the guess 26 % to 38 % too high at the yield point (the same run); its other slews follow the widths before them as at the nominal point. The widths, the doubling and the ends run only where reached stay as they are, so a centre that misses costs transients, not accuracy: from a start of 16 ps or 8 ps the eight doublings allowed reach past ±1 ns, so no point fails for a wrong centre. The nominal table must be of the same grid and hold every entry, or the point fails. A run that does not hold the nominal point (`--point` without it) searches as the nominal point does and prints that it has no nominal table at hand. In the bench run, a constraint entry at the yield point took 3.20 transients for sg13g2_dfrbp_1 and 3.49 for sg13g2_dlhq_1, against 3.69 and 3.88 when searched as at the nominal point, and every constraint value of the yield point stayed within 0.969 ps of the base binary's (removal of sg13g2_dfrbp_1 at the fourth constrained and fifth related slew). Each remaining entry costs at least two transients, the two ends of its last bracket, and every related slew and time step its relaxed run.
+A pulse-width line centres only its first slew on the guess, because the slews above the knee lie on the floor, the same at both points, where the relaxed delays would scale the guess 26 % to 38 % too high at the yield point (the same run); its other slews follow the widths before them as at the nominal point. The widths, the doubling and the ends run only where reached stay as they are, so a centre that misses costs transients, not accuracy: from a start of 16 ps or 8 ps the eight doublings allowed reach past ±1 ns, so no point fails for a wrong centre. A later block whose guess finds no nominal value fails in ngspice, so the session fails. A run that does not hold the nominal point (`--point` without it) searches as the nominal point does and prints that it has no nominal table at hand. In the bench run, a constraint entry at the yield point took 3.20 transients for sg13g2_dfrbp_1 and 3.49 for sg13g2_dlhq_1, against 3.69 and 3.88 when searched as at the nominal point, and every constraint value of the yield point stayed within 0.969 ps of the base binary's (removal of sg13g2_dfrbp_1 at the fourth constrained and fifth related slew). Each remaining entry costs at least two transients, the two ends of its last bracket, and every related slew and time step its relaxed run.
 
 Each transient starts the earlier of the two edges 1 ns after the last state-setting edge and ends 1.5 ns and 10 kΩ times the load after the later edge, so its length follows the offset tried rather than the whole bracket. The wait is needed because a flip-flop whose D fell just before the trial still holds part of the old level in its master latch. With the clock edge 0.2 ns after the last state edge, a review probe read a hold time 10 ps short at 1.20 V and 25 C, while 0.4 ns and more held within 0.41 ps.
 
@@ -109,6 +109,10 @@ Below the corner the width still bends. At the yield point the unseen-point chec
 | pin capacitance | charge delivered by the input source over its rising edge (and taken back over its falling edge), over the supply, at 0.0966 ns, averaged over the pin's quiet states |
 | output internal energy | supply charge times VDD over a window from the related edge to the settled output, less leakage times the window, less C·V² of the loaded output where it rises; the event's energy is shared equally by the outputs that switch, each share from the run in which that output carries the load |
 | input internal energy | the same for an input edge in a state where it moves no output, one `when` group per quiet state; there is no unconditional group, because OpenSTA adds it to the matching `when` group, and an edge that moves an output is counted on the output pin |
-| leakage | supply power averaged over the last 2 µs of a 10 µs hold in every state that the header lists; isolated internal nodes settle over microseconds |
+| leakage | supply power at an operating point in every state that the header lists, each preset from the end of a 20 ns transient that sets the state |
 
 A quiet state of an input pin is a level of the other inputs and a stored value for which the pin toggles without moving an output: for sg13g2_dfrbp_1 CLK, RESET_B low or D equal to Q; for D, every state; for RESET_B, Q low; for sg13g2_dlhq_1 GATE, D equal to Q; for D, GATE low.
+
+### Leakage
+
+The nodes of a stack that only leaks settle over far more than a transient can afford. At -40 C a 10 µs hold read sg13g2_dfrbp_1 up to 6.2 % above the operating point (CLK high, D low, RESET_B low, 1.20 V), and a 100 µs hold was still 0.4 % high in a one-off run; at 25 C the hold read from 3.8 % low to 1.7 % high, and only at 125 C did the two agree (probe deck `decks/probes/leakage_operating_point.sp` on the kit netlists, both cells at 1.20 V and 1.32 V and -40, 25 and 125 C). So each state's supply current comes from an operating point. The transient sets the state, and each output and inner net of the cell is then preset from its end: the final voltages go into `.param` values of a `.nodeset` by `alterparam`, and `reset` builds the circuit anew with them, after which the session sets the point's supply and temperature and holds the inputs at their final levels. A nodeset ties its node only in the first Newton phase, so the operating point is that of the unchanged circuit, and the preset only picks the stable state it lands in. In the probe deck every state kept its outputs and the stack nodes moved by up to 0.66 V from their preset. In a one-off run beside it, which is not committed, a free transient to 1 s without presets agreed with the operating point within 0.0006 %. Without the presets, 4 of the 12 states of sg13g2_dfrbp_1 come back in the other stored state at 1.20 V, 25 C (`tests/leakage_operating_point.rs`).

@@ -7,9 +7,11 @@ NOMINAL_LIB = build/lib/kalvt_sg13g2_seq_nominal_1p20V_25C.lib
 YIELD_LIB = build/lib/kalvt_sg13g2_seq_yield_1p20V_25C.lib
 YIELD_DELAY_VIEW = build/lib/delay/kalvt_sg13g2_seq_yield_1p20V_25C.lib
 YIELD_POINT = yield_1p20V_25C
+VT_POINTS = yield_1p32V_m40C yield_1p32V_125C
+HOT_POINT = yield_1p32V_125C
 
-.PHONY: release library ci-library compare-searches check-yield check-corner-delay-view delay-view-yield sensitivity-yield \
-	sensitivity-report test yield-figures
+.PHONY: release library ci-library compare-searches check-yield check-vt check-corner-delay-view delay-view-yield \
+	sensitivity-yield sensitivity-report test yield-figures
 
 release:
 	cargo build --release
@@ -31,6 +33,16 @@ check-yield: release
 	$(KALVT) check-nonlinearity --point $(YIELD_POINT)
 	$(KALVT) check-corner --nominal $(NOMINAL_LIB) --corner $(YIELD_LIB)
 	$(KALVT) check-unseen --config configs/ci.toml --point $(YIELD_POINT) --library $(YIELD_LIB)
+
+# own checks of the 1.32 V yield points of sg13g2_dfrbp_1, and the 125 C table point against a fresh deck
+check-vt: release
+	for point in $(VT_POINTS); do \
+		$(KALVT) check-signs --sensitivity build/sensitivity/$$point.json || exit 1; \
+		$(KALVT) check-nonlinearity --point $$point || exit 1; \
+		$(KALVT) check-unseen --config configs/ci.toml --point $$point --library build/lib/kalvt_sg13g2_seq_$$point.lib \
+			--cell sg13g2_dfrbp_1 || exit 1; \
+	done
+	$(KALVT) check-fresh --config configs/ci.toml --point $(HOT_POINT) --library build/lib/kalvt_sg13g2_seq_$(HOT_POINT).lib
 
 # what the planted delta-Vt sign faults remake and run: the delay tables of sg13g2_dfrbp_1 at the
 # yield point, the only tables that the corner check reads, and the yield point's sensitivities

@@ -66,7 +66,9 @@ pub fn characterise(config_path: &Path, only: &[String], only_points: &[String],
     // start from its values
     let order = config.run_order(only_points)?;
     let yield_points: Vec<&config::Point> = order.iter().copied().filter(|point| point.is_yield()).collect();
-    let mut found = variation::stage::find_settings(&pool, &runner, &pdk_root, &build, &header, &config, &yield_points)?.into_iter();
+    // the nonlinearity figures only where the run writes the library they describe
+    let corners = matches!(scope, Scope::Library);
+    let mut found = variation::stage::find_settings(&pool, &runner, &pdk_root, &build, &header, &config, &yield_points, corners)?.into_iter();
     let points: Vec<config::Point> = order
         .iter()
         .map(|point| if point.is_yield() { found.next().context("a yield point without its setting") } else { Ok((*point).clone()) })

@@ -33,7 +33,7 @@ struct ArcJob {
 
 // The settings of the yield points, found together: each session of an arc runs every point,
 // and each point's setting comes from its own runs only. A point whose setting is not found fails
-// the stage with its name.
+// the stage with its name. With `corners`, the delays at ±kσ for the nonlinearity figures follow.
 #[allow(clippy::too_many_arguments)]
 pub fn find_settings(
     pool: &rayon::ThreadPool,
@@ -43,6 +43,7 @@ pub fn find_settings(
     header: &Header,
     config: &Config,
     yield_points: &[&config::Point],
+    corners: bool,
 ) -> Result<Vec<config::Point>> {
     if yield_points.is_empty() {
         return Ok(Vec::new());
@@ -152,6 +153,21 @@ pub fn find_settings(
     if !failures.is_empty() {
         bail!("{}", failures.join("\n"));
     }
+    let found: Vec<config::Point> = yield_points
+        .iter()
+        .zip(&settings)
+        .map(|(point, setting)| point.with_found(config::Found { dl: setting.dl, dvt: setting.dvt, k: setting.k, arc: setting.arc.clone() }))
+        .collect();
+    if !corners {
+        // no figures of an earlier setting may stay beside this one
+        for point in yield_points {
+            let path = nonlinearity_path(build, &point.name);
+            if path.exists() {
+                std::fs::remove_file(&path).with_context(|| format!("cannot remove {}", path.display()))?;
+            }
+        }
+        return Ok(found);
+    }
 
     // ±kσ
     let corners: Vec<Setting> = settings
@@ -171,7 +187,6 @@ pub fn find_settings(
     times.sort();
     std::fs::create_dir_all(build.join("runs"))?;
     std::fs::write(build.join("runs").join("sensitivity-seconds.tsv"), format!("folder\tpoints\tseconds\n{}\n", times.join("\n")))?;
-    let mut found = Vec::new();
     for (p, point) in yield_points.iter().enumerate() {
         let mut point_corners = Vec::new();
         for (job, tables) in arc_jobs.iter().zip(&corner_tables) {
@@ -184,7 +199,6 @@ pub fn find_settings(
         let nonlinearity = nonlinearity_figures(&sensitivities[p], setting, &point_corners)
             .with_context(|| format!("point {}", point.name))?;
         write_json(&nonlinearity_path(build, &point.name), &nonlinearity)?;
-        found.push(point.with_found(config::Found { dl: setting.dl, dvt: setting.dvt, k: setting.k, arc: setting.arc.clone() }));
     }
     Ok(found)
 }

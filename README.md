@@ -2,7 +2,7 @@
 
 Kalvt writes Liberty timing views for the sequential cells of the IHP sg13g2_stdcell library. Every cell is simulated in ngspice from the kit's transistor netlist, rewritten to take a shift in channel length and threshold voltage. The nominal libraries use no shift, and the yield libraries use a setting derived from a timing-yield target. The command is written in Rust and is called `kalvt`.
 
-The current build characterises sg13g2_dfrbp_1 and sg13g2_dlhq_1 at the nominal point (tt, 1.20 V, 25 C, no device shift) and at the yield point of the same supply and temperature (`kalvt_sg13g2_seq_yield_1p20V_25C`).
+The current build characterises sg13g2_dfrbp_1 and sg13g2_dlhq_1 at the nominal point (tt, 1.20 V, 25 C, no device shift) and at nine yield points, every pair of 1.08, 1.20 and 1.32 V with -40, 25 and 125 C (for example `kalvt_sg13g2_seq_yield_1p08V_m40C`). Each yield point has its own setting, found from sensitivities simulated at that point.
 
 ## Tools
 
@@ -18,7 +18,7 @@ The current build characterises sg13g2_dfrbp_1 and sg13g2_dlhq_1 at the nominal 
 
 ## Building
 
-The main job builds the libraries from `configs/main.toml`:
+The main job builds the ten libraries from `configs/main.toml`:
 
 ```
 make library
@@ -38,9 +38,9 @@ The netlists that were characterised are written to `build/netlists/CORNER/CELL.
 
 `kalvt characterise --config FILE` reads the run configuration, the kit's typical Liberty header and the kit netlist, and writes one library per point. Each cell is first rewritten with the point's `dl` and `dvt` into `build/netlists/POINT/CELL.sp`, which is also the netlist that signoff simulates.
 
-The measurements run as ngspice sessions, one per cell, point and measurement kind, and for delays and constraints one per arc or constraint edge. A session runs in its own folder `build/runs/CELL/POINT-SESSION/` with a copy of the kit's `.spiceinit` and `set num_threads=1`. rayon runs as many sessions at once as there are cores, and `KALVT_JOBS` can lower that. The time of every session is written to `build/runs/POINT-seconds.tsv`. `--cell` limits a run to some cells, `--point` to some points, and `--session TEXT` runs only the sessions whose name contains the text and prints their results without writing a library. Every run also writes a delay view of each point, the delay and transition tables and nothing else, to `build/lib/delay/`; it is not a timing view. `--delay-only` runs only the delay sessions and writes only the delay view: the planted ΔVt fault builds it for the corner check, which reads only those tables.
+The measurements run as ngspice sessions, one per cell and measurement kind, and for delays and constraints one per arc or constraint edge. A session loads the models once and runs every point of the run that builds its cell: the device setting is the outermost loop (`alterparam` and `reset`), and after every `reset` and every change of point the session sets the supply (`alter`) and the temperature (`option temp`) again, so a point costs no new session. A session runs in its own folder `build/runs/CELL/SESSION/` with a copy of the kit's `.spiceinit` and `set num_threads=1`; the clear arc's side-state probes and the pulse-width knee and below-knee searches run as further sessions in folders beside it (`-sides`, `-kneeN`, `-below`), each over every point as well. `kalvt characterise` prints each cell's session list with its folders and points. rayon runs as many sessions at once as there are cores, and `KALVT_JOBS` can lower that. The time of every table session is written to `build/runs/seconds.tsv` and of every sensitivity session to `build/runs/sensitivity-seconds.tsv`. `--cell` limits a run to some cells, `--point` to some points, and `--session TEXT` runs only the sessions whose name contains the text and prints their results without writing a library. Every run also writes a delay view of each point, the delay and transition tables and nothing else, to `build/lib/delay/`; it is not a timing view. `--delay-only` runs only the delay sessions and writes only the delay view: the planted ΔVt fault builds it for the corner check, which reads only those tables.
 
-The points run in a fixed order, the nominal point (the first at dl = dvt = 0) first. Each search table of every other point starts from the nominal point's table of the same session: each entry's first bracket is centred on the nominal value scaled by the two points' relaxed delays and corrected by the misses of its neighbours (`doc/measurements.md`). A run without the nominal point searches as the nominal point does and prints that it has no nominal table at hand. The clear arc runs all its side states at the corners and the centre of its table and then only the states that hold its largest figures there; the session prints the choice.
+The points run in a fixed order within each session, the nominal point (the first at dl = dvt = 0) first. Each search table of every other point starts from the nominal block of the same session: each entry's first bracket is centred on the nominal value scaled by the two points' relaxed delays and corrected by the misses of its neighbours (`doc/measurements.md`). A run without the nominal point searches as the nominal point does and prints that it has no nominal table at hand. The clear arc runs all its side states at the corners and the centre of its table and then only the states that hold its largest figures there; the session prints the choice.
 
 The decks are minijinja templates in `decks/`, one per measurement kind:
 
@@ -51,7 +51,7 @@ The decks are minijinja templates in `decks/`, one per measurement kind:
 | `input.sp` | pin capacitance (charge over swing) and the energy of input edges that move no output |
 | `leakage.sp` | supply power in every state that the kit's header lists |
 
-Every result line carries the supply measured at the cell and the reading of a 1 kΩ thermometer resistor, and the session fails when either is more than 0.1 % off the intended point. An ngspice error, a failed `meas`, a bracket that does not bracket, a non-zero exit or a missing end line also fail the session, and no value is filled in. Results are cached in `build/cache/` under the SHA-256 of the filled deck, the netlist, the model files and the ngspice version.
+Every result line carries its setting and point, the supply measured at the cell and the reading of a 1 kΩ thermometer resistor, and the session fails when either is more than 0.1 % off the line's own point. An ngspice error, a failed `meas`, a bracket that does not bracket, a non-zero exit or a missing end line also fail the session, and no value is filled in. Results are cached in `build/cache/` under the SHA-256 of the filled deck, the netlist, the model files and the ngspice version.
 
 The run configuration (`configs/ci.toml`, `configs/main.toml`) names the header, the cells, the library name prefix, the grids and the points. Every key is required.
 
@@ -61,18 +61,18 @@ The run configuration (`configs/ci.toml`, `configs/main.toml`) names the header,
 | `grid.pulse_points` | pulse-width index size before the added point in the first interval |
 | `grid.added_loads` | loads added to the header's 7 × 7 delay and power grid, in pF |
 | `grid.input_slew` | slew of the pin capacitance figure, in ns; it must lie on the header's passive power index |
-| `point` | name, process, `vdd` (V), `temperature` (C), and either `dl` (m) and `dvt` (V) or `setting = "yield"` |
+| `point` | name, process, `vdd` (V), `temperature` (C), and either `dl` (m) and `dvt` (V) or `setting = "yield"`; optional `cells`, the library's cells that the point builds (all where it is left out) |
 | `yield.variation` | the variation input of the yield points (`configs/variation/`) |
 | `yield.quadrature` | cell and related pin of the delay arc whose mean shift is checked by quadrature |
 | `reference` | optional, per cell and related pin: the reference point's `slew` (ns) and `load` (pF), by default the middle of each index of the header's delay template |
 
 ## Yield points
 
-A yield point is characterised in two stages. The sensitivity stage runs one delay session per delay arc at the arc's reference point, with nominal devices and the device setting as the outermost loop: nominal, ΔL = ±σ_L and ΔVt = ±σ_V, and for the quadrature arc the other nodes of a 3 × 3 Gauss-Hermite rule. These sessions use reltol 1e-4 and one fifth of the tables' time step. α (ps/nm) and β (ps/mV) are central differences, the engine turns each arc's |α| and |β| into τ and k, and the point takes the largest k. The stage runs the delay arcs of the cells that the variation input lists in `[setting]`, whatever cells the configuration characterises, so every configuration carries the same setting at a point. A sign check that fails does not stop the tables. A second session per arc simulates ΔL and ΔVt at ±kσ together for the nonlinearity figures. The figures go to `build/sensitivity/`, `build/setting/` and `build/nonlinearity/`, and the tables are then measured on the netlist rewritten with dl = k σ_L and dvt = k σ_V. The library's header comment gives k and the arc that sets it. `kalvt sensitivity` runs the first stage alone. The method and the figures at 1.20 V, 25 C are in `doc/yield_model.md` and `reports/sensitivity_1p20V_25C.md` (`make sensitivity-report`).
+A yield point is characterised in two stages. The sensitivity stage runs one delay session per delay arc at the arc's reference point, with the device setting as the outermost loop and every yield point of the run inside it: nominal, ΔL = ±σ_L and ΔVt = ±σ_V, and for the quadrature arc the other nodes of a 3 × 3 Gauss-Hermite rule. These sessions use reltol 1e-4 and one fifth of the tables' time step. α (ps/nm) and β (ps/mV) are central differences of the runs at the point itself, the engine turns each arc's |α| and |β| into τ and k, and the point takes the largest k. A point whose setting is not found (a target that the bound does not reach, an unreadable sensitivity) fails the run with its name, and no other point's setting is taken in its place. The stage runs the delay arcs of the cells that the variation input lists in `[setting]`, whatever cells the configuration characterises, so every configuration carries the same setting at a point. A sign check that fails does not stop the tables. A second session per arc simulates ΔL and ΔVt at ±kσ together for the nonlinearity figures, each point at its own k; a run that writes no library (`kalvt sensitivity`, `--delay-only`, `--session`) leaves it out and removes the figures of an earlier run. The figures go to `build/sensitivity/`, `build/setting/` and `build/nonlinearity/`, and the tables are then measured on the netlist rewritten with dl = k σ_L and dvt = k σ_V. The library's header comment gives k and the arc that sets it. `kalvt sensitivity` runs the first stage alone. The method and the figures at 1.20 V, 25 C are in `doc/yield_model.md` and `reports/sensitivity_1p20V_25C.md` (`make sensitivity-report`).
 
 The shipped variation input, `configs/variation/sg13g2_paper_split.toml`, states where each value comes from and names the cells that set k. The random parts are the mismatch parameters of the kit's models, and the other two parts stand on the paper's equal three-way split until they are measured (a row on `signoff/pending`).
 
-These own checks of the yield point run in CI (`make check-yield`):
+These own checks run in CI, on the yield point of 1.20 V, 25 C (`make check-yield`) and, apart from the corner check, on the two 1.32 V points of sg13g2_dfrbp_1 (`make check-vt`):
 
 | command | fails when |
 |---|---|
@@ -80,6 +80,9 @@ These own checks of the yield point run in CI (`make check-yield`):
 | `kalvt check-nonlinearity` | the second-difference mean shift and the quadrature's differ by more than 25 % (or 0.02 ps), either axis's part by more than 10 % (or 0.02 ps), or a one-sided α or β is more than 20 % off the central one |
 | `kalvt check-corner` | any delay table entry of the yield library is not slower than the nominal entry |
 | `kalvt check-unseen` | a setup, hold, recovery, removal or pulse-width value found by a fresh search at a point the table never saw is more than 5 ps off the table's bilinear interpolation, or a pulse-width point added below the knee is more than 2 ps off a fresh search over the whole bracket |
+| `kalvt check-fresh` | at 1.32 V, 125 C, the delay or transition of one table entry (sg13g2_dfrbp_1 CLK to Q rise) differs by more than 1 ps, the step check's bound, from a fresh deck that sets only that point, with no `alterparam` or `reset` before it |
+
+The corner check compares a yield library with the nominal library, which exists at 1.20 V, 25 C only; a same-point reference for the other points is not built yet and stands on `signoff/pending`.
 
 ## Yield engine
 
@@ -89,13 +92,13 @@ These own checks of the yield point run in CI (`make check-yield`):
 
 ## Results
 
-`lib/kalvt_sg13g2_seq_nominal_1p20V_25C.lib` and `lib/kalvt_sg13g2_seq_yield_1p20V_25C.lib` are copies of the libraries that `make ci-library` writes, kept as samples. `reports/signoff_kalvt.md` holds the last signoff summary and `reports/budget.md` the measured cost of the CI scope. The measurement definitions are in `doc/measurements.md`.
+`lib/kalvt_sg13g2_seq_nominal_1p20V_25C.lib`, `lib/kalvt_sg13g2_seq_yield_1p20V_25C.lib` and `lib/kalvt_sg13g2_seq_yield_1p32V_m40C.lib` are copies of libraries that `make ci-library` writes, kept as samples. `reports/points.md` gives the setting of each point of the main job. `reports/signoff_kalvt.md` holds the last signoff summary and `reports/budget.md` the measured cost of the CI scope. The measurement definitions are in `doc/measurements.md`.
 
 ## Sign-off
 
-We judge the libraries with `signoff run signoff/kalvt.toml`, started from the repository root. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`, which also lists each part of the specification not built yet, one row each with its reason. CI fails when an accuracy check stands on that list.
+We judge the libraries with `signoff run signoff/kalvt.toml` (both cells at the nominal point and the yield point of 1.20 V, 25 C) and `signoff run signoff/kalvt-vt.toml` (sg13g2_dfrbp_1 at the yield points of 1.32 V, -40 C and 125 C), started from the repository root. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`, which also lists each part of the specification not built yet, one row each with its reason. CI fails when an accuracy check stands on that list.
 
-`.ci/run` installs what it uses, checks the tools and the kit, runs `make test`, builds the CI scope from an empty `build/`, compares its searched values with the reference (below), runs the own checks of the yield point, runs signoff on `signoff/kalvt.toml` and prints `signoff/pending`. Its last line counts its passed and failed stages.
+`.ci/run` installs what it uses, checks the tools and the kit, runs `make test`, builds the CI scope from an empty `build/`, compares its searched values with the reference (below), runs the own checks of the yield points, runs signoff on both configurations and prints `signoff/pending`. Its last line counts its passed and failed stages.
 
 `make compare-searches` runs `kalvt compare-tables` on every constraint and pulse-width table of the CI library against `tests/cases/searches/full_bracket_nominal_1p20V_25C.lib`, the sample library of commit cfd04d2, whose searches ran over the whole bracket to 1 ps. The point added below each pulse-width knee has no counterpart in the reference. It is listed as not compared there, and `kalvt check-unseen` holds it to a fresh full-bracket search within the same 2 ps. A value more than 2 ps away fails the stage unless it stands on `signoff/pending` as `searches:CELL/PIN/RELATED_PIN/TIMING_TYPE/TABLE[i,j]` (positions from 0). `bench/points.sh` runs the whole CI scope with the binary of an earlier commit and of the working tree side by side, each from an empty cache, and prints transients per constraint and clear entry, core-seconds per cell and point and their ratio, and compares the two binaries' libraries. `bench/searches.sh` runs the constraint and pulse sessions with the binary of an earlier commit and of the working tree, each from an empty cache, and prints transients per point and the ratio of core-seconds (`bench/README.md`).
 

@@ -46,14 +46,17 @@ impl Job {
 }
 
 impl Job {
-    // Order of start: constraint bisections take longest, leakage and input sessions least.
+    // Order of start, longest first: the clear arc with its side states, then the constraint
+    // bisections; leakage and input sessions take least. A session runs every point, so one left
+    // to start late runs alone at the end.
     pub fn rank(&self) -> u8 {
         match self {
-            Job::Constraint(_) => 0,
-            Job::Delay(_) => 1,
-            Job::Pulse(_) => 2,
-            Job::Input(_) => 3,
-            Job::Leakage => 4,
+            Job::Delay(arc) if arc.kind == ArcKind::Clear => 0,
+            Job::Constraint(_) => 1,
+            Job::Delay(_) => 2,
+            Job::Pulse(_) => 3,
+            Job::Input(_) => 4,
+            Job::Leakage => 5,
         }
     }
 }

@@ -161,6 +161,7 @@ pub fn characterise(config_path: &Path, only: &[String], only_points: &[String],
             .collect()
     });
     bar.finish();
+    print_sessions(&runner, &cell_runs);
     let mut times = times.into_inner().expect("time list");
     times.sort();
     let table = build.join("runs").join("seconds.tsv");
@@ -223,6 +224,31 @@ pub fn characterise(config_path: &Path, only: &[String], only_points: &[String],
         }
     }
     Ok(())
+}
+
+// Every table session that ran, by cell, with the follow-up sessions of the side-state probes and
+// the pulse-width knees, and the points each ran.
+fn print_sessions(runner: &Runner, cell_runs: &[Vec<CellRun>]) {
+    let sessions = runner.sessions.lock().expect("session list");
+    for runs in cell_runs {
+        let folder = &runs[0].folder;
+        let mut mine: Vec<(String, usize)> = sessions
+            .iter()
+            .filter_map(|(path, points)| path.strip_prefix(folder).ok().map(|name| (name.display().to_string(), *points)))
+            .filter(|(name, _)| !name.starts_with("sensitivity-") && !name.starts_with("corners-"))
+            .collect();
+        mine.sort();
+        let points: Vec<usize> = mine.iter().map(|(_, points)| *points).collect();
+        let names: Vec<String> = mine.into_iter().map(|(name, _)| name).collect();
+        println!(
+            "{}: {} table sessions ran in {}, at {} points each: {}",
+            runs[0].cell.name,
+            names.len(),
+            folder.display(),
+            if points.iter().all(|count| *count == runs.len()) { runs.len().to_string() } else { format!("{points:?}") },
+            names.join(", ")
+        );
+    }
 }
 
 // Where the searches of a point start, as the run prints it.

@@ -206,6 +206,9 @@ fn after_the_nominal_point_a_point_starts_from_its_guess() {
     let nominal = stdout.find("nominal_1p20V_25C: the nominal point").expect(&stdout);
     let slow = stdout.find("slow_1p20V_25C: searches start from the values of nominal_1p20V_25C").expect(&stdout);
     assert!(nominal < slow, "{stdout}");
+    // one session for both points, its follow-ups too
+    let list = stdout.lines().find(|line| line.starts_with("sg13g2_dlhq_1: ") && line.contains("table sessions ran")).expect(&stdout);
+    assert!(list.contains("at 2 points each: pulse-GATE-high, pulse-GATE-high-below"), "{list}");
     // the nominal block keeps its first value before the slow block's guess reads it
     let kept = deck.find("let nominal_value_0 = value_0").expect("the nominal block keeps no value");
     let guess = deck.find("let guess_0 = nominal_value_0 * relaxed_0 / nominal_relaxed_0").expect("the deck has no guess");

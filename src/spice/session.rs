@@ -1,6 +1,7 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
+use std::sync::{Arc, Mutex};
 
 use anyhow::{Context, Result, bail};
 use serde_json::json;
@@ -166,6 +167,7 @@ pub struct Runner {
     pub cache: Option<PathBuf>,
     pub model_files: Vec<PathBuf>,
     pub ngspice_version: String,
+    pub sessions: Arc<Mutex<Vec<(PathBuf, usize)>>>, // folder and point count of every session run or read from the cache
 }
 
 impl Runner {
@@ -175,10 +177,12 @@ impl Runner {
             cache,
             model_files: cache::model_files(pdk_root),
             ngspice_version: cache::ngspice_version()?,
+            sessions: Arc::new(Mutex::new(Vec::new())),
         })
     }
 
     pub fn run(&self, session: &Session) -> Result<Vec<Record>> {
+        self.sessions.lock().expect("session list").push((session.folder.clone(), session.points.len()));
         let key = cache::key(
             &session.deck,
             &session.netlist,

@@ -142,7 +142,7 @@ fn check_error(library: &Path, point: &str, extra: &str) -> String {
 fn a_missing_library_fails() {
     let folder = tempfile::tempdir().unwrap();
     let message = check_error(&folder.path().join("absent.lib"), POINT, "");
-    assert!(message.contains("absent.lib does not exist"), "{message}");
+    assert!(message.contains("cannot read") && message.contains("absent.lib"), "{message}");
 }
 
 #[test]

@@ -112,6 +112,11 @@ fn run(index: usize, threshold: f64, search: SearchContext) -> Run {
 }
 
 fn simulate<R: Serialize>(runs: Vec<R>, trial: &str) -> anyhow::Result<Vec<Found>> {
+    Ok(simulate_blocks(vec![runs], trial)?.remove(0))
+}
+
+// One block a list of runs, each at its own setting and point, all at 1.2 V and 25 C.
+fn simulate_blocks<R: Serialize>(parts: Vec<Vec<R>>, trial: &str) -> anyhow::Result<Vec<Vec<Found>>> {
     let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit installation"));
     let bench = Bench {
         title: "search".to_string(),
@@ -125,19 +130,22 @@ fn simulate<R: Serialize>(runs: Vec<R>, trial: &str) -> anyhow::Result<Vec<Found
         abstol: None,
         reltol: None,
     };
-    let count = runs.len();
-    let place = Place { vdd: 1.2, temperature: 25.0 };
-    let blocks = blocks(&[Setting { dl: 0.0, dvt: 0.0 }], &[place], vec![(0, 0, runs)])?;
+    let counts: Vec<usize> = parts.iter().map(Vec::len).collect();
+    let places = vec![Place { vdd: 1.2, temperature: 25.0 }; parts.len()];
+    let settings = vec![Setting { dl: 0.0, dvt: 0.0 }; parts.len()];
+    let blocks = blocks(&settings, &places, parts.into_iter().enumerate().map(|(p, runs)| (p, p, runs)).collect())?;
     let deck = Deck { bench: &bench, trial: "threshold.sp", tag: "constraint", blocks };
     let text = render_with("search.sp", &[("bench.sp", BENCH), ("point.sp", ""), ("threshold.sp", trial)], &deck)?;
     let folder = tempfile::tempdir()?;
-    let records = Runner::new(&root, None)?.run(&Session {
-        folder: folder.path().join("search"),
-        deck: text,
-        netlist: String::new(),
-        points: vec![place],
-    })?;
-    search::collect(&records, count, "constraint", 1.0, 4.0)
+    let records = Runner::new(&root, None)?.run(&Session { folder: folder.path().join("search"), deck: text, netlist: String::new(), points: places })?;
+    counts
+        .iter()
+        .enumerate()
+        .map(|(p, &count)| {
+            let mine: Vec<_> = records.iter().filter(|record| record.point().ok() == Some(p)).cloned().collect();
+            search::collect(&mine, count, "constraint", 1.0, 4.0)
+        })
+        .collect()
 }
 
 fn one(threshold: f64, search: SearchContext) -> anyhow::Result<Found> {
@@ -395,45 +403,13 @@ fn guess_takes_the_miss_of_an_earlier_run() {
 // The nominal point's block keeps its values in the deck, and a later block of the same session
 // centres its first bracket on the guess made from them.
 
-fn simulate_blocks(parts: Vec<Vec<Run>>) -> anyhow::Result<Vec<Vec<Found>>> {
-    let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit installation"));
-    let bench = Bench {
-        title: "search".to_string(),
-        netlist: String::new(),
-        cell: String::new(),
-        ports: vec![],
-        sources: vec![],
-        outputs: vec![],
-        vdd: 1.2,
-        temperature: 25.0,
-        abstol: None,
-        reltol: None,
-    };
-    let counts: Vec<usize> = parts.iter().map(Vec::len).collect();
-    let places = vec![Place { vdd: 1.2, temperature: 25.0 }; parts.len()];
-    let settings = vec![Setting { dl: 0.0, dvt: 0.0 }; parts.len()];
-    let blocks = blocks(&settings, &places, parts.into_iter().enumerate().map(|(p, runs)| (p, p, runs)).collect())?;
-    let deck = Deck { bench: &bench, trial: "threshold.sp", tag: "constraint", blocks };
-    let text = render_with("search.sp", &[("bench.sp", BENCH), ("point.sp", ""), ("threshold.sp", TRIAL)], &deck)?;
-    let folder = tempfile::tempdir()?;
-    let records = Runner::new(&root, None)?.run(&Session { folder: folder.path().join("search"), deck: text, netlist: String::new(), points: places })?;
-    counts
-        .iter()
-        .enumerate()
-        .map(|(p, &count)| {
-            let mine: Vec<_> = records.iter().filter(|record| record.point().unwrap() == p).cloned().collect();
-            search::collect(&mine, count, "constraint", 1.0, 4.0)
-        })
-        .collect()
-}
-
 // block 0 searches the whole bracket and keeps 104 with a relaxed delay of 1; block 1's guess
 // 104 * 1 / 1 centres its first bracket [96, 112], which holds its value 108
 #[test]
 fn a_later_block_starts_from_the_nominal_block() {
     let nominal = context(LIMITS, false, None, 0.0, true).started(Start::Nominal, || unreachable!());
     let later = plain(&Prediction::Scaled(0), true).started(Start::Guess, || search::guess(0, "relaxed_0", false));
-    let found = simulate_blocks(vec![vec![run(0, 103.3, nominal)], vec![run(0, 107.3, later)]]).unwrap();
+    let found = simulate_blocks(vec![vec![run(0, 103.3, nominal)], vec![run(0, 107.3, later)]], TRIAL).unwrap();
     assert_eq!(found[0][0].value, 104.0);
     assert_eq!(found[1][0].value, 108.0);
     assert!(found[1][0].runs <= 6, "the later block took {} transients", found[1][0].runs);
@@ -441,5 +417,5 @@ fn a_later_block_starts_from_the_nominal_block() {
 
     // without the nominal block the guess has nothing to read, and the session fails
     let alone = plain(&Prediction::Scaled(0), true).started(Start::Guess, || search::guess(0, "relaxed_0", false));
-    assert!(simulate_blocks(vec![vec![run(0, 107.3, alone)]]).is_err());
+    assert!(simulate_blocks(vec![vec![run(0, 107.3, alone)]], TRIAL).is_err());
 }

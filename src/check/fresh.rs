@@ -4,10 +4,11 @@ use anyhow::{Context, Result, bail};
 use serde::Serialize;
 
 use crate::config::{self, Config};
+use crate::check::unseen::open_at_point;
 use crate::flow::resolved_point;
 use crate::liberty::header::read_header;
-use crate::liberty::parse::{Group, parse_file};
-use crate::liberty::tables::{Table, check_time_unit, library_number, read_table};
+use crate::liberty::parse::Group;
+use crate::liberty::tables::{Table, check_time_unit, read_table};
 use crate::measure::Levels;
 use crate::measure::delay::{self, Arc, ArcKind, EdgePlan};
 use crate::measure::run::{CellRun, Job, jobs, prepare_cell};
@@ -109,22 +110,8 @@ pub fn table_name(table: &str) -> String {
 /// The checked entry of a library at `point`'s supply, temperature and device setting.
 pub fn read_point(path: &Path, point: &config::Point) -> Result<TablePoint> {
     let source = path.display().to_string();
-    if !path.is_file() {
-        bail!("library {source} does not exist");
-    }
-    let library = parse_file(path)?;
+    let library = open_at_point(path, point)?;
     check_time_unit(&library, &source)?;
-    let voltage = library_number(&library, "nom_voltage", &source)?;
-    let temperature = library_number(&library, "nom_temperature", &source)?;
-    if (voltage - point.vdd).abs() > 1e-9 || (temperature - point.temperature).abs() > 1e-9 {
-        bail!(
-            "{source} is at {voltage} V and {temperature} C, point {} at {} V and {} C",
-            point.name,
-            point.vdd,
-            point.temperature
-        );
-    }
-    check_setting(&library, &source, point)?;
 
     let cell = only_one(library.groups_of("cell").filter(|cell| cell.name() == Some(CELL)), &source, || format!("cell {CELL}"))?;
     let pin = only_one(cell.groups_of("pin").filter(|pin| pin.name() == Some(PIN)), &source, || format!("pin {CELL}/{PIN}"))?;
@@ -167,35 +154,6 @@ fn only_one<'g>(mut found: impl Iterator<Item = &'g Group>, source: &str, what: 
         (None, _) => bail!("{source}: no {}", what()),
         (Some(_), Some(_)) => bail!("{source}: {} appears more than once", what()),
     }
-}
-
-// The comment of a library that characterise wrote names its point and device setting as
-// "..., point NAME, ..., dl X m, dvt Y V".
-fn check_setting(library: &Group, source: &str, point: &config::Point) -> Result<()> {
-    let comment = library.simple("comment").with_context(|| format!("{source}: no comment naming the point"))?;
-    let mut name = None;
-    let mut dl = None;
-    let mut dvt = None;
-    for part in comment.split(", ") {
-        if let Some(text) = part.strip_prefix("point ") {
-            name = Some(text);
-        } else if let Some(value) = part.strip_prefix("dl ").and_then(|rest| rest.strip_suffix(" m")) {
-            dl = value.parse::<f64>().ok();
-        } else if let Some(value) = part.strip_prefix("dvt ").and_then(|rest| rest.strip_suffix(" V")) {
-            dvt = value.parse::<f64>().ok();
-        }
-    }
-    let (Some(name), Some(dl), Some(dvt)) = (name, dl, dvt) else {
-        bail!("{source}: the comment does not name the point, dl and dvt (\"{comment}\")");
-    };
-    let (point_dl, point_dvt) = point.devices()?;
-    if name != point.name || dl != point_dl || dvt != point_dvt {
-        bail!(
-            "{source} is point {name} at dl {dl} m, dvt {dvt} V, not point {} at dl {point_dl} m, dvt {point_dvt} V",
-            point.name
-        );
-    }
-    Ok(())
 }
 
 // FRESH DECK

@@ -439,9 +439,9 @@ fn library_setting(library: &Group, source: &str) -> Result<(String, f64, f64)> 
     }
 }
 
-/// The library's constraint and pulse-width tables, once its point, supply, temperature and
-/// device setting are those of `point`.
-pub fn read_library(path: &Path, point: &config::Point) -> Result<TableSet> {
+/// A library that characterise wrote at `point`: its comment names the point and its device
+/// setting, and its nominal supply and temperature are the point's.
+pub fn open_at_point(path: &Path, point: &config::Point) -> Result<Group> {
     let source = path.display().to_string();
     let library = parse_file(path)?;
     let (name, dl, dvt) = library_setting(&library, &source)?;
@@ -462,6 +462,14 @@ pub fn read_library(path: &Path, point: &config::Point) -> Result<TableSet> {
             point.temperature
         );
     }
+    Ok(library)
+}
+
+/// The library's constraint and pulse-width tables, once its point, supply, temperature and
+/// device setting are those of `point`.
+pub fn read_library(path: &Path, point: &config::Point) -> Result<TableSet> {
+    let source = path.display().to_string();
+    let library = open_at_point(path, point)?;
     let tables = tables_of(&library, &source)?;
     if !tables.tables.iter().any(|table| table.index_2.is_some()) {
         bail!("{source}: no constraint table");

@@ -26,3 +26,7 @@ The script stops with a message, and prints no ratio, when a build or a run fail
 # Shared code
 
 The two scripts source `bench/common.sh`, which builds the base and new binaries and reads the GNU time files, and the two test scripts source `bench/test_common.sh` for the test harness.
+
+## Folder layout
+
+Both scripts read the run folders of binaries up to commit c32f50d, which ran one session a point in `build/runs/CELL/POINT-SESSION/` and timed them in `build/runs/POINT-seconds.tsv`. From commit d69933e on, a session runs every point in `build/runs/CELL/SESSION/`, its result lines carry the point, and the times are in `build/runs/seconds.tsv`, so neither script can yet take such a binary as either side. `bench/points_report.py` reads the new layout: it shares each session's seconds over its points by the transients that precede each point's result lines, and writes `reports/points.md`.

@@ -11,7 +11,10 @@ use crate::measure::search::{self, Found, PassRule, SearchContext, SearchRun, Se
 use crate::measure::{CONSTRAINT_TEMPLATE, Levels, Point, sqrt_spaced};
 use crate::spice::session::Runner;
 
-pub const BRACKET: f64 = 1.0e-9; // s, each side of the related edge
+// At 1.08 V and -40 C with the yield setting, setup and recovery of sg13g2_dfrbp_1 at the slowest
+// constrained slew pass only past 1 ns, so the bracket reaches 2 ns each side.
+pub const BRACKET: f64 = 2.0e-9; // s, each side of the related edge
+const SHARED: f64 = 1.0e-9; // s, half the longest data ramp whose relaxed run is shared
 // The earlier trial edge waits 1 ns after the last state-setting edge. A flip-flop whose D fell
 // 0.2 ns before CLK still held part of the old level in its master latch and read a hold time
 // 10 ps short at 1.20 V and 25 C; slower settings need more than the 0.4 ns that sufficed there.
@@ -324,16 +327,17 @@ fn point_runs(
     search::check_order(&order, index_1.len() * columns)?;
 
     // The relaxed clock-to-output delay comes from a data edge a whole bracket early. Where that
-    // edge has ended by the related edge's midpoint, one run serves every point of the related slew
-    // that shares its time step; the step follows the faster ramp, and a finer one alone moved the
-    // relaxed delay by up to 0.8 ps. A slower data edge, or a delay from the data edge through an
-    // open latch, depends on the constrained slew, so such a point has its own run. A check that
+    // edge, centred 1 ns early, would have ended by the related edge's midpoint, one run serves
+    // every point of the related slew that shares its time step; the step follows the faster ramp,
+    // and a finer one alone moved the relaxed delay by up to 0.8 ps. A slower data edge, or a delay
+    // from the data edge through an open latch, depends on the constrained slew, so such a point has
+    // its own run. A check that
     // keeps the output has no relaxed delay, and its one run only tries the passing limit.
     let mut groups: Vec<(bool, usize, u64)> = Vec::new();
     let mut keys = Vec::new();
     for (run, _) in &order {
         let (row, column) = (run / columns, run % columns);
-        let settled = bench::ramp_of(index_1[row], point.slew_share) / 2.0 < BRACKET;
+        let settled = bench::ramp_of(index_1[row], point.slew_share) / 2.0 < SHARED;
         let group = if plan.keep {
             (true, 0, 0)
         } else if plan.from_data || !settled {

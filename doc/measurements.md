@@ -47,7 +47,7 @@ The clock level decides the delay, and the two levels swap places across the tab
 
 ## Constraints
 
-Each constraint point is a bisection on the time between the 50 % points of the constrained and the related edge, within ±1 ns. The outputs carry 1 fF.
+Each constraint point is a bisection on the time between the 50 % points of the constrained and the related edge, within ±2 ns. The bracket was ±1 ns until the main job's first run of the nine yield points, where setup and recovery of sg13g2_dfrbp_1 at the slowest constrained slew passed only past 1 ns at 1.08 V, -40 C and 25 C (values up to 0.997 ns one row up, in a run of `kalvt characterise --config configs/main.toml` with the sessions of commit d69933e). The outputs carry 1 fF.
 
 | check | passes when |
 |---|---|
@@ -66,16 +66,16 @@ The points of one table are searched in one session, column by column of the rel
 
 | point | centre of the first bracket | width |
 |---|---|---|
-| first of the table | the whole ±1 ns | 2 ns |
+| first of the table | the whole ±2 ns | 4 ns |
 | next to the first point | the value found there | 128 ps |
 | first row or column, further out | the line through the two points before it, in index position | 16 ps |
 | inside the table | the parallelogram through the three neighbours found before it, corrected by the mean miss of the same rule at those two neighbours where it could be taken | 8 ps |
 
-A bracket that would reach past ±1 ns is moved inside. The bisection runs midpoints only. When the bracket is 4 ps wide (1 ps where the search cannot end on the push-out line, below) and one of its ends was never run, that end is run. If it does not hold its side, the next bracket starts at that end, twice as wide as the last (the first doubling is of the starting width) and pointing away from it, and its far end is run at once. This repeats until an end holds, at most 8 times and never past ±1 ns, and the bisection goes on between the two ends that were run. A limit that does not hold its side (+1 ns failing, -1 ns passing) or a bracket not found after 8 doublings fails the point with its session folder named.
+A bracket that would reach past ±2 ns is moved inside. The bisection runs midpoints only. When the bracket is 4 ps wide (1 ps where the search cannot end on the push-out line, below) and one of its ends was never run, that end is run. If it does not hold its side, the next bracket starts at that end, twice as wide as the last (the first doubling is of the starting width) and pointing away from it, and its far end is run at once. This repeats until an end holds, at most 8 times and never past ±2 ns, and the bisection goes on between the two ends that were run. A limit that does not hold its side (+2 ns failing, -2 ns passing) or a bracket not found after 8 doublings fails the point with its session folder named.
 
 A 4 ps bracket whose two ends both moved the output to its new value ends on the push-out line. The table value is where the straight line through the delays at the two ends crosses 1.1 times the relaxed delay. Push-out grows ever faster as the offset shrinks, so the line lies above the curve and the crossing falls on the passing side of the true one. Where the failing end did not move the output (it missed capture) or the check keeps its output (removal, latch hold), the bisection goes on to 1 ps and the table value is the passing end. Either way both ends of the final bracket were simulated.
 
-The relaxed delay is measured at the passing limit, where the data edge comes a whole bracket before the clock. Where that edge has ended by the clock's 50 % point, one relaxed run serves every point of the same related slew and the same maximum time step. The step follows the faster of the two ramps, and points of one related slew with a finer step read a relaxed delay up to 0.8 ps apart from the others. A slower data edge (a 0 to 100 % ramp longer than 2 ns) is still moving when the clock rises, and moved the relaxed delay by up to 0.45 ps. Both figures are from the per-point relaxed runs in the session logs of the former search's last full build at 1.20 V and 25 C, and the benchmark in `reports/budget.md` gives the whole spread of those runs. Where the push-out curve is flat, such differences become several ps of setup or hold time. A trial build that shared one relaxed run over each whole related slew read the hold of a rising D on sg13g2_dfrbp_1 3.7 ps above the sample at a D slew of 2.5074 ns, so those points have their own relaxed run. A check that keeps its output (removal, latch hold) has no relaxed delay and tries the passing limit once, at the first point of its table. `tests/relaxed_shared.rs` searches the relaxed hold delay of a falling D on sg13g2_dfrbp_1 on its own at D slews of 0.0186 ns and 0.739479 ns, the slowest that shares, and requires the two to agree within 0.2 ps (both 178.720 ps at a CLK slew of 0.0186 ns). The latch setup measures D to Q from the D edge, which depends on both slews, so each of its points runs its own relaxed trial.
+The relaxed delay is measured at the passing limit, where the data edge comes a whole bracket before the clock. Where the edge would have ended by the clock's 50 % point even 1 ns before it, as with the bracket of ±1 ns that these figures come from, one relaxed run serves every point of the same related slew and the same maximum time step. The step follows the faster of the two ramps, and points of one related slew with a finer step read a relaxed delay up to 0.8 ps apart from the others. A slower data edge (a 0 to 100 % ramp longer than 2 ns) is still moving when the clock rises, and moved the relaxed delay by up to 0.45 ps. Both figures are from the per-point relaxed runs in the session logs of the former search's last full build at 1.20 V and 25 C, and the benchmark in `reports/budget.md` gives the whole spread of those runs. Where the push-out curve is flat, such differences become several ps of setup or hold time. A trial build that shared one relaxed run over each whole related slew read the hold of a rising D on sg13g2_dfrbp_1 3.7 ps above the sample at a D slew of 2.5074 ns, so those points have their own relaxed run. A check that keeps its output (removal, latch hold) has no relaxed delay and tries the passing limit once, at the first point of its table. `tests/relaxed_shared.rs` searches the relaxed hold delay of a falling D on sg13g2_dfrbp_1 on its own at D slews of 0.0186 ns and 0.739479 ns, the slowest that shares, and requires the two to agree within 0.2 ps (both 178.720 ps at a CLK slew of 0.0186 ns). The latch setup measures D to Q from the D edge, which depends on both slews, so each of its points runs its own relaxed trial.
 
 #### Off the nominal point
 
@@ -88,7 +88,7 @@ A session runs the points of a run in a fixed order, the nominal point (the firs
 | first row or column, further out | its guess plus the line through the two misses before it | 8 ps |
 | inside the table | its guess plus the parallelogram of the misses of the three neighbours, corrected as at the nominal point | 8 ps |
 
-A pulse-width line centres only its first slew on the guess, because the slews above the knee lie on the floor, the same at both points, where the relaxed delays would scale the guess 26 % to 38 % too high at the yield point (the same run); its other slews follow the widths before them as at the nominal point. The widths, the doubling and the ends run only where reached stay as they are, so a centre that misses costs transients, not accuracy: from a start of 16 ps or 8 ps the eight doublings allowed reach past ±1 ns, so no point fails for a wrong centre. A later block whose guess finds no nominal value fails in ngspice, so the session fails. A run that does not hold the nominal point (`--point` without it) searches as the nominal point does and prints that it has no nominal table at hand. In the bench run, a constraint entry at the yield point took 3.20 transients for sg13g2_dfrbp_1 and 3.49 for sg13g2_dlhq_1, against 3.69 and 3.88 when searched as at the nominal point, and every constraint value of the yield point stayed within 0.969 ps of the base binary's (removal of sg13g2_dfrbp_1 at the fourth constrained and fifth related slew). Each remaining entry costs at least two transients, the two ends of its last bracket, and every related slew and time step its relaxed run.
+A pulse-width line centres only its first slew on the guess, because the slews above the knee lie on the floor, the same at both points, where the relaxed delays would scale the guess 26 % to 38 % too high at the yield point (the same run); its other slews follow the widths before them as at the nominal point. The widths, the doubling and the ends run only where reached stay as they are, so a centre that misses costs transients, not accuracy: from a start of 16 ps or 8 ps the eight doublings allowed reach past ±2 ns, so no point fails for a wrong centre. A later block whose guess finds no nominal value fails in ngspice, so the session fails. A run that does not hold the nominal point (`--point` without it) searches as the nominal point does and prints that it has no nominal table at hand. In the bench run, a constraint entry at the yield point took 3.20 transients for sg13g2_dfrbp_1 and 3.49 for sg13g2_dlhq_1, against 3.69 and 3.88 when searched as at the nominal point, and every constraint value of the yield point stayed within 0.969 ps of the base binary's (removal of sg13g2_dfrbp_1 at the fourth constrained and fifth related slew). Each remaining entry costs at least two transients, the two ends of its last bracket, and every related slew and time step its relaxed run.
 
 Each transient starts the earlier of the two edges 1 ns after the last state-setting edge and ends 1.5 ns and 10 kΩ times the load after the later edge, so its length follows the offset tried rather than the whole bracket. The wait is needed because a flip-flop whose D fell just before the trial still holds part of the old level in its master latch. With the clock edge 0.2 ns after the last state edge, a review probe read a hold time 10 ps short at 1.20 V and 25 C, while 0.4 ns and more held within 0.41 ps.
 

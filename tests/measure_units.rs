@@ -308,6 +308,16 @@ fn bisection_collect_interpolated() {
         close(collect(&[line(0.3e-9 - stop, stop)], 1).unwrap()[0].value, 0.3e-9 - stop, 1e-21);
         assert!(error(collect(&[line(0.2959e-9, stop)], 1)).contains("outside"), "{tag}");
         assert!(error(collect(&[line(0.3001e-9, stop)], 1)).contains("outside"), "{tag}");
+        // one unit of echo's sixth digit either side of the bracket reads as inside, and no more
+        let unit = 1e-5 * 0.3e-9;
+        for (value, inside) in [
+            (0.3e-9 - stop - 0.99 * unit, true),
+            (0.3e-9 - stop - 1.01 * unit, false),
+            (0.3e-9 + 0.99 * unit, true),
+            (0.3e-9 + 1.01 * unit, false),
+        ] {
+            assert_eq!(collect(&[line(value, stop)], 1).is_ok(), inside, "{tag} {value:e}");
+        }
         let kept = with(bisection(tag, 0.0, 0.3e-9, 1e-12, 3.0), "value", 0.2995e-9);
         assert!(error(collect(&[kept], 1)).contains("not the passing end"), "{tag}");
         let garbled = with(bisection(tag, 0.0, 0.3e-9, 1e-12, 3.0), "interpolated", 0.5);

@@ -18,6 +18,7 @@ pub const MAX_WIDENINGS: usize = 8; // doublings of one point's bracket
 pub const PUSHOUT: f64 = 1.1; // delay may grow by 10 % over the relaxed one
 pub const DISTURBANCE: f64 = 0.1; // share of the swing a kept output may move
 pub const SETTLED: f64 = 0.1; // share of the swing an output may miss at the end
+const PRINTED: f64 = 1e-5; // one unit of the sixth significant digit that echo prints, relative
 
 // Starting widths, by how much of the neighbourhood the prediction has seen. Each is a power of
 // two times the resolution, so that the bisection ends on exactly one resolution.
@@ -506,8 +507,10 @@ pub fn collect(records: &[Record], count: usize, tag: &str, resolution: f64, sto
         if high < low {
             bail!("run {run}: the passing end {high:e} lies below the failing end {low:e}");
         }
-        // echo rounds to six digits, so a crossing just above the failing end can read as that end
-        if interpolated && !(value >= low && value <= high) {
+        // echo rounds each figure to six significant digits, so a crossing next to an end can read
+        // as one unit of the last digit beyond it
+        let printed = PRINTED * low.abs().max(high.abs());
+        if interpolated && !(value >= low - printed && value <= high + printed) {
             bail!("run {run}: the push-out line crosses at {value:e}, outside [{low:e}, {high:e}]");
         }
         if !interpolated && value != high {

@@ -16,4 +16,4 @@ c{{ output }} {{ output }} 0 1e-15
 ith 0 th dc 1e-3
 rth th 0 1e3 tc1=0.01
 
-.option method=gear reltol={% if reltol %}{{ reltol }}{% else %}1e-3{% endif %}{% if abstol %} abstol={{ abstol }}{% endif %}
+.option method=gear reltol={% if reltol %}{{ reltol }}{% else %}1e-3{% endif %}{% if abstol %} abstol={{ abstol }}{% endif %}{% if chgtol %} chgtol={{ chgtol }}{% endif %}

@@ -129,6 +129,7 @@ fn simulate_blocks<R: Serialize>(parts: Vec<Vec<R>>, trial: &str) -> anyhow::Res
         temperature: 25.0,
         abstol: None,
         reltol: None,
+        chgtol: None,
     };
     let counts: Vec<usize> = parts.iter().map(Vec::len).collect();
     let places = vec![Place { vdd: 1.2, temperature: 25.0 }; parts.len()];

@@ -156,6 +156,7 @@ pub fn prepare_cell(
         temperature: point.temperature,
         abstol: None,
         reltol: None,
+        chgtol: None,
     };
     Ok(CellRun {
         cell,

@@ -19,6 +19,11 @@ pub const PUSHOUT: f64 = 1.1; // delay may grow by 10 % over the relaxed one
 pub const DISTURBANCE: f64 = 0.1; // share of the swing a kept output may move
 pub const SETTLED: f64 = 0.1; // share of the swing an output may miss at the end
 const PRINTED: f64 = 1e-5; // one unit of the sixth significant digit that echo prints, relative
+// A setup search of sg13g2_dfrbp_1 at 1.08 V, -40 C stopped with "timestep too small" in the relaxed
+// run of a 1.8 ns clock slew under ngspice's own charge tolerance, 1e-14 C. With 1e-16 C the same
+// session, cut to its nominal and that point's blocks, ran through, and its other values moved by
+// at most 0.17 ps.
+pub const CHGTOL: f64 = 1e-16; // C
 
 // Starting widths, by how much of the neighbourhood the prediction has seen. Each is a power of
 // two times the resolution, so that the bisection ends on exactly one resolution.
@@ -438,7 +443,9 @@ pub fn run_points<T: Serialize>(
     let (settings, places) = point_settings(points);
     let counts: Vec<(usize, usize)> = parts.iter().map(|(point, runs)| (*point, runs.len())).collect();
     let blocks = deck::blocks(&settings, &places, parts.into_iter().map(|(point, runs)| (point, point, runs)).collect())?;
-    let text = deck::render("search.sp", &Deck { bench: &cell.bench, trial, tag, blocks })?;
+    let mut bench = cell.bench.clone();
+    bench.chgtol = Some(CHGTOL);
+    let text = deck::render("search.sp", &Deck { bench: &bench, trial, tag, blocks })?;
     let records = runner.run(&Session { folder: folder.clone(), deck: text, netlist: cell.netlist.clone(), points: places })?;
     counts
         .iter()

@@ -51,6 +51,7 @@ pub struct Bench {
     pub temperature: f64, // C, before the first block
     pub abstol: Option<f64>,
     pub reltol: Option<f64>, // 1e-3 unless set
+    pub chgtol: Option<f64>, // C, ngspice's own unless set
 }
 
 // A deck's whole context: the bench and its blocks.

@@ -209,8 +209,8 @@ fn after_the_nominal_point_a_point_starts_from_its_guess() {
     // one session for both points, its follow-ups too
     let list = stdout.lines().find(|line| line.starts_with("sg13g2_dlhq_1: ") && line.contains("table sessions ran")).expect(&stdout);
     assert!(list.contains("at 2 points each: pulse-GATE-high, pulse-GATE-high-below"), "{list}");
+    assert!(deck.contains(" chgtol=0.0000000000000001"), "the search deck has no charge tolerance of 1e-16 C");
     // the nominal block keeps its first value before the slow block's guess reads it
-    assert!(deck.contains(" chgtol=1e-16"), "the search deck has no charge tolerance");
     let kept = deck.find("let nominal_value_0 = value_0").expect("the nominal block keeps no value");
     let guess = deck.find("let guess_0 = nominal_value_0 * relaxed_0 / nominal_relaxed_0").expect("the deck has no guess");
     assert!(kept < guess);

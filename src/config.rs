@@ -6,6 +6,8 @@ use serde::Deserialize;
 
 // RUN CONFIGURATION
 
+const BRACKET: f64 = 1.0; // ns, the constraint search's bracket where a point names none
+
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Config {
@@ -65,6 +67,7 @@ struct RawPoint {
     dvt: Option<f64>, // V
     setting: Option<String>,
     cells: Option<Vec<String>>,
+    bracket: Option<f64>, // ns
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -76,6 +79,7 @@ pub struct Point {
     pub temperature: f64,
     pub setting: Setting,
     pub cells: Option<Vec<String>>, // the library's cells that this point builds; all where none
+    pub bracket: f64,               // ns, each side of the related edge in a constraint search
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -105,7 +109,7 @@ impl TryFrom<RawPoint> for Point {
             (Some(other), _, _) => bail!("point {}: setting {other:?} is not \"yield\"", raw.name),
             (None, _, _) => bail!("point {}: needs dl and dvt, or setting = \"yield\"", raw.name),
         };
-        Ok(Point { name: raw.name, process: raw.process, vdd: raw.vdd, temperature: raw.temperature, setting, cells: raw.cells })
+        Ok(Point { name: raw.name, process: raw.process, vdd: raw.vdd, temperature: raw.temperature, setting, cells: raw.cells, bracket: raw.bracket.unwrap_or(BRACKET) })
     }
 }
 
@@ -165,6 +169,9 @@ impl Config {
             }
             if !(-55.0..=150.0).contains(&point.temperature) {
                 bail!("point {}: temperature {} C is outside -55 to 150 C", point.name, point.temperature);
+            }
+            if !(point.bracket >= BRACKET && point.bracket <= 5.0) {
+                bail!("point {}: bracket {} ns is outside {BRACKET} to 5 ns", point.name, point.bracket);
             }
             if let Some(cells) = &point.cells {
                 if cells.is_empty() {

@@ -161,6 +161,29 @@ fn main_job_holds_the_nominal_and_nine_yield_points() {
             let point = config.point(&format!("yield_{supply}_{name}")).unwrap();
             assert_eq!((point.vdd, point.temperature, &point.setting), (vdd, temperature, &Setting::Yield));
             assert!(point.cells.is_none());
+            assert_eq!(point.bracket, if vdd == 1.08 { 2.0 } else { 1.0 }, "{}", point.name);
         }
     }
+}
+
+#[test]
+fn a_point_bracket_lies_between_1_and_5_ns() {
+    let config = read(&yield_point("setting = \"yield\"\nbracket = 2.0\n")).unwrap();
+    assert_eq!(config.point("yield_1p08V_125C").unwrap().bracket, 2.0);
+    assert_eq!(config.point("yield_1p20V_25C").unwrap().bracket, 1.0);
+    for (bracket, passes) in [(0.999, false), (1.0, true), (5.0, true), (5.001, false)] {
+        let text = yield_point(&format!("setting = \"yield\"\nbracket = {bracket}\n"));
+        assert_eq!(read(&text).is_ok(), passes, "{bracket} ns");
+    }
+    assert!(error(&yield_point("setting = \"yield\"\nbracket = \"wide\"\n")).contains("bracket"));
+}
+
+// the search of a point runs within its own bracket
+#[test]
+fn a_point_bracket_reaches_the_searches() {
+    let root = std::path::PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit installation"));
+    let header = kalvt::liberty::header::read_header(&root.join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")).unwrap();
+    let config = read(&CI.replace("dvt = 0.0\n", "dvt = 0.0\nbracket = 2.0\n")).unwrap();
+    let wide = kalvt::measure::Point::new(&header, &config.points[0], &config.grid).unwrap();
+    assert_eq!(wide.bracket, 2e-9);
 }

@@ -11,9 +11,6 @@ use crate::measure::search::{self, Found, PassRule, SearchContext, SearchRun, Se
 use crate::measure::{CONSTRAINT_TEMPLATE, Levels, Point, sqrt_spaced};
 use crate::spice::session::Runner;
 
-// At 1.08 V and -40 C with the yield setting, setup and recovery of sg13g2_dfrbp_1 at the slowest
-// constrained slew pass only past 1 ns, so the bracket reaches 2 ns each side.
-pub const BRACKET: f64 = 2.0e-9; // s, each side of the related edge
 const SHARED: f64 = 1.0e-9; // s, half the longest data ramp whose relaxed run is shared
 // The earlier trial edge waits 1 ns after the last state-setting edge. A flip-flop whose D fell
 // 0.2 ns before CLK still held part of the old level in its master latch and read a hold time
@@ -358,7 +355,7 @@ fn point_runs(
     let mut runs = Vec::new();
     for (((run, prediction), key), first) in order.iter().zip(&keys).zip(firsts) {
         let relaxed = SearchContext::relaxed_variable(*key);
-        let search = SearchContext::new([-BRACKET, BRACKET], false, !plan.keep, prediction, *key, first, None)
+        let search = SearchContext::new([-point.bracket, point.bracket], false, !plan.keep, prediction, *key, first, None)
             .started(start, || search::guess(*run, &relaxed, plan.keep));
         let (constrained, related) = (index_1[run / columns], index_2[run % columns]);
         runs.push(run_context(&cell.roles, point, plan, check, constrained, related, load, *run, search)?);

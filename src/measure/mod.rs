@@ -38,6 +38,7 @@ pub struct Point {
     pub slew_share: f64, // share of the swing between the slew thresholds, over the derate
     pub slew_derate: f64,
     pub step_scale: f64, // maximum time step over the one tied to the slew
+    pub bracket: f64,    // s, each side of the related edge in a constraint search
 }
 
 pub const DELAY_TEMPLATE: &str = "TIMING_DELAY_7x7ds1";
@@ -87,6 +88,7 @@ impl Point {
             slew_share: rise_share / header.slew_derate_from_library,
             slew_derate: header.slew_derate_from_library,
             step_scale: 1.0,
+            bracket: config.bracket * 1e-9,
         })
     }
 }

@@ -61,7 +61,7 @@ The run configuration (`configs/ci.toml`, `configs/main.toml`) names the header,
 | `grid.pulse_points` | pulse-width index size before the added point in the first interval |
 | `grid.added_loads` | loads added to the header's 7 × 7 delay and power grid, in pF |
 | `grid.input_slew` | slew of the pin capacitance figure, in ns; it must lie on the header's passive power index |
-| `point` | name, process, `vdd` (V), `temperature` (C), and either `dl` (m) and `dvt` (V) or `setting = "yield"`; optional `cells`, the library's cells that the point builds (all where it is left out) |
+| `point` | name, process, `vdd` (V), `temperature` (C), and either `dl` (m) and `dvt` (V) or `setting = "yield"`; optional `cells`, the library's cells that the point builds (all where it is left out), and optional `bracket`, the constraint search's reach each side of the related edge in ns (1 to 5, 1 where it is left out) |
 | `yield.variation` | the variation input of the yield points (`configs/variation/`) |
 | `yield.quadrature` | cell and related pin of the delay arc whose mean shift is checked by quadrature |
 | `reference` | optional, per cell and related pin: the reference point's `slew` (ns) and `load` (pF), by default the middle of each index of the header's delay template |

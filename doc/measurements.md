@@ -47,7 +47,7 @@ The clock level decides the delay, and the two levels swap places across the tab
 
 ## Constraints
 
-Each constraint point is a bisection on the time between the 50 % points of the constrained and the related edge, within ±2 ns. The bracket was ±1 ns until the main job's first run of the nine yield points, where setup and recovery of sg13g2_dfrbp_1 at the slowest constrained slew passed only past 1 ns at 1.08 V, -40 C and 25 C (values up to 0.997 ns one row up, in a run of `kalvt characterise --config configs/main.toml` with the sessions of commit d69933e). The outputs carry 1 fF.
+Each constraint point is a bisection on the time between the 50 % points of the constrained and the related edge, within ±1 ns, or the wider `bracket` that a point of the run configuration names. The main job names 2 ns at its three 1.08 V points, because there setup and recovery of sg13g2_dfrbp_1 at the slowest constrained slew passed only past 1 ns at -40 C and 25 C (values up to 0.997 ns one row up, in a run of `kalvt characterise --config configs/main.toml` with the sessions of commit d69933e). The bracket also sets where the relaxed run puts its data edge, so a wider one is not taken everywhere: with ±2 ns at 1.20 V, 25 C the latch setup of a rising D at the slowest GATE slews came out up to 17.2 ps above the sample searched over ±1 ns (CI run of commit 6010773). The outputs carry 1 fF.
 
 | check | passes when |
 |---|---|
@@ -66,12 +66,12 @@ The points of one table are searched in one session, column by column of the rel
 
 | point | centre of the first bracket | width |
 |---|---|---|
-| first of the table | the whole ±2 ns | 4 ns |
+| first of the table | the whole bracket | 2 ns, 4 ns at a bracket of ±2 ns |
 | next to the first point | the value found there | 128 ps |
 | first row or column, further out | the line through the two points before it, in index position | 16 ps |
 | inside the table | the parallelogram through the three neighbours found before it, corrected by the mean miss of the same rule at those two neighbours where it could be taken | 8 ps |
 
-A bracket that would reach past ±2 ns is moved inside. The bisection runs midpoints only. When the bracket is 4 ps wide (1 ps where the search cannot end on the push-out line, below) and one of its ends was never run, that end is run. If it does not hold its side, the next bracket starts at that end, twice as wide as the last (the first doubling is of the starting width) and pointing away from it, and its far end is run at once. This repeats until an end holds, at most 8 times and never past ±2 ns, and the bisection goes on between the two ends that were run. A limit that does not hold its side (+2 ns failing, -2 ns passing) or a bracket not found after 8 doublings fails the point with its session folder named.
+A bracket that would reach past the limits is moved inside. The bisection runs midpoints only. When the bracket is 4 ps wide (1 ps where the search cannot end on the push-out line, below) and one of its ends was never run, that end is run. If it does not hold its side, the next bracket starts at that end, twice as wide as the last (the first doubling is of the starting width) and pointing away from it, and its far end is run at once. This repeats until an end holds, at most 8 times and never past the limits, and the bisection goes on between the two ends that were run. A limit that does not hold its side (the upper one failing, the lower one passing) or a bracket not found after 8 doublings fails the point with its session folder named.
 
 A 4 ps bracket whose two ends both moved the output to its new value ends on the push-out line. The table value is where the straight line through the delays at the two ends crosses 1.1 times the relaxed delay. Push-out grows ever faster as the offset shrinks, so the line lies above the curve and the crossing falls on the passing side of the true one. Where the failing end did not move the output (it missed capture) or the check keeps its output (removal, latch hold), the bisection goes on to 1 ps and the table value is the passing end. Either way both ends of the final bracket were simulated.
 

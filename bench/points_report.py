@@ -148,7 +148,8 @@ def settings(build, names, cells):
 # SIGNOFF
 
 def worst_arcs(report_path):
-    """The delay or slew item of each corner with the largest error over its bound, max(5 %, 2 ps)."""
+    """The delay or slew item of each corner with the largest error over its bound, max(5 %, 2 ps),
+    against the slowest side state where ngspice gives one figure a side state."""
     path = Path(report_path)
     if not path.is_file():
         raise ReportError(f"{path} is missing")
@@ -164,7 +165,7 @@ def worst_arcs(report_path):
         ngspice = item.get("ngspice_ps")
         if not ngspice:
             raise ReportError(f"{path}: {item['name']} has no ngspice figure")
-        reference = max(ngspice, key=lambda value: abs(value - item["table_ps"]))
+        reference = max(ngspice)
         error = item["table_ps"] - reference
         ratio = abs(error) / max(0.05 * abs(reference), 2.0)
         corner = parts[1]
@@ -201,7 +202,7 @@ def render(config_path, build, run, ci_run, reports):
         "",
         "## Worst arc of signoff",
         "",
-        "The item of each corner whose table value lies farthest from ngspice relative to the bound of the arcs check, the larger of 5 % and 2 ps.",
+        "The item of each corner whose table value lies farthest from ngspice relative to the bound of the arcs check, the larger of 5 % and 2 ps. Where signoff simulates several side states, the figure is that of the slowest.",
         "",
         "| configuration | verdict | corner | item | table (ps) | ngspice (ps) | error (ps) | share of the bound |",
         "|---|---|---|---|---|---|---|---|",

@@ -90,6 +90,14 @@ def test_worst_arc_is_the_largest_share_of_its_bound(tmp_path):
         assert worst["cold"][0] == pytest.approx(1.5)
 
 
+# over side states the table is held to the slowest: 47.31 ps against 36.02 to 48.67 ps
+def test_side_states_are_judged_at_the_slowest(tmp_path):
+    spread = {**item("hot", "slew", 47.31, 48.67), "ngspice_ps": [36.02, 48.67]}
+    _, worst = points_report.worst_arcs(report(tmp_path, [spread]))
+    assert worst["hot"][3] == pytest.approx(48.67)
+    assert worst["hot"][4] == pytest.approx(-1.36)
+
+
 def test_a_report_without_arcs_fails(tmp_path):
     with pytest.raises(points_report.ReportError, match="is missing"):
         points_report.worst_arcs(tmp_path / "none.json")

@@ -1,4 +1,20 @@
 # CI budget
+## After the supply and temperature points
+All CI figures of this section are from the `.ci/run` run of commit 8169789 on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`). It passed all nine stages in 3127 s (52.1 minutes), over the 50 minutes that the plan holds CI to and within the 60 minutes of the specification; the miss stands on `signoff/pending` as `budget:ci_minutes`. A run of the main job from an empty cache (`KALVT_JOBS=6` on cores 2 to 7) ran on the machine's other six cores for the whole of it. CI now builds sg13g2_dfrbp_1 at four points (nominal, yield 1.20 V 25 C, yield 1.32 V -40 C and 125 C) and sg13g2_dlhq_1 at two, each table session running all the points of its cell.
+
+| stage | seconds |
+|---|---|
+| install_packages, check_tools | 0 |
+| unit_tests (`make test`) | 252 |
+| build_library (`make ci-library`: the sensitivity stage of the three yield points, then the table sessions) | 2281 |
+| compare_searches (largest difference 1.508 ps) | 0 |
+| check_yield (40 unseen points within 3.179 ps, smallest corner margin 36.02 ps) | 44 |
+| check_vt (signs, nonlinearity, 27 unseen points at each 1.32 V point within 1.842 and 2.299 ps, and the 125 C table point against a fresh deck, 0.000 ps) | 84 |
+| run_signoff (`signoff/kalvt.toml` with its four faults, 414 s of them, and `signoff/kalvt-vt.toml`, both `SIGNOFF PASS`) | 465 |
+| check_pending | 1 |
+
+The table sessions took 3974.2 core-seconds (`build/runs/seconds.tsv`) and the sensitivity sessions 462.2 (`build/runs/sensitivity-seconds.tsv`). The clear session of sg13g2_dfrbp_1 over its four points is the longest and starts first. A constraint entry at the 1.32 V points took 2.98 and 2.97 transients, against 3.19 at the yield point of 1.20 V and 3.45 at the nominal point (session logs of a CI-scope build of commit d69933e). An earlier run of commit 6010773, with a bracket of ±2 ns at every point, took 2908 s with unit_tests at 291 s and build_library at 2011 s, and failed only compare_searches; the main job's run beside it was shorter then. The costs of the main job's points are in `reports/points.md`.
+
 
 ## After the cost repairs
 

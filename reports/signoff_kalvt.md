@@ -1,4 +1,22 @@
-# Signoff of the nominal and yield libraries at 1.20 V, 25 C
+# Signoff of the CI libraries
+
+## Run of commit 8169789
+
+This section is of the `.ci/run` run of commit 8169789 on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`), which ran `signoff run signoff/kalvt.toml` and `signoff run signoff/kalvt-vt.toml` on the libraries that `make ci-library` had just written. Both ended `SIGNOFF PASS`. The yield corners are judged with `unlike_kit`, which gives each corner's setting.
+
+| check | `signoff/kalvt.toml` (both cells, nominal and yield 1.20 V 25 C) | `signoff/kalvt-vt.toml` (sg13g2_dfrbp_1, yield 1.32 V -40 C and 125 C) |
+|---|---|---|
+| lock | 2 of 2 | 2 of 2 |
+| liberty | 20 of 20 | 14 of 14 |
+| logic | 6 of 6 | 4 of 4 |
+| arcs | 148 of 148 | 89 of 89 |
+| reference | 1 of 1; delay and slew median error against the kit's typical tables 1.76 % (nominal corner) | not applicable, both corners are yield corners |
+| goals | 1 of 1; constraints' median error against the kit 5.03 % against 25 % | none configured |
+| faults | 4 of 4 in 414 s | none configured |
+
+The item of each corner furthest from ngspice, relative to the arcs check's bound of 5 % or 2 ps, is listed in `reports/points.md`: at yield_1p32V_m40C sg13g2_dfrbp_1 CLK to Q rise between grid points, 246.9 ps against 242.3 ps, and at yield_1p32V_125C RESET_B to Q fall, 694.3 ps against 683.7 ps for the slowest side state. Leakage now comes from an operating point preset from each state's transient (`doc/measurements.md`).
+
+## Run of commit fee9f0d
 
 This summary is of the `.ci/run` run of commit fee9f0d on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`), which ran `signoff run signoff/kalvt.toml` on the two libraries that `make ci-library` had just written. The last line was `SIGNOFF PASS`. The yield corner (k 2.5293, dl 8.762 nm, dvt 73.120 mV) is judged with `unlike_kit`, so the reference check compares only the nominal corner with the kit's tables. Each output of a flip-flop is characterised with the other output open, and the delay grid has a load point at 6 fF (`doc/measurements.md`).
 
@@ -15,7 +33,7 @@ This summary is of the `.ci/run` run of commit fee9f0d on a clean clone with an 
 
 In the `dvt_sign` fault the corner check found all 378 delay entries of sg13g2_dfrbp_1's delay view faster than nominal (CLK to Q rise at 0.3294 ns and 39 fF: 344.3 ps against 390.5 ps). The figures are from the CI run's fault log.
 
-## Yield corner
+### Yield corner
 
 | item | library | ngspice |
 |---|---|---|
@@ -31,11 +49,11 @@ In the `dvt_sign` fault the corner check found all 378 delay entries of sg13g2_d
 | sg13g2_dlhq_1 leakage, D&GATE&Q | 118.2 pW | 153.9 pW |
 | sg13g2_dfrbp_1 leakage, CLK&!D&RESET_B&!Q&Q_N | 187.8 pW | 236.9 pW |
 
-Signoff reads every Q delay of sg13g2_dfrbp_1 a little below the table (here 0.7 % to 3.4 %) and every Q_N delay within 0.7 %, as a bench with both outputs loaded does, while the tables leave the other output open. The two leakage states above are the furthest from signoff's figures at this corner, within its factor of 1.35 (1.30 and 1.26). The leakage is still taken after a transient hold (a row on `signoff/pending`).
+Signoff reads every Q delay of sg13g2_dfrbp_1 a little below the table (here 0.7 % to 3.4 %) and every Q_N delay within 0.7 %, as a bench with both outputs loaded does, while the tables leave the other output open. The two leakage states above are the furthest from signoff's figures at this corner, within its factor of 1.35 (1.30 and 1.26). In that run the leakage was still taken after a transient hold.
 
 In the same run `make check-yield` passed: every delay arc had α > 0 and β > 0, the mean shift agreed with the quadrature, every delay entry of the yield library was slower than the nominal one (smallest margin 36.0 ps, 29.3 %, at sg13g2_dfrbp_1 CLK to Q_N rise, 18.6 ps, 1 fF), and 40 unseen constraint and pulse-width points were within 3.137 ps of fresh searches. Its figures are in `reports/sensitivity_1p20V_25C.md`.
 
-## Nominal corner
+### Nominal corner
 
 | item | library | ngspice |
 |---|---|---|
@@ -50,7 +68,7 @@ In the same run `make check-yield` passed: every delay arc had α > 0 and β > 0
 
 Every constraint and pulse width that signoff tried worked at the table value and was disturbed 30 % short of it, for example sg13g2_dfrbp_1 setup of D falling (303.1 ps; works at 318.3 ps, disturbed at 212.2 ps), recovery of RESET_B (171.9 ps; works at 180.5 ps, disturbed at 120.3 ps) and CLK high pulse (109.4 ps; works at 116.6 ps, disturbed at 76.61 ps). Before signoff, `make compare-searches` found every constraint and pulse-width value within 1.156 ps of the sample searched over the whole bracket (largest at the hold of a falling D on sg13g2_dfrbp_1, D slew 2.5074 ns, CLK slew 0.0186 ns).
 
-## Capacitance, energy and leakage
+### Capacitance, energy and leakage
 
 | item | library | ngspice (signoff) |
 |---|---|---|

@@ -1,5 +1,5 @@
 * {{ title }}
-.lib cornerMOSlv.lib mos_tt
+.lib cornerMOSlv.lib mos_{{ process }}
 .include {{ netlist }}
 
 * SUPPLY AND INPUTS

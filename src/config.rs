@@ -8,6 +8,11 @@ use serde::Deserialize;
 
 const BRACKET: f64 = 1.0; // ns, the constraint search's bracket where a point names none
 
+// Model corners of the kit's cornerMOSlv.lib. A point's process selects one in every deck of the
+// point; a yield point's setting comes from sensitivities on the typical models.
+pub const PROCESSES: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
+pub const TYPICAL: &str = "tt";
+
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Config {
@@ -164,6 +169,21 @@ impl Config {
             if self.points[..index].iter().any(|other| other.name == point.name) {
                 bail!("point {}: name is listed twice", point.name);
             }
+            if !PROCESSES.contains(&point.process.as_str()) {
+                bail!(
+                    "point {}: process {:?} is no model corner of the kit's cornerMOSlv.lib, which offers {}",
+                    point.name,
+                    point.process,
+                    PROCESSES.join(", ")
+                );
+            }
+            if point.is_yield() && point.process != TYPICAL {
+                bail!(
+                    "point {}: a yield point takes process \"{TYPICAL}\", not {:?}, because its setting comes from sensitivities on the typical models",
+                    point.name,
+                    point.process
+                );
+            }
             if !(point.vdd > 0.0 && point.vdd < 2.0) {
                 bail!("point {}: vdd {} V is outside 0 to 2 V", point.name, point.vdd);
             }
@@ -234,10 +254,12 @@ impl Config {
             .with_context(|| format!("no point {name} in the run configuration"))
     }
 
-    // The nominal point: the first one at nominal devices. The searches of every other point start
-    // from its tables.
+    // The nominal point: the first one at nominal devices on the typical models. The searches of
+    // every other point of its sessions start from its tables.
     pub fn nominal_point(&self) -> Option<&Point> {
-        self.points.iter().find(|point| point.setting == Setting::Fixed { dl: 0.0, dvt: 0.0 })
+        self.points
+            .iter()
+            .find(|point| point.process == TYPICAL && point.setting == Setting::Fixed { dl: 0.0, dvt: 0.0 })
     }
 
     // The points of a run, limited to `only` where it names any, in a fixed order: the nominal point

@@ -1,4 +1,3 @@
-use std::fs;
 use std::path::{Path, PathBuf};
 use std::sync::Mutex;
 
@@ -6,10 +5,12 @@ use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
 
 use crate::config::{self, Config};
-use crate::liberty::header::read_header;
-use crate::liberty::writer::write_library;
-use crate::measure::assemble;
-use crate::measure::run::{CellRun, Job, Outcome, jobs, prepare_cell, progress, run_job, session_folder, worker_pool};
+use crate::files;
+use crate::liberty::header::{Header, read_header};
+use crate::liberty::writer::{write_file, write_library};
+use crate::measure::run::{CellRun, Job, Outcome, jobs, prepare_cell, progress, roles_of, run_job, session_folder, worker_pool};
+use crate::measure::{Point, assemble, constraint, input, leakage, pulse};
+use crate::spice::rewrite;
 use crate::spice::session::Runner;
 use crate::variation;
 
@@ -40,12 +41,20 @@ pub enum Scope<'a> {
     Setting,          // only the yield points' sensitivity stage
 }
 
+impl Scope<'_> {
+    fn wants(&self, job: &Job) -> bool {
+        match self {
+            Scope::Sessions(text) => job.name().contains(text),
+            Scope::Delay => matches!(job, Job::Delay(_)),
+            Scope::Library | Scope::Setting => true,
+        }
+    }
+}
+
 pub fn characterise(config_path: &Path, only: &[String], only_points: &[String], scope: Scope) -> Result<()> {
     let pdk_root = config::pdk_root()?;
     let config = Config::read(config_path)?;
     let header = read_header(&config.header_path(&pdk_root))?;
-    let build = PathBuf::from("build");
-    let runner = Runner::new(&pdk_root, Some(build.join("cache")))?;
     let pool = worker_pool()?;
 
     let cells: Vec<&String> = config
@@ -57,18 +66,19 @@ pub fn characterise(config_path: &Path, only: &[String], only_points: &[String],
     if cells.is_empty() {
         bail!("no configured cell matches {only:?}");
     }
-    for name in &cells {
-        header.cell(name)?;
-    }
-
-    // SETTINGS
     // the nominal point runs first in every session, so that the searches of the other points
     // start from its values
     let order = config.run_order(only_points)?;
+    preflight(&pdk_root, config_path, &config, &header, &cells, &order, scope)?;
+    let build = PathBuf::from("build");
     let yield_points: Vec<&config::Point> = order.iter().copied().filter(|point| point.is_yield()).collect();
+    let stage = variation::stage::plan(&pdk_root, &build, &header, &config, &yield_points)?;
+    let runner = Runner::new(&pdk_root, Some(build.join("cache")))?;
+
+    // SETTINGS
     // the nonlinearity figures only where the run writes the library they describe
     let corners = matches!(scope, Scope::Library);
-    let mut found = variation::stage::find_settings(&pool, &runner, &pdk_root, &build, &header, &config, &yield_points, corners)?.into_iter();
+    let mut found = variation::stage::find_settings(&pool, &runner, &build, stage.as_ref(), corners)?.into_iter();
     let points: Vec<config::Point> = order
         .iter()
         .map(|point| if point.is_yield() { found.next().context("a yield point without its setting") } else { Ok((*point).clone()) })
@@ -84,26 +94,20 @@ pub fn characterise(config_path: &Path, only: &[String], only_points: &[String],
     let mut cell_points: Vec<Vec<usize>> = Vec::new();
     let mut work = Vec::new();
     for name in &cells {
-        let mine: Vec<usize> = (0..points.len()).filter(|&p| points[p].builds(name)).collect();
-        if mine.is_empty() {
-            continue;
-        }
-        let runs = mine
-            .iter()
-            .map(|&p| prepare_cell(&pdk_root, &build, &header, &points[p], &config.grid, name))
-            .collect::<Result<Vec<_>>>()?;
-        for job in jobs(&runs[0].cell, &runs[0].roles)? {
-            let wanted = match scope {
-                Scope::Sessions(text) => job.name().contains(text),
-                Scope::Delay => matches!(job, Job::Delay(_)),
-                _ => true,
-            };
-            if wanted {
-                work.push((cell_runs.len(), job));
+        // a deck loads one model corner, so the points of each process take their own sessions
+        for mine in by_process(&points, name) {
+            let runs = mine
+                .iter()
+                .map(|&p| prepare_cell(&pdk_root, &build, &header, &points[p], &config.grid, name))
+                .collect::<Result<Vec<_>>>()?;
+            for job in jobs(&runs[0].cell, &runs[0].roles)? {
+                if scope.wants(&job) {
+                    work.push((cell_runs.len(), job));
+                }
             }
+            cell_runs.push(runs);
+            cell_points.push(mine);
         }
-        cell_runs.push(runs);
-        cell_points.push(mine);
     }
     for (index, runs) in cell_runs.iter().enumerate() {
         let first = &points[cell_points[index][0]];
@@ -114,14 +118,20 @@ pub fn characterise(config_path: &Path, only: &[String], only_points: &[String],
             .map(|(_, job)| session_folder(&runs[0], job).display().to_string())
             .collect();
         let names: Vec<&str> = runs.iter().map(|run| run.point.name.as_str()).collect();
-        println!("{}: {} sessions, each at the {} points {}", runs[0].cell.name, folders.len(), names.len(), names.join(", "));
+        println!("{}: {} sessions, each at the {} points {}", label(&runs[0]), folders.len(), names.len(), names.join(", "));
         for folder in &folders {
             println!("  {folder}");
         }
         if scope != Scope::Delay {
             for run in runs {
                 let own = nominal_name.as_deref() == Some(run.point.name.as_str());
-                println!("  {}: {}", run.point.name, search_start(own, is_nominal, nominal_name.as_deref()));
+                let start = match run.bench.process.as_str() {
+                    config::TYPICAL => search_start(own, is_nominal, nominal_name.as_deref()),
+                    process => format!(
+                        "no nominal table at hand (the nominal point runs on the typical models, this session on {process}); the first entry of every search table searches the whole bracket"
+                    ),
+                };
+                println!("  {}: {start}", run.point.name);
             }
         }
     }
@@ -165,8 +175,7 @@ pub fn characterise(config_path: &Path, only: &[String], only_points: &[String],
     let mut times = times.into_inner().expect("time list");
     times.sort();
     let table = build.join("runs").join("seconds.tsv");
-    fs::create_dir_all(build.join("runs"))?;
-    fs::write(&table, format!("cell\tsession\tpoints\tseconds\n{}\n", times.join("\n")))?;
+    files::write_whole(&table, format!("cell\tsession\tpoints\tseconds\n{}\n", times.join("\n")))?;
     let failures = failures.into_inner().expect("failure list");
     if !failures.is_empty() {
         for failure in &failures {
@@ -216,14 +225,91 @@ pub fn characterise(config_path: &Path, only: &[String], only_points: &[String],
                 library.comment = format!("delay view, the delay and transition tables only, not a timing view; {}", library.comment);
                 build.join("lib").join("delay")
             };
-            let text = write_library(&library)?;
             let path = folder.join(format!("{}.lib", library.name));
-            fs::create_dir_all(&folder)?;
-            fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+            write_file(&path, &library)?;
             println!("wrote {}", path.display());
         }
     }
     Ok(())
+}
+
+// PREFLIGHT
+
+// Every check of the configuration and its header that needs no simulation, so that a bad input
+// fails before ngspice first starts: the grids of every point, the pins, sessions and benches of
+// every cell, its leakage states, and the library header that each point's library will carry.
+fn preflight(
+    pdk_root: &Path,
+    config_path: &Path,
+    config: &Config,
+    header: &Header,
+    cells: &[&String],
+    order: &[&config::Point],
+    scope: Scope,
+) -> Result<()> {
+    if scope == Scope::Setting && !order.iter().any(|point| point.is_yield()) {
+        bail!("the run holds no yield point, so kalvt sensitivity has no setting to find; it runs the yield points only");
+    }
+    constraint::grid(header, &config.grid)?;
+    pulse::slews(header, &config.grid)?;
+    input::slews(header, &config.grid)?;
+    for point in order {
+        // a yield point's grids and header as at nominal devices, because its setting is not found yet
+        let devices = config::Point { setting: config::Setting::Fixed { dl: 0.0, dvt: 0.0 }, ..(*point).clone() };
+        let measured = Point::new(header, &devices, &config.grid).with_context(|| format!("point {}", point.name))?;
+        let library = assemble::library(config, config_path, header, &devices, &measured, Vec::new())?;
+        write_library(&library).with_context(|| format!("library header of point {}", point.name))?;
+    }
+
+    let mut names = Vec::new();
+    for name in cells {
+        let cell = header.cell(name)?;
+        let netlist = rewrite::netlist(pdk_root, name, 0.0, 0.0)?;
+        let roles = roles_of(cell, &netlist)?;
+        for job in jobs(cell, &roles)? {
+            match &job {
+                Job::Constraint(check) => constraint::check_bench(&roles, check),
+                Job::Pulse(check) => pulse::check_bench(&roles, check),
+                _ => Ok(()),
+            }
+            .with_context(|| format!("{name}: session {}", job.name()))?;
+            if scope.wants(&job) {
+                names.push(job.name());
+            }
+        }
+        for when in &cell.leakage_when {
+            leakage::state(&roles, when).with_context(|| format!("{name}: leakage state"))?;
+        }
+        leakage::presets(&netlist, name, &roles.output_nodes())?;
+    }
+    if let Scope::Sessions(text) = scope
+        && names.is_empty()
+    {
+        bail!("--session {text:?} matches no session of {}", cells.iter().map(|cell| cell.as_str()).collect::<Vec<_>>().join(", "));
+    }
+    Ok(())
+}
+
+// SESSION LISTS
+
+// The points of a run that build a cell, split by process in the order of their first point.
+fn by_process(points: &[config::Point], cell: &str) -> Vec<Vec<usize>> {
+    let mut groups: Vec<Vec<usize>> = Vec::new();
+    for (p, point) in points.iter().enumerate().filter(|(_, point)| point.builds(cell)) {
+        match groups.iter_mut().find(|group| points[group[0]].process == point.process) {
+            Some(group) => group.push(p),
+            None => groups.push(vec![p]),
+        }
+    }
+    groups
+}
+
+// A cell's name as the run prints it, with the process where it is not the typical one.
+fn label(run: &CellRun) -> String {
+    match run.bench.process.as_str() {
+        config::TYPICAL => run.cell.name.clone(),
+        process => format!("{} ({process})", run.cell.name),
+    }
 }
 
 // Every table session that ran, by cell, with the follow-up sessions of the side-state probes and
@@ -242,7 +328,7 @@ fn print_sessions(runner: &Runner, cell_runs: &[Vec<CellRun>]) {
         let names: Vec<String> = mine.into_iter().map(|(name, _)| name).collect();
         println!(
             "{}: {} table sessions ran in {}, at {} points each: {}",
-            runs[0].cell.name,
+            label(&runs[0]),
             names.len(),
             folder.display(),
             if points.iter().all(|count| *count == runs.len()) { runs.len().to_string() } else { format!("{points:?}") },

@@ -1,5 +1,6 @@
 pub mod check;
 pub mod config;
+pub mod files;
 pub mod flow;
 pub mod liberty;
 pub mod measure;

@@ -3,8 +3,19 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
+const ENVIRONMENT: &str = "\
+Environment:
+  PDK_ROOT    folder that holds the ihp-sg13g2 kit (models, cell netlists, Liberty header); required
+  KALVT_JOBS  most ngspice sessions at once; every core where it is unset
+
+Files:
+  Every command works in the current folder. characterise and sensitivity write under build/
+  (netlists, runs, cache, sensitivity, setting, nonlinearity, lib), the checks and
+  report-sensitivity read their figures there, and check-unseen and check-fresh run their
+  sessions there. Paths in a run configuration are relative to the current folder.";
+
 #[derive(Parser)]
-#[command(name = "kalvt", version, about = "Sign-off timing views for the sg13g2 sequential cells")]
+#[command(name = "kalvt", version, about = "Sign-off timing views for the sg13g2 sequential cells", after_help = ENVIRONMENT)]
 struct Arguments {
     #[command(subcommand)]
     command: Command,
@@ -13,8 +24,9 @@ struct Arguments {
 #[derive(Subcommand)]
 enum Command {
     /// Characterise the configured cells at every point and write one Liberty file a point
+    #[command(after_help = ENVIRONMENT)]
     Characterise {
-        /// Run configuration
+        /// Run configuration (as configs/ci.toml), which names its variation input
         #[arg(long)]
         config: PathBuf,
         /// Only these cells (repeatable); the library then holds only them
@@ -33,8 +45,9 @@ enum Command {
     },
     /// Only the yield stage of the yield points: sensitivities, setting and nonlinearity figures,
     /// for the cells that the variation input names
+    #[command(after_help = ENVIRONMENT)]
     Sensitivity {
-        /// Run configuration
+        /// Run configuration (as configs/ci.toml) with at least one yield point
         #[arg(long)]
         config: PathBuf,
         /// Only these points (repeatable)
@@ -43,7 +56,7 @@ enum Command {
     },
     /// Markdown report of a yield point's sensitivities, setting, nonlinearity and cross-checks
     ReportSensitivity {
-        /// Run configuration
+        /// Run configuration (as configs/ci.toml)
         #[arg(long)]
         config: PathBuf,
         /// Yield point
@@ -55,7 +68,7 @@ enum Command {
     },
     /// Fail on any delay arc whose sensitivity to ΔL or ΔVt is not positive
     CheckSigns {
-        /// Sensitivities of one point, as characterise wrote them
+        /// Sensitivities of one point (JSON), as characterise wrote them under build/sensitivity
         #[arg(long)]
         sensitivity: PathBuf,
     },
@@ -67,10 +80,10 @@ enum Command {
     },
     /// Fail on any delay table entry of a yield corner that is not slower than the nominal entry
     CheckCorner {
-        /// Library at nominal devices
+        /// Liberty library at nominal devices
         #[arg(long)]
         nominal: PathBuf,
-        /// Library at the yield setting of the same supply and temperature
+        /// Liberty library or delay view at the yield setting of the same supply and temperature
         #[arg(long)]
         corner: PathBuf,
         /// Only these cells (repeatable)
@@ -79,13 +92,13 @@ enum Command {
     },
     /// Constraint and pulse-width tables against fresh searches at points the tables never saw
     CheckUnseen {
-        /// Run configuration
+        /// Run configuration (as configs/ci.toml)
         #[arg(long)]
         config: PathBuf,
         /// Point of the library
         #[arg(long)]
         point: String,
-        /// Library to check
+        /// Liberty library to check
         #[arg(long)]
         library: PathBuf,
         /// Only these cells (repeatable)
@@ -95,20 +108,22 @@ enum Command {
     /// One delay table entry of sg13g2_dfrbp_1 (Q from CLK, rising) against a fresh deck that sets
     /// the point in its netlist instead of in the control section
     CheckFresh {
-        /// Run configuration
+        /// Run configuration (as configs/ci.toml)
         #[arg(long)]
         config: PathBuf,
         /// Point of the library
         #[arg(long)]
         point: String,
-        /// Library or delay view to check
+        /// Liberty library or delay view to check
         #[arg(long)]
         library: PathBuf,
     },
     /// Timing-yield bounds, τ for the target yield and the device setting k; Monte Carlo where
     /// the input asks for it
     Yield {
-        /// Yield input (TOML)
+        /// Engine input (as tests/cases/yield/*.toml): [length], [threshold], [path] and the stage
+        /// sensitivities [stage], or a parametric [parameter]; not a run configuration's variation
+        /// input, whose stage is measured
         #[arg(long)]
         input: PathBuf,
         /// Also write the report as JSON to this file
@@ -117,7 +132,7 @@ enum Command {
     },
     /// Recompute the paper's and the slides' figures and judge the Monte Carlo cases into one report
     YieldFigures {
-        /// Folder of yield test cases
+        /// Folder of engine inputs (as tests/cases/yield)
         #[arg(long)]
         cases: PathBuf,
         /// Markdown report to write
@@ -127,16 +142,16 @@ enum Command {
     /// Compare every constraint and pulse-width table with a full-bracket reference library;
     /// a difference beyond the tolerance must stand on the pending list
     CompareTables {
-        /// Reference library, searched over the full bracket
+        /// Liberty reference library, searched over the full bracket
         #[arg(long)]
         reference: PathBuf,
-        /// Library to check
+        /// Liberty library to check
         #[arg(long)]
         library: PathBuf,
         /// Largest difference allowed, in ps
         #[arg(long)]
         tolerance_ps: f64,
-        /// List of open items
+        /// List of open items (signoff/pending)
         #[arg(long)]
         pending: PathBuf,
         /// Only the tables of these timing types (repeatable), in both libraries
@@ -146,6 +161,7 @@ enum Command {
 }
 
 fn main() -> ExitCode {
+    kalvt::files::ignore_file_size_signal();
     let arguments = Arguments::parse();
     let result = match arguments.command {
         Command::Characterise { config, cells, points, session, delay_only } => {

@@ -1,5 +1,4 @@
 use std::fmt::Write as _;
-use std::fs;
 use std::path::Path;
 
 use anyhow::{Context, Result, bail};
@@ -36,7 +35,7 @@ pub fn write(config_path: &Path, point: &str, output: &Path) -> Result<()> {
         output.display()
     );
     let text = render(&command, &sensitivity, &setting, &figures, &unseen, &variation)?;
-    fs::write(output, text).with_context(|| format!("cannot write {}", output.display()))?;
+    crate::files::write_whole(output, text)?;
     println!("wrote {}", output.display());
     Ok(())
 }

@@ -1,4 +1,5 @@
 use std::fs;
+use std::os::unix::fs::PermissionsExt;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -41,14 +42,29 @@ fn replaced(key: &str, line: &str) -> String {
         .join("\n")
 }
 
-// Runs `kalvt characterise` in a fresh folder and returns what it printed on failure.
-fn characterise(config: &str, pdk_root: Option<&Path>, jobs: Option<&str>) -> String {
+// A stand-in for ngspice, first on PATH, that records every call in `calls` and fails; a run
+// that fails before its first session calls it never, not even for `ngspice -v`.
+fn stand_in(folder: &Path) -> PathBuf {
+    let bin = folder.join("bin");
+    fs::create_dir(&bin).unwrap();
+    let script = bin.join("ngspice");
+    fs::write(&script, "#!/bin/sh\necho \"$PWD $*\" >> \"$(dirname \"$0\")/calls\"\nexit 1\n").unwrap();
+    fs::set_permissions(&script, fs::Permissions::from_mode(0o755)).unwrap();
+    bin
+}
+
+// Runs kalvt with `arguments` in a fresh folder that holds the configuration as run.toml, and
+// returns what it printed on failure.
+fn kalvt_fails(arguments: &[&str], config: &str, pdk_root: Option<&Path>, jobs: Option<&str>) -> String {
     let folder = tempfile::tempdir().unwrap();
     fs::write(folder.path().join("run.toml"), config).unwrap();
+    let bin = stand_in(folder.path());
+    let path = format!("{}:{}", bin.display(), std::env::var("PATH").unwrap());
     let mut command = Command::new(env!("CARGO_BIN_EXE_kalvt"));
     command
-        .args(["characterise", "--config", "run.toml"])
+        .args(arguments)
         .current_dir(folder.path())
+        .env("PATH", path)
         .env_remove("PDK_ROOT")
         .env_remove("KALVT_JOBS");
     if let Some(root) = pdk_root {
@@ -61,12 +77,17 @@ fn characterise(config: &str, pdk_root: Option<&Path>, jobs: Option<&str>) -> St
     let stdout = String::from_utf8_lossy(&output.stdout);
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success(), "kalvt passed\n{stdout}\n{stderr}");
+    assert!(!bin.join("calls").exists(), "kalvt called ngspice before it failed\n{stderr}");
     assert!(
         !folder.path().join("build/runs").exists(),
         "kalvt started sessions before it failed\n{stderr}"
     );
     println!("{}", stderr.trim());
     stderr.into_owned()
+}
+
+fn characterise(config: &str, pdk_root: Option<&Path>, jobs: Option<&str>) -> String {
+    kalvt_fails(&["characterise", "--config", "run.toml"], config, pdk_root, jobs)
 }
 
 // COMMAND LINE
@@ -138,6 +159,80 @@ fn jobs_not_a_count() {
         message.contains("KALVT_JOBS=\"abc\" is not a count"),
         "{message}"
     );
+}
+
+#[test]
+fn input_slew_off_the_passive_index() {
+    let config = replaced("input_slew", "input_slew = 0.05");
+    let message = characterise(&config, Some(&pdk_root()), None);
+    assert!(
+        message.contains("grid.input_slew 0.05 ns is not on the passive_POWER_7x1ds1 index"),
+        "{message}"
+    );
+}
+
+#[test]
+fn garbled_input_slew() {
+    let config = replaced("input_slew", "input_slew = \"0.0966 ns\"");
+    let message = characterise(&config, Some(&pdk_root()), None);
+    assert!(message.contains("input_slew") && message.contains("run.toml"), "{message}");
+}
+
+#[test]
+fn added_load_off_the_delay_index() {
+    let config = replaced("added_loads", "added_loads = [0.006, 0.9]");
+    let message = characterise(&config, Some(&pdk_root()), None);
+    assert!(message.contains("added load 0.9 pF is outside the header's index"), "{message}");
+}
+
+#[test]
+fn process_that_is_no_model_corner() {
+    let config = replaced("process", "process = \"nokit\"");
+    let message = characterise(&config, Some(&pdk_root()), None);
+    assert!(message.contains("process \"nokit\" is no model corner"), "{message}");
+    assert!(message.contains("tt, ss, ff, sf, fs"), "{message}");
+}
+
+#[test]
+fn yield_point_on_another_corner() {
+    let config = replaced("process", "process = \"ss\"");
+    let message = characterise(&config, Some(&pdk_root()), None);
+    assert!(
+        message.contains("point yield_1p20V_25C: a yield point takes process \"tt\", not \"ss\""),
+        "{message}"
+    );
+}
+
+// The run folder holds no configs/, so the variation input that the CI configuration names is missing.
+#[test]
+fn missing_variation_input() {
+    let message = characterise(&ci_text(), Some(&pdk_root()), None);
+    assert!(
+        message.contains("cannot read variation input configs/variation/sg13g2_paper_split.toml"),
+        "{message}"
+    );
+}
+
+#[test]
+fn session_that_matches_nothing() {
+    let message = kalvt_fails(
+        &["characterise", "--config", "run.toml", "--session", "zzz"],
+        &ci_text(),
+        Some(&pdk_root()),
+        None,
+    );
+    assert!(message.contains("--session \"zzz\" matches no session"), "{message}");
+}
+
+#[test]
+fn sensitivity_without_a_yield_point() {
+    let message = kalvt_fails(
+        &["sensitivity", "--config", "run.toml", "--point", "nominal_1p20V_25C"],
+        &ci_text(),
+        Some(&pdk_root()),
+        None,
+    );
+    assert!(message.contains("the run holds no yield point"), "{message}");
 }
 
 // FAILURES INSIDE A SESSION

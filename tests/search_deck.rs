@@ -125,6 +125,7 @@ fn simulate_blocks<R: Serialize>(parts: Vec<Vec<R>>, trial: &str) -> anyhow::Res
         ports: vec![],
         sources: vec![],
         outputs: vec![],
+        process: "tt".to_string(),
         vdd: 1.2,
         temperature: 25.0,
         abstol: None,

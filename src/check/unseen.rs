@@ -667,7 +667,5 @@ fn write_report(
         "failures": failures,
         "passed": passed,
     });
-    fs::create_dir_all(path.parent().expect("report folder"))?;
-    fs::write(path, serde_json::to_string_pretty(&report)? + "\n")
-        .with_context(|| format!("cannot write {}", path.display()))
+    crate::files::write_whole(path, serde_json::to_string_pretty(&report)? + "\n")
 }

@@ -78,6 +78,11 @@ const SIGNIFICANT_DIGITS: usize = 6;
 
 // LIBRARY
 
+// The library written whole over any earlier file at `path`, or not at all.
+pub fn write_file(path: &std::path::Path, lib: &Library) -> Result<()> {
+    crate::files::write_whole(path, write_library(lib)?)
+}
+
 pub fn write_library(lib: &Library) -> Result<String> {
     let at = format!("library {}", lib.name);
     check_name(&lib.name, "library name", &at)?;

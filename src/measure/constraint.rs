@@ -60,6 +60,11 @@ pub fn grid(header: &Header, grid: &GridConfig) -> AnyResult<(Vec<f64>, Vec<f64>
 
 // BENCH OF ONE CHECK
 
+// Whether the bench has this check on this pin.
+pub fn check_bench(roles: &Roles, check: &Check) -> AnyResult<()> {
+    plan(roles, check).map(|_| ())
+}
+
 struct Plan {
     stored: bool,
     levels: Levels,

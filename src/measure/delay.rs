@@ -243,10 +243,7 @@ pub fn measure_points(
         written.insert(point.name.clone(), choice.clone());
         results.push((tables, Some(choice)));
     }
-    std::fs::create_dir_all(&folder)?;
-    let path = folder.join("side_states.json");
-    std::fs::write(&path, serde_json::to_string_pretty(&written)? + "\n")
-        .with_context(|| format!("cannot write {}", path.display()))?;
+    crate::files::write_whole(&folder.join("side_states.json"), serde_json::to_string_pretty(&written)? + "\n")?;
     Ok(results)
 }
 

@@ -120,6 +120,18 @@ pub fn measure(
     Ok(results.remove(0))
 }
 
+// The passive power index and the position of grid.input_slew on it, where the pin capacitance
+// is measured.
+pub fn slews(header: &Header, grid: &GridConfig) -> AnyResult<(Vec<f64>, usize)> {
+    let template = header.template(PASSIVE_TEMPLATE)?;
+    let slews = template.indices.first().context("passive template without an index")?.clone();
+    let reference = slews
+        .iter()
+        .position(|slew| (slew - grid.input_slew).abs() < 1e-9)
+        .with_context(|| format!("grid.input_slew {} ns is not on the {PASSIVE_TEMPLATE} index {slews:?}", grid.input_slew))?;
+    Ok((slews, reference))
+}
+
 // The pin's capacitance and energies at every point of the session, in the order of `points`.
 pub fn measure_points(
     runner: &Runner,
@@ -131,12 +143,7 @@ pub fn measure_points(
     folder: PathBuf,
 ) -> AnyResult<Vec<Result>> {
     let roles = &cell.roles;
-    let template = header.template(PASSIVE_TEMPLATE)?;
-    let slews = template.indices.first().context("passive template without an index")?.clone();
-    let reference = slews
-        .iter()
-        .position(|slew| (slew - grid.input_slew).abs() < 1e-9)
-        .with_context(|| format!("grid.input_slew {} ns is not on the {PASSIVE_TEMPLATE} index", grid.input_slew))?;
+    let (slews, reference) = slews(header, grid)?;
     let states = quiet_states(roles, pin);
     if states.is_empty() {
         bail!("{pin} has no state in which it toggles quietly");

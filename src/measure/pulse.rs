@@ -312,6 +312,21 @@ fn search_lines(
     Ok(found.iter().map(|line| SearchedTable::from_found(slews, &[], line)).collect())
 }
 
+// The pulse-width index before its knee points are added.
+pub fn slews(header: &Header, grid: &GridConfig) -> AnyResult<Vec<f64>> {
+    let template = header.template(PULSE_TEMPLATE)?;
+    let index = template.indices.first().context("pulse template without an index")?;
+    match (index.first(), index.last()) {
+        (Some(&first), Some(&last)) if first > 0.0 && last > first => Ok(sqrt_spaced(first, last, grid.pulse_points)),
+        _ => bail!("template {PULSE_TEMPLATE} has no rising positive index"),
+    }
+}
+
+// Whether the bench has a pulse of this level on this pin.
+pub fn check_bench(roles: &Roles, check: &Check) -> AnyResult<()> {
+    plan(roles, check).map(|_| ())
+}
+
 // The pulse-width line of the check at every point of the session, in the order of `points`.
 #[allow(clippy::too_many_arguments)]
 pub fn measure(
@@ -324,13 +339,7 @@ pub fn measure(
     nominal_first: bool,
     folder: PathBuf,
 ) -> AnyResult<Vec<Result>> {
-    let template = header.template(PULSE_TEMPLATE)?;
-    let index = template.indices.first().context("pulse template without an index")?;
-    let (first, last) = match (index.first(), index.last()) {
-        (Some(&first), Some(&last)) if first > 0.0 && last > first => (first, last),
-        _ => bail!("template {PULSE_TEMPLATE} has no rising positive index"),
-    };
-    let slews = sqrt_spaced(first, last, grid.pulse_points);
+    let slews = slews(header, grid)?;
     let starts = search::starts(points.len(), nominal_first);
     let searched = search_lines(runner, cell, points, &starts, check, &slews, folder.clone())?;
     let widths: Vec<Vec<f64>> = searched.iter().map(|table| table.values.iter().map(|value| value * 1e9).collect()).collect();

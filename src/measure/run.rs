@@ -141,8 +141,7 @@ pub fn prepare_cell(
     let netlist_path = build.join("netlists").join(&config_point.name).join(format!("{name}.sp"));
     rewrite::write_netlist(pdk_root, name, dl, dvt, &netlist_path)?;
     let netlist = fs::read_to_string(&netlist_path)?;
-    let ports = ports(&netlist, name)?;
-    let roles = Roles::from_cell(&cell, &ports)?;
+    let roles = roles_of(&cell, &netlist)?;
     let point = Point::new(header, config_point, grid)?;
     let absolute = fs::canonicalize(&netlist_path)?;
     let bench = Bench {
@@ -152,6 +151,7 @@ pub fn prepare_cell(
         ports: roles.nodes(),
         sources: roles.input_nodes(),
         outputs: roles.output_nodes(),
+        process: config_point.process.clone(),
         vdd: point.vdd,
         temperature: point.temperature,
         abstol: None,
@@ -164,8 +164,20 @@ pub fn prepare_cell(
         bench,
         netlist,
         point,
-        folder: build.join("runs").join(name),
+        folder: runs_folder(build, name, &config_point.process),
     })
+}
+
+// The sessions of a cell on the typical models run in build/runs/CELL, those of another model
+// corner in build/runs/CELL-PROCESS beside it.
+pub fn runs_folder(build: &Path, cell: &str, process: &str) -> PathBuf {
+    let name = if process == config::TYPICAL { cell.to_string() } else { format!("{cell}-{process}") };
+    build.join("runs").join(name)
+}
+
+// The roles of the cell's pins in the bench, from the header and the netlist's ports.
+pub fn roles_of(cell: &CellInfo, netlist: &str) -> Result<Roles> {
+    Roles::from_cell(cell, &ports(netlist, &cell.name)?)
 }
 
 fn ports(netlist: &str, cell: &str) -> Result<Vec<String>> {
@@ -200,6 +212,9 @@ pub fn run_job(
     let cell = cells.first().context("a session without a point")?;
     if cells.iter().any(|other| other.cell.name != cell.cell.name) {
         bail!("a session holds one cell");
+    }
+    if cells.iter().any(|other| other.bench.process != cell.bench.process) {
+        bail!("a session loads one model corner, so its points share one process");
     }
     let points: Vec<Point> = cells.iter().map(|cell| cell.point.clone()).collect();
     let folder = session_folder(cell, job);

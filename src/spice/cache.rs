@@ -1,11 +1,13 @@
-use std::fs::{self, File};
-use std::io::{ErrorKind, Write};
+use std::fs;
+use std::io::ErrorKind;
 use std::path::{Path, PathBuf};
 use std::process::Command;
-use std::sync::atomic::{AtomicU64, Ordering};
 
 use anyhow::{Context, Result, bail};
+use serde::{Deserialize, Serialize};
 use sha2::{Digest, Sha256};
+
+use crate::files;
 
 const MODEL_FOLDER: &str = "ihp-sg13g2/libs.tech/ngspice/models";
 const OSDI_FOLDER: &str = "ihp-sg13g2/libs.tech/ngspice/osdi";
@@ -19,8 +21,6 @@ const MODEL_NAMES: [&str; 3] = [
 // Every plug-in that the kit's .spiceinit loads, and the .spiceinit itself.
 const OSDI_NAMES: [&str; 4] = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"];
 const SPICEINIT: &str = "ihp-sg13g2/libs.tech/ngspice/.spiceinit";
-
-static TEMPORARY_COUNT: AtomicU64 = AtomicU64::new(0);
 
 // KEY
 
@@ -101,7 +101,16 @@ fn entry_path(dir: &Path, key: &str) -> Result<PathBuf> {
     Ok(dir.join(format!("{key}.json")))
 }
 
-pub fn load(dir: &Path, key: &str) -> Result<Option<serde_json::Value>> {
+// An entry holds a session's result lines and the SHA-256 of that text. Every read checks the
+// digest, so an entry changed after it was stored fails the run and is never read as a result.
+#[derive(Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+struct Entry {
+    output: String,
+    sha256: String,
+}
+
+pub fn load(dir: &Path, key: &str) -> Result<Option<String>> {
     let path = entry_path(dir, key)?;
     let text = match fs::read_to_string(&path) {
         Ok(text) => text,
@@ -111,38 +120,27 @@ pub fn load(dir: &Path, key: &str) -> Result<Option<serde_json::Value>> {
                 .with_context(|| format!("cannot read cache entry {}", path.display()));
         }
     };
-    let value = serde_json::from_str(&text)
-        .with_context(|| format!("cache entry {} is garbled", path.display()))?;
-    Ok(Some(value))
+    let entry: Entry = serde_json::from_str(&text)
+        .with_context(|| format!("cache entry {} is garbled; remove it to simulate its session again", path.display()))?;
+    if hex(&Sha256::digest(entry.output.as_bytes())) != entry.sha256 {
+        bail!(
+            "cache entry {} does not match its digest, so it was changed after it was stored; remove it to simulate its session again",
+            path.display()
+        );
+    }
+    Ok(Some(entry.output))
 }
 
-pub fn store(dir: &Path, key: &str, value: &serde_json::Value) -> Result<()> {
+pub fn store(dir: &Path, key: &str, output: &str) -> Result<()> {
     let path = entry_path(dir, key)?;
-    fs::create_dir_all(dir)
-        .with_context(|| format!("cannot create cache folder {}", dir.display()))?;
-
-    // A reader sees the whole entry or none, because the rename is atomic within the folder.
-    let count = TEMPORARY_COUNT.fetch_add(1, Ordering::Relaxed);
-    let temporary = dir.join(format!(".{key}.{}.{count}.tmp", std::process::id()));
-    let text = serde_json::to_string_pretty(value).context("cannot serialise cache entry")?;
-    let written = File::create(&temporary)
-        .and_then(|mut file| {
-            file.write_all(text.as_bytes())?;
-            file.sync_all()
-        })
-        .with_context(|| format!("cannot write cache entry {}", temporary.display()));
-    if let Err(error) = written {
-        let _ = fs::remove_file(&temporary);
-        return Err(error);
-    }
-    fs::rename(&temporary, &path)
-        .with_context(|| format!("cannot move cache entry to {}", path.display()))
+    let entry = Entry { output: output.to_string(), sha256: hex(&Sha256::digest(output.as_bytes())) };
+    let text = serde_json::to_string_pretty(&entry).context("cannot serialise cache entry")?;
+    files::write_whole(&path, text).context("cache entry")
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use serde_json::json;
 
     fn models(folder: &Path) -> Vec<PathBuf> {
         let paths = vec![folder.join("cornerMOSlv.lib"), folder.join("psp103.osdi")];
@@ -245,12 +243,46 @@ mod tests {
         let folder = tempfile::tempdir().unwrap();
         let dir = folder.path().join("cache");
         let entry = "a".repeat(64);
-        let value = json!({"cell": "sg13g2_dfrbp_1", "delays": [0.228, 0.202]});
+        let output = "KALVT leakage point 0 power 332.49\nKALVT end";
 
         assert_eq!(load(&dir, &entry).unwrap(), None);
-        store(&dir, &entry, &value).unwrap();
-        assert_eq!(load(&dir, &entry).unwrap(), Some(value));
+        store(&dir, &entry, output).unwrap();
+        assert_eq!(load(&dir, &entry).unwrap().as_deref(), Some(output));
         assert_eq!(fs::read_dir(&dir).unwrap().count(), 1);
+    }
+
+    #[test]
+    fn changed_digit_fails() {
+        let folder = tempfile::tempdir().unwrap();
+        let entry = "e".repeat(64);
+        store(folder.path(), &entry, "KALVT leakage point 0 power 332.49\nKALVT end").unwrap();
+        let path = folder.path().join(format!("{entry}.json"));
+        let text = fs::read_to_string(&path).unwrap();
+        fs::write(&path, text.replace("332.49", "372.49")).unwrap();
+        let message = format!("{:#}", load(folder.path(), &entry).unwrap_err());
+        assert!(message.contains(&format!("{entry}.json")) && message.contains("digest"), "{message}");
+    }
+
+    #[test]
+    fn changed_digest_fails() {
+        let folder = tempfile::tempdir().unwrap();
+        let entry = "f".repeat(64);
+        store(folder.path(), &entry, "KALVT end").unwrap();
+        let path = folder.path().join(format!("{entry}.json"));
+        let text = fs::read_to_string(&path).unwrap();
+        let digest = hex(&Sha256::digest(b"KALVT end"));
+        let changed = format!("{}{}", &digest[..63], if digest.ends_with('0') { '1' } else { '0' });
+        fs::write(&path, text.replace(&digest, &changed)).unwrap();
+        assert!(load(folder.path(), &entry).is_err());
+    }
+
+    #[test]
+    fn entry_without_digest_fails() {
+        let folder = tempfile::tempdir().unwrap();
+        let entry = "0".repeat(64);
+        fs::write(folder.path().join(format!("{entry}.json")), r#"{"output": "KALVT end"}"#).unwrap();
+        let message = format!("{:#}", load(folder.path(), &entry).unwrap_err());
+        assert!(message.contains("garbled") && message.contains("sha256"), "{message}");
     }
 
     #[test]
@@ -282,7 +314,7 @@ mod tests {
         let folder = tempfile::tempdir().unwrap();
         assert!(load(folder.path(), &"d".repeat(63)).is_err());
         assert!(load(folder.path(), &"d".repeat(65)).is_err());
-        assert!(store(folder.path(), &"D".repeat(64), &json!(1)).is_err());
+        assert!(store(folder.path(), &"D".repeat(64), "KALVT end").is_err());
         assert!(load(folder.path(), &"d".repeat(64)).unwrap().is_none());
     }
 }

@@ -47,6 +47,7 @@ pub struct Bench {
     pub ports: Vec<String>,
     pub sources: Vec<String>,
     pub outputs: Vec<String>,
+    pub process: String,  // model corner of cornerMOSlv.lib, one a session
     pub vdd: f64,         // V, before the first block
     pub temperature: f64, // C, before the first block
     pub abstol: Option<f64>,

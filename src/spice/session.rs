@@ -4,7 +4,6 @@ use std::process::{Command, Stdio};
 use std::sync::{Arc, Mutex};
 
 use anyhow::{Context, Result, bail};
-use serde_json::json;
 
 use crate::spice::cache;
 use crate::spice::deck::Place;
@@ -189,14 +188,10 @@ impl Runner {
             &self.model_files,
             &self.ngspice_version,
         )?;
-        if let Some(cache) = &self.cache {
-            if let Some(entry) = cache::load(cache, &key)? {
-                let output = entry["output"]
-                    .as_str()
-                    .with_context(|| format!("cache entry {key} has no output"))?;
-                return parse_output(output, &session.points)
-                    .with_context(|| format!("cache entry {key}"));
-            }
+        if let Some(cache) = &self.cache
+            && let Some(output) = cache::load(cache, &key)?
+        {
+            return parse_output(&output, &session.points).with_context(|| format!("cache entry {key}"));
         }
 
         let output = self.simulate(session)?;
@@ -207,7 +202,7 @@ impl Runner {
                 .lines()
                 .filter(|line| line.trim_start().starts_with(PREFIX))
                 .collect();
-            cache::store(cache, &key, &json!({ "output": lines.join("\n") }))?;
+            cache::store(cache, &key, &lines.join("\n"))?;
         }
         Ok(records)
     }

@@ -16,7 +16,7 @@ use crate::spice::session::Runner;
 use super::nonlinearity::{self, PointNonlinearity};
 use super::sensitivity;
 use super::setting::setting_of;
-use super::{PointSensitivity, PointSetting, nonlinearity_path, read_yield_input, sensitivity_path, setting_path, write_json};
+use super::{PointSensitivity, PointSetting, YieldInput, nonlinearity_path, read_yield_input, sensitivity_path, setting_path, write_json};
 
 // YIELD STAGE
 // Sensitivities at nominal devices, the setting from the engine, then the delays at ±kσ. Each
@@ -31,22 +31,29 @@ struct ArcJob {
     settings: Vec<Setting>, // of the sensitivity session
 }
 
-// The settings of the yield points, found together: each session of an arc runs every point,
-// and each point's setting comes from its own runs only. A point whose setting is not found fails
-// the stage with its name. With `corners`, the delays at ±kσ for the nonlinearity figures follow.
-#[allow(clippy::too_many_arguments)]
-pub fn find_settings(
-    pool: &rayon::ThreadPool,
-    runner: &Runner,
+// The stage's sessions as planned from the configuration, its variation input and the header,
+// before any of them runs.
+pub struct Plan<'a> {
+    yield_points: Vec<&'a config::Point>,
+    variation_name: String,
+    input: YieldInput,
+    runs: Vec<CellRun>,
+    points: Vec<Point>,
+    arc_jobs: Vec<ArcJob>,
+}
+
+// Every check of the stage that needs no simulation: the variation input, the cells that set k,
+// the reference point of each delay arc and the quadrature arc. None where the run holds no yield
+// point.
+pub fn plan<'a>(
     pdk_root: &Path,
     build: &Path,
     header: &Header,
     config: &Config,
-    yield_points: &[&config::Point],
-    corners: bool,
-) -> Result<Vec<config::Point>> {
+    yield_points: &[&'a config::Point],
+) -> Result<Option<Plan<'a>>> {
     if yield_points.is_empty() {
-        return Ok(Vec::new());
+        return Ok(None);
     }
     let yield_config = config.yield_setting.as_ref().context("a yield point needs [yield]")?;
     let input = read_yield_input(Path::new(&yield_config.variation))?;
@@ -68,7 +75,6 @@ pub fn find_settings(
         .iter()
         .map(|point| Point::new(header, &nominal(point, point.name.clone()), &config.grid))
         .collect::<Result<_>>()?;
-    let count = points.len();
 
     let mut arc_jobs = Vec::new();
     for (index, run) in runs.iter().enumerate() {
@@ -88,6 +94,20 @@ pub fn find_settings(
             yield_config.quadrature[1]
         );
     }
+    Ok(Some(Plan { yield_points: yield_points.to_vec(), variation_name: yield_config.variation.clone(), input, runs, points, arc_jobs }))
+}
+
+// The settings of the yield points, found together: each session of an arc runs every point,
+// and each point's setting comes from its own runs only. A point whose setting is not found fails
+// the stage with its name. With `corners`, the delays at ±kσ for the nonlinearity figures follow.
+pub fn find_settings(pool: &rayon::ThreadPool, runner: &Runner, build: &Path, plan: Option<&Plan>, corners: bool) -> Result<Vec<config::Point>> {
+    let Some(plan) = plan else {
+        return Ok(Vec::new());
+    };
+    let Plan { yield_points, variation_name, input, runs, points, arc_jobs } = plan;
+    let sigma_length = input.variation.length.total(); // nm
+    let sigma_threshold = input.variation.threshold.total(); // mV
+    let count = points.len();
 
     // SENSITIVITIES
     let times = Mutex::new(Vec::new());
@@ -133,7 +153,7 @@ pub fn find_settings(
         write_json(&sensitivity_path(build, &point.name), &sensitivity)?;
 
         // SETTING
-        match setting_of(&input, &yield_config.variation, &sensitivity) {
+        match setting_of(input, variation_name, &sensitivity) {
             Ok(setting) => {
                 write_json(&setting_path(build, &point.name), &setting)?;
                 println!(
@@ -185,8 +205,7 @@ pub fn find_settings(
     })?;
     let mut times = times.into_inner().expect("time list");
     times.sort();
-    std::fs::create_dir_all(build.join("runs"))?;
-    std::fs::write(build.join("runs").join("sensitivity-seconds.tsv"), format!("folder\tpoints\tseconds\n{}\n", times.join("\n")))?;
+    crate::files::write_whole(&build.join("runs").join("sensitivity-seconds.tsv"), format!("folder\tpoints\tseconds\n{}\n", times.join("\n")))?;
     for (p, point) in yield_points.iter().enumerate() {
         let mut point_corners = Vec::new();
         for (job, tables) in arc_jobs.iter().zip(&corner_tables) {

@@ -331,5 +331,5 @@ pub fn write(cases_folder: &Path, output: &Path) -> Result<()> {
     cases(&mut text, cases_folder)?;
     pass_rule_score(&mut text, cases_folder)?;
     spatial_study(&mut text)?;
-    std::fs::write(output, text).with_context(|| format!("writing {}", output.display()))
+    crate::files::write_whole(output, text)
 }

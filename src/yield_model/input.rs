@@ -174,6 +174,15 @@ pub fn read(path: &Path) -> Result<Input> {
 }
 
 pub fn parse(text: &str) -> Result<Input> {
+    if let Ok(table) = text.parse::<toml::Table>()
+        && table.contains_key("setting")
+        && !table.contains_key("stage")
+    {
+        bail!(
+            "this is a variation input of a run configuration, which kalvt characterise and kalvt sensitivity read; \
+             kalvt yield reads an engine input with [stage] or [parameter]"
+        );
+    }
     let raw: RawInput = toml::from_str(text)?;
 
     let model = match (raw.parameter, raw.stage) {

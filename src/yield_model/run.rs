@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use anyhow::{Context, Result};
+use anyhow::Result;
 use serde::Serialize;
 
 use super::bounds::{
@@ -314,7 +314,7 @@ pub fn run(path: &Path, json: Option<&Path>) -> Result<()> {
     print!("{}", table(&report));
     if let Some(json) = json {
         let text = serde_json::to_string_pretty(&report)?;
-        std::fs::write(json, text + "\n").with_context(|| format!("writing {}", json.display()))?;
+        crate::files::write_whole(json, text + "\n")?;
     }
     if let Some(monte_carlo) = &report.monte_carlo {
         if !monte_carlo.pass {

@@ -36,9 +36,11 @@ The netlists that were characterised are written to `build/netlists/CORNER/CELL.
 
 ## Characterisation
 
+Every `kalvt` command works in the current folder, under `build/`, and `kalvt --help` names the environment it reads (`PDK_ROOT`, `KALVT_JOBS`). The help of each command says which kind of file each of its options reads.
+
 `kalvt characterise --config FILE` reads the run configuration, the kit's typical Liberty header and the kit netlist, and writes one library per point. Each cell is first rewritten with the point's `dl` and `dvt` into `build/netlists/POINT/CELL.sp`, which is also the netlist that signoff simulates.
 
-The measurements run as ngspice sessions, one per cell and measurement kind, and for delays and constraints one per arc or constraint edge. A session loads the models once and runs every point of the run that builds its cell: the device setting is the outermost loop (`alterparam` and `reset`), and after every `reset` and every change of point the session sets the supply (`alter`) and the temperature (`option temp`) again, so a point costs no new session. A session runs in its own folder `build/runs/CELL/SESSION/` with a copy of the kit's `.spiceinit` and `set num_threads=1`; the clear arc's side-state probes and the pulse-width knee and below-knee searches run as further sessions in folders beside it (`-sides`, `-kneeN`, `-below`), each over every point as well. `kalvt characterise` prints each cell's session list with its folders and points. rayon runs as many sessions at once as there are cores, and `KALVT_JOBS` can lower that. The time of every table session is written to `build/runs/seconds.tsv` and of every sensitivity session to `build/runs/sensitivity-seconds.tsv`. `--cell` limits a run to some cells, `--point` to some points, and `--session TEXT` runs only the sessions whose name contains the text and prints their results without writing a library. Every run also writes a delay view of each point, the delay and transition tables and nothing else, to `build/lib/delay/`; it is not a timing view. `--delay-only` runs only the delay sessions and writes only the delay view: the planted ΔVt fault builds it for the corner check, which reads only those tables.
+The measurements run as ngspice sessions, one per cell and measurement kind, and for delays and constraints one per arc or constraint edge. A session loads the models once and runs every point of the run that builds its cell: the device setting is the outermost loop (`alterparam` and `reset`), and after every `reset` and every change of point the session sets the supply (`alter`) and the temperature (`option temp`) again, so a point costs no new session. A session runs in its own folder `build/runs/CELL/SESSION/` with a copy of the kit's `.spiceinit` and `set num_threads=1`; the clear arc's side-state probes and the pulse-width knee and below-knee searches run as further sessions in folders beside it (`-sides`, `-kneeN`, `-below`), each over every point as well. `kalvt characterise` prints each cell's session list with its folders and points. rayon runs as many sessions at once as there are cores, and `KALVT_JOBS` can lower that. The time of every table session is written to `build/runs/seconds.tsv` and of every sensitivity session to `build/runs/sensitivity-seconds.tsv`. `--cell` limits a run to some cells, `--point` to some points, and `--session TEXT` runs only the sessions whose name contains the text and prints their results without writing a library; a text that matches no session fails the run. Every run also writes a delay view of each point, the delay and transition tables and nothing else, to `build/lib/delay/`; it is not a timing view. `--delay-only` runs only the delay sessions and writes only the delay view: the planted ΔVt fault builds it for the corner check, which reads only those tables.
 
 The points run in a fixed order within each session, the nominal point (the first at dl = dvt = 0) first. Each search table of every other point starts from the nominal block of the same session: each entry's first bracket is centred on the nominal value scaled by the two points' relaxed delays and corrected by the misses of its neighbours (`doc/measurements.md`). A run without the nominal point searches as the nominal point does and prints that it has no nominal table at hand. The clear arc runs all its side states at the corners and the centre of its table and then only the states that hold its largest figures there; the session prints the choice.
 
@@ -51,9 +53,11 @@ The decks are minijinja templates in `decks/`, one per measurement kind:
 | `input.sp` | pin capacitance (charge over swing) and the energy of input edges that move no output |
 | `leakage.sp` | supply power in every state that the kit's header lists |
 
-Every result line carries its setting and point, the supply measured at the cell and the reading of a 1 kΩ thermometer resistor, and the session fails when either is more than 0.1 % off the line's own point. An ngspice error, a failed `meas`, a bracket that does not bracket, a non-zero exit or a missing end line also fail the session, and no value is filled in. Results are cached in `build/cache/` under the SHA-256 of the filled deck, the netlist, the model files and the ngspice version.
+Every result line carries its setting and point, the supply measured at the cell and the reading of a 1 kΩ thermometer resistor, and the session fails when either is more than 0.1 % off the line's own point. An ngspice error, a failed `meas`, a bracket that does not bracket, a non-zero exit or a missing end line also fail the session, and no value is filled in. Results are cached in `build/cache/` under the SHA-256 of the filled deck, the netlist, the model files and the ngspice version. Each entry also carries the SHA-256 of its own result lines, checked on every read. An entry that fails that check, or is not readable JSON, fails the run with the entry's path and is never read as a result. It is not simulated again on its own: remove the entry (or `build/cache/`) and run again.
 
-The run configuration (`configs/ci.toml`, `configs/main.toml`) names the header, the cells, the library name prefix, the grids and the points. Every key is required.
+Every check of the configuration and its header that needs no simulation runs before ngspice first starts: the grids of every point (added loads, `grid.input_slew` on the passive power index, the constraint and pulse-width templates), the process of every point, the pins, sessions and benches of every cell, its leakage states, the library header of every point and the `--session` text. Every file that `kalvt` writes (netlists, libraries, delay views, the sensitivity, setting, nonlinearity and unseen-point figures, reports and time tables) is written to a temporary file in its own folder and renamed over the old one, so a write that fails, on a full disk or over a file-size limit, leaves the earlier file whole. `kalvt` ignores SIGXFSZ, so a write over a file-size limit ends the run with an error that names the file.
+
+The run configuration (`configs/ci.toml`, `configs/main.toml`) names the header, the cells, the library name prefix, the grids and the points. A key the table does not list fails the run, and so does a missing key unless the table calls it optional. `[yield]` is required when the run holds a yield point and optional otherwise.
 
 | key | meaning |
 |---|---|
@@ -61,14 +65,15 @@ The run configuration (`configs/ci.toml`, `configs/main.toml`) names the header,
 | `grid.pulse_points` | pulse-width index size before the added point in the first interval |
 | `grid.added_loads` | loads added to the header's 7 × 7 delay and power grid, in pF |
 | `grid.input_slew` | slew of the pin capacitance figure, in ns; it must lie on the header's passive power index |
-| `point` | name, process, `vdd` (V), `temperature` (C), and either `dl` (m) and `dvt` (V) or `setting = "yield"`; optional `cells`, the library's cells that the point builds (all where it is left out), and optional `bracket`, the constraint search's reach each side of the related edge in ns (1 to 5, 1 where it is left out) |
-| `yield.variation` | the variation input of the yield points (`configs/variation/`) |
+| `point` | name, `process`, `vdd` (V), `temperature` (C), and either `dl` (m) and `dvt` (V) or `setting = "yield"`; optional `cells`, the library's cells that the point builds (all where it is left out), and optional `bracket`, the constraint search's reach each side of the related edge in ns (1 to 5, 1 where it is left out) |
+| `point.process` | model corner of the kit's `cornerMOSlv.lib` (`tt`, `ss`, `ff`, `sf` or `fs`), which every deck of the point loads as `mos_PROCESS`; a yield point takes `tt`, because its setting comes from sensitivities on the typical models. A session loads one corner, so the points of another corner run in sessions of their own under `build/runs/CELL-PROCESS/`, and the nominal point is the first at dl = dvt = 0 on `tt` |
+| `yield.variation` | the variation input of the yield points (`configs/variation/`); required with a yield point |
 | `yield.quadrature` | cell and related pin of the delay arc whose mean shift is checked by quadrature |
 | `reference` | optional, per cell and related pin: the reference point's `slew` (ns) and `load` (pF), by default the middle of each index of the header's delay template |
 
 ## Yield points
 
-A yield point is characterised in two stages. The sensitivity stage runs one delay session per delay arc at the arc's reference point, with the device setting as the outermost loop and every yield point of the run inside it: nominal, ΔL = ±σ_L and ΔVt = ±σ_V, and for the quadrature arc the other nodes of a 3 × 3 Gauss-Hermite rule. These sessions use reltol 1e-4 and one fifth of the tables' time step. α (ps/nm) and β (ps/mV) are central differences of the runs at the point itself, the engine turns each arc's |α| and |β| into τ and k, and the point takes the largest k. A point whose setting is not found (a target that the bound does not reach, an unreadable sensitivity) fails the run with its name, and no other point's setting is taken in its place. The stage runs the delay arcs of the cells that the variation input lists in `[setting]`, whatever cells the configuration characterises, so every configuration carries the same setting at a point. A sign check that fails does not stop the tables. A second session per arc simulates ΔL and ΔVt at ±kσ together for the nonlinearity figures, each point at its own k; a run that writes no library (`kalvt sensitivity`, `--delay-only`, `--session`) leaves it out and removes the figures of an earlier run. The figures go to `build/sensitivity/`, `build/setting/` and `build/nonlinearity/`, and the tables are then measured on the netlist rewritten with dl = k σ_L and dvt = k σ_V. The library's header comment gives k and the arc that sets it. `kalvt sensitivity` runs the first stage alone. The method and the figures at 1.20 V, 25 C are in `doc/yield_model.md` and `reports/sensitivity_1p20V_25C.md` (`make sensitivity-report`).
+A yield point is characterised in two stages. The sensitivity stage runs one delay session per delay arc at the arc's reference point, with the device setting as the outermost loop and every yield point of the run inside it: nominal, ΔL = ±σ_L and ΔVt = ±σ_V, and for the quadrature arc the other nodes of a 3 × 3 Gauss-Hermite rule. These sessions use reltol 1e-4 and one fifth of the tables' time step. α (ps/nm) and β (ps/mV) are central differences of the runs at the point itself, the engine turns each arc's |α| and |β| into τ and k, and the point takes the largest k. A point whose setting is not found (a target that the bound does not reach, an unreadable sensitivity) fails the run with its name, and no other point's setting is taken in its place. The stage runs the delay arcs of the cells that the variation input lists in `[setting]`, whatever cells the configuration characterises, so every configuration carries the same setting at a point. A sign check that fails does not stop the tables. A second session per arc simulates ΔL and ΔVt at ±kσ together for the nonlinearity figures, each point at its own k; a run that writes no library (`kalvt sensitivity`, `--delay-only`, `--session`) leaves it out and removes the figures of an earlier run. The figures go to `build/sensitivity/`, `build/setting/` and `build/nonlinearity/`, and the tables are then measured on the netlist rewritten with dl = k σ_L and dvt = k σ_V. The library's header comment gives k and the arc that sets it. `kalvt sensitivity` runs the first stage alone, and fails on a run without a yield point. The method and the figures at 1.20 V, 25 C are in `doc/yield_model.md` and `reports/sensitivity_1p20V_25C.md` (`make sensitivity-report`).
 
 The shipped variation input, `configs/variation/sg13g2_paper_split.toml`, states where each value comes from and names the cells that set k. The random parts are the mismatch parameters of the kit's models, and the other two parts stand on the paper's equal three-way split until they are measured (a row on `signoff/pending`).
 
@@ -86,7 +91,7 @@ The corner check compares a yield library with the nominal library, which exists
 
 ## Yield engine
 
-`kalvt yield --input FILE [--json OUT]` evaluates the timing-yield bounds of Statistical Timing Analysis Based on a Timing Yield Model (Najm and Menezes), inverts them for the margin τ at the target yield, and gives the device setting k. The characterisation calls the same engine with measured sensitivities. The input holds the variation of ΔL and ΔVt, the path model and the stage sensitivities, and no kit figure is built in. A parametric input with a `[monte_carlo]` table also runs a seeded Monte Carlo of the same model and judges the bounds against it. The forms, their numerics and the input are described in `doc/yield_model.md`, and the test cases are in `tests/cases/yield/`.
+`kalvt yield --input FILE [--json OUT]` reads an engine input (`tests/cases/yield/`), not the variation input of a run configuration, and evaluates the timing-yield bounds of Statistical Timing Analysis Based on a Timing Yield Model (Najm and Menezes), inverts them for the margin τ at the target yield, and gives the device setting k. The characterisation calls the same engine with measured sensitivities. The input holds the variation of ΔL and ΔVt, the path model and the stage sensitivities, and no kit figure is built in. A parametric input with a `[monte_carlo]` table also runs a seeded Monte Carlo of the same model and judges the bounds against it. The forms, their numerics and the input are described in `doc/yield_model.md`, and the test cases are in `tests/cases/yield/`.
 
 `make yield-figures` writes `reports/yield_figures.md`: the paper's figures and Section 6 example and the slides' figures recomputed, the Monte Carlo cases, the pass rule's score and a study with spatial loadings. `cargo bench --bench yield` times one bound at n = 1e9 and 20 000 Monte Carlo dies at p = 4.
 

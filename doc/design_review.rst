@@ -307,3 +307,79 @@ A helper reviewed the three repairs of the issue "Cost repairs before the supply
    * - A corner check of whatever tables exist could be narrowed unnoticed
      - A delay view without the clear tables would still be caught through the clock arc.
      - Kept: the delay view's assembly fails when any output timing group of the kit's list has no tables, and the corner check fails on a table that one library holds and the other does not (``tests/corner_check.rs``). ``tests/delay_view.rs`` reads a delay view whose entries are all faster than nominal and fails on all 378. The helper's proof by equal cache keys of the full and the reduced build was not made.
+
+Bad inputs tried at the fourth review
+-------------------------------------
+
+The fourth review ran commit 794a474 as a new user would, with every bad input it could think of, on a cut configuration of sg13g2_dlhq_1 at the nominal point (``configs/ci.toml`` with ``library.cells = ["sg13g2_dlhq_1"]`` and only the point ``nominal_1p20V_25C``, called ``cut.toml`` below). The cases below are those that did not fail with a message naming the cause, or did not leave the earlier results whole. Each was run again, in its own folder and with ``KALVT_JOBS=3``, with the binaries of commits 794a474 (before) and 8f34a1d (after). A stand-in ngspice first on the path counted every call and passed it on to ngspice. Cases 1 and 2 start from a warm ``build/`` of one full run of ``cut.toml`` (14 sessions, 58 s).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 30 30
+
+   * - Case
+     - Command
+     - Before (794a474)
+     - After (8f34a1d)
+   * - A write over a file-size limit
+     - ``bash -c 'ulimit -f 12; exec kalvt characterise --config cut.toml'`` on the warm ``build/``
+     - Killed by SIGXFSZ (exit 153) with no message of its own. The 22,815-byte library was left as 12,288 bytes, cut in the middle of a table.
+     - Exit 1 with ``cannot write build/lib/kalvt_sg13g2_seq_nominal_1p20V_25C.lib: File too large (os error 27)``. The library is byte-identical to the one before, and no temporary file is left.
+   * - A JSON write over a file-size limit
+     - ``bash -c 'ulimit -f 1; exec kalvt yield --input tests/cases/yield/section6.toml --json out.json'`` over a 2,130-byte ``out.json``
+     - Killed by SIGXFSZ (exit 153). ``out.json`` was left as 1,024 bytes that do not parse.
+     - Exit 1 with ``cannot write out.json: File too large (os error 27)``. ``out.json`` is byte-identical to the one before.
+   * - A cache entry with one digit changed
+     - In the leakage session's entry, ``iq -2.77074E-10`` of the first state changed to ``-3.77074E-10`` (still valid JSON), then ``kalvt characterise --config cut.toml``
+     - Exit 0 with no simulation. The library gave 452.489 pW for ``!D&!GATE&!Q`` in place of 332.489 pW, and 349.892 pW for ``cell_leakage_power`` in place of 329.892 pW.
+     - Exit 1. ``cache entry build/cache/….json does not match its digest, so it was changed after it was stored; remove it to simulate its session again``. No library is written.
+   * - A truncated cache entry
+     - The same entry cut to half its length
+     - Exit 1, ``cache entry … is garbled``.
+     - Exit 1, ``cache entry … is garbled; remove it to simulate its session again``.
+   * - A cache entry without its end line
+     - The ``KALVT end`` line removed from the same entry
+     - Exit 1, ``the run stopped before its end line``.
+     - Exit 1 on the digest, which the removal breaks. An entry stored whole without an end line still fails with ``the run stopped before its end line`` (``entry_without_its_end_line_fails``).
+   * - A process that is no model corner
+     - ``process = "nokit"``, ``kalvt characterise`` on the warm cache and ``--session leakage`` on an empty folder
+     - Exit 0. The library's comment said ``process nokit``, and the deck loaded ``mos_tt``.
+     - Exit 1 before ngspice starts: ``point nominal_1p20V_25C: process "nokit" is no model corner of the kit's cornerMOSlv.lib, which offers tt, ss, ff, sf, fs``.
+   * - A slow process
+     - ``process = "ss"``, ``kalvt characterise --session leakage``
+     - Exit 0. The deck loaded ``mos_tt``, and the leakage was that of the typical models (332.489 pW for ``!D&!GATE&!Q``).
+     - Exit 0. The deck loads ``mos_ss``, and the same state gives 51.187 pW.
+   * - A yield point on the slow models
+     - A yield point with ``process = "ss"``, ``kalvt sensitivity``
+     - Not refused. It started four sensitivity sessions, every deck at ``mos_tt``, until a 20 s time-out stopped it.
+     - Exit 1 before ngspice starts: ``a yield point takes process "tt", not "ss", because its setting comes from sensitivities on the typical models``.
+   * - A session text that matches nothing
+     - ``kalvt characterise --config cut.toml --session zzz``
+     - Exit 0, printed ``0 sessions`` and wrote ``build/runs/seconds.tsv``.
+     - Exit 1 before ngspice starts: ``--session "zzz" matches no session of sg13g2_dlhq_1``.
+   * - Sensitivities without a yield point
+     - ``kalvt sensitivity --config cut.toml``
+     - Exit 0 with no output.
+     - Exit 1: ``the run holds no yield point, so kalvt sensitivity has no setting to find``.
+   * - An input slew off the passive power index
+     - ``grid.input_slew = 0.05``, ``kalvt characterise`` on an empty folder
+     - Exit 1 after 58 s and 12 simulations, from the two input sessions: ``grid.input_slew 0.05 ns is not on the passive_POWER_7x1ds1 index``.
+     - Exit 1 at once with the same message and the index, with no ngspice call, not even ``ngspice -v``.
+   * - The help
+     - ``kalvt --help``, ``kalvt characterise --help``, ``kalvt yield --help``
+     - Neither names ``PDK_ROOT`` or ``KALVT_JOBS``, ``build/`` appears only under ``--delay-only``, and ``--input`` of ``kalvt yield`` says only "Yield input (TOML)".
+     - Both name ``PDK_ROOT``, ``KALVT_JOBS`` and the working folder's ``build/``. Every file option names the kind of file it reads.
+   * - A variation input given to the engine
+     - ``kalvt yield --input configs/variation/sg13g2_paper_split.toml``
+     - Exit 1 with ``unknown field `setting```.
+     - Exit 1 with ``this is a variation input of a run configuration, which kalvt characterise and kalvt sensitivity read; kalvt yield reads an engine input with [stage] or [parameter]``.
+   * - A configuration without ``[yield]``
+     - ``cut.toml`` without its ``[yield]`` table, ``--session leakage``
+     - Runs (exit 0), while the README said that every key is required.
+     - Runs as before. The README now says which keys are optional and that ``[yield]`` is required only with a yield point.
+   * - A warm cache in another folder
+     - The warm folder copied to another path, ``kalvt characterise --session leakage``
+     - The leakage session ran again. The deck includes the netlist by its absolute path, and the deck is part of the cache key.
+     - Unchanged. This is open on ``signoff/pending`` as ``unbuilt:cache:relocatable``.
+
+The tests of the repairs are ``tests/whole_files.rs``, ``tests/cache_entries.rs``, ``tests/process_corner.rs`` and the cases added to ``tests/characterise_errors.rs``, whose runs of ``kalvt`` put a stand-in ngspice first on the path that records every call and fail when it was called. Run against 794a474 with the new test files copied in, ten of the characterise cases failed on the recorded ``ngspice -v`` call, ``entry_with_one_digit_changed_fails`` read 372.49 where the entry had said 332.49, four of the six corner tests failed (the deck of an ``ss`` point loaded ``mos_tt``), and ``command_over_the_limit_names_the_file`` found ``kalvt`` killed by a signal. The tests that call the writers added by the repair (the Liberty and JSON writers under a limit) do not compile there. Three new tests passed on 794a474 as well: ``garbled_input_slew``, a type error in the configuration, which already failed before ngspice, and the corner tests ``processes_are_the_corners_of_the_kit`` and ``every_corner_of_the_kit_is_taken``, run there with the list of corners written into the test.

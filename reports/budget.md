@@ -1,6 +1,23 @@
 # CI budget
+## After the bad-input repairs
+
+All CI figures of this section are from the `.ci/run` run of commit 8f34a1d on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`). It passed all nine stages in 2283 s (38.1 minutes), within the plan's 50 minutes. The repairs changed no deck of the CI scope, and the three libraries it wrote are byte-identical to the samples in `lib/`, which came from the run of 8169789.
+
+| stage | seconds |
+|---|---|
+| install_packages, check_tools | 1 |
+| unit_tests (`make test`) | 250 |
+| build_library (`make ci-library`) | 1552 |
+| compare_searches (largest difference 1.508 ps) | 1 |
+| check_yield (40 unseen points within 3.179 ps, smallest corner margin 36.02 ps) | 32 |
+| check_vt (27 unseen points at each 1.32 V point within 1.842 and 2.299 ps) | 58 |
+| run_signoff (both configurations `SIGNOFF PASS`, the four faults 349 s of it) | 389 |
+| check_pending | 0 |
+
+The build took 1552 s against 2281 s at 8169789 with the same sessions and the same results. The difference is the load on the machine's other six cores. At 8169789 a run of the main job from an empty cache (`KALVT_JOBS=6`) ran there for the whole of CI. Here only cargo builds and short `kalvt` runs of the bad-input cases ran there, pinned to cores 2 to 7, during the unit tests and the first two minutes of the build, and the rest of the run had the machine to itself. So the 52.1 minutes of 8169789 measured a loaded machine, and the row `budget:ci_minutes` has left `signoff/pending`. The cost of a transient, which sets the build's share, is not changed by this issue.
+
 ## After the supply and temperature points
-All CI figures of this section are from the `.ci/run` run of commit 8169789 on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`). It passed all nine stages in 3127 s (52.1 minutes), over the 50 minutes that the plan holds CI to and within the 60 minutes of the specification; the miss stands on `signoff/pending` as `budget:ci_minutes`. A run of the main job from an empty cache (`KALVT_JOBS=6` on cores 2 to 7) ran on the machine's other six cores for the whole of it. CI now builds sg13g2_dfrbp_1 at four points (nominal, yield 1.20 V 25 C, yield 1.32 V -40 C and 125 C) and sg13g2_dlhq_1 at two, each table session running all the points of its cell.
+All CI figures of this section are from the `.ci/run` run of commit 8169789 on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`). It passed all nine stages in 3127 s (52.1 minutes), over the 50 minutes that the plan holds CI to and within the 60 minutes of the specification; the miss stood on `signoff/pending` as `budget:ci_minutes` until the run of 8f34a1d above. A run of the main job from an empty cache (`KALVT_JOBS=6` on cores 2 to 7) ran on the machine's other six cores for the whole of it. CI now builds sg13g2_dfrbp_1 at four points (nominal, yield 1.20 V 25 C, yield 1.32 V -40 C and 125 C) and sg13g2_dlhq_1 at two, each table session running all the points of its cell.
 
 | stage | seconds |
 |---|---|

@@ -35,10 +35,11 @@ pub fn write_whole(path: &Path, bytes: impl AsRef<[u8]>) -> Result<()> {
         let _ = fs::remove_file(&temporary);
         return Err(error);
     }
-    fs::rename(&temporary, path).with_context(|| {
+    if let Err(error) = fs::rename(&temporary, path) {
         let _ = fs::remove_file(&temporary);
-        format!("cannot move {} over {}", temporary.display(), path.display())
-    })
+        return Err(error).with_context(|| format!("cannot move {} over {}", temporary.display(), path.display()));
+    }
+    Ok(())
 }
 
 // A process over its file-size limit gets SIGXFSZ, which ends it in the middle of a write and

@@ -6,7 +6,8 @@ use std::process::Command;
 use kalvt::config::{Config, PROCESSES};
 use kalvt::liberty::header::read_header;
 use kalvt::measure::delay::{self, Arc, ArcKind};
-use kalvt::measure::run::prepare_cell;
+use kalvt::measure::run::{Job, prepare_cell, run_job};
+use kalvt::spice::session::Runner;
 
 const CI: &str = include_str!("../configs/ci.toml");
 const CORNERS: &str = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib";
@@ -86,6 +87,23 @@ fn deck_of_a_slow_point_loads_the_slow_models() {
         let libraries: Vec<&str> = deck.lines().filter(|line| line.starts_with(".lib")).collect();
         assert_eq!(libraries, vec![format!(".lib cornerMOSlv.lib {corner}")], "{}", point.name);
     }
+}
+
+#[test]
+fn one_session_refuses_two_corners() {
+    let root = pdk_root();
+    let config = read(&format!("{CI}{}", fixed_point("slow", "ss"))).unwrap();
+    let header = read_header(&config.header_path(&root)).unwrap();
+    let build = tempfile::tempdir().unwrap();
+    let cells: Vec<_> = ["nominal_1p20V_25C", "slow"]
+        .iter()
+        .map(|name| prepare_cell(&root, build.path(), &header, config.point(name).unwrap(), &config.grid, "sg13g2_dlhq_1").unwrap())
+        .collect();
+    let runner = Runner::new(&root, None).unwrap();
+    let error = run_job(&runner, &cells, &Job::Leakage, &config.grid, &header, true).err().expect("two corners ran in one session");
+    let message = format!("{error:#}");
+    assert!(message.contains("a session loads one model corner"), "{message}");
+    assert!(!build.path().join("runs").exists(), "a session ran for {message}");
 }
 
 // Two points of one cell on two corners take two sessions, each deck loading its own corner.

@@ -12,7 +12,8 @@ use crate::files;
 const MODEL_FOLDER: &str = "ihp-sg13g2/libs.tech/ngspice/models";
 const OSDI_FOLDER: &str = "ihp-sg13g2/libs.tech/ngspice/osdi";
 
-// The mos_tt section of cornerMOSlv.lib loads sg13g2_moslv_mod.lib, which loads the parameter file.
+// Every corner section of cornerMOSlv.lib that a point can select (mos_tt, mos_ss, mos_ff, mos_sf,
+// mos_fs) loads sg13g2_moslv_mod.lib, which loads the parameter file.
 const MODEL_NAMES: [&str; 3] = [
     "cornerMOSlv.lib",
     "sg13g2_moslv_mod.lib",
@@ -204,33 +205,28 @@ mod tests {
     }
 
     #[test]
-    fn model_files_cover_typical_corner() {
+    fn model_files_cover_every_corner() {
         let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set"));
         let files = model_files(&root);
         for path in &files {
             assert!(path.is_file(), "{} is missing", path.display());
         }
 
-        // follow every include of the mos_tt section
+        // follow every include of each corner section that a point can select
         let folder = root.join(MODEL_FOLDER);
-        let corner = fs::read_to_string(folder.join("cornerMOSlv.lib")).unwrap();
-        let start = corner.find(".LIB mos_tt\n").expect("mos_tt section");
-        let end = start
-            + corner[start..]
-                .find(".ENDL mos_tt")
-                .expect("end of mos_tt section");
-        let mut pending = vec![corner[start..end].to_string()];
-        while let Some(text) = pending.pop() {
-            for line in text.lines() {
-                let tokens: Vec<&str> = line.split_whitespace().collect();
-                if tokens.len() == 2 && tokens[0].eq_ignore_ascii_case(".include") {
-                    let included = folder.join(tokens[1]);
-                    assert!(
-                        files.contains(&included),
-                        "{} is not in the key",
-                        included.display()
-                    );
-                    pending.push(fs::read_to_string(&included).unwrap());
+        let corners = fs::read_to_string(folder.join("cornerMOSlv.lib")).unwrap();
+        for process in crate::config::PROCESSES {
+            let start = corners.find(&format!(".LIB mos_{process}\n")).expect("corner section");
+            let end = start + corners[start..].find(&format!(".ENDL mos_{process}")).expect("end of corner section");
+            let mut pending = vec![corners[start..end].to_string()];
+            while let Some(text) = pending.pop() {
+                for line in text.lines() {
+                    let tokens: Vec<&str> = line.split_whitespace().collect();
+                    if tokens.len() == 2 && tokens[0].eq_ignore_ascii_case(".include") {
+                        let included = folder.join(tokens[1]);
+                        assert!(files.contains(&included), "{} of mos_{process} is not in the key", included.display());
+                        pending.push(fs::read_to_string(&included).unwrap());
+                    }
                 }
             }
         }

@@ -382,4 +382,4 @@ The fourth review ran commit 794a474 as a new user would, with every bad input i
      - The leakage session ran again. The deck includes the netlist by its absolute path, and the deck is part of the cache key.
      - Unchanged. This is open on ``signoff/pending`` as ``unbuilt:cache:relocatable``.
 
-The tests of the repairs are ``tests/whole_files.rs``, ``tests/cache_entries.rs``, ``tests/process_corner.rs`` and the cases added to ``tests/characterise_errors.rs``, whose runs of ``kalvt`` put a stand-in ngspice first on the path that records every call and fail when it was called. Run against 794a474 with the new test files copied in, ten of the characterise cases failed on the recorded ``ngspice -v`` call, ``entry_with_one_digit_changed_fails`` read 372.49 where the entry had said 332.49, four of the six corner tests failed (the deck of an ``ss`` point loaded ``mos_tt``), and ``command_over_the_limit_names_the_file`` found ``kalvt`` killed by a signal. The tests that call the writers added by the repair (the Liberty and JSON writers under a limit) do not compile there. Three new tests passed on 794a474 as well: ``garbled_input_slew``, a type error in the configuration, which already failed before ngspice, and the corner tests ``processes_are_the_corners_of_the_kit`` and ``every_corner_of_the_kit_is_taken``, run there with the list of corners written into the test.
+The tests of the repairs are ``tests/whole_files.rs``, ``tests/cache_entries.rs``, ``tests/process_corner.rs`` and the cases added to ``tests/characterise_errors.rs``, whose runs of ``kalvt`` put a stand-in ngspice first on the path that records every call and fail when it was called. Run against 794a474 with the new test files copied in, ten of the characterise cases failed on the recorded ``ngspice -v`` call, ``entry_with_one_digit_changed_fails`` read 372.49 where the entry had said 332.49, four of the six corner tests of that time failed (the deck of an ``ss`` point loaded ``mos_tt``; ``one_session_refuses_two_corners`` was written later and not run there), and ``command_over_the_limit_names_the_file`` found ``kalvt`` killed by a signal. The tests that call the writers added by the repair (the Liberty and JSON writers under a limit) do not compile there. Three new tests passed on 794a474 as well: ``garbled_input_slew``, a type error in the configuration, which already failed before ngspice, and the corner tests ``processes_are_the_corners_of_the_kit`` and ``every_corner_of_the_kit_is_taken``, run there with the list of corners written into the test.

@@ -4,9 +4,9 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use kalvt::config::{Config, PROCESSES};
-use kalvt::liberty::header::read_header;
+use kalvt::liberty::header::{Header, read_header};
 use kalvt::measure::delay::{self, Arc, ArcKind};
-use kalvt::measure::run::{Job, prepare_cell, run_job};
+use kalvt::measure::run::{CellRun, Job, prepare_cell, run_job};
 use kalvt::spice::session::Runner;
 
 const CI: &str = include_str!("../configs/ci.toml");
@@ -25,6 +25,23 @@ fn read(text: &str) -> anyhow::Result<Config> {
 
 fn fixed_point(name: &str, process: &str) -> String {
     format!("\n[[point]]\nname = \"{name}\"\nprocess = \"{process}\"\nvdd = 1.2\ntemperature = 25\ndl = 0.0\ndvt = 0.0\n")
+}
+
+// The CI configuration with a point on the slow models, and `cell` prepared at each named point.
+fn slow_cells(build: &Path, cell: &str, names: &[&str]) -> (Config, Header, Vec<CellRun>) {
+    let root = pdk_root();
+    let config = read(&format!("{CI}{}", fixed_point("slow", "ss"))).unwrap();
+    let header = read_header(&config.header_path(&root)).unwrap();
+    let cells = names
+        .iter()
+        .map(|name| prepare_cell(&root, build, &header, config.point(name).unwrap(), &config.grid, cell).unwrap())
+        .collect();
+    (config, header, cells)
+}
+
+// The model libraries that a deck loads.
+fn libraries(deck: &str) -> Vec<&str> {
+    deck.lines().filter(|line| line.starts_with(".lib")).collect()
 }
 
 // CORNERS OF THE KIT
@@ -75,31 +92,20 @@ fn a_corner_is_named_in_lower_case() {
 
 #[test]
 fn deck_of_a_slow_point_loads_the_slow_models() {
-    let root = pdk_root();
-    let config = read(&format!("{CI}{}", fixed_point("slow", "ss"))).unwrap();
-    let header = read_header(&config.header_path(&root)).unwrap();
     let build = tempfile::tempdir().unwrap();
+    let (_, _, cells) = slow_cells(build.path(), "sg13g2_dfrbp_1", &["slow", "nominal_1p20V_25C"]);
     let arc = Arc { kind: ArcKind::Edge, related: "CLK".to_string() };
-    for (point, corner) in [("slow", "mos_ss"), ("nominal_1p20V_25C", "mos_tt")] {
-        let point = config.point(point).unwrap();
-        let cell = prepare_cell(&root, build.path(), &header, point, &config.grid, "sg13g2_dfrbp_1").unwrap();
+    for (cell, corner) in cells.iter().zip(["mos_ss", "mos_tt"]) {
         let (deck, _) = delay::render(&cell.bench, &cell.roles, &cell.point, &arc).unwrap();
-        let libraries: Vec<&str> = deck.lines().filter(|line| line.starts_with(".lib")).collect();
-        assert_eq!(libraries, vec![format!(".lib cornerMOSlv.lib {corner}")], "{}", point.name);
+        assert_eq!(libraries(&deck), vec![format!(".lib cornerMOSlv.lib {corner}")], "{}", cell.point.name);
     }
 }
 
 #[test]
 fn one_session_refuses_two_corners() {
-    let root = pdk_root();
-    let config = read(&format!("{CI}{}", fixed_point("slow", "ss"))).unwrap();
-    let header = read_header(&config.header_path(&root)).unwrap();
     let build = tempfile::tempdir().unwrap();
-    let cells: Vec<_> = ["nominal_1p20V_25C", "slow"]
-        .iter()
-        .map(|name| prepare_cell(&root, build.path(), &header, config.point(name).unwrap(), &config.grid, "sg13g2_dlhq_1").unwrap())
-        .collect();
-    let runner = Runner::new(&root, None).unwrap();
+    let (config, header, cells) = slow_cells(build.path(), "sg13g2_dlhq_1", &["nominal_1p20V_25C", "slow"]);
+    let runner = Runner::new(&pdk_root(), None).unwrap();
     let error = run_job(&runner, &cells, &Job::Leakage, &config.grid, &header, true).err().expect("two corners ran in one session");
     let message = format!("{error:#}");
     assert!(message.contains("a session loads one model corner"), "{message}");
@@ -141,8 +147,7 @@ fn points_on_two_corners_run_in_two_sessions() {
     let runs = folder.path().join("build/runs");
     for (cell_folder, corner) in [("sg13g2_dlhq_1", "mos_tt"), ("sg13g2_dlhq_1-ss", "mos_ss")] {
         let deck = fs::read_to_string(runs.join(cell_folder).join("leakage/deck.sp")).unwrap();
-        let libraries: Vec<&str> = deck.lines().filter(|line| line.starts_with(".lib")).collect();
-        assert_eq!(libraries, vec![format!(".lib cornerMOSlv.lib {corner}")], "{cell_folder}");
+        assert_eq!(libraries(&deck), vec![format!(".lib cornerMOSlv.lib {corner}")], "{cell_folder}");
     }
     assert!(stdout.contains("sg13g2_dlhq_1 (ss): 1 sessions, each at the 1 points slow"), "{stdout}");
     assert!(Path::new(&runs).join("sg13g2_dlhq_1-ss").is_dir());

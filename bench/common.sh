@@ -1,5 +1,7 @@
 # Every function here stops through the fail function of the script that sources this file.
 
+BENCH_DIR=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+
 # BUILDS
 
 build_binaries() {
@@ -39,6 +41,38 @@ build_binaries() {
     fi
     (cd "$repo" && CARGO_TARGET_DIR="$root/target-new" cargo build --release) \
         >"$root/new-build.log" 2>&1 || { tail -n 30 "$root/new-build.log" >&2; fail "new build failed"; }
+}
+
+# SCOPE
+
+# Prints the library prefix and each point with its cells, in the order of a session.
+read_scope() {
+    local config=$1
+    python3 "$BENCH_DIR/run_folder.py" scope --config "$config" || fail "cannot read the points and cells of $config"
+}
+
+# Prints the scope of the two configurations, which must be the same.
+compare_scopes() {
+    local base=$1 new=$2 base_scope new_scope
+    base_scope=$(read_scope "$base") || exit 1
+    new_scope=$(read_scope "$new") || exit 1
+    if [[ $base_scope != "$new_scope" ]]; then
+        diff <(echo "$base_scope") <(echo "$new_scope") >&2 || true
+        fail "the points and cells of $base and $new differ"
+    fi
+    echo "$base_scope"
+}
+
+# RUN FOLDERS
+
+# Empty run folder with its own copy of configs/, because kalvt reads the variation input
+# relative to its working folder.
+prepare_run() {
+    local binary=$1 configs=$2 root=$3
+    [[ -f $configs/ci.toml ]] || fail "$binary: no ci.toml in $configs"
+    rm -rf "${root:?}/$binary"
+    mkdir -p "$root/$binary"
+    cp -R "$configs" "$root/$binary/configs"
 }
 
 # GNU TIME

@@ -4,9 +4,6 @@ export LC_ALL=C
 
 source "$(dirname "${BASH_SOURCE[0]}")/common.sh"
 
-POINTS=(nominal_1p20V_25C yield_1p20V_25C)
-CELLS=(sg13g2_dfrbp_1 sg13g2_dlhq_1)
-LIBRARY_PREFIX=kalvt_sg13g2_seq
 TOLERANCE_PS=2
 TIME=/usr/bin/time
 RUNNING=() # process groups of the runs still going
@@ -16,126 +13,7 @@ fail() {
     exit 1
 }
 
-# SESSION LOGS
-
-session_kind() {
-    case $1 in
-        setup_* | hold_* | recovery_* | removal_*) echo constraint ;;
-        pulse-*) echo pulse ;;
-        delay-clear-*) echo clear ;;
-        *) echo other ;;
-    esac
-}
-
-# Prints "TRANSIENTS ENTRIES" of one session log; entries are the constraint result lines.
-count_log() {
-    local log=$1 kind=$2
-    [[ -f $log ]] || fail "no ngspice.log in $(dirname "$log")"
-    awk -v kind="$kind" '
-        function bad(reason) {
-            printf "%s: %s\n", FILENAME, reason > "/dev/stderr"
-            failed = 1
-            exit 1
-        }
-        /Initial Transient Solution/ { transients++ }
-        /^KALVT constraint( |$)/ { entries++ }
-        $1 == "KALVT" && $2 == "end" { ended = 1 }
-        END {
-            if (failed) exit 1
-            if (!ended) bad("no KALVT end line")
-            if (kind == "constraint" && entries == 0) bad("constraint session without a result line")
-            print transients + 0, entries + 0
-        }
-    ' "$log" || fail "cannot count $log"
-}
-
-# SECONDS TABLE
-
-# Checks the seconds table of one point and prints "CELL SESSION SECONDS" for each line.
-read_seconds() {
-    local table=$1
-    shift
-    [[ -f $table ]] || fail "no seconds table $table"
-    awk -F '\t' -v cells="$*" '
-        function bad(reason) {
-            printf "%s line %d: %s\n", FILENAME, FNR, reason > "/dev/stderr"
-            failed = 1
-            exit 1
-        }
-        function missing(reason) {
-            printf "%s: %s\n", FILENAME, reason > "/dev/stderr"
-            failed = 1
-            exit 1
-        }
-        BEGIN {
-            count = split(cells, cell, " ")
-            for (c = 1; c <= count; c++) wanted[cell[c]] = 1
-        }
-        FNR == 1 {
-            if ($0 != "cell\tsession\tseconds") bad("header is not cell, session, seconds")
-            next
-        }
-        {
-            if (NF != 3) bad(NF " fields instead of 3")
-            if ($1 !~ /^[^ ]+$/ || $2 !~ /^[^ ]+$/) bad("empty or blank cell or session")
-            if ($3 !~ /^[0-9]+(\.[0-9]+)?$/) bad("seconds " $3 " is not a number")
-            if (!($1 in wanted)) bad("cell " $1 " is not benchmarked")
-            if (($1, $2) in seen) bad("session " $1 " " $2 " appears twice")
-            seen[$1, $2] = 1
-            present[$1] = 1
-            print $1, $2, $3
-        }
-        END {
-            if (failed) exit 1
-            if (NR == 0) missing("empty file")
-            for (c = 1; c <= count; c++)
-                if (!(cell[c] in present)) missing("no session of " cell[c])
-        }
-    ' "$table" || fail "cannot read $table"
-}
-
-# CELL COUNTS
-
-# Prints "SESSIONS CONSTRAINT_ENTRIES CONSTRAINT_TRANSIENTS CLEAR_SESSIONS CLEAR_TRANSIENTS SECONDS"
-# of one cell at one point. LIST is the text that read_seconds printed. The knee and below
-# folders of a pulse search are missing from the seconds table, so every pulse and clear folder
-# is also found by name. Sensitivity and corner folders of the yield stage are left out.
-count_cell() {
-    local run=$1 point=$2 cell=$3 list=$4 folders=$1/build/runs/$3 folder name names kind counts
-    local transients results seconds sessions=0 entries=0 constraint=0 clear_sessions=0 clear=0
-    seconds=$(awk -v cell="$cell" '
-        $1 == cell { sum += $3; found = 1 }
-        END { if (!found) exit 1; printf "%.1f\n", sum }
-    ' <<<"$list") || fail "$point: $cell has no session in the seconds table"
-
-    names=$(
-        awk -v cell="$cell" '$1 == cell { print $2 }' <<<"$list"
-        for folder in "$folders/$point"-pulse-* "$folders/$point"-delay-clear-*; do
-            [[ -d $folder ]] || continue
-            name=${folder##*/}
-            echo "${name#"$point"-}"
-        done
-    )
-    names=$(sort -u <<<"$names")
-
-    while read -r name; do
-        kind=$(session_kind "$name")
-        counts=$(count_log "$folders/$point-$name/ngspice.log" "$kind") || exit 1
-        read -r transients results <<<"$counts"
-        sessions=$((sessions + 1))
-        case $kind in
-            constraint)
-                entries=$((entries + results))
-                constraint=$((constraint + transients))
-                ;;
-            clear)
-                clear_sessions=$((clear_sessions + 1))
-                clear=$((clear + transients))
-                ;;
-        esac
-    done <<<"$names"
-    echo "$sessions $entries $constraint $clear_sessions $clear $seconds"
-}
+# LIBRARIES
 
 # Entries of the cell_fall table of the clear arc of pin Q, from its index_1 and index_2; 0 when
 # the cell has no clear arc on Q.
@@ -196,37 +74,49 @@ clear_entries() {
     ' "$library" || fail "cannot read the clear arc of $cell in $library"
 }
 
-# Prints "BINARY POINT CELL SESSIONS CONSTRAINT_ENTRIES CONSTRAINT_TRANSIENTS CLEAR_ENTRIES
-# CLEAR_TRANSIENTS SECONDS" for every cell of one point of one run folder.
-point_figures() {
-    local binary=$1 run=$2 point=$3 cell library list counts entries
-    local sessions constraint_entries constraint_transients clear_sessions clear_transients seconds
-    shift 3
-    library=$run/build/lib/${LIBRARY_PREFIX}_$point.lib
-    [[ -f $library ]] || fail "$binary: no library $library"
-    list=$(read_seconds "$run/build/runs/$point-seconds.tsv" "$@") || exit 1
-    for cell in "$@"; do
-        counts=$(count_cell "$run" "$point" "$cell" "$list") || exit 1
-        entries=$(clear_entries "$library" "$cell") || exit 1
-        read -r sessions constraint_entries constraint_transients clear_sessions clear_transients seconds <<<"$counts"
-        ((constraint_entries > 0)) || fail "$binary $point $cell: no constraint session ran"
-        if ((entries == 0 && clear_sessions > 0)); then
-            fail "$binary $point $cell: clear sessions ran and the library has no clear arc on Q"
-        fi
-        if ((entries > 0 && clear_sessions == 0)); then
-            fail "$binary $point $cell: the library has a clear arc on Q and no clear session ran"
-        fi
-        echo "$binary $point $cell $sessions $constraint_entries $constraint_transients $entries $clear_transients $seconds"
-    done
+# FIGURES
+
+# Prints the figures of one run folder, read with its own configs/ci.toml: "point BINARY POINT CELL
+# SESSIONS CONSTRAINT_ENTRIES CONSTRAINT_TRANSIENTS CLEAR_ENTRIES CLEAR_TRANSIENTS SECONDS" for every
+# point and cell, then "kind BINARY KIND SESSIONS FOLLOW_UPS TRANSIENTS SECONDS" for every session kind.
+run_figures() {
+    local binary=$1 run=$2 config=$2/configs/ci.toml scope prefix counts tag rest library entries
+    local point cell sessions constraint_entries constraint_transients clear_sessions clear_transients seconds
+    scope=$(read_scope "$config") || exit 1
+    prefix=$(awk '$1 == "prefix" { print $2 }' <<<"$scope")
+    counts=$(python3 "$BENCH_DIR/run_folder.py" figures --config "$config" --run "$run") ||
+        fail "$binary: cannot count the run folder $run"
+
+    while read -r tag rest; do
+        case $tag in
+            point)
+                read -r point cell sessions constraint_entries constraint_transients clear_sessions clear_transients seconds <<<"$rest"
+                library=$run/build/lib/${prefix}_$point.lib
+                [[ -f $library ]] || fail "$binary: no library $library"
+                entries=$(clear_entries "$library" "$cell") || exit 1
+                ((constraint_entries > 0)) || fail "$binary $point $cell: no constraint session ran"
+                if ((entries == 0 && clear_sessions > 0)); then
+                    fail "$binary $point $cell: clear sessions ran and the library has no clear arc on Q"
+                fi
+                if ((entries > 0 && clear_sessions == 0)); then
+                    fail "$binary $point $cell: the library has a clear arc on Q and no clear session ran"
+                fi
+                echo "point $binary $point $cell $sessions $constraint_entries $constraint_transients $entries $clear_transients $seconds"
+                ;;
+            kind) echo "kind $binary $rest" ;;
+            *) fail "$binary: garbled count line: $tag $rest" ;;
+        esac
+    done <<<"$counts"
 }
 
 # REPORT
 
-# Prints the cost table and the ratios from the figures of point_figures and the GNU times
-# ("BINARY USER SYSTEM WALL"). Nothing is printed unless every figure is there.
-cost_report() {
-    local figures=$1 times=$2
-    awk -v times="$times" '
+# Prints the point and kind tables from the lines of run_figures of every binary in BINARIES and,
+# where TIMES holds the GNU times ("BINARY USER SYSTEM WALL") of base and new, the ratios and the
+# times. Nothing is printed unless every figure is there.
+render_figures() {
+    local figures=$1 times=$2 binaries=$3
+    awk -v times="$times" -v binaries="$binaries" '
         function bad(reason) {
             print reason > "/dev/stderr"
             failed = 1
@@ -241,47 +131,64 @@ cost_report() {
         function per(part, whole) {
             return whole > 0 ? sprintf("%.2f", part / whole) : "-"
         }
-        FILENAME == times {
+        BEGIN {
+            sides = split(binaries, binary, " ")
+            for (b = 1; b <= sides; b++) known[binary[b]] = 1
+        }
+        times != "" && FILENAME == times {
             if (NF != 4 || !number($2) || !number($3) || !number($4)) bad("garbled time line: " $0)
-            if ($1 != "base" && $1 != "new") bad("time of an unknown binary: " $0)
+            if (!($1 in known)) bad("time of an unknown binary: " $0)
             if ($1 in user) bad("two times for " $1)
             user[$1] = $2
             kernel[$1] = $3
             wall[$1] = $4
             next
         }
-        {
-            if (NF != 9 || ($1 != "base" && $1 != "new")) bad("garbled figures line: " $0)
-            for (i = 4; i <= 8; i++)
+        $1 == "point" {
+            if (NF != 10 || !($2 in known)) bad("garbled figures line: " $0)
+            for (i = 5; i <= 9; i++)
                 if (!count($i)) bad("garbled figures line: " $0)
-            if (!number($9)) bad("garbled figures line: " $0)
-            key = $1 SUBSEP $2 SUBSEP $3
-            if (key in seconds) bad("two figures lines for " $1 " " $2 " " $3)
-            if (!($2 in point_seen)) {
-                point[++points] = $2
-                point_seen[$2] = 1
+            if (!number($10)) bad("garbled figures line: " $0)
+            key = $2 SUBSEP $3 SUBSEP $4
+            if (key in seconds) bad("two figures lines for " $2 " " $3 " " $4)
+            if (!($3 in point_seen)) {
+                point[++points] = $3
+                point_seen[$3] = 1
             }
-            if (!(($2, $3) in cell_seen)) {
-                cell[$2, ++cells[$2]] = $3
-                cell_seen[$2, $3] = 1
+            if (!(($3, $4) in cell_seen)) {
+                cell[$3, ++cells[$3]] = $4
+                cell_seen[$3, $4] = 1
             }
-            sessions[key] = $4
-            entries[key] = $5
-            transients[key] = $6
-            clear_entries[key] = $7
-            clear_transients[key] = $8
-            seconds[key] = $9
+            sessions[key] = $5
+            entries[key] = $6
+            transients[key] = $7
+            clear_entries[key] = $8
+            clear_transients[key] = $9
+            seconds[key] = $10
+            next
         }
+        $1 == "kind" {
+            if (NF != 7 || !($2 in known) || !count($4) || !count($5) || !count($6) || !number($7)) bad("garbled kind line: " $0)
+            key = $2 SUBSEP $3
+            if (key in kind_seconds) bad("two kind lines for " $2 " " $3)
+            if (!($3 in kind_seen)) {
+                kind[++kinds] = $3
+                kind_seen[$3] = 1
+            }
+            kind_sessions[key] = $4
+            kind_follow_ups[key] = $5
+            kind_transients[key] = $6
+            kind_seconds[key] = $7
+            next
+        }
+        { bad("garbled figures line: " $0) }
         END {
             if (failed) exit 1
-            split("base new", binary, " ")
-            for (b = 1; b <= 2; b++)
-                if (!(binary[b] in user)) bad("no time for " binary[b])
-            if (user["base"] + kernel["base"] <= 0) bad("base used no CPU time")
             if (points == 0) bad("no figures")
+            if (kinds == 0) bad("no kind figures")
             for (p = 1; p <= points; p++)
                 for (c = 1; c <= cells[point[p]]; c++)
-                    for (b = 1; b <= 2; b++) {
+                    for (b = 1; b <= sides; b++) {
                         key = binary[b] SUBSEP point[p] SUBSEP cell[point[p], c]
                         label = binary[b] " " point[p] " " cell[point[p], c]
                         if (!(key in seconds)) bad("no figures for " label)
@@ -290,19 +197,45 @@ cost_report() {
                         point_seconds[binary[b], point[p]] += seconds[key]
                         total[binary[b]] += seconds[key]
                     }
-            for (p = 1; p <= points; p++)
-                if (point_seconds["base", point[p]] <= 0) bad("the base table sessions of " point[p] " took no time")
+            for (k = 1; k <= kinds; k++)
+                for (b = 1; b <= sides; b++)
+                    if (!((binary[b], kind[k]) in kind_seconds)) bad("no " kind[k] " figures for " binary[b])
+            if (times != "") {
+                for (b = 1; b <= sides; b++)
+                    if (!(binary[b] in user)) bad("no time for " binary[b])
+                if (user["base"] + kernel["base"] <= 0) bad("base used no CPU time")
+                for (p = 1; p <= points; p++)
+                    if (point_seconds["base", point[p]] <= 0) bad("the base table sessions of " point[p] " took no time")
+            }
 
             print "| point | cell | binary | sessions | constraint entries | transients/constraint entry | clear transients/clear entry | table core-s |"
             print "|---|---|---|---:|---:|---:|---:|---:|"
             for (p = 1; p <= points; p++)
                 for (c = 1; c <= cells[point[p]]; c++)
-                    for (b = 1; b <= 2; b++) {
+                    for (b = 1; b <= sides; b++) {
                         key = binary[b] SUBSEP point[p] SUBSEP cell[point[p], c]
                         printf "| %s | %s | %s | %d | %d | %s | %s | %.1f |\n", point[p], cell[point[p], c], binary[b],
                             sessions[key], entries[key], per(transients[key], entries[key]),
                             per(clear_transients[key], clear_entries[key]), seconds[key]
                     }
+            print ""
+            print "| kind | binary | sessions | follow-up sessions | transients | table core-s |"
+            print "|---|---|---:|---:|---:|---:|"
+            for (k = 1; k <= kinds; k++)
+                for (b = 1; b <= sides; b++) {
+                    key = binary[b] SUBSEP kind[k]
+                    printf "| %s | %s | %d | %d | %d | %.1f |\n", kind[k], binary[b], kind_sessions[key],
+                        kind_follow_ups[key], kind_transients[key], kind_seconds[key]
+                    all_sessions[binary[b]] += kind_sessions[key]
+                    all_follow_ups[binary[b]] += kind_follow_ups[key]
+                    all_transients[binary[b]] += kind_transients[key]
+                    all_seconds[binary[b]] += kind_seconds[key]
+                }
+            for (b = 1; b <= sides; b++)
+                printf "| all | %s | %d | %d | %d | %.1f |\n", binary[b], all_sessions[binary[b]],
+                    all_follow_ups[binary[b]], all_transients[binary[b]], all_seconds[binary[b]]
+            if (times == "") exit 0
+
             print ""
             for (p = 1; p <= points; p++)
                 printf "ratio new/base table-session core-seconds, %s: %.3f\n", point[p],
@@ -311,14 +244,28 @@ cost_report() {
             print ""
             print "| binary | user (s) | sys (s) | core-s | wall (s) |"
             print "|---|---:|---:|---:|---:|"
-            for (b = 1; b <= 2; b++)
+            for (b = 1; b <= sides; b++)
                 printf "| %s | %.1f | %.1f | %.1f | %.1f |\n", binary[b], user[binary[b]], kernel[binary[b]],
                     user[binary[b]] + kernel[binary[b]], wall[binary[b]]
             print ""
             printf "ratio new/base core-seconds of the whole run (GNU time): %.3f\n",
                 (user["new"] + kernel["new"]) / (user["base"] + kernel["base"])
         }
-    ' "$times" "$figures" || fail "cannot tabulate the runs"
+    ' ${times:+"$times"} "$figures" || fail "cannot tabulate the runs"
+}
+
+cost_report() {
+    local figures=$1 times=$2
+    [[ -f $times ]] || fail "no times $times"
+    render_figures "$figures" "$times" "base new"
+}
+
+# Prints the tables of one run folder, which need not come from this script.
+count_report() {
+    local run=$1 figures
+    [[ -d $run/build ]] || fail "no build folder in $run"
+    figures=$(run_figures run "$run") || exit 1
+    render_figures <(echo "$figures") "" run
 }
 
 # Prints the output of compare-tables for one pair of libraries and returns its status.
@@ -346,16 +293,6 @@ compare_libraries() {
 }
 
 # RUNS
-
-# Empty run folder with its own copy of configs/, because kalvt reads the variation input
-# relative to its working folder.
-prepare_run() {
-    local binary=$1 configs=$2 root=$3
-    [[ -f $configs/ci.toml ]] || fail "$binary: no ci.toml in $configs"
-    rm -rf "${root:?}/$binary"
-    mkdir -p "$root/$binary"
-    cp -R "$configs" "$root/$binary/configs"
-}
 
 stop_runs() {
     local group
@@ -428,7 +365,7 @@ run_both() {
 # MAIN
 
 bench() {
-    local repo=$1 root=$2 base=$3 cores jobs binary point passed=1
+    local repo=$1 root=$2 base=$3 cores jobs binary point scope prefix passed=1
     [[ -x $TIME ]] || fail "GNU time is not installed at $TIME"
     [[ -n ${PDK_ROOT:-} ]] || fail "PDK_ROOT is not set"
     cores=${BENCH_CORES:-$(nproc)}
@@ -439,6 +376,9 @@ bench() {
     build_binaries "$repo" "$base" "$root"
     prepare_run base "$root/base-src/configs" "$root"
     prepare_run new "$repo/configs" "$root"
+    scope=$(compare_scopes "$root/base/configs/ci.toml" "$root/new/configs/ci.toml") || exit 1
+    prefix=$(awk '$1 == "prefix" { print $2 }' <<<"$scope")
+    awk '$1 == "point" { printf "point %s:", $2; for (i = 3; i <= NF; i++) printf " %s", $i; print "" }' <<<"$scope"
     echo "cores: $cores, both binaries at once with KALVT_JOBS=$jobs each"
     echo
 
@@ -448,18 +388,16 @@ bench() {
     local figures=$root/figures.txt
     : >"$figures"
     for binary in base new; do
-        for point in "${POINTS[@]}"; do
-            point_figures "$binary" "$root/$binary" "$point" "${CELLS[@]}" >>"$figures" || exit 1
-        done
+        run_figures "$binary" "$root/$binary" >>"$figures" || exit 1
     done
     cost_report "$figures" "$root/times.txt"
     echo
 
     local pending=$root/pending.txt
     : >"$pending"
-    for point in yield_1p20V_25C nominal_1p20V_25C; do
+    for point in $(awk '$1 == "point" { print $2 }' <<<"$scope"); do
         compare_libraries "$root/target-new/release/kalvt" "$point" \
-            "$root/base/build/lib/${LIBRARY_PREFIX}_$point.lib" "$root/new/build/lib/${LIBRARY_PREFIX}_$point.lib" \
+            "$root/base/build/lib/${prefix}_$point.lib" "$root/new/build/lib/${prefix}_$point.lib" \
             "$pending" || passed=0
         echo
     done
@@ -467,8 +405,14 @@ bench() {
 }
 
 main() {
-    local base=${1:-e27ff45} repo root status=0
-    (($# <= 1)) || fail "usage: bench/points.sh [BASE]"
+    local base=794a474 repo root status=0
+    if [[ ${1:-} == --count ]]; then
+        (($# == 2)) || fail "usage: bench/points.sh --count RUN_FOLDER"
+        count_report "$2"
+        return
+    fi
+    (($# <= 1)) || fail "usage: bench/points.sh [BASE] | --count RUN_FOLDER"
+    base=${1:-$base}
     repo=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
     root=$repo/build/bench/points
     mkdir -p "$root"

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 
 import argparse
-import csv
 import json
 import re
 import sys
@@ -10,7 +9,7 @@ from pathlib import Path
 
 TRANSIENT = "Initial Transient Solution"
 POINT = re.compile(r"^KALVT \S+ .*\bpoint (\d+)\b")
-SATELLITE = re.compile(r"^(-sides|-knee\d+|-below)?$")
+SATELLITE = re.compile(r"^(-sides|-rows|-knee\d+|-below)?$")
 FIGURES = ("delay", "slew")
 
 
@@ -18,55 +17,101 @@ class ReportError(Exception):
     pass
 
 
-# TRANSIENTS BY POINT
+# SESSION LOGS
 
-def transients_by_point(log_text, source):
-    """Transients of a session log, each given to the point of the result line that follows it."""
-    counts = {}
+class Tally:
+    """Transients and result lines of one session log by point; each transient goes to the point
+    of the result line that follows it."""
+
+    def __init__(self, source):
+        self.source = source
+        self.transients = {}
+        self.results = {}  # (point, kind), kind the word after KALVT
+        self.ended = False
+
+    def points(self):
+        return sorted(self.transients)
+
+
+def tally_log(log_text, source):
+    tally = Tally(source)
     pending = 0
-    seen_result = False
     for line in log_text.splitlines():
         if TRANSIENT in line:
             pending += 1
             continue
         if line.startswith("KALVT end"):
+            tally.ended = True
             continue
         match = POINT.match(line)
         if match:
-            seen_result = True
             point = int(match.group(1))
-            counts[point] = counts.get(point, 0) + pending
+            kind = line.split()[1]
+            tally.transients[point] = tally.transients.get(point, 0) + pending
+            tally.results[point, kind] = tally.results.get((point, kind), 0) + 1
             pending = 0
         elif line.startswith("KALVT "):
             raise ReportError(f"{source}: result line without a point: {line.strip()}")
-    if not seen_result:
+    if not tally.results:
         raise ReportError(f"{source}: no result line")
     if pending:
         raise ReportError(f"{source}: {pending} transients after the last result line")
-    return counts
+    return tally
 
+
+def transients_by_point(log_text, source):
+    return tally_log(log_text, source).transients
+
+
+def read_tally(folder):
+    log = folder / "ngspice.log"
+    if not log.is_file():
+        raise ReportError(f"{log} is missing")
+    return tally_log(log.read_text(), str(log))
+
+
+# SECONDS TABLES
 
 def read_seconds(path, key_fields):
+    """Rows of a seconds table as (key values, seconds); the header is the key fields and seconds."""
     if not path.is_file():
         raise ReportError(f"{path} is missing")
+    header = [*key_fields, "seconds"]
+    lines = path.read_text().split("\n")
+    if lines[-1] == "":
+        lines.pop()
+    if not lines or lines[0].split("\t") != header:
+        raise ReportError(f"{path}: the header is not {', '.join(header)}")
     rows = []
-    with path.open() as handle:
-        reader = csv.DictReader(handle, delimiter="\t")
-        for row in reader:
-            try:
-                seconds = float(row["seconds"])
-            except (KeyError, TypeError, ValueError):
-                raise ReportError(f"{path}: unreadable row {row}") from None
-            rows.append(([row.get(field) for field in key_fields], seconds))
+    seen = set()
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split("\t")
+        if len(fields) != len(header):
+            raise ReportError(f"{path} line {number}: {len(fields)} fields instead of {len(header)}")
+        *keys, seconds = fields
+        for field, value in zip(key_fields, keys):
+            if not re.fullmatch(r"[^\s]+", value):
+                raise ReportError(f"{path} line {number}: {field} {value!r} is empty or holds a blank")
+            if field == "points" and not re.fullmatch(r"[1-9][0-9]*", value):
+                raise ReportError(f"{path} line {number}: points {value} is not a count")
+        if not re.fullmatch(r"[0-9]+(\.[0-9]+)?", seconds):
+            raise ReportError(f"{path} line {number}: seconds {seconds!r} is not a number")
+        key = tuple(value for field, value in zip(key_fields, keys) if field != "points")
+        if key in seen:
+            raise ReportError(f"{path} line {number}: {' '.join(key)} appears twice")
+        seen.add(key)
+        rows.append((keys, float(seconds)))
     if not rows:
         raise ReportError(f"{path} lists no session")
     return rows
 
 
+# SESSIONS
+
 def session_folders(cell_folder, session):
     """The folder of a session and its satellites (side-state probes, knee and below-knee searches)."""
     folders = []
-    for folder in sorted(cell_folder.iterdir()):
+    for folder in sorted(cell_folder.iterdir()) if cell_folder.is_dir() else []:
         if folder.is_dir() and folder.name.startswith(session) and SATELLITE.match(folder.name[len(session):]):
             folders.append(folder)
     if not any(folder.name == session for folder in folders):
@@ -74,35 +119,50 @@ def session_folders(cell_folder, session):
     return folders
 
 
-def share_seconds(seconds, folders, names):
-    """A session's seconds shared over its points by their transients, keyed by point name."""
+def share_tallies(seconds, tallies, names):
+    """A session's seconds shared over its points by their transients, keyed by point name, and
+    the session's transients."""
     counts = {}
-    for folder in folders:
-        log = folder / "ngspice.log"
-        if not log.is_file():
-            raise ReportError(f"{log} is missing")
-        for point, count in transients_by_point(log.read_text(), str(log)).items():
+    for tally in tallies:
+        for point, count in tally.transients.items():
             if point >= len(names):
-                raise ReportError(f"{log}: point {point}, but the session runs {len(names)}")
+                raise ReportError(f"{tally.source}: point {point}, but the session runs {len(names)}")
             counts[names[point]] = counts.get(names[point], 0) + count
     total = sum(counts.values())
     if total == 0:
-        raise ReportError(f"{folders[0]}: no transient")
+        raise ReportError(f"{tallies[0].source}: no transient")
     return {name: seconds * count / total for name, count in counts.items()}, total
+
+
+def share_seconds(seconds, folders, names):
+    return share_tallies(seconds, [read_tally(folder) for folder in folders], names)
+
+
+# POINTS
+
+def run_order(config):
+    """Point names in the order of a session: the nominal point (the first at dl = dvt = 0) first,
+    then the others in the configuration's order."""
+    points = config["point"]
+    order = [point["name"] for point in points if point.get("dl") == 0.0 and point.get("dvt") == 0.0][:1]
+    return order + [point["name"] for point in points if point["name"] not in order]
+
+
+def cells_of(config):
+    return {point["name"]: point.get("cells", config["library"]["cells"]) for point in config["point"]}
 
 
 def costs(build, config):
     """Core-seconds and sessions by point: the table sessions and the sensitivity stage."""
     points = config["point"]
-    order = [point["name"] for point in points if point.get("dl") == 0.0 and point.get("dvt") == 0.0][:1]
-    order += [point["name"] for point in points if point["name"] not in order]
+    order = run_order(config)
     yield_names = [name for name in order if any(p["name"] == name and p.get("setting") == "yield" for p in points)]
-    cells_of = {point["name"]: point.get("cells", config["library"]["cells"]) for point in points}
+    cells = cells_of(config)
 
     table = {name: 0.0 for name in order}
     sessions = {name: 0 for name in order}
     for (cell, session, count), seconds in read_seconds(build / "runs" / "seconds.tsv", ["cell", "session", "points"]):
-        names = [name for name in order if cell in cells_of[name]]
+        names = [name for name in order if cell in cells[name]]
         if str(len(names)) != count:
             raise ReportError(f"{cell} {session} ran {count} points, the configuration gives {len(names)}")
         shares, _ = share_seconds(seconds, session_folders(build / "runs" / cell, session), names)

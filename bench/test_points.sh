@@ -8,23 +8,62 @@ start_tests
 
 # FIXTURES
 
-constraint_line() {
-    echo "KALVT constraint setting 0 run $1 vdd 1.2 th 0.98 value 1.20172E-10 hi 1.21094E-10 lo 1.17188E-10 span 3.90625E-12 interpolated 1 relaxed 1.78721E-10 steps 9 runs 10 widenings 0 bounded 1"
+result_line() {
+    local kind=$1 point=$2 run=$3
+    case $kind in
+        constraint) echo "KALVT constraint setting $point point $point run $run vdd 1.2 th 0.98 value 1.20172E-10 hi 1.21094E-10 lo 1.17188E-10 span 3.90625E-12 interpolated 1 relaxed 1.78721E-10 steps 9 runs 10 widenings 0 bounded 1" ;;
+        delay) echo "KALVT delay setting $point point $point run $run edge 1 vdd 1.2 th 0.98 tin 7.155E-10 delay1 8.60787E-10 slew1 1.66345E-11" ;;
+        pulse) echo "KALVT pulse setting $point point $point run $run vdd 1.2 th 0.98 value 1.09439E-10 relaxed 0 steps 0" ;;
+        input) echo "KALVT input setting $point point $point run $run vdd 1.2 th 0.98 cap 1.52E-15" ;;
+        leakage) echo "KALVT leakage setting $point point $point run $run vdd 1.2 power 3.31E-11" ;;
+    esac
 }
 
-# Session log of TRANSIENTS transients and RESULTS constraint result lines, with its end line.
+# Session log with KIND result lines. Each block POINT:TRANSIENTS:RESULTS gives that many
+# transients and then that many result lines at the point; the log ends with its end line.
 session_log() {
-    local file=$1 transients=$2 results=$3 n
+    local file=$1 kind=$2 block point transients results n
+    shift 2
     mkdir -p "$(dirname "$file")"
     : >"$file"
-    for ((n = 0; n < transients; n++)); do
-        transient >>"$file"
-    done
-    for ((n = 0; n < results; n++)); do
-        constraint_line "$n" >>"$file"
+    for block in "$@"; do
+        IFS=: read -r point transients results <<<"$block"
+        for ((n = 0; n < transients; n++)); do
+            transient >>"$file"
+        done
+        for ((n = 0; n < results; n++)); do
+            result_line "$kind" "$point" "$n" >>"$file"
+        done
     done
     echo "KALVT end" >>"$file"
     echo "Note: Dynamic gmin stepping completed" >>"$file"
+}
+
+# The nominal point p1 comes second in the configuration and first in every session.
+config() {
+    local file=$1
+    mkdir -p "$(dirname "$file")"
+    cat >"$file" <<'TOML'
+[library]
+cells = ["cell_a", "cell_b"]
+prefix = "kalvt_sg13g2_seq"
+
+[[point]]
+name = "p2"
+process = "tt"
+vdd = 1.32
+temperature = 125
+setting = "yield"
+cells = ["cell_a"]
+
+[[point]]
+name = "p1"
+process = "tt"
+vdd = 1.2
+temperature = 25
+dl = 0.0
+dvt = 0.0
+TOML
 }
 
 # Liberty file with a clear arc of ROWS x COLUMNS on Q of cell_a, a preset arc of another size
@@ -99,61 +138,33 @@ liberty() {
     ' >"$file"
 }
 
-# SESSION KINDS
+# SCOPE
 
-kinds() {
-    local name
-    for name in setup_rising-D-rise hold_falling-D-fall recovery_rising-RESET_B-rise removal_rising-RESET_B-rise \
-        pulse-CLK-high pulse-CLK-high-knee0 pulse-GATE-high-below delay-clear-RESET_B delay-clear-RESET_B-sides \
-        delay-edge-CLK delay-transparent-D input-D leakage sensitivity-CLK; do
-        printf '%s ' "$(session_kind "$name")"
-    done
-}
-expect_output "session kinds" "constraint constraint constraint constraint pulse pulse pulse clear clear other other other other other " kinds
-
-# LOG COUNTS
-
-session_log "$work/logs/setup.log" 5 2
-expect_output "constraint log" "5 2" count_log "$work/logs/setup.log" constraint
-session_log "$work/logs/pulse.log" 3 0
-echo "KALVT pulse setting 0 run 0 vdd 1.2 th 0.98 value 1.09439E-10 relaxed 0 steps 0" >>"$work/logs/pulse.log"
-expect_output "pulse log" "3 0" count_log "$work/logs/pulse.log" pulse
-expect_output "constraint line counted in any kind" "5 2" count_log "$work/logs/setup.log" other
-
-grep -v "KALVT end" "$work/logs/setup.log" >"$work/logs/cut.log"
-expect_failure "log without end line" count_log "$work/logs/cut.log" constraint
-expect_failure "pulse log without end line" count_log "$work/logs/cut.log" pulse
-expect_failure "constraint log without result line" count_log "$work/logs/pulse.log" constraint
-expect_failure "missing log" count_log "$work/logs/absent.log" other
-
-# SECONDS TABLE
-
-seconds=$work/p1-seconds.tsv
-printf 'cell\tsession\tseconds\ncell_a\tsetup_rising-D-rise\t10.5\ncell_b\tleakage\t0.4\n' >"$seconds"
-expect_output "seconds table" "cell_a setup_rising-D-rise 10.5
-cell_b leakage 0.4" read_seconds "$seconds" cell_a cell_b
-
-expect_failure "missing seconds table" read_seconds "$work/absent.tsv" cell_a cell_b
-expect_failure "missing cell" read_seconds "$seconds" cell_a cell_b cell_c
-expect_failure "other cell" read_seconds "$seconds" cell_a
-sed 's/10\.5/1O.5/' "$seconds" >"$work/letter.tsv"
-expect_failure "seconds not a number" read_seconds "$work/letter.tsv" cell_a cell_b
-sed 's/\t10\.5$//' "$seconds" >"$work/short.tsv"
-expect_failure "two fields" read_seconds "$work/short.tsv" cell_a cell_b
-sed 's/10\.5$/10.5\t3/' "$seconds" >"$work/long.tsv"
-expect_failure "four fields" read_seconds "$work/long.tsv" cell_a cell_b
-sed '1s/seconds/time/' "$seconds" >"$work/header.tsv"
-expect_failure "wrong header" read_seconds "$work/header.tsv" cell_a cell_b
-sed '1d' "$seconds" >"$work/noheader.tsv"
-expect_failure "no header" read_seconds "$work/noheader.tsv" cell_a cell_b
-sed '2s/\t/ /g' "$seconds" >"$work/spaces.tsv"
-expect_failure "spaces for tabs" read_seconds "$work/spaces.tsv" cell_a cell_b
-{ cat "$seconds"; printf 'cell_b\tleakage\t0.3\n'; } >"$work/twice.tsv"
-expect_failure "session twice" read_seconds "$work/twice.tsv" cell_a cell_b
-{ cat "$seconds"; echo; } >"$work/blank.tsv"
-expect_failure "blank line" read_seconds "$work/blank.tsv" cell_a cell_b
-: >"$work/empty.tsv"
-expect_failure "empty table" read_seconds "$work/empty.tsv" cell_a cell_b
+config "$work/scope/ci.toml"
+scope='prefix kalvt_sg13g2_seq
+point p1 cell_a cell_b
+point p2 cell_a'
+expect_output "scope in session order" "$scope" read_scope "$work/scope/ci.toml"
+cp "$work/scope/ci.toml" "$work/scope/same.toml"
+expect_output "same scope on both sides" "$scope" compare_scopes "$work/scope/ci.toml" "$work/scope/same.toml"
+sed 's/^cells = \["cell_a"\]$/cells = ["cell_a", "cell_b"]/' "$work/scope/ci.toml" >"$work/scope/cells.toml"
+expect_failure "other cells at a point" compare_scopes "$work/scope/ci.toml" "$work/scope/cells.toml"
+expect_failure "other cells at a point, sides swapped" compare_scopes "$work/scope/cells.toml" "$work/scope/ci.toml"
+printf '\n[[point]]\nname = "p3"\nprocess = "tt"\nvdd = 1.08\ntemperature = -40\nsetting = "yield"\n' |
+    cat "$work/scope/ci.toml" - >"$work/scope/more.toml"
+expect_failure "one more point" compare_scopes "$work/scope/ci.toml" "$work/scope/more.toml"
+sed 's/^prefix = .*/prefix = "other"/' "$work/scope/ci.toml" >"$work/scope/prefix.toml"
+expect_failure "other library prefix" compare_scopes "$work/scope/ci.toml" "$work/scope/prefix.toml"
+sed '0,/process = "tt"/s//process = "ss"/' "$work/scope/ci.toml" >"$work/scope/ss.toml"
+expect_failure "point off the typical models" read_scope "$work/scope/ss.toml"
+sed 's/^cells = \["cell_a", "cell_b"\]$/cells = ["cell_a", "cell_b", "cell_c"]/;
+    s/^name = "p1"$/name = "p1"\ncells = ["cell_a", "cell_b"]/' "$work/scope/ci.toml" >"$work/scope/unbuilt.toml"
+expect_failure "cell that no point builds" read_scope "$work/scope/unbuilt.toml"
+sed 's/^prefix = "kalvt_sg13g2_seq"$/prefix = "kalvt_sg13g2_seq/' "$work/scope/ci.toml" >"$work/scope/garbled.toml"
+expect_failure "garbled configuration" read_scope "$work/scope/garbled.toml"
+sed '/^prefix/d' "$work/scope/ci.toml" >"$work/scope/noprefix.toml"
+expect_failure "configuration without prefix" read_scope "$work/scope/noprefix.toml"
+expect_failure "missing configuration" read_scope "$work/scope/absent.toml"
 
 # LIBERTY
 
@@ -167,99 +178,204 @@ expect_failure "missing library" clear_entries "$work/lib/absent.lib" cell_a
 awk '/timing_type : clear/ { clear = 1 } clear && /index_2/ { clear = 0; next } 1' "$work/lib/p1.lib" >"$work/lib/noindex.lib"
 expect_failure "clear arc without index_2" clear_entries "$work/lib/noindex.lib" cell_a
 
-# POINT FIGURES
+# RUN FIGURES
 
-# Run folder of one binary at point p1. Hand count, cell_a: 7 sessions in the table and 2 more
-# pulse folders, constraint entries 2 + 1 = 3 over 5 + 3 = 8 transients, clear transients
-# 16 + 4 = 20, seconds 10.5 + 4.5 + 20 + 2 + 3 + 1 + 0.5 = 41.5. cell_b: 2 sessions, 2 entries
-# over 4 transients, no clear arc, seconds 3.5 + 0.4 = 3.9.
+# Run folder of one binary. cell_a runs p1 and p2 (points 0 and 1), cell_b runs p1 alone.
+# Hand count, by point: transients (results) of each folder, and the session's seconds shared
+# by transients.
+#   setup        20 s  p1 6 (2)  p2 2 (2)             -> 15.0 + 5.0
+#   hold          8 s  p1 3 (1)  p2 1 (1)             -> 6.0 + 2.0
+#   clear        30 s  p1 12 + 2 sides  p2 4 + 2 sides -> 21.0 + 9.0
+#   edge          6 s  p1 3  p2 3                     -> 3.0 + 3.0
+#   input         2 s  p1 1  p2 1                     -> 1.0 + 1.0
+#   leakage       1 s  p1 1  p2 1                     -> 0.5 + 0.5
+#   pulse        12 s  p1 2 + 1 knee0 + 1 below, p2 2 + 1 knee0 + 2 knee1 + 1 below -> 4.8 + 7.2
+# cell_a p1: 10 sessions, 3 constraint entries over 9 transients, 14 clear transients, 51.3 s.
+# cell_a p2: 11 sessions, 3 entries over 3 transients, 6 clear transients, 27.7 s.
+# cell_b p1: 3 sessions, 2 entries over 4 transients, 3.5 + 1.5 + 0.5 = 5.5 s.
 make_run() {
     local run=$1 runs=$1/build/runs
     rm -rf "$run"
     mkdir -p "$runs"
-    cat >"$runs/p1-seconds.tsv" <<'EOF'
-cell	session	seconds
-cell_a	delay-clear-RESET_B	20.0
-cell_a	delay-clear-RESET_B-sides	2.0
-cell_a	delay-edge-CLK	3.0
-cell_a	hold_rising-D-fall	4.5
-cell_a	leakage	0.5
-cell_a	pulse-CLK-high	1.0
-cell_a	setup_rising-D-rise	10.5
-cell_b	pulse-GATE-high	0.4
-cell_b	setup_falling-D-rise	3.5
-EOF
-    session_log "$runs/cell_a/p1-setup_rising-D-rise/ngspice.log" 5 2
-    session_log "$runs/cell_a/p1-hold_rising-D-fall/ngspice.log" 3 1
-    session_log "$runs/cell_a/p1-delay-clear-RESET_B/ngspice.log" 16 0
-    session_log "$runs/cell_a/p1-delay-clear-RESET_B-sides/ngspice.log" 4 0
-    session_log "$runs/cell_a/p1-delay-edge-CLK/ngspice.log" 9 0
-    session_log "$runs/cell_a/p1-pulse-CLK-high/ngspice.log" 2 0
-    session_log "$runs/cell_a/p1-pulse-CLK-high-knee0/ngspice.log" 3 0
-    session_log "$runs/cell_a/p1-pulse-CLK-high-below/ngspice.log" 1 0
-    session_log "$runs/cell_a/p1-leakage/ngspice.log" 1 0
-    session_log "$runs/cell_b/p1-setup_falling-D-rise/ngspice.log" 4 2
-    session_log "$runs/cell_b/p1-pulse-GATE-high/ngspice.log" 1 0
+    config "$run/configs/ci.toml"
+    cat >"$runs/seconds.tsv" <<'TSV'
+cell	session	points	seconds
+cell_a	delay-clear-RESET_B	2	30.0
+cell_a	delay-edge-CLK	2	6.0
+cell_a	hold_rising-D-fall	2	8.0
+cell_a	input-D	2	2.0
+cell_a	leakage	2	1.0
+cell_a	pulse-CLK-high	2	12.0
+cell_a	setup_rising-D-rise	2	20.0
+cell_b	leakage	1	0.5
+cell_b	pulse-GATE-high	1	1.5
+cell_b	setup_falling-D-rise	1	3.5
+TSV
+    session_log "$runs/cell_a/setup_rising-D-rise/ngspice.log" constraint 0:6:2 1:2:2
+    session_log "$runs/cell_a/hold_rising-D-fall/ngspice.log" constraint 0:3:1 1:1:1
+    session_log "$runs/cell_a/delay-clear-RESET_B/ngspice.log" delay 0:12:1 1:4:1
+    session_log "$runs/cell_a/delay-clear-RESET_B-sides/ngspice.log" delay 0:2:1 1:2:1
+    session_log "$runs/cell_a/delay-edge-CLK/ngspice.log" delay 0:3:2 1:3:2
+    session_log "$runs/cell_a/input-D/ngspice.log" input 0:1:1 1:1:1
+    session_log "$runs/cell_a/leakage/ngspice.log" leakage 0:1:1 1:1:1
+    session_log "$runs/cell_a/pulse-CLK-high/ngspice.log" pulse 0:2:8 1:2:8
+    session_log "$runs/cell_a/pulse-CLK-high-knee0/ngspice.log" pulse 0:1:1 1:1:1
+    session_log "$runs/cell_a/pulse-CLK-high-knee1/ngspice.log" pulse 1:2:1
+    session_log "$runs/cell_a/pulse-CLK-high-below/ngspice.log" pulse 0:1:1 1:1:1
+    session_log "$runs/cell_b/setup_falling-D-rise/ngspice.log" constraint 0:4:2
+    session_log "$runs/cell_b/pulse-GATE-high/ngspice.log" pulse 0:1:8
+    session_log "$runs/cell_b/leakage/ngspice.log" leakage 0:1:1
 
-    # yield stage and another point, left out
-    mkdir -p "$runs/cell_a/p1-sensitivity-CLK" "$runs/cell_a/p1-corners-CLK"
-    echo "Initial Transient Solution" >"$runs/cell_a/p1-sensitivity-CLK/ngspice.log"
-    session_log "$runs/cell_a/p2-setup_rising-D-rise/ngspice.log" 50 1
-    session_log "$runs/cell_a/p2-delay-clear-RESET_B/ngspice.log" 50 0
+    # yield stage and checks, left out
+    session_log "$runs/cell_a/sensitivity-CLK/ngspice.log" delay 0:50:1
+    session_log "$runs/cell_a/corners-CLK/ngspice.log" delay 0:50:1
+    session_log "$runs/cell_a/p2-unseen-setup_rising-D-rise-inside/ngspice.log" constraint 0:50:1
+    session_log "$runs/cell_a/p2-fresh-delay-edge-CLK/ngspice.log" delay 0:50:1
+    echo "folder	points	seconds" >"$runs/sensitivity-seconds.tsv"
 
-    liberty "$run/build/lib/${LIBRARY_PREFIX}_p1.lib" 7 9
+    liberty "$run/build/lib/${prefix}_p1.lib" 7 9
+    liberty "$run/build/lib/${prefix}_p2.lib" 2 3
 }
 
+prefix=kalvt_sg13g2_seq
 run=$work/run
 make_run "$run"
-expect_output "point figures" "base p1 cell_a 9 3 8 63 20 41.5
-base p1 cell_b 2 2 4 0 0 3.9" point_figures base "$run" p1 cell_a cell_b
+figures='point base p1 cell_a 10 3 9 63 14 51.300
+point base p1 cell_b 3 2 4 0 0 5.500
+point base p2 cell_a 11 3 3 6 6 27.700
+kind base delay 1 0 6 6.000
+kind base clear 1 1 20 30.000
+kind base constraint 3 0 16 31.500
+kind base pulse 2 3 11 13.500
+kind base input 1 0 2 2.000
+kind base leakage 2 0 3 1.500'
+expect_output "run figures" "$figures" run_figures base "$run"
 
-# Fresh run folder with one fault, which point_figures must refuse.
+# A session's seconds follow the point with more transients, whichever it is.
+seconds_of() {
+    run_figures base "$run" | awk '$1 == "point" && $4 == "cell_a" { print $3, $10 }' | paste -sd ' ' -
+}
+make_run "$run"
+session_log "$run/build/runs/cell_a/setup_rising-D-rise/ngspice.log" constraint 0:2:2 1:6:2
+expect_output "setup seconds mostly at p2" "p1 41.300 p2 37.700" seconds_of
+session_log "$run/build/runs/cell_a/setup_rising-D-rise/ngspice.log" constraint 0:7:2 1:1:2
+expect_output "setup seconds mostly at p1" "p1 53.800 p2 25.200" seconds_of
+
+# Fresh run folder with one fault, which run_figures must refuse.
 expect_refused() {
     local name=$1
     shift
     make_run "$run"
     "$@"
-    expect_failure "$name" point_figures base "$run" p1 cell_a cell_b
+    expect_failure "$name" run_figures base "$run"
 }
 
 drop_clear_sessions() {
-    rm -r "$run/build/runs/cell_a/p1-delay-clear-RESET_B" "$run/build/runs/cell_a/p1-delay-clear-RESET_B-sides"
-    sed -i '/delay-clear/d' "$run/build/runs/p1-seconds.tsv"
+    rm -r "$run/build/runs/cell_a/delay-clear-RESET_B" "$run/build/runs/cell_a/delay-clear-RESET_B-sides"
+    sed -i '/delay-clear/d' "$run/build/runs/seconds.tsv"
+}
+seconds_line() {
+    sed -i "$1" "$run/build/runs/seconds.tsv"
+}
+log_of() {
+    echo "$run/build/runs/$1/ngspice.log"
 }
 
-expect_refused "figures without seconds table" rm "$run/build/runs/p1-seconds.tsv"
-expect_refused "figures with a garbled seconds line" \
-    sed -i 's/^cell_a\tleakage\t0\.5$/cell_a\tleakage\t0.5s/' "$run/build/runs/p1-seconds.tsv"
-expect_refused "figures without a cell" sed -i '/^cell_b/d' "$run/build/runs/p1-seconds.tsv"
-expect_refused "figures with a log without end line" sed -i '/KALVT end/d' "$run/build/runs/cell_a/p1-leakage/ngspice.log"
-expect_refused "figures with a knee log without end line" \
-    sed -i '/KALVT end/d' "$run/build/runs/cell_a/p1-pulse-CLK-high-knee0/ngspice.log"
-expect_refused "figures with a constraint log without result lines" \
-    sed -i '/^KALVT constraint/d' "$run/build/runs/cell_b/p1-setup_falling-D-rise/ngspice.log"
-expect_refused "figures with a missing log" rm "$run/build/runs/cell_a/p1-delay-edge-CLK/ngspice.log"
-expect_refused "figures without library" rm "$run/build/lib/${LIBRARY_PREFIX}_p1.lib"
+expect_refused "no seconds table" rm "$run/build/runs/seconds.tsv"
+expect_refused "garbled seconds" seconds_line 's/^cell_a\tleakage\t2\t1\.0$/cell_a\tleakage\t2\t1.0s/'
+expect_refused "seconds line of three fields" seconds_line 's/^cell_a\tleakage\t2\t1\.0$/cell_a\tleakage\t1.0/'
+expect_refused "seconds line of five fields" seconds_line 's/^cell_a\tleakage\t2\t1\.0$/cell_a\tleakage\t2\t1.0\t3/'
+expect_refused "point count not a count" seconds_line 's/^cell_a\tleakage\t2\t/cell_a\tleakage\t2.0\t/'
+expect_refused "seconds table of the old layout" seconds_line '1s/.*/cell\tsession\tseconds/'
+expect_refused "seconds table without header" seconds_line '1d'
+expect_refused "session twice" seconds_line '$a cell_b\tleakage\t1\t0.3'
+expect_refused "blank line" seconds_line '$a\\'
+expect_refused "empty seconds table" seconds_line '2,$d'
+expect_refused "session of three points for two" seconds_line 's/^cell_a\tleakage\t2\t/cell_a\tleakage\t3\t/'
+expect_refused "session of one point for two" seconds_line 's/^cell_a\tleakage\t2\t/cell_a\tleakage\t1\t/'
+expect_refused "cell outside the configuration" seconds_line '$a cell_c\tleakage\t1\t0.3'
+expect_refused "cell without a session" seconds_line '/^cell_b/d'
+expect_refused "session of no known kind" \
+    eval 'session_log "$(log_of cell_b/bogus)" delay 0:1:1; seconds_line "\$a cell_b\tbogus\t1\t0.3"'
+expect_refused "session without its folder" seconds_line '$a cell_b\tinput-D\t1\t0.3'
+
+expect_refused "point just past the session's two" \
+    session_log "$(log_of cell_a/leakage)" leakage 0:1:1 1:1:1 2:1:1
+expect_refused "point just past the session's one" \
+    session_log "$(log_of cell_b/leakage)" leakage 0:1:1 1:1:1
+expect_refused "knee at a point past the session" \
+    session_log "$(log_of cell_a/pulse-CLK-high-knee1)" pulse 2:2:1
+expect_refused "session without one of its points" \
+    session_log "$(log_of cell_a/input-D)" input 1:2:1
+expect_refused "result line without a point" sed -i 's/ point 1 / /' "$(log_of cell_a/input-D)"
+expect_refused "transients after the last result line" \
+    sed -i 's/^KALVT end$/Initial Transient Solution\nKALVT end/' "$(log_of cell_a/leakage)"
+expect_refused "log without end line" sed -i '/KALVT end/d' "$(log_of cell_a/leakage)"
+expect_refused "knee log without end line" sed -i '/KALVT end/d' "$(log_of cell_a/pulse-CLK-high-knee0)"
+expect_refused "constraint log without result lines" sed -i '/^KALVT constraint/d' "$(log_of cell_b/setup_falling-D-rise)"
+expect_refused "constraint log of delay lines" \
+    session_log "$(log_of cell_b/setup_falling-D-rise)" delay 0:4:2
+expect_refused "missing log" rm "$(log_of cell_a/delay-edge-CLK)"
+expect_refused "missing sides log" rm "$(log_of cell_a/delay-clear-RESET_B-sides)"
+expect_refused "missing library" rm "$run/build/lib/${prefix}_p2.lib"
+expect_refused "library without the cell" \
+    sed -i 's/cell (cell_b)/cell (cell_c)/' "$run/build/lib/${prefix}_p1.lib"
 expect_refused "clear session of a cell without clear arc" \
-    session_log "$run/build/runs/cell_b/p1-delay-clear-RESET/ngspice.log" 4 0
+    eval 'session_log "$(log_of cell_b/delay-clear-RESET)" delay 0:4:1; seconds_line "\$a cell_b\tdelay-clear-RESET\t1\t2.0"'
 expect_refused "clear arc without clear session" drop_clear_sessions
+expect_refused "folder of the old layout" session_log "$(log_of cell_a/p1-setup_rising-D-rise)" constraint 0:5:1
+expect_refused "folder of no session" session_log "$(log_of cell_a/pulse-CLK-low-knee0)" pulse 0:1:1
+expect_refused "cell folder of another model corner" session_log "$(log_of cell_a-ss/leakage)" leakage 0:1:1
+expect_refused "run of a point off the typical models" \
+    sed -i '0,/process = "tt"/s//process = "ss"/' "$run/configs/ci.toml"
+expect_refused "run without configuration" rm "$run/configs/ci.toml"
+
+# COUNT MODE
+
+make_run "$run"
+expected='| point | cell | binary | sessions | constraint entries | transients/constraint entry | clear transients/clear entry | table core-s |
+|---|---|---|---:|---:|---:|---:|---:|
+| p1 | cell_a | run | 10 | 3 | 3.00 | 0.22 | 51.3 |
+| p1 | cell_b | run | 3 | 2 | 2.00 | - | 5.5 |
+| p2 | cell_a | run | 11 | 3 | 1.00 | 1.00 | 27.7 |
+
+| kind | binary | sessions | follow-up sessions | transients | table core-s |
+|---|---|---:|---:|---:|---:|
+| delay | run | 1 | 0 | 6 | 6.0 |
+| clear | run | 1 | 1 | 20 | 30.0 |
+| constraint | run | 3 | 0 | 16 | 31.5 |
+| pulse | run | 2 | 3 | 11 | 13.5 |
+| input | run | 1 | 0 | 2 | 2.0 |
+| leakage | run | 2 | 0 | 3 | 1.5 |
+| all | run | 10 | 4 | 58 | 84.5 |'
+expect_output "count report" "$expected" main --count "$run"
+expect_failure "count without a folder" main --count
+expect_failure "count of a folder without build" main --count "$work/absent"
+rm "$run/build/lib/${prefix}_p1.lib"
+expect_failure "count without a library" main --count "$run"
 
 # REPORT
 
-cat >"$work/figures.txt" <<'EOF'
-base nominal cell_a 9 98 490 63 504 300.0
-base nominal cell_b 5 98 392 0 0 100.0
-base yield cell_a 9 98 490 63 504 200.0
-base yield cell_b 5 98 392 0 0 100.0
-new nominal cell_a 10 98 196 63 252 150.0
-new nominal cell_b 5 98 196 0 0 50.0
-new yield cell_a 10 98 245 63 315 180.0
-new yield cell_b 5 98 196 0 0 70.0
-EOF
-cat >"$work/times.txt" <<'EOF'
+cat >"$work/figures.txt" <<'TXT'
+point base nominal cell_a 9 98 490 63 504 300.0
+point base nominal cell_b 5 98 392 0 0 100.0
+point base yield cell_a 9 98 490 63 504 200.0
+point base yield cell_b 5 98 392 0 0 100.0
+kind base delay 3 0 900 150.0
+kind base constraint 4 0 1764 500.0
+kind base pulse 1 4 20 50.0
+point new nominal cell_a 10 98 196 63 252 150.0
+point new nominal cell_b 5 98 196 0 0 50.0
+point new yield cell_a 10 98 245 63 315 180.0
+point new yield cell_b 5 98 196 0 0 70.0
+kind new delay 3 0 900 150.0
+kind new constraint 4 0 833 250.0
+kind new pulse 1 6 24 50.0
+TXT
+cat >"$work/times.txt" <<'TXT'
 new 600.0 30.0 200.0
 base 1000.0 50.0 300.0
-EOF
+TXT
 expected='| point | cell | binary | sessions | constraint entries | transients/constraint entry | clear transients/clear entry | table core-s |
 |---|---|---|---:|---:|---:|---:|---:|
 | nominal | cell_a | base | 9 | 98 | 5.00 | 8.00 | 300.0 |
@@ -270,6 +386,17 @@ expected='| point | cell | binary | sessions | constraint entries | transients/c
 | yield | cell_a | new | 10 | 98 | 2.50 | 5.00 | 180.0 |
 | yield | cell_b | base | 5 | 98 | 4.00 | - | 100.0 |
 | yield | cell_b | new | 5 | 98 | 2.00 | - | 70.0 |
+
+| kind | binary | sessions | follow-up sessions | transients | table core-s |
+|---|---|---:|---:|---:|---:|
+| delay | base | 3 | 0 | 900 | 150.0 |
+| delay | new | 3 | 0 | 900 | 150.0 |
+| constraint | base | 4 | 0 | 1764 | 500.0 |
+| constraint | new | 4 | 0 | 833 | 250.0 |
+| pulse | base | 1 | 4 | 20 | 50.0 |
+| pulse | new | 1 | 6 | 24 | 50.0 |
+| all | base | 8 | 4 | 2684 | 700.0 |
+| all | new | 8 | 6 | 1757 | 450.0 |
 
 ratio new/base table-session core-seconds, nominal: 0.500
 ratio new/base table-session core-seconds, yield: 0.833
@@ -287,30 +414,41 @@ expect_output "cost table" "$expected" cost_report "$work/figures.txt" "$work/ti
 ratios() {
     cost_report "$1" "$2" | grep '^ratio'
 }
-printf 'base p cell 1 1 1 0 0 200.0\nnew p cell 1 1 1 0 0 100.0\n' >"$work/baselarger.txt"
+printf 'point base p cell 1 1 1 0 0 200.0\npoint new p cell 1 1 1 0 0 100.0\nkind base leakage 1 0 1 1.0\nkind new leakage 1 0 1 1.0\n' >"$work/baselarger.txt"
 printf 'base 150.0 50.0 10.0\nnew 90.0 10.0 10.0\n' >"$work/baselarger.time"
 expect_output "base larger" "ratio new/base table-session core-seconds, p: 0.500
 ratio new/base table-session core-seconds, all points: 0.500
 ratio new/base core-seconds of the whole run (GNU time): 0.500" ratios "$work/baselarger.txt" "$work/baselarger.time"
-printf 'base p cell 1 1 1 0 0 100.0\nnew p cell 1 1 1 0 0 200.0\n' >"$work/newlarger.txt"
+printf 'point base p cell 1 1 1 0 0 100.0\npoint new p cell 1 1 1 0 0 200.0\nkind base leakage 1 0 1 1.0\nkind new leakage 1 0 1 1.0\n' >"$work/newlarger.txt"
 printf 'base 90.0 10.0 10.0\nnew 150.0 50.0 10.0\n' >"$work/newlarger.time"
 expect_output "new larger" "ratio new/base table-session core-seconds, p: 2.000
 ratio new/base table-session core-seconds, all points: 2.000
 ratio new/base core-seconds of the whole run (GNU time): 2.000" ratios "$work/newlarger.txt" "$work/newlarger.time"
 
-grep -v '^new yield cell_b' "$work/figures.txt" >"$work/nocell.txt"
+grep -v '^point new yield cell_b' "$work/figures.txt" >"$work/nocell.txt"
 expect_failure "figures of one binary missing" cost_report "$work/nocell.txt" "$work/times.txt"
-{ cat "$work/figures.txt"; echo "new yield cell_b 5 98 196 0 0 70.0"; } >"$work/twice.txt"
+{ cat "$work/figures.txt"; echo "point new yield cell_b 5 98 196 0 0 70.0"; } >"$work/twice.txt"
 expect_failure "figures twice" cost_report "$work/twice.txt" "$work/times.txt"
-sed 's/^new yield cell_b 5 98 196 0 0 70.0/new yield cell_b 5 98 196 0 0/' "$work/figures.txt" >"$work/short.txt"
+sed 's/^point new yield cell_b 5 98 196 0 0 70.0/point new yield cell_b 5 98 196 0 0/' "$work/figures.txt" >"$work/short.txt"
 expect_failure "garbled figures" cost_report "$work/short.txt" "$work/times.txt"
-sed 's/^new nominal cell_b 5 98/new nominal cell_b 5 0/' "$work/figures.txt" >"$work/noentries.txt"
+sed 's/^point new nominal cell_b 5 98/point new nominal cell_b 5 0/' "$work/figures.txt" >"$work/noentries.txt"
 expect_failure "no constraint entries" cost_report "$work/noentries.txt" "$work/times.txt"
-sed 's/^base nominal cell_a 9 98 490 63 504 300.0/base nominal cell_a 9 98 490 63 504 0.0/;
-    s/^base nominal cell_b 5 98 392 0 0 100.0/base nominal cell_b 5 98 392 0 0 0.0/' "$work/figures.txt" >"$work/zero.txt"
+sed 's/^point base nominal cell_a 9 98 490 63 504 300.0/point base nominal cell_a 9 98 490 63 504 0.0/;
+    s/^point base nominal cell_b 5 98 392 0 0 100.0/point base nominal cell_b 5 98 392 0 0 0.0/' "$work/figures.txt" >"$work/zero.txt"
 expect_failure "base point without time" cost_report "$work/zero.txt" "$work/times.txt"
+grep -v '^kind new pulse' "$work/figures.txt" >"$work/nokind.txt"
+expect_failure "kind of one binary missing" cost_report "$work/nokind.txt" "$work/times.txt"
+sed 's/^kind new pulse 1 6 24 50.0/kind new pulse 1 6 24/' "$work/figures.txt" >"$work/shortkind.txt"
+expect_failure "garbled kind line" cost_report "$work/shortkind.txt" "$work/times.txt"
+{ cat "$work/figures.txt"; echo "kind new pulse 1 6 24 50.0"; } >"$work/twicekind.txt"
+expect_failure "kind twice" cost_report "$work/twicekind.txt" "$work/times.txt"
+sed 's/^point new /point other /' "$work/figures.txt" >"$work/otherbinary.txt"
+expect_failure "figures of an unknown binary" cost_report "$work/otherbinary.txt" "$work/times.txt"
+{ cat "$work/figures.txt"; echo "stray line"; } >"$work/stray.txt"
+expect_failure "stray line" cost_report "$work/stray.txt" "$work/times.txt"
 grep -v '^new' "$work/times.txt" >"$work/onetime.txt"
 expect_failure "missing time" cost_report "$work/figures.txt" "$work/onetime.txt"
+expect_failure "missing times file" cost_report "$work/figures.txt" "$work/absent.txt"
 sed 's/^base 1000.0/base 1OOO.0/' "$work/times.txt" >"$work/garbledtime.txt"
 expect_failure "garbled time" cost_report "$work/figures.txt" "$work/garbledtime.txt"
 printf 'base 0.0 0.0 1.0\nnew 1.0 1.0 1.0\n' >"$work/zerotime.txt"

@@ -20,12 +20,24 @@
       let stop = t2
     end
     let stop = stop + {{ run.tail }}
-    let tstop = stop + {{ run.step }}
+    let tstop = stop + {{ run.steps.coarse }}
 {%- if run.from_data %}
     let ref = t1 + ramp / 2
 {%- else %}
     let ref = anchor
 {%- endif %}
+{% include "output_window.sp" %}
+    {#- 2: the moving edge, 3: the related edge, each at its own step where the output's window
+        does not cover it #}
+    let wa_2 = t1
+    let wb_2 = t2 + {{ run.edge_guard }}
+    let wa_3 = c1
+    let wb_3 = c2 + {{ run.edge_guard }}
+{% include "clip_windows.sp" %}
+    let wa_4 = 0
+    let wb_4 = 0
+    let span = tstop
+{% include "pace.sp" %}
     save v({{ run.pass.output }}) v({{ run.moving }}) v(vdd) v(th)
-    tran {{ run.step }} $&tstop 0 {{ run.step }}
+    tran {{ run.steps.first }} $&tstop 0 $&tmax
 {% include "pass.sp" %}

@@ -11,7 +11,17 @@ alter @v{{ wave.source }}[pwl] = [ {{ wave.points }} ]
 alter c{{ load.node }} = {{ load.value }}
 {% endfor -%}
 save v({{ run.pin }}) {{ run.save | join(" ") }} v(vdd) v(th) i(vvdd) i(v{{ run.pin }})
-tran {{ run.step }} {{ run.stop + run.step }} 0 {{ run.step }}
+let wa_1 = {{ run.rise[0] }}
+let wb_1 = {{ run.rise[0] + run.fine }}
+let wa_2 = {{ run.fall[0] }}
+let wb_2 = {{ run.fall[0] + run.fine }}
+let wa_3 = 0
+let wb_3 = 0
+let wa_4 = 0
+let wb_4 = 0
+let span = {{ run.stop + run.steps.coarse }}
+{% include "pace.sp" %}
+tran {{ run.steps.first }} {{ run.stop + run.steps.coarse }} 0 $&tmax
 meas tran vs find v(vdd) at={{ run.stop }}
 meas tran th find v(th) at={{ run.stop }}
 meas tran qr integ i(v{{ run.pin }}) from={{ run.rise[0] }} to={{ run.rise[1] }}

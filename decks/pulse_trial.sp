@@ -13,12 +13,23 @@
       alter @v{{ run.moving }}[pwl] = [ {{ run.prefix }} $&t1 {{ run.from }} $&t2 $&peak $&t4 {{ run.from }} ]
     end
     let stop = t4 + {{ run.tail }}
-    let tstop = stop + {{ run.step }}
+    let tstop = stop + {{ run.steps.coarse }}
 {%- if run.from_end %}
     let ref = anchor + mid
 {%- else %}
     let ref = anchor
 {%- endif %}
+{% include "output_window.sp" %}
+    {#- 2: the pulse's two edges at their own step where the output's window does not cover them #}
+    let wa_2 = t1
+    let wb_2 = t4 + {{ run.edge_guard }}
+    let wa_3 = 0
+    let wb_3 = 0
+{% include "clip_windows.sp" %}
+    let wa_4 = 0
+    let wb_4 = 0
+    let span = tstop
+{% include "pace.sp" %}
     save v({{ run.pass.output }}) v({{ run.moving }}) v(vdd) v(th)
-    tran {{ run.step }} $&tstop 0 {{ run.step }}
+    tran {{ run.steps.first }} $&tstop 0 $&tmax
 {% include "pass.sp" %}

@@ -1,5 +1,6 @@
 {% include "bench.sp" %}
 .control
+let expected = 0
 {% for block in blocks %}
 {% include "point.sp" %}
 {% for run in block.runs %}
@@ -49,7 +50,8 @@ let phase = 1
 let relaxed = {{ search.relaxed }}
 {%- endif %}
 let limit_delay = {{ search.pushout }} * relaxed
-{#- kind 0: midpoint, 1: lower end, 2: upper end, 3: relaxed run at the passing limit #}
+{#- kind 0: midpoint, 1: lower end, 2: upper end, 3: relaxed run at the passing limit, 4: a relaxed
+    run to go again #}
 {#- phase 0: relaxed run, 1: search, 2: found, 3: failed #}
 while phase < 2
   let kind = 0
@@ -105,17 +107,26 @@ while phase < 2
     set okv = "$&ok"
     set delayv = "$&delay"
     set movedv = "$&moved"
+    set latev = "$&late"
     destroy all
     let ok = $okv
     let delay = $delayv
     let moved = $movedv
+    let late = $latev
     let runs = runs + 1
+    if kind = 3
+      if late = 1
+        let expected = 0
+        let kind = 4
+      end
+    end
     if kind = 3
       if ok = 0
         echo KALVT bracket setting {{ block.setting }} point {{ block.point }} run {{ run.index }} vdd $vs th $th end 1 offset $&highest widenings $&widenings limit 1
         let phase = 3
       else
         let relaxed = delay
+        let expected = delay
         let {{ search.relaxed }} = delay
         let limit_delay = {{ search.pushout }} * relaxed
         let phase = 1
@@ -232,7 +243,7 @@ if phase = 2
   let bounded = lo_known * hi_known
   {#- echo rounds to six digits, so the final width is sent as it is #}
   let span = hi - lo
-  echo KALVT {{ tag }} setting {{ block.setting }} point {{ block.point }} run {{ run.index }} vdd $vs th $th value $&value hi $&hi lo $&lo span $&span interpolated $&interpolated relaxed $&relaxed steps $&steps runs $&runs widenings $&widenings bounded $&bounded
+  echo KALVT {{ tag }} setting {{ block.setting }} point {{ block.point }} run {{ run.index }} vdd $vs th $th value $&value hi $&hi lo $&lo span $&span interpolated $&interpolated relaxed $&relaxed steps $&steps runs $&runs widenings $&widenings bounded $&bounded dlo $&d_lo dhi $&d_hi
 end
 let value_{{ run.index }} = hi
 if interpolated = 1

@@ -233,7 +233,7 @@ fn the_fresh_deck_sets_the_point_in_its_netlist_only() {
     assert!(temperature < control);
     assert!(lines.contains(&"vvdd vdd 0 1.32"), "{deck}");
     // one run, Q loaded with the library's load at the library's slew
-    assert_eq!(deck.matches("\ntran ").count(), 1, "{deck}");
+    assert_eq!(deck.lines().filter(|line| line.trim_start().starts_with("tran ")).count(), 1, "{deck}");
     assert!(deck.contains("slew 0.3294 ns, load 0.039 pF"), "{deck}");
     assert!(deck.contains("alter cq = 3.9e-14") || deck.contains("alter cq = 0.000000000000039"), "{deck}");
     assert_eq!(plan.session, "delay-edge-CLK");

@@ -19,6 +19,7 @@ const TRIAL: &str = r#"    op
     let moved = 0
     set vs = "1.2"
     set th = "0.98"
+    let late = 0
 "#;
 const GARBLED_TRIAL: &str = r#"    op
     let ok = 1
@@ -26,6 +27,7 @@ const GARBLED_TRIAL: &str = r#"    op
     let moved = 0
     set vs = "1.2"
     set th = "0.98"
+    let late = 0
     echo KALVT constraint setting 0 point 0 run 0 vdd 1.2 th 0.98 value
 "#;
 
@@ -50,6 +52,7 @@ const LINE_TRIAL: &str = r#"    op
     end
     set vs = "1.2"
     set th = "0.98"
+    let late = 0
 "#;
 
 #[derive(Serialize)]
@@ -131,6 +134,7 @@ fn simulate_blocks<R: Serialize>(parts: Vec<Vec<R>>, trial: &str) -> anyhow::Res
         abstol: None,
         reltol: None,
         chgtol: None,
+        pacers: kalvt::measure::bench::PACERS,
     };
     let counts: Vec<usize> = parts.iter().map(Vec::len).collect();
     let places = vec![Place { vdd: 1.2, temperature: 25.0 }; parts.len()];
@@ -346,6 +350,36 @@ fn last_step_needs_both_ends_moved() {
     let found = on_line(10000.0, 125.0).unwrap();
     assert!(!found.interpolated);
     assert_eq!((found.value, found.low, found.runs, found.steps), (127.0, 126.0, 12, 11));
+}
+
+// A RELAXED RUN PAST ITS WINDOW
+// The line trial, whose relaxed run reads an edge past the output's window whenever the deck
+// already knows a relaxed delay: that run goes again with the window to the stop, and the search
+// then ends as it would have.
+
+fn late_trial() -> String {
+    LINE_TRIAL.replace(
+        "    let late = 0\n",
+        "    let late = 0\n    if kind = 3\n      if expected > 0\n        let late = 1\n      end\n    end\n",
+    )
+}
+
+#[test]
+fn a_relaxed_run_past_its_window_goes_again() {
+    let runs: Vec<LineRun> = (0..2)
+        .map(|index| {
+            let mut search = context(LIMITS, false, None, 0.0, true);
+            search.interpolate = true;
+            search.stop_width = 4.0;
+            search.relaxed = format!("relaxed_{index}");
+            LineRun { index, label: "line".to_string(), waves: vec![], loads: vec![], search, line: 10000.0, moved_from: -2000.0 }
+        })
+        .collect();
+    let found = simulate(runs, &late_trial()).unwrap();
+    // the first relaxed run finds no delay known yet; the second finds the first's and goes again
+    assert_eq!((found[0].runs, found[1].runs), (10, 11));
+    assert_eq!(found[0].value, found[1].value);
+    assert!((found[1].value - 126.4).abs() < 1e-9, "crossing at {}", found[1].value);
 }
 
 // RESULT LINES

@@ -301,10 +301,81 @@ pub fn step_of(ramp: f64, scale: f64) -> f64 {
     (ramp / 8.0).clamp(1e-12, 10e-12) * scale
 }
 
+// Step of a trial's output window: a trial reads the output's crossing and not its slew, so the
+// window, which also holds the cell's answer before the output moves, takes a sixth of the
+// output's edge.
+pub fn trial_output_step(load_pf: f64, scale: f64) -> f64 {
+    step_of(4.0 / 3.0 * output_edge_of(load_pf), scale)
+}
+
+// Step of an input edge's own window, where the output's edge has a window of its own: a slow
+// ramp needs no more than the coarse step.
+pub fn ramp_step_of(ramp: f64, scale: f64) -> f64 {
+    (ramp / 8.0).clamp(1e-12, COARSE_STEP) * scale
+}
+
+// PACING
+// ngspice takes one maximum step for a whole transient, so the tran line carries the coarse step
+// and a pulse source on a node of its own breaks the step inside each window that an edge needs
+// finer. After every corner of that pulse ngspice starts again at a tenth of the step it had to
+// cut and at most doubles, which in a run of corners settles to steps of up to 0.54 of the
+// spacing, so corners 1.8 steps apart keep every step inside the window below the window's own.
+
+pub const COARSE_STEP: f64 = 20e-12; // s, outside the windows of the measured edges
+pub const PACERS: usize = 4; // pacing sources of every bench
+const SPACING: f64 = 1.8; // corners of a pacing pulse, in steps
+const PACED_GAIN: f64 = 2.5; // least ratio of the coarse step to a paced window's
+pub const EDGE_GUARD: f64 = 50e-12; // s, of an input edge's window after the edge, for its first stage
+
+// Steps of one transient: the coarse one of the tran line and the corner spacing of each pacing
+// source, zero where a window would be no finer than the coarse step.
+#[derive(Clone, Debug, Serialize)]
+pub struct Steps {
+    pub coarse: f64,
+    pub spacings: Vec<f64>,
+    pub first: f64, // finest step, which ngspice takes first
+}
+
+impl Steps {
+    // Fine steps of the windows, in pacing source order. A paced window takes about 2.5 time
+    // points a step against one for a plain maximum step, so a window less than 2.5 times finer
+    // than the coarse step is not paced but lowers the coarse step of the whole transient.
+    pub fn new(point_scale: f64, fixed: Option<f64>, fine: &[f64]) -> Result<Steps> {
+        if fine.len() > PACERS {
+            bail!("{} windows of fine steps, the bench has {PACERS} pacing sources", fine.len());
+        }
+        if let Some(step) = fixed {
+            return Ok(Steps { coarse: step, spacings: vec![0.0; PACERS], first: step });
+        }
+        let mut coarse = COARSE_STEP * point_scale;
+        while let Some(&step) = fine.iter().find(|&&step| step < coarse && PACED_GAIN * step > coarse * (1.0 + 1e-9)) {
+            coarse = step;
+        }
+        let paced: Vec<f64> = fine.iter().map(|&step| if step < coarse { step } else { 0.0 }).collect();
+        let first = paced.iter().filter(|&&step| step > 0.0).fold(coarse, |least, &step| least.min(step));
+        let mut spacings: Vec<f64> = paced.iter().map(|step| SPACING * step).collect();
+        spacings.resize(PACERS, 0.0);
+        Ok(Steps { coarse, spacings, first })
+    }
+}
+
+
 // Rough 20 to 80 % time of an output at a load, so that a lightly loaded output's edge gets
 // enough time points between its thresholds even when the input ramp is slow.
 pub fn output_edge_of(load_pf: f64) -> f64 {
     10e-12 + 4e3 * load_pf * 1e-12
+}
+
+// Part of a ramp before its midpoint in which the cell may already answer: its first stage
+// switches within a tenth of the swing of the midpoint.
+pub fn lead_in(ramp: f64) -> f64 {
+    0.15 * ramp + 20e-12
+}
+
+// Time after an output's latest passing crossing that its window still covers, for the rest of
+// its own transition.
+pub fn out_guard(load_pf: f64) -> f64 {
+    4.0 * output_edge_of(load_pf)
 }
 
 // Settling window after an edge ends, sized by ramp and load.

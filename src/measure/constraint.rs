@@ -16,6 +16,7 @@ const SHARED: f64 = 1.0e-9; // s, half the longest data ramp whose relaxed run i
 // 0.2 ns before CLK still held part of the old level in its master latch and read a hold time
 // 10 ps short at 1.20 V and 25 C; slower settings need more than the 0.4 ns that sufficed there.
 const MARGIN: f64 = 0.8e-9; // s, after the state is set, which ends 0.2 ns after the last edge
+const TAIL: f64 = 1.0e-9; // s, from the later edge's end to the stop, where the output has settled
 
 #[derive(Clone, Debug)]
 pub struct Check {
@@ -174,7 +175,10 @@ struct Trial {
     related_half: f64, // s, half the related edge's ramp
     tail: f64,         // s, from the later edge's end to the end of the transient
     from_data: bool,
-    step: f64,
+    steps: bench::Steps, // fine windows: the output's edge, the moving edge, the related edge
+    lead_in: f64,        // s, before the reference edge's midpoint where the cell may answer
+    out_guard: f64,      // s, of the output's window after its latest passing crossing
+    edge_guard: f64,     // s, of an input edge's window after the edge
 }
 
 #[allow(clippy::too_many_arguments)]
@@ -238,17 +242,34 @@ fn run_context(
             related_from,
             related_to,
             related_half: related_ramp / 2.0,
-            tail: 1.5e-9 + 10e3 * load * 1e-12,
+            tail: TAIL + 10e3 * load * 1e-12,
             from_data: plan.from_data,
-            step: step(point, constrained_slew, related_slew),
+            steps: steps(point, constrained_slew, related_slew, load)?,
+            lead_in: bench::lead_in(if plan.from_data { moving_ramp } else { related_ramp }),
+            out_guard: bench::out_guard(load),
+            edge_guard: bench::EDGE_GUARD,
         },
     })
 }
 
-// Maximum time step of a point, tied to the faster of its two ramps.
-fn step(point: &crate::measure::Point, constrained_slew: f64, related_slew: f64) -> f64 {
-    let ramp = bench::ramp_of(constrained_slew, point.slew_share).min(bench::ramp_of(related_slew, point.slew_share));
-    bench::step_of(ramp, point.step_scale)
+// Steps of a trial: the output's edge, the moving edge and the related edge, each at its own.
+fn steps(point: &crate::measure::Point, constrained_slew: f64, related_slew: f64, load: f64) -> AnyResult<bench::Steps> {
+    let step = |ramp: f64| bench::ramp_step_of(ramp, point.step_scale);
+    bench::Steps::new(
+        point.step_scale,
+        point.fixed_step,
+        &[
+            bench::trial_output_step(load, point.step_scale),
+            step(bench::ramp_of(constrained_slew, point.slew_share)),
+            step(bench::ramp_of(related_slew, point.slew_share)),
+        ],
+    )
+}
+
+// Key of the relaxed runs that a point may share: the steps of its trial.
+fn step_key(point: &crate::measure::Point, constrained_slew: f64, related_slew: f64, load: f64) -> AnyResult<u64> {
+    let steps = steps(point, constrained_slew, related_slew, load)?;
+    Ok(steps.spacings.iter().fold(steps.coarse.to_bits(), |key, spacing| key.rotate_left(13) ^ spacing.to_bits()))
 }
 
 // SESSION
@@ -330,11 +351,11 @@ fn point_runs(
 
     // The relaxed clock-to-output delay comes from a data edge a whole bracket early. Where that
     // edge, centred 1 ns early, would have ended by the related edge's midpoint, one run serves
-    // every point of the related slew that shares its time step; the step follows the faster ramp,
-    // and a finer one alone moved the relaxed delay by up to 0.8 ps. A slower data edge, or a delay
-    // from the data edge through an open latch, depends on the constrained slew, so such a point has
-    // its own run. A check that
-    // keeps the output has no relaxed delay, and its one run only tries the passing limit.
+    // every point of the related slew whose trial has the same steps; before the steps followed each
+    // edge, a finer whole-transient step alone moved the relaxed delay by up to 0.8 ps. A slower
+    // data edge, or a delay from the data edge through an open latch, depends on the constrained
+    // slew, so such a point has its own run. A check that keeps the output has no relaxed delay,
+    // and its one run only tries the passing limit.
     let mut groups: Vec<(bool, usize, u64)> = Vec::new();
     let mut keys = Vec::new();
     for (run, _) in &order {
@@ -345,7 +366,7 @@ fn point_runs(
         } else if plan.from_data || !settled {
             (false, *run, 0)
         } else {
-            (true, column, step(point, index_1[row], index_2[column]).to_bits())
+            (true, column, step_key(point, index_1[row], index_2[column], load)?)
         };
         let key = match groups.iter().position(|known| *known == group) {
             Some(key) => key,
@@ -361,7 +382,8 @@ fn point_runs(
     for (((run, prediction), key), first) in order.iter().zip(&keys).zip(firsts) {
         let relaxed = SearchContext::relaxed_variable(*key);
         let search = SearchContext::new([-point.bracket, point.bracket], false, !plan.keep, prediction, *key, first, None)
-            .started(start, || search::guess(*run, &relaxed, plan.keep));
+            .started(start, || search::guess(*run, &relaxed, plan.keep))
+            .resolved(point);
         let (constrained, related) = (index_1[run / columns], index_2[run % columns]);
         runs.push(run_context(&cell.roles, point, plan, check, constrained, related, load, *run, search)?);
     }

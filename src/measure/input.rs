@@ -102,7 +102,8 @@ struct RunContext {
     loads: Vec<bench::LoadContext>,
     save: Vec<String>,
     outputs: Vec<String>,
-    step: f64,
+    steps: bench::Steps, // fine windows: the rise and the fall
+    fine: f64,           // s, of each fine window from its edge's start
     stop: f64,
     rise: [f64; 2],
     fall: [f64; 2],
@@ -175,7 +176,8 @@ pub fn measure_points(
                     loads: bench::load_contexts(roles, point.loads[0]),
                     save: roles.output_nodes().iter().map(|n| format!("v({n})")).collect(),
                     outputs: roles.output_nodes(),
-                    step: bench::step_of(ramp, point.step_scale),
+                    steps: bench::Steps::new(point.step_scale, point.fixed_step, &[bench::step_of(ramp, point.step_scale); 2])?,
+                    fine: ramp + bench::EDGE_GUARD + bench::out_guard(point.loads[0]),
                     stop,
                     rise: [start, fall_start],
                     fall: [fall_start, stop],

@@ -38,6 +38,8 @@ pub struct Point {
     pub slew_share: f64, // share of the swing between the slew thresholds, over the derate
     pub slew_derate: f64,
     pub step_scale: f64, // maximum time step over the one tied to the slew
+    pub fixed_step: Option<f64>, // s, one step for every transient, without fine windows
+    pub search_resolution: Option<f64>, // s, final bracket of a bisection without the push-out line
     pub bracket: f64,    // s, each side of the related edge in a constraint search
 }
 
@@ -88,6 +90,8 @@ impl Point {
             slew_share: rise_share / header.slew_derate_from_library,
             slew_derate: header.slew_derate_from_library,
             step_scale: 1.0,
+            fixed_step: None,
+            search_resolution: None,
             bracket: config.bracket * 1e-9,
         })
     }

@@ -12,6 +12,7 @@ use crate::measure::{Levels, PULSE_TEMPLATE, Point, root_midpoint, sqrt_spaced};
 use crate::spice::session::Runner;
 
 const MARGIN: f64 = 0.2e-9; // s
+const TAIL: f64 = 1.0e-9; // s, from the pulse's end to the stop, where the output has settled
 const KNEE_STEPS: usize = 4; // measurements that may move the knee onto the floor
 const KNEE_CLOSE: f64 = 0.5e-3; // ns of slew
 
@@ -100,7 +101,10 @@ struct Trial {
     to: f64,
     tail: f64, // s, from the end of the pulse to the end of the transient
     from_end: bool,
-    step: f64,
+    steps: bench::Steps, // fine windows: the output's edge, the pulse's two edges
+    lead_in: f64,        // s, before the reference edge's midpoint where the cell may answer
+    out_guard: f64,      // s, of the output's window after its latest passing crossing
+    edge_guard: f64,     // s, of an input edge's window after the edge
 }
 
 #[allow(clippy::too_many_arguments)]
@@ -135,7 +139,8 @@ fn run_context(
         loads: bench::load_contexts(roles, load),
         // every width has its own relaxed run, because the output answers the pulsed pin
         search: SearchContext::new([ramp, widest], true, true, prediction, index, true, None)
-            .started(start, || search::guess(index, &SearchContext::relaxed_variable(index), false)),
+            .started(start, || search::guess(index, &SearchContext::relaxed_variable(index), false))
+            .resolved(point),
         pass: PassRule::new(point, &plan.output, plan.output_rises, None),
         trial: Trial {
             ramp,
@@ -144,9 +149,16 @@ fn run_context(
             prefix: moving.pwl(),
             from,
             to,
-            tail: ramp / 2.0 + 1.5e-9 + 10e3 * load * 1e-12,
+            tail: ramp / 2.0 + TAIL + 10e3 * load * 1e-12,
             from_end: plan.from_end,
-            step: bench::step_of(ramp, point.step_scale),
+            steps: bench::Steps::new(
+                point.step_scale,
+                point.fixed_step,
+                &[bench::trial_output_step(load, point.step_scale), bench::ramp_step_of(ramp, point.step_scale)],
+            )?,
+            lead_in: bench::lead_in(ramp),
+            out_guard: bench::out_guard(load),
+            edge_guard: bench::EDGE_GUARD,
         },
     })
 }

@@ -157,6 +157,7 @@ pub fn prepare_cell(
         abstol: None,
         reltol: None,
         chgtol: None,
+        pacers: crate::measure::bench::PACERS,
     };
     Ok(CellRun {
         cell,

@@ -347,6 +347,18 @@ impl SearchContext {
         }
     }
 
+    // A point with its own resolution bisects to it without the push-out line, as the
+    // convergence reference does.
+    pub fn resolved(mut self, point: &Point) -> SearchContext {
+        if let Some(resolution) = point.search_resolution {
+            self.interpolate = false;
+            self.resolution = resolution;
+            self.stop_width = resolution;
+            self.max_steps = MAX_STEPS + 8;
+        }
+        self
+    }
+
     // The context of a run at a point that starts as `start`: a run of the nominal block keeps its
     // value, and a later block's run takes its guess.
     pub fn started(mut self, start: Start, guess: impl FnOnce() -> String) -> SearchContext {
@@ -451,7 +463,8 @@ pub fn run_points<T: Serialize>(
         .iter()
         .map(|&(point, count)| {
             let mine: Vec<Record> = records.iter().filter(|record| record.point().ok() == Some(point)).cloned().collect();
-            collect(&mine, count, tag, RESOLUTION, STOP_WIDTH)
+            let resolution = points[point].search_resolution.unwrap_or(RESOLUTION);
+            collect(&mine, count, tag, resolution, STOP_WIDTH.max(resolution))
                 .with_context(|| format!("{tag} session {}, point {}", folder.display(), points[point].name))
         })
         .collect()

@@ -4,13 +4,16 @@ use serde::Serialize;
 
 // DECK TEMPLATES
 
-const TEMPLATES: [(&str, &str); 10] = [
+const TEMPLATES: [(&str, &str); 13] = [
     ("bench.sp", include_str!("../../decks/bench.sp")),
     ("point.sp", include_str!("../../decks/point.sp")),
     ("delay.sp", include_str!("../../decks/delay.sp")),
     ("search.sp", include_str!("../../decks/search.sp")),
     ("bracket.sp", include_str!("../../decks/bracket.sp")),
     ("pass.sp", include_str!("../../decks/pass.sp")),
+    ("pace.sp", include_str!("../../decks/pace.sp")),
+    ("output_window.sp", include_str!("../../decks/output_window.sp")),
+    ("clip_windows.sp", include_str!("../../decks/clip_windows.sp")),
     ("constraint_trial.sp", include_str!("../../decks/constraint_trial.sp")),
     ("pulse_trial.sp", include_str!("../../decks/pulse_trial.sp")),
     ("input.sp", include_str!("../../decks/input.sp")),
@@ -53,6 +56,7 @@ pub struct Bench {
     pub abstol: Option<f64>,
     pub reltol: Option<f64>, // 1e-3 unless set
     pub chgtol: Option<f64>, // C, ngspice's own unless set
+    pub pacers: usize,       // pacing sources, which every run sets
 }
 
 // A deck's whole context: the bench and its blocks.

@@ -45,6 +45,8 @@ pub fn plain_point(slews: &[f64], loads: &[f64]) -> Point {
         slew_share: 0.6,
         slew_derate: 1.0,
         step_scale: 1.0,
+        fixed_step: None,
+        search_resolution: None,
         bracket: 1e-9,
     }
 }

@@ -151,14 +151,10 @@ pub fn characterise(config_path: &Path, only: &[String], only_points: &[String],
                 let cell = &runs[0].cell.name;
                 let nominal_first = nominal_name.as_deref() == Some(runs[0].point.name.as_str());
                 bar.set_message(format!("{cell} {}", job.name()));
-                let start_time = std::time::Instant::now();
                 let result = run_job(&runner, runs, job, &config.grid, &header, nominal_first);
-                times.lock().expect("time list").push(format!(
-                    "{cell}\t{}\t{}\t{:.1}",
-                    job.name(),
-                    runs.len(),
-                    start_time.elapsed().as_secs_f64()
-                ));
+                // core-seconds: a split session's parts may run at the same time
+                let seconds = runner.job_seconds(&runs[0].folder.join(job.name()));
+                times.lock().expect("time list").push(format!("{cell}\t{}\t{}\t{seconds:.1}", job.name(), runs.len()));
                 bar.inc(1);
                 match result {
                     Ok(outcome) => Some((*index, job.clone(), outcome)),

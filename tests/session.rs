@@ -404,3 +404,28 @@ fn blocks_reset_only_where_the_setting_changes() {
         assert!(blocks(&settings, &places, stray).is_err());
     }
 }
+
+// SECONDS OF A JOB
+
+#[test]
+fn a_job_counts_its_own_session_folders_and_their_suffixed_parts_only() {
+    let runner = Runner::new(&pdk_root_for_seconds(), None).unwrap();
+    let cell = PathBuf::from("build/runs/sg13g2_dfrbp_1");
+    let other = PathBuf::from("build/runs/sg13g2_dlhq_1");
+    {
+        let mut seconds = runner.seconds.lock().unwrap();
+        seconds.push((cell.join("delay-clear-RESET_B"), 10.0));
+        seconds.push((cell.join("delay-clear-RESET_B-sides"), 2.0));
+        seconds.push((cell.join("delay-clear-RESET_B-rows"), 7.0));
+        seconds.push((cell.join("delay-clear-RESET_BX"), 100.0));
+        seconds.push((cell.join("delay-edge-CLK"), 1000.0));
+        seconds.push((other.join("delay-clear-RESET_B"), 10000.0));
+    }
+    assert_eq!(runner.job_seconds(&cell.join("delay-clear-RESET_B")), 19.0);
+    assert_eq!(runner.job_seconds(&cell.join("delay-edge-CLK")), 1000.0);
+    assert_eq!(runner.job_seconds(&cell.join("leakage")), 0.0);
+}
+
+fn pdk_root_for_seconds() -> PathBuf {
+    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit installation"))
+}

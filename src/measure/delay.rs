@@ -187,7 +187,32 @@ pub fn measure_points(
         }
         rest.push(point_rest);
     }
-    let others = run_entries(runner, bench, roles, points, arc, &states, &rest, folder.clone(), netlist)?;
+    // The rest of the entries run in two sessions of about equal size, the later rows in a folder
+    // of their own, so that the longest session of a cell takes half as long; inside the worker
+    // pool the second half goes to another worker when one is free.
+    let split = first.slews.len().div_ceil(2);
+    let (early, late): (Vec<_>, Vec<_>) = rest
+        .into_iter()
+        .map(|point_rest| point_rest.into_iter().partition::<Vec<_>, _>(|(i, _, _)| *i < split))
+        .unzip();
+    let mut late_folder = folder.clone().into_os_string();
+    late_folder.push("-rows");
+    let others: Vec<Vec<Measured>> = if late.iter().all(|point_rest| point_rest.is_empty()) {
+        run_entries(runner, bench, roles, points, arc, &states, &early, folder.clone(), netlist)?
+    } else {
+        let (early, late) = rayon::join(
+            || run_entries(runner, bench, roles, points, arc, &states, &early, folder.clone(), netlist),
+            || run_entries(runner, bench, roles, points, arc, &states, &late, late_folder.into(), netlist),
+        );
+        early?
+            .into_iter()
+            .zip(late?)
+            .map(|(mut early, late)| {
+                early.extend(late);
+                early
+            })
+            .collect()
+    };
 
     let labels: Vec<String> = states.iter().map(state_label).collect();
     let mut results = Vec::new();
@@ -756,7 +781,7 @@ fn build_run(
         waves: bench::wave_contexts(&waves),
         loads,
         save,
-        step: bench::step_of(ramp.min(bench::output_edge_of(load)), point.step_scale),
+        step: point.fixed_step.unwrap_or_else(|| bench::step_of(ramp.min(bench::output_edge_of(load)), point.step_scale)),
         stop,
         edges: edge_contexts,
     };

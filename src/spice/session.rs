@@ -167,6 +167,7 @@ pub struct Runner {
     pub model_files: Vec<PathBuf>,
     pub ngspice_version: String,
     pub sessions: Arc<Mutex<Vec<(PathBuf, usize)>>>, // folder and point count of every session run or read from the cache
+    pub seconds: Arc<Mutex<Vec<(PathBuf, f64)>>>,    // folder and wall time of every ngspice process, one thread each
 }
 
 impl Runner {
@@ -177,6 +178,7 @@ impl Runner {
             model_files: cache::model_files(pdk_root),
             ngspice_version: cache::ngspice_version()?,
             sessions: Arc::new(Mutex::new(Vec::new())),
+            seconds: Arc::new(Mutex::new(Vec::new())),
         })
     }
 
@@ -207,6 +209,25 @@ impl Runner {
         Ok(records)
     }
 
+    // Seconds of ngspice in the session folders of one job: its own folder and those whose name
+    // adds a suffix to it, such as the probe and split sessions of a clear arc.
+    pub fn job_seconds(&self, folder: &Path) -> f64 {
+        let name = folder.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default();
+        self.seconds
+            .lock()
+            .expect("time list")
+            .iter()
+            .filter(|(session, _)| {
+                session.parent() == folder.parent()
+                    && session.file_name().is_some_and(|own| {
+                        let own = own.to_string_lossy();
+                        own == name || own.starts_with(&format!("{name}-"))
+                    })
+            })
+            .map(|(_, seconds)| seconds)
+            .sum()
+    }
+
     fn simulate(&self, session: &Session) -> Result<String> {
         let folder = &session.folder;
         if folder.exists() {
@@ -224,6 +245,7 @@ impl Runner {
         fs::write(folder.join("deck.sp"), &session.deck)?;
 
         let log = folder.join("ngspice.log");
+        let start = std::time::Instant::now();
         let output = Command::new("ngspice")
             .args(["-b", "deck.sp"])
             .current_dir(folder)
@@ -232,6 +254,7 @@ impl Runner {
             .stdin(Stdio::null())
             .output()
             .with_context(|| format!("cannot start ngspice in {}", folder.display()))?;
+        self.seconds.lock().expect("time list").push((folder.clone(), start.elapsed().as_secs_f64()));
         let mut text = String::from_utf8_lossy(&output.stdout).into_owned();
         text.push_str(&String::from_utf8_lossy(&output.stderr));
         fs::write(&log, &text)?;

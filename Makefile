@@ -3,6 +3,8 @@ VENV = .venv
 PYTHON ?= $(VENV)/bin/python
 BASE_PYTHON ?= python3
 
+CONVERGENCE = build/convergence
+BENCH_POINTS = build/bench/points
 NOMINAL_LIB = build/lib/kalvt_sg13g2_seq_nominal_1p20V_25C.lib
 YIELD_LIB = build/lib/kalvt_sg13g2_seq_yield_1p20V_25C.lib
 YIELD_DELAY_VIEW = build/lib/delay/kalvt_sg13g2_seq_yield_1p20V_25C.lib
@@ -10,8 +12,8 @@ YIELD_POINT = yield_1p20V_25C
 VT_POINTS = yield_1p32V_m40C yield_1p32V_125C
 HOT_POINT = yield_1p32V_125C
 
-.PHONY: release library ci-library compare-searches check-yield check-vt check-corner-delay-view delay-view-yield \
-	sensitivity-yield sensitivity-report test yield-figures
+.PHONY: release library ci-library compare-searches full-bracket-reference check-yield check-vt check-corner-delay-view delay-view-yield \
+	sensitivity-yield sensitivity-report test yield-figures convergence-reference compare-convergence
 
 release:
 	cargo build --release
@@ -26,6 +28,11 @@ ci-library: release
 compare-searches: release
 	$(KALVT) compare-tables --reference tests/cases/searches/full_bracket_nominal_1p20V_25C.lib \
 		--library build/lib/kalvt_sg13g2_seq_nominal_1p20V_25C.lib --tolerance-ps 2 --pending signoff/pending
+
+# that reference afresh, from the nominal library of a CI build
+full-bracket-reference: release
+	$(KALVT) full-bracket --config configs/ci.toml --point nominal_1p20V_25C --library $(NOMINAL_LIB) \
+		--output tests/cases/searches/full_bracket_nominal_1p20V_25C.lib
 
 # own checks of the yield point, on the CI build
 check-yield: release
@@ -69,7 +76,23 @@ $(VENV)/installed: python/requirements.txt
 
 test: release $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 	cargo test --release
-	KALVT=$(KALVT) $(PYTHON) -m pytest -q python/tests
+	KALVT=$(KALVT) $(PYTHON) -m pytest -q python/tests bench/test_profile.py bench/test_pushout_slopes.py
+	bash bench/test_points.sh
+	bash bench/test_searches.sh
 
 yield-figures: release
 	$(KALVT) yield-figures --cases tests/cases/yield --output reports/yield_figures.md
+
+# the yield point's tables at a fixed 0.5 ps step, at the indices of the CI library
+convergence-reference: release
+	$(KALVT) convergence-reference --config configs/ci.toml --point $(YIELD_POINT) --library $(YIELD_LIB) \
+		--output $(CONVERGENCE)/reference.json
+
+# the two run folders of bench/points.sh against the reference
+compare-convergence: release
+	for side in base new; do \
+		$(KALVT) convergence-figures --run-folder $(BENCH_POINTS)/$$side --point $(YIELD_POINT) \
+			--output $(CONVERGENCE)/$$side.json || exit 1; \
+	done
+	$(KALVT) compare-convergence --reference $(CONVERGENCE)/reference.json --base $(CONVERGENCE)/base.json \
+		--new $(CONVERGENCE)/new.json

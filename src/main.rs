@@ -158,6 +158,76 @@ enum Command {
         #[arg(long = "timing-type")]
         timing_types: Vec<String>,
     },
+    /// The corners and the centre of every table of a point's library, measured afresh at a fixed
+    /// 0.5 ps step with searches bisected to 0.1 ps, written as a figure file (JSON)
+    #[command(after_help = ENVIRONMENT)]
+    ConvergenceReference {
+        /// Run configuration (as configs/ci.toml)
+        #[arg(long)]
+        config: PathBuf,
+        /// Point of the library
+        #[arg(long)]
+        point: String,
+        /// Liberty library whose indices the reference takes; the point's library under
+        /// build/lib where it is left out
+        #[arg(long)]
+        library: Option<PathBuf>,
+        /// Figure file to write
+        #[arg(long)]
+        output: PathBuf,
+        /// Only these cells (repeatable)
+        #[arg(long = "cell")]
+        cells: Vec<String>,
+        /// Only the tables whose session name contains this text
+        #[arg(long)]
+        session: Option<String>,
+    },
+    /// Every table entry of a point's library in a finished run folder, with the bracket of each
+    /// constraint and pulse-width search from the session logs, written as a figure file (JSON)
+    ConvergenceFigures {
+        /// Working folder of a characterisation, holding build/lib, build/setting and build/runs
+        #[arg(long)]
+        run_folder: PathBuf,
+        /// Run configuration of that run; RUN_FOLDER/configs/ci.toml where it is left out
+        #[arg(long)]
+        config: Option<PathBuf>,
+        /// Point of the library
+        #[arg(long)]
+        point: String,
+        /// Figure file to write
+        #[arg(long)]
+        output: PathBuf,
+    },
+    /// Judge the figures of a base and a new run against the convergence reference, entry by entry
+    CompareConvergence {
+        /// Figure file of the reference (JSON), as convergence-reference writes it
+        #[arg(long)]
+        reference: PathBuf,
+        /// Figure file of the base run (JSON), as convergence-figures writes it
+        #[arg(long)]
+        base: PathBuf,
+        /// Figure file of the new run (JSON), as convergence-figures writes it
+        #[arg(long)]
+        new: PathBuf,
+    },
+    /// The full-bracket reference of compare-tables: a point's library with every constraint and
+    /// pulse-width entry searched over the whole bracket in a session of its own, under
+    /// build/full_bracket; the point below each pulse-width knee is left out
+    #[command(after_help = ENVIRONMENT)]
+    FullBracket {
+        /// Run configuration (as configs/ci.toml)
+        #[arg(long)]
+        config: PathBuf,
+        /// Point of the library
+        #[arg(long)]
+        point: String,
+        /// Liberty library of the point, as characterise wrote it, whose indices the searches take
+        #[arg(long)]
+        library: PathBuf,
+        /// Reference library to write
+        #[arg(long)]
+        output: PathBuf,
+    },
 }
 
 fn main() -> ExitCode {
@@ -192,6 +262,18 @@ fn main() -> ExitCode {
             pending,
             timing_types,
         } => kalvt::check::compare::run(&reference, &library, tolerance_ps, &pending, &timing_types),
+        Command::ConvergenceReference { config, point, library, output, cells, session } => {
+            kalvt::check::convergence::reference(&config, &point, library.as_deref(), &output, &cells, session.as_deref())
+        }
+        Command::ConvergenceFigures { run_folder, config, point, output } => {
+            kalvt::check::convergence::figures_command(&run_folder, config.as_deref(), &point, &output)
+        }
+        Command::CompareConvergence { reference, base, new } => {
+            kalvt::check::convergence::compare_command(&reference, &base, &new)
+        }
+        Command::FullBracket { config, point, library, output } => {
+            kalvt::check::full_bracket::run(&config, &point, &library, &output)
+        }
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -1,6 +1,8 @@
 pub mod compare;
+pub mod convergence;
 pub mod corner;
 pub mod fresh;
+pub mod full_bracket;
 pub mod nonlinearity;
 pub mod signs;
 pub mod unseen;

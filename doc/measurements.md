@@ -77,6 +77,22 @@ A 4 ps bracket whose two ends both moved the output to its new value ends on the
 
 The relaxed delay is measured at the passing limit, where the data edge comes a whole bracket before the clock. Where the edge would have ended by the clock's 50 % point even 1 ns before it, as with the bracket of ±1 ns that these figures come from, one relaxed run serves every point of the same related slew and the same maximum time step. The step follows the faster of the two ramps, and points of one related slew with a finer step read a relaxed delay up to 0.8 ps apart from the others. A slower data edge (a 0 to 100 % ramp longer than 2 ns) is still moving when the clock rises, and moved the relaxed delay by up to 0.45 ps. Both figures are from the per-point relaxed runs in the session logs of the former search's last full build at 1.20 V and 25 C, and the benchmark in `reports/budget.md` gives the whole spread of those runs. Where the push-out curve is flat, such differences become several ps of setup or hold time. A trial build that shared one relaxed run over each whole related slew read the hold of a rising D on sg13g2_dfrbp_1 3.7 ps above the sample at a D slew of 2.5074 ns, so those points have their own relaxed run. A check that keeps its output (removal, latch hold) has no relaxed delay and tries the passing limit once, at the first point of its table. `tests/relaxed_shared.rs` searches the relaxed hold delay of a falling D on sg13g2_dfrbp_1 on its own at D slews of 0.0186 ns and 0.739479 ns, the slowest that shares, and requires the two to agree within 0.2 ps (both 178.720 ps at a CLK slew of 0.0186 ns). The latch setup measures D to Q from the D edge, which depends on both slews, so each of its points runs its own relaxed trial.
 
+### Time step of a trial
+
+ngspice takes one maximum step for a whole `tran`. A trial of 4 to 9 ns holds the state setting, a margin, the two edges, the cell's answer and a settling tail, and the answer alone decides it: near the boundary of a flip-flop hold the clock-to-Q grows by only about 0.13 ps for each ps of offset, so a delay read 1 ps long moves the hold by some 8 ps. The trials therefore take a coarse step of 20 ps and a finer step inside three windows.
+
+| window | from | to | maximum step |
+|---|---|---|---|
+| 1, the output's | 0.15 of the causing ramp plus 20 ps before its 50 % point (the related edge, or the data edge for the latch setup) | 4 output edges past the latest passing crossing, 1.1 times the relaxed delay after the reference | a sixth of the output's edge, 2.33 ps at 1 fF |
+| 2, the moving edge | its start | 50 ps past its end | its 0 to 100 % ramp over 8, between 1 ps and the coarse step |
+| 3, the related edge | its start | 50 ps past its end | as window 2 |
+
+The output's edge is the estimate of its 20 % to 80 % time that the delay tables use (10 ps plus 4 kΩ times the load, 14 ps at 1 fF). A trial reads the crossing and not the slew, so its window takes a sixth of that edge, where a delay run takes an eighth of the faster of its ramp and its output's edge. Windows 2 and 3 are cut where window 1 covers them. A relaxed run's window 1 ends at 1.5 times the last relaxed delay of the session plus the guard, or at the stop before the session has one. A relaxed edge that crosses after its window goes again with the window to the stop. A trial's edge past its window fails the trial, because it comes after the limit, and it is no end of the push-out line. A kept output (removal, latch hold) has window 1 to the stop. The same windows serve the pulse-width trials, with the pulse's two edges as window 2. The tail after the later edge is 1 ns plus 10 ps per fF of load.
+
+The windows are made by pulse sources of 0 V on nodes of their own, one for each window, whose corners ngspice must land on. After each corner it starts again at a tenth of the step it had to cut and at most doubles the step, which in a row of corners settles to steps of up to 0.54 of the corner spacing. Corners 1.8 steps apart therefore hold every step in the window at or below its own, at four to five time points a spacing, about 2.5 a step where a plain maximum step takes one (`tests/time_steps.rs`, an RC stage with a 4 ps window). A transient whose windows would take more points than its finest step over its whole length (five a spacing inside, one a coarse step outside) parks the sources and runs at that finest step throughout. Delay, clear and sensitivity runs keep one maximum step a transient, the smaller of the input ramp and the output's edge over 8, kept between 1 and 10 ps. Windows over their edges and the outputs' settling gave them no fewer time points, because the settling covers most of a delay run: in two trial layouts of this change, each run beside the old deck of the same session, the CLK session of sg13g2_dfrbp_1 took 462 core-seconds against 413 and the clear session 547 against 417. The input-capacitance runs take their rise and fall windows as windows 1 and 2 at their ramp's step.
+
+At the yield point of 1.08 V, -40 C, the hold of a rising D of sg13g2_dfrbp_1 at a D slew of 2.5074 ns and a CLK slew of 0.382848 ns came out at -649.25 ps in the tables of the main job of commit 8169789, whose trials there ran at a 10 ps step, against -638.25 ps from a full-bracket bisection at a fixed 1 ps step to 0.1 ps. `tests/hold_boundary.rs` searches that entry over the whole bracket with the trials' steps and holds it within 2 ps of -638.25 ps, and its ignored case makes the three bisections below (`cargo test --release --test hold_boundary -- --ignored`).
+
 #### Off the nominal point
 
 A session runs the points of a run in a fixed order, the nominal point (the first at dl = dvt = 0) first, and the searches of every other point start from the nominal block of the same session, whose values and relaxed delays stay in the deck as vectors. Each entry has a guess, the nominal value of the same entry times the relaxed delay that this point's search measures first over the nominal one. A check that keeps its output (removal, latch hold) has no relaxed delay, and its guess is the nominal value. The guess alone missed the yield point's values by a median of 7.05 to 16.86 ps in the seven tables whose output moves and 45.19 to 49.15 ps in the three where it is kept, and by up to 146.81 ps (`bench/guess_misses.py` on the session logs of the base binary in the bench run of `bench/points.sh` of commit 0403ee7 against e27ff45 in the CI budget report), because the shift between the points is not proportional to the value. So only the first entry of a table is centred on its guess alone. Every other entry is centred on its guess plus the misses of the guesses of the points found before it, weighed by the rule that the nominal point uses for the values:

@@ -10,7 +10,9 @@ use kalvt::variation::write_json;
 mod library;
 use library::library;
 
-// The file-size limit holds for the whole test process, so the tests take it in turn.
+// The file-size limit holds for the whole test process, the test harness's own output included,
+// which CI sends to a file larger than the limit. So the cases run one after another in a single
+// test, and no other test of this file runs while the limit is tight.
 static LIMIT: Mutex<()> = Mutex::new(());
 
 // HELPERS
@@ -61,7 +63,6 @@ fn library_beyond(bytes: usize) -> kalvt::model::Library {
 
 // WRITERS
 
-#[test]
 fn liberty_over_the_limit_keeps_the_earlier_library() {
     let folder = tempfile::tempdir().unwrap();
     let path = folder.path().join("kalvt_test.lib");
@@ -82,7 +83,6 @@ fn liberty_over_the_limit_keeps_the_earlier_library() {
     assert_eq!(fs::read(&path).unwrap(), write_library(&renamed).unwrap().into_bytes());
 }
 
-#[test]
 fn json_over_the_limit_keeps_the_earlier_file() {
     let folder = tempfile::tempdir().unwrap();
     let path = folder.path().join("sensitivity").join("yield_1p20V_25C.json");
@@ -101,7 +101,6 @@ fn json_over_the_limit_keeps_the_earlier_file() {
 
 // `kalvt yield --json` under `ulimit -f 1` in a shell, as a user would run it: the command
 // reports the file and exits 1 instead of dying on SIGXFSZ, and the earlier report stays whole.
-#[test]
 fn command_over_the_limit_names_the_file() {
     let folder = tempfile::tempdir().unwrap();
     let input = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/yield/section6.toml");
@@ -132,4 +131,11 @@ fn command_over_the_limit_names_the_file() {
     assert!(stderr.contains("report.json") && stderr.contains("File too large"), "{stderr}");
     assert_eq!(fs::read(folder.path().join("report.json")).unwrap(), shortened);
     assert_eq!(names(folder.path()), vec!["report.json".to_string()]);
+}
+
+#[test]
+fn writes_over_a_file_size_limit_keep_the_earlier_files() {
+    liberty_over_the_limit_keeps_the_earlier_library();
+    json_over_the_limit_keeps_the_earlier_file();
+    command_over_the_limit_names_the_file();
 }

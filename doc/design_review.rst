@@ -383,3 +383,46 @@ The fourth review ran commit 794a474 as a new user would, with every bad input i
      - Unchanged. This is open on ``signoff/pending`` as ``unbuilt:cache:relocatable``.
 
 The tests of the repairs are ``tests/whole_files.rs``, ``tests/cache_entries.rs``, ``tests/process_corner.rs`` and the cases added to ``tests/characterise_errors.rs``, whose runs of ``kalvt`` put a stand-in ngspice first on the path that records every call and fail when it was called. Run against 794a474 with the new test files copied in, ten of the characterise cases failed on the recorded ``ngspice -v`` call, ``entry_with_one_digit_changed_fails`` read 372.49 where the entry had said 332.49, four of the six corner tests of that time failed (the deck of an ``ss`` point loaded ``mos_tt``; ``one_session_refuses_two_corners`` was written later and not run there), and ``command_over_the_limit_names_the_file`` found ``kalvt`` killed by a signal. The tests that call the writers added by the repair (the Liberty and JSON writers under a limit) do not compile there. Three new tests passed on 794a474 as well: ``garbled_input_slew``, a type error in the configuration, which already failed before ngspice, and the corner tests ``processes_are_the_corners_of_the_kit`` and ``every_corner_of_the_kit_is_taken``, run there with the list of corners written into the test.
+
+Review of the cost of a transient
+---------------------------------
+
+A helper reviewed the issue "The cost and step of a transient". It read the specification, the plan and the issue, and not the code, the decks or any build. It ran ngspice probes of sg13g2_dfrbp_1 of its own (471 single-transient runs and a few diagnostic decks, about 17 process-minutes, at most two processes): a hold bench of its own with Q at 1 fF at 1.08 V, -40 C, at a stand-in setting of dl = 10 nm and dvt = 60 mV (relaxed clock-to-Q 441.1 ps against the issue's 466.4 ps), bisected to 0.1 ps at fixed steps of 10 to 0.5 ps and under truncation-error control, one delay entry at 64.8 fF and one comparison at 1.20 V, 25 C. It did not measure the clear, pulse-width, setup, recovery or removal trials, sg13g2_dlhq_1 or the CI time. Its decks and figures stay in its own folder outside the repository. The outcomes name the bench run of ``bench/points.sh 794a474`` of this change (CI budget, Bench of the cost and step of a transient).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Finding
+     - Failing case
+     - Outcome
+   * - The hold error is the difference of the relaxed run's and the trial's delay errors
+     - Near the boundary the error is about (1.1 δ_relaxed − δ_trial) / s for a push-out slope s. At a 10 ps step the relaxed clock-to-Q read 0.317 ps high and the boundary trial 0.053 ps high, which with s = 0.129 predicts 2.3 ps; the bisection moved 2.34 ps. A relaxed run at another step than its trials carries this error.
+     - Changed. The relaxed run and the trials of one related slew share their steps: the output's window of both takes the same step, and a relaxed run serves only the entries whose trials have its steps. At the issue's entry (1.08 V, -40 C, D 2.5074 ns, CLK 0.382848 ns) the relaxed clock-to-Q of a session now reads 466.47 ps against 466.40 ps converged, where it read 467.43 ps. The result lines do not echo the step, and the session's former relaxed error of 1.03 ps was not traced further than its 10 ps step.
+   * - The output's step must follow from the error budget
+     - Q's fall at 1 fF was 21.7 ps. Bisections at a 5 ps step were 0.49 and 0.80 ps from the 1 ps result, at 2 ps 0.10 and 0.07 ps. A rule of the ramp over 8 would be about 2.4 ps off with the issue's threefold sensitivity.
+     - Changed by measurement rather than by formula. The output's window of a trial takes a sixth of the output's edge estimate, 2.33 ps at 1 fF. At the issue's entry a full-bracket search with a third of it (4.67 ps) was 3.0 ps from the 1 ps bisection, with a quarter (3.5 ps) 1.45 ps, and with a sixth 0.61 ps (``tests/hold_boundary.rs``, which holds 2 ps). The three entries of the issue lie within 0.11 to 0.18 ps of their 1 ps bisections in a session with that step (Measurement definitions, Time step of a trial). The step does not follow each entry's own slope.
+   * - The accuracy lever raises the cost of the trials
+     - At a fixed step every accepted point cost about 0.33 ms, so moving the clamped 10 ps trials to 2 to 5 ps costs them 2 to 5 times as much, and the delay side has nothing to give.
+     - Met as the finding foresaw. The constraint and pulse sessions took 1.58 and 1.67 times the core-seconds of 794a474 and the table sessions 1.283 times, against the goal of 0.6, which stays on ``signoff/pending`` (``budget:table_core_seconds``). Core-seconds come from the two binaries run side by side; ``bench/profile.py`` counts accepted points, and was run on the base only.
+   * - A step that follows the edges can be had from truncation-error control, and breakpoints are dear
+     - With trtol 0.01 and tmax 50 to 100 ps a 14 ns trial took 400 to 620 points and the hold came within 0.04 to 0.78 ps of the 1 ps bisection. A source with corners every 2 ps over 3.4 ns took 8127 points, about 4.5 a corner.
+     - Tried, and pacing kept. A trial's windows are pacing pulses whose corners stand 1.8 steps apart, only over the output's edge and the input edges finer than the coarse 20 ps, and a transient whose paced windows would take more points than its finest step over its whole length runs at that step throughout. With trtol 0.01 and a 50 ps maximum step in every search deck, the CI entry of ``tests/hold_boundary.rs`` read -638.17 ps, 0.08 ps from the bisection, but the hold session of sg13g2_dfrbp_1 (D rising, four points of the CI scope) took 682.5 core-seconds against 462.2 with pacing, the two run at the same time on a loaded machine. Truncation-error control is not a setting of this build.
+   * - A shorter window can miss a late or early output edge
+     - Q fell at 145 % of the relaxed delay near the boundary, past a window cut at 1.1 times it, and D's ramp ends after Q has settled.
+     - Changed. A trial's window ends four output edges past the latest passing crossing, and a crossing past it fails the trial and is no end of the push-out line. A relaxed run's crossing past its window (1.5 times the session's last relaxed delay) runs the relaxed trial again with the window to the stop (``a_relaxed_run_past_its_window_goes_again``). The transient itself is not cut: only its step is coarse outside the windows, and the pass rule's settled check at the stop stands.
+   * - State setting, not the edges, takes most of the points
+     - At a 2 ps step 52 % of the points lay before D's ramp and 25 % after Q settled.
+     - Partly changed: outside the windows a trial runs at 20 ps, and its tail after the later edge is 1 ns instead of 1.5 ns. The state setting itself is as it was. The base's profile (CI budget) puts 35 % of the largest constraint session's points before its first measured edge.
+   * - The 1.20 V reference cannot see the miss, and its 0.5 ps runs can abort
+     - The 10 ps hold error was 0.48 ps at 1.20 V, 25 C against 2.34 ps at 1.08 V, -40 C. One 0.5 ps trial stopped with "timestep too small" and, counted as a fail, moved its bisection by 8.2 ps.
+     - Changed in part. ``kalvt convergence-reference`` fails and writes nothing when a session fails. At fixed steps of 0.5, 0.4 and 0.3 ps ngspice stopped sessions of both cells with "timestep too small" at the branch of a ΔVt source or of the supply (21 of 73 at 0.4 ps, 14 at 0.3 ps), so the whole reference has not been made and stands on ``signoff/pending``. The three entries at 1.08 V, -40 C are bisected at a fixed 1 ps step by the ignored case of ``tests/hold_boundary.rs`` and CI holds one of them. A reference of every constraint table at 1.08 V, -40 C is not built.
+   * - The bracket rule's tolerance depends on where the grid falls, and 1 % of energy cannot see the step
+     - The rule allows 0.2 ps up to the bracket's width plus 0.2 ps, and cutting the window 0.5 ns after Q settles removes 1.5 % of the charge.
+     - Kept as the issue states: the reference must lie inside the new bracket widened by 0.2 ps, and the bracket may be no wider than the base's. An energy may lie no more than 1 % of the reference value beyond the base's distance. Delay, clear and sensitivity runs keep their single step and their windows, so their energies move only by the pacing nodes that every bench now holds.
+   * - The unseen point at (1.8, 0.3 ns) carries interpolation error as well
+     - Linear interpolation along the clock slew was 4.3 ps off with converged table values in the helper's bench.
+     - Measured: ``kalvt check-unseen`` at 1.08 V, -40 C for sg13g2_dfrbp_1 on a build of this change passed its 27 points within 5 ps, the largest 4.396 ps at the setup of a falling D at (0.18, 0.546621 ns) and the hold at most 2.270 ps. No clock-slew point is added.
+   * - Splitting the clear session should start with its order
+     - A session start costs about 0.15 s, but the nominal run, the side-state choice and the predictions must stay together; the clear session limits the main job's wall time only if it starts late.
+     - Changed otherwise. The clear arc already starts first. Its side-state probes run as before, then its remaining entries run as two sessions of the early and the late slews, which the worker pool runs at the same time; every point keeps its own choice of side states, which the probes make. A job's seconds are now the sum of its sessions', so the split does not hide core-seconds. The main job's wall time was not measured.

@@ -24,10 +24,11 @@ use crate::spice::session::{Record, Runner, parse_output};
 
 // RULES
 
-// At 0.5 ps ngspice stopped three sessions of sg13g2_dlhq_1 with "timestep too small" (a pulse-width
-// session at 0.0186 ns and two setup entries); the pulse-width deck ran through at 1, 0.4 and
-// 0.25 ps to the same width, so the reference takes 0.4 ps.
-pub const FIXED_STEP: f64 = 0.4e-12; // s, every transient of the reference
+// At fixed steps of 0.5, 0.4 and 0.3 ps ngspice stopped sessions of both cells with "timestep too
+// small", each at the branch of a ΔVt source or of the supply (21 of the 73 at 0.4 ps, 14 at
+// 0.3 ps, other ones at each step), and a setup deck that failed at 0.4 ps ran through at 0.25, 0.3 and 0.6 ps to the
+// same value, so no fixed step yet makes the whole reference.
+pub const FIXED_STEP: f64 = 0.3e-12; // s, every transient of the reference
 pub const SEARCH_RESOLUTION: f64 = 0.1e-12; // s, final bracket of the reference's searches
 pub const TIME_ALLOWANCE_PS: f64 = 0.2; // new distance over the base distance, delay and transition
 pub const ENERGY_ALLOWANCE: f64 = 0.01; // of the reference value

@@ -105,11 +105,11 @@ We judge the libraries with `signoff run signoff/kalvt.toml` (both cells at the 
 
 `.ci/run` installs what it uses, checks the tools and the kit, runs `make test`, builds the CI scope from an empty `build/`, compares its searched values with the reference (below), runs the own checks of the yield points, runs signoff on both configurations and prints `signoff/pending`. Its last line counts its passed and failed stages.
 
-`make compare-searches` runs `kalvt compare-tables` on every constraint and pulse-width table of the CI library against `tests/cases/searches/full_bracket_nominal_1p20V_25C.lib`, the CI library with each of its constraint and pulse-width entries searched again over the whole bracket to 1 ps, in a session of its own and with the benches and time steps of the tables. `make full-bracket-reference` writes it from the nominal library of a CI build with `kalvt full-bracket`, which keeps every index of that library except the point added below each pulse-width knee, so that point has no counterpart in the reference. It is listed as not compared there, and `kalvt check-unseen` holds it to a fresh full-bracket search within the same 2 ps. A value more than 2 ps away fails the stage unless it stands on `signoff/pending` as `searches:CELL/PIN/RELATED_PIN/TIMING_TYPE/TABLE[i,j]` (positions from 0). `bench/points.sh` runs the whole CI scope with the binary of an earlier commit and of the working tree side by side, each from an empty cache, and prints transients per constraint and clear entry, core-seconds per cell and point and their ratio, and compares the two binaries' libraries. `bench/searches.sh` runs the constraint and pulse sessions with the binary of an earlier commit and of the working tree, each from an empty cache, and prints transients per entry and the ratio of core-seconds. `bench/profile.py` reruns the table sessions of a run folder with a line after every transient and prints, by session kind, the transients, simulated time, accepted time points and core-seconds, and where the time points of the largest session of each kind lie (`bench/README.md`).
+`make compare-searches` runs `kalvt compare-tables` on every constraint and pulse-width table of the CI library against `tests/cases/searches/full_bracket_nominal_1p20V_25C.lib`, the CI library with each of its constraint and pulse-width entries searched again over the whole bracket to 1 ps, in a session of its own and with the benches and time steps of the tables. `make full-bracket-reference` writes it from the nominal library of a CI build with `kalvt full-bracket`, which keeps every index of that library except the point added below each pulse-width knee, so that point has no counterpart in the reference. It is listed as not compared there, and `kalvt check-unseen` holds it to a fresh full-bracket search within the same 2 ps. A value more than 2 ps away fails the stage unless it stands on `signoff/pending` as `searches:CELL/PIN/RELATED_PIN/TIMING_TYPE/TABLE[i,j]` (positions from 0). `bench/points.sh` runs the whole CI scope with the binary of an earlier commit and of the working tree side by side, each from an empty cache, and prints transients per constraint and clear entry, core-seconds per cell and point and their ratio, and compares the two binaries' libraries. `bench/searches.sh` runs the constraint and pulse sessions with the binary of an earlier commit and of the working tree, each from an empty cache, and prints transients per entry and the ratio of core-seconds. `bench/profile.py` reruns the table sessions of a run folder with a line after every transient and prints, by session kind, the transients, simulated time, accepted time points and core-seconds, and where the time points of the largest session of each kind lie. `bench/pushout_slopes.py` lists the push-out slope at the boundary of every constraint entry of one point (`bench/README.md`).
 
 ## Convergence reference
 
-`kalvt convergence-reference --config configs/ci.toml --point yield_1p20V_25C --output FILE` measures the four corners and the centre of every table of the point's library, or the two ends and the centre of a pulse-width or passive power table. Every transient runs at a fixed 0.4 ps step (at 0.5 ps ngspice stopped three sessions of sg13g2_dlhq_1 with "timestep too small") and every search is bisected to 0.1 ps from the whole bracket. A delay arc is measured on the 3 × 3 grid of its first, centre and last slew and load. The indices are read from the library that `--library` names (the point's library under `build/lib/` by default), and the sessions run without the cache in `build/convergence/runs/CELL/`. `--cell` and `--session TEXT` limit the reference, and the file then records the limit. `make convergence-reference` writes `build/convergence/reference.json`.
+`kalvt convergence-reference --config configs/ci.toml --point yield_1p20V_25C --output FILE` measures the four corners and the centre of every table of the point's library, or the two ends and the centre of a pulse-width or passive power table. Every transient runs at a fixed 0.3 ps step and every search is bisected to 0.1 ps from the whole bracket. At 0.5, 0.4 and 0.3 ps ngspice stopped some sessions of both cells with "timestep too small" (14 of 73 at 0.3 ps), and the command then writes nothing, so the whole reference has not been made yet (`signoff/pending`). A delay arc is measured on the 3 × 3 grid of its first, centre and last slew and load. The indices are read from the library that `--library` names (the point's library under `build/lib/` by default), and the sessions run without the cache in `build/convergence/runs/CELL/`. `--cell` and `--session TEXT` limit the reference, and the file then records the limit. `make convergence-reference` writes `build/convergence/reference.json`.
 
 `kalvt convergence-figures --run-folder DIR --point POINT --output FILE` reads every table entry of the point's library in `DIR/build/lib/` and the bracket of each constraint and pulse-width search from its session log in `DIR/build/runs/`, with the run configuration `DIR/configs/ci.toml` unless `--config` names another. A log whose value is not the library's fails. `kalvt compare-convergence --reference REF --base BASE --new NEW` then judges every entry of the reference:
 

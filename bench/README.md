@@ -82,3 +82,7 @@ The outputs have settled after the last accepted point at which an output saved 
 The seconds of a session in the seconds table include those of its follow-up folders. We share them over the session's folders in proportion to the wall times of their reruns. The report gives, per kind and over all, the sessions (folders), transients, simulated ns, accepted points, core-seconds, rerun seconds, points per ns and core-seconds per thousand points. For the session of each kind with the most core-seconds, it then gives the share of the points and of the simulated time that lies before the first edge and after settling.
 
 The script stops with a message and writes no report when the seconds table is missing or garbled, when a folder has no seconds line or a seconds line has no folder, when a deck or log is missing, when a deck gives no supply, no saved output or no first edge for a transient, or when ngspice cannot start, exits non-zero, prints an error or runs longer than `--timeout` seconds (3600 when not given). It also stops when a transient of the rerun has no profile line, or when a rerun runs another number of transients than its original log shows or its result lines (`KALVT`) differ in any character from the original ones. The tests run with `.venv/bin/python -m pytest -q bench/test_profile.py` and need ngspice on the PATH, because one of them profiles an RC step and checks its points and settled time against the exponential.
+
+# Push-out slopes
+
+`bench/pushout_slopes.py RUN_FOLDER POINT` reads the constraint sessions of a run folder (`build/runs/CELL/SESSION/`, deck and log) and prints, for every constraint table at the point of that index, the entries, how many ended on the push-out line, and the least, median and largest slope there, the change of delay per ps of offset between the two ends of the last bracket, (dlo - dhi) / (hi - lo) from the result line. It lists by slews every entry whose slope is below 0.2, where 0.1 ps of delay is worth more than 0.5 ps of the constraint. Kept-output checks (removal, latch hold) have no delays and say so. It fails on a missing log or deck, a result line without the two delays, a garbled number or an empty bracket. `bench/test_pushout_slopes.py` holds its tests.

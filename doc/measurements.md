@@ -93,6 +93,33 @@ The windows are made by pulse sources of 0 V on nodes of their own, one for each
 
 At the yield point of 1.08 V, -40 C, the hold of a rising D of sg13g2_dfrbp_1 at a D slew of 2.5074 ns and a CLK slew of 0.382848 ns came out at -649.25 ps in the tables of the main job of commit 8169789, whose trials there ran at a 10 ps step, against -638.25 ps from a full-bracket bisection at a fixed 1 ps step to 0.1 ps. `tests/hold_boundary.rs` searches that entry over the whole bracket with the trials' steps and holds it within 2 ps of -638.25 ps, and its ignored case makes the three bisections below (`cargo test --release --test hold_boundary -- --ignored`).
 
+| entry (D slew, CLK slew) | bisection at 1 ps | session | difference | relaxed clock-to-Q in the session |
+|---|---|---|---|---|
+| 1.80175, 0.382848 ns | -517.33 ps | -517.17 ps | 0.16 ps | 466.445 ps |
+| 2.5074, 0.382848 ns | -638.25 ps | -638.14 ps | 0.11 ps | 466.471 ps |
+| 1.80175, 0.142555 ns | -504.70 ps | -504.52 ps | 0.18 ps | 350.917 ps |
+
+The session is the hold of a rising D of sg13g2_dfrbp_1 in a run of `kalvt characterise` of both cells at the nominal point and at 1.08 V, -40 C with the setting of `tests/cases/hold_boundary/point.toml`, the binary of commit bbe2fde; the issue that found the miss gave -517.58, -638.18 and -504.39 ps for the three bisections and 466.40 ps for the converged relaxed delay. At the same entries the tables of the main job of commit 8169789, at the former step, held -526.74, -649.25 and -508.40 ps.
+
+#### Push-out slope at the boundary
+
+The push-out slope is the change of clock-to-Q (for the latch setup, of D-to-Q) per ps of offset between the two ends of an entry's last bracket, where the search ended on the push-out line. Below 0.2, an error of 0.1 ps in the delay moves the entry by more than 0.5 ps. At 1.08 V, -40 C in the run above (`bench/pushout_slopes.py RUN_FOLDER 1`, slews in ns):
+
+| cell | session | entries | on the push-out line | least | median | largest | below 0.2 (constrained / related slew) |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | hold_rising-D-fall | 49 | 49 | 0.179 | 1.602 | 4.088 | run 42 at 2.5074 / 0.0186 ns: 0.179 |
+| sg13g2_dfrbp_1 | hold_rising-D-rise | 49 | 49 | 0.132 | 1.108 | 4.255 | run 28 at 1.212448 / 0.0186 ns: 0.191<br>run 29 at 1.212448 / 0.142555 ns: 0.182<br>run 35 at 1.801755 / 0.0186 ns: 0.165<br>run 36 at 1.801755 / 0.142555 ns: 0.163<br>run 37 at 1.801755 / 0.382848 ns: 0.149<br>run 42 at 2.5074 / 0.0186 ns: 0.144<br>run 43 at 2.5074 / 0.142555 ns: 0.149<br>run 44 at 2.5074 / 0.382848 ns: 0.132 |
+| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 49 | 49 | 0.644 | 2.351 | 7.715 | none |
+| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 49 | 0 | none | none | none | kept output, no delays |
+| sg13g2_dfrbp_1 | setup_rising-D-fall | 49 | 49 | 1.151 | 3.001 | 5.735 | none |
+| sg13g2_dfrbp_1 | setup_rising-D-rise | 49 | 49 | 0.565 | 2.164 | 7.755 | none |
+| sg13g2_dlhq_1 | hold_falling-D-fall | 49 | 0 | none | none | none | kept output, no delays |
+| sg13g2_dlhq_1 | hold_falling-D-rise | 49 | 0 | none | none | none | kept output, no delays |
+| sg13g2_dlhq_1 | setup_falling-D-fall | 49 | 48 | 0.561 | 4.689 | 13.975 | none |
+| sg13g2_dlhq_1 | setup_falling-D-rise | 49 | 48 | 0.081 | 0.720 | 16.600 | run 4 at 0.0186 / 1.212448 ns: 0.162<br>run 5 at 0.0186 / 1.801755 ns: 0.111<br>run 6 at 0.0186 / 2.5074 ns: 0.081<br>run 11 at 0.142555 / 1.212448 ns: 0.176<br>run 12 at 0.142555 / 1.801755 ns: 0.121<br>run 13 at 0.142555 / 2.5074 ns: 0.088<br>run 19 at 0.382848 / 1.801755 ns: 0.135<br>run 20 at 0.382848 / 2.5074 ns: 0.100<br>run 26 at 0.739479 / 1.801755 ns: 0.179<br>run 27 at 0.739479 / 2.5074 ns: 0.133 |
+
+The hold of a rising D of sg13g2_dfrbp_1 is flattest at the slow D slews, where its trials ran at the clamped 10 ps step before, and the latch setup of a rising D of sg13g2_dlhq_1 at the slow GATE slews. The kept-output checks have no delay to push out.
+
 #### Off the nominal point
 
 A session runs the points of a run in a fixed order, the nominal point (the first at dl = dvt = 0) first, and the searches of every other point start from the nominal block of the same session, whose values and relaxed delays stay in the deck as vectors. Each entry has a guess, the nominal value of the same entry times the relaxed delay that this point's search measures first over the nominal one. A check that keeps its output (removal, latch hold) has no relaxed delay, and its guess is the nominal value. The guess alone missed the yield point's values by a median of 7.05 to 16.86 ps in the seven tables whose output moves and 45.19 to 49.15 ps in the three where it is kept, and by up to 146.81 ps (`bench/guess_misses.py` on the session logs of the base binary in the bench run of `bench/points.sh` of commit 0403ee7 against e27ff45 in the CI budget report), because the shift between the points is not proportional to the value. So only the first entry of a table is centred on its guess alone. Every other entry is centred on its guess plus the misses of the guesses of the points found before it, weighed by the rule that the nominal point uses for the values:

@@ -1,4 +1,66 @@
 # CI budget
+## After the cost and step of a transient
+
+CI_SECTION_PLACEHOLDER
+
+### Profile before the change
+
+`bench/profile.py /work/ci3` reran every table session of a CI-scope build of commit c1c6ffa, whose decks of the CI scope are those of 794a474, with a line after every transient (one single-thread ngspice process a session, six at a time, 10 min 47 s). Every rerun reproduced its session's result lines. The core-seconds are the build's own seconds table, shared over a job's folders by their rerun times.
+
+| kind | sessions | transients | simulated ns | accepted points | core-seconds | points per ns |
+|---|---|---|---|---|---|---|
+| constraint | 10 | 5127 | 27348.8 | 4267153 | 1418.9 | 156.0 |
+| pulse | 23 | 733 | 3280.6 | 421375 | 169.4 | 128.4 |
+| clear | 2 | 1104 | 11059.5 | 1937074 | 595.4 | 175.2 |
+| delay | 3 | 882 | 11382.5 | 1916910 | 501.2 | 168.4 |
+| input | 5 | 448 | 2412.7 | 288278 | 109.2 | 119.5 |
+| leakage | 2 | 60 | 1261.6 | 8729 | 7.4 | 6.9 |
+| all | 45 | 8354 | 56745.6 | 8839519 | 2801.5 | 155.8 |
+
+Accepted points over simulated time divided by the `tran` step came to 1.02 to 1.14 for every kind, so nearly every step was held at the maximum step and the cost followed the length of a transient over its step. For the largest session of each kind the share of accepted points before the first measured edge and after the last output had settled (1 % of the supply) was:
+
+| kind | session | points before the first edge | points after settling |
+|---|---|---|---|
+| constraint | sg13g2_dfrbp_1 removal_rising-RESET_B-rise | 34.7 % | 68.5 % |
+| pulse | sg13g2_dfrbp_1 pulse-RESET_B-low | 27.6 % | 58.9 % |
+| clear | sg13g2_dfrbp_1 delay-clear-RESET_B | 35.0 % | 47.6 % |
+| delay | sg13g2_dfrbp_1 delay-edge-CLK | 5.9 % | 31.7 % |
+| input | sg13g2_dfrbp_1 input-D | 24.3 % | 93.5 % |
+| leakage | sg13g2_dfrbp_1 leakage | none | 89.5 % |
+
+The two shares overlap where an output never moves, as in a failing trial, and must not be added.
+
+### Bench of the cost and step of a transient
+
+`bench/points.sh 794a474` ran the binary of commit 794a474 (base) and of the working tree of this change (new, the measurement code of commits bbe2fde and 8f8859a) side by side on this machine, each from an empty cache with `KALVT_JOBS=4` on its eight cores, over the whole CI scope (both cells at the nominal and the 1.20 V yield point, sg13g2_dfrbp_1 at the 1.32 V yield points, with the yield stage). Core-seconds of the table sessions are the seconds tables, which for the new binary sum the ngspice sessions of each job.
+
+| kind | transients, base / new | table core-seconds, base / new | ratio |
+|---|---|---|---|
+| delay | 882 / 882 | 590.6 / 532.0 | 0.90 |
+| clear | 1104 / 1104 | 714.5 / 699.2 | 0.98 |
+| constraint | 5127 / 5182 | 1523.8 / 2401.8 | 1.58 |
+| pulse | 733 / 729 | 177.8 / 297.3 | 1.67 |
+| input | 448 / 448 | 137.6 / 112.5 | 0.82 |
+| leakage | 60 / 60 | 11.7 / 5.8 | 0.50 |
+| all | 8354 / 8405 | 3156.0 / 4048.6 | 1.283 |
+
+The delay, clear and leakage decks are the base's but for the pacing sources that every bench now holds, so their ratios show how the two runs shared the machine. By point the ratio was 1.307 (nominal), 1.297 (yield 1.20 V, 25 C), 1.245 (1.32 V, -40 C) and 1.270 (1.32 V, 125 C). The whole runs took 3244.7 and 4147.4 core-seconds by GNU time (ratio 1.278) and 1063.6 and 1291.5 s of wall time. A constraint entry took 3.48 / 3.45 transients (new / base) at the nominal point for sg13g2_dfrbp_1 and 3.83 / 3.74 for sg13g2_dlhq_1, 3.19 / 3.22 and 3.55 / 3.48 at the 1.20 V yield point, and 2.99 / 2.98 and 3.05 / 2.97 at the 1.32 V points.
+
+The new binary's constraint tables differ from the base's by more than 2 ps at 20 entries of the nominal point and 16 of each 1.32 V point. All but two are in the hold tables of sg13g2_dfrbp_1 at slow D slews (up to 9.978 ps at the nominal point and 11.084 ps at 1.32 V, -40 C), with the new hold the larger, at the entries whose trials ran at the clamped 10 ps step. The other two are the latch setup of a rising D of sg13g2_dlhq_1 at its second D slew and the two slowest GATE slews, up to 2.822 ps. The reference of `make compare-searches`, a library of commit cfd04d2 searched at that step, missed the new nominal tables at 32 entries, up to 8.837 ps. It was searched again entry by entry over the whole bracket at the present steps (`make full-bracket-reference`, 526 entries in 9 min 50 s with five workers), and the new nominal library lies within 1.168 ps of it.
+
+### What each lever gave
+
+1. **The step follows each edge.** A trial now has a window for the output's edge at a sixth of its estimated 20 % to 80 % time, and windows for the moving and related edges at their own ramp over 8, with 20 ps elsewhere (Measurement definitions, Time step of a trial). This is what corrects the slow hold, and it is what costs the constraint and pulse sessions 1.58 and 1.67 times their core-seconds. The same windows over the edges and the settling of the delay and clear runs gave them no fewer points, because the settling covers most of those runs (462 against 413 core-seconds for the CLK session of sg13g2_dfrbp_1 and 547 against 417 for its clear session, each run beside the old deck), so they keep one step a transient. The input-capacitance runs take windows over their rise and fall (0.82).
+2. **Only what is measured.** The tail of a trial after its later edge is 1 ns instead of 1.5 ns, and the steps outside the windows are coarse. The state setting was left as it is.
+3. **Fewer transients an entry.** A first bracket of 4 ps, the push-out line's width, instead of 8 ps inside the table missed more often and widened, and took 3.10 transients an entry at the 1.20 V yield point of a hold session of sg13g2_dfrbp_1 against 2.92, so it was not kept. The goal of 2.5 stays on the pending list.
+4. **The clear session.** The clear arc's remaining entries now run in two sessions, the early and the late slews, which the worker pool runs at the same time after the side-state probes. Its core-seconds did not change. The main job's wall time was not measured.
+
+### Convergence reference
+
+The reference of the issue, the corners and the centre of every table of both cells at the 1.20 V, 25 C yield point at a fixed step with searches bisected to 0.1 ps, has not been made. `kalvt convergence-reference` on the bench's run folder of this change stopped 21 of its 73 sessions at a fixed 0.4 ps and 14 at 0.3 ps with "timestep too small" at the branch of a ΔVt source (xn7, xn11 or xp3 of the rewritten netlist) or of the supply, and at 0.5 ps it had stopped three of the sessions of sg13g2_dlhq_1 that were tried. A setup deck that failed at 0.4 ps ran through at 0.25, 0.3 and 0.6 ps to the same value, so the failures depend on the step and not on the entry. The command writes nothing when a session fails, so `make compare-convergence` has not run, and the row `unbuilt:check:convergence_reference` stands on the pending list. The figure files of the two bench run folders were extracted (2672 figures of the yield point each, 530 with a search bracket).
+
+The accuracy that was measured is that of the hold entries at 1.08 V, -40 C against 1 ps bisections (Measurement definitions, Time step of a trial), `kalvt check-unseen` at that point on a build of this change (27 fresh full-bracket searches of sg13g2_dfrbp_1 within 4.396 ps, largest at the setup of a falling D at 0.18 and 0.546621 ns), the full-bracket reference of `make compare-searches` at the present steps (within 1.168 ps), and the CI run below.
+
 ## After the bad-input repairs
 
 All CI figures of this section are from the `.ci/run` run of commit 8f34a1d on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`). It passed all nine stages in 2283 s (38.1 minutes), within the plan's 50 minutes. The repairs changed no deck of the CI scope, and the three libraries it wrote are byte-identical to the samples in `lib/`, which came from the run of 8169789.

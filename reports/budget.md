@@ -1,7 +1,20 @@
 # CI budget
 ## After the cost and step of a transient
 
-CI_SECTION_PLACEHOLDER
+All CI figures of this section are from the `.ci/run` run of commit 6975911 on a clean clone with an empty HOME, limited to two cores (`taskset -c 2,3`). It passed all nine stages in 2992 s (49.9 minutes), within the plan's 50 minutes and over this change's goal of 40, so the row `budget:ci_minutes` stands on `signoff/pending`. During the whole of it, another `.ci/run` of commit a6c9242 ran on cores 0 and 1, with leftover processes of a stopped run of the same commit on those cores for most of its build; that run's times (4637 s, unit tests 579 s) are not used here. CI builds the same sessions as at 8f34a1d.
+
+| stage | seconds |
+|---|---|
+| install_packages, check_tools | 0 |
+| unit_tests (`make test`) | 275 |
+| build_library (`make ci-library`) | 2094 |
+| compare_searches (largest difference 1.168 ps from the full-bracket reference) | 0 |
+| check_yield (40 unseen points within 3.563 ps) | 74 |
+| check_vt (27 unseen points at each 1.32 V point within 2.222 and 1.784 ps) | 113 |
+| run_signoff (both configurations `SIGNOFF PASS`) | 436 |
+| check_pending | 0 |
+
+The build took 2094 s against 1552 s at 8f34a1d, 1.35 times as long, near the 1.283 of the table core-seconds in the bench below. The unit tests took 275 s against 250 s, with the new time-step and hold-boundary tests (the hold entry at 1.08 V, -40 C runs ngspice).
 
 ### Profile before the change
 

@@ -140,7 +140,8 @@ fn render(
     // NONLINEARITY
     writeln!(
         text,
-        "## Nonlinearity\n\nMean shift ½(D_LL σ²_L + D_VV σ²_V) from the second differences above, asymmetry (D(+k) - D(0)) / (D(0) - D(-k)) with ΔL and ΔVt moved together, and the linear prediction D(0) + k (α σ_L + β σ_V) against the simulated D(+k). Delays in ps.\n"
+        "## Nonlinearity\n\nMean shift ½(D_LL σ²_L + D_VV σ²_V) from the second differences above, asymmetry (D(+k) - D(0)) / (D(0) - D(-k)) with ΔL and ΔVt moved together, and the linear prediction D(0) + k (α σ_L + β σ_V) against the simulated D(+k), for the arcs of the cells that the run characterises ({}). Delays in ps.\n",
+        figures.cells.join(", ")
     )?;
     writeln!(text, "| arc | D_LL σ²_L | D_VV σ²_V | mean shift | D(+k) | D(-k) | asymmetry | linear | linear - D(+k) |")?;
     writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;
@@ -203,15 +204,17 @@ fn render(
         crate::check::nonlinearity::ONE_SIDED_SHARE * 100.0
     )?;
     writeln!(text, "| arc | α | one-sided α | β | one-sided β |\n|---|---|---|---|---|")?;
-    for (arc, figure) in sensitivity.arcs.iter().zip(&figures.arcs) {
+    for arc in &sensitivity.arcs {
+        let one_sided_alpha = (arc.delays.length_up - arc.delays.nominal) / sensitivity.sigma_length;
+        let one_sided_beta = (arc.delays.threshold_up - arc.delays.nominal) / sensitivity.sigma_threshold;
         writeln!(
             text,
             "| {} | {:.4} | {:.4} | {:.4} | {:.4} |",
             arc.label(),
             arc.alpha,
-            figure.one_sided_alpha,
+            one_sided_alpha,
             arc.beta,
-            figure.one_sided_beta
+            one_sided_beta
         )?;
     }
     writeln!(

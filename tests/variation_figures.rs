@@ -102,6 +102,12 @@ fn figures(sensitivity: &PointSensitivity) -> PointNonlinearity {
         sigma_length: sensitivity.sigma_length,
         sigma_threshold: sensitivity.sigma_threshold,
         below_range: Vec::new(),
+        cells: sensitivity.arcs.iter().map(|arc| arc.cell.clone()).fold(Vec::new(), |mut cells, cell| {
+            if !cells.contains(&cell) {
+                cells.push(cell);
+            }
+            cells
+        }),
         arcs,
     }
 }
@@ -659,4 +665,56 @@ fn steps_come_from_the_settings_that_ran() {
     mixed[3] = Setting { dl: 1e-9, dvt: 0.02 };
     assert!(steps_of(&mixed).is_err());
     assert!(steps_of(&settings(2e-9, 0.02, false)[..4]).is_err());
+}
+
+// CELLS OF THE ±kσ RUNS
+
+// A cell that sets k but is not in the library: its arcs have sensitivities and no ±kσ runs.
+fn with_other_cell() -> PointSensitivity {
+    let mut sensitivity = point();
+    let mut other = reset_arc();
+    other.cell = "sg13g2_dllrq_1".to_string();
+    sensitivity.arcs.push(other);
+    sensitivity
+}
+
+#[test]
+fn figures_of_the_library_cells_only_pass() {
+    let sensitivity = with_other_cell();
+    assert_eq!(failures(&sensitivity, &figures(&point())).unwrap(), Vec::<String>::new());
+}
+
+#[test]
+fn a_cell_of_the_figures_without_its_arcs_fails() {
+    let sensitivity = with_other_cell();
+    let mut figures = figures(&point());
+    figures.cells.push("sg13g2_dllrq_1".to_string());
+    assert!(failures(&sensitivity, &figures).is_err());
+}
+
+#[test]
+fn a_cell_of_the_figures_without_sensitivities_fails() {
+    let sensitivity = point();
+    let mut figures = figures(&sensitivity);
+    figures.cells.push("sg13g2_dfrbpq_1".to_string());
+    let failure = single_failure(&sensitivity, &figures);
+    assert!(failure.contains("sg13g2_dfrbpq_1 of the nonlinearity figures has no sensitivity"), "{failure}");
+}
+
+#[test]
+fn figures_naming_no_cell_fail() {
+    let sensitivity = point();
+    let mut figures = figures(&sensitivity);
+    figures.cells.clear();
+    assert!(failures(&sensitivity, &figures).is_err());
+}
+
+#[test]
+fn a_quadrature_arc_outside_the_figures_fails() {
+    let mut sensitivity = with_other_cell();
+    sensitivity.arcs[0].cell = "sg13g2_dllrq_1".to_string();
+    let mut figures = figures(&point());
+    figures.arcs.remove(0);
+    let found = failures(&sensitivity, &figures).unwrap();
+    assert!(found.iter().any(|failure| failure.contains("the quadrature arc's cell has no nonlinearity figures")), "{found:?}");
 }

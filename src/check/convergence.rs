@@ -499,13 +499,10 @@ struct Wanted {
     leakage: Option<usize>, // the cell's leakage session, for an energy
 }
 
+// The library's tables carry no timing sense, so a latch's release (a positive-unate preset)
+// would map to the clear arc; the reference covers sg13g2_dfrbp_1 and sg13g2_dlhq_1, which have none.
 fn arc_kind(timing_type: &str) -> Result<ArcKind> {
-    match timing_type {
-        "rising_edge" => Ok(ArcKind::Edge),
-        "combinational" => Ok(ArcKind::Combinational),
-        "clear" | "preset" => Ok(ArcKind::Clear),
-        other => bail!("no delay arc of timing type {other}"),
-    }
+    ArcKind::of_timing(Some(timing_type), None)
 }
 
 // The job of a cell that measures a table.

@@ -21,17 +21,22 @@ pub fn failures(sensitivity: &PointSensitivity, figures: &PointNonlinearity) -> 
     if !same(sensitivity.sigma_length, figures.sigma_length) || !same(sensitivity.sigma_threshold, figures.sigma_threshold) {
         failures.push(format!("point {}: the nonlinearity figures were taken with other σ than the sensitivities", figures.point));
     }
-    if figures.arcs.len() != sensitivity.arcs.len() {
-        failures.push(format!("point {}: {} nonlinearity arcs against {} sensitivities", figures.point, figures.arcs.len(), sensitivity.arcs.len()));
+    // the ±kσ runs cover the cells of the library, the sensitivities every cell that sets k
+    if figures.cells.is_empty() {
+        bail!("point {}: the nonlinearity figures name no cell", figures.point);
+    }
+    for cell in &figures.cells {
+        if !sensitivity.arcs.iter().any(|arc| arc.cell == *cell) {
+            failures.push(format!("point {}: cell {cell} of the nonlinearity figures has no sensitivity", figures.point));
+        }
+    }
+    let covered = sensitivity.arcs.iter().filter(|arc| figures.cells.contains(&arc.cell)).count();
+    if figures.arcs.len() != covered {
+        failures.push(format!("point {}: {} nonlinearity arcs against {covered} sensitivities of its cells", figures.point, figures.arcs.len()));
     }
     let mut quadratures = 0;
     for arc in &sensitivity.arcs {
         let label = arc.label();
-        let figure = figures
-            .arcs
-            .iter()
-            .find(|figure| figure.arc == label)
-            .with_context(|| format!("{label} has no nonlinearity figures"))?;
         let (second_length, second_threshold, mean_shift) = second_differences(arc);
         let one_sided_alpha = (arc.delays.length_up - arc.delays.nominal) / sensitivity.sigma_length;
         let one_sided_beta = (arc.delays.threshold_up - arc.delays.nominal) / sensitivity.sigma_threshold;
@@ -43,6 +48,17 @@ pub fn failures(sensitivity: &PointSensitivity, figures: &PointNonlinearity) -> 
                 ));
             }
         }
+        if !figures.cells.contains(&arc.cell) {
+            if arc.quadrature.is_some() {
+                failures.push(format!("{label}: the quadrature arc's cell has no nonlinearity figures"));
+            }
+            continue;
+        }
+        let figure = figures
+            .arcs
+            .iter()
+            .find(|figure| figure.arc == label)
+            .with_context(|| format!("{label} has no nonlinearity figures"))?;
         if let Some(grid) = &arc.quadrature {
             quadratures += 1;
             let judged = judge_shift(mean_shift, arc.delays.nominal, grid)?;

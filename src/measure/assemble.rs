@@ -118,12 +118,7 @@ fn output_pin(
 ) -> Result<()> {
     let mut powered: Vec<String> = Vec::new();
     for (related, timing_type, sense) in &info.timings {
-        let kind = match timing_type.as_deref() {
-            Some("rising_edge") => ArcKind::Edge,
-            Some("clear") | Some("preset") => ArcKind::Clear,
-            Some("combinational") | None => ArcKind::Combinational,
-            Some(other) => bail!("output {} has timing_type {other}", info.name),
-        };
+        let kind = ArcKind::of_timing(timing_type.as_deref(), sense.as_deref()).with_context(|| format!("output {}", info.name))?;
         let tables = delay_tables(outcomes, related, kind)
             .with_context(|| format!("no delay result for {} from {related}", info.name))?;
         let mut timing = Timing {
@@ -149,7 +144,19 @@ fn output_pin(
         };
         if !powered.contains(related) {
             powered.push(related.clone());
-            let energy = |rises: bool| match tables.get(&(info.name.clone(), rises)) {
+            // a clear and a release from one pin share the group: the fall from one, the rise
+            // from the other
+            let kinds: Vec<ArcKind> = info
+                .timings
+                .iter()
+                .filter(|(other, _, _)| other == related)
+                .filter_map(|(_, timing_type, sense)| ArcKind::of_timing(timing_type.as_deref(), sense.as_deref()).ok())
+                .collect();
+            let energy = |rises: bool| match kinds
+                .iter()
+                .filter_map(|&kind| delay_tables(outcomes, related, kind))
+                .find_map(|tables| tables.get(&(info.name.clone(), rises)))
+            {
                 Some(entries) => grid_table(&grid_name(POWER_PREFIX, point), point, |i, j| {
                     entries[i][j].energy - leakage_pj_per_ns * entries[i][j].window
                 }),

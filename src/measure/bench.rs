@@ -19,7 +19,8 @@ pub enum Kind {
 #[derive(Clone, Debug)]
 pub struct Roles {
     pub kind: Kind,
-    pub clock: String,         // CLK, or the latch's enable GATE
+    pub clock: String,         // CLK, or the latch's enable GATE or GATE_N
+    pub active: bool,          // level at which the latch is open; a flip-flop's clock rises to it
     pub data: String,          // D
     pub clear: Option<String>, // RESET_B, active low
     pub outputs: Vec<(String, bool)>, // (pin, true when it follows the stored value)
@@ -47,6 +48,12 @@ impl Roles {
         };
         let (Some(clock), Some(data)) = (clock, data) else {
             bail!("{}: the state group names no clock or data pin", cell.name);
+        };
+        // an enable of "!GATE_N" opens the latch while GATE_N is low
+        let (clock, active) = match clock.strip_prefix('!') {
+            Some(pin) if kind == Kind::Latch => (pin.to_string(), false),
+            Some(_) => bail!("{}: a flip-flop clocked on a falling edge is not supported", cell.name),
+            None => (clock, true),
         };
         if !is_pin_name(&clock) || !is_pin_name(&data) {
             bail!("{}: only a plain clock ({clock}) and data ({data}) pin are supported", cell.name);
@@ -90,7 +97,17 @@ impl Roles {
         if ports.len() != expected {
             bail!("{}: the netlist has {} ports, the header {expected} with VDD and VSS", cell.name, ports.len());
         }
-        Ok(Roles { kind, clock, data, clear, outputs, inputs, ports: ports.to_vec() })
+        Ok(Roles { kind, clock, data, clear, active, outputs, inputs, ports: ports.to_vec() })
+    }
+
+    // Name of the clock edge that opens the latch or clocks the flip-flop, and of the one that
+    // closes the latch, as Liberty's timing types spell them.
+    pub fn opening_edge(&self) -> &'static str {
+        if self.active { "rising" } else { "falling" }
+    }
+
+    pub fn closing_edge(&self) -> &'static str {
+        if self.active { "falling" } else { "rising" }
     }
 
     // Bench node of each subcircuit port; the supply pins take the bench's rails.
@@ -258,12 +275,28 @@ pub fn prepare(roles: &Roles, vdd: f64, stored: bool, levels: &BTreeMap<String, 
             }
         }
         Kind::Latch => {
-            // transparent at power-up, so the output starts at the data level
-            waves.insert(roles.clock.clone(), Wave::new(&roles.clock, vdd));
+            // transparent at power-up, so the output starts at the data level; a clear comes
+            // before the data moves, so that the output never leaves the stored zero
+            let open = |level: bool| level == roles.active;
+            waves.insert(roles.clock.clone(), Wave::new(&roles.clock, volts(roles.active)));
             waves.insert(roles.data.clone(), Wave::new(&roles.data, volts(stored)));
+            let cleared = match &roles.clear {
+                Some(clear) => {
+                    waves.insert(clear.clone(), Wave::new(clear, vdd));
+                    let cleared = !levels.get(clear).copied().unwrap_or(true);
+                    if cleared && stored {
+                        bail!("{clear} low stores a zero, not a one");
+                    }
+                    cleared
+                }
+                None => false,
+            };
             set(&mut waves, &roles.clock, volts(level(&roles.clock)), &mut time)?;
-            if level(&roles.clock) && level(&roles.data) != stored {
+            if open(level(&roles.clock)) && level(&roles.data) != stored && !cleared {
                 bail!("an open latch stores its data level");
+            }
+            if let Some(clear) = roles.clear.as_ref().filter(|_| cleared) {
+                set(&mut waves, clear, 0.0, &mut time)?;
             }
             set(&mut waves, &roles.data, volts(level(&roles.data)), &mut time)?;
         }

@@ -38,7 +38,7 @@ pub struct Result {
 pub fn edges(roles: &Roles, pin: &str, timing_type: &str) -> Vec<bool> {
     match timing_type {
         // the release of an active-low clear
-        "recovery_rising" | "removal_rising" if Some(pin) == roles.clear.as_deref() => vec![true],
+        "recovery_rising" | "removal_rising" | "recovery_falling" | "removal_falling" if Some(pin) == roles.clear.as_deref() => vec![true],
         _ => vec![true, false],
     }
 }
@@ -131,24 +131,53 @@ fn plan(roles: &Roles, check: &Check) -> AnyResult<Plan> {
                 from_data: false,
             }
         }
-        (Kind::Latch, "setup_falling") | (Kind::Latch, "hold_falling") => {
-            let setup = check.timing_type == "setup_falling";
+        // against the closing edge of the enable
+        (Kind::Latch, "setup_rising" | "hold_rising" | "setup_falling" | "hold_falling") => {
+            let setup = check.timing_type.starts_with("setup");
+            closing(roles, check)?;
             if &check.pin != data {
                 bail!("{} on pin {} is not on the data pin", check.timing_type, check.pin);
             }
-            levels.insert(roles.clock.clone(), true);
+            levels.insert(roles.clock.clone(), roles.active);
             levels.insert(data.clone(), !rises);
+            if let Some(clear) = &roles.clear {
+                levels.insert(clear.clone(), true);
+            }
             Plan {
                 stored: !rises,
                 levels,
                 moving: data.clone(),
                 moving_to: rises,
                 before: setup,
-                related_rises: false,
+                related_rises: !roles.active,
                 output_rises: roles.level(&output, if setup { rises } else { !rises }),
                 output,
                 keep: !setup,
                 from_data: setup,
+            }
+        }
+        // the clear's release into the open latch holding a one: recovery passes when the output
+        // takes the one and keeps it, removal when the closed latch stays cleared
+        (Kind::Latch, "recovery_rising" | "removal_rising" | "recovery_falling" | "removal_falling") => {
+            let recovery = check.timing_type.starts_with("recovery");
+            closing(roles, check)?;
+            if Some(&check.pin) != roles.clear.as_ref() || !rises {
+                bail!("{} is measured on the release of the clear pin only", check.timing_type);
+            }
+            levels.insert(roles.clock.clone(), roles.active);
+            levels.insert(data.clone(), true);
+            levels.insert(check.pin.clone(), false);
+            Plan {
+                stored: false,
+                levels,
+                moving: check.pin.clone(),
+                moving_to: true,
+                before: recovery,
+                related_rises: !roles.active,
+                output_rises: roles.level(&output, recovery),
+                output,
+                keep: !recovery,
+                from_data: recovery,
             }
         }
         (kind, other) => bail!("no bench for {other} on a {kind:?}"),
@@ -157,6 +186,14 @@ fn plan(roles: &Roles, check: &Check) -> AnyResult<Plan> {
         bail!("{} of {} is related to {}, not to {}", check.timing_type, check.pin, check.related, roles.clock);
     }
     Ok(plan)
+}
+
+// A latch's checks are taken against the edge that closes it.
+fn closing(roles: &Roles, check: &Check) -> AnyResult<()> {
+    if !check.timing_type.ends_with(roles.closing_edge()) {
+        bail!("{} of {}: the latch closes on the {} edge of {}", check.timing_type, check.pin, roles.closing_edge(), roles.clock);
+    }
+    Ok(())
 }
 
 #[derive(Serialize)]

@@ -3,7 +3,7 @@ use std::collections::BTreeMap;
 use anyhow::{Context, Result, bail};
 use serde::Serialize;
 
-use crate::measure::bench::{self, Roles, WaveContext, node, prepare, wave};
+use crate::measure::bench::{self, Kind, Roles, WaveContext, node, prepare, wave};
 use crate::measure::{Levels, Point, point_settings};
 use crate::spice::deck::{self, Bench, Place, Setting};
 use crate::spice::session::{Record, Runner, Session};
@@ -18,6 +18,30 @@ pub enum ArcKind {
     Edge,          // clock or enable edge to the outputs
     Combinational, // open latch, data to output
     Clear,         // asynchronous clear to the outputs
+    Release,       // the clear's release into an open latch holding a one, to the output
+}
+
+impl ArcKind {
+    // The arc of an output's timing group. A preset that is positive unate on the clear pin is
+    // the release: the output rises with the pin, through an open latch.
+    pub fn of_timing(timing_type: Option<&str>, sense: Option<&str>) -> Result<ArcKind> {
+        Ok(match (timing_type, sense) {
+            (Some("rising_edge") | Some("falling_edge"), _) => ArcKind::Edge,
+            (Some("combinational") | None, _) => ArcKind::Combinational,
+            (Some("preset"), Some("positive_unate")) => ArcKind::Release,
+            (Some("clear") | Some("preset"), _) => ArcKind::Clear,
+            (Some(other), _) => bail!("no delay arc of timing type {other}"),
+        })
+    }
+
+    pub fn name(&self) -> &'static str {
+        match self {
+            ArcKind::Edge => "edge",
+            ArcKind::Combinational => "transparent",
+            ArcKind::Clear => "clear",
+            ArcKind::Release => "release",
+        }
+    }
 }
 
 #[derive(Clone, Debug)]
@@ -633,9 +657,13 @@ fn side_states(roles: &Roles, arc: &Arc) -> Vec<Levels> {
             .map(|data| Levels::from([(roles.data.clone(), data)]))
             .collect(),
         ArcKind::Clear => {
+            // a one is stored, so an open latch holds a high data level
             let mut states = Vec::new();
             for clock in [false, true] {
                 for data in [false, true] {
+                    if roles.kind == Kind::Latch && clock == roles.active && !data {
+                        continue;
+                    }
                     let mut levels = Levels::new();
                     levels.insert(roles.clock.clone(), clock);
                     levels.insert(roles.data.clone(), data);
@@ -669,7 +697,7 @@ fn build_run(
     let (mut waves, mut time) = match arc.kind {
         ArcKind::Edge => {
             let mut levels = Levels::new();
-            levels.insert(roles.clock.clone(), false);
+            levels.insert(roles.clock.clone(), !roles.active);
             levels.insert(roles.data.clone(), false);
             if let Some(clear) = &roles.clear {
                 levels.insert(clear.clone(), true);
@@ -682,7 +710,10 @@ fn build_run(
             // over microseconds. An edge that follows another by a few ns reads up to 2 ps fast,
             // so each edge starts from the operating point of its own data level.
             let mut levels = state.clone();
-            levels.insert(roles.clock.clone(), true);
+            levels.insert(roles.clock.clone(), roles.active);
+            if let Some(clear) = &roles.clear {
+                levels.insert(clear.clone(), true);
+            }
             let data = levels.get(&roles.data).copied().context("an open-latch run needs its data level")?;
             prepare(roles, vdd, data, &levels)?
         }
@@ -695,23 +726,34 @@ fn build_run(
             // a heavily loaded output takes a while to reach the stored one
             (waves, ready + window_of_load(load))
         }
+        ArcKind::Release => {
+            // the open latch holds a high data level under the clear
+            let clear = roles.clear.as_ref().context("a release arc needs a clear pin")?;
+            let mut levels = Levels::new();
+            levels.insert(roles.clock.clone(), roles.active);
+            levels.insert(roles.data.clone(), true);
+            levels.insert(clear.clone(), false);
+            let (waves, ready) = prepare(roles, vdd, false, &levels)?;
+            (waves, ready + window_of_load(load))
+        }
     };
 
     match arc.kind {
         ArcKind::Edge => {
-            // data up, clock edge (stored one), clock down, data down, clock edge (stored zero)
+            // data up, clock edge (stored one), clock back, data down, clock edge (stored zero)
+            let (active, idle) = (if roles.active { vdd } else { 0.0 }, if roles.active { 0.0 } else { vdd });
             wave(&mut waves, &roles.data).ramp(time, bench::FAST_EDGE, vdd)?;
             time += LEAD;
             let clock = wave(&mut waves, &roles.clock);
-            clock.ramp(time, ramp, vdd)?;
-            edges.push((time, true, true));
+            clock.ramp(time, ramp, active)?;
+            edges.push((time, roles.active, true));
             time += ramp + window;
-            clock.ramp(time, ramp, 0.0)?;
+            clock.ramp(time, ramp, idle)?;
             time += ramp + LEAD;
             wave(&mut waves, &roles.data).ramp(time, bench::FAST_EDGE, 0.0)?;
             time += LEAD;
-            wave(&mut waves, &roles.clock).ramp(time, ramp, vdd)?;
-            edges.push((time, true, false));
+            wave(&mut waves, &roles.clock).ramp(time, ramp, active)?;
+            edges.push((time, roles.active, false));
             time += ramp + window;
         }
         ArcKind::Combinational => {
@@ -726,6 +768,13 @@ fn build_run(
             let clear = roles.clear.as_ref().context("a clear arc needs a clear pin")?;
             wave(&mut waves, clear).ramp(time, ramp, 0.0)?;
             edges.push((time, false, false));
+            time += ramp + window;
+        }
+        ArcKind::Release => {
+            time += LEAD;
+            let clear = roles.clear.as_ref().context("a release arc needs a clear pin")?;
+            wave(&mut waves, clear).ramp(time, ramp, vdd)?;
+            edges.push((time, true, true));
             time += ramp + window;
         }
     }
@@ -765,11 +814,7 @@ fn build_run(
 
     let label = format!(
         "{} from {related}, slew {slew} ns, load {load} pF{}",
-        match arc.kind {
-            ArcKind::Edge => "edge",
-            ArcKind::Combinational => "transparent",
-            ArcKind::Clear => "clear",
-        },
+        arc.kind.name(),
         state.iter().map(|(pin, level)| format!(", {pin}={}", *level as u8)).collect::<String>()
     ) + &if roles.outputs.len() > 1 { format!(", {measured} loaded") } else { String::new() };
     let loads = bench::load_on(roles, measured, load);

@@ -67,14 +67,18 @@ fn quiet(roles: &Roles, pin: &str, levels: &Levels, stored: bool) -> bool {
             }
         }
         Kind::Latch => {
-            let open = level(&roles.clock);
-            if open && level(&roles.data) != stored {
+            let open = level(&roles.clock) == roles.active;
+            let cleared = roles.clear.as_deref().is_some_and(|clear| !level(clear));
+            if cleared && stored || open && !cleared && level(&roles.data) != stored {
                 return false; // not reachable
             }
             if pin == roles.clock {
-                level(&roles.data) == stored
+                cleared || level(&roles.data) == stored
+            } else if Some(pin) == roles.clear.as_deref() {
+                // the release lets an open latch take its data
+                !stored && !(open && level(&roles.data))
             } else {
-                !open
+                !open || cleared
             }
         }
     }

@@ -38,7 +38,7 @@ pub fn levels(roles: &Roles, pin: &str) -> Vec<bool> {
     } else if pin == roles.clock && roles.kind == Kind::FlipFlop {
         vec![true, false]
     } else {
-        vec![true]
+        vec![roles.active]
     }
 }
 
@@ -80,11 +80,21 @@ fn plan(roles: &Roles, check: &Check) -> AnyResult<Plan> {
             levels.insert(pin.to_string(), true);
             Plan { stored: true, levels, output_rises: roles.level(&output, false), output, from_end: false }
         }
-        // enable high: the open latch takes a one and keeps it
-        (Kind::Latch, true) if pin == roles.clock => {
-            levels.insert(roles.clock.clone(), false);
+        // enable at its open level: the open latch takes a one and keeps it
+        (Kind::Latch, open) if pin == roles.clock && open == roles.active => {
+            levels.insert(roles.clock.clone(), !roles.active);
             levels.insert(roles.data.clone(), true);
+            if let Some(clear) = &roles.clear {
+                levels.insert(clear.clone(), true);
+            }
             Plan { stored: false, levels, output_rises: roles.level(&output, true), output, from_end: false }
+        }
+        // clear low: the closed latch's one is cleared and stays cleared
+        (Kind::Latch, false) if Some(pin) == roles.clear.as_deref() => {
+            levels.insert(roles.clock.clone(), !roles.active);
+            levels.insert(roles.data.clone(), true);
+            levels.insert(pin.to_string(), true);
+            Plan { stored: true, levels, output_rises: roles.level(&output, false), output, from_end: false }
         }
         _ => bail!("no bench for a {} pulse on {pin}", if check.high { "high" } else { "low" }),
     };

@@ -28,15 +28,7 @@ pub enum Job {
 impl Job {
     pub fn name(&self) -> String {
         match self {
-            Job::Delay(arc) => format!(
-                "delay-{}-{}",
-                match arc.kind {
-                    ArcKind::Edge => "edge",
-                    ArcKind::Combinational => "transparent",
-                    ArcKind::Clear => "clear",
-                },
-                arc.related
-            ),
+            Job::Delay(arc) => format!("delay-{}-{}", arc.kind.name(), arc.related),
             Job::Constraint(check) => format!("{}-{}-{}", check.timing_type, check.pin, if check.rises { "rise" } else { "fall" }),
             Job::Pulse(check) => format!("pulse-{}-{}", check.pin, if check.high { "high" } else { "low" }),
             Job::Input(pin) => format!("input-{pin}"),
@@ -73,13 +65,12 @@ pub fn jobs(cell: &CellInfo, roles: &Roles) -> Result<Vec<Job>> {
     let mut jobs = Vec::new();
     let mut arcs: Vec<(ArcKind, String)> = Vec::new();
     for pin in cell.pins.iter().filter(|pin| pin.direction == "output") {
-        for (related, timing_type, _) in &pin.timings {
-            let kind = match timing_type.as_deref() {
-                Some("rising_edge") => ArcKind::Edge,
-                Some("combinational") | None => ArcKind::Combinational,
-                Some("clear") | Some("preset") => ArcKind::Clear,
-                Some(other) => bail!("{}: output {} has timing_type {other}", cell.name, pin.name),
-            };
+        for (related, timing_type, sense) in &pin.timings {
+            let kind = ArcKind::of_timing(timing_type.as_deref(), sense.as_deref())
+                .with_context(|| format!("{}: output {}", cell.name, pin.name))?;
+            if kind == ArcKind::Edge && timing_type.as_deref() != Some(format!("{}_edge", roles.opening_edge()).as_str()) {
+                bail!("{}: output {} has a {} arc, the clock opens on its {} edge", cell.name, pin.name, timing_type.as_deref().unwrap_or(""), roles.opening_edge());
+            }
             if !arcs.contains(&(kind, related.clone())) {
                 arcs.push((kind, related.clone()));
             }
@@ -93,7 +84,7 @@ pub fn jobs(cell: &CellInfo, roles: &Roles) -> Result<Vec<Job>> {
             let timing_type = timing_type.as_deref().unwrap_or("");
             match timing_type {
                 "setup_rising" | "hold_rising" | "setup_falling" | "hold_falling" | "recovery_rising"
-                | "removal_rising" => {
+                | "removal_rising" | "recovery_falling" | "removal_falling" => {
                     for rises in constraint::edges(roles, &pin.name, timing_type) {
                         jobs.push(Job::Constraint(constraint::Check {
                             pin: pin.name.clone(),

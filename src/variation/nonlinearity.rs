@@ -66,6 +66,7 @@ pub struct PointNonlinearity {
     pub sigma_length: f64,    // nm
     pub sigma_threshold: f64, // mV
     pub below_range: Vec<String>, // settings whose length lies below the model's stated range
+    pub cells: Vec<String>,       // whose arcs ran at ±kσ: the cells of the library
     pub arcs: Vec<ArcNonlinearity>,
 }
 

@@ -168,11 +168,13 @@ pub fn timing_type(cell: &CellRun, output: &str, arc: &Arc) -> Result<String> {
         .iter()
         .find(|pin| pin.name == output)
         .with_context(|| format!("{} has no pin {output}", cell.cell.name))?;
-    let found = pin.timings.iter().find(|(related, _, _)| *related == arc.related);
-    match (found, arc.kind) {
-        (Some((_, Some(timing_type), _)), _) => Ok(timing_type.clone()),
-        (Some((_, None, _)), ArcKind::Combinational) => Ok("combinational".to_string()),
-        _ => bail!("{}: {output} has no timing from {}", cell.cell.name, arc.related),
+    let found = pin.timings.iter().find(|(related, timing_type, sense)| {
+        *related == arc.related && ArcKind::of_timing(timing_type.as_deref(), sense.as_deref()).ok() == Some(arc.kind)
+    });
+    match found {
+        Some((_, Some(timing_type), _)) => Ok(timing_type.clone()),
+        Some((_, None, _)) => Ok("combinational".to_string()),
+        None => bail!("{}: {output} has no {} timing from {}", cell.cell.name, arc.kind.name(), arc.related),
     }
 }
 

@@ -7,7 +7,7 @@ use rayon::prelude::*;
 
 use crate::config::{self, Config};
 use crate::liberty::header::Header;
-use crate::measure::delay::{Arc, ArcTables};
+use crate::measure::delay::{Arc, ArcKind, ArcTables};
 use crate::measure::Point;
 use crate::measure::run::{CellRun, Job, jobs, prepare_cell};
 use crate::spice::deck::Setting;
@@ -40,6 +40,7 @@ pub struct Plan<'a> {
     runs: Vec<CellRun>,
     points: Vec<Point>,
     arc_jobs: Vec<ArcJob>,
+    built: Vec<String>, // cells that the configuration characterises
 }
 
 // Every check of the stage that needs no simulation: the variation input, the cells that set k,
@@ -94,7 +95,15 @@ pub fn plan<'a>(
             yield_config.quadrature[1]
         );
     }
-    Ok(Some(Plan { yield_points: yield_points.to_vec(), variation_name: yield_config.variation.clone(), input, runs, points, arc_jobs }))
+    Ok(Some(Plan {
+        yield_points: yield_points.to_vec(),
+        variation_name: yield_config.variation.clone(),
+        input,
+        runs,
+        points,
+        arc_jobs,
+        built: config.library.cells.clone(),
+    }))
 }
 
 // The settings of the yield points, found together: each session of an arc runs every point,
@@ -104,7 +113,7 @@ pub fn find_settings(pool: &rayon::ThreadPool, runner: &Runner, build: &Path, pl
     let Some(plan) = plan else {
         return Ok(Vec::new());
     };
-    let Plan { yield_points, variation_name, input, runs, points, arc_jobs } = plan;
+    let Plan { yield_points, variation_name, input, runs, points, arc_jobs, built } = plan;
     let sigma_length = input.variation.length.total(); // nm
     let sigma_threshold = input.variation.threshold.total(); // mV
     let count = points.len();
@@ -117,7 +126,7 @@ pub fn find_settings(pool: &rayon::ThreadPool, runner: &Runner, build: &Path, pl
     };
     let tables = run_all(pool, &arc_jobs, |job| {
         let run = &runs[job.cell];
-        let folder = run.folder.join(format!("sensitivity-{}", job.arc.related));
+        let folder = run.folder.join(stage_folder("sensitivity", &job.arc));
         let parts = sensitivity::every_block(job.settings.len(), count);
         let start = Instant::now();
         let tables = sensitivity::measure_arc(runner, run, &job.arc, job.reference, &points, &job.settings, &parts, &folder);
@@ -189,15 +198,16 @@ pub fn find_settings(pool: &rayon::ThreadPool, runner: &Runner, build: &Path, pl
         return Ok(found);
     }
 
-    // ±kσ
+    // ±kσ, for the cells whose library the run writes
+    let corner_jobs: Vec<&ArcJob> = arc_jobs.iter().filter(|job| built.contains(&runs[job.cell].cell.name)).collect();
     let corners: Vec<Setting> = settings
         .iter()
         .flat_map(|setting| [Setting { dl: setting.dl, dvt: setting.dvt }, Setting { dl: -setting.dl, dvt: -setting.dvt }])
         .collect();
     let corner_parts: Vec<(usize, usize)> = (0..count).flat_map(|p| [(2 * p, p), (2 * p + 1, p)]).collect();
-    let corner_tables = run_all(pool, &arc_jobs, |job| {
+    let corner_tables = run_all(pool, &corner_jobs, |job| {
         let run = &runs[job.cell];
-        let folder = run.folder.join(format!("corners-{}", job.arc.related));
+        let folder = run.folder.join(stage_folder("corners", &job.arc));
         let start = Instant::now();
         let tables = sensitivity::measure_arc(runner, run, &job.arc, job.reference, &points, &corners, &corner_parts, &folder);
         timed(&folder, start);
@@ -208,29 +218,38 @@ pub fn find_settings(pool: &rayon::ThreadPool, runner: &Runner, build: &Path, pl
     crate::files::write_whole(&build.join("runs").join("sensitivity-seconds.tsv"), format!("folder\tpoints\tseconds\n{}\n", times.join("\n")))?;
     for (p, point) in yield_points.iter().enumerate() {
         let mut point_corners = Vec::new();
-        for (job, tables) in arc_jobs.iter().zip(&corner_tables) {
+        for (job, tables) in corner_jobs.iter().zip(&corner_tables) {
             let mine = [tables[2 * p].clone(), tables[2 * p + 1].clone()];
             for ((output, rises), delays) in sensitivity::delays_by_edge(&mine)? {
                 point_corners.push(((runs[job.cell].cell.name.clone(), job.arc.related.clone(), output, rises), delays));
             }
         }
         let setting = &settings[p];
-        let nonlinearity = nonlinearity_figures(&sensitivities[p], setting, &point_corners)
+        let nonlinearity = nonlinearity_figures(&sensitivities[p], setting, &point_corners, built)
             .with_context(|| format!("point {}", point.name))?;
         write_json(&nonlinearity_path(build, &point.name), &nonlinearity)?;
     }
     Ok(found)
 }
 
-fn run_all<F>(pool: &rayon::ThreadPool, arc_jobs: &[ArcJob], work: F) -> Result<Vec<Vec<ArcTables>>>
+// Session folder of an arc's stage; the release shares its related pin with the clear.
+fn stage_folder(stage: &str, arc: &Arc) -> String {
+    match arc.kind {
+        ArcKind::Release => format!("{stage}-release-{}", arc.related),
+        _ => format!("{stage}-{}", arc.related),
+    }
+}
+
+fn run_all<J, F>(pool: &rayon::ThreadPool, arc_jobs: &[J], work: F) -> Result<Vec<Vec<ArcTables>>>
 where
+    J: std::borrow::Borrow<ArcJob> + Sync,
     F: Fn(&ArcJob) -> Result<Vec<ArcTables>> + Sync,
 {
     let results: Vec<Result<Vec<ArcTables>>> =
-        pool.install(|| arc_jobs.par_iter().with_max_len(1).map(&work).collect());
+        pool.install(|| arc_jobs.par_iter().with_max_len(1).map(|job| work(job.borrow())).collect());
     let mut tables = Vec::new();
     let mut failures = Vec::new();
-    for (job, result) in arc_jobs.iter().zip(results) {
+    for (job, result) in arc_jobs.iter().map(|job| job.borrow()).zip(results) {
         match result {
             Ok(value) => tables.push(value),
             Err(error) => failures.push(format!("arc from {}: {error:#}", job.arc.related)),
@@ -248,9 +267,10 @@ fn nonlinearity_figures(
     sensitivity: &PointSensitivity,
     setting: &PointSetting,
     corners: &[CornerDelays],
+    built: &[String],
 ) -> Result<PointNonlinearity> {
     let mut arcs = Vec::new();
-    for arc in &sensitivity.arcs {
+    for arc in sensitivity.arcs.iter().filter(|arc| built.contains(&arc.cell)) {
         let key = (arc.cell.clone(), arc.related.clone(), arc.output.clone(), arc.rises);
         let Some((_, delays)) = corners.iter().find(|(found, delays)| *found == key && delays.len() == 2) else {
             bail!("{}: no delay at ±kσ", arc.label());
@@ -276,6 +296,7 @@ fn nonlinearity_figures(
         sigma_length: sensitivity.sigma_length,
         sigma_threshold: sensitivity.sigma_threshold,
         below_range: nonlinearity::below_range(&named),
+        cells: built.to_vec(),
         arcs,
     })
 }

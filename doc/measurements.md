@@ -10,6 +10,8 @@ Thresholds, slew derate and units come from the kit's typical Liberty header: de
 | GATE to Q (`rising_edge`) | as above with the latch enable | 7 by 9 |
 | D to Q (`combinational`) | the latch is open with D settled at its operating point, then D moves; one transient for each edge | 7 by 9 |
 | RESET_B to Q (`clear`) and Q_N (`preset`) | a one is stored, RESET_B falls | 7 by 9, the largest over the CLK and D side states that hold it (below) |
+| GATE_N to Q (`falling_edge`) | as GATE to Q, with the latch opening on the fall of GATE_N | 7 by 9 |
+| RESET_B to Q of the latch (`preset`, positive unate) | the open latch holds D high under RESET_B low, RESET_B rises and Q follows D | 7 by 9, one state |
 
 ### The other output's load
 
@@ -31,7 +33,7 @@ The delay grid is the header's 7 × 7 with the loads of `grid.added_loads`, 6 fF
 
 ### Side states of the clear arc
 
-The clear arc has four side states, CLK low or high and D low or high before RESET_B falls. All four run at the probe entries, the four corners and the centre of the table. Each output edge then keeps the fewest states that hold the largest delay, transition and energy of the four at every probe, each to within its tie (1 ps of delay, 1 ps of transition, 0.1 fJ of energy), and only the states that its output keeps run at the other entries. Where one state holds all three everywhere it is the only one. Among sets of one size, the one whose delay leads the left-out states most wins. Every state also runs at one spot entry off the probes, a third of the way along the slews and two thirds along the loads (the third slew and the sixth load of the 7 × 9 table), and the arc fails when the kept states fall short of a left-out state there by more than a tie. The table is then the largest over the kept states at every entry, the probes and the spot included, so that a table never mixes the left-out states in at six entries. The session prints, and writes to `side_states.json` in its folder, the figures of every state at the probes, the states kept, the least lead of the kept states over the others in each figure at the probes and at the spot entry (negative where a left-out state was ahead by less than the tie) and the states run. `tests/side_states.rs` holds the cases of the choice.
+The clear arc of a flip-flop has four side states, CLK low or high and D low or high before RESET_B falls. The low-enable latch sg13g2_dllrq_1 has three, because an open latch with D low stores no one: GATE_N high with D low or high, and GATE_N low with D high. All of them run at the probe entries, the four corners and the centre of the table. Each output edge then keeps the fewest states that hold the largest delay, transition and energy of all states at every probe, each to within its tie (1 ps of delay, 1 ps of transition, 0.1 fJ of energy), and only the states that its output keeps run at the other entries. Where one state holds all three everywhere it is the only one. Among sets of one size, the one whose delay leads the left-out states most wins. Every state also runs at one spot entry off the probes, a third of the way along the slews and two thirds along the loads (the third slew and the sixth load of the 7 × 9 table), and the arc fails when the kept states fall short of a left-out state there by more than a tie. The table is then the largest over the kept states at every entry, the probes and the spot included, so that a table never mixes the left-out states in at six entries. The session prints, and writes to `side_states.json` in its folder, the figures of every state at the probes, the states kept, the least lead of the kept states over the others in each figure at the probes and at the spot entry (negative where a left-out state was ahead by less than the tie) and the states run. `tests/side_states.rs` holds the cases of the choice.
 
 The rule is wider than its first form, one state where one is the slowest at all five probes, because no state of sg13g2_dfrbp_1 is. In the bench run of `bench/points.sh` of commit 0403ee7 against e27ff45 in the CI budget report, the new binary's nominal point (`build/runs/sg13g2_dfrbp_1/nominal_1p20V_25C-delay-clear-RESET_B/side_states.json` of its run folder):
 
@@ -57,6 +59,10 @@ Each constraint point is a bisection on the time between the 50 % points of the 
 | removal (RESET_B release after CLK rising) | Q stays cleared, moving by at most 10 % of the swing |
 | latch setup (D before GATE falling) | Q follows D with a D-to-Q delay at most 10 % above the transparent one and keeps the value after GATE closes |
 | latch hold (D after GATE falling) | Q keeps its value, moving by at most 10 % of the swing |
+| latch recovery (RESET_B release before GATE_N rising) | the open latch holds D high under the clear; Q takes the one with a RESET_B-to-Q delay at most 10 % above the relaxed one and keeps it after GATE_N closes |
+| latch removal (RESET_B release after GATE_N rising) | Q stays cleared, moving by at most 10 % of the swing |
+
+The checks of a latch are taken against the edge that closes it: GATE falling for sg13g2_dlhq_1, GATE_N rising for sg13g2_dllrq_1, whose setup and hold are therefore `setup_rising` and `hold_rising`. A flip-flop's recovery has a clock edge to capture the one, but the low-enable latch has none: the release itself moves Q through the open latch, by the release arc of the delay table above. Its recovery therefore follows the latch setup with RESET_B in the place of D, and its delay is taken from the RESET_B edge, so each of its points runs its own relaxed trial with RESET_B released a whole bracket before GATE_N rises. Its removal is the flip-flop's: after the latch has closed, a release must leave Q cleared, and a release too early lets the one on D through.
 
 The constraint tables have `grid.constrained_points` constrained and `grid.related_points` related slews, evenly spaced in √slew between the first and last values of the header's constraint template.
 
@@ -139,6 +145,8 @@ Each transient starts the earlier of the two edges 1 ns after the last state-set
 
 The minimum pulse width is taken at 50 % of a pulse that reaches both rails, because STA models each edge as a full transition of the table slew and cannot represent a narrower pulse. Its floor is the full ramp time of the pin's slew (the slew over the share of the swing between the slew thresholds), at which the pulse is a triangle whose peak just touches the far rail. Each width first runs the widest pulse, 1.5 ns plus 1.5 ramps, which gives its relaxed delay. The search is the one of the constraints, between the floor and the widest pulse, with the same push-out rule measured from the edge that moves the output (the second edge for a CLK low pulse). The output must end at its new value. The first slew searches the whole range, the second a bracket of 128 ps around the first width, and each further slew 16 ps around the line through the two widths before it. A bracket that reaches down to the floor runs the floor first, and where the floor passes it is the table value.
 
+For sg13g2_dllrq_1 the enable's pulse is GATE_N low: the closed latch holds a zero with D high, opens for the pulse and must take the one and keep it once GATE_N rises again. Its RESET_B low pulse clears the closed latch's one, which must stay cleared.
+
 At slow slews the floor sets the width, as in the kit's typical tables. For sg13g2_dfrbp_1 CLK high at 2.5074 ns the table gives the floor, 4.179 ns (run of `make ci-library` at 1.20 V, 25 C). In a separate transient (`decks/probes/pulse_full_rail.sp`, kit netlist) a pulse of that width reached 1.2 V and Q was captured 525.5 ps after the rising edge, as with the widest pulse. The former table value, 0.614 ns, is a pulse that peaks at 0.69 V; the flip-flop still captured it, 575.6 ps after the edge, but STA cannot represent it.
 
 The index has `grid.pulse_points` slews evenly in √slew and one more point at the corner, where the functional width meets the floor. The first guess is where the floor of the first point meets the line through the second and third. Each step measures the width there, in a bracket of 128 ps around the width measured before it (for the first step, the width at the first slew), and moves to the slew whose full ramp equals it, until the slew moves by less than 0.5 ps or after four measurements, and the last measured point is added. Where the first guess falls outside the first interval, the added point is the middle of the first interval in √slew. For sg13g2_dfrbp_1 CLK high the corner is at 0.0734 ns. Between the grid points around it the table was within 2.4 ps of fresh bisections at 0.04, 0.055, 0.072, 0.09 and 0.105 ns, where the first guess alone (0.0657 ns) was 6.4 ps high at 0.072 ns (1.20 V, 25 C, a one-off run of the pulse bench at those slews compared with linear interpolation of the table).
@@ -154,7 +162,7 @@ Below the corner the width still bends. At the yield point the unseen-point chec
 | input internal energy | the same for an input edge in a state where it moves no output, one `when` group per quiet state; there is no unconditional group, because OpenSTA adds it to the matching `when` group, and an edge that moves an output is counted on the output pin |
 | leakage | supply power at an operating point in every state that the header lists, each preset from the end of a 20 ns transient that sets the state |
 
-A quiet state of an input pin is a level of the other inputs and a stored value for which the pin toggles without moving an output: for sg13g2_dfrbp_1 CLK, RESET_B low or D equal to Q; for D, every state; for RESET_B, Q low; for sg13g2_dlhq_1 GATE, D equal to Q; for D, GATE low.
+A quiet state of an input pin is a level of the other inputs and a stored value for which the pin toggles without moving an output: for sg13g2_dfrbp_1 CLK, RESET_B low or D equal to Q; for D, every state; for RESET_B, Q low; for sg13g2_dlhq_1 GATE, D equal to Q; for D, GATE low; for sg13g2_dllrq_1 GATE_N, D equal to Q or RESET_B low; for D, GATE_N high or RESET_B low; for RESET_B, Q low but for the open latch with D high, which the release would set.
 
 ### Leakage
 

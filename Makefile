@@ -11,8 +11,10 @@ YIELD_DELAY_VIEW = build/lib/delay/kalvt_sg13g2_seq_yield_1p20V_25C.lib
 YIELD_POINT = yield_1p20V_25C
 VT_POINTS = yield_1p32V_m40C yield_1p32V_125C
 HOT_POINT = yield_1p32V_125C
+RELEASE_POINTS = yield_1p08V_m40C yield_1p08V_25C yield_1p08V_125C yield_1p20V_m40C yield_1p20V_25C yield_1p20V_125C \
+	yield_1p32V_m40C yield_1p32V_25C yield_1p32V_125C
 
-.PHONY: release library ci-library compare-searches full-bracket-reference check-yield check-vt check-corner-delay-view delay-view-yield \
+.PHONY: release library release-check ci-library compare-searches full-bracket-reference check-yield check-vt check-corner-delay-view delay-view-yield \
 	sensitivity-yield sensitivity-report test yield-figures convergence-reference compare-convergence
 
 release:
@@ -20,6 +22,20 @@ release:
 
 library: release
 	$(KALVT) characterise --config configs/main.toml
+
+# the release scope on the main job's libraries: the own checks of every yield point, each run
+# whatever failed before it, then signoff
+release-check: release
+	failed=""; \
+	for point in $(RELEASE_POINTS); do \
+		$(KALVT) check-signs --sensitivity build/sensitivity/$$point.json || failed="$$failed $$point:signs"; \
+		$(KALVT) check-nonlinearity --point $$point || failed="$$failed $$point:nonlinearity"; \
+		$(KALVT) check-corner --config configs/main.toml --point $$point || failed="$$failed $$point:corner"; \
+		$(KALVT) check-unseen --config configs/main.toml --point $$point --library build/lib/kalvt_sg13g2_seq_$$point.lib \
+			|| failed="$$failed $$point:unseen"; \
+	done; \
+	signoff run signoff/kalvt-release.toml || failed="$$failed signoff"; \
+	if [ -n "$$failed" ]; then echo "release-check failed:$$failed"; exit 1; fi
 
 ci-library: release
 	$(KALVT) characterise --config configs/ci.toml

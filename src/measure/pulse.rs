@@ -73,9 +73,11 @@ fn plan(roles: &Roles, check: &Check) -> AnyResult<Plan> {
             }
             Plan { stored: false, levels, output_rises: roles.level(&output, true), output, from_end: true }
         }
-        // clear low: a stored one is cleared and stays cleared
+        // clear low: a stored one is cleared and stays cleared. With the clock high the master
+        // holds the one and the open slave follows it once the clear ends, so the master must be
+        // cleared as well, which takes the wider pulse.
         (Kind::FlipFlop, false) if Some(pin) == roles.clear.as_deref() => {
-            levels.insert(roles.clock.clone(), false);
+            levels.insert(roles.clock.clone(), true);
             levels.insert(roles.data.clone(), true);
             levels.insert(pin.to_string(), true);
             Plan { stored: true, levels, output_rises: roles.level(&output, false), output, from_end: false }

@@ -2,7 +2,7 @@
 
 Kalvt writes Liberty timing views for the sequential cells of the IHP sg13g2_stdcell library. Every cell is simulated in ngspice from the kit's transistor netlist, rewritten to take a shift in channel length and threshold voltage. The nominal libraries use no shift, and the yield libraries use a setting derived from a timing-yield target. The command is written in Rust and is called `kalvt`.
 
-The current build characterises sg13g2_dfrbp_1 and sg13g2_dlhq_1 at the nominal point (tt, 1.20 V, 25 C, no device shift) and at nine yield points, every pair of 1.08, 1.20 and 1.32 V with -40, 25 and 125 C (for example `kalvt_sg13g2_seq_yield_1p08V_m40C`). Each yield point has its own setting, found from sensitivities simulated at that point.
+The current build characterises five of the six cells, sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1 and sg13g2_dllrq_1, at the nominal point (tt, 1.20 V, 25 C, no device shift) and at nine yield points, every pair of 1.08, 1.20 and 1.32 V with -40, 25 and 125 C (for example `kalvt_sg13g2_seq_yield_1p08V_m40C`). Each yield point has its own setting, found from sensitivities simulated at that point.
 
 ## Tools
 
@@ -48,7 +48,7 @@ The decks are minijinja templates in `decks/`, one per measurement kind:
 
 | deck | measures |
 |---|---|
-| `delay.sp` | clock-to-output, clear and transparent-latch delay and transition, and the supply energy of each output edge |
+| `delay.sp` | clock-to-output, clear, release and transparent-latch delay and transition, and the supply energy of each output edge |
 | `search.sp` | the bisection shared by constraints and pulse widths, with the trials `constraint_trial.sp` (setup, hold, recovery and removal on the constrained edge) and `pulse_trial.sp` (minimum pulse width), whose pass rule is `pass.sp` |
 | `input.sp` | pin capacitance (charge over swing) and the energy of input edges that move no output |
 | `leakage.sp` | supply power in every state that the kit's header lists |
@@ -75,7 +75,7 @@ The run configuration (`configs/ci.toml`, `configs/main.toml`) names the header,
 
 A yield point is characterised in two stages. The sensitivity stage runs one delay session per delay arc at the arc's reference point, with the device setting as the outermost loop and every yield point of the run inside it: nominal, ΔL = ±σ_L and ΔVt = ±σ_V, and for the quadrature arc the other nodes of a 3 × 3 Gauss-Hermite rule. These sessions use reltol 1e-4 and one fifth of the tables' time step. α (ps/nm) and β (ps/mV) are central differences of the runs at the point itself, the engine turns each arc's |α| and |β| into τ and k, and the point takes the largest k. A point whose setting is not found (a target that the bound does not reach, an unreadable sensitivity) fails the run with its name, and no other point's setting is taken in its place. The stage runs the delay arcs of the cells that the variation input lists in `[setting]`, whatever cells the configuration characterises, so every configuration carries the same setting at a point. A sign check that fails does not stop the tables. A second session per arc simulates ΔL and ΔVt at ±kσ together for the nonlinearity figures, each point at its own k; a run that writes no library (`kalvt sensitivity`, `--delay-only`, `--session`) leaves it out and removes the figures of an earlier run. The figures go to `build/sensitivity/`, `build/setting/` and `build/nonlinearity/`, and the tables are then measured on the netlist rewritten with dl = k σ_L and dvt = k σ_V. The library's header comment gives k and the arc that sets it. `kalvt sensitivity` runs the first stage alone, and fails on a run without a yield point. The method and the figures at 1.20 V, 25 C are in `doc/yield_model.md` and `reports/sensitivity_1p20V_25C.md` (`make sensitivity-report`).
 
-The shipped variation input, `configs/variation/sg13g2_paper_split.toml`, states where each value comes from and names the cells that set k. The random parts are the mismatch parameters of the kit's models, and the other two parts stand on the paper's equal three-way split until they are measured (a row on `signoff/pending`).
+The shipped variation input, `configs/variation/sg13g2_paper_split.toml`, states where each value comes from and names the cells that set k: all five built cells, so that CI, which characterises sg13g2_dfrbp_1 and sg13g2_dlhq_1 only, runs the sensitivities of all five at each of its yield points. The ±kσ runs of the nonlinearity figures cover only the cells that the configuration characterises. The random parts are the mismatch parameters of the kit's models, and the other two parts stand on the paper's equal three-way split until they are measured (a row on `signoff/pending`).
 
 These own checks run in CI, on the yield point of 1.20 V, 25 C (`make check-yield`) and, apart from the corner check, on the two 1.32 V points of sg13g2_dfrbp_1 (`make check-vt`):
 
@@ -102,6 +102,8 @@ The corner check compares a yield library with the nominal library, which exists
 ## Sign-off
 
 We judge the libraries with `signoff run signoff/kalvt.toml` (both cells at the nominal point and the yield point of 1.20 V, 25 C) and `signoff run signoff/kalvt-vt.toml` (sg13g2_dfrbp_1 at the yield points of 1.32 V, -40 C and 125 C), started from the repository root. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`, which also lists each part of the specification not built yet, one row each with its reason. CI fails when an accuracy check stands on that list.
+
+The release scope is judged on a developer's machine. `make library` builds all five cells at the nominal point and the nine yield points from `configs/main.toml`, and `make release-check` runs the own checks of every yield point (`check-signs`, `check-nonlinearity`, `check-corner` against the same point's nominal tables and `check-unseen`), each whatever failed before it, and then `signoff run signoff/kalvt-release.toml` on all ten libraries. The target fails when any of them failed. `reports/signoff_release.md` holds the last summary of that run.
 
 `.ci/run` installs what it uses, checks the tools and the kit, runs `make test`, builds the CI scope from an empty `build/`, compares its searched values with the reference (below), runs the own checks of the yield points, runs signoff on both configurations and prints `signoff/pending`. Its last line counts its passed and failed stages.
 

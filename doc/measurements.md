@@ -145,6 +145,14 @@ Each transient starts the earlier of the two edges 1 ns after the last state-set
 
 The minimum pulse width is taken at 50 % of a pulse that reaches both rails, because STA models each edge as a full transition of the table slew and cannot represent a narrower pulse. Its floor is the full ramp time of the pin's slew (the slew over the share of the swing between the slew thresholds), at which the pulse is a triangle whose peak just touches the far rail. Each width first runs the widest pulse, 1.5 ns plus 1.5 ramps, which gives its relaxed delay. The search is the one of the constraints, between the floor and the widest pulse, with the same push-out rule measured from the edge that moves the output (the second edge for a CLK low pulse). The output must end at its new value. The first slew searches the whole range, the second a bracket of 128 ps around the first width, and each further slew 16 ps around the line through the two widths before it. A bracket that reaches down to the floor runs the floor first, and where the floor passes it is the table value.
 
+A flip-flop's RESET_B low pulse clears a stored one with CLK high and D high, and Q must stay cleared after RESET_B rises. With CLK high the master latch holds the one and the open slave follows it once the clear ends, so the master must be cleared too. With CLK low only the slave must be, and the pulse can be narrower. Signoff's arcs check found sg13g2_dfrbpq_1 still failing at 89.16 ps with CLK high, where the table of the CLK low bench gave 82.93 ps (RESET_B slew 0.0186 ns, nominal point, a one-off run of `signoff run` on a library of both new flip-flops). At that slew the two benches gave these widths (`kalvt characterise --session pulse-RESET_B` at the nominal point, one run with each bench):
+
+| cell | CLK low | CLK high |
+|---|---|---|
+| sg13g2_dfrbp_1 | 96.13 ps | 113.13 ps |
+| sg13g2_dfrbp_2 | 107.31 ps | 114.17 ps |
+| sg13g2_dfrbpq_1 | 82.93 ps | 110.55 ps |
+
 For sg13g2_dllrq_1 the enable's pulse is GATE_N low: the closed latch holds a zero with D high, opens for the pulse and must take the one and keep it once GATE_N rises again. Its RESET_B low pulse clears the closed latch's one, which must stay cleared.
 
 At slow slews the floor sets the width, as in the kit's typical tables. For sg13g2_dfrbp_1 CLK high at 2.5074 ns the table gives the floor, 4.179 ns (run of `make ci-library` at 1.20 V, 25 C). In a separate transient (`decks/probes/pulse_full_rail.sp`, kit netlist) a pulse of that width reached 1.2 V and Q was captured 525.5 ps after the rising edge, as with the widest pulse. The former table value, 0.614 ns, is a pulse that peaks at 0.69 V; the flip-flop still captured it, 575.6 ps after the edge, but STA cannot represent it.

@@ -275,30 +275,40 @@ pub fn prepare(roles: &Roles, vdd: f64, stored: bool, levels: &BTreeMap<String, 
             }
         }
         Kind::Latch => {
-            // transparent at power-up, so the output starts at the data level; a clear comes
-            // before the data moves, so that the output never leaves the stored zero
-            let open = |level: bool| level == roles.active;
-            waves.insert(roles.clock.clone(), Wave::new(&roles.clock, volts(roles.active)));
-            waves.insert(roles.data.clone(), Wave::new(&roles.data, volts(stored)));
+            let open = level(&roles.clock) == roles.active;
             let cleared = match &roles.clear {
-                Some(clear) => {
-                    waves.insert(clear.clone(), Wave::new(clear, vdd));
-                    let cleared = !levels.get(clear).copied().unwrap_or(true);
-                    if cleared && stored {
-                        bail!("{clear} low stores a zero, not a one");
-                    }
-                    cleared
-                }
+                Some(clear) => !levels.get(clear).copied().unwrap_or(true),
                 None => false,
             };
-            set(&mut waves, &roles.clock, volts(level(&roles.clock)), &mut time)?;
-            if open(level(&roles.clock)) && level(&roles.data) != stored && !cleared {
+            if cleared && stored {
+                bail!("{} low stores a zero, not a one", roles.clear.as_deref().unwrap_or_default());
+            }
+            if open && !cleared && level(&roles.data) != stored {
                 bail!("an open latch stores its data level");
             }
-            if let Some(clear) = roles.clear.as_ref().filter(|_| cleared) {
-                set(&mut waves, clear, 0.0, &mut time)?;
+            if open {
+                // The inputs alone set an open latch, so every input starts at its final level and
+                // the transient starts from the operating point: the inner nodes of the stacks
+                // that only leak would take microseconds to settle after an edge.
+                waves.insert(roles.clock.clone(), Wave::new(&roles.clock, volts(roles.active)));
+                waves.insert(roles.data.clone(), Wave::new(&roles.data, volts(level(&roles.data))));
+                if let Some(clear) = &roles.clear {
+                    waves.insert(clear.clone(), Wave::new(clear, volts(!cleared)));
+                }
+            } else {
+                // open at power-up with the output at the data level, then closed; a clear comes
+                // before the data moves, so that the output never leaves the stored zero
+                waves.insert(roles.clock.clone(), Wave::new(&roles.clock, volts(roles.active)));
+                waves.insert(roles.data.clone(), Wave::new(&roles.data, volts(stored)));
+                if let Some(clear) = &roles.clear {
+                    waves.insert(clear.clone(), Wave::new(clear, vdd));
+                }
+                set(&mut waves, &roles.clock, volts(level(&roles.clock)), &mut time)?;
+                if let Some(clear) = roles.clear.as_ref().filter(|_| cleared) {
+                    set(&mut waves, clear, 0.0, &mut time)?;
+                }
+                set(&mut waves, &roles.data, volts(level(&roles.data)), &mut time)?;
             }
-            set(&mut waves, &roles.data, volts(level(&roles.data)), &mut time)?;
         }
     }
     for pin in &roles.inputs {

@@ -1,0 +1,21 @@
+# The nominal point of 1.20 V, 25 C for the low-enable latch alone.
+
+[library]
+header = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+cells = ["sg13g2_dllrq_1"]
+prefix = "kalvt_sg13g2_seq"
+
+[grid]
+constrained_points = 7
+related_points = 7
+pulse_points = 8
+input_slew = 0.0966
+added_loads = [0.006, 0.0122]
+
+[[point]]
+name = "nominal_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temperature = 25
+dl = 0.0
+dvt = 0.0

@@ -29,7 +29,7 @@ Signoff's arcs check reads every Q delay of sg13g2_dfrbp_1 below our tables and 
 
 The internal energy of a clock or clear event is shared equally by the outputs that switch, and each output's share is taken from the run in which it carries the load. In the same probe a clock edge that stores a one drew 25.70 fJ of internal energy with Q at 0.0648 pF and Q_N open, 25.59 fJ with Q_N loaded and Q open, and 26.20 fJ with both loaded. With Q_N at 0.001 pF and Q open the event drew 25.09 fJ. For a design with Q at 0.0648 pF and Q_N unconnected the two shares add up to 25.40 fJ (Q_N's taken at 0.001 pF), 1.2 % below the 25.70 fJ of that event, and with both outputs at 0.0648 pF they add up to 25.65 fJ, 2.1 % below 26.20 fJ.
 
-The delay grid is the header's 7 × 7 with the loads of `grid.added_loads`, 6 fF and 12.2 fF, because the output transition bends between 1 fF and 23.4 fF. The 6 fF point sits where the bend inside the lightest interval is largest. A sweep from 1 fF to 12.2 fF in 0.2 fF steps at all seven slews, with the other output open (probe deck `decks/probes/light_load_bend.sp`, 1.20 V, 25 C, 1 ps maximum step, reltol 1e-4, run as two ngspice processes that each took part of the slew list), found the transition furthest from the straight line between the two ends at 5.4 fF to 6.0 fF on every arc and slew. The largest departure was 3.21 ps at 6.0 fF on CLK to Q_N fall at 0.3294 ns, and 1.50 ps at 5.6 fF on CLK to Q rise at 2.5074 ns. With the point at 6 fF the largest interpolation error of the sweep is 1.21 ps for the transition and 2.10 ps for the delay, against 3.21 ps and 5.92 ps without it. Signoff's arcs check passed every item with and without the point (`signoff run signoff/kalvt.toml --only arcs,reference,goals,liberty` on the CI builds of commits 7b65502 and 9b71aa1). Without it, the one transition it judged in the interval was sg13g2_dlhq_1 D to Q rise at 6.6 fF at the nominal point, 1.07 ps above ngspice. With it, it judged ten transitions between 1 fF and 9.1 fF, the furthest 1.18 ps below ngspice (sg13g2_dfrbp_1 CLK to Q_N fall at 9.1 fF, yield point). For the clear arc each figure (delay, transition, energy) is the largest over the side states that run, as the next section says. The open latch's D edges start from an operating point because the inner nodes of its input and keeper stacks (net4, net7, net8 and net9 of sg13g2_dlhq_1) keep only leakage paths once D has moved, and take microseconds to settle. After a rise, a D fall 0.3 to 30 ns later read 1.2 to 2.6 ps faster than one from the operating point (1.20 V, 25 C, 0.0186 ns, 1 fF, probe deck `decks/probes/latch_settle.sp`). `tests/latch_settled.rs` compares one grid point of each edge with a separate deck in which D has stood settled for 14 ns, within 0.5 ps. The maximum time step is the smaller of the input ramp and an estimate of the output's 20 % to 80 % time (10 ps plus 4 kΩ times the load), over 8, kept between 1 and 10 ps.
+The delay grid is the header's 7 × 7 with the loads of `grid.added_loads`, 6 fF and 12.2 fF, because the output transition bends between 1 fF and 23.4 fF. The 6 fF point sits where the bend inside the lightest interval is largest. A sweep from 1 fF to 12.2 fF in 0.2 fF steps at all seven slews, with the other output open (probe deck `decks/probes/light_load_bend.sp`, 1.20 V, 25 C, 1 ps maximum step, reltol 1e-4, run as two ngspice processes that each took part of the slew list), found the transition furthest from the straight line between the two ends at 5.4 fF to 6.0 fF on every arc and slew. The largest departure was 3.21 ps at 6.0 fF on CLK to Q_N fall at 0.3294 ns, and 1.50 ps at 5.6 fF on CLK to Q rise at 2.5074 ns. With the point at 6 fF the largest interpolation error of the sweep is 1.21 ps for the transition and 2.10 ps for the delay, against 3.21 ps and 5.92 ps without it. Signoff's arcs check passed every item with and without the point (`signoff run signoff/kalvt.toml --only arcs,reference,goals,liberty` on the CI builds of commits 7b65502 and 9b71aa1). Without it, the one transition it judged in the interval was sg13g2_dlhq_1 D to Q rise at 6.6 fF at the nominal point, 1.07 ps above ngspice. With it, it judged ten transitions between 1 fF and 9.1 fF, the furthest 1.18 ps below ngspice (sg13g2_dfrbp_1 CLK to Q_N fall at 9.1 fF, yield point). For the clear arc each figure (delay, transition, energy) is the largest over the side states that run, as the next section says. The open latch's D edges start from an operating point because the inner nodes of its input and keeper stacks (net4, net7, net8 and net9 of sg13g2_dlhq_1) keep only leakage paths once D has moved, and take microseconds to settle. After a rise, a D fall 0.3 to 30 ns later read 1.2 to 2.6 ps faster than one from the operating point (1.20 V, 25 C, 0.0186 ns, 1 fF, probe deck `decks/probes/latch_settle.sp`). `tests/latch_settled.rs` compares one grid point of each edge with a separate deck in which D has stood settled for 14 ns, within 0.5 ps. Every bench of an open latch starts so, with each input at its final level from the start, because the inputs alone set its state: the release arc and the latch recovery and removal trials of sg13g2_dllrq_1, whose open latch holds D high under RESET_B low, too. Set instead by edges 1.2 ns before the trial, the inner node net116 of sg13g2_dllrq_1 stood at 0.79 V against 1.03 V at the operating point (0.85 V after 5 ns, 1.01 V after 2 µs in a separate transient), the relaxed release delay read 117.73 ps against 119.70 ps, and recovery read -160.62 ps against -158.14 ps from a bench of our own that starts from the operating point (`tests/low_enable_latch_constraints.rs`, at 0.142555 and 1.212448 ns); from the operating point the product reads -157.85 ps. The maximum time step is the smaller of the input ramp and an estimate of the output's 20 % to 80 % time (10 ps plus 4 kΩ times the load), over 8, kept between 1 and 10 ps.
 
 ### Side states of the clear arc
 

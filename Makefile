@@ -54,7 +54,7 @@ full-bracket-reference: release
 check-yield: release
 	$(KALVT) check-signs --sensitivity build/sensitivity/$(YIELD_POINT).json
 	$(KALVT) check-nonlinearity --point $(YIELD_POINT)
-	$(KALVT) check-corner --nominal $(NOMINAL_LIB) --corner $(YIELD_LIB)
+	$(KALVT) check-corner --config configs/ci.toml --point $(YIELD_POINT)
 	$(KALVT) check-unseen --config configs/ci.toml --point $(YIELD_POINT) --library $(YIELD_LIB)
 
 # own checks of the 1.32 V yield points of sg13g2_dfrbp_1, and the 125 C table point against a fresh deck
@@ -62,6 +62,7 @@ check-vt: release
 	for point in $(VT_POINTS); do \
 		$(KALVT) check-signs --sensitivity build/sensitivity/$$point.json || exit 1; \
 		$(KALVT) check-nonlinearity --point $$point || exit 1; \
+		$(KALVT) check-corner --config configs/ci.toml --point $$point || exit 1; \
 		$(KALVT) check-unseen --config configs/ci.toml --point $$point --library build/lib/kalvt_sg13g2_seq_$$point.lib \
 			--cell sg13g2_dfrbp_1 || exit 1; \
 	done

@@ -276,6 +276,24 @@ impl Config {
     }
 }
 
+// A point's name as the configurations spell it, with the supply in V to at least two decimals
+// and the temperature in C, p for the decimal point and m for a minus (nominal_1p32V_m40C).
+pub fn point_name(kind: &str, vdd: f64, temperature: f64) -> String {
+    format!("{kind}_{}V_{}C", spelled(vdd, 2), spelled(temperature, 0))
+}
+
+fn spelled(value: f64, decimals: usize) -> String {
+    let mut text = format!("{value:.6}");
+    let point = text.find('.').unwrap_or(text.len());
+    while text.len() > point + 1 + decimals && text.ends_with('0') {
+        text.pop();
+    }
+    if text.ends_with('.') {
+        text.pop();
+    }
+    text.replace('-', "m").replace('.', "p")
+}
+
 pub fn expand(path: &str, pdk_root: &Path) -> PathBuf {
     match path.strip_prefix("$PDK_ROOT") {
         Some(rest) => PathBuf::from(format!("{}{}", pdk_root.display(), rest)),

@@ -78,14 +78,24 @@ enum Command {
         #[arg(long)]
         point: String,
     },
-    /// Fail on any delay table entry of a yield corner that is not slower than the nominal entry
+    /// Fail on any delay table entry of a yield corner that is not slower than the nominal entry of
+    /// the same supply and temperature, given as two files (--nominal, --corner) or as a yield
+    /// point of a run (--config, --point)
+    #[command(group(clap::ArgGroup::new("reference").required(true).args(["nominal", "point"])))]
     CheckCorner {
-        /// Liberty library at nominal devices
-        #[arg(long)]
-        nominal: PathBuf,
+        /// Liberty library or delay view at nominal devices
+        #[arg(long, requires = "corner", conflicts_with_all = ["config", "point"])]
+        nominal: Option<PathBuf>,
         /// Liberty library or delay view at the yield setting of the same supply and temperature
-        #[arg(long)]
-        corner: PathBuf,
+        #[arg(long, requires = "nominal")]
+        corner: Option<PathBuf>,
+        /// Run configuration (as configs/ci.toml) that names the point
+        #[arg(long, requires = "point")]
+        config: Option<PathBuf>,
+        /// Yield point: its library under build/lib against its same-point nominal, the nominal
+        /// point's library or the reference point's delay view under build/lib/delay
+        #[arg(long, requires = "config")]
+        point: Option<String>,
         /// Only these cells (repeatable)
         #[arg(long = "cell")]
         cells: Vec<String>,
@@ -248,7 +258,13 @@ fn main() -> ExitCode {
         Command::ReportSensitivity { config, point, output } => kalvt::report::write(&config, &point, &output),
         Command::CheckNonlinearity { point } => kalvt::check::nonlinearity::run(std::path::Path::new("build"), &point),
         Command::CheckSigns { sensitivity } => kalvt::check::signs::run(&sensitivity),
-        Command::CheckCorner { nominal, corner, cells } => kalvt::check::corner::run(&nominal, &corner, &cells),
+        Command::CheckCorner { nominal, corner, config, point, cells } => match (nominal, corner, config, point) {
+            (Some(nominal), Some(corner), None, None) => kalvt::check::corner::run(&nominal, &corner, &cells),
+            (None, None, Some(config), Some(point)) => {
+                kalvt::check::corner::run_point(&config, &point, &cells, std::path::Path::new("build"))
+            }
+            _ => Err(anyhow::anyhow!("check-corner takes either --nominal and --corner, or --config and --point")),
+        },
         Command::CheckUnseen { config, point, library, cells } => {
             kalvt::check::unseen::run(&config, &point, &library, &cells)
         }

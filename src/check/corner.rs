@@ -1,8 +1,10 @@
 use std::fmt::Write;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
+use crate::config::Config;
+use crate::flow::{Reference, reference_of};
 use crate::liberty::tables::{Table, check_time_unit, library_number, read_table};
 use crate::liberty::parse::{Group, parse_file};
 use crate::liberty::writer::format_number;
@@ -267,9 +269,61 @@ pub struct Report {
 /// Pairs the delay tables of the checked cells and judges every entry. A cell, table or index
 /// that cannot be paired is an error naming all of them.
 pub fn check(nominal: &Path, corner: &Path, cells: &[String]) -> Result<Report> {
-    let nominal = open(nominal)?;
-    let corner = open(corner)?;
+    compare(&open(nominal)?, &open(corner)?, cells)
+}
 
+/// The check of a yield point's library under `build`/lib against its same-point nominal, which
+/// must both be at the point's supply and temperature.
+pub fn check_point(config: &Config, point: &str, cells: &[String], build: &Path) -> Result<Report> {
+    let (nominal_path, corner_path) = point_libraries(config, point, build)?;
+    let point = config.point(point)?;
+    let nominal = open(&nominal_path)?;
+    let corner = open(&corner_path)?;
+    for library in [&corner, &nominal] {
+        for (label, value, wanted) in [("nom_voltage", library.voltage, point.vdd), ("nom_temperature", library.temperature, point.temperature)] {
+            if value != wanted {
+                bail!(
+                    "{label} {} of {} is not the {} of point {}",
+                    format_number(value),
+                    library.source,
+                    format_number(wanted),
+                    point.name
+                );
+            }
+        }
+    }
+    compare(&nominal, &corner, cells)
+}
+
+// SAME-POINT NOMINAL
+
+/// The library of a yield point under `build`/lib and its same-point nominal: the nominal point's
+/// library where the two share their supply and temperature, otherwise the delay view of the
+/// reference point that the delay sessions ran. A missing file is an error naming it.
+pub fn point_libraries(config: &Config, point: &str, build: &Path) -> Result<(PathBuf, PathBuf)> {
+    let point = config.point(point)?;
+    let folder = build.join("lib");
+    let corner = folder.join(format!("{}.lib", config.library_name(point)));
+    let nominal = match reference_of(config, point)? {
+        Reference::Nominal(name) => folder.join(format!("{}.lib", config.library_name(config.point(&name)?))),
+        Reference::Point(reference) => folder.join("delay").join(format!("{}.lib", config.library_name(&reference))),
+    };
+    if !corner.is_file() {
+        bail!("{} is missing, so point {} has no library to check", corner.display(), point.name);
+    }
+    if !nominal.is_file() {
+        bail!(
+            "{} is missing, so point {} has no same-point nominal; the delay sessions of kalvt characterise write it",
+            nominal.display(),
+            point.name
+        );
+    }
+    Ok((nominal, corner))
+}
+
+// COMPARISON OF TWO LIBRARIES
+
+fn compare(nominal: &Library, corner: &Library, cells: &[String]) -> Result<Report> {
     // same supply and temperature
     for (label, ours, theirs) in [
         ("nom_voltage", corner.voltage, nominal.voltage),
@@ -342,7 +396,7 @@ pub fn check(nominal: &Path, corner: &Path, cells: &[String]) -> Result<Report> 
                 }
             }
         };
-        let (Some(corner_tables), Some(nominal_tables)) = (read(&corner), read(&nominal)) else {
+        let (Some(corner_tables), Some(nominal_tables)) = (read(corner), read(nominal)) else {
             continue;
         };
 
@@ -461,7 +515,15 @@ impl Report {
 // COMMAND
 
 pub fn run(nominal: &Path, corner: &Path, cells: &[String]) -> Result<()> {
-    let report = check(nominal, corner, cells)?;
+    finish(check(nominal, corner, cells)?)
+}
+
+pub fn run_point(config_path: &Path, point: &str, cells: &[String], build: &Path) -> Result<()> {
+    let config = Config::read(config_path)?;
+    finish(check_point(&config, point, cells, build)?)
+}
+
+fn finish(report: Report) -> Result<()> {
     print!("{}", report.render());
     if !report.passed() {
         bail!(

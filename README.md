@@ -40,7 +40,7 @@ Every `kalvt` command works in the current folder, under `build/`, and `kalvt --
 
 `kalvt characterise --config FILE` reads the run configuration, the kit's typical Liberty header and the kit netlist, and writes one library per point. Each cell is first rewritten with the point's `dl` and `dvt` into `build/netlists/POINT/CELL.sp`, which is also the netlist that signoff simulates.
 
-The measurements run as ngspice sessions, one per cell and measurement kind, and for delays and constraints one per arc or constraint edge. A session loads the models once and runs every point of the run that builds its cell: the device setting is the outermost loop (`alterparam` and `reset`), and after every `reset` and every change of point the session sets the supply (`alter`) and the temperature (`option temp`) again, so a point costs no new session. A session runs in its own folder `build/runs/CELL/SESSION/` with a copy of the kit's `.spiceinit` and `set num_threads=1`; the clear arc's side-state probes and the pulse-width knee and below-knee searches run as further sessions in folders beside it (`-sides`, `-kneeN`, `-below`), each over every point as well. `kalvt characterise` prints each cell's session list with its folders and points. rayon runs as many sessions at once as there are cores, and `KALVT_JOBS` can lower that. The time of every table session is written to `build/runs/seconds.tsv` and of every sensitivity session to `build/runs/sensitivity-seconds.tsv`. `--cell` limits a run to some cells, `--point` to some points, and `--session TEXT` runs only the sessions whose name contains the text and prints their results without writing a library; a text that matches no session fails the run. Every run also writes a delay view of each point, the delay and transition tables and nothing else, to `build/lib/delay/`; it is not a timing view. `--delay-only` runs only the delay sessions and writes only the delay view: the planted ΔVt fault builds it for the corner check, which reads only those tables.
+The measurements run as ngspice sessions, one per cell and measurement kind, and for delays and constraints one per arc or constraint edge. A session loads the models once and runs every point of the run that builds its cell: the device setting is the outermost loop (`alterparam` and `reset`), and after every `reset` and every change of point the session sets the supply (`alter`) and the temperature (`option temp`) again, so a point costs no new session. A session runs in its own folder `build/runs/CELL/SESSION/` with a copy of the kit's `.spiceinit` and `set num_threads=1`; the clear arc's side-state probes and the pulse-width knee and below-knee searches run as further sessions in folders beside it (`-sides`, `-kneeN`, `-below`), each over every point as well. `kalvt characterise` prints each cell's session list with its folders and points. rayon runs as many sessions at once as there are cores, and `KALVT_JOBS` can lower that. The time of every table session is written to `build/runs/seconds.tsv` and of every sensitivity session to `build/runs/sensitivity-seconds.tsv`. `--cell` limits a run to some cells, `--point` to some points, and `--session TEXT` runs only the sessions whose name contains the text and prints their results without writing a library; a text that matches no session fails the run. Every run also writes a delay view of each point, the delay and transition tables and nothing else, to `build/lib/delay/`; it is not a timing view. `--delay-only` runs only the delay sessions and writes only the delay view: the planted ΔVt fault builds it for the corner check, which reads only those tables. The delay sessions of a run with yield points off the nominal point's supply and temperature also run those points' reference points at nominal devices, so their session list is longer than that of the other sessions.
 
 The points run in a fixed order within each session, the nominal point (the first at dl = dvt = 0) first. Each search table of every other point starts from the nominal block of the same session: each entry's first bracket is centred on the nominal value scaled by the two points' relaxed delays and corrected by the misses of its neighbours (`doc/measurements.md`). A run without the nominal point searches as the nominal point does and prints that it has no nominal table at hand. The clear arc runs all its side states at the corners and the centre of its table and then only the states that hold its largest figures there; the session prints the choice.
 
@@ -77,17 +77,17 @@ A yield point is characterised in two stages. The sensitivity stage runs one del
 
 The shipped variation input, `configs/variation/sg13g2_paper_split.toml`, states where each value comes from and names the cells that set k: all five built cells, so that CI, which characterises sg13g2_dfrbp_1 and sg13g2_dlhq_1 only, runs the sensitivities of all five at each of its yield points. The ±kσ runs of the nonlinearity figures cover only the cells that the configuration characterises. The random parts are the mismatch parameters of the kit's models, and the other two parts stand on the paper's equal three-way split until they are measured (a row on `signoff/pending`).
 
-These own checks run in CI, on the yield point of 1.20 V, 25 C (`make check-yield`) and, apart from the corner check, on the two 1.32 V points of sg13g2_dfrbp_1 (`make check-vt`):
+These own checks run in CI, on the yield point of 1.20 V, 25 C (`make check-yield`) and on the two 1.32 V points of sg13g2_dfrbp_1 (`make check-vt`):
 
 | command | fails when |
 |---|---|
 | `kalvt check-signs` | any delay arc has α ≤ 0 or β ≤ 0 |
 | `kalvt check-nonlinearity` | the second-difference mean shift and the quadrature's differ by more than 25 % (or 0.02 ps), either axis's part by more than 10 % (or 0.02 ps), or a one-sided α or β is more than 20 % off the central one |
-| `kalvt check-corner` | any delay table entry of the yield library is not slower than the nominal entry |
+| `kalvt check-corner` | any delay table entry of the yield library is not slower than the same entry at nominal devices and the same supply and temperature |
 | `kalvt check-unseen` | a setup, hold, recovery, removal or pulse-width value found by a fresh search at a point the table never saw is more than 5 ps off the table's bilinear interpolation, or a pulse-width point added below the knee is more than 2 ps off a fresh search over the whole bracket |
 | `kalvt check-fresh` | at 1.32 V, 125 C, the delay or transition of one table entry (sg13g2_dfrbp_1 CLK to Q rise) differs by more than 1 ps, the step check's bound, from a fresh deck that sets only that point, with no `alterparam` or `reset` before it |
 
-The corner check compares a yield library with the nominal library, which exists at 1.20 V, 25 C only; a same-point reference for the other points is not built yet and stands on `signoff/pending`.
+At 1.20 V, 25 C the same-point nominal is the nominal library. At every other yield point the delay sessions also run a reference point at nominal devices, written only as a delay view (for example `build/lib/delay/kalvt_sg13g2_seq_nominal_1p32V_m40C.lib`). `kalvt check-corner --config FILE --point POINT` finds both files under `build/lib/` and fails naming a missing one, and `--nominal` with `--corner` compares two given files.
 
 ## Yield engine
 

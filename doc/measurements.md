@@ -13,6 +13,10 @@ Thresholds, slew derate and units come from the kit's typical Liberty header: de
 | GATE_N to Q (`falling_edge`) | as GATE to Q, with the latch opening on the fall of GATE_N | 7 by 9 |
 | RESET_B to Q of the latch (`preset`, positive unate) | the open latch holds D high under RESET_B low, RESET_B rises and Q follows D | 7 by 9, one state |
 
+### Same-point nominal
+
+The corner check compares the delay tables of each yield point with nominal devices at the same supply and temperature. At the nominal point's supply and temperature this is the nominal library. For every other yield point the delay sessions (edge, transparent, clear and release arcs) also run a reference point at dl = dvt = 0 at that point's process, supply and temperature, named like the configured points (nominal_1p32V_m40C for 1.32 V, -40 C). It runs after the nominal point and before the first yield point, with its own `reset`. No other session runs it, and its tables are written only as a delay view to `build/lib/delay/`. A configured point that has a reference point's name fails the run before ngspice starts. The nominal library of 1.20 V, 25 C cannot stand in at the other points. In the delay views of one run of `kalvt characterise --config configs/ci.toml --cell sg13g2_dfrbp_1 --delay-only` with the reference points, 65 of the 378 delay entries of the yield point at 1.32 V, -40 C and 84 at 1.32 V, 125 C were faster than the same entries at 1.20 V, 25 C, while every entry was at least 25.49 ps and 25.30 ps slower than its same-point nominal.
+
 ### The other output's load
 
 Each output of a flip-flop is measured in a transient of its own, with no added capacitance on the other output, for the clock, clear and preset arcs and in the sensitivity stage. A design that leaves Q_N unconnected, the usual case after synthesis, sees the slower Q, and a load on Q_N speeds Q up because it slows the internal node that both outputs follow. The table below gives the shift that a load on the other output equal to the measured output's causes, for sg13g2_dfrbp_1 at 1.20 V, 25 C and a CLK slew of 0.3294 ns (probe deck `decks/probes/other_output_load.sp`, one run with a 1 ps maximum step and reltol 1e-4).

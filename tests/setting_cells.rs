@@ -59,6 +59,9 @@ fn sensitivity() -> PointSensitivity {
             arc("sg13g2_dfrbp_1", "CLK", "Q", true, 3.0, 1.0),
             arc("sg13g2_dfrbp_1", "CLK", "Q_N", false, 2.0, 1.1),
             arc("sg13g2_dlhq_1", "GATE", "Q", false, 2.0, 0.0),
+            arc("sg13g2_dfrbp_2", "CLK", "Q", true, 3.2, 1.0),
+            arc("sg13g2_dfrbpq_1", "CLK", "Q", false, 2.9, 1.2),
+            arc("sg13g2_dllrq_1", "GATE_N", "Q", true, 2.5, 0.8),
         ],
     }
 }
@@ -76,7 +79,7 @@ fn configurations_of_other_cells_share_the_setting() {
     assert_eq!(flip_flop, both);
     assert_eq!(latch, both);
     assert_eq!(both.arc, "sg13g2_dlhq_1 GATE->Q fall");
-    assert_eq!(both.arcs.len(), 3);
+    assert_eq!(both.arcs.len(), 6);
 
     // the flip-flop's own arcs alone would give a smaller k
     let own = PointSensitivity { arcs: sensitivity().arcs[..2].to_vec(), ..sensitivity() };
@@ -94,9 +97,9 @@ fn listed_cell_without_sensitivities_fails() {
 #[test]
 fn arc_of_an_unlisted_cell_fails() {
     let mut extra = sensitivity();
-    extra.arcs.push(arc("sg13g2_dfrbp_2", "CLK", "Q", true, 3.0, 1.0));
+    extra.arcs.push(arc("sg13g2_sdfbbp_1", "CLK", "Q", true, 3.0, 1.0));
     let message = format!("{:#}", setting_of(&input(), "paper", &extra).unwrap_err());
-    assert!(message.contains("sg13g2_dfrbp_2 CLK->Q rise is not an arc of the cells that set k"), "{message}");
+    assert!(message.contains("sg13g2_sdfbbp_1 CLK->Q rise is not an arc of the cells that set k"), "{message}");
 }
 
 #[test]
@@ -137,7 +140,7 @@ fn unreachable_target_names_the_point() {
 
 #[test]
 fn shipped_input_names_the_built_cells() {
-    assert_eq!(input().cells, ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"]);
+    assert_eq!(input().cells, ["sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_dllrq_1"]);
 }
 
 #[test]

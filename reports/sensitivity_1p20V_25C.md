@@ -12,10 +12,10 @@ Our k is the paper's δ, the device setting ΔL = k σ_L and ΔVt = k σ_V, and 
 | σ_L, total | 3.4641 nm |
 | σ_V, total | 28.9087 mV |
 | path model | p = 6, m = 9, k_t = 3, Y = 0.9 |
-| library setting k | 2.5293 |
-| set by | sg13g2_dlhq_1 GATE->Q fall |
-| ΔL | 8.762 nm |
-| ΔVt | 73.120 mV |
+| library setting k | 2.5304 |
+| set by | sg13g2_dfrbpq_1 CLK->Q fall |
+| ΔL | 8.766 nm |
+| ΔVt | 73.151 mV |
 
 ## Sensitivities
 
@@ -33,6 +33,21 @@ Central differences at each arc's reference point with steps h_L = σ_L and h_V 
 | sg13g2_dlhq_1 D->Q rise | combinational | 0.3294 | 0.0648 | 432.95 | 444.57 | 420.79 | 465.67 | 403.46 | 3.4323 | 1.0760 |
 | sg13g2_dlhq_1 GATE->Q fall | rising_edge | 0.3294 | 0.0648 | 384.23 | 387.85 | 380.14 | 414.96 | 356.44 | 1.1128 | 1.0122 |
 | sg13g2_dlhq_1 GATE->Q rise | rising_edge | 0.3294 | 0.0648 | 413.81 | 424.13 | 402.95 | 445.31 | 385.16 | 3.0571 | 1.0403 |
+| sg13g2_dfrbp_2 CLK->Q fall | rising_edge | 0.3294 | 0.0648 | 368.08 | 373.17 | 362.56 | 397.49 | 341.41 | 1.5314 | 0.9699 |
+| sg13g2_dfrbp_2 CLK->Q rise | rising_edge | 0.3294 | 0.0648 | 417.93 | 427.99 | 407.33 | 450.79 | 387.98 | 2.9820 | 1.0864 |
+| sg13g2_dfrbp_2 CLK->Q_N fall | rising_edge | 0.3294 | 0.0648 | 367.08 | 372.87 | 360.84 | 396.05 | 340.64 | 1.7364 | 0.9584 |
+| sg13g2_dfrbp_2 CLK->Q_N rise | rising_edge | 0.3294 | 0.0648 | 338.40 | 344.78 | 331.58 | 365.08 | 314.15 | 1.9053 | 0.8809 |
+| sg13g2_dfrbp_2 RESET_B->Q fall | clear | 0.3294 | 0.0648 | 473.08 | 482.82 | 462.71 | 509.04 | 440.83 | 2.9026 | 1.1797 |
+| sg13g2_dfrbp_2 RESET_B->Q_N rise | preset | 0.3294 | 0.0648 | 442.01 | 452.99 | 430.38 | 474.82 | 412.50 | 3.2635 | 1.0779 |
+| sg13g2_dfrbpq_1 CLK->Q fall | rising_edge | 0.3294 | 0.0648 | 385.01 | 388.53 | 381.03 | 415.02 | 357.85 | 1.0825 | 0.9888 |
+| sg13g2_dfrbpq_1 CLK->Q rise | rising_edge | 0.3294 | 0.0648 | 426.04 | 436.47 | 415.05 | 457.84 | 397.14 | 3.0917 | 1.0499 |
+| sg13g2_dfrbpq_1 RESET_B->Q fall | clear | 0.3294 | 0.0648 | 481.49 | 489.84 | 472.50 | 512.82 | 452.72 | 2.5028 | 1.0395 |
+| sg13g2_dllrq_1 D->Q fall | combinational | 0.3294 | 0.0648 | 387.94 | 395.28 | 380.03 | 418.30 | 360.90 | 2.2011 | 0.9928 |
+| sg13g2_dllrq_1 D->Q rise | combinational | 0.3294 | 0.0648 | 450.02 | 461.73 | 437.73 | 484.21 | 419.26 | 3.4641 | 1.1234 |
+| sg13g2_dllrq_1 GATE_N->Q fall | falling_edge | 0.3294 | 0.0648 | 401.05 | 408.54 | 392.99 | 430.47 | 374.65 | 2.2444 | 0.9655 |
+| sg13g2_dllrq_1 GATE_N->Q rise | falling_edge | 0.3294 | 0.0648 | 475.55 | 491.24 | 459.10 | 510.86 | 444.10 | 4.6390 | 1.1547 |
+| sg13g2_dllrq_1 RESET_B->Q fall | clear | 0.3294 | 0.0648 | 321.32 | 326.57 | 315.58 | 344.09 | 300.59 | 1.5863 | 0.7524 |
+| sg13g2_dllrq_1 RESET_B->Q rise | preset | 0.3294 | 0.0648 | 352.25 | 359.47 | 344.55 | 379.46 | 327.31 | 2.1535 | 0.9020 |
 
 Sign check (α > 0 and β > 0 for every delay arc): pass.
 
@@ -52,31 +67,46 @@ Stage triplet σ²_D = α²σ²_L + β²σ²_V for each part, path triplet with 
 | sg13g2_dlhq_1 D->Q rise | 19.2258 | 19.2258 | 19.2258 | 173.0321 | 173.0321 | 57.6774 | eq38_triplet | 850.564 | 2.1981 |
 | sg13g2_dlhq_1 GATE->Q fall | 17.0393 | 17.0393 | 17.0393 | 153.3533 | 153.3533 | 51.1178 | eq38_triplet | 753.830 | 2.5293 |
 | sg13g2_dlhq_1 GATE->Q rise | 18.4088 | 18.4088 | 18.4088 | 165.6794 | 165.6794 | 55.2265 | eq38_triplet | 814.421 | 2.2253 |
+| sg13g2_dfrbp_2 CLK->Q fall | 16.4761 | 16.4761 | 16.4761 | 148.2848 | 148.2848 | 49.4283 | eq38_triplet | 728.915 | 2.4289 |
+| sg13g2_dfrbp_2 CLK->Q rise | 19.0874 | 19.0874 | 19.0874 | 171.7863 | 171.7863 | 57.2621 | eq38_triplet | 844.440 | 2.2482 |
+| sg13g2_dfrbp_2 CLK->Q_N fall | 16.3681 | 16.3681 | 16.3681 | 147.3132 | 147.3132 | 49.1044 | eq38_triplet | 724.139 | 2.3861 |
+| sg13g2_dfrbp_2 CLK->Q_N rise | 15.1880 | 15.1880 | 15.1880 | 136.6920 | 136.6920 | 45.5640 | eq38_triplet | 671.929 | 2.3284 |
+| sg13g2_dfrbp_2 RESET_B->Q fall | 20.5285 | 20.5285 | 20.5285 | 184.7562 | 184.7562 | 61.5854 | eq38_triplet | 908.196 | 2.2851 |
+| sg13g2_dfrbp_2 RESET_B->Q_N rise | 19.1376 | 19.1376 | 19.1376 | 172.2388 | 172.2388 | 57.4129 | eq38_triplet | 846.665 | 2.2153 |
+| sg13g2_dfrbpq_1 CLK->Q fall | 16.6450 | 16.6450 | 16.6450 | 149.8047 | 149.8047 | 49.9349 | eq38_triplet | 736.387 | 2.5304 |
+| sg13g2_dfrbpq_1 CLK->Q rise | 18.5816 | 18.5816 | 18.5816 | 167.2343 | 167.2343 | 55.7448 | eq38_triplet | 822.064 | 2.2246 |
+| sg13g2_dfrbpq_1 RESET_B->Q fall | 18.0571 | 18.0571 | 18.0571 | 162.5135 | 162.5135 | 54.1712 | eq38_triplet | 798.858 | 2.2924 |
+| sg13g2_dllrq_1 D->Q fall | 17.1448 | 17.1448 | 17.1448 | 154.3030 | 154.3030 | 51.4343 | eq38_triplet | 758.499 | 2.3201 |
+| sg13g2_dllrq_1 D->Q rise | 19.9885 | 19.9885 | 19.9885 | 179.8969 | 179.8969 | 59.9656 | eq38_triplet | 884.309 | 2.2093 |
+| sg13g2_dllrq_1 GATE_N->Q fall | 16.7274 | 16.7274 | 16.7274 | 150.5467 | 150.5467 | 50.1822 | eq38_triplet | 740.034 | 2.3042 |
+| sg13g2_dllrq_1 GATE_N->Q rise | 21.3890 | 21.3890 | 21.3890 | 192.5011 | 192.5011 | 64.1670 | eq38_triplet | 946.267 | 2.1262 |
+| sg13g2_dllrq_1 RESET_B->Q fall | 12.9519 | 12.9519 | 12.9519 | 116.5674 | 116.5674 | 38.8558 | eq38_triplet | 573.004 | 2.3368 |
+| sg13g2_dllrq_1 RESET_B->Q rise | 15.6584 | 15.6584 | 15.6584 | 140.9257 | 140.9257 | 46.9752 | eq38_triplet | 692.740 | 2.2952 |
 
-The library takes the largest k, 2.5293, of sg13g2_dlhq_1 GATE->Q fall.
+The library takes the largest k, 2.5304, of sg13g2_dfrbpq_1 CLK->Q fall.
 
 ## Nonlinearity
 
-Mean shift ½(D_LL σ²_L + D_VV σ²_V) from the second differences above, asymmetry (D(+k) - D(0)) / (D(0) - D(-k)) with ΔL and ΔVt moved together, and the linear prediction D(0) + k (α σ_L + β σ_V) against the simulated D(+k). Delays in ps.
+Mean shift ½(D_LL σ²_L + D_VV σ²_V) from the second differences above, asymmetry (D(+k) - D(0)) / (D(0) - D(-k)) with ΔL and ΔVt moved together, and the linear prediction D(0) + k (α σ_L + β σ_V) against the simulated D(+k), for the arcs of the cells that the run characterises (sg13g2_dfrbp_1, sg13g2_dlhq_1). Delays in ps.
 
 | arc | D_LL σ²_L | D_VV σ²_V | mean shift | D(+k) | D(-k) | asymmetry | linear | linear - D(+k) |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 CLK->Q fall | -0.480 | 3.040 | 1.280 | 501.36 | 325.88 | 1.221 | 492.01 | -9.35 |
-| sg13g2_dfrbp_1 CLK->Q rise | -0.620 | 3.260 | 1.320 | 591.88 | 358.80 | 1.270 | 576.94 | -14.94 |
-| sg13g2_dfrbp_1 CLK->Q_N fall | -0.480 | 2.910 | 1.215 | 527.95 | 341.52 | 1.233 | 517.45 | -10.50 |
-| sg13g2_dfrbp_1 CLK->Q_N rise | -0.570 | 2.940 | 1.185 | 532.20 | 328.12 | 1.248 | 520.06 | -12.14 |
-| sg13g2_dfrbp_1 RESET_B->Q fall | -0.650 | 2.820 | 1.085 | 615.59 | 406.26 | 1.155 | 607.00 | -8.59 |
-| sg13g2_dfrbp_1 RESET_B->Q_N rise | -0.730 | 3.020 | 1.145 | 650.10 | 406.98 | 1.237 | 633.50 | -16.60 |
-| sg13g2_dlhq_1 D->Q fall | -0.560 | 3.170 | 1.305 | 473.08 | 294.86 | 1.211 | 464.11 | -8.97 |
-| sg13g2_dlhq_1 D->Q rise | -0.540 | 3.230 | 1.345 | 556.02 | 336.47 | 1.276 | 541.70 | -14.32 |
-| sg13g2_dlhq_1 GATE->Q fall | -0.470 | 2.940 | 1.235 | 477.03 | 308.22 | 1.221 | 467.99 | -9.04 |
-| sg13g2_dlhq_1 GATE->Q rise | -0.540 | 2.850 | 1.155 | 529.66 | 321.77 | 1.259 | 516.67 | -12.99 |
+| sg13g2_dfrbp_1 CLK->Q fall | -0.480 | 3.040 | 1.280 | 501.40 | 325.85 | 1.221 | 492.05 | -9.35 |
+| sg13g2_dfrbp_1 CLK->Q rise | -0.620 | 3.260 | 1.320 | 591.95 | 358.76 | 1.270 | 576.99 | -14.96 |
+| sg13g2_dfrbp_1 CLK->Q_N fall | -0.480 | 2.910 | 1.215 | 528.00 | 341.48 | 1.233 | 517.49 | -10.51 |
+| sg13g2_dfrbp_1 CLK->Q_N rise | -0.570 | 2.940 | 1.185 | 532.25 | 328.09 | 1.248 | 520.10 | -12.15 |
+| sg13g2_dfrbp_1 RESET_B->Q fall | -0.650 | 2.820 | 1.085 | 615.64 | 406.22 | 1.155 | 607.04 | -8.60 |
+| sg13g2_dfrbp_1 RESET_B->Q_N rise | -0.730 | 3.020 | 1.145 | 650.16 | 406.94 | 1.237 | 633.55 | -16.61 |
+| sg13g2_dlhq_1 D->Q fall | -0.560 | 3.170 | 1.305 | 473.13 | 294.82 | 1.211 | 464.15 | -8.98 |
+| sg13g2_dlhq_1 D->Q rise | -0.540 | 3.230 | 1.345 | 556.08 | 336.44 | 1.276 | 541.74 | -14.34 |
+| sg13g2_dlhq_1 GATE->Q fall | -0.470 | 2.940 | 1.235 | 477.07 | 308.19 | 1.221 | 468.02 | -9.05 |
+| sg13g2_dlhq_1 GATE->Q rise | -0.540 | 2.850 | 1.155 | 529.72 | 321.74 | 1.259 | 516.71 | -13.01 |
 
 Runs outside the kit model's stated range (L below 130 nm), flagged and kept:
 
 - -σ_L (L = 126.54 nm)
 - -√3σ_L (L = 124.00 nm)
-- -kσ (L = 121.24 nm)
+- -kσ (L = 121.23 nm)
 
 ## Cross-checks
 
@@ -105,6 +135,21 @@ Figures in ps.
 | sg13g2_dlhq_1 D->Q rise | 3.4323 | 3.3544 | 1.0760 | 1.1318 |
 | sg13g2_dlhq_1 GATE->Q fall | 1.1128 | 1.0450 | 1.0122 | 1.0630 |
 | sg13g2_dlhq_1 GATE->Q rise | 3.0571 | 2.9791 | 1.0403 | 1.0896 |
+| sg13g2_dfrbp_2 CLK->Q fall | 1.5314 | 1.4694 | 0.9699 | 1.0173 |
+| sg13g2_dfrbp_2 CLK->Q rise | 2.9820 | 2.9041 | 1.0864 | 1.1367 |
+| sg13g2_dfrbp_2 CLK->Q_N fall | 1.7364 | 1.6714 | 0.9584 | 1.0021 |
+| sg13g2_dfrbp_2 CLK->Q_N rise | 1.9053 | 1.8417 | 0.8809 | 0.9229 |
+| sg13g2_dfrbp_2 RESET_B->Q fall | 2.9026 | 2.8117 | 1.1797 | 1.2439 |
+| sg13g2_dfrbp_2 RESET_B->Q_N rise | 3.2635 | 3.1697 | 1.0779 | 1.1350 |
+| sg13g2_dfrbpq_1 CLK->Q fall | 1.0825 | 1.0161 | 0.9888 | 1.0381 |
+| sg13g2_dfrbpq_1 CLK->Q rise | 3.0917 | 3.0109 | 1.0499 | 1.1000 |
+| sg13g2_dfrbpq_1 RESET_B->Q fall | 2.5028 | 2.4104 | 1.0395 | 1.0838 |
+| sg13g2_dllrq_1 D->Q fall | 2.2011 | 2.1189 | 0.9928 | 1.0502 |
+| sg13g2_dllrq_1 D->Q rise | 3.4641 | 3.3804 | 1.1234 | 1.1827 |
+| sg13g2_dllrq_1 GATE_N->Q fall | 2.2444 | 2.1622 | 0.9655 | 1.0177 |
+| sg13g2_dllrq_1 GATE_N->Q rise | 4.6390 | 4.5293 | 1.1547 | 1.2214 |
+| sg13g2_dllrq_1 RESET_B->Q fall | 1.5863 | 1.5155 | 0.7524 | 0.7877 |
+| sg13g2_dllrq_1 RESET_B->Q rise | 2.1535 | 2.0842 | 0.9020 | 0.9412 |
 
 The triplet, τ and k of the arc that sets the library are recomputed from the α, β and σ printed here by `python/tests/test_sensitivity_report.py`, with scipy and (53) of Statistical Timing Analysis Based on a Timing Yield Model for the equal three-way split.
 
@@ -112,10 +157,10 @@ Constraints against fresh searches at points the tables never saw (`kalvt check-
 
 | kind | points | largest difference, ps | at |
 |---|---|---|---|
-| hold_rising | 4 | -1.86 | sg13g2_dfrbp_1 D from CLK fall_constraint at 2.1400 / 2.1400 ns |
-| setup_rising | 4 | -2.19 | sg13g2_dfrbp_1 D from CLK fall_constraint at 0.1800 / 0.5466 ns |
-| recovery_rising | 2 | 0.57 | sg13g2_dfrbp_1 RESET_B from CLK rise_constraint at 2.1400 / 2.1400 ns |
-| removal_rising | 2 | -1.21 | sg13g2_dfrbp_1 RESET_B from CLK rise_constraint at 2.1400 / 2.1400 ns |
-| hold_falling | 4 | -2.24 | sg13g2_dlhq_1 D from GATE rise_constraint at 0.1800 / 0.5466 ns |
-| setup_falling | 4 | 1.48 | sg13g2_dlhq_1 D from GATE rise_constraint at 0.1800 / 0.5466 ns |
-| min_pulse_width | 20 | -3.13 | sg13g2_dfrbp_1 CLK from CLK fall_constraint at 0.0806 / - ns |
+| hold_rising | 4 | -1.90 | sg13g2_dfrbp_1 D from CLK fall_constraint at 2.1400 / 2.1400 ns |
+| setup_rising | 4 | -2.41 | sg13g2_dfrbp_1 D from CLK fall_constraint at 0.1800 / 0.5466 ns |
+| recovery_rising | 2 | 0.55 | sg13g2_dfrbp_1 RESET_B from CLK rise_constraint at 2.1400 / 2.1400 ns |
+| removal_rising | 2 | -1.30 | sg13g2_dfrbp_1 RESET_B from CLK rise_constraint at 2.1400 / 2.1400 ns |
+| hold_falling | 4 | -2.41 | sg13g2_dlhq_1 D from GATE rise_constraint at 0.1800 / 0.5466 ns |
+| setup_falling | 4 | -1.01 | sg13g2_dlhq_1 D from GATE fall_constraint at 0.1800 / 0.5466 ns |
+| min_pulse_width | 20 | -3.59 | sg13g2_dfrbp_1 CLK from CLK fall_constraint at 0.0800 / - ns |

@@ -705,7 +705,7 @@ fn sample_build() -> (TempDir, PathBuf) {
     write(
         &build.path().join("setting").join(format!("{POINT}.json")),
         &format!(
-            r#"{{"point": "{POINT}", "variation": "configs/variation/sg13g2_paper_split.toml", "sigma_length": 1.0, "sigma_threshold": 1.0, "arcs": [], "k": 2.5293, "arc": "sg13g2_dlhq_1 GATE->Q fall", "dl": 0.000000008761871569706166, "dvt": 0.07311982909872322}}"#
+            r#"{{"point": "{POINT}", "variation": "configs/variation/sg13g2_paper_split.toml", "sigma_length": 1.0, "sigma_threshold": 1.0, "arcs": [], "k": 2.530407569163793, "arc": "sg13g2_dfrbpq_1 CLK->Q fall", "dl": 0.000000008765588947297094, "dvt": 0.07315085146785766}}"#
         ),
     );
     (build, Path::new(env!("CARGO_MANIFEST_DIR")).join(SAMPLE))

@@ -69,9 +69,11 @@ check-vt: release
 	$(KALVT) check-fresh --config configs/ci.toml --point $(HOT_POINT) --library build/lib/kalvt_sg13g2_seq_$(HOT_POINT).lib
 
 # what the planted delta-Vt sign faults remake and run: the delay tables of sg13g2_dfrbp_1 at the
-# yield point, the only tables that the corner check reads, and the yield point's sensitivities
+# yield point, the only tables that the corner check reads, at the setting of the build before
+# them, which a flipped sign leaves as it is because k takes |α| and |β|; and the yield point's
+# sensitivities
 delay-view-yield: release
-	$(KALVT) characterise --config configs/ci.toml --cell sg13g2_dfrbp_1 --point $(YIELD_POINT) --delay-only
+	$(KALVT) characterise --config configs/ci.toml --cell sg13g2_dfrbp_1 --point $(YIELD_POINT) --delay-only --stored-setting
 
 sensitivity-yield: release
 	$(KALVT) sensitivity --config configs/ci.toml --point $(YIELD_POINT)

@@ -52,6 +52,15 @@ impl Scope<'_> {
 }
 
 pub fn characterise(config_path: &Path, only: &[String], only_points: &[String], scope: Scope) -> Result<()> {
+    characterise_with(config_path, only, only_points, scope, false)
+}
+
+// With `stored`, the yield points take the settings that an earlier run wrote under build/setting
+// and the sensitivity stage does not run.
+pub fn characterise_with(config_path: &Path, only: &[String], only_points: &[String], scope: Scope, stored: bool) -> Result<()> {
+    if stored && scope == Scope::Setting {
+        bail!("the sensitivity stage finds the settings, so it cannot take stored ones");
+    }
     let pdk_root = config::pdk_root()?;
     let config = Config::read(config_path)?;
     let header = read_header(&config.header_path(&pdk_root))?;
@@ -73,16 +82,24 @@ pub fn characterise(config_path: &Path, only: &[String], only_points: &[String],
     let build = PathBuf::from("build");
     let yield_points: Vec<&config::Point> = order.iter().copied().filter(|point| point.is_yield()).collect();
     let stage = variation::stage::plan(&pdk_root, &build, &header, &config, &yield_points)?;
+    let stored_points: Option<Vec<config::Point>> = match stored {
+        true => Some(order.iter().map(|point| resolved_point(&config, &point.name, &build)).collect::<Result<_>>()?),
+        false => None,
+    };
     let runner = Runner::new(&pdk_root, Some(build.join("cache")))?;
 
     // SETTINGS
     // the nonlinearity figures only where the run writes the library they describe
     let corners = matches!(scope, Scope::Library);
-    let mut found = variation::stage::find_settings(&pool, &runner, &build, stage.as_ref(), corners)?.into_iter();
-    let mut points: Vec<config::Point> = order
-        .iter()
-        .map(|point| if point.is_yield() { found.next().context("a yield point without its setting") } else { Ok((*point).clone()) })
-        .collect::<Result<_>>()?;
+    let mut points: Vec<config::Point> = if let Some(points) = stored_points {
+        points
+    } else {
+        let mut found = variation::stage::find_settings(&pool, &runner, &build, stage.as_ref(), corners)?.into_iter();
+        order
+            .iter()
+            .map(|point| if point.is_yield() { found.next().context("a yield point without its setting") } else { Ok((*point).clone()) })
+            .collect::<Result<_>>()?
+    };
     if scope == Scope::Setting {
         return Ok(());
     }

@@ -42,6 +42,10 @@ enum Command {
         /// that reads only the delay tables
         #[arg(long)]
         delay_only: bool,
+        /// Yield points take the settings that an earlier run wrote under build/setting, and the
+        /// sensitivity stage does not run
+        #[arg(long)]
+        stored_setting: bool,
     },
     /// Only the yield stage of the yield points: sensitivities, setting and nonlinearity figures,
     /// for the cells that the variation input names
@@ -244,13 +248,13 @@ fn main() -> ExitCode {
     kalvt::files::ignore_file_size_signal();
     let arguments = Arguments::parse();
     let result = match arguments.command {
-        Command::Characterise { config, cells, points, session, delay_only } => {
+        Command::Characterise { config, cells, points, session, delay_only, stored_setting } => {
             let scope = match (session.as_deref(), delay_only) {
                 (Some(text), _) => kalvt::flow::Scope::Sessions(text),
                 (None, true) => kalvt::flow::Scope::Delay,
                 (None, false) => kalvt::flow::Scope::Library,
             };
-            kalvt::flow::characterise(&config, &cells, &points, scope)
+            kalvt::flow::characterise_with(&config, &cells, &points, scope, stored_setting)
         }
         Command::Sensitivity { config, points } => {
             kalvt::flow::characterise(&config, &[], &points, kalvt::flow::Scope::Setting)

@@ -331,3 +331,13 @@ fn constraint_on_a_pin_without_a_bench() {
     assert!(message.contains("RESET_B"), "{message}");
     assert!(!folder.exists(), "a session ran for {message}");
 }
+
+#[test]
+fn stored_setting_without_a_stored_one_fails() {
+    let arguments = ["characterise", "--config", "run.toml", "--delay-only", "--stored-setting", "--point", "yield_1p20V_25C"];
+    let variation = Path::new(env!("CARGO_MANIFEST_DIR")).join("configs/variation/sg13g2_paper_split.toml");
+    let config = ci_text().replace("\"configs/variation/sg13g2_paper_split.toml\"", &format!("{:?}", variation.display().to_string()));
+    assert_ne!(config, ci_text());
+    let message = kalvt_fails(&arguments, &config, Some(&pdk_root()), None);
+    assert!(message.contains("point yield_1p20V_25C has no yield setting yet"), "{message}");
+}

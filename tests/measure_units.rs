@@ -991,3 +991,31 @@ fn settle_knee_refuses_bad_input_and_passes_errors_on() {
     let error = pulse::settle_knee(0.05, 0.6, (0.0186, 0.1177), |_| anyhow::bail!("no run")).unwrap_err();
     assert!(error.to_string().contains("no run"));
 }
+
+// SLOWEST SIDE STATE OF A SENSITIVITY SESSION
+
+fn state_run(pin: &str, state: usize, delay: f64) -> delay::Measured {
+    delay::Measured { slew: 0, load: 0, state, pin: pin.to_string(), rises: pin == "Q_N", entry: delay::Entry { delay, ..Default::default() } }
+}
+
+#[test]
+fn slowest_state_of_each_output_in_either_order() {
+    let roles = flip_flop();
+    let runs = [state_run("Q", 0, 0.431), state_run("Q", 1, 0.447), state_run("Q_N", 0, 0.452), state_run("Q_N", 1, 0.440)];
+    assert_eq!(delay::slowest_states(&runs, &roles, 2).unwrap(), vec![1, 0]);
+    let mut reversed = runs.to_vec();
+    reversed.reverse();
+    assert_eq!(delay::slowest_states(&reversed, &roles, 2).unwrap(), vec![1, 0]);
+    // a tie keeps the first state
+    let tied = [state_run("Q", 0, 0.447), state_run("Q", 1, 0.447), state_run("Q_N", 0, 0.452), state_run("Q_N", 1, 0.453)];
+    assert_eq!(delay::slowest_states(&tied, &roles, 2).unwrap(), vec![0, 1]);
+}
+
+#[test]
+fn slowest_state_refuses_a_missing_or_garbled_delay() {
+    let roles = flip_flop();
+    let missing = [state_run("Q", 0, 0.431), state_run("Q_N", 0, 0.452), state_run("Q_N", 1, 0.440)];
+    assert!(delay::slowest_states(&missing, &roles, 2).is_err());
+    let garbled = [state_run("Q", 0, 0.431), state_run("Q", 1, f64::NAN), state_run("Q_N", 0, 0.452), state_run("Q_N", 1, 0.440)];
+    assert!(delay::slowest_states(&garbled, &roles, 2).is_err());
+}

@@ -596,6 +596,94 @@ pub fn measure_settings(
         .collect()
 }
 
+// measure_settings for the sensitivity stage. A clear arc runs all its side states at the
+// first setting, nominal devices, and each output then takes every setting in its slowest state
+// there, so that each difference is taken in one state and not across the largest of several;
+// the first session's folder takes "-sides".
+#[allow(clippy::too_many_arguments)]
+pub fn measure_settings_in_slowest(
+    runner: &Runner,
+    bench: &Bench,
+    roles: &Roles,
+    points: &[Point],
+    settings: &[Setting],
+    parts: &[(usize, usize)],
+    arc: &Arc,
+    folder: std::path::PathBuf,
+    netlist: &str,
+) -> Result<Vec<ArcTables>> {
+    // the open latch's two data levels are its two edges, not side states
+    let states = side_states(roles, arc);
+    if arc.kind != ArcKind::Clear || states.len() < 2 {
+        return measure_settings(runner, bench, roles, points, settings, parts, arc, folder, netlist);
+    }
+    let first: Vec<(usize, usize)> = (0..points.len()).map(|p| (0, p)).collect();
+    if first.iter().any(|part| !parts.contains(part)) {
+        bail!("the first setting must run at every point before the others take its side states");
+    }
+    let places: Vec<Place> = points.iter().map(|point| Place { vdd: point.vdd, temperature: point.temperature }).collect();
+
+    // every state at the first setting
+    let every: Vec<_> = points.iter().map(|point| every_entry(roles, point, states.len())).collect();
+    let (text, plans) = render_entries(bench, roles, points, settings, &places, &first, arc, &states, &every)?;
+    let mut sides_folder = folder.clone().into_os_string();
+    sides_folder.push("-sides");
+    let sides_folder = std::path::PathBuf::from(sides_folder);
+    let session = Session { folder: sides_folder.clone(), deck: text, netlist: netlist.to_string(), points: places.clone() };
+    let records = runner.run(&session)?;
+    let mut chosen = Vec::new();
+    for ((records, plans), point) in split_records(&records, &first)?.iter().zip(&plans).zip(points) {
+        let measured = collect_entries(records, plans, point)
+            .with_context(|| format!("delay session {}, point {}", sides_folder.display(), point.name))?;
+        chosen.push(slowest_states(&measured, roles, states.len()).with_context(|| format!("point {}", point.name))?);
+    }
+
+    // every setting in each output's slowest state
+    let entries: Vec<_> = points
+        .iter()
+        .zip(&chosen)
+        .map(|(point, states)| {
+            let runs: Vec<(usize, String)> = roles.outputs.iter().zip(states).map(|((pin, _), state)| (*state, pin.clone())).collect();
+            (0..point.slews.len()).flat_map(|i| (0..point.loads.len()).map(move |j| (i, j))).map(|(i, j)| (i, j, runs.clone())).collect()
+        })
+        .collect();
+    let (text, plans) = render_entries(bench, roles, points, settings, &places, parts, arc, &states, &entries)?;
+    let session = Session { folder: folder.clone(), deck: text, netlist: netlist.to_string(), points: places };
+    let records = runner.run(&session)?;
+    split_records(&records, parts)?
+        .iter()
+        .zip(&plans)
+        .zip(parts)
+        .map(|((records, plans), &(setting, point))| {
+            collect(records, plans, &points[point])
+                .with_context(|| format!("delay session {}, setting {setting} at {}", folder.display(), points[point].name))
+        })
+        .collect()
+}
+
+// Each output's state with the largest delay over a point's runs, in output order; the first
+// state wins a tie.
+pub fn slowest_states(measured: &[Measured], roles: &Roles, states: usize) -> Result<Vec<usize>> {
+    let mut chosen = Vec::new();
+    for (pin, _) in &roles.outputs {
+        let mut best: Option<(usize, f64)> = None;
+        for state in 0..states {
+            let delays: Vec<f64> = measured.iter().filter(|m| m.pin == *pin && m.state == state).map(|m| m.entry.delay).collect();
+            let Some(delay) = delays.iter().copied().reduce(f64::max) else {
+                bail!("{pin}: no delay in side state {state}");
+            };
+            if !delay.is_finite() {
+                bail!("{pin}: a delay of {delay} in side state {state}");
+            }
+            if best.is_none_or(|(_, most)| delay > most) {
+                best = Some((state, delay));
+            }
+        }
+        chosen.push(best.context("no side state")?.0);
+    }
+    Ok(chosen)
+}
+
 // The deck of every entry at one point and what to read from each run's result lines.
 pub fn render(bench: &Bench, roles: &Roles, point: &Point, arc: &Arc) -> Result<(String, Vec<Vec<EdgePlan>>)> {
     let states = side_states(roles, arc);

@@ -115,6 +115,7 @@ pub fn measure_arc(
     settings: &[Setting],
     parts: &[(usize, usize)],
     folder: &Path,
+    one_state: bool, // every setting in each output's slowest side state at the first
 ) -> Result<Vec<ArcTables>> {
     let (dl, dvt) = (cell.point.dl, cell.point.dvt);
     if (dl, dvt) != (0.0, 0.0) {
@@ -126,7 +127,11 @@ pub fn measure_arc(
         .collect();
     let mut bench = cell.bench.clone();
     bench.reltol = Some(RELTOL);
-    delay::measure_settings(runner, &bench, &cell.roles, &points, settings, parts, arc, folder.to_path_buf(), &cell.netlist)
+    if one_state {
+        delay::measure_settings_in_slowest(runner, &bench, &cell.roles, &points, settings, parts, arc, folder.to_path_buf(), &cell.netlist)
+    } else {
+        delay::measure_settings(runner, &bench, &cell.roles, &points, settings, parts, arc, folder.to_path_buf(), &cell.netlist)
+    }
 }
 
 // Blocks of every setting at every point, the settings outermost.

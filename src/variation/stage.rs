@@ -129,7 +129,7 @@ pub fn find_settings(pool: &rayon::ThreadPool, runner: &Runner, build: &Path, pl
         let folder = run.folder.join(stage_folder("sensitivity", &job.arc));
         let parts = sensitivity::every_block(job.settings.len(), count);
         let start = Instant::now();
-        let tables = sensitivity::measure_arc(runner, run, &job.arc, job.reference, &points, &job.settings, &parts, &folder);
+        let tables = sensitivity::measure_arc(runner, run, &job.arc, job.reference, &points, &job.settings, &parts, &folder, true);
         timed(&folder, start);
         tables
     })?;
@@ -209,7 +209,7 @@ pub fn find_settings(pool: &rayon::ThreadPool, runner: &Runner, build: &Path, pl
         let run = &runs[job.cell];
         let folder = run.folder.join(stage_folder("corners", &job.arc));
         let start = Instant::now();
-        let tables = sensitivity::measure_arc(runner, run, &job.arc, job.reference, &points, &corners, &corner_parts, &folder);
+        let tables = sensitivity::measure_arc(runner, run, &job.arc, job.reference, &points, &corners, &corner_parts, &folder, false);
         timed(&folder, start);
         tables
     })?;

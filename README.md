@@ -40,7 +40,7 @@ Every `kalvt` command works in the current folder, under `build/`, and `kalvt --
 
 `kalvt characterise --config FILE` reads the run configuration, the kit's typical Liberty header and the kit netlist, and writes one library per point. Each cell is first rewritten with the point's `dl` and `dvt` into `build/netlists/POINT/CELL.sp`, which is also the netlist that signoff simulates.
 
-The measurements run as ngspice sessions, one per cell and measurement kind, and for delays and constraints one per arc or constraint edge. A session loads the models once and runs every point of the run that builds its cell: the device setting is the outermost loop (`alterparam` and `reset`), and after every `reset` and every change of point the session sets the supply (`alter`) and the temperature (`option temp`) again, so a point costs no new session. A session runs in its own folder `build/runs/CELL/SESSION/` with a copy of the kit's `.spiceinit` and `set num_threads=1`; the clear arc's side-state probes and the pulse-width knee and below-knee searches run as further sessions in folders beside it (`-sides`, `-kneeN`, `-below`), each over every point as well. `kalvt characterise` prints each cell's session list with its folders and points. rayon runs as many sessions at once as there are cores, and `KALVT_JOBS` can lower that. The time of every table session is written to `build/runs/seconds.tsv` and of every sensitivity session to `build/runs/sensitivity-seconds.tsv`. `--cell` limits a run to some cells, `--point` to some points, and `--session TEXT` runs only the sessions whose name contains the text and prints their results without writing a library; a text that matches no session fails the run. Every run also writes a delay view of each point, the delay and transition tables and nothing else, to `build/lib/delay/`; it is not a timing view. `--delay-only` runs only the delay sessions and writes only the delay view: the planted ΔVt fault builds it for the corner check, which reads only those tables. The delay sessions of a run with yield points off the nominal point's supply and temperature also run those points' reference points at nominal devices, so their session list is longer than that of the other sessions.
+The measurements run as ngspice sessions, one per cell and measurement kind, and for delays and constraints one per arc or constraint edge. A session loads the models once and runs every point of the run that builds its cell: the device setting is the outermost loop (`alterparam` and `reset`), and after every `reset` and every change of point the session sets the supply (`alter`) and the temperature (`option temp`) again, so a point costs no new session. A session runs in its own folder `build/runs/CELL/SESSION/` with a copy of the kit's `.spiceinit` and `set num_threads=1`; the clear arc's side-state probes and the pulse-width knee and below-knee searches run as further sessions in folders beside it (`-sides`, `-kneeN`, `-below`), each over every point as well. `kalvt characterise` prints each cell's session list with its folders and points. rayon runs as many sessions at once as there are cores, and `KALVT_JOBS` can lower that. The time of every table session is written to `build/runs/seconds.tsv` and of every sensitivity session to `build/runs/sensitivity-seconds.tsv`. `--cell` limits a run to some cells, `--point` to some points, and `--session TEXT` runs only the sessions whose name contains the text and prints their results without writing a library; a text that matches no session fails the run. Every run also writes a delay view of each point, the delay and transition tables and nothing else, to `build/lib/delay/`; it is not a timing view. `--delay-only` runs only the delay sessions and writes only the delay view: the planted ΔVt fault builds it for the corner check, which reads only those tables. `--stored-setting` gives each yield point the setting that an earlier run wrote under `build/setting/` and runs no sensitivity stage; the fault's build takes it, because a flipped ΔVt sign leaves k as it is. The delay sessions of a run with yield points off the nominal point's supply and temperature also run those points' reference points at nominal devices, so their session list is longer than that of the other sessions.
 
 The points run in a fixed order within each session, the nominal point (the first at dl = dvt = 0) first. Each search table of every other point starts from the nominal block of the same session: each entry's first bracket is centred on the nominal value scaled by the two points' relaxed delays and corrected by the misses of its neighbours (`doc/measurements.md`). A run without the nominal point searches as the nominal point does and prints that it has no nominal table at hand. The clear arc runs all its side states at the corners and the centre of its table and then only the states that hold its largest figures there; the session prints the choice.
 
@@ -73,7 +73,7 @@ The run configuration (`configs/ci.toml`, `configs/main.toml`) names the header,
 
 ## Yield points
 
-A yield point is characterised in two stages. The sensitivity stage runs one delay session per delay arc at the arc's reference point, with the device setting as the outermost loop and every yield point of the run inside it: nominal, ΔL = ±σ_L and ΔVt = ±σ_V, and for the quadrature arc the other nodes of a 3 × 3 Gauss-Hermite rule. These sessions use reltol 1e-4 and one fifth of the tables' time step. α (ps/nm) and β (ps/mV) are central differences of the runs at the point itself, the engine turns each arc's |α| and |β| into τ and k, and the point takes the largest k. A point whose setting is not found (a target that the bound does not reach, an unreadable sensitivity) fails the run with its name, and no other point's setting is taken in its place. The stage runs the delay arcs of the cells that the variation input lists in `[setting]`, whatever cells the configuration characterises, so every configuration carries the same setting at a point. A sign check that fails does not stop the tables. A second session per arc simulates ΔL and ΔVt at ±kσ together for the nonlinearity figures, each point at its own k; a run that writes no library (`kalvt sensitivity`, `--delay-only`, `--session`) leaves it out and removes the figures of an earlier run. The figures go to `build/sensitivity/`, `build/setting/` and `build/nonlinearity/`, and the tables are then measured on the netlist rewritten with dl = k σ_L and dvt = k σ_V. The library's header comment gives k and the arc that sets it. `kalvt sensitivity` runs the first stage alone, and fails on a run without a yield point. The method and the figures at 1.20 V, 25 C are in `doc/yield_model.md` and `reports/sensitivity_1p20V_25C.md` (`make sensitivity-report`).
+A yield point is characterised in two stages. The sensitivity stage runs one delay session per delay arc at the arc's reference point, with the device setting as the outermost loop and every yield point of the run inside it: nominal, ΔL = ±σ_L and ΔVt = ±σ_V, and for the quadrature arc the other nodes of a 3 × 3 Gauss-Hermite rule. These sessions use reltol 1e-4 and one fifth of the tables' time step, and a clear arc takes every setting in each output's slowest side state at nominal devices, which a session of all its states finds first. α (ps/nm) and β (ps/mV) are central differences of the runs at the point itself, the engine turns each arc's |α| and |β| into τ and k, and the point takes the largest k. A point whose setting is not found (a target that the bound does not reach, an unreadable sensitivity) fails the run with its name, and no other point's setting is taken in its place. The stage runs the delay arcs of the cells that the variation input lists in `[setting]`, whatever cells the configuration characterises, so every configuration carries the same setting at a point. A sign check that fails does not stop the tables. A second session per arc simulates ΔL and ΔVt at ±kσ together for the nonlinearity figures, each point at its own k; a run that writes no library (`kalvt sensitivity`, `--delay-only`, `--session`) leaves it out and removes the figures of an earlier run. The figures go to `build/sensitivity/`, `build/setting/` and `build/nonlinearity/`, and the tables are then measured on the netlist rewritten with dl = k σ_L and dvt = k σ_V. The library's header comment gives k and the arc that sets it. `kalvt sensitivity` runs the first stage alone, and fails on a run without a yield point. The method and the figures at 1.20 V, 25 C are in `doc/yield_model.md` and `reports/sensitivity_1p20V_25C.md` (`make sensitivity-report`).
 
 The shipped variation input, `configs/variation/sg13g2_paper_split.toml`, states where each value comes from and names the cells that set k: all five built cells, so that CI, which characterises sg13g2_dfrbp_1 and sg13g2_dlhq_1 only, runs the sensitivities of all five at each of its yield points. The ±kσ runs of the nonlinearity figures cover only the cells that the configuration characterises. The random parts are the mismatch parameters of the kit's models, and the other two parts stand on the paper's equal three-way split until they are measured (a row on `signoff/pending`).
 
@@ -103,7 +103,7 @@ At 1.20 V, 25 C the same-point nominal is the nominal library. At every other yi
 
 We judge the libraries with `signoff run signoff/kalvt.toml` (both cells at the nominal point and the yield point of 1.20 V, 25 C) and `signoff run signoff/kalvt-vt.toml` (sg13g2_dfrbp_1 at the yield points of 1.32 V, -40 C and 125 C), started from the repository root. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`, which also lists each part of the specification not built yet, one row each with its reason. CI fails when an accuracy check stands on that list.
 
-The release scope is judged on a developer's machine. `make library` builds all five cells at the nominal point and the nine yield points from `configs/main.toml`, and `make release-check` runs the own checks of every yield point (`check-signs`, `check-nonlinearity`, `check-corner` against the same point's nominal tables and `check-unseen`), each whatever failed before it, and then `signoff run signoff/kalvt-release.toml` on all ten libraries. The target fails when any of them failed. `reports/signoff_release.md` holds the last summary of that run.
+The release scope is judged on a developer's machine. `make library` builds all five cells at the nominal point and the nine yield points from `configs/main.toml`, and `make release-check` runs the own checks of every yield point (`check-signs`, `check-nonlinearity`, `check-corner` against the same point's nominal tables and `check-unseen`), each whatever failed before it, and then `signoff run signoff/kalvt-release.toml` on all ten libraries. The target fails when any of them failed. The main job and `make release-check` have not yet been run on the five cells, which stand on `signoff/pending` until they are.
 
 `.ci/run` installs what it uses, checks the tools and the kit, runs `make test`, builds the CI scope from an empty `build/`, compares its searched values with the reference (below), runs the own checks of the yield points, runs signoff on both configurations and prints `signoff/pending`. Its last line counts its passed and failed stages.
 

@@ -58,12 +58,12 @@ Where the input splits σ_L and σ_V equally over the three parts, the paper's S
 
 ## Sensitivities and the library setting
 
-At a yield point the characterisation measures each delay arc's sensitivities before any table. One delay session per delay arc runs at the arc's reference point (the middle of each index of the kit's delay template, 0.3294 ns and 0.0648 pF, unless the configuration gives another) on the netlist with nominal devices, and loops over the device settings outermost with `alterparam` and `reset`. The settings are nominal, ΔL = ±h_L and ΔVt = ±h_V, with h_L = σ_L and h_V = σ_V, the total σ of the variation input. These sessions run at reltol 1e-4 and one fifth of the tables' time step. Each arc of the session (an output and its edge, in the slowest side state) gets
+At a yield point the characterisation measures each delay arc's sensitivities before any table. One delay session per delay arc runs at the arc's reference point (the middle of each index of the kit's delay template, 0.3294 ns and 0.0648 pF, unless the configuration gives another) on the netlist with nominal devices, and loops over the device settings outermost with `alterparam` and `reset`. The settings are nominal, ΔL = ±h_L and ΔVt = ±h_V, with h_L = σ_L and h_V = σ_V, the total σ of the variation input. These sessions run at reltol 1e-4 and one fifth of the tables' time step. An arc with side states, a clear arc, first runs all of them at nominal devices in a session of its own, and each output then takes every setting in the state that was slowest there, so that each difference is taken within one state. Each arc of the session (an output and its edge, in that state) gets
 
 - α = (D(+h_L) - D(-h_L)) / 2h_L in ps/nm and β = (D(+h_V) - D(-h_V)) / 2h_V in ps/mV,
 - its stage and path triplets, τ and k from the engine as above, with |α| and |β|.
 
-The setting of a point is the largest k over the delay arcs of one fixed list of cells, which the variation input names in its `[setting]` table. The sensitivity stage runs those cells whatever cells a run configuration characterises, so a configuration that builds sg13g2_dfrbp_1 alone carries the same ΔL and ΔVt at a point as the main job. Today the list holds the two built cells. Each cell joins it when it is built, and every setting can move then. The report and the library's header comment name the arc that sets k.
+The setting of a point is the largest k over the delay arcs of one fixed list of cells, which the variation input names in its `[setting]` table. The sensitivity stage runs those cells whatever cells a run configuration characterises, so a configuration that builds sg13g2_dfrbp_1 alone carries the same ΔL and ΔVt at a point as the main job. Today the list holds the five built cells, and sg13g2_sdfbbp_1 joins it when it is built, when every setting can move again. The report and the library's header comment name the arc that sets k.
 
 The signs are judged apart from k by `kalvt check-signs`, which fails any delay arc with α ≤ 0 or β ≤ 0. A failed sign check never stops a point: k comes from |α| and |β|, the tables are built, and the sign check fails the run afterwards. A ΔVt sign flipped in the rewrite then shows twice. The sign check fails, and the corner itself comes out faster than nominal, which `kalvt check-corner` finds. A point whose bound cannot reach the target yield fails with the point named, and no other point's setting is used.
 

@@ -28,7 +28,7 @@ Central differences at each arc's reference point with steps h_L = σ_L and h_V 
 | sg13g2_dfrbp_1 CLK->Q_N fall | rising_edge | 0.3294 | 0.0648 | 425.02 | 430.65 | 418.91 | 457.15 | 395.80 | 1.6945 | 1.0611 |
 | sg13g2_dfrbp_1 CLK->Q_N rise | rising_edge | 0.3294 | 0.0648 | 418.90 | 428.54 | 408.69 | 450.44 | 390.30 | 2.8651 | 1.0402 |
 | sg13g2_dfrbp_1 RESET_B->Q fall | clear | 0.3294 | 0.0648 | 503.41 | 512.29 | 493.88 | 536.57 | 473.07 | 2.6573 | 1.0983 |
-| sg13g2_dfrbp_1 RESET_B->Q_N rise | preset | 0.3294 | 0.0648 | 515.67 | 530.23 | 500.38 | 548.84 | 485.52 | 4.3085 | 1.0952 |
+| sg13g2_dfrbp_1 RESET_B->Q_N rise | preset | 0.3294 | 0.0648 | 515.67 | 530.23 | 500.38 | 548.53 | 485.52 | 4.3085 | 1.0898 |
 | sg13g2_dlhq_1 D->Q fall | combinational | 0.3294 | 0.0648 | 375.47 | 382.43 | 367.95 | 404.86 | 349.25 | 2.0900 | 0.9618 |
 | sg13g2_dlhq_1 D->Q rise | combinational | 0.3294 | 0.0648 | 432.95 | 444.57 | 420.79 | 465.67 | 403.46 | 3.4323 | 1.0760 |
 | sg13g2_dlhq_1 GATE->Q fall | rising_edge | 0.3294 | 0.0648 | 384.23 | 387.85 | 380.14 | 414.96 | 356.44 | 1.1128 | 1.0122 |
@@ -37,8 +37,8 @@ Central differences at each arc's reference point with steps h_L = σ_L and h_V 
 | sg13g2_dfrbp_2 CLK->Q rise | rising_edge | 0.3294 | 0.0648 | 417.93 | 427.99 | 407.33 | 450.79 | 387.98 | 2.9820 | 1.0864 |
 | sg13g2_dfrbp_2 CLK->Q_N fall | rising_edge | 0.3294 | 0.0648 | 367.08 | 372.87 | 360.84 | 396.05 | 340.64 | 1.7364 | 0.9584 |
 | sg13g2_dfrbp_2 CLK->Q_N rise | rising_edge | 0.3294 | 0.0648 | 338.40 | 344.78 | 331.58 | 365.08 | 314.15 | 1.9053 | 0.8809 |
-| sg13g2_dfrbp_2 RESET_B->Q fall | clear | 0.3294 | 0.0648 | 473.08 | 482.82 | 462.71 | 509.04 | 440.83 | 2.9026 | 1.1797 |
-| sg13g2_dfrbp_2 RESET_B->Q_N rise | preset | 0.3294 | 0.0648 | 442.01 | 452.99 | 430.38 | 474.82 | 412.50 | 3.2635 | 1.0779 |
+| sg13g2_dfrbp_2 RESET_B->Q fall | clear | 0.3294 | 0.0648 | 473.08 | 482.82 | 462.71 | 508.98 | 440.83 | 2.9026 | 1.1787 |
+| sg13g2_dfrbp_2 RESET_B->Q_N rise | preset | 0.3294 | 0.0648 | 442.01 | 452.99 | 430.38 | 474.76 | 412.50 | 3.2635 | 1.0768 |
 | sg13g2_dfrbpq_1 CLK->Q fall | rising_edge | 0.3294 | 0.0648 | 385.01 | 388.53 | 381.03 | 415.02 | 357.85 | 1.0825 | 0.9888 |
 | sg13g2_dfrbpq_1 CLK->Q rise | rising_edge | 0.3294 | 0.0648 | 426.04 | 436.47 | 415.05 | 457.84 | 397.14 | 3.0917 | 1.0499 |
 | sg13g2_dfrbpq_1 RESET_B->Q fall | clear | 0.3294 | 0.0648 | 481.49 | 489.84 | 472.50 | 512.82 | 452.72 | 2.5028 | 1.0395 |
@@ -130,7 +130,7 @@ Figures in ps.
 | sg13g2_dfrbp_1 CLK->Q_N fall | 1.6945 | 1.6252 | 1.0611 | 1.1114 |
 | sg13g2_dfrbp_1 CLK->Q_N rise | 2.8651 | 2.7828 | 1.0402 | 1.0910 |
 | sg13g2_dfrbp_1 RESET_B->Q fall | 2.6573 | 2.5634 | 1.0983 | 1.1471 |
-| sg13g2_dfrbp_1 RESET_B->Q_N rise | 4.3085 | 4.2031 | 1.0952 | 1.1474 |
+| sg13g2_dfrbp_1 RESET_B->Q_N rise | 4.3085 | 4.2031 | 1.0898 | 1.1367 |
 | sg13g2_dlhq_1 D->Q fall | 2.0900 | 2.0092 | 0.9618 | 1.0166 |
 | sg13g2_dlhq_1 D->Q rise | 3.4323 | 3.3544 | 1.0760 | 1.1318 |
 | sg13g2_dlhq_1 GATE->Q fall | 1.1128 | 1.0450 | 1.0122 | 1.0630 |
@@ -139,8 +139,8 @@ Figures in ps.
 | sg13g2_dfrbp_2 CLK->Q rise | 2.9820 | 2.9041 | 1.0864 | 1.1367 |
 | sg13g2_dfrbp_2 CLK->Q_N fall | 1.7364 | 1.6714 | 0.9584 | 1.0021 |
 | sg13g2_dfrbp_2 CLK->Q_N rise | 1.9053 | 1.8417 | 0.8809 | 0.9229 |
-| sg13g2_dfrbp_2 RESET_B->Q fall | 2.9026 | 2.8117 | 1.1797 | 1.2439 |
-| sg13g2_dfrbp_2 RESET_B->Q_N rise | 3.2635 | 3.1697 | 1.0779 | 1.1350 |
+| sg13g2_dfrbp_2 RESET_B->Q fall | 2.9026 | 2.8117 | 1.1787 | 1.2418 |
+| sg13g2_dfrbp_2 RESET_B->Q_N rise | 3.2635 | 3.1697 | 1.0768 | 1.1329 |
 | sg13g2_dfrbpq_1 CLK->Q fall | 1.0825 | 1.0161 | 0.9888 | 1.0381 |
 | sg13g2_dfrbpq_1 CLK->Q rise | 3.0917 | 3.0109 | 1.0499 | 1.1000 |
 | sg13g2_dfrbpq_1 RESET_B->Q fall | 2.5028 | 2.4104 | 1.0395 | 1.0838 |

@@ -426,3 +426,52 @@ A helper reviewed the issue "The cost and step of a transient". It read the spec
    * - Splitting the clear session should start with its order
      - A session start costs about 0.15 s, but the nominal run, the side-state choice and the predictions must stay together; the clear session limits the main job's wall time only if it starts late.
      - Changed otherwise. The clear arc already starts first. Its side-state probes run as before, then its remaining entries run as two sessions of the early and the late slews, which the worker pool runs at the same time; every point keeps its own choice of side states, which the probes make. A job's seconds are now the sum of its sessions', so the split does not hide core-seconds. The main job's wall time was not measured.
+
+Review of the three new cells
+-----------------------------
+
+A helper reviewed the issue "Three more cells in the release scope" before it was built. It read the specification, the plan and the issue, and not the code, the decks or any build, and took only arcs, ``when`` strings, functions and index grids from the kit's typical Liberty. It ran 29 ngspice runs of its own on the kit netlists of sg13g2_dllrq_1, sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 (about 21 process-minutes, at most two processes), mostly at 1.20 V, 25 C and nominal devices with the outputs at 1 fF, and for its probes of ΔL and ΔVt a rewrite of its own at a stand-in setting of +6 nm and +30 mV. It did not look at the GATE_N pulse width, at dllrq_1 away from 1.20 V, 25 C, or at the constraints of dfrbp_2 and dfrbpq_1. Its decks and figures stay in its own folder outside the repository. The outcomes name one-off runs of this change, whose configurations are not committed: ``kalvt characterise`` of each new cell at the nominal point and ``signoff run`` on those libraries with the limits of ``signoff/kalvt.toml``, and ``kalvt characterise`` of the three new cells at the nominal point and the yield points of 1.08 V, -40 C and 1.32 V, 125 C with ``signoff run`` on those three libraries with the limits of ``signoff/kalvt-release.toml`` (``SIGNOFF PASS``, arcs 358 of 358).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Finding
+     - Failing case
+     - Outcome
+   * - The latch's recovery has no clock-to-output delay
+     - With D high in the open latch, the release itself raises Q (Q = qint · RESET_B), and a release up to about 44 ps after GATE_N rises still leaves Q high. A clock-to-Q taken from GATE_N is -3896 ps in the relaxed run, so the flip-flop rule passes everything or nothing. Taken from RESET_B with the 10 % rule, recovery is about -23 ps and removal about +45 ps at 0.0966 ns and 1 fF.
+     - Built as the finding recommends (Measurement definitions, Constraints): recovery takes its delay from the RESET_B edge against a relaxed release a whole bracket before GATE_N rises, and Q must still be high at the stop; removal passes while Q stays cleared; brackets reach both signs. At the nominal point the tables begin at -21.9 ps (recovery) and +42.0 ps (removal) at slews of 0.0186 ns.
+   * - A latch check's relaxed run follows the constrained slew
+     - The relaxed preset delay is 103.8 ps at a RESET_B slew of 0.0966 ns and 360.9 ps at 2.5074 ns, and the relaxed D-to-Q rise 208.6 and 452.5 ps, so a relaxed run shared by the points of one related slew moves recovery by about 21 ps.
+     - Already so: a check whose delay is taken from the constrained edge (latch setup, latch recovery) runs its own relaxed trial at every point.
+   * - Q falling does not prove that the latch was cleared
+     - A RESET_B pulse of 60 to 75 ps at 0.0186 ns makes Q fall, and Q returns to one after the release; the latch is cleared only from about 90 ps.
+     - Already so: every pulse-width trial requires the output to end at its new value, 1 ns after the pulse. The latch's RESET_B pulse clears the closed latch holding a one with D high. Signoff's arcs check passed every pulse-width item of sg13g2_dllrq_1 at the nominal point. It failed sg13g2_dfrbpq_1's RESET_B pulse, held with CLK low, which the change now holds with CLK high (next row).
+   * - (Found by signoff's arcs check, not by the helper) The flip-flops' RESET_B pulse depends on the clock level
+     - sg13g2_dfrbpq_1 still failed at 89.16 ps with CLK high and D high, where the table of the CLK low bench gave 82.93 ps (0.0186 ns). At that slew the CLK high bench gave 113.13, 114.17 and 110.55 ps for dfrbp_1, dfrbp_2 and dfrbpq_1 against 96.13, 107.31 and 82.93 ps with CLK low.
+     - Changed: the RESET_B pulse of every flip-flop clears a one held with CLK high, where the master must be cleared as well (Measurement definitions, Pulse width). The two levels are not both run at every slew; the choice stands on the three cells measured at the first slew.
+   * - The clear and preset arcs of the latch need written side states
+     - The preset delay is 13.6 % long when D rose 100 ps before the release and 1.9 % short at 200 ps against a D settled for 3 ns. For the clear arc no single state is slowest: 95.15 against 95.04 ps (open with D high, closed holding one) at 0.0966 ns and 1 fF, 345.8 against 351.7 ps at 2.5074 ns.
+     - The clear arc runs the three states that hold a one (GATE_N high with D low or high, GATE_N low with D high) under the side-state rule of the flip-flops. At the nominal point it kept GATE_N low with D high and GATE_N high with D low, the least lead 0.000 ps in delay. The release arc's bench raises D at least 0.5 ns before RESET_B rises, by the state-setting steps. Whether that is settled within 1 % has not been measured; the finding's probe did not go past 200 ps or below 3 ns.
+   * - A load on Q_N speeds dfrbp_2's Q by 15 to 21 ps
+     - With Q_N at the same load as Q, CLK to Q rise was 15.3 to 19.7 ps (5.2 to 6.3 %) faster at 23.4 to 78 fF, against up to 11.2 ps for dfrbp_1, so a bench that loads both outputs would read the tables 5 to 6 % high.
+     - Kept: the other output stays open (Measurement definitions, The other output's load). Signoff's arcs check passed every delay and slew item of sg13g2_dfrbp_2 at the nominal point and at the yield points of 1.08 V, -40 C and 1.32 V, 125 C, so no ``tool:`` row was needed. The other six yield points have not been judged yet.
+   * - dfrbp_2 is rated to 0.6 pF, the header's grid stops at 0.3 pF
+     - The kit's tables of sg13g2_dfrbp_2 run to 0.6 pF and its max_capacitance is 0.6 pF. Our grid takes the header's loads, so half the rated range lies beyond the last load.
+     - Open. Signoff's liberty check notes that max_capacitance lies far from the tables' last load for sg13g2_dfrbp_2. The library writes the kit's max_capacitance of 0.6 pF with tables to 0.3 pF, so STA extrapolates beyond 0.3 pF. A load index per cell is not built, and the cell stays on ``signoff/pending`` with this reason.
+   * - Leakage states need the stored value set, not solved for
+     - Closed with D low, dllrq_1 draws 0.292 nA holding a one and 1.256 nA holding a zero.
+     - Already so (Measurement definitions, Leakage): each state is set by a transient and its nodes preset from its end. ``every_leakage_state_of_the_kit_list_has_a_bench`` in ``tests/low_enable_latch.rs`` sets every state of the kit's list for dllrq_1. Signoff's arcs check passed dllrq_1's leakage states. For dfrbp_2 it noted states that its own DC operating point loses, which it did not compare.
+   * - The same-point corner check can be strict where ΔL speeds an arc
+     - At 2.5074 ns and 1 fF, +6 nm of ΔL alone makes D to Q rise 8.5 ps and the preset arc 14.6 ps faster. At the stand-in setting, ΔVt still made both slower overall.
+     - Kept as the issue states (Measurement definitions, Same-point nominal): every entry must be slower than its same-point nominal, and ``kalvt check-corner`` prints the smallest margin and its entry. In a ``--delay-only`` run of the CI configuration the smallest margins of sg13g2_dfrbp_1 were 25.49 ps at 1.32 V, -40 C and 25.30 ps at 125 C, and in the one-off run of the three new cells 28.14 ps at 1.08 V, -40 C and 12.38 ps at 1.32 V, 125 C, both at the clear arc of sg13g2_dllrq_1 at the fastest slew and lightest load. The signs at the table corners are not reported. A correct table found faster at some entry would fail the check and stand on ``signoff/pending`` with both figures.
+   * - CI does not fit, and the release is about 12 core-hours
+     - Five cells in the setting list add about 760 core-seconds of sensitivities at the three CI yield points. The same-point nominal tables at 1.32 V add about 320 core-seconds. The estimate is 63 minutes, against a CI already at 53.8.
+     - Measured over both bounds. The ±kσ runs now cover only the cells that the configuration characterises. A clear arc's sensitivities take each output's slowest side state after one session of all states. The corner fault's build takes the stored setting. The CI run of 4287768 took 83.3 minutes, its build 3767 s, on a day when the same tests ran 1.6 to 1.9 times slower than in the run of 6975911 (CI budget, After the three new cells). ``budget:ci_minutes`` stands with that figure. The release scope is estimated at about 15 core-hours from a one-off run of the three new cells at three points. The main job has not run to its end.
+   * - The tests would not catch a wrong definition or swapped axes
+     - A test bisection that shares the product's pass rule agrees with a wrong definition. A grid point with equal slews cannot show the two axes swapped. Pulse widths are not tested.
+     - Changed in part. ``tests/low_enable_latch_constraints.rs`` holds setup, hold, recovery and removal of sg13g2_dllrq_1, each at another inner entry of the CI grid (recovery at constrained and related slews of 0.142555 and 1.212448 ns), within 2 ps of bisections at a fixed 1 ps step on a bench of its own, ``tests/cases/dllrq/trial.sp``, which shares no deck with the product. The product lies 0.30, 0.18, 0.29 and 0.79 ps from them. The first run of that test found recovery 2.48 ps off, because the product set the cleared open latch by edges 1.2 ns before the trial. Every open-latch bench now starts from its operating point (Measurement definitions, Delay and transition). The pulse widths have no bench of our own; signoff's arcs check runs each at one grid point.
+   * - Split the issue into definitions, build and release
+     - Findings 1 to 6 change definitions, which must be settled before tables are made.
+     - Not split. The definitions were written into the Measurement definitions with the benches, and every new session was run at the nominal point before the main job started.

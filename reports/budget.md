@@ -1,4 +1,41 @@
 # CI budget
+## After the three new cells
+
+The CI figures of this section are from the `.ci/run` run of commit 4287768 on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`), with the rest of the machine idle but for a signoff run on four other cores in its first four minutes and the build and test of 6975911 below on two other cores for about four minutes during its build. It passed all nine stages in 4997 s (83.3 minutes). Both signoff configurations ended `SIGNOFF PASS`, and the four faults of `signoff/kalvt.toml` passed in 465 s.
+
+| stage | seconds |
+|---|---|
+| install_packages, check_tools | 0 |
+| unit_tests (`make test`) | 432 |
+| build_library (`make ci-library`: the sensitivities of five cells at three yield points, then the table sessions with two reference points) | 3767 |
+| compare_searches (largest difference 1.168 ps from the full-bracket reference) | 0 |
+| check_yield (40 unseen points within 3.590 ps, smallest corner margin 36.04 ps) | 113 |
+| check_vt (27 unseen points at each 1.32 V point within 2.148 and 1.784 ps, smallest corner margins 25.52 and 25.30 ps) | 155 |
+| run_signoff | 530 |
+| check_pending | 0 |
+
+The machine ran the same work more slowly on this day. Built from commit 6975911 on cores 4 and 5 during this run, `tests/cycle_energy.rs` took 40.09 s and `tests/step_check.rs` 28.62 s. In the CI run of 6975911 above, these same tests took 20.88 s and 16.56 s. In this run, whose code for them is the same, they took 33.51 s and 26.88 s. The unit tests as a whole took 432 s against 275 s, with about 20 s of new tests. The build's table sessions took 6307.5 core-seconds (`build/runs/seconds.tsv`) and its sensitivity sessions 743.4 (`build/runs/sensitivity-seconds.tsv`).
+
+On these figures, CI is over the 60 minutes that the specification allows. At the speed of the run of 6975911 it would be about 44 to 52 minutes, the measured time divided by the 1.6 to 1.9 that the same tests show, and it would still be over this change's goal of 40. The row `budget:ci_minutes` stands with the measured time. No CI run of this change was made at the earlier speed.
+
+
+### What the three cells add to CI
+
+CI still builds sg13g2_dfrbp_1 and sg13g2_dlhq_1 only, but three parts of the change run in it:
+
+- **The five cells that set k.** The sensitivity stage runs the delay arcs of all five cells at the three CI yield points. In a CI run of commit b9a7903 the sensitivity sessions took 1141 session-seconds, against 462 core-seconds for the two cells at 8169789 (`build/runs/sensitivity-seconds.tsv`). The three new cells' clear arcs took 365 of them. That run shared the machine with six other busy cores, so its seconds are high. A clear arc's sensitivities now run all side states at nominal devices once, and take the other settings in each output's slowest state. The ±kσ runs cover only the cells that the configuration characterises.
+- **The same-point nominal of the corner check.** At the two 1.32 V points this adds two reference points to the delay sessions of sg13g2_dfrbp_1. In a `--delay-only` run of the CI configuration (cores 0 and 1, `KALVT_JOBS=2`, with other runs on the other six cores) that took the delay and clear sessions from 1450.9 to 2393.7 core-seconds.
+- **The tests.** `tests/low_enable_latch_constraints.rs` runs four searches of sg13g2_dllrq_1, 14 s on one core.
+
+The corner fault's build (`make delay-view-yield`) now takes the setting that the CI build stored (`--stored-setting`) and runs no sensitivity stage. A flipped ΔVt sign leaves k as it is, because k takes |α| and |β|.
+
+### The release scope
+
+The main job (`make library`, all five cells at ten points) was started and stopped again, and has not run to its end. The release scope's cost is therefore an estimate.
+
+- **A one-off run of the three new cells** at the nominal point and the yield points of 1.08 V, -40 C and 1.32 V, 125 C, with their two reference points, took 11230 table core-seconds: sg13g2_dfrbp_2 5078, sg13g2_dfrbpq_1 3654, sg13g2_dllrq_1 2498. GNU time gave 11161 user seconds and 53 min 55 s of wall time, with `KALVT_JOBS=4` on four cores while the other four ran CI and other work.
+- **Scaled to ten points,** that is about 3700 core-seconds a point for the new cells. Add about 1400 for sg13g2_dfrbp_1 and sg13g2_dlhq_1 (the main job of 8169789 times 1.283) and about 400 a yield point for the sensitivities of five cells. The release scope comes to about 15 core-hours, about 2.5 hours on six cores. This is an estimate, not a measured run.
+
 ## After the cost and step of a transient
 
 All CI figures of this section are from the `.ci/run` run of commit 6975911 on a clean clone with an empty HOME, limited to two cores (`taskset -c 2,3`). It passed all nine stages in 2992 s (49.9 minutes), within the plan's 50 minutes and over this change's goal of 40, so the row `budget:ci_minutes` stands on `signoff/pending`. During the whole of it, another `.ci/run` of commit a6c9242 ran on cores 0 and 1, with leftover processes of a stopped run of the same commit on those cores for most of its build; that run's times (4637 s, unit tests 579 s) are not used here. CI builds the same sessions as at 8f34a1d.

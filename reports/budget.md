@@ -55,7 +55,7 @@ The build took 2094 s against 1552 s at 8f34a1d, 1.35 times as long, near the 1.
 
 ### Profile before the change
 
-`bench/profile.py /work/ci3` reran every table session of a CI-scope build of commit c1c6ffa, whose decks of the CI scope are those of 794a474, with a line after every transient (one single-thread ngspice process a session, six at a time, 10 min 47 s). Every rerun reproduced its session's result lines. The core-seconds are the build's own seconds table, shared over a job's folders by their rerun times.
+`bench/profile.py`, given the run folder of a CI-scope build of commit c1c6ffa, reran every table session of that build, whose decks of the CI scope are those of 794a474, with a line after every transient (one single-thread ngspice process a session, six at a time, 10 min 47 s). Every rerun reproduced its session's result lines. The core-seconds are the build's own seconds table, shared over a job's folders by their rerun times.
 
 | kind | sessions | transients | simulated ns | accepted points | core-seconds | points per ns |
 |---|---|---|---|---|---|---|

@@ -14,7 +14,7 @@ HOT_POINT = yield_1p32V_125C
 RELEASE_POINTS = yield_1p08V_m40C yield_1p08V_25C yield_1p08V_125C yield_1p20V_m40C yield_1p20V_25C yield_1p20V_125C \
 	yield_1p32V_m40C yield_1p32V_25C yield_1p32V_125C
 
-.PHONY: release library release-check ci-library compare-searches full-bracket-reference check-yield check-vt check-corner-delay-view delay-view-yield \
+.PHONY: release library release-check ci-library compare-searches unseen-rows-library full-bracket-reference check-yield check-vt check-corner-delay-view delay-view-yield \
 	sensitivity-yield sensitivity-report test yield-figures convergence-reference compare-convergence
 
 release:
@@ -44,6 +44,12 @@ ci-library: release
 compare-searches: release
 	$(KALVT) compare-tables --reference tests/cases/searches/full_bracket_nominal_1p20V_25C.lib \
 		--library build/lib/kalvt_sg13g2_seq_nominal_1p20V_25C.lib --tolerance-ps 2 --pending signoff/pending
+
+# the library of the listed unseen points at 1.08 V, -40 C (tests/cases/unseen/rows.toml)
+unseen-rows-library: release
+	$(KALVT) characterise --config configs/main.toml --cell sg13g2_dfrbp_1 --cell sg13g2_dfrbpq_1 \
+		--point nominal_1p20V_25C --point yield_1p08V_m40C
+	cp build/lib/kalvt_sg13g2_seq_yield_1p08V_m40C.lib tests/cases/unseen/yield_1p08V_m40C.lib
 
 # that reference afresh, from the nominal library of a CI build
 full-bracket-reference: release

@@ -3,8 +3,8 @@ mod common;
 use std::path::{Path, PathBuf};
 
 use kalvt::check::unseen::{
-    self, ADDED, ADDED_BOUND_PS, BELOW_KNEE, BOUND_PS, FIRST, INSIDE, KNEE, LAST, Row, bilinear, constraint_points, find_knee, judge, pulse_points, render,
-    targets,
+    self, ADDED, ADDED_BOUND_PS, BELOW_KNEE, BOUND_PS, FIRST, INSIDE, KNEE, LAST, Row, bilinear, constraint_points, covering_intervals, find_knee, judge,
+    pulse_points, render, targets,
 };
 use kalvt::config::Config;
 use kalvt::liberty::header::read_header;
@@ -32,14 +32,67 @@ const HEADER_INDEX: [f64; 4] = [0.0186, 0.51636, 1.263, 2.5074];
 
 // POINT PICKING
 
+fn owned(points: &[(&str, f64, f64)]) -> Vec<(String, f64, f64)> {
+    points.iter().map(|(place, x1, x2)| (place.to_string(), *x1, *x2)).collect()
+}
+
 #[test]
-fn constraint_points_take_0p18_ns_inside_and_the_last_interval() {
+fn constraint_points_take_0p18_ns_inside_the_last_interval_and_every_interval() {
+    // midpoints in square root of slew of the six intervals: 0.066035, 0.248159, 0.546621,
+    // 0.961422, 1.492558, 2.140033; the middle constrained interval meets the first related one
     let points = constraint_points(&CONSTRAINT_INDEX, &CONSTRAINT_INDEX).unwrap();
-    // middle interval 0.382848 to 0.739479, last 1.80175 to 2.5074, midpoints in square root of slew
-    assert_eq!(points, vec![(INSIDE, 0.18, 0.546621), (LAST, 2.140033, 2.140033)]);
+    assert_eq!(
+        points,
+        owned(&[
+            (INSIDE, 0.18, 0.546621),
+            (LAST, 2.140033, 2.140033),
+            ("interval-0-4", 0.066035, 1.492558),
+            ("interval-1-5", 0.248159, 2.140033),
+            ("interval-2-0", 0.546621, 0.066035),
+            ("interval-3-1", 0.961422, 0.248159),
+            ("interval-4-2", 1.492558, 0.546621),
+            ("interval-5-3", 2.140033, 0.961422),
+        ])
+    );
 
     let points = constraint_points(&HEADER_INDEX, &HEADER_INDEX).unwrap();
-    assert_eq!(points, vec![(INSIDE, 0.18, 0.848623), (LAST, 1.832382, 1.832382)]);
+    assert_eq!(
+        points,
+        owned(&[
+            (INSIDE, 0.18, 0.848623),
+            (LAST, 1.832382, 1.832382),
+            ("interval-0-2", 0.182741, 1.832382),
+            ("interval-1-0", 0.848623, 0.182741),
+            ("interval-2-1", 1.832382, 0.848623),
+        ])
+    );
+}
+
+#[test]
+fn covering_intervals_hold_every_interval_of_both_axes() {
+    assert_eq!(covering_intervals(6, 6), vec![(0, 4), (1, 5), (2, 0), (3, 1), (4, 2), (5, 3)]);
+    // unequal axes, either the longer: every interval of each axis appears
+    for (intervals_1, intervals_2) in [(7, 4), (4, 7), (1, 3), (3, 1), (8, 8)] {
+        let pairs = covering_intervals(intervals_1, intervals_2);
+        assert_eq!(pairs.len(), intervals_1.max(intervals_2));
+        for i in 0..intervals_1 {
+            assert!(pairs.iter().any(|pair| pair.0 == i), "{intervals_1} x {intervals_2}: {pairs:?}");
+        }
+        for j in 0..intervals_2 {
+            assert!(pairs.iter().any(|pair| pair.1 == j), "{intervals_1} x {intervals_2}: {pairs:?}");
+        }
+        // the middle constrained interval against the first related one
+        assert!(pairs.contains(&((intervals_1 - 1) / 2, 0)), "{intervals_1} x {intervals_2}: {pairs:?}");
+    }
+}
+
+#[test]
+fn a_covering_point_on_the_last_interval_point_is_not_repeated() {
+    // two intervals a side: the wrapped diagonal holds (1, 1), which is the last-interval point
+    let index = [0.0186, 0.4, 2.5074];
+    let points = constraint_points(&index, &index).unwrap();
+    let places: Vec<&str> = points.iter().map(|(place, _, _)| place.as_str()).collect();
+    assert_eq!(places, vec![INSIDE, LAST, "interval-0-0"]);
 }
 
 #[test]
@@ -48,7 +101,7 @@ fn constraint_points_leave_0p18_ns_where_the_index_holds_it() {
     let on = [0.0186, 0.18, 0.6, 2.5074];
     let near = [0.0186, 0.1805, 0.6, 2.5074];
     let above = [0.2, 0.6, 1.2, 2.5074];
-    assert_eq!(constraint_points(&on, &HEADER_INDEX).unwrap()[0], (INSIDE, root_midpoint(0.18, 0.6), 0.848623));
+    assert_eq!(constraint_points(&on, &HEADER_INDEX).unwrap()[0], (INSIDE.to_string(), root_midpoint(0.18, 0.6), 0.848623));
     assert_eq!(root_midpoint(0.18, 0.6), 0.359317);
     assert_eq!(constraint_points(&near, &HEADER_INDEX).unwrap()[0].1, root_midpoint(0.1805, 0.6));
     assert_eq!(constraint_points(&above, &HEADER_INDEX).unwrap()[0].1, root_midpoint(0.6, 1.2));
@@ -132,7 +185,7 @@ fn every_table_maps_to_its_check() {
         .map(|target| {
             (
                 format!("{}/{}", target.job.name(), target.table),
-                target.place,
+                target.place.as_str(),
                 target.constrained_slew,
                 target.related_slew,
             )
@@ -143,6 +196,9 @@ fn every_table_maps_to_its_check() {
         vec![
             ("setup_rising-D-rise/rise_constraint".to_string(), INSIDE, 0.18, Some(0.848623)),
             ("setup_rising-D-rise/rise_constraint".to_string(), LAST, 1.832382, Some(1.832382)),
+            ("setup_rising-D-rise/rise_constraint".to_string(), "interval-0-2", 0.182741, Some(1.832382)),
+            ("setup_rising-D-rise/rise_constraint".to_string(), "interval-1-0", 0.848623, Some(0.182741)),
+            ("setup_rising-D-rise/rise_constraint".to_string(), "interval-2-1", 1.832382, Some(0.848623)),
             ("pulse-CLK-high/rise_constraint".to_string(), FIRST, 0.028916, None),
             ("pulse-CLK-high/rise_constraint".to_string(), BELOW_KNEE, 0.056347, None),
             ("pulse-CLK-high/rise_constraint".to_string(), KNEE, 0.094295, None),

@@ -46,6 +46,7 @@ pub const KNEE: &str = "knee";
 pub const BELOW_KNEE: &str = "below-knee";
 pub const FIRST: &str = "first";
 pub const ADDED: &str = "added";
+pub const INTERVAL: &str = "interval"; // with the constrained and related interval, from 0
 
 pub use crate::liberty::interpolate::{bilinear, linear};
 
@@ -76,9 +77,9 @@ fn off_grid(index: &[f64], at: f64, label: &str) -> Result<()> {
 }
 
 /// The unseen points of a constraint table, as (place, constrained slew, related slew) in ns:
-/// one off the grid in both axes, at 0.18 ns of constrained slew where the index allows, and one
-/// in the last interval of both axes.
-pub fn constraint_points(index_1: &[f64], index_2: &[f64]) -> Result<Vec<(&'static str, f64, f64)>> {
+/// one off the grid in both axes at 0.18 ns of constrained slew where the index allows, one in
+/// the last interval of both axes, and one in every interval of each axis.
+pub fn constraint_points(index_1: &[f64], index_2: &[f64]) -> Result<Vec<(String, f64, f64)>> {
     if index_1.len() < 2 || index_2.len() < 2 {
         bail!("a constraint table needs two or more points on each index");
     }
@@ -86,10 +87,16 @@ pub fn constraint_points(index_1: &[f64], index_2: &[f64]) -> Result<Vec<(&'stat
         && SLOW_SETUP_SLEW < index_1[index_1.len() - 1]
         && index_1.iter().all(|point| (SLOW_SETUP_SLEW - point).abs() > NEAR_SHARE * point);
     let inside_1 = if slow_setup { SLOW_SETUP_SLEW } else { middle_interval(index_1, "index_1")? };
-    let points = vec![
-        (INSIDE, inside_1, middle_interval(index_2, "index_2")?),
-        (LAST, last_interval(index_1, "index_1")?, last_interval(index_2, "index_2")?),
+    let mut points = vec![
+        (INSIDE.to_string(), inside_1, middle_interval(index_2, "index_2")?),
+        (LAST.to_string(), last_interval(index_1, "index_1")?, last_interval(index_2, "index_2")?),
     ];
+    for (i, j) in covering_intervals(index_1.len() - 1, index_2.len() - 1) {
+        let at = (root_midpoint(index_1[i], index_1[i + 1]), root_midpoint(index_2[j], index_2[j + 1]));
+        if !points.iter().any(|(_, x1, x2)| (*x1, *x2) == at) {
+            points.push((format!("{INTERVAL}-{i}-{j}"), at.0, at.1));
+        }
+    }
     for (_, x1, x2) in &points {
         off_grid(index_1, *x1, "index_1")?;
         off_grid(index_2, *x2, "index_2")?;
@@ -98,6 +105,14 @@ pub fn constraint_points(index_1: &[f64], index_2: &[f64]) -> Result<Vec<(&'stat
         bail!("the inside and last-interval points coincide, the index is too short");
     }
     Ok(points)
+}
+
+/// Interval pairs (constrained, related), from 0, that hold every interval of each axis: a
+/// diagonal that wraps round, placed so that the middle constrained interval meets the first
+/// related one, where the hold of a slow data edge against a fast clock bends most.
+pub fn covering_intervals(intervals_1: usize, intervals_2: usize) -> Vec<(usize, usize)> {
+    let shift = intervals_2 - (intervals_1 - 1) / 2 % intervals_2;
+    (0..intervals_1.max(intervals_2)).map(|k| (k % intervals_1, (k + shift) % intervals_2)).collect()
 }
 
 /// The knee of a pulse-width index: the larger of the two points added to the configured grid in
@@ -159,7 +174,7 @@ pub struct Target {
     pub related: String,
     pub timing_type: String,
     pub table: String, // rise_constraint or fall_constraint
-    pub place: &'static str,
+    pub place: String,
     pub constrained_slew: f64,     // ns
     pub related_slew: Option<f64>, // ns, none for a pulse width
     pub table_value: f64,          // ns, interpolated
@@ -236,7 +251,7 @@ pub fn targets(tables: &TableSet, cell: &str, cell_jobs: &[Job], pulse_grid: &[f
     let mut targets = Vec::new();
     for (job, k) in found {
         let (table, parts) = &mine[k];
-        let target = |place, constrained_slew, related_slew, table_value| Target {
+        let target = |place: String, constrained_slew, related_slew, table_value| Target {
             cell: cell.to_string(),
             job: job.clone(),
             related: parts[2].to_string(),
@@ -259,7 +274,7 @@ pub fn targets(tables: &TableSet, cell: &str, cell_jobs: &[Job], pulse_grid: &[f
                 let knee = find_knee(&table.index_1, pulse_grid).map_err(at)?;
                 for (place, slew) in pulse_points(&table.index_1, knee).map_err(at)? {
                     let value = linear(&table.index_1, &table.values[0], slew).map_err(at)?;
-                    targets.push(target(place, slew, None, value));
+                    targets.push(target(place.to_string(), slew, None, value));
                 }
             }
             _ => bail!("{} of {}: the table has the wrong number of axes", table.name, tables.source),
@@ -419,7 +434,7 @@ pub fn render(rows: &[Row], verdict: &Verdict) -> String {
 
 // The point and device setting that the library names in its comment, which characterise writes
 // as "..., point NAME, ..., dl X m, dvt Y V".
-fn library_setting(library: &Group, source: &str) -> Result<(String, f64, f64)> {
+pub fn library_setting(library: &Group, source: &str) -> Result<(String, f64, f64)> {
     let comment = library.simple("comment").with_context(|| format!("{source}: no comment naming the point"))?;
     let mut point = None;
     let mut dl = None;
@@ -567,7 +582,7 @@ pub fn check(config_path: &Path, point_name: &str, library_path: &Path, only: &[
                     related: target.related.clone(),
                     timing_type: target.timing_type.clone(),
                     table: target.table.clone(),
-                    place: target.place.to_string(),
+                    place: target.place.clone(),
                     constrained_slew: target.constrained_slew,
                     related_slew: target.related_slew,
                     table_value: target.table_value,
@@ -620,7 +635,6 @@ pub fn check(config_path: &Path, point_name: &str, library_path: &Path, only: &[
     Ok(())
 }
 
-#[allow(clippy::too_many_arguments)]
 // What the report generator reads back of the check's JSON file.
 #[derive(Debug, Deserialize)]
 pub struct Written {
@@ -633,6 +647,7 @@ pub fn report_path(build: &Path, point: &str) -> PathBuf {
     build.join("checks").join(format!("unseen_{point}.json"))
 }
 
+#[allow(clippy::too_many_arguments)]
 fn write_report(
     path: &Path,
     point: &config::Point,

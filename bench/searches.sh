@@ -142,6 +142,25 @@ grid_count() {
     echo "$value"
 }
 
+# Entries of a list of numbers under [grid], none where the key is absent (an earlier commit's
+# configuration).
+added_count() {
+    local config=$1 key=$2
+    [[ -f $config ]] || fail "no configuration $config"
+    awk -v key="$key" '
+        /^\[/ { grid = ($0 ~ /^\[grid\][ \t]*$/) }
+        grid && $1 == key && $2 == "=" {
+            line = $0
+            sub(/^[^=]*=[ \t]*/, "", line)
+            if (line !~ /^\[[-0-9., \t]*\][ \t]*$/) exit 1
+            gsub(/[][ \t]/, "", line)
+            count = (line == "") ? 0 : split(line, parts, ",")
+            found++
+        }
+        END { if (found > 1) exit 1; print count + 0 }
+    ' "$config" || fail "$config has no single list of numbers $key in [grid]"
+}
+
 # SESSIONS
 
 # Appends "BINARY KIND CELL FOLDER POINTS SECONDS" for every session folder of the seconds table of
@@ -359,7 +378,7 @@ run_binary() {
 main() {
     local base=${1:-794a474}
     (($# <= 1)) || fail "usage: bench/searches.sh [BASE]"
-    local repo root scope rows columns
+    local repo root scope rows columns added
     repo=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
     root=$repo/build/bench
     [[ -x $TIME ]] || fail "GNU time is not installed at $TIME"
@@ -371,6 +390,10 @@ main() {
     scope=$(compare_scopes "$root/base/configs/ci.toml" "$root/new/configs/ci.toml") || exit 1
     rows=$(grid_count "$root/base/configs/ci.toml" constrained_points) || exit 1
     columns=$(grid_count "$root/base/configs/ci.toml" related_points) || exit 1
+    added=$(added_count "$root/base/configs/ci.toml" added_constrained) || exit 1
+    rows=$((rows + added))
+    added=$(added_count "$root/base/configs/ci.toml" added_related) || exit 1
+    columns=$((columns + added))
     awk '$1 == "point" { printf "point %s:", $2; for (i = 3; i <= NF; i++) printf " %s", $i; print "" }' <<<"$scope"
     echo "cores: $(nproc), KALVT_JOBS: ${KALVT_JOBS:-unset}"
     echo

@@ -166,6 +166,16 @@ expect_output "grid key" "7" grid_count "$work/ci.toml" constrained_points
 expect_output "second grid key" "6" grid_count "$work/ci.toml" related_points
 expect_failure "missing grid key" grid_count "$work/ci.toml" pulse_points
 expect_failure "missing configuration" grid_count "$work/absent.toml" related_points
+sed -i '/^related_points/a added_related = [0.066035, 0.248159, 0.5]' "$work/ci.toml"
+expect_output "added points" "3" added_count "$work/ci.toml" added_related
+expect_output "no added points" "0" added_count "$work/ci.toml" added_constrained
+sed 's/^added_related = .*/added_related = []/' "$work/ci.toml" >"$work/empty.toml"
+expect_output "empty added list" "0" added_count "$work/empty.toml" added_related
+sed 's/^added_related = .*/added_related = [0.1, "0.2"]/' "$work/ci.toml" >"$work/garbled.toml"
+expect_failure "garbled added list" added_count "$work/garbled.toml" added_related
+sed '/^added_related/p' "$work/ci.toml" >"$work/twice.toml"
+expect_failure "added list twice" added_count "$work/twice.toml" added_related
+expect_failure "added list without configuration" added_count "$work/absent.toml" added_related
 
 # SESSIONS
 

@@ -59,6 +59,8 @@ pub struct GridConfig {
     pub pulse_points: usize,       // min_pulse_width index_1 before the knee
     pub input_slew: f64,           // ns, slew for pin capacitance
     pub added_loads: Vec<f64>,     // pF, delay and power index_2 points between the header's
+    pub added_constrained: Vec<f64>, // ns, constraint index_1 points between the ends
+    pub added_related: Vec<f64>,     // ns, constraint index_2 points between the ends
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -231,6 +233,11 @@ impl Config {
         for load in &grid.added_loads {
             if !(*load > 0.0) {
                 bail!("grid.added_loads: {load} pF is not a positive load");
+            }
+        }
+        for (key, slews) in [("added_constrained", &grid.added_constrained), ("added_related", &grid.added_related)] {
+            if let Some(slew) = slews.iter().find(|slew| !(**slew > 0.0)) {
+                bail!("grid.{key}: {slew} ns is not a positive slew");
             }
         }
         if !(grid.input_slew > 0.0) {

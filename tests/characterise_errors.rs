@@ -186,6 +186,26 @@ fn added_load_off_the_delay_index() {
 }
 
 #[test]
+fn added_constraint_slews_off_the_index_or_on_it() {
+    // just past the last point, and the first point itself
+    let config = replaced("added_constrained", "added_constrained = [0.066035, 2.507401]");
+    let message = characterise(&config, Some(&pdk_root()), None);
+    assert!(message.contains("grid.added_constrained: 2.507401 ns is outside the constraint index 0.0186 to 2.5074 ns"), "{message}");
+    let config = replaced("added_related", "added_related = [0.0186]");
+    let message = characterise(&config, Some(&pdk_root()), None);
+    assert!(message.contains("grid.added_related: 0.0186 ns is outside the constraint index"), "{message}");
+    let config = replaced("added_related", "added_related = [0.382848]");
+    let message = characterise(&config, Some(&pdk_root()), None);
+    assert!(message.contains("grid.added_related: 0.382848 ns is already on the constraint index"), "{message}");
+    let config = replaced("added_constrained", "added_constrained = [-0.1]");
+    let message = characterise(&config, Some(&pdk_root()), None);
+    assert!(message.contains("grid.added_constrained: -0.1 ns is not a positive slew"), "{message}");
+    let config = replaced("added_related", "added_related = \"0.066 ns\"");
+    let message = characterise(&config, Some(&pdk_root()), None);
+    assert!(message.contains("added_related") && message.contains("run.toml"), "{message}");
+}
+
+#[test]
 fn process_that_is_no_model_corner() {
     let config = replaced("process", "process = \"nokit\"");
     let message = characterise(&config, Some(&pdk_root()), None);

@@ -393,6 +393,8 @@ related_points = 4
 pulse_points = 4
 input_slew = 0.0966
 added_loads = []
+added_constrained = []
+added_related = []
 
 [yield]
 variation = "configs/variation/sg13g2_paper_split.toml"

@@ -34,18 +34,18 @@ enum Kind {
 
 struct Entry {
     kind: Kind,
-    row: usize,    // constrained slew in the CI grid
-    column: usize, // related slew
+    constrained: f64, // ns, an entry of the CI grid
+    related: f64,     // ns
     reference: f64, // ps
 }
 
 // Fresh bisections at a fixed 1 ps step to 0.1 ps on the bench of `tests/cases/dllrq/trial.sp`,
 // printed by `cargo test --release --test low_enable_latch_constraints -- --ignored`.
 const ENTRIES: [Entry; 4] = [
-    Entry { kind: Kind::Setup, row: 2, column: 3, reference: 39.61 },
-    Entry { kind: Kind::Hold, row: 3, column: 1, reference: -197.45 },
-    Entry { kind: Kind::Recovery, row: 1, column: 4, reference: -158.14 },
-    Entry { kind: Kind::Removal, row: 4, column: 2, reference: 18.74 },
+    Entry { kind: Kind::Setup, constrained: 0.382848, related: 0.739479, reference: 39.61 },
+    Entry { kind: Kind::Hold, constrained: 0.739479, related: 0.142555, reference: -197.45 },
+    Entry { kind: Kind::Recovery, constrained: 0.142555, related: 1.212448, reference: -158.14 },
+    Entry { kind: Kind::Removal, constrained: 1.212448, related: 0.382848, reference: 18.74 },
 ];
 
 impl Kind {
@@ -86,7 +86,13 @@ fn slews() -> (Vec<f64>, Vec<f64>) {
 
 fn entry_slews(entry: &Entry) -> (f64, f64) {
     let (constrained, related) = slews();
-    (constrained[entry.row], related[entry.column])
+    assert!(
+        constrained.contains(&entry.constrained) && related.contains(&entry.related),
+        "({}, {}) ns is no entry of the CI grid",
+        entry.constrained,
+        entry.related
+    );
+    (entry.constrained, entry.related)
 }
 
 // PRODUCT SEARCH

@@ -25,7 +25,7 @@ fn case(name: &str) -> PathBuf {
     repository("tests/cases/unseen").join(name)
 }
 
-// The CI grids: constraint 7 points, pulse width 8 points and the knee, as the sample holds them.
+// A constraint index of 7 points evenly in √slew, and the CI pulse-width index with its knee.
 const CONSTRAINT_INDEX: [f64; 7] = [0.0186, 0.142555, 0.382848, 0.739479, 1.21245, 1.80175, 2.5074];
 const PULSE_INDEX: [f64; 10] = [0.0186, 0.041498, 0.073463, 0.117724, 0.302321, 0.572391, 0.927934, 1.36895, 1.89544, 2.5074];
 const HEADER_INDEX: [f64; 4] = [0.0186, 0.51636, 1.263, 2.5074];

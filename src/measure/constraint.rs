@@ -56,7 +56,26 @@ pub fn grid(header: &Header, grid: &GridConfig) -> AnyResult<(Vec<f64>, Vec<f64>
     };
     let (a1, b1) = ends(&template.indices[0])?;
     let (a2, b2) = ends(&template.indices[1])?;
-    Ok((sqrt_spaced(a1, b1, grid.constrained_points), sqrt_spaced(a2, b2, grid.related_points)))
+    Ok((
+        with_added(sqrt_spaced(a1, b1, grid.constrained_points), &grid.added_constrained, "grid.added_constrained")?,
+        with_added(sqrt_spaced(a2, b2, grid.related_points), &grid.added_related, "grid.added_related")?,
+    ))
+}
+
+// An index with the configured points between its ends, in order.
+fn with_added(mut index: Vec<f64>, added: &[f64], key: &str) -> AnyResult<Vec<f64>> {
+    let (first, last) = (index[0], index[index.len() - 1]);
+    for &slew in added {
+        if !(slew > first && slew < last) {
+            bail!("{key}: {slew} ns is outside the constraint index {first} to {last} ns");
+        }
+        if index.iter().any(|other| (other - slew).abs() < 1e-9) {
+            bail!("{key}: {slew} ns is already on the constraint index");
+        }
+        index.push(slew);
+    }
+    index.sort_by(f64::total_cmp);
+    Ok(index)
 }
 
 // BENCH OF ONE CHECK

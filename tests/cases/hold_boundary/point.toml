@@ -13,6 +13,8 @@ related_points = 7
 pulse_points = 8
 input_slew = 0.0966
 added_loads = [0.006, 0.0122]
+added_constrained = [0.066035, 0.248159, 0.546621, 0.961422]
+added_related = [0.066035, 0.191721, 0.248159, 0.311868, 0.461099, 0.546621, 0.639414]
 
 [[point]]
 name = "yield_1p08V_m40C"

@@ -25,6 +25,57 @@ const FAILURE_MARKS: [&str; 7] = [
     "cannot",
 ];
 
+// RETRY
+
+// ngspice's charge tolerance where a deck sets none
+const DEFAULT_CHGTOL: f64 = 1e-14; // C
+
+// The log of a session's first run where it stopped on a time step.
+pub const STOPPED_LOG: &str = "stopped.log";
+
+pub fn stopped_on_time_step(output: &str) -> bool {
+    output.to_lowercase().contains("timestep too small")
+}
+
+// The deck with a tenth of the charge tolerance of its `.option` line. Two constraint sessions that
+// stopped with "timestep too small" at the branch of a ΔVt source under 1e-16 C ran through under
+// 1e-17 C, and the 154 entries of the block that stopped moved by at most 0.59 and 0.88 ps.
+pub fn retried_deck(deck: &str) -> Result<String> {
+    let mut found = false;
+    let mut lines = Vec::new();
+    for line in deck.lines() {
+        if !found && line.trim_start().to_lowercase().starts_with(".option ") {
+            found = true;
+            let mut words: Vec<String> = Vec::new();
+            let mut chgtol = None;
+            for word in line.split_whitespace() {
+                match word.to_lowercase().strip_prefix("chgtol=") {
+                    Some(value) => {
+                        let value: f64 = value.parse().with_context(|| format!("deck option {word} is not a number"))?;
+                        chgtol = Some(value);
+                    }
+                    None => words.push(word.to_string()),
+                }
+            }
+            // a tenth, printed as short as its twelve significant digits allow
+            let tenth = chgtol.unwrap_or(DEFAULT_CHGTOL) / 10.0;
+            let tenth: f64 = format!("{tenth:.11e}").parse().expect("a number printed in exponent form");
+            words.push(format!("chgtol={tenth:e}"));
+            lines.push(words.join(" "));
+        } else {
+            lines.push(line.to_string());
+        }
+    }
+    if !found {
+        bail!("the deck has no .option line to take a charge tolerance");
+    }
+    let mut text = lines.join("\n");
+    if deck.ends_with('\n') {
+        text.push('\n');
+    }
+    Ok(text)
+}
+
 // RESULT LINES
 
 #[derive(Clone, Debug, PartialEq)]
@@ -184,29 +235,52 @@ impl Runner {
 
     pub fn run(&self, session: &Session) -> Result<Vec<Record>> {
         self.sessions.lock().expect("session list").push((session.folder.clone(), session.points.len()));
-        let key = cache::key(
-            &session.deck,
-            &session.netlist,
-            &self.model_files,
-            &self.ngspice_version,
-        )?;
-        if let Some(cache) = &self.cache
-            && let Some(output) = cache::load(cache, &key)?
-        {
-            return parse_output(&output, &session.points).with_context(|| format!("cache entry {key}"));
+        let retry = retried_deck(&session.deck).map(|deck| Session { deck, ..session.clone() });
+        let key = self.key(session)?;
+        let retry_key = match &retry {
+            Ok(retry) => Some(self.key(retry)?),
+            Err(_) => None,
+        };
+
+        // a session that once stopped on a time step is read from its retry's entry
+        if let Some(cache) = &self.cache {
+            for key in std::iter::once(&key).chain(&retry_key) {
+                if let Some(output) = cache::load(cache, key)? {
+                    return parse_output(&output, &session.points).with_context(|| format!("cache entry {key}"));
+                }
+            }
         }
 
         let output = self.simulate(session)?;
-        let records = parse_output(&output, &session.points)
-            .with_context(|| format!("session {}", session.folder.display()))?;
-        if let Some(cache) = &self.cache {
-            let lines: Vec<&str> = output
-                .lines()
-                .filter(|line| line.trim_start().starts_with(PREFIX))
-                .collect();
-            cache::store(cache, &key, &lines.join("\n"))?;
+        if !stopped_on_time_step(&output) {
+            let records = parse_output(&output, &session.points)
+                .with_context(|| format!("session {}", session.folder.display()))?;
+            self.store(&key, &output)?;
+            return Ok(records);
         }
+
+        let retry = retry.with_context(|| format!("session {} stopped on a time step", session.folder.display()))?;
+        eprintln!("session {} stopped on \"timestep too small\"; running it again with a tenth of its charge tolerance", session.folder.display());
+        let retried = self.simulate(&retry)?;
+        fs::write(session.folder.join(STOPPED_LOG), &output)?;
+        let records = parse_output(&retried, &session.points).with_context(|| {
+            format!("session {}, run again with a tenth of its charge tolerance", session.folder.display())
+        })?;
+        self.store(&self.key(&retry)?, &retried)?;
         Ok(records)
+    }
+
+    fn key(&self, session: &Session) -> Result<String> {
+        cache::key(&session.deck, &session.netlist, &self.model_files, &self.ngspice_version)
+    }
+
+    // Only the result lines are kept.
+    fn store(&self, key: &str, output: &str) -> Result<()> {
+        if let Some(cache) = &self.cache {
+            let lines: Vec<&str> = output.lines().filter(|line| line.trim_start().starts_with(PREFIX)).collect();
+            cache::store(cache, key, &lines.join("\n"))?;
+        }
+        Ok(())
     }
 
     // Seconds of ngspice in the session folders of one job: its own folder and those whose name

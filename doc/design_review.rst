@@ -36,7 +36,7 @@ Each finding below came with a case that failed on the first form of the plan, a
      - On the 4 × 4 constraint grid, bilinear interpolation of the sg13g2_dfrbp_1 D setup fall constraint at 0.18 ns gives 173 ps where the curve gives about 204 ps. The pulse-width knee near 0.068 ns is 73 ps off.
      - high
      - Constraint indices get 7 to 8 points on the constrained axis and 5 to 7 on the related axis, evenly spaced in √slew, and each pulse-width index gets a point at its knee.
-     - The constraint tables carry ``grid.constrained_points`` by ``grid.related_points`` points (``configs/ci.toml``). A pulse width can be no less than the full ramp of its slew, so the curve is the functional minimum at fast slews and that floor above the knee. The added point is the corner where the functional width meets that floor, found by a few measurements from the crossing of the first point's width with the line through the second and third (sg13g2_dfrbp_1 CLK high: 0.0734 ns, run of ``make ci-library``), or the middle of the first interval in square root of slew where that crossing falls outside it. The unseen-point constraint check ``kalvt check-unseen`` (``tests/unseen_points.rs``, ``tests/interpolation.rs``) searches every constraint table afresh at 0.18 ns on the constrained axis and in the last interval, and every pulse-width table in its first interval, below and just past the knee and in the last interval. At the yield point it found the pulse width between the first point and the knee up to 8.1 ps off, so the pulse index got a second added point there; with it every point lies within 3.2 ps (``make check-yield`` on the CI build at 1.20 V, 25 C).
+     - The constraint tables carry ``grid.constrained_points`` by ``grid.related_points`` points with the slews of ``grid.added_constrained`` and ``grid.added_related`` between them (``configs/ci.toml``). A pulse width can be no less than the full ramp of its slew, so the curve is the functional minimum at fast slews and that floor above the knee. The added point is the corner where the functional width meets that floor, found by a few measurements from the crossing of the first point's width with the line through the second and third (sg13g2_dfrbp_1 CLK high: 0.0734 ns, run of ``make ci-library``), or the middle of the first interval in square root of slew where that crossing falls outside it. The unseen-point constraint check ``kalvt check-unseen`` (``tests/unseen_points.rs``, ``tests/interpolation.rs``) searches every constraint table afresh at 0.18 ns on the constrained axis, in the last interval and in every interval of each axis, and every pulse-width table in its first interval, below and just past the knee and in the last interval. At the yield point it found the pulse width between the first point and the knee up to 8.1 ps off, so the pulse index got a second added point there; with it every point lies within 3.2 ps (``make check-yield`` on the CI build at 1.20 V, 25 C).
    * - R6
      - Judged at every 0.1σ of a curve, the three-sigma Monte Carlo rule fails 24 to 30 % of seeds on an exact bound, and a sampled yield of 0 or 1 gives σ = 0.
      - medium
@@ -475,3 +475,17 @@ A helper reviewed the issue "Three more cells in the release scope" before it wa
    * - Split the issue into definitions, build and release
      - Findings 1 to 6 change definitions, which must be settled before tables are made.
      - Not split. The definitions were written into the Measurement definitions with the benches, and every new session was run at the nominal point before the main job started.
+
+Constraint grid between its points
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Finding
+     - Failing case
+     - Outcome
+   * - Hold bends between grid points
+     - At 1.08 V, -40 C the hold table of sg13g2_dfrbp_1 lay 19.5 ps off a fresh search, where no check looked.
+     - An 11 × 14 index, and check points in every interval (Measurement definitions, Constraints).

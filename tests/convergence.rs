@@ -727,11 +727,11 @@ fn the_reference_plans_a_session_for_every_table_of_the_sample() {
         "sg13g2_dfrbp_1 delay-clear-RESET_B",
         "sg13g2_dfrbp_1 leakage",
         "sg13g2_dfrbp_1 input-RESET_B",
-        "sg13g2_dfrbp_1 setup_rising-D-rise-3-3",
-        "sg13g2_dfrbp_1 recovery_rising-RESET_B-rise-6-0",
+        "sg13g2_dfrbp_1 setup_rising-D-rise-5-7",
+        "sg13g2_dfrbp_1 recovery_rising-RESET_B-rise-10-0",
         "sg13g2_dfrbp_1 pulse-CLK-low-5",
         "sg13g2_dlhq_1 delay-transparent-D",
-        "sg13g2_dlhq_1 hold_falling-D-fall-0-6",
+        "sg13g2_dlhq_1 hold_falling-D-fall-0-13",
         "sg13g2_dlhq_1 pulse-GATE-high-9",
     ] {
         assert_eq!(sessions.iter().filter(|session| *session == name).count(), 1, "{name} in {sessions:?}");

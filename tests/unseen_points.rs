@@ -358,7 +358,7 @@ fn latch_setup_at_0p18_ns_matches_the_sample_library() {
         .iter()
         .find(|target| target.session() == "setup_falling-D-fall-inside")
         .expect("the latch's setup of a falling D");
-    assert_eq!((target.constrained_slew, target.related_slew), (0.18, Some(0.546621)));
+    assert_eq!((target.constrained_slew, target.related_slew), (0.18, Some(0.421065)));
 
     let fresh = unseen::search_fresh(&runner, &cell, target, build.path().join("unseen"))
         .unwrap_or_else(|error| panic!("{error:#}"));

@@ -53,7 +53,7 @@ The decks are minijinja templates in `decks/`, one per measurement kind:
 | `input.sp` | pin capacitance (charge over swing) and the energy of input edges that move no output |
 | `leakage.sp` | supply power in every state that the kit's header lists |
 
-Every result line carries its setting and point, the supply measured at the cell and the reading of a 1 kΩ thermometer resistor, and the session fails when either is more than 0.1 % off the line's own point. An ngspice error, a failed `meas`, a bracket that does not bracket, a non-zero exit or a missing end line also fail the session, and no value is filled in. Results are cached in `build/cache/` under the SHA-256 of the filled deck, the netlist, the model files and the ngspice version. Each entry also carries the SHA-256 of its own result lines, checked on every read. An entry that fails that check, or is not readable JSON, fails the run with the entry's path and is never read as a result. It is not simulated again on its own: remove the entry (or `build/cache/`) and run again.
+Every result line carries its setting and point, the supply measured at the cell and the reading of a 1 kΩ thermometer resistor, and the session fails when either is more than 0.1 % off the line's own point. An ngspice error, a failed `meas`, a bracket that does not bracket, a non-zero exit or a missing end line also fail the session, and no value is filled in. The one exception is a session that stops with ngspice's "timestep too small", which runs once more from its start with a tenth of the charge tolerance of its deck (`chgtol`). Its first log is kept as `stopped.log` beside the second, the retry's results are cached under the retried deck, and a second stop fails the session. Results are cached in `build/cache/` under the SHA-256 of the filled deck, the netlist, the model files and the ngspice version. Each entry also carries the SHA-256 of its own result lines, checked on every read. An entry that fails that check, or is not readable JSON, fails the run with the entry's path and is never read as a result. It is not simulated again on its own: remove the entry (or `build/cache/`) and run again.
 
 Every check of the configuration and its header that needs no simulation runs before ngspice first starts: the grids of every point (added loads, `grid.input_slew` on the passive power index, the constraint and pulse-width templates), the process of every point, the pins, sessions and benches of every cell, its leakage states, the library header of every point and the `--session` text. Every file that `kalvt` writes (netlists, libraries, delay views, the sensitivity, setting, nonlinearity and unseen-point figures, reports and time tables) is written to a temporary file in its own folder and renamed over the old one, so a write that fails, on a full disk or over a file-size limit, leaves the earlier file whole. `kalvt` ignores SIGXFSZ, so a write over a file-size limit ends the run with an error that names the file.
 
@@ -62,6 +62,7 @@ The run configuration (`configs/ci.toml`, `configs/main.toml`) names the header,
 | key | meaning |
 |---|---|
 | `grid.constrained_points`, `grid.related_points` | constraint index sizes, evenly spaced in √slew between the header's end points |
+| `grid.added_constrained`, `grid.added_related` | slews added to the constraint indices between their ends, in ns |
 | `grid.pulse_points` | pulse-width index size before the added point in the first interval |
 | `grid.added_loads` | loads added to the header's 7 × 7 delay and power grid, in pF |
 | `grid.input_slew` | slew of the pin capacitance figure, in ns; it must lie on the header's passive power index |
@@ -86,6 +87,8 @@ These own checks run in CI, on the yield point of 1.20 V, 25 C (`make check-yiel
 | `kalvt check-corner` | any delay table entry of the yield library is not slower than the same entry at nominal devices and the same supply and temperature |
 | `kalvt check-unseen` | a setup, hold, recovery, removal or pulse-width value found by a fresh search at a point the table never saw is more than 5 ps off the table's bilinear interpolation, or a pulse-width point added below the knee is more than 2 ps off a fresh search over the whole bracket |
 | `kalvt check-fresh` | at 1.32 V, 125 C, the delay or transition of one table entry (sg13g2_dfrbp_1 CLK to Q rise) differs by more than 1 ps, the step check's bound, from a fresh deck that sets only that point, with no `alterparam` or `reset` before it |
+
+The unseen points of a constraint table are a constrained slew of 0.18 ns in the middle related interval, the last interval of both axes, and one point in every interval of each axis, each at the middles in √slew of its two intervals. The intervals are paired along a diagonal that wraps round, with the middle constrained interval against the first related one, where the flip-flops' hold bends most. A pulse-width table has its points in the first interval, on both sides of the knee and in the last interval. `tests/unseen_rows.rs` searches the rows of `tests/cases/unseen/rows.toml` afresh, each a point of a committed library at its own setting, and holds them to the same 5 ps. A row listed as a miss is printed and does not fail the test. `make unseen-rows-library` writes the library of its rows at 1.08 V, -40 C.
 
 At 1.20 V, 25 C the same-point nominal is the nominal library. At every other yield point the delay sessions also run a reference point at nominal devices, written only as a delay view (for example `build/lib/delay/kalvt_sg13g2_seq_nominal_1p32V_m40C.lib`). `kalvt check-corner --config FILE --point POINT` finds both files under `build/lib/` and fails naming a missing one, and `--nominal` with `--corner` compares two given files.
 

@@ -3,7 +3,8 @@
 # (tests/unseen_rows.rs). `make unseen-rows-library` writes the library of the 1.08 V, -40 C rows.
 # A row with `miss` is a listed miss: the test prints it and does not fail on it.
 
-# a slow D edge against a fast clock, the middle constrained interval and the first related one
+# a slow D edge against a fast clock, at the middles in √slew of the 7 x 7 grid's middle constrained
+# interval and first related one; both slews are entries of the 11 x 14 index
 [[row]]
 library = "tests/cases/unseen/yield_1p08V_m40C.lib"
 cell = "sg13g2_dfrbpq_1"
@@ -13,7 +14,6 @@ timing_type = "hold_rising"
 table = "rise_constraint"
 constrained_slew = 0.546621
 related_slew = 0.066035
-miss = "table 7.737 ps above a fresh search on the 7 x 7 grid"
 
 [[row]]
 library = "tests/cases/unseen/yield_1p08V_m40C.lib"
@@ -24,9 +24,9 @@ timing_type = "hold_rising"
 table = "fall_constraint"
 constrained_slew = 0.546621
 related_slew = 0.066035
-miss = "table 5.269 ps above a fresh search on the 7 x 7 grid"
 
-# a slow D edge in the dip of the hold along the CLK axis, on the last constrained slew
+# a slow D edge in the dip of the hold along the CLK axis, on the last constrained slew and between
+# related entries
 [[row]]
 library = "tests/cases/unseen/yield_1p08V_m40C.lib"
 cell = "sg13g2_dfrbp_1"
@@ -36,7 +36,6 @@ timing_type = "hold_rising"
 table = "rise_constraint"
 constrained_slew = 2.5074
 related_slew = 0.502953
-miss = "table 19.533 ps above a fresh search on the 7 x 7 grid"
 
 [[row]]
 library = "tests/cases/unseen/yield_1p08V_m40C.lib"
@@ -47,3 +46,49 @@ timing_type = "hold_rising"
 table = "rise_constraint"
 constrained_slew = 2.5074
 related_slew = 0.421058
+
+# slow D edges on the CLK intervals 0.248159 to 0.311868 ns and 0.311868 to 0.382848 ns, where
+# kalvt check-unseen found the main job's tables above fresh searches at 1.08 V, -40 C
+[[row]]
+library = "tests/cases/unseen/yield_1p08V_m40C.lib"
+cell = "sg13g2_dfrbpq_1"
+pin = "D"
+related = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+constrained_slew = 1.49256
+related_slew = 0.279105
+miss = "table 5.893 ps above a fresh search on the 11 x 14 grid"
+
+[[row]]
+library = "tests/cases/unseen/yield_1p08V_m40C.lib"
+cell = "sg13g2_dfrbpq_1"
+pin = "D"
+related = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+constrained_slew = 2.14003
+related_slew = 0.346449
+miss = "table 5.827 ps above a fresh search on the 11 x 14 grid"
+
+[[row]]
+library = "tests/cases/unseen/yield_1p08V_m40C.lib"
+cell = "sg13g2_dfrbpq_1"
+pin = "D"
+related = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+constrained_slew = 1.49256
+related_slew = 0.279105
+miss = "table 5.066 ps above a fresh search on the 11 x 14 grid"
+
+[[row]]
+library = "tests/cases/unseen/yield_1p08V_m40C.lib"
+cell = "sg13g2_dfrbpq_1"
+pin = "D"
+related = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+constrained_slew = 2.14003
+related_slew = 0.346449
+miss = "table 5.297 ps above a fresh search on the 11 x 14 grid"

@@ -74,6 +74,8 @@ The added slews sit where the constraints bend. Setup, recovery, removal and the
 
 The points come from a study of every constraint table of the five cells on a 13 × 13 grid evenly in √slew, the 7 × 7 points and the middles between them, at the nominal point and at fixed settings equal to the yield settings of 1.08 V, -40 C and 1.20 V, 25 C, and from scans of that hold table with CLK slews from 0.1 to 1.0 ns in 30 ps steps. The scans took D slews of 0.7395, 1.2124, 1.8018 and 2.5074 ns at those two settings, and 1.8018 and 2.5074 ns at the settings of 1.08 V, 25 C and 125 C, 1.20 V, -40 C and 1.32 V, -40 C. These were one-off runs of the build of commit dd8a3ca with its limit of 12 points to an index raised to 13, and their configurations are not committed. On every scan, linear interpolation between the chosen related slews lies within 2.4 ps of the curve at the middles of its intervals, where the 7 points of the header's grid left up to 19.0 ps and the 13 of the study up to 5.4 ps.
 
+The index does not yet hold every unseen point within 5 ps. `kalvt check-unseen` on the main job's tables of sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 (libraries of those two cells written from the sessions of the run of `make library` of commit 6a0b64e) put 206 of the 210 points of 1.08 V, -40 C within 5 ps. The other four are the hold of a rising and a falling D of sg13g2_dfrbpq_1 at D slews of 1.49256 and 2.14003 ns and CLK slews of 0.279105 and 0.346449 ns, between the hump and the dip, where the tables lie 5.073 to 5.910 ps above fresh searches. At the other eight yield points every one of their 210 points was within 5 ps, the largest 4.968 ps at 1.20 V, -40 C and 4.786 ps at 1.08 V, 25 C, all at the D slew of 1.49256 ns and the CLK slew of 0.279105 ns. On the other three cells at 1.08 V, -40 C the 240 constraint points were within 4.344 ps (sg13g2_dfrbp_2 hold of a falling D), and one of the 30 pulse-width points missed: the point below the knee of sg13g2_dllrq_1 GATE_N low, 5.634 ps above a fresh search. In CI, `make check-yield` and `make check-vt` held every unseen point of their tables within 3.845 ps (run of `.ci/run` of commit cbce72f).
+
 ### Search
 
 The points of one table are searched in one session, column by column of the related slew, and each bracket is centred on a prediction from the points already found.

@@ -1,4 +1,33 @@
 # CI budget
+## After the constraint grid between its points
+
+The constraint indices grew from 7 × 7 to 11 × 14 entries, 3.1 times as many, and the unseen-point check now searches a point in every interval of both axes.
+
+The project's CI run of commit 6a0b64e, the grid with the 7 × 7 full-bracket reference still in place, failed compare_searches only. Its build_library took 2919 s and the whole run 3736 s (62.3 minutes), over the specification's 60.
+
+The `.ci/run` run of commit cbce72f on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`), ran while the main job and the unseen-point checks below used the other six cores. It passed all nine stages in 8011 s (133.5 minutes), more than twice the 3736 s of the project's CI run above for the same sessions, so the load of the other cores is taken to have slowed it; both figures are over the 60 minutes, and the row `budget:ci_minutes` stands with them. Both signoff configurations ended `SIGNOFF PASS`, and the four faults of `signoff/kalvt.toml` passed in 380 s.
+
+| stage | seconds |
+|---|---|
+| install_packages, check_tools | 1 |
+| unit_tests (`make test`) | 462 |
+| build_library (`make ci-library`) | 6085 |
+| compare_searches (largest difference 1.152 ps from the full-bracket reference) | 1 |
+| check_yield (170 unseen points within 3.845 ps, smallest corner margin 36.04 ps) | 435 |
+| check_vt (105 unseen points at each 1.32 V point within 3.052 and 2.541 ps, smallest corner margins 25.52 and 25.30 ps) | 595 |
+| run_signoff | 432 |
+| check_pending | 0 |
+
+The build's table sessions took 11010 core-seconds (`build/runs/seconds.tsv`), against 6307.5 in the run of 4287768, and its sensitivity sessions 723.6. The constraint sessions took 8383 of them: 7171 for sg13g2_dfrbp_1 and 1212 for sg13g2_dlhq_1. The setup of a falling D of sg13g2_dfrbp_1, 1946 s, stopped once with "timestep too small" at the nominal point and ran again with a tenth of its charge tolerance.
+
+`make full-bracket-reference` searched the 1576 constraint and pulse-width entries of that build's nominal library (a build of the same sources in another clone) in 3297 s with three workers, while the main job used five other cores.
+
+### The main job
+
+The run of `make library` of commit 6a0b64e, whose sources are those of cbce72f, ended with all ten libraries of the five cells. It started from a cache that earlier runs of the same decks had partly filled, so its 3 h 26 min of wall time and 50173 user seconds (GNU time, `KALVT_JOBS=5`) are not the cost of the release scope. Three sessions stopped once with "timestep too small" and ran through again: the setup of a falling D of sg13g2_dfrbp_1 and of sg13g2_dllrq_1, and the setup of a rising D of sg13g2_dfrbp_2.
+
+`kalvt check-unseen` on the main job's tables of sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 took 224 to 334 s a point with five workers, for 210 points each, and on the other three cells at 1.08 V, -40 C 252 s with six workers for 270 points. `make release-check` was not run as a whole.
+
 ## After the three new cells
 
 The CI figures of this section are from the `.ci/run` run of commit 4287768 on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`), with the rest of the machine idle but for a signoff run on four other cores in its first four minutes and the build and test of 6975911 below on two other cores for about four minutes during its build. It passed all nine stages in 4997 s (83.3 minutes). Both signoff configurations ended `SIGNOFF PASS`, and the four faults of `signoff/kalvt.toml` passed in 465 s.

@@ -1,5 +1,9 @@
 # Signoff of the CI libraries
 
+## Run of commit cbce72f
+
+The `.ci/run` run of commit cbce72f on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`), ran both configurations on the libraries of the 11 × 14 constraint index that `make ci-library` had just written, and both ended `SIGNOFF PASS`: liberty 20 of 20 and 14 of 14, logic 6 of 6 and 4 of 4, arcs 148 of 148 and 89 of 89, reference 1 of 1, goals 1 of 1, with the nominal corner's constraints 6 % from the kit's at the median, as signoff's note gives it. The four faults of `signoff/kalvt.toml` passed in 380 s. The clone had no lock beside it, so signoff printed the lock check as not applicable.
+
 ## Run of commit 8f34a1d
 
 The `.ci/run` run of commit 8f34a1d on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`), ran both configurations on the libraries that `make ci-library` had just written, and both ended `SIGNOFF PASS`. Those libraries are byte-identical to the ones of 8169789 below, so every figure of that section stands: lock 2 of 2 each, liberty 20 of 20 and 14 of 14, logic 6 of 6 and 4 of 4, arcs 148 of 148 and 89 of 89, reference 1 of 1 (median error of delays and slews against the kit's typical tables 1.76 %), goals 1 of 1 (constraints 5.03 %). The four faults of `signoff/kalvt.toml` passed in 349 s.

@@ -2,7 +2,7 @@
 
 Kalvt writes Liberty timing views for the sequential cells of the IHP sg13g2_stdcell library. Every cell is simulated in ngspice from the kit's transistor netlist, rewritten to take a shift in channel length and threshold voltage. The nominal libraries use no shift, and the yield libraries use a setting derived from a timing-yield target. The command is written in Rust and is called `kalvt`.
 
-The current build characterises five of the six cells, sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1 and sg13g2_dllrq_1, at the nominal point (tt, 1.20 V, 25 C, no device shift) and at nine yield points, every pair of 1.08, 1.20 and 1.32 V with -40, 25 and 125 C (for example `kalvt_sg13g2_seq_yield_1p08V_m40C`). Each yield point has its own setting, found from sensitivities simulated at that point.
+The main job (`make library`) characterises five of the six cells, sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1 and sg13g2_dllrq_1, at the nominal point (tt, 1.20 V, 25 C, no device shift) and at nine yield points, every pair of 1.08, 1.20 and 1.32 V with -40, 25 and 125 C (for example `kalvt_sg13g2_seq_yield_1p08V_m40C`). Each yield point has its own setting, found from sensitivities simulated at that point. Its run of commit 6a0b64e wrote all ten libraries; `make release-check` has not judged them, and at 1.08 V, -40 C the hold tables of sg13g2_dfrbpq_1 and a pulse-width table of sg13g2_dllrq_1 miss the unseen-point bound (Sign-off).
 
 ## Tools
 
@@ -106,7 +106,7 @@ At 1.20 V, 25 C the same-point nominal is the nominal library. At every other yi
 
 We judge the libraries with `signoff run signoff/kalvt.toml` (both cells at the nominal point and the yield point of 1.20 V, 25 C) and `signoff run signoff/kalvt-vt.toml` (sg13g2_dfrbp_1 at the yield points of 1.32 V, -40 C and 125 C), started from the repository root. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`, which also lists each part of the specification not built yet, one row each with its reason. CI fails when an accuracy check stands on that list.
 
-The release scope is judged on a developer's machine. `make library` builds all five cells at the nominal point and the nine yield points from `configs/main.toml`, and `make release-check` runs the own checks of every yield point (`check-signs`, `check-nonlinearity`, `check-corner` against the same point's nominal tables and `check-unseen`), each whatever failed before it, and then `signoff run signoff/kalvt-release.toml` on all ten libraries. The target fails when any of them failed. The main job and `make release-check` have not yet been run on the five cells, which stand on `signoff/pending` until they are.
+The release scope is judged on a developer's machine. `make library` builds the five cells at the nominal point and the nine yield points from `configs/main.toml`, and `make release-check` runs the own checks of every yield point (`check-signs`, `check-nonlinearity`, `check-corner` against the same point's nominal tables and `check-unseen`), each whatever failed before it, and then `signoff run signoff/kalvt-release.toml` on all ten libraries. The target fails when any of them failed. The run of `make library` of commit 6a0b64e ended with all ten libraries of the five cells; three of its sessions stopped once with "timestep too small" and ran through again (Characterisation). `make release-check` has not been run on them. `kalvt check-unseen` alone ran on sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 at all nine yield points and on the other three cells at 1.08 V, -40 C (Measurement definitions, Constraints); the misses stand on `signoff/pending` under their cells, and the five cells stand there until the release check has judged them.
 
 `.ci/run` installs what it uses, checks the tools and the kit, runs `make test`, builds the CI scope from an empty `build/`, compares its searched values with the reference (below), runs the own checks of the yield points, runs signoff on both configurations and prints `signoff/pending`. Its last line counts its passed and failed stages.
 

@@ -487,5 +487,5 @@ Constraint grid between its points
      - Failing case
      - Outcome
    * - Hold bends between grid points
-     - At 1.08 V, -40 C the hold table of sg13g2_dfrbp_1 lay 19.5 ps off a fresh search, where no check looked.
-     - An 11 × 14 index, and check points in every interval (Measurement definitions, Constraints).
+     - At 1.08 V, -40 C the sg13g2_dfrbp_1 hold table lay 19.5 ps off a fresh search.
+     - An 11 × 14 index and check points in every interval; sg13g2_dfrbpq_1 still misses by 5.9 ps there.

@@ -117,7 +117,7 @@ At the yield point of 1.08 V, -40 C, the hold of a rising D of sg13g2_dfrbp_1 at
 
 The session is the hold of a rising D of sg13g2_dfrbp_1 in a run of `kalvt characterise` of both cells at the nominal point and at 1.08 V, -40 C with the setting of `tests/cases/hold_boundary/point.toml`, the binary of commit bbe2fde; the issue that found the miss gave -517.58, -638.18 and -504.39 ps for the three bisections and 466.40 ps for the converged relaxed delay. At the same entries the tables of the main job of commit 8169789, at the former step, held -526.74, -649.25 and -508.40 ps.
 
-A trial can stop with ngspice's "timestep too small" at the branch of a ΔVt source, where the Newton iterations at one time point fail down to a step of 2.5e-23 s. With the 11 × 14 constraint grid this happened in two sessions of the CI scope and the main job: the setup of a falling D of sg13g2_dfrbp_1 at the nominal point (near a D slew of 2.5074 ns and a CLK slew of 0.639414 ns, at 7.209 ns into the trial) and that of sg13g2_dllrq_1 at 1.32 V, 25 C (near a D slew of 2.5074 ns and a GATE_N slew of 0.382848 ns, at 6.209 ns). Both ran through with the charge tolerance at 1e-17 C instead of 1e-16 C, and so did the second with a maximum step of 0.8 times its own or an absolute tolerance of 1e-13 A, while ngspice's iteration limit of a time point (itl4) at 100 instead of 10 stopped it again. Against the values that the stopped sessions printed, the 154 entries of the block that stopped moved by at most 0.59 and 0.88 ps, within the grid of about 1 ps on which a searched value lands. A session that stops so therefore runs once more with a tenth of its deck's charge tolerance (one-off runs of the two session decks, cut for the second to the nominal block and its own point).
+A trial can stop with ngspice's "timestep too small" at the branch of a ΔVt source, where the Newton iterations at one time point fail down to a step of 2.5e-23 s. With the 11 × 14 constraint grid this happened in two sessions of the CI scope and the main job: the setup of a falling D of sg13g2_dfrbp_1 at the nominal point (near a D slew of 2.5074 ns and a CLK slew of 0.639414 ns, at 7.209 ns into the trial) and that of sg13g2_dllrq_1 at 1.32 V, 25 C (near a D slew of 2.5074 ns and a GATE_N slew of 0.382848 ns, at 6.209 ns). Both ran through with the charge tolerance at 1e-17 C instead of 1e-16 C, and so did the second with a maximum step of 0.8 times its own or an absolute tolerance of 1e-13 A, while ngspice's iteration limit of a time point (itl4) at 100 instead of 10 stopped it again. Against the values that the stopped sessions printed, the 154 entries of the block that stopped moved by at most 0.59 and 0.88 ps, within the grid of about 1 ps on which a searched value lands. A session that stops so therefore runs once more with a tenth of its deck's charge tolerance (one-off runs of the two session decks, cut for the second to the nominal block and its own point). In the run of `make library` of commit 6a0b64e the setup of a rising D of sg13g2_dfrbp_2 stopped so as well, and all three sessions ran through on that retry.
 
 #### Push-out slope at the boundary
 

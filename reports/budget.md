@@ -5,7 +5,7 @@ The constraint indices grew from 7 × 7 to 11 × 14 entries, 3.1 times as many, 
 
 The project's CI run of commit 6a0b64e, the grid with the 7 × 7 full-bracket reference still in place, failed compare_searches only. Its build_library took 2919 s and the whole run 3736 s (62.3 minutes), over the specification's 60.
 
-The `.ci/run` run of commit cbce72f on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`), ran while the main job and the unseen-point checks below used the other six cores. It passed all nine stages in 8011 s (133.5 minutes), more than twice the 3736 s of the project's CI run above for the same sessions; its build_library took 6085 s against 2919 s there. Both figures are over the 60 minutes, and the row `budget:ci_minutes` stands with them. Both signoff configurations ended `SIGNOFF PASS`, and the four faults of `signoff/kalvt.toml` passed in 380 s.
+The `.ci/run` run of commit cbce72f on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`), ran while the main job and the unseen-point checks below ran on the same machine; the main job was held to the other six cores only from about 50 minutes into the run, during the build. It passed all nine stages in 8011 s (133.5 minutes), more than twice the 3736 s of the project's CI run above for the same sessions; its build_library took 6085 s against 2919 s there. Both figures are over the 60 minutes, and the row `budget:ci_minutes` stands with them. Both signoff configurations ended `SIGNOFF PASS`, and the four faults of `signoff/kalvt.toml` passed in 380 s.
 
 | stage | seconds |
 |---|---|

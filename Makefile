@@ -46,11 +46,12 @@ compare-searches: release
 		--library build/lib/kalvt_sg13g2_seq_nominal_1p20V_25C.lib --tolerance-ps 2 --pending signoff/pending
 
 # the library of the listed unseen points at 1.08 V, -40 C (tests/cases/unseen/rows.toml): the main
-# job's two flip-flops of its rows, whose sessions a run of make library has cached; it leaves
-# libraries of those two cells alone under build/lib, so run make library again (from the cache)
-# before make release-check
+# job's two flip-flops of its rows at that point, after the nominal point that starts their searches;
+# it leaves libraries of those two cells alone under build/lib, so run make library again before
+# make release-check
 unseen-rows-library: release
-	$(KALVT) characterise --config configs/main.toml --cell sg13g2_dfrbp_1 --cell sg13g2_dfrbpq_1
+	$(KALVT) characterise --config configs/main.toml --cell sg13g2_dfrbp_1 --cell sg13g2_dfrbpq_1 \
+		--point nominal_1p20V_25C --point yield_1p08V_m40C
 	cp build/lib/kalvt_sg13g2_seq_yield_1p08V_m40C.lib tests/cases/unseen/yield_1p08V_m40C.lib
 
 # that reference afresh, from the nominal library of a CI build

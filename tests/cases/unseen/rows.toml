@@ -4,7 +4,7 @@
 # A row with `miss` is a listed miss: the test prints it and does not fail on it.
 
 # a slow D edge against a fast clock, at the middles in √slew of the 7 x 7 grid's middle constrained
-# interval and first related one; both slews are entries of the 11 x 14 index
+# interval and first related one; both slews are entries of the main job's 13 x 14 index
 [[row]]
 library = "tests/cases/unseen/yield_1p08V_m40C.lib"
 cell = "sg13g2_dfrbpq_1"
@@ -47,8 +47,11 @@ table = "rise_constraint"
 constrained_slew = 2.5074
 related_slew = 0.421058
 
-# slow D edges on the CLK intervals 0.248159 to 0.311868 ns and 0.311868 to 0.382848 ns, where
-# kalvt check-unseen found the main job's tables above fresh searches at 1.08 V, -40 C
+# slow D edges on the CLK intervals 0.248159 to 0.311868 ns and 0.311868 to 0.382848 ns, where the
+# hold of sg13g2_dfrbpq_1 bends along both axes at 1.08 V, -40 C: first at D slews of 1.49256 and
+# 2.14003 ns, the middles of the 7 x 7 grid's last two constrained intervals and entries of the
+# 13 x 14 index, then at the middles of the intervals above them, where kalvt check-unseen puts its
+# points of those CLK intervals
 [[row]]
 library = "tests/cases/unseen/yield_1p08V_m40C.lib"
 cell = "sg13g2_dfrbpq_1"
@@ -58,7 +61,6 @@ timing_type = "hold_rising"
 table = "rise_constraint"
 constrained_slew = 1.49256
 related_slew = 0.279105
-miss = "table 5.893 ps above a fresh search on the 11 x 14 grid"
 
 [[row]]
 library = "tests/cases/unseen/yield_1p08V_m40C.lib"
@@ -69,7 +71,6 @@ timing_type = "hold_rising"
 table = "rise_constraint"
 constrained_slew = 2.14003
 related_slew = 0.346449
-miss = "table 5.827 ps above a fresh search on the 11 x 14 grid"
 
 [[row]]
 library = "tests/cases/unseen/yield_1p08V_m40C.lib"
@@ -80,7 +81,6 @@ timing_type = "hold_rising"
 table = "fall_constraint"
 constrained_slew = 1.49256
 related_slew = 0.279105
-miss = "table 5.066 ps above a fresh search on the 11 x 14 grid"
 
 [[row]]
 library = "tests/cases/unseen/yield_1p08V_m40C.lib"
@@ -91,4 +91,43 @@ timing_type = "hold_rising"
 table = "fall_constraint"
 constrained_slew = 2.14003
 related_slew = 0.346449
-miss = "table 5.297 ps above a fresh search on the 11 x 14 grid"
+
+[[row]]
+library = "tests/cases/unseen/yield_1p08V_m40C.lib"
+cell = "sg13g2_dfrbpq_1"
+pin = "D"
+related = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+constrained_slew = 1.643521
+related_slew = 0.279105
+
+[[row]]
+library = "tests/cases/unseen/yield_1p08V_m40C.lib"
+cell = "sg13g2_dfrbpq_1"
+pin = "D"
+related = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+constrained_slew = 1.643521
+related_slew = 0.279105
+
+[[row]]
+library = "tests/cases/unseen/yield_1p08V_m40C.lib"
+cell = "sg13g2_dfrbpq_1"
+pin = "D"
+related = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+constrained_slew = 1.967259
+related_slew = 0.346449
+
+[[row]]
+library = "tests/cases/unseen/yield_1p08V_m40C.lib"
+cell = "sg13g2_dfrbpq_1"
+pin = "D"
+related = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+constrained_slew = 1.967259
+related_slew = 0.346449

@@ -488,4 +488,4 @@ Constraint grid between its points
      - Outcome
    * - Hold bends between grid points
      - At 1.08 V, -40 C the sg13g2_dfrbp_1 hold table lay 19.5 ps off a fresh search.
-     - An 11 × 14 index and check points in every interval; sg13g2_dfrbpq_1 still misses by 5.9 ps there.
+     - A 13 × 14 main-job index, check points in every interval; every constraint point there within 3.32 ps.

@@ -68,13 +68,13 @@ Each constraint point is a bisection on the time between the 50 % points of the 
 
 The checks of a latch are taken against the edge that closes it: GATE falling for sg13g2_dlhq_1, GATE_N rising for sg13g2_dllrq_1, whose setup and hold are therefore `setup_rising` and `hold_rising`. A flip-flop's recovery has a clock edge to capture the one, but the low-enable latch has none: the release itself moves Q through the open latch, by the release arc of the delay table above. Its recovery therefore follows the latch setup with RESET_B in the place of D, and its delay is taken from the RESET_B edge, so each of its points runs its own relaxed trial with RESET_B released a whole bracket before GATE_N rises. Its removal is the flip-flop's: after the latch has closed, a release must leave Q cleared, and a release too early lets the one on D through.
 
-The constraint tables have `grid.constrained_points` constrained and `grid.related_points` related slews, evenly spaced in √slew between the first and last values of the header's constraint template, and between them the slews of `grid.added_constrained` and `grid.added_related`. Every constraint table of every cell and point takes the same index, 11 constrained by 14 related slews in both configurations.
+The constraint tables have `grid.constrained_points` constrained and `grid.related_points` related slews, evenly spaced in √slew between the first and last values of the header's constraint template, and between them the slews of `grid.added_constrained` and `grid.added_related`. Every constraint table of a run takes the same index: 13 constrained by 14 related slews in the main job, 11 by 14 in the CI scope.
 
-The added slews sit where the constraints bend. Setup, recovery, removal and the latch checks bend most in the first interval of both axes, where the 7 × 7 tables lay up to 10 ps off fresh searches, and along the constrained axis every check bends through its first four intervals, by up to 5.7 ps between 0.382848 and 0.739479 ns. The flip-flops' hold also bends along the CLK axis. At a slow D edge the boundary set by the push-out rule rises to a hump near a CLK slew of 0.2 ns and falls into a dip between 0.3 and 0.55 ns, which moves and deepens as supply and temperature fall. At 1.08 V, -40 C and a D slew of 2.5074 ns the hold of a rising D of sg13g2_dfrbp_1 goes from -613 ps at a CLK slew of 0.22 ns to -663 ps at 0.55 ns and back to -627 ps at 1.0 ns, and the 7 × 7 table lay 19 ps off at 0.546621 ns. The constrained index therefore gains the middles in √slew of its first four intervals (0.066035, 0.248159, 0.546621 and 0.961422 ns), and the related index the middle of its first interval (0.066035 ns) and the quarters in √slew of the next two, 0.142555 to 0.382848 ns and 0.382848 to 0.739479 ns (0.191721, 0.248159, 0.311868, 0.461099, 0.546621 and 0.639414 ns).
+The added slews sit where the constraints bend. Setup, recovery, removal and the latch checks bend most in the first interval of both axes, where the 7 × 7 tables lay up to 10 ps off fresh searches, and along the constrained axis every check bends through its first four intervals, by up to 5.7 ps between 0.382848 and 0.739479 ns. The flip-flops' hold also bends along the CLK axis. At a slow D edge the boundary set by the push-out rule rises to a hump near a CLK slew of 0.2 ns and falls into a dip between 0.3 and 0.55 ns, which moves and deepens as supply and temperature fall. At 1.08 V, -40 C and a D slew of 2.5074 ns the hold of a rising D of sg13g2_dfrbp_1 goes from -613 ps at a CLK slew of 0.22 ns to -663 ps at 0.55 ns and back to -627 ps at 1.0 ns, and the 7 × 7 table lay 19 ps off at 0.546621 ns. The constrained index therefore gains the middles in √slew of its first four intervals (0.066035, 0.248159, 0.546621 and 0.961422 ns), and the related index the middle of its first interval (0.066035 ns) and the quarters in √slew of the next two, 0.142555 to 0.382848 ns and 0.382848 to 0.739479 ns (0.191721, 0.248159, 0.311868, 0.461099, 0.546621 and 0.639414 ns). The main job's constrained index also gains the middles of the last two intervals, 1.492559 and 2.140035 ns. Between the hump and the dip, at CLK slews of 0.25 to 0.38 ns, the hold of sg13g2_dfrbpq_1 bends along the D axis too, and at 1.08 V, -40 C the index without them left its tables 5.073 to 5.910 ps above fresh searches at those two D slews (`kalvt check-unseen` on the tables of the run of `make library` of commit 6a0b64e). The CI scope keeps 11 × 14: at its three yield points every unseen point lay within 3.845 ps (below).
 
 The points come from a study of every constraint table of the five cells on a 13 × 13 grid evenly in √slew, the 7 × 7 points and the middles between them, at the nominal point and at fixed settings equal to the yield settings of 1.08 V, -40 C and 1.20 V, 25 C, and from scans of that hold table with CLK slews from 0.1 to 1.0 ns in 30 ps steps. The scans took D slews of 0.7395, 1.2124, 1.8018 and 2.5074 ns at those two settings, and 1.8018 and 2.5074 ns at the settings of 1.08 V, 25 C and 125 C, 1.20 V, -40 C and 1.32 V, -40 C. These were one-off runs of the build of commit dd8a3ca with its limit of 12 points to an index raised to 13, and their configurations are not committed. On every scan, linear interpolation between the chosen related slews lies within 2.4 ps of the curve at the middles of its intervals, where the 7 points of the header's grid left up to 19.0 ps and the 13 of the study up to 5.4 ps.
 
-The index does not yet hold every unseen point within 5 ps. `kalvt check-unseen` on the main job's tables of sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 (libraries of those two cells written from the sessions of the run of `make library` of commit 6a0b64e) put 206 of the 210 points of 1.08 V, -40 C within 5 ps. The other four are the hold of a rising and a falling D of sg13g2_dfrbpq_1 at D slews of 1.49256 and 2.14003 ns and CLK slews of 0.279105 and 0.346449 ns, between the hump and the dip, where the tables lie 5.073 to 5.910 ps above fresh searches. At the other eight yield points every one of their 210 points was within 5 ps, the largest 4.968 ps at 1.20 V, -40 C and 4.786 ps at 1.08 V, 25 C, all at the D slew of 1.49256 ns and the CLK slew of 0.279105 ns. On the other three cells at 1.08 V, -40 C the 240 constraint points were within 4.344 ps (sg13g2_dfrbp_2 hold of a falling D), and one of the 30 pulse-width points missed: the point below the knee of sg13g2_dllrq_1 GATE_N low, 5.634 ps above a fresh search. In CI, `make check-yield` and `make check-vt` held every unseen point of their tables within 3.845 ps (run of `.ci/run` of commit cbce72f).
+`kalvt check-unseen` ran on 13 × 14 tables from runs of `kalvt characterise --config configs/main.toml` of the sources of commit 9d53a35, limited with `--point` to the nominal point and the yield points named, whose searches start from the nominal block as in a run of all ten points (Off the nominal point). At 1.08 V, -40 C, on the five cells, all 420 constraint points lay within 3.320 ps, the largest the setup of a falling D of sg13g2_dfrbpq_1 at slews of 0.191721 and 0.961422 ns, and the hold of sg13g2_dfrbpq_1 within 3.164 ps, at a D slew of 1.64352 ns and a CLK slew of 0.279105 ns. One of the 60 pulse-width points missed: the point below the knee of sg13g2_dllrq_1 GATE_N low, 5.634 ps above a fresh search, on a table that the constrained index does not change. On sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 at 1.20 V, -40 C and 1.08 V, 25 C, where the 11 × 14 index came closest to the bound (4.968 and 4.786 ps, both at a D slew of 1.49256 ns and a CLK slew of 0.279105 ns), all 210 points of each passed: the constraints lay within 2.716 and 3.304 ps, the pulse widths within 4.240 and 3.100 ps. The 13 × 14 tables of the other six yield points have not been built, nor those of sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 at any yield point but 1.08 V, -40 C. On the 11 × 14 tables of the run of `make library` of commit 6a0b64e the two flip-flops lay within 3.878 ps at those six points. In CI, `make check-yield` and `make check-vt` held every unseen point of their 11 × 14 tables within 3.845 ps (run of `.ci/run` of commit 9d53a35).
 
 ### Search
 
@@ -117,7 +117,7 @@ At the yield point of 1.08 V, -40 C, the hold of a rising D of sg13g2_dfrbp_1 at
 
 The session is the hold of a rising D of sg13g2_dfrbp_1 in a run of `kalvt characterise` of both cells at the nominal point and at 1.08 V, -40 C with the setting of `tests/cases/hold_boundary/point.toml`, the binary of commit bbe2fde; the issue that found the miss gave -517.58, -638.18 and -504.39 ps for the three bisections and 466.40 ps for the converged relaxed delay. At the same entries the tables of the main job of commit 8169789, at the former step, held -526.74, -649.25 and -508.40 ps.
 
-A trial can stop with ngspice's "timestep too small" at the branch of a ΔVt source, where the Newton iterations at one time point fail down to a step of 2.5e-23 s. With the 11 × 14 constraint grid this happened in two sessions of the CI scope and the main job: the setup of a falling D of sg13g2_dfrbp_1 at the nominal point (near a D slew of 2.5074 ns and a CLK slew of 0.639414 ns, at 7.209 ns into the trial) and that of sg13g2_dllrq_1 at 1.32 V, 25 C (near a D slew of 2.5074 ns and a GATE_N slew of 0.382848 ns, at 6.209 ns). Both ran through with the charge tolerance at 1e-17 C instead of 1e-16 C, and so did the second with a maximum step of 0.8 times its own or an absolute tolerance of 1e-13 A, while ngspice's iteration limit of a time point (itl4) at 100 instead of 10 stopped it again. Against the values that the stopped sessions printed, the 154 entries of the block that stopped moved by at most 0.59 and 0.88 ps, within the grid of about 1 ps on which a searched value lands. A session that stops so therefore runs once more with a tenth of its deck's charge tolerance (one-off runs of the two session decks, cut for the second to the nominal block and its own point). In the run of `make library` of commit 6a0b64e the setup of a rising D of sg13g2_dfrbp_2 stopped so as well, and all three sessions ran through on that retry.
+A trial can stop with ngspice's "timestep too small" at the branch of a ΔVt source, where the Newton iterations at one time point fail down to a step of 2.5e-23 s. With the 11 × 14 constraint grid this happened in two sessions of the CI scope and the main job: the setup of a falling D of sg13g2_dfrbp_1 at the nominal point (near a D slew of 2.5074 ns and a CLK slew of 0.639414 ns, at 7.209 ns into the trial) and that of sg13g2_dllrq_1 at 1.32 V, 25 C (near a D slew of 2.5074 ns and a GATE_N slew of 0.382848 ns, at 6.209 ns). Both ran through with the charge tolerance at 1e-17 C instead of 1e-16 C, and so did the second with a maximum step of 0.8 times its own or an absolute tolerance of 1e-13 A, while ngspice's iteration limit of a time point (itl4) at 100 instead of 10 stopped it again. Against the values that the stopped sessions printed, the 154 entries of the block that stopped moved by at most 0.59 and 0.88 ps, within the grid of about 1 ps on which a searched value lands. A session that stops so therefore runs once more with a tenth of its deck's charge tolerance (one-off runs of the two session decks, cut for the second to the nominal block and its own point). In the run of `make library` of commit 6a0b64e the setup of a rising D of sg13g2_dfrbp_2 stopped so as well, and all three sessions ran through on that retry. In the run of sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 at the nominal point, 1.20 V, -40 C and 1.08 V, 25 C on the 13 × 14 index (Constraints), the hold of a rising D of sg13g2_dfrbpq_1 stopped so once and ran through on the retry.
 
 #### Push-out slope at the boundary
 

@@ -1,4 +1,34 @@
 # CI budget
+## After the last two constrained middles
+
+The main job's constrained index gained the middles of its last two intervals, 13 × 14 entries against 11 × 14. The CI scope keeps 11 × 14, so its build runs the same sessions as before; the tests gain four rows of `tests/unseen_rows.rs`, each a fresh search at 1.08 V, -40 C (twelve rows in 37 s on three threads, in a run of `cargo test --release --test unseen_rows` on the sources of commit 9d53a35).
+
+The project's CI run of commit b1e02a1, the last commit before this change, passed in 3238 s (54.0 minutes), within the specification's 60 and over the 40 minutes that the row `budget:ci_minutes` asks for.
+
+The `.ci/run` run of commit 9d53a35 on a clean clone with an empty HOME, limited to three cores (`taskset -c 5,6,7`), ran while the limited main-job runs below used the other five cores and more. It passed all nine stages in 6781 s (113.0 minutes). Both signoff configurations ended `SIGNOFF PASS`, and the four faults of `signoff/kalvt.toml` passed in 299 s. No two-core run of this change was made.
+
+| stage | seconds |
+|---|---|
+| install_packages, check_tools | 1 |
+| unit_tests (`make test`) | 406 |
+| build_library (`make ci-library`; the setup of a falling D of sg13g2_dfrbp_1 stopped once with "timestep too small" and ran through again) | 5314 |
+| compare_searches (largest difference 1.152 ps from the full-bracket reference) | 0 |
+| check_yield (170 unseen points within 3.845 ps, smallest corner margin 36.04 ps) | 293 |
+| check_vt (105 unseen points at each 1.32 V point within 3.052 and 2.541 ps, smallest corner margins 25.52 and 25.30 ps) | 423 |
+| run_signoff | 344 |
+| check_pending | 0 |
+
+### The main job's points
+
+`make library` has not run on the 13 × 14 index. Runs of `kalvt characterise --config configs/main.toml` limited with `--point` built its tables at the points below, on a machine that they shared with each other and with the CI run above (GNU time; the binary of the sources of commit 9d53a35).
+
+| run | workers | wall | user seconds |
+|---|---|---|---|
+| the five cells, nominal point and 1.08 V, -40 C | 7 | 62.9 min | 23374 |
+| sg13g2_dfrbp_1 and sg13g2_dfrbpq_1, nominal point, 1.20 V, -40 C and 1.08 V, 25 C (the hold of a rising D of sg13g2_dfrbpq_1 stopped once with "timestep too small" and ran through again) | 5 | 74.8 min | 19637 |
+
+`kalvt check-unseen` took 1501 s with three workers for the 480 points of the five cells at 1.08 V, -40 C (4381 user seconds), and 714 s and 783 s with two workers for the 210 points of the two flip-flops at 1.20 V, -40 C and at 1.08 V, 25 C, the two running at once.
+
 ## After the constraint grid between its points
 
 The constraint indices grew from 7 × 7 to 11 × 14 entries, 3.1 times as many, and the unseen-point check now searches a point in every interval of both axes.

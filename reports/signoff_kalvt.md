@@ -1,5 +1,9 @@
 # Signoff of the CI libraries
 
+## Run of commit 9d53a35
+
+The `.ci/run` run of commit 9d53a35 on a clean clone with an empty HOME, limited to three cores (`taskset -c 5,6,7`), ran both configurations on the libraries that `make ci-library` had just written, and both ended `SIGNOFF PASS`. The CI scope keeps the 11 × 14 constraint index; the three libraries kept as samples under `lib/` are byte-identical to the ones that this run wrote, and signoff gave the figures of the run of cbce72f below: liberty 20 of 20 and 14 of 14, logic 6 of 6 and 4 of 4, arcs 148 of 148 and 89 of 89, reference 1 of 1, goals 1 of 1, with the nominal corner's constraints 6 % from the kit's at the median. The four faults of `signoff/kalvt.toml` passed in 299 s. The clone had no lock beside it, so signoff printed the lock check as not applicable.
+
 ## Run of commit cbce72f
 
 The `.ci/run` run of commit cbce72f on a clean clone with an empty HOME, limited to two cores (`taskset -c 0,1`), ran both configurations on the libraries of the 11 × 14 constraint index that `make ci-library` had just written, and both ended `SIGNOFF PASS`: liberty 20 of 20 and 14 of 14, logic 6 of 6 and 4 of 4, arcs 148 of 148 and 89 of 89, reference 1 of 1, goals 1 of 1, with the nominal corner's constraints 6 % from the kit's at the median, as signoff's note gives it. The four faults of `signoff/kalvt.toml` passed in 380 s. The clone had no lock beside it, so signoff printed the lock check as not applicable.

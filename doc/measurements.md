@@ -74,7 +74,7 @@ The added slews sit where the constraints bend. Setup, recovery, removal and the
 
 The points come from a study of every constraint table of the five cells on a 13 × 13 grid evenly in √slew, the 7 × 7 points and the middles between them, at the nominal point and at fixed settings equal to the yield settings of 1.08 V, -40 C and 1.20 V, 25 C, and from scans of that hold table with CLK slews from 0.1 to 1.0 ns in 30 ps steps. The scans took D slews of 0.7395, 1.2124, 1.8018 and 2.5074 ns at those two settings, and 1.8018 and 2.5074 ns at the settings of 1.08 V, 25 C and 125 C, 1.20 V, -40 C and 1.32 V, -40 C. These were one-off runs of the build of commit dd8a3ca with its limit of 12 points to an index raised to 13, and their configurations are not committed. On every scan, linear interpolation between the chosen related slews lies within 2.4 ps of the curve at the middles of its intervals, where the 7 points of the header's grid left up to 19.0 ps and the 13 of the study up to 5.4 ps.
 
-`kalvt check-unseen` ran on 13 × 14 tables from runs of `kalvt characterise --config configs/main.toml` of the sources of commit 9d53a35, limited with `--point` to the nominal point and the yield points named, whose searches start from the nominal block as in a run of all ten points (Off the nominal point). At 1.08 V, -40 C, on the five cells, all 420 constraint points lay within 3.320 ps, the largest the setup of a falling D of sg13g2_dfrbpq_1 at slews of 0.191721 and 0.961422 ns, and the hold of sg13g2_dfrbpq_1 within 3.164 ps, at a D slew of 1.64352 ns and a CLK slew of 0.279105 ns. One of the 60 pulse-width points missed: the point below the knee of sg13g2_dllrq_1 GATE_N low, 5.634 ps above a fresh search, on a table that the constrained index does not change. On sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 at 1.20 V, -40 C and 1.08 V, 25 C, where the 11 × 14 index came closest to the bound (4.968 and 4.786 ps, both at a D slew of 1.49256 ns and a CLK slew of 0.279105 ns), all 210 points of each passed: the constraints lay within 2.716 and 3.304 ps, the pulse widths within 4.240 and 3.100 ps. The 13 × 14 tables of the other six yield points have not been built, nor those of sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 at any yield point but 1.08 V, -40 C. On the 11 × 14 tables of the run of `make library` of commit 6a0b64e the two flip-flops lay within 3.878 ps at those six points. In CI, `make check-yield` and `make check-vt` held every unseen point of their 11 × 14 tables within 3.845 ps (run of `.ci/run` of commit 9d53a35).
+`kalvt check-unseen` ran on 13 × 14 tables from runs of `kalvt characterise --config configs/main.toml` of the sources of commit 9d53a35, limited with `--point` to the nominal point and the yield points named, whose searches start from the nominal block as in a run of all ten points (Off the nominal point). At 1.08 V, -40 C, on the five cells, all 420 constraint points lay within 3.320 ps, the largest the setup of a falling D of sg13g2_dfrbpq_1 at slews of 0.191721 and 0.961422 ns, and the hold of sg13g2_dfrbpq_1 within 3.164 ps, at a D slew of 1.64352 ns and a CLK slew of 0.279105 ns. One of the 60 pulse-width points missed: the point below the knee of sg13g2_dllrq_1 GATE_N low, 5.634 ps above a fresh search, on a table that the constrained index does not change. On sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 at 1.20 V, -40 C and 1.08 V, 25 C, where the 11 × 14 index came closest to the bound (4.968 and 4.786 ps, both at a D slew of 1.49256 ns and a CLK slew of 0.279105 ns), all 210 points of each passed: the constraints lay within 2.716 and 3.304 ps, the pulse widths within 4.240 and 3.100 ps. So did those of 1.08 V, 125 C and 1.20 V, 25 C, the next closest (3.878 and 3.845 ps): constraints within 2.551 and 2.327 ps, pulse widths within 2.958 and 3.621 ps. The 13 × 14 tables of the other four yield points, 1.20 V, 125 C and the three of 1.32 V, have not been built, nor those of sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 at any yield point but 1.08 V, -40 C. On the 11 × 14 tables of the run of `make library` of commit 6a0b64e the two flip-flops lay within 3.084 ps at those four points. In CI, `make check-yield` and `make check-vt` held every unseen point of their 11 × 14 tables within 3.845 ps (run of `.ci/run` of commit 9d53a35).
 
 ### Search
 

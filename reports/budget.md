@@ -26,8 +26,9 @@ The `.ci/run` run of commit 9d53a35 on a clean clone with an empty HOME, limited
 |---|---|---|---|
 | the five cells, nominal point and 1.08 V, -40 C | 7 | 62.9 min | 23374 |
 | sg13g2_dfrbp_1 and sg13g2_dfrbpq_1, nominal point, 1.20 V, -40 C and 1.08 V, 25 C (the hold of a rising D of sg13g2_dfrbpq_1 stopped once with "timestep too small" and ran through again) | 5 | 74.8 min | 19637 |
+| sg13g2_dfrbp_1 and sg13g2_dfrbpq_1, nominal point, 1.08 V, 125 C and 1.20 V, 25 C (at nice 19 but for its last 15 minutes) | 4 | 129.3 min | 15435 |
 
-`kalvt check-unseen` took 1501 s with three workers for the 480 points of the five cells at 1.08 V, -40 C (4381 user seconds), and 714 s and 783 s with two workers for the 210 points of the two flip-flops at 1.20 V, -40 C and at 1.08 V, 25 C, the two running at once.
+`kalvt check-unseen` took 1501 s with three workers for the 480 points of the five cells at 1.08 V, -40 C (4381 user seconds), and 714 s and 783 s with two workers for the 210 points of the two flip-flops at 1.20 V, -40 C and at 1.08 V, 25 C, the two running at once, and 929 s and 856 s at 1.08 V, 125 C and 1.20 V, 25 C, the two running at once on three cores. A run of the two flip-flops at 1.20 V, 125 C and 1.32 V, -40 C was stopped after 53 minutes, before its hold of a rising D of sg13g2_dfrbpq_1 had started, to free its cores for the CI run of commit d97c741.
 
 ## After the constraint grid between its points
 

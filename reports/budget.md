@@ -18,6 +18,8 @@ The `.ci/run` run of commit 9d53a35 on a clean clone with an empty HOME, limited
 | run_signoff | 344 |
 | check_pending | 0 |
 
+The `.ci/run` run of commit d97c741, whose sources differ from 9d53a35 in documents and `signoff/pending` only, on a clean clone with an empty HOME, started on five cores (`taskset -c 3-7`) while the other three ran the last limited main-job run and its unseen-point checks, and was given all eight cores during its build, after those had ended. It passed all nine stages in 3500 s (58.3 minutes): unit_tests 294 s, build_library 2703 s (the same session stopped once and ran through again), compare_searches 1 s, check_yield 105 s, check_vt 172 s, run_signoff 225 s (the four faults in 194 s), with the unseen-point and comparison figures of the table above.
+
 ### The main job's points
 
 `make library` has not run on the 13 × 14 index. Runs of `kalvt characterise --config configs/main.toml` limited with `--point` built its tables at the points below, on a machine that they shared with each other and with the CI run above (GNU time; the binary of the sources of commit 9d53a35).

@@ -106,7 +106,7 @@ At 1.20 V, 25 C the same-point nominal is the nominal library. At every other yi
 
 We judge the libraries with `signoff run signoff/kalvt.toml` (both cells at the nominal point and the yield point of 1.20 V, 25 C) and `signoff run signoff/kalvt-vt.toml` (sg13g2_dfrbp_1 at the yield points of 1.32 V, -40 C and 125 C), started from the repository root. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`, which also lists each part of the specification not built yet, one row each with its reason. CI fails when an accuracy check stands on that list.
 
-The release scope is judged on a developer's machine. `make library` builds the five cells at the nominal point and the nine yield points from `configs/main.toml`, and `make release-check` runs the own checks of every yield point (`check-signs`, `check-nonlinearity`, `check-corner` against the same point's nominal tables and `check-unseen`), each whatever failed before it, and then `signoff run signoff/kalvt-release.toml` on all ten libraries. The target fails when any of them failed. The main job's constraint index is 13 × 14, and `make library` has not run to its end on it: the five cells are built at the nominal point and 1.08 V, -40 C, and sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 also at 1.20 V, -40 C, 1.08 V, 25 C, 1.08 V, 125 C and 1.20 V, 25 C, by runs limited with `--point`. `make release-check` has not been run. `kalvt check-unseen` alone ran on those tables, and it misses at one pulse-width point of sg13g2_dllrq_1 at 1.08 V, -40 C (Measurement definitions, Constraints); the miss stands on `signoff/pending` under its cell, and the five cells stand there until the release check has judged them.
+The release scope is judged on a developer's machine. `make library` builds the five cells at the nominal point and the nine yield points from `configs/main.toml`, and `make release-check` runs the own checks of every yield point (`check-signs`, `check-nonlinearity`, `check-corner` against the same point's nominal tables and `check-unseen`), each whatever failed before it, and then `signoff run signoff/kalvt-release.toml` on all ten libraries. The target fails when any of them failed. `make library` has not run to its end on the main job's 13 × 14 constraint index, and `make release-check` has not been run. `kalvt check-unseen` alone ran, on the tables of runs limited with `--point` (Measurement definitions, Constraints, names them), and it misses at one pulse-width point of sg13g2_dllrq_1 at 1.08 V, -40 C; the miss stands on `signoff/pending` under its cell, and the five cells stand there until the release check has judged them.
 
 `.ci/run` installs what it uses, checks the tools and the kit, runs `make test`, builds the CI scope from an empty `build/`, compares its searched values with the reference (below), runs the own checks of the yield points, runs signoff on both configurations and prints `signoff/pending`. Its last line counts its passed and failed stages.
 
